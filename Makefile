@@ -1,0 +1,52 @@
+# isspeak build and test
+
+PYTHON ?= python3
+JOBS ?= 8
+CONFIG := signoff/isspeak.toml
+export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
+
+.PHONY: all setup tools netlists unit lane signoff pending test plots clean
+
+all: netlists
+
+# check the tools this machine must have
+tools:
+	@for tool in ngspice signoff $(PYTHON); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -n "$$PDK_ROOT" -a -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "missing ASAP7 models under PDK_ROOT"; exit 1; }
+
+# install the Python packages the scripts import
+setup: tools
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(MPLCONFIGDIR)
+
+# regenerate the channel netlists and compare with the committed ones
+netlists: setup
+	$(PYTHON) -m channel.generate --check
+
+unit: netlists
+	$(PYTHON) -m pytest -q tests
+
+# run the transistor lane at the typical corner
+lane: setup
+	signoff sim $(CONFIG) lane --corner tt
+
+signoff: setup
+	signoff run $(CONFIG) -j $(JOBS)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
+
+# everything CI runs
+test: unit
+	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+plots: setup
+	$(PYTHON) doc/plots/plot_channel.py
+	$(PYTHON) doc/plots/plot_eye.py
+
+clean:
+	rm -rf build

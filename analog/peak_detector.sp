@@ -1,0 +1,84 @@
+* Peak detector
+.subckt peak_detector in_p in_n peak_p peak_n peak_ref vdd vss bias size=1
+
+* followers, 640 fins at tap 1 for about 1.5 mV of pair offset sigma, quartered at each later tap
+.param follower_fins={size < 1.5 ? 640 : (size < 2.5 ? 160 : (size < 3.5 ? 48 : 16))}
+
+* peak followers with the steering pair that switches the 40 uA tail to the high side
+Nfollow_p vdd in_p high_p vss nmos_lvt l=20n nfin={follower_fins}
+Nfollow_n vdd in_n high_n vss nmos_lvt l=20n nfin={follower_fins}
+Nsteer_p high_p in_p steer vss nmos_lvt l=20n nfin=16
+Nsteer_n high_n in_n steer vss nmos_lvt l=20n nfin=16
+Ntail steer bias vss vss nmos_lvt l=20n nfin=4
+
+* PMOS tail bias, 10 uA
+Nmirror_n pbias bias vss vss nmos_lvt l=20n nfin=1
+Nmirror_p pbias pbias vdd vdd pmos_lvt l=20n nfin=1
+
+* valley followers with the steering pair that switches a 40 uA PMOS tail to the low side
+* slvt leaves the PMOS tail about 0.1 V at the input stage's low level.
+Nvalley_p vss in_p low_p vdd pmos_slvt l=20n nfin={follower_fins}
+Nvalley_n vss in_n low_n vdd pmos_slvt l=20n nfin={follower_fins}
+Nvsteer_p low_p in_p vsteer vdd pmos_slvt l=20n nfin=16
+Nvsteer_n low_n in_n vsteer vdd pmos_slvt l=20n nfin=16
+Nvtail vsteer pbias vdd vdd pmos_lvt l=20n nfin=4
+
+* hold capacitors, 300 fF so the switched 40 uA sags and recovers by little within a bit
+* Tap 1 gets 750 fF because its small swing leaves the idle follower's subthreshold current charging the
+* held side, which moved it by 1.6 mV over a seven-bit run at ff with 300 fF.
+.param hold_cap={size < 1.5 ? 750f : 300f}
+Chigh_p high_p vss {hold_cap*cap_scale}
+Chigh_n high_n vss {hold_cap*cap_scale}
+Clow_p low_p vss {hold_cap*cap_scale}
+Clow_n low_n vss {hold_cap*cap_scale}
+
+* output sums, peak_p = (2 high_p + high_n + low_p)/4
+* A driven stage can swing its two sides by different amounts (the input stage moves its common mode
+* with the pad). Adding each side's valley to its peak cancels that in peak_p - peak_n, and the extra
+* peak weight keeps the swing in the mean for the saturation comparator.
+Rsum_hp high_p peak_p {500k*res_scale}
+Rsum_hn_p high_n peak_p {1meg*res_scale}
+Rsum_lp low_p peak_p {1meg*res_scale}
+Rsum_hn high_n peak_n {500k*res_scale}
+Rsum_hp_n high_p peak_n {1meg*res_scale}
+Rsum_ln low_n peak_n {1meg*res_scale}
+
+* saturation threshold replicas at the followers' current density, mixed 3 to 1 like the output mean
+* The NMOS gate sits 60 mV and the PMOS gate 300 mV below vdd, a fully switched stage's high and low.
+Rthreshold vdd ref_gate {24k*res_scale}
+Nreplica ref_gate ref_gate ref_high vss nmos_lvt l=20n nfin={follower_fins/16}
+Nreplica_tail1 ref_high bias rt1 vss nmos_lvt l=20n nfin=1
+Nreplica_tail2 rt1 bias rt2 vss nmos_lvt l=20n nfin=1
+Nreplica_tail3 rt2 bias rt3 vss nmos_lvt l=20n nfin=1
+Nreplica_tail4 rt3 bias vss vss nmos_lvt l=20n nfin=1
+Rvthreshold vdd vref_gate {120k*res_scale}
+Nvgate_sink1 vref_gate bias vs1 vss nmos_lvt l=20n nfin=1
+Nvgate_sink2 vs1 bias vs2 vss nmos_lvt l=20n nfin=1
+Nvgate_sink3 vs2 bias vs3 vss nmos_lvt l=20n nfin=1
+Nvgate_sink4 vs3 bias vss vss nmos_lvt l=20n nfin=1
+Nvreplica vss vref_gate ref_low vdd pmos_slvt l=20n nfin={follower_fins/16}
+Nvreplica_source ref_low pbias vp1 vdd pmos_lvt l=20n nfin=1
+Nvreplica_source2 vp1 pbias vp2 vdd pmos_lvt l=20n nfin=1
+Nvreplica_source3 vp2 pbias vp3 vdd pmos_lvt l=20n nfin=1
+Nvreplica_source4 vp3 pbias vdd vdd pmos_lvt l=20n nfin=1
+Rref_high ref_high peak_ref {1meg*res_scale}
+Rref_low ref_low peak_ref {3meg*res_scale}
+
+* wire loads
+Cw_steer steer vss {0.15f*wire_scale*cap_scale}
+Cw_vsteer vsteer vss {0.15f*wire_scale*cap_scale}
+Cw_pbias pbias vss {0.15f*wire_scale*cap_scale}
+Cw_ref_gate ref_gate vss {0.15f*wire_scale*cap_scale}
+Cw_vref_gate vref_gate vss {0.15f*wire_scale*cap_scale}
+Cw_ref_high ref_high vss {0.15f*wire_scale*cap_scale}
+Cw_ref_low ref_low vss {0.15f*wire_scale*cap_scale}
+Cw_rt1 rt1 vss {0.15f*wire_scale*cap_scale}
+Cw_rt2 rt2 vss {0.15f*wire_scale*cap_scale}
+Cw_rt3 rt3 vss {0.15f*wire_scale*cap_scale}
+Cw_vs1 vs1 vss {0.15f*wire_scale*cap_scale}
+Cw_vs2 vs2 vss {0.15f*wire_scale*cap_scale}
+Cw_vs3 vs3 vss {0.15f*wire_scale*cap_scale}
+Cw_vp1 vp1 vss {0.15f*wire_scale*cap_scale}
+Cw_vp2 vp2 vss {0.15f*wire_scale*cap_scale}
+Cw_vp3 vp3 vss {0.15f*wire_scale*cap_scale}
+.ends peak_detector

@@ -1,0 +1,137 @@
+* Forwarded clock path
+
+* parents
+.include ../hierarchy/transmitter.sp
+.include ../hierarchy/clock_receiver.sp
+
+* supplies, split so the receiver power reads alone
+Vtx vdd_tx 0 {vdd}
+Vterm vdd_term 0 {vdd}
+Vrx vdd_rx 0 {vdd}
+Vsampler vdd_sampler 0 {vdd}
+.csparam half={vdd/2}
+
+* 8 GHz clock into the transmitter, 50 ohm source with 15 ps edges
+Vdata data0 0 pulse(0 {vdd} 20p 15p 15p 47.5p 125p)
+Rdata data0 data 50
+Xtx data tx_pad vdd_tx 0 transmitter
+Xtrace tx_pad pad 0 package_trace
+Xpad pad vdd_term 0 rx_pad
+
+* bias and reference at code 7
+Xbias vdd_rx 0 nbias bias
+Xladder 0 vdd_rx vdd_rx vdd_rx vref vdd_rx 0 reference_ladder
+
+* clock receiver at delay code 0
+Xclock pad vref clk clkb 0 0 0 0 vdd_rx 0 nbias clock_receiver
+
+* samplers as the clock loads, inputs held at the CML common mode
+Vsample_p sample0_p 0 {vdd-0.145}
+Vsample_n sample0_n 0 {vdd-0.155}
+Rsample_p sample0_p sample_p {500*res_scale}
+Rsample_n sample0_n sample_n {500*res_scale}
+Xsampler_even sample_p sample_n clk q_even qb_even vdd_sampler 0 strongarm
+Xsampler_odd sample_p sample_n clkb q_odd qb_odd vdd_sampler 0 strongarm
+
+* wires between blocks
+Cw_pad pad 0 {1f*wire_scale*cap_scale}
+Cw_vref vref 0 {1f*wire_scale*cap_scale}
+Cw_nbias nbias 0 {1f*wire_scale*cap_scale}
+Cw_clk clk 0 {1f*wire_scale*cap_scale}
+Cw_clkb clkb 0 {1f*wire_scale*cap_scale}
+
+* start from the operating point of the slow nodes
+* The whole path has no DC solution that ngspice finds, so the run starts with uic. The bias,
+* reference and duty filters are preset near their settled values, and the duty integrator at
+* the preset that the search below sets, because the loop settles over tens of ns.
+.param preset=0
+.ic v(nbias)=0.397 v(vref)={6/7*vdd-0.002}
+.ic v(xclock.avg_p)={vdd/2} v(xclock.avg_n)={vdd/2}
+.ic v(xclock.corr_p)={9/14*vdd+preset/2} v(xclock.corr_n)={9/14*vdd-preset/2}
+
+.control
+set num_threads=1
+
+* search the integrator preset for a settled integrator input of zero
+* The duty filters take over 1 ns to settle, so the settled input, vdd times the difference of
+* the clk and clkb duty cycles, is read from the clock edges instead. A run is short against the
+* loop time, so the preset holds through it. A secant search finds the loop's own equilibrium,
+* and the last run is the one measured.
+let presets = vector(4)
+let errors = vector(4)
+let step = 0
+let preset_now = 0
+while step < 4
+  alterparam preset = $&preset_now
+  reset
+  tran 0.5p 1.5n uic
+
+  * duty of each clock over the last three periods
+  meas tran clk_rise_1 when v(clk)=half rise=1 td=0.9n
+  meas tran clk_fall_1 when v(clk)=half fall=1 td=clk_rise_1
+  meas tran clk_rise_4 when v(clk)=half rise=4 td=0.9n
+  meas tran clk_fall_4 when v(clk)=half fall=4 td=clk_rise_1
+  meas tran clkb_rise_1 when v(clkb)=half rise=1 td=0.9n
+  meas tran clkb_fall_1 when v(clkb)=half fall=1 td=clkb_rise_1
+  meas tran clkb_rise_4 when v(clkb)=half rise=4 td=0.9n
+  meas tran clkb_fall_4 when v(clkb)=half fall=4 td=clkb_rise_1
+  let period = (clk_rise_4 - clk_rise_1) / 3
+  let high_clk = ((clk_fall_1 - clk_rise_1) + (clk_fall_4 - clk_rise_4)) / 2
+  let high_clkb = ((clkb_fall_1 - clkb_rise_1) + (clkb_fall_4 - clkb_rise_4)) / 2
+
+  let presets[step] = preset_now
+  let errors[step] = 2 * half * (high_clk - high_clkb) / period
+  let error_now = errors[step]
+  echo "search step $&step preset $&preset_now V settled integrator input $&error_now V"
+  if step = 0
+    let preset_now = -error_now / 1.6
+  else
+    let slope = (errors[step] - errors[step - 1]) / (presets[step] - presets[step - 1])
+    let preset_now = presets[step] - errors[step] / slope
+  end
+  let step = step + 1
+end
+
+* duty error of each clock
+let duty_error_clk_ps = abs(high_clk - period / 2) * 1e12
+let duty_error_clkb_ps = abs(high_clkb - period / 2) * 1e12
+let signed_clk = (high_clk - period / 2) * 1e12
+let signed_clkb = (high_clkb - period / 2) * 1e12
+echo "clk high minus half period $&signed_clk ps, clkb $&signed_clkb ps"
+meas tran avg_p avg v(xclock.avg_p) from=1.0n to=1.5n
+meas tran avg_n avg v(xclock.avg_n) from=1.0n to=1.5n
+
+* skew between complementary edges
+meas tran clkb_fall_after when v(clkb)=half fall=1 td={clk_rise_1 - 30p}
+meas tran clkb_rise_after when v(clkb)=half rise=1 td={clk_fall_1 - 30p}
+let skew_rise = abs(clkb_fall_after - clk_rise_1) * 1e12
+let skew_fall = abs(clkb_rise_after - clk_fall_1) * 1e12
+let skew_ps = skew_rise
+if skew_fall gt skew_rise
+  let skew_ps = skew_fall
+end
+
+* delay from the pad to the sampler clock at code 0
+let pad_over_ref = v(pad) - v(vref)
+let amplified = v(xclock.s4_p) - v(xclock.s4_n)
+meas tran pad_cross when pad_over_ref=0 rise=1 td=1.0n
+meas tran amplified_cross when amplified=0 rise=1 td=pad_cross
+meas tran clk_cross when v(clk)=half rise=1 td=amplified_cross
+let delay_code0_ps = (clk_cross - pad_cross) * 1e12
+let amplifier_delay_ps = (amplified_cross - pad_cross) * 1e12
+
+* power of the clock receiver with its bias and reference
+meas tran rx_current avg i(Vrx) from=1.0n to=1.5n
+meas tran sampler_current avg i(Vsampler) from=1.0n to=1.5n
+let clock_path_power_mw = -rx_current * half * 2 * 1e3
+let sampler_power_mw = -sampler_current * half * 2 * 1e3
+
+echo "duty_error_clk_ps = $&duty_error_clk_ps"
+echo "duty_error_clkb_ps = $&duty_error_clkb_ps"
+echo "skew_ps = $&skew_ps"
+echo "delay_code0_ps = $&delay_code0_ps"
+echo "amplifier_delay_ps = $&amplifier_delay_ps"
+echo "clock_path_power_mw = $&clock_path_power_mw"
+echo "sampler_power_mw = $&sampler_power_mw"
+.endc
+.end

@@ -1,0 +1,68 @@
+* Driver testbench
+.include ../hierarchy/transmitter.sp
+
+* power each block from its own supply
+Vtransmit vtransmit 0 {vdd}
+Vreceive vreceive 0 {vdd}
+Vreplica vreplica 0 {vdd}
+
+* drive 16 Gb/s data through 50 ohm with 15 ps edges
+* The pattern is 8 ones, 12 zeros, 12 ones, a balanced 16-bit run, then ones.
+Vdata source 0 PWL(
++ 0p {vdd} 500p {vdd} 515p 0 1250p 0 1265p {vdd} 2000p {vdd}
++ 2015p 0 2062.5p 0 2077.5p {vdd} 2125p {vdd} 2140p 0 2187.5p 0
++ 2202.5p {vdd} 2312.5p {vdd} 2327.5p 0 2437.5p 0 2452.5p {vdd} 2625p {vdd}
++ 2640p 0 2812.5p 0 2827.5p {vdd} 2937.5p {vdd} 2952.5p 0 3000p 0
++ 3015p {vdd} )
+Rdata source data 50
+Rreplica source data_replica 50
+
+* send through the package trace into the receive pad
+Xtransmitter data pad vtransmit 0 transmitter
+Xtrace pad far 0 package_trace
+Xreceive far vreceive 0 rx_pad
+
+* load a second transmitter with a receive pad alone, for the driver's own edges
+Xedges data_replica pad_replica vreplica 0 transmitter
+Xload pad_replica vreplica 0 rx_pad
+
+.tran 0.5p 3300p 0 0.5p
+
+.control
+set num_threads=1
+run
+
+* measure the settled levels at the receive pad
+meas tran low find v(far) at=1240p
+meas tran high find v(far) at=1990p
+let swing = 1000 * (high - low)
+echo swing_mv = $&swing
+
+* measure the driver edges, 10 to 90 percent
+meas tran replica_low find v(pad_replica) at=1240p
+meas tran replica_high find v(pad_replica) at=1990p
+let top = replica_high - 0.1 * (replica_high - replica_low)
+let bottom = replica_low + 0.1 * (replica_high - replica_low)
+meas tran fall_time trig v(pad_replica) val=$&top fall=1 targ v(pad_replica) val=$&bottom fall=1
+meas tran rise_time trig v(pad_replica) val=$&bottom rise=1 targ v(pad_replica) val=$&top rise=1
+let fall = 1e12 * fall_time
+let rise = 1e12 * rise_time
+echo fall_ps = $&fall
+echo rise_ps = $&rise
+
+* average the power over the balanced run, the receive side shifted by the trace delay
+let middle = (high + low) / 2
+meas tran trace_delay trig v(pad) val=$&middle fall=1 targ v(far) val=$&middle fall=1
+let from_receive = 2000e-12 + trace_delay
+let to_receive = 3000e-12 + trace_delay
+meas tran supply find v(vtransmit) at=100p
+meas tran driver_current avg i(vtransmit) from=2000p to=3000p
+meas tran termination_current avg i(vreceive) from=$&from_receive to=$&to_receive
+let driver_power = -1e6 * supply * driver_current
+let termination_power = -1e6 * supply * termination_current
+echo driver_power_uw = $&driver_power
+echo termination_power_uw = $&termination_power
+let delay = 1e12 * trace_delay
+echo trace_delay_ps = $&delay
+.endc
+.end

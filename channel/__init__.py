@@ -1,0 +1,1 @@
+"""Package channel model: stripline geometry, RLGC ladder and netlist generator."""

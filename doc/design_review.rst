@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan of the slice was reviewed before any design work by reviewers who had no part in it and had only the requirements and the plan. They worked concrete cases through it by hand and reported the faults they could show. A second reading of the plan and the requirements added cases S1 and S2. Each finding below is kept with its failing case, its severity, the fix that the design carries, and the test or run that covers it. "Built" means the test or run exists in this repository and runs in CI; "not yet built" means it is listed in ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - A full swing selects tap 1, so la_stage 1 to 3 and both samplers sit outside the loop. With pairs sized for bandwidth alone (about 8 fins, σ = 13.5 mV) the residual offset at the pad reaches σ = 8 mV against the 5 mV limit. The lever of the input stage at the 100 mV peak is its incremental gain of about 1.6, not its small-signal gain of 2.
+     - high
+     - The residual is written at the sampler input with every stage after the tap. The la_stages and samplers are sized for matching (360, 185, 90 and 25 fins) with current raised to keep bandwidth. The offset bench reports the worst of a full-swing input (tap 1) and a small one (tap 4).
+     - Offset bench at every corner, both inputs, ten seeds.
+     - not yet built
+   * - R2
+     - The clock path's delay that the data path lacks (cml_to_cmos, clock_buffer, delay line at code 0, the sampler's instant) is 65 to 90 ps. A model without it puts the trained phase code outside the transistor eye.
+     - high
+     - The model takes the data path's pad-to-sampler delay and the clock path's pad-to-instant delay at each code and corner. The lane prints how far the trained instant sits from the transistor eye's centre.
+     - Row ``sampling_offset`` of the lane bench at every corner.
+     - not yet built
+   * - R3
+     - One replica could not judge detectors whose followers differ in Vgs by about 80 mV, while tap 1's decision window is 35 mV. Either every sat bit sets or none does.
+     - high
+     - Each peak_detector carries a replica follower at its own current density (``peak_ref``). The sat_comparator judges the mean of the two peaks against it.
+     - ``saturation`` bench: sat[1] = 0 and sat[2] = 1 at the nominal input.
+     - built
+   * - R4
+     - At ff the pad swing of 105 mV, 15 mV of crosstalk and an uncorrected 30 mV offset add to 150 mV. A ±130 mV input stage saturates every tap and training fails on a part that the loop could correct.
+     - high
+     - Training closes the loop on tap 1 before it judges saturation. The input stage swings 0.4 V a side with degeneration and is linear to ±150 mV.
+     - ``input_linearity`` bench; the logic bench case with a 30 mV offset at the fast corner's swing.
+     - bench built, logic case not yet built
+   * - R5
+     - Fifteen steps of 3 ps give 45 ps, short of the 47 ps needed at tt. The R·C spread leaves 34 ps at ff. One RC stage cannot delay an 8 GHz clock by a quarter period.
+     - high
+     - The line is two or three switched-load stages with limiting buffers, 3.13 ps a step at tt. The model checks the eye centre's code at every corner.
+     - ``delay_line`` bench over all 16 codes (monotonic, step, range); the model's centre code at every corner.
+     - bench built, model check not yet built
+   * - R6
+     - A held integrator drifts by about 30 mV per ms for each nA of leakage at 105 °C, so a scan row held for 1 ms can cross the whole correction range. The ladder has no zero code.
+     - medium
+     - The scan holds the loop one point at a time and re-acquires between points. The integrator has a clear switch. Scan offsets are stated relative to the acquired null.
+     - Integrator hold-droop bench at ss; logic bench case that holds through a whole row.
+     - not yet built
+   * - R7
+     - Read at the sampler input, where la_stage 3 is fully switched, quiet and switching eyes both show about 600 mV, so aggressor closure reads 0% and a wrong model still agrees.
+     - medium
+     - Closure and a second model comparison are read at tap 1, where the chain is linear.
+     - Rows ``aggressor_closure`` and ``model_agreement_tap1``.
+     - closure built, model comparison not yet built
+   * - R8
+     - Settling a 200 ns loop from 10 mV to 0.1 mV takes 14,700 bit times a seed, over 12 CPU-hours a mismatch run.
+     - high
+     - The offset bench finds each seed's equilibrium by search. The doubled-wire offset row runs at ss only. Circuit faults aim at the model bench.
+     - Whole CI under 30 minutes, with the offset bench's CPU time printed.
+     - not yet built
+   * - R9
+     - Reused la_stages in the clock path give 6.6 mV σ at the pad, 5 to 6 ps of duty error on each edge with no loop to trim it.
+     - high
+     - The clock receiver is a quarter-scale replica of the data chain with its own duty loop (duty_sense, integrator, the clock input stage's correction pair).
+     - ``clock_path`` bench: duty error of clk and clkb with the duty loop closed.
+     - built (typical run, no mismatch seeds yet)
+   * - R10
+     - cml_to_cmos offset after the delay line's slowed edge becomes duty error, and sizing it for 2 ps fights the delay line's range.
+     - high
+     - A limiting buffer follows each delay stage, and cml_to_cmos sits inside the duty loop.
+     - The same ``clock_path`` bench.
+     - built (typical run, no mismatch seeds yet)
+   * - R11
+     - In-step aggressors put ±15 mV on the victim's crossings, 8.6 to 11 ps of jitter. la_stage 1 with its detector load reaches 13 to 15 GHz. The eye width at ss comes out at 0.47 to 0.51 UI.
+     - high
+     - Coupling budgeted at 10% from a stated stripline geometry, crosstalk jitter at 7 ps, every stage held at 25 GHz with its real loads.
+     - Row ``eye_width`` of the lane at ss, and the lane's eye plot.
+     - built
+   * - S1
+     - At ff the clock path's unmatched delay falls by about 16 ps while the delay line's range shrinks to about 36 ps, so the eye centre needs code 16.5. A margin scan that sees only codes 9 to 15 centres at code 12, 0.17 UI early against the 0.15 UI limit.
+     - high
+     - A TX launch offset selectable in coarse steps of about 12 ps, trained together with the phase code. The code range is recomputed with each corner's own step and delay.
+     - ``delay_line`` bench at ff for the range; row ``sampling_offset`` at ff.
+     - not yet built
+   * - S2
+     - Idle or constant data (0xFFFF words for 1 µs, or the line held at vdd) refreshes only one peak. The loop reads the growing peak difference as offset and drives the corrector to its 40 mV limit, so isolated bits are lost for about 50 ns when data resumes.
+     - high
+     - The logic holds the loop after a few words without transitions and refreshes a long hold with PRBS words.
+     - Idle-then-data case in the logic bench.
+     - not yet built

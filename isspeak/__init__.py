@@ -1,0 +1,1 @@
+"""Lane stimulus, deck writing and measurements."""

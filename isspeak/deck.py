@@ -1,0 +1,218 @@
+"""Lane decks for ngspice."""
+
+import re
+from pathlib import Path
+
+from .prbs import prbs, pwl_card, pwl_points
+
+ROOT = Path(__file__).resolve().parents[1]
+
+LEAF_CELLS = [
+    "tx_driver", "tx_pad", "package_channel", "package_trace", "rx_pad", "bias", "reference_ladder",
+    "input_stage", "la_stage", "peak_detector", "sat_comparator", "tap_mux", "integrator_cell",
+    "duty_sense", "delay_line", "cml_to_cmos", "clock_buffer", "strongarm",
+]
+SHARED_PARENTS = ["transmitter", "integrator", "clock_receiver"]
+OWN_PARENTS = ["receiver", "lane"]
+
+UI = 62.5e-12
+EDGE = 15e-12
+START = 100e-12
+WARMUP = 32
+COMPARED = 127
+LATENCY_BITS = 8
+SENT_BITS = WARMUP + COMPARED + LATENCY_BITS + 3
+STOP = START + (SENT_BITS - 1) * UI
+STEP = 0.5e-12
+
+# victim PRBS7, aggressors PRBS9 from two seeds, all launched in step
+VICTIM = prbs(7, SENT_BITS)
+AGGRESSOR_1 = prbs(9, SENT_BITS, seed=0x1FF)
+AGGRESSOR_2 = prbs(9, SENT_BITS, seed=0x0B5)
+CLOCK = [1 - n % 2 for n in range(SENT_BITS)]
+
+SUPPLIES = {"vtx": "vdd_tx", "vrx": "vdd_rx", "vctx": "vdd_ctx", "vcrx": "vdd_crx", "vagg": "vdd_agg"}
+COUNTED = ["vtx", "vrx", "vctx", "vcrx"]
+
+PROBES = {
+    "sampler_p": "xlane.sa_p", "sampler_n": "xlane.sa_n",
+    "tap1_p": "xlane.xreceiver.s1_p", "tap1_n": "xlane.xreceiver.s1_n",
+    "pad": "xlane.rx_v", "clock_pad": "xlane.rx_clk",
+    "clk": "xlane.clk", "clkb": "xlane.clkb",
+    "q_even": "q_even", "qb_even": "qb_even", "q_odd": "q_odd", "qb_odd": "qb_odd",
+}
+
+
+def subcircuits(text):
+    """Return the names of the subcircuits defined in a netlist."""
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def sources(netlist):
+    """Return the files to include after the cell netlist, and the leaf cells taken from stand-ins.
+
+    A leaf cell missing from the netlist comes from behavioural/, and so does a shared parent that
+    is not yet in hierarchy/.
+    """
+    defined = subcircuits(Path(netlist).read_text())
+    files, standins = [], []
+    for cell in LEAF_CELLS:
+        if cell not in defined:
+            files.append(ROOT / "behavioural" / f"{cell}.sp")
+            standins.append(cell)
+    for parent in SHARED_PARENTS:
+        own = ROOT / "hierarchy" / f"{parent}.sp"
+        files.append(own if own.is_file() else ROOT / "behavioural" / f"{parent}.sp")
+        if not own.is_file():
+            standins.append(parent)
+    files += [ROOT / "hierarchy" / f"{parent}.sp" for parent in OWN_PARENTS]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise FileNotFoundError(f"missing netlists {missing}")
+    return files, standins
+
+
+def ports(text, name):
+    """Return the port list of a subcircuit, continuation lines and parameters removed."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?im)^\s*\.subckt\s+{name}\s+(.*)$", text)
+    if not match:
+        raise ValueError(f"no subcircuit {name}")
+    return [word for word in match[1].split() if "=" not in word and word.lower() != "params:"]
+
+
+def instance_nets(files, netlist, parent, cell, names):
+    """Return the nets that a parent ties to the named ports of its instances of cell."""
+    texts = {path.stem: path.read_text() for path in files}
+    order = ports(Path(netlist).read_text() + "\n".join(texts.values()), cell)
+    body = re.sub(r"\n\+", " ", texts[parent])
+    nets = []
+    for line in body.splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0].lower().startswith("x") and words[-1].lower() == cell:
+            nets += [words[1:-1][order.index(name)] for name in names]
+    if not nets:
+        raise ValueError(f"{parent} holds no {cell}")
+    return nets
+
+
+def presets(files, netlist):
+    """Return the receiver nodes whose operating point starts the lane, and the clock receiver's slow nodes
+    with their start values as shares of vdd.
+
+    The clock path has no DC solution that ngspice finds, so the lane starts with uic. Every slow
+    node is preset: the data receiver's from the operating-point pass, the clock receiver's bias and
+    reference alike, its duty filters at vdd/2 and its integrator at zero correction.
+    """
+    receiver = ["nbias", "vref", *instance_nets(files, netlist, "receiver", "integrator", ["out_p", "out_n"]),
+                *instance_nets(files, netlist, "receiver", "peak_detector", ["peak_p", "peak_n", "peak_ref"])]
+    clock = {
+        **dict.fromkeys(instance_nets(files, netlist, "clock_receiver", "duty_sense", ["avg_p", "avg_n"]), 1 / 2),
+        **dict.fromkeys(instance_nets(files, netlist, "clock_receiver", "integrator_cell", ["out_p", "out_n"]), 9 / 14),
+    }
+    return [f"xreceiver.{net}" for net in receiver], {f"xclock.{net}": value for net, value in clock.items()}
+
+
+def includes(header, netlist, files):
+    lines = [f'.include "{header}"', f'.include "{netlist}"']
+    return "\n".join(lines + [f'.include "{path}"' for path in files])
+
+
+def supplies():
+    return "\n".join(f"V{name[1:]} {net} 0 {{vdd}}" for name, net in SUPPLIES.items())
+
+
+def controls(tap=1, ladder=8, phase=8):
+    """Static control levels through 1 kohm from their own supply."""
+    lines = ["Vctl ctl 0 {vdd}"]
+    levels = {"tap1": (tap - 1) >> 1 & 1, "tap0": (tap - 1) & 1, "hold": 0, "clear": 0}
+    levels.update({f"code{k}": ladder >> k & 1 for k in range(4)})
+    levels.update({f"phase{k}": phase >> k & 1 for k in range(4)})
+    for net, level in levels.items():
+        lines.append(f"Rctl_{net} {net} {'ctl' if level else '0'} 1k")
+    return "\n".join(lines)
+
+
+def data_source(name, bits, start):
+    points = pwl_points(bits, UI, EDGE, start, 0.0, "vdd")
+    return pwl_card(f"V{name}", f"src_{name}", "0", points) + f"\nR{name} src_{name} {name} 50"
+
+
+def transient(header, netlist, files, start_values, clock_offset, quiet, waveform):
+    """Return the lane's transient deck."""
+    aggressors = ([1] * SENT_BITS, [1] * SENT_BITS) if quiet else (AGGRESSOR_1, AGGRESSOR_2)
+    saves = [f"v({node})" for node in PROBES.values()] + [f"i({name})" for name in SUPPLIES]
+    lines = [
+        "* Lane transient, aggressors " + ("quiet" if quiet else "switching"),
+        includes(header, netlist, files),
+        "",
+        "* supplies, one a domain",
+        supplies(),
+        "",
+        "* data and clock, 50 ohm sources with 15 ps edges",
+        data_source("data_v", VICTIM, START),
+        data_source("data_a1", aggressors[0], START),
+        data_source("data_a2", aggressors[1], START),
+        data_source("data_clk", CLOCK, START + clock_offset),
+        "",
+        "* tap 1, ladder code 8, delay code 8, loop running",
+        controls(),
+        "",
+        "xlane data_v data_a1 data_a2 data_clk q_even qb_even q_odd qb_odd tap1 tap0 hold clear",
+        "+ code3 code2 code1 code0 phase3 phase2 phase1 phase0 vdd_tx vdd_rx vdd_ctx vdd_crx vdd_agg 0 lane",
+        "",
+        "* deserializer inputs on the latch outputs",
+        *(f"Cload_{net} {net} 0 {{1.5f*cap_scale}}" for net in ("q_even", "qb_even", "q_odd", "qb_odd")),
+        "",
+        "* slow nodes preset, the rest start from zero",
+        *(f".ic v(xlane.{node})={volts:.6f}" for node, volts in start_values.items()),
+        "",
+        f".tran {STEP * 1e12:g}p {STOP * 1e12:.1f}p 0 1p uic",
+        ".control",
+        "save " + " ".join(saves),
+        "run",
+        "linearize",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {waveform} " + " ".join(saves),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def operating_point(header, netlist, files, nodes):
+    """Return a deck that solves the data offset loop with the pad at its mid-level and prints the nodes.
+
+    The saturation comparators are left out of this pass, because their latches give ngspice three
+    DC solutions to choose from and they draw no DC current from the peak nodes.
+    """
+    body = re.sub(r"\n\+", " ", (ROOT / "hierarchy" / "lane.sp").read_text())
+    receiver = [line for line in body.splitlines() if line.split()[:1] == ["xreceiver"]]
+    if len(receiver) != 1:
+        raise ValueError("the lane holds no single xreceiver instance")
+    instance = " ".join("0" if word == "vss" else word for word in receiver[0].split())
+    own = (ROOT / "hierarchy" / "receiver.sp").read_text().splitlines()
+    lines = [
+        "* Data offset loop at the mid-level",
+        includes(header, netlist, [path for path in files if path.stem not in OWN_PARENTS]),
+        *(line for line in own[1:] if not line.lower().startswith("xsat")),
+        "",
+        "Vrx vdd_rx 0 {vdd}",
+        "",
+        "* line held halfway between one and zero, 5/7 vdd behind 50 ohm",
+        "Vline_v line_v 0 {5*vdd/7}",
+        "Rline_v line_v rx_v 50",
+        "xpad_v rx_v vdd_rx 0 rx_pad",
+        "",
+        controls(),
+        "",
+        instance,
+        "",
+        ".control",
+        "op",
+        "print " + " ".join(f"v({node})" for node in nodes),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
