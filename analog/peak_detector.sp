@@ -24,8 +24,8 @@ Nvsteer_n low_n in_n vsteer vdd pmos_slvt l=20n nfin=16
 Nvtail vsteer pbias vdd vdd pmos_lvt l=20n nfin=4
 
 * hold capacitors, 300 fF so the switched 40 uA sags and recovers by little within a bit
-* Tap 1 gets 750 fF because its small swing leaves the idle follower's subthreshold current charging the
-* held side, which moved it by 1.6 mV over a seven-bit run at ff with 300 fF.
+* Tap 1 gets 750 fF. Its small swing lets a nearly fixed leakage current move the held side, which drifted
+* 1.6 mV over a seven-bit run at ff with 300 fF.
 .param hold_cap={size < 1.5 ? 750f : 300f}
 Chigh_p high_p vss {hold_cap*cap_scale}
 Chigh_n high_n vss {hold_cap*cap_scale}

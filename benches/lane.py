@@ -38,13 +38,9 @@ def start(folder, name, text):
     return run, subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
 
 
-def finish(run, process, limit):
+def finish(run, process):
     """Wait for a run and fail on a non-zero exit or any error line in its log."""
-    try:
-        code = process.wait(timeout=limit)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        raise RuntimeError(f"{run.name}: no result within {limit} s")
+    code = process.wait()
     text = (run / "run.log").read_text(errors="replace")
     failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
     if code != 0 or failures:
@@ -94,8 +90,8 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    files, standins = deck.sources(netlist)
-    say(f"corner {corner}, stand-ins {', '.join(standins) or 'none'}")
+    files = deck.sources(netlist)
+    say(f"corner {corner}")
 
     # Preset the data receiver from the loop's operating point with the pad at its mid-level. The
     # transient starts from these values with uic, because the whole lane has no DC solution that
@@ -103,7 +99,7 @@ def main():
     nodes, clock = deck.presets(files, netlist)
     say("operating point of the data offset loop")
     run, process = start(folder, "operating_point", deck.operating_point(header, netlist, files, nodes))
-    values = read_presets(finish(run, process, 600), nodes)
+    values = read_presets(finish(run, process), nodes)
     for node in nodes[:4]:
         say(f"preset {node} {values[node]:.4f} V")
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -119,7 +115,7 @@ def main():
         text = deck.transient(header, netlist, files, values, CLOCK_OFFSET, quiet, waveform)
         runs[name] = start(folder, name, text)
     for name, (run, process) in runs.items():
-        finish(run, process, 1800)
+        finish(run, process)
         say(f"{name} run done")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
@@ -141,7 +137,7 @@ def main():
     wave.write_table(folder / "eye.txt", {"time": table["time"][window][::2], "sampler": difference[window][::2]})
     (folder / "eye.json").write_text(json.dumps({
         "corner": corner, "ui": deck.UI, "start": deck.START, "centre": sampler["centre"],
-        "height": sampler["height"], "width_ui": sampler["width_ui"], "standins": standins}, indent=1))
+        "height": sampler["height"], "width_ui": sampler["width_ui"]}, indent=1))
 
     say(f"eye centre {sampler['centre'] / deck.UI:.3f} UI after launch, samplers at {latency:.3f} UI")
     say(f"cpu {cpu:.0f} s for three ngspice runs")
@@ -153,7 +149,6 @@ def main():
     print(f"energy_pj_per_bit = {switching['energy'] * 1e12:.4f}")
     print(f"aggressor_closure_pct = {eye.closure_pct(switching['tap1']['height'], quiet['tap1']['height']):.2f}")
     print(f"clock_to_eye_centre_ui = {latency - sampler['centre'] / deck.UI:.4f}")
-    print(f"standin_cells = {len(standins)}")
     print(f"cpu_s = {cpu:.1f}")
 
 

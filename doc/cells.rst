@@ -27,4 +27,4 @@ All bias comes from the ``bias`` cell. Its output ``nbias`` is the gate voltage 
 Signalling
 ----------
 
-The receiver terminates each line with 50 Ω to ``vdd``, so a line idles at ``vdd`` and a zero pulls it down by 2/7 of ``vdd`` (200 mV at tt). The reference ``vref`` sits at 6/7 of ``vdd``. Digital control inputs (codes, tap select, clear, hold, enable) are full-swing CMOS levels. Differential signals are named ``_p`` and ``_n``.
+The receiver terminates each line with 50 Ω to ``vdd``, so a line idles at ``vdd`` and a zero pulls the receive pad down by about 200 mV. The reference ``vref`` sits at 6/7 of ``vdd``. Digital control inputs (codes, tap select, clear, hold, enable) are full-swing CMOS levels. Differential signals are named ``_p`` and ``_n``.

@@ -20,3 +20,63 @@ The ``input_linearity`` bench gives a gain at the crossing of 2.07 at tt but 1.6
 Cause: at 0.7 V an NMOS pair whose gate rises to ``vref`` + 150 mV cannot also swing its drain 0.36 V below ``vdd`` and stay in saturation, and the resistor-referenced bias lets I·R fall at ss. The main pair uses the kit's highest-threshold flavour to keep the input device out of triode as long as possible.
 
 State: open. The gain and range that can be had together at this supply are listed in ``signoff/pending``.
+
+Tap-1 detector read data as offset
+----------------------------------
+
+With a 10 mV input offset at tt, the first peak detector reported a peak difference of −61 mV at tap 1, where about −16 mV was expected. Extrapolated, the loop would have nulled near 60 mV of pad offset and run the corrector to a rail. A run of the detector alone with a symmetric ±100 mV square wave gave equal peaks to within 0.001 mV, so the detector was not at fault.
+
+Cause: the input stage is driven on one side only, and its output common mode moves with the data (0.497 V with the pad low, 0.393 V with it high, at tt), so one side swings 278 mV and the other about 160 mV. A detector that takes one peak a side reads that difference as offset.
+
+Fix: each side of the detector now also has a PMOS valley follower, and each output is the sum (2·high + other side's high + own low)/4, so the common-mode swing cancels in ``peak_p`` − ``peak_n``. Open-loop at tt the detector now gives +2.84, −0.09 and −5.96 mV for ladder codes 7, 8 and 10 (+2, −2 and −10 mV at the input).
+
+Saturation comparator without a DC solution
+-------------------------------------------
+
+With cross-coupled loads five fins against diode loads of four, the comparator's load latched, its DC solution was bistable, and the operating point of the ``saturation`` bench failed at ff even with node sets.
+
+Fix: the cross-coupled devices now match the diodes, which converges at every corner without node sets. This removed the comparator's hysteresis, which the design still calls for. Every form of a few mV of hysteresis tried since (a small device switched by ``sat`` onto the peak side, the same behind a filter, one driven from the comparator's internal stage) gave 1 to 6 mV in a ramp test but broke the operating point of the ``saturation`` bench at one corner or more, so the comparator stays without hysteresis for now.
+
+Tap-1 hold drifted over a run of equal bits
+-------------------------------------------
+
+The held side of the tap-1 detector moved by −1.07 mV at tt and −1.63 mV at ff over a seven-bit run, against a limit of 1 mV.
+
+Cause: a nearly fixed leakage current into the 300 fF hold capacitor. The drift fell by exactly the capacitor ratio when the capacitor was changed.
+
+Fix: 750 fF at tap 1, 300 fF at taps 2 to 4. The drift is now −0.43, −0.09 and −0.64 mV at tt, ss and ff (``saturation`` bench), and the loop's time constant did not change.
+
+Offset loop bench read its time constant inside a faster pole
+-------------------------------------------------------------
+
+The first ``offset_loop`` bench printed a time constant of 32.7 ns, read from 6 ns windows that sat inside the roughly 10 ns pole of the detector's output sums.
+
+Fix: the bench averages whole PRBS7 periods after 31.9 ns and takes the time constant from the tap-1 peak difference, which is zero at the loop's null. It gives 126 ns at tt, 251 ns at ss and 77 ns at ff. The loop's operating point (the lane's preset) sits 6 to 11 mV of correction away from where the transient settles, because the detector's DC response differs from its response to data.
+
+Delay line steps compressed at the top codes
+--------------------------------------------
+
+The first delay line had three switched-load stages, each followed by a limiting buffer. At 8 GHz the loaded stages never settled, and the steps at tt fell from 4.5 ps at the low codes to about 2.2 ps at the high ones.
+
+Fix: six equal limiting stages carry the load, and each code bit switches a capacitor on both outputs of every stage. The range is 47.3 ps at tt with steps of 2.6 to 4.0 ps, monotonic at every corner.
+
+StrongARM latch kept its last decision
+--------------------------------------
+
+The first sampler's NAND set-reset latch took the StrongARM outputs on its upper NMOS devices. The latch then favoured its previous state by more than 10 mV and decided the same way on an alternating ±10 mV input.
+
+Fix: the StrongARM outputs drive the NMOS device next to ``vss``. ±1 mV alternating inputs were then decided correctly at tt.
+
+Lane without an operating point
+-------------------------------
+
+With every block on transistors, ngspice found no DC solution for the whole lane, and the receiver's operating point failed with its four saturation comparators in it.
+
+Fix: the lane bench finds the data loop's operating point without the comparators (they draw no DC current from the peak nodes) with the pad at its mid-level, presets the slow nodes from it and starts the transient with ``uic``.
+
+Sampling instant moves with the corner
+--------------------------------------
+
+At the fixed delay code 8 the lane samples at the eye's centre at tt, 0.34 UI off it at ss (18 wrong bits in 127) and 0.36 UI early at ff (no errors). The clock path's delay that the data path lacks (delay line at code 0, cml_to_cmos, clock_buffer) is 80 ps at tt, 108 ps at ss and 62 ps at ff from pad to clock pin, a wider spread than the ±16 ps that the plan assumed.
+
+State: open. The margin scan of the training logic sets the code at each corner. At ff the centre needs about 5 ps more than code 15 gives, so the TX launch offset must also be selectable.

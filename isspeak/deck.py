@@ -49,27 +49,19 @@ def subcircuits(text):
 
 
 def sources(netlist):
-    """Return the files to include after the cell netlist, and the leaf cells taken from stand-ins.
+    """Return the parents to include after the cell netlist.
 
-    A leaf cell missing from the netlist comes from behavioural/, and so does a shared parent that
-    is not yet in hierarchy/.
+    Every leaf cell must be in the netlist as a transistor schematic, so a missing one fails.
     """
     defined = subcircuits(Path(netlist).read_text())
-    files, standins = [], []
-    for cell in LEAF_CELLS:
-        if cell not in defined:
-            files.append(ROOT / "behavioural" / f"{cell}.sp")
-            standins.append(cell)
-    for parent in SHARED_PARENTS:
-        own = ROOT / "hierarchy" / f"{parent}.sp"
-        files.append(own if own.is_file() else ROOT / "behavioural" / f"{parent}.sp")
-        if not own.is_file():
-            standins.append(parent)
-    files += [ROOT / "hierarchy" / f"{parent}.sp" for parent in OWN_PARENTS]
+    absent = [cell for cell in LEAF_CELLS if cell not in defined]
+    if absent:
+        raise ValueError(f"leaf cells missing from the netlist: {', '.join(absent)}")
+    files = [ROOT / "hierarchy" / f"{parent}.sp" for parent in SHARED_PARENTS + OWN_PARENTS]
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise FileNotFoundError(f"missing netlists {missing}")
-    return files, standins
+    return files
 
 
 def ports(text, name):

@@ -38,8 +38,7 @@ def main():
     axes.set_xlim(-1, 1)
     axes.set_xlabel("time from eye centre (UI)")
     axes.set_ylabel("sampler input, differential (mV)")
-    view = "schematic" if not facts["standins"] else "schematic with behavioural stand-ins"
-    axes.set_title(f"lane bench, {facts['corner']}, {view}", fontsize=10)
+    axes.set_title(f"lane bench, {facts['corner']}, schematic", fontsize=10)
     axes.text(0.5, 0.5, f"height {facts['height'] * 1e3:.0f} mV\nwidth {facts['width_ui']:.2f} UI",
               transform=axes.transAxes, fontsize=8, ha="center", va="center")
     axes.grid(alpha=0.3)

@@ -59,7 +59,6 @@ Until the training logic and the real-number model exist, the lane runs at tap 1
 | `benches/` | ngspice decks and the command benches `lane` and `model` |
 | `channel/` | the package cross-section, its RLGC values and the generator of the channel netlists |
 | `isspeak/` | the lane's measurements: PRBS, bit compare, eye and energy |
-| `behavioural/` | stand-in blocks used while the lane was first closed, never part of a signed-off run |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
 | `tests/` | unit tests of the measurements and the channel, with their inputs in `tests/cases/` |
 | `doc/` | datasheet, design review, design failures and plots |

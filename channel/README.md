@@ -55,4 +55,4 @@ Package elements are not die elements, so the netlists carry no res_scale, cap_s
 | far-end crosstalk at the victim's sampling point, both aggressors in step | 5.6% of the victim's settled level |
 | sum of crosstalk cursor magnitudes, both aggressors | 14% of the victim's settled level |
 
-Note that the DC resistance lowers the settled swing at the receive pad from 200 mV to about 170 mV at tt and raises the mid-level by about 16 mV above 6/7 vdd. A trace with this loss at 8 GHz can't avoid that on this cross-section, because the same copper sets both.
+The 18 Ω of DC resistance sits in series with the driver's 50 Ω and the 50 Ω termination. A trace with this loss at 8 GHz can't avoid it on this cross-section, because the same copper sets both. The driver makes up for it by pulling four of six segments down for a zero, which gives 196 mV at the receive pad at tt (`driver` bench) with the mid-level within 1 mV of 6/7 vdd.
