@@ -63,6 +63,8 @@ clock edge against the eye centre                          0.00 UI −0.66 UI �
 
 At ss the fixed delay code 8 places the sampling instant 0.34 UI from the eye's centre (the figure of −0.66 UI is the same offset counted from the previous bit), outside the 0.77 UI eye, and 18 bits are wrong. The clock path gains 28 ps of delay from tt to ss, while the data path gains less. The training logic's margin scan is what sets the code at each corner, and until it exists the every-corner PRBS row stays open. At ff the clock arrives 0.36 UI early at code 8 and no code of the line reaches the eye's centre (see Clock path).
 
+.. image:: plots/eye_tt.png
+
 Energy counts every supply of the victim's data and clock paths: the victim's driver and its termination current, the data receiver with its bias and ladder, the clock transmitter, the clock receiver with the delay line and buffers, and both samplers. The aggressors' supplies are not counted.
 
 Doubled wire loads
@@ -124,6 +126,18 @@ StrongARM resolve time at ±10 mV            13.3 ps                 ``strongarm
 =========================================== ======= ======= ======= =====================================
 
 The line is six equal limiting stages, and each code bit switches a capacitor on both outputs of every stage. It is monotonic at every corner. The clock_path bench presets the duty integrator and searches for its rest point instead of settling it from clear, and it runs without mismatch seeds.
+
+Training
+--------
+
+The training logic is not built yet. When it is, it runs these steps, each wait bounded by a time-out, and flags a failure instead of hanging:
+
+1. Clear the integrator, close the loop on tap 1 and wait for it to settle.
+2. Read sat[4:1] with the loop running, move to the last unsaturated tap, wait and read again.
+3. Centre the sampling phase with the margin scan over the phase code and the TX launch offset together, holding the loop for one offset point at a time and re-acquiring between points.
+4. Re-acquire, then capture the tap, phase code, TX launch offset, ladder code and integrator value.
+
+Two rules come from simulations of the slice. At ff the eye centre lies about 5 ps past delay code 15 (``lane`` bench at ff), so the TX launch offset of the forwarded clock must be selectable in coarse steps of about 12 ps and trained with the phase code. A line held at ``vdd`` pulls the loop away from its null, because only one side's peak is refreshed: the ``idle_line`` bench at tt shows the correction falling from its null at 0.7 mV/ns. The logic must therefore hold the loop after a few words without transitions and refresh a long hold with PRBS words before data resumes.
 
 Known limits
 ------------

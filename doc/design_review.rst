@@ -68,14 +68,14 @@ Findings
      - Reused la_stages in the clock path give 6.6 mV σ at the pad, 5 to 6 ps of duty error on each edge with no loop to trim it.
      - high
      - The clock receiver is a quarter-scale replica of the data chain with its own duty loop (duty_sense, integrator, the clock input stage's correction pair).
-     - ``clock_path`` bench: duty error of clk and clkb with the duty loop closed.
-     - built (typical run, no mismatch seeds yet)
+     - ``clock_path`` bench: duty error of clk and clkb with the duty loop closed, every corner.
+     - built, without mismatch seeds yet
    * - R10
      - cml_to_cmos offset after the delay line's slowed edge becomes duty error, and sizing it for 2 ps fights the delay line's range.
      - high
      - A limiting buffer follows each delay stage, and cml_to_cmos sits inside the duty loop.
      - The same ``clock_path`` bench.
-     - built (typical run, no mismatch seeds yet)
+     - built, without mismatch seeds yet
    * - R11
      - In-step aggressors put ±15 mV on the victim's crossings, 8.6 to 11 ps of jitter. la_stage 1 with its detector load reaches 13 to 15 GHz. The eye width at ss comes out at 0.47 to 0.51 UI.
      - high
@@ -86,11 +86,11 @@ Findings
      - At ff the clock path's unmatched delay falls by about 16 ps while the delay line's range shrinks to about 36 ps, so the eye centre needs code 16.5. A margin scan that sees only codes 9 to 15 centres at code 12, 0.17 UI early against the 0.15 UI limit.
      - high
      - A TX launch offset selectable in coarse steps of about 12 ps, trained together with the phase code. The code range is recomputed with each corner's own step and delay.
-     - ``delay_line`` bench at ff for the range; row ``sampling_offset`` at ff.
-     - not yet built
+     - ``lane`` bench at ff, whose clock edge lands 0.36 UI before the eye centre at code 8; row ``sampling_offset`` at ff once training exists.
+     - case shown, fix not yet built
    * - S2
      - Idle or constant data (0xFFFF words for 1 µs, or the line held at vdd) refreshes only one peak. The loop reads the growing peak difference as offset and drives the corrector to its 40 mV limit, so isolated bits are lost for about 50 ns when data resumes.
      - high
      - The logic holds the loop after a few words without transitions and refreshes a long hold with PRBS words.
-     - Idle-then-data case in the logic bench.
-     - not yet built
+     - ``idle_line`` bench (the loop leaves its null at 0.73 mV/ns with the line at ``vdd``); idle-then-data case in the logic bench.
+     - case shown, fix not yet built

@@ -80,3 +80,10 @@ Sampling instant moves with the corner
 At the fixed delay code 8 the lane samples at the eye's centre at tt, 0.34 UI off it at ss (18 wrong bits in 127) and 0.36 UI early at ff (no errors). The clock path's delay that the data path lacks (delay line at code 0, cml_to_cmos, clock_buffer) is 80 ps at tt, 108 ps at ss and 62 ps at ff from pad to clock pin, a wider spread than the ±16 ps that the plan assumed.
 
 State: open. The margin scan of the training logic sets the code at each corner. At ff the centre needs about 5 ps more than code 15 gives, so the TX launch offset must also be selectable.
+
+Clock faded along the delay line at ss with doubled wires
+---------------------------------------------------------
+
+In a whole sign-off run the lane at ss with every wire load doubled lost its clock: ``clk`` sat at ``vdd`` and ``clkb`` at 0 V while the clock pad still toggled. The lane starts the duty loop from zero correction, so the pad sits above ``vref`` about 58% of the time at ss. Each delay stage with 4-fin pairs had a gain of 1.24 at DC but 0.98 at 8 GHz there, and the last stage, which also drove the wire and the converter, only 0.73. The 8 GHz swing shrank along the line while the duty error grew, until the cross-coupled pair of cml_to_cmos latched.
+
+Fix: 8-fin input pairs in all six stages (1.36 at 8 GHz), a separate output buffer for the wire and the converter, and bit capacitors retrimmed to 0.265, 0.432, 0.778 and 1.47 fF. The clock now reaches both samplers at tt, ss and ff with single and doubled wires at code 8, and the ``clock_path`` bench at ss with doubled wires gives 0.09 ps of duty error. At code 15 the clock still stops at ss with doubled wires when the duty loop starts from zero, which is listed as open.

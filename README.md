@@ -24,13 +24,17 @@ Every figure below is from the transistor schematics in ngspice, from the run na
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, both aggressors switching | 0 | 0 | | | `lane` bench, schematic |
-| bits compared | ≥ 127 | 127 | | | `lane` bench, schematic |
-| eye height at the sampler input | ≥ 80 mV at ss | 609 mV | | | `lane` bench, schematic |
-| eye width at the sampler input | ≥ 0.5 UI at ss | 0.84 UI | | | `lane` bench, schematic |
-| energy, driver through samplers with the clock path | ≤ 1.0 pJ/bit at tt | 0.52 pJ/bit | | | `lane` bench, schematic |
-| eye closed by the aggressors at tap 1 (stretch) | ≤ 25% at tt | 11.2% | | | `lane` bench, schematic |
-| victim channel loss at 8 GHz, pads excluded | 5.0 to 5.5 dB | 5.25 dB | | | `model` bench, ngspice AC of the channel netlist |
+| PRBS7 bit errors in 127 bits, both aggressors switching | 0 | 0 | 18 (open) | 0 | `lane` bench |
+| eye height at the sampler input | ≥ 80 mV at ss | 609 mV | 415 mV | 659 mV | `lane` bench |
+| eye width at the sampler input | ≥ 0.5 UI at ss | 0.83 UI | 0.77 UI | 0.85 UI | `lane` bench |
+| energy, driver through samplers with the clock path | ≤ 1.0 pJ/bit at tt | 0.53 pJ/bit | 0.38 | 0.72 | `lane` bench |
+| eye closed by the aggressors at tap 1 (stretch) | ≤ 25% at tt | 12.3% | 19.9% | 5.9% | `lane` bench |
+| victim channel loss at 8 GHz, pads excluded | 5.0 to 5.5 dB | 5.25 dB | | | `model` bench, ngspice AC |
+| sat[1], sat[2] at the nominal input | 0, 1 | 0, 1 | 0, 1 | 0, 1 | `saturation` bench |
+| delay line range over 15 steps | ≥ 46.9 ps at tt | 47.3 ps | 54.9 ps | 36.9 ps | `delay_line` bench |
+| clk duty error, duty loop closed | ≤ 1 ps | 0.67 ps | 0.55 ps | 0.64 ps | `clock_path` bench |
+
+All figures are from one whole sign-off run, `signoff run signoff/isspeak.toml`. At ss the lane's fixed delay code 8 samples 0.34 UI from the eye's centre, which the training logic will correct once it exists.
 
 The rows not met yet, with their reasons, are listed in `signoff/pending`, which CI prints.
 
