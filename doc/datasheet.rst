@@ -49,19 +49,19 @@ The lane bench drives 127 PRBS7 bits after 32 warm-up bits through the package c
 
 Figures from the ``lane`` bench of a whole sign-off run (``signoff run signoff/isspeak.toml``), schematic:
 
-=========================================== ============== ======= ======= =======
-Figure                                      Limit          tt      ss      ff
-=========================================== ============== ======= ======= =======
-bit errors in 127 bits                      0              0       18      0
-eye height at the sampler input             ≥ 80 mV at ss  609 mV  415 mV  659 mV
-eye width at the sampler input              ≥ 0.5 UI at ss 0.83 UI 0.77 UI 0.85 UI
-eye height at tap 1                                        220 mV  144 mV  286 mV
-energy, driver through samplers             ≤ 1.0 pJ/bit   0.53    0.38    0.72
-eye closed by the aggressors at tap 1       ≤ 25% (stretch) 12.3%  19.9%   5.9%
-clock edge against the eye centre                          0.00 UI −0.66 UI −0.36 UI
-=========================================== ============== ======= ======= =======
+=========================================== ================ ======= ======= =======
+Figure                                      Limit            tt      ss      ff
+=========================================== ================ ======= ======= =======
+bit errors in 127 bits                      0                0       30      0
+eye height at the sampler input             ≥ 80 mV at ss    608 mV  413 mV  659 mV
+eye width at the sampler input              ≥ 0.5 UI at ss   0.83 UI 0.77 UI 0.85 UI
+eye height at tap 1                                          220 mV  144 mV  286 mV
+energy, driver through samplers (pJ/bit)    ≤ 1.0 at tt      0.53    0.39    0.72
+eye closed by the aggressors at tap 1       ≤ 25% (stretch)  12.3%   19.9%   6.0%
+clock edge against the eye centre                            −0.01 UI −0.47 UI −0.35 UI
+=========================================== ================ ======= ======= =======
 
-At ss the fixed delay code 8 places the sampling instant 0.34 UI from the eye's centre (the figure of −0.66 UI is the same offset counted from the previous bit), outside the 0.77 UI eye, and 18 bits are wrong. The clock path gains 28 ps of delay from tt to ss, while the data path gains less. The training logic's margin scan is what sets the code at each corner, and until it exists the every-corner PRBS row stays open. At ff the clock arrives 0.36 UI early at code 8 and no code of the line reaches the eye's centre (see Clock path).
+At ss the fixed delay code 8 places the sampling instant 0.47 UI from the eye's centre, at its edge, and 30 bits are wrong. The clock path gains 27 ps of delay from tt to ss (``clock_path`` bench, pad to clock pin at code 0), while the data path gains less. The training logic's margin scan is what sets the code at each corner, and until it exists the every-corner PRBS row stays open. At ff the clock arrives 0.35 UI early at code 8 and no code of the line reaches the eye's centre (see Training).
 
 .. image:: plots/eye_tt.png
 
@@ -70,7 +70,7 @@ Energy counts every supply of the victim's data and clock paths: the victim's dr
 Doubled wire loads
 ------------------
 
-With every wire load doubled, the ``lane`` bench at tt (``signoff sim signoff/isspeak.toml lane --corner tt``, which also ran the doubled-wire point) gave a 590 mV, 0.82 UI eye at the sampler input and 12.4% closure at tap 1, but 10 wrong bits, because the clock path slows by about 0.41 UI more than the data path at the fixed code 8. At ss with doubled wires the clock receiver stopped toggling in the whole sign-off run, so the stretch rows of eye height and width with doubled wires printed no value. How the residual offset moves needs the offset bench, which is not built yet.
+With every wire load doubled at ss, the ``lane`` bench of the same sign-off run gave a 397 mV, 0.77 UI eye at the sampler input (413 mV and 0.77 UI with single loads), 20.1% closure at tap 1 and no wrong bits, because the doubled loads happened to move the clock edge to 0.25 UI before the eye's centre. How the residual offset moves needs the offset bench, which is not built yet.
 
 Transmitter and channel
 -----------------------
@@ -118,14 +118,14 @@ Clock path
 =========================================== ======= ======= ======= =====================================
 Figure                                      tt      ss      ff      Run
 =========================================== ======= ======= ======= =====================================
-delay line range over 15 steps              47.3 ps 54.9 ps 36.9 ps ``delay_line`` bench, whole sign-off run
-largest step                                4.0 ps  5.1 ps  2.8 ps  same run
-duty error of clk with the duty loop closed 0.67 ps 0.55 ps 0.64 ps ``clock_path`` bench, whole sign-off run
-duty error of clkb                          0.67 ps 0.55 ps 0.64 ps same run
+delay line range over 15 steps              47.6 ps 57.9 ps 37.2 ps ``delay_line`` bench, whole sign-off run
+largest step                                4.0 ps  5.4 ps  3.0 ps  same run
+duty error of clk with the duty loop closed 0.65 ps 0.62 ps 0.59 ps ``clock_path`` bench, whole sign-off run
+duty error of clkb                          0.65 ps 0.62 ps 0.59 ps same run
 StrongARM resolve time at ±10 mV            13.3 ps                 ``strongarm`` bench, ``signoff sim`` at tt
 =========================================== ======= ======= ======= =====================================
 
-The line is six equal limiting stages, and each code bit switches a capacitor on both outputs of every stage. It is monotonic at every corner. The clock_path bench presets the duty integrator and searches for its rest point instead of settling it from clear, and it runs without mismatch seeds.
+The line is six equal limiting stages and an output buffer, and each code bit switches a capacitor on both outputs of every stage. The clock path draws 1.21 mW at tt from pad to clock pins (``clock_path`` bench). It is monotonic at every corner. The clock_path bench presets the duty integrator and searches for its rest point instead of settling it from clear, and it runs without mismatch seeds.
 
 Training
 --------

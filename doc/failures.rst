@@ -77,7 +77,7 @@ Fix: the lane bench finds the data loop's operating point without the comparator
 Sampling instant moves with the corner
 --------------------------------------
 
-At the fixed delay code 8 the lane samples at the eye's centre at tt, 0.34 UI off it at ss (18 wrong bits in 127) and 0.36 UI early at ff (no errors). The clock path's delay that the data path lacks (delay line at code 0, cml_to_cmos, clock_buffer) is 80 ps at tt, 108 ps at ss and 62 ps at ff from pad to clock pin, a wider spread than the ±16 ps that the plan assumed.
+At the fixed delay code 8 the lane samples at the eye's centre at tt, 0.47 UI off it at ss (30 wrong bits in 127) and 0.35 UI early at ff (no errors). The clock path's delay from pad to clock pin at code 0 is 80 ps at tt, 107 ps at ss and 64 ps at ff, and most of it (delay line, cml_to_cmos, clock_buffer) has no counterpart in the data path, a wider spread than the ±16 ps that the plan assumed.
 
 State: open. The margin scan of the training logic sets the code at each corner. At ff the centre needs about 5 ps more than code 15 gives, so the TX launch offset must also be selectable.
 

@@ -24,17 +24,19 @@ Every figure below is from the transistor schematics in ngspice, from the run na
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors in 127 bits, both aggressors switching | 0 | 0 | 18 (open) | 0 | `lane` bench |
-| eye height at the sampler input | ≥ 80 mV at ss | 609 mV | 415 mV | 659 mV | `lane` bench |
+| PRBS7 bit errors in 127 bits, both aggressors switching | 0 | 0 | 30 (open) | 0 | `lane` bench |
+| eye height at the sampler input | ≥ 80 mV at ss | 608 mV | 413 mV | 659 mV | `lane` bench |
 | eye width at the sampler input | ≥ 0.5 UI at ss | 0.83 UI | 0.77 UI | 0.85 UI | `lane` bench |
-| energy, driver through samplers with the clock path | ≤ 1.0 pJ/bit at tt | 0.53 pJ/bit | 0.38 | 0.72 | `lane` bench |
-| eye closed by the aggressors at tap 1 (stretch) | ≤ 25% at tt | 12.3% | 19.9% | 5.9% | `lane` bench |
+| energy, driver through samplers with the clock path | ≤ 1.0 pJ/bit at tt | 0.53 pJ/bit | 0.39 | 0.72 | `lane` bench |
+| eye closed by the aggressors at tap 1 (stretch) | ≤ 25% at tt | 12.3% | 19.9% | 6.0% | `lane` bench |
 | victim channel loss at 8 GHz, pads excluded | 5.0 to 5.5 dB | 5.25 dB | | | `model` bench, ngspice AC |
 | sat[1], sat[2] at the nominal input | 0, 1 | 0, 1 | 0, 1 | 0, 1 | `saturation` bench |
-| delay line range over 15 steps | ≥ 46.9 ps at tt | 47.3 ps | 54.9 ps | 36.9 ps | `delay_line` bench |
-| clk duty error, duty loop closed | ≤ 1 ps | 0.67 ps | 0.55 ps | 0.64 ps | `clock_path` bench |
+| delay line range over 15 steps | ≥ 46.9 ps at tt | 47.6 ps | 57.9 ps | 37.2 ps | `delay_line` bench |
+| clk duty error, duty loop closed | ≤ 1 ps | 0.65 ps | 0.62 ps | 0.59 ps | `clock_path` bench |
 
-All figures are from one whole sign-off run, `signoff run signoff/isspeak.toml`. At ss the lane's fixed delay code 8 samples 0.34 UI from the eye's centre, which the training logic will correct once it exists.
+All figures are from one whole sign-off run, `signoff run signoff/isspeak.toml`, made by `.ci/run` on a clean clone (17 minutes on 8 cores). At ss the lane's fixed delay code 8 puts the sampling instant 0.47 UI from the eye's centre, which the training logic will correct once it exists.
+
+![Sampler-input eye at tt, lane bench, schematic](doc/plots/eye_tt.png)
 
 The rows not met yet, with their reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -50,7 +52,7 @@ Run every test and the whole sign-off, as CI does:
 
     make test
 
-`make lane` prints the lane's figures and leaves its decks, logs and waveforms under `build/signoff/isspeak.sim.lane/`. One lane run at tt takes about 12 minutes and 24 CPU-minutes, because it simulates the operating point and then two transients (aggressors switching and quiet).
+`make lane` prints the lane's figures and leaves its decks, logs and waveforms under `build/signoff/isspeak.sim.lane/`. One lane run at tt takes about 12 minutes and 25 CPU-minutes, because it simulates the operating point and then two transients (aggressors switching and quiet).
 
 Until the training logic and the real-number model exist, the lane runs at tap 1, delay code 8 and ladder code 8, and the data integrator starts from the loop's own operating point (a `.op` of the closed loop with the pad at its mid-level). The loop stays closed during the transient.
 
