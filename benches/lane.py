@@ -17,8 +17,8 @@ from isspeak import bits, deck, energy, eye, wave  # noqa: E402
 CLOCK_OFFSET = 9e-12
 
 # The training logic and the real-number model do not drive this bench yet, so the lane runs at
-# tap 1, delay code 8 and ladder code 8, and each integrator starts from its loop's own operating
-# point with the pads at their mid-level.
+# tap 1, delay code 8 and ladder code 8. The data integrator starts from its loop's own operating
+# point with the pad at its mid-level, and the clock's duty integrator from zero correction.
 
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
                      r"Timestep too small|no such command|is not a valid|^Undefined parameter|Unable to open|"
@@ -34,8 +34,9 @@ def start(folder, name, text):
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     (run / "deck.sp").write_text(text)
-    log = open(run / "run.log", "w")
-    return run, subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    with open(run / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    return run, process
 
 
 def finish(run, process):
