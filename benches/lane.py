@@ -5,12 +5,12 @@ import json
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from isspeak import bits, deck, energy, eye, wave  # noqa: E402
+from isspeak.spice import finish, start  # noqa: E402
 
 # Launch the forwarded clock 9 ps after the data, so the clock edges at the samplers fall on the
 # eye centre at delay code 8 at tt.
@@ -20,33 +20,8 @@ CLOCK_OFFSET = 9e-12
 # tap 1, delay code 8 and ladder code 8. The data integrator starts from its loop's own operating
 # point with the pad at its mid-level, and the clock's duty integrator from zero correction.
 
-FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
-                     r"Timestep too small|no such command|is not a valid|^Undefined parameter|Unable to open|"
-                     r"^Too (few|many) parameters|could not find|unknown subckt", re.M | re.I)
-
-
 def say(text):
     print(f"lane: {text}", flush=True)
-
-
-def start(folder, name, text):
-    """Write a deck into its own folder and start ngspice on it."""
-    run = folder / name
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "deck.sp").write_text(text)
-    with open(run / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-    return run, process
-
-
-def finish(run, process):
-    """Wait for a run and fail on a non-zero exit or any error line in its log."""
-    code = process.wait()
-    text = (run / "run.log").read_text(errors="replace")
-    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-    if code != 0 or failures:
-        raise RuntimeError(f"{run.name}: exit {code}, {failures[:5]}")
-    return text
 
 
 def read_presets(text, nodes):

@@ -1,0 +1,72 @@
+"""ngspice runs."""
+
+import re
+import subprocess
+from pathlib import Path
+
+# Lines of an ngspice log that void a run. ngspice can abort on a small time step and still exit 0,
+# so the log is read as well as the exit code.
+FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
+                     r"Timestep too small|no such command|is not a valid|^Undefined parameter|Unable to open|"
+                     r"^Too (few|many) parameters|could not find|unknown subckt", re.M | re.I)
+
+
+def start(folder, name, text):
+    """Write a deck into folder/name and start ngspice on it; return (run folder, process)."""
+    run = Path(folder) / name
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "deck.sp").write_text(text)
+    with open(run / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    return run, process
+
+
+def failures(text):
+    """Return the log lines that void a run."""
+    return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+
+
+def finish(run, process):
+    """Wait for a run and return its log; raise on a non-zero exit or any failure line."""
+    code = process.wait()
+    log = Path(run) / "run.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    bad = failures(text)
+    if code != 0 or bad:
+        raise RuntimeError(f"{Path(run).name}: exit {code}, {bad[:5]}")
+    return text
+
+
+def run(folder, name, text):
+    """Run one deck to its end and return its log."""
+    return finish(*start(folder, name, text))
+
+
+def run_all(folder, decks, workers=2):
+    """Run named decks, at most workers at a time, and return their logs by name."""
+    pending = list(decks.items())
+    running, logs = [], {}
+    while pending or running:
+        while pending and len(running) < workers:
+            name, text = pending.pop(0)
+            running.append((name, *start(folder, name, text)))
+        name, run_folder, process = running.pop(0)
+        logs[name] = finish(run_folder, process)
+    return logs
+
+
+def figures(text, names):
+    """Read 'name = number' lines of a log; raise on a missing, repeated or non-finite figure."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.M)
+        if len(found) != 1:
+            raise ValueError(f"{name}: {len(found)} values in the log")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise ValueError(f"{name}: unparsed value {found[0]!r}") from None
+        if value != value or value in (float("inf"), float("-inf")):
+            raise ValueError(f"{name}: {value}")
+        values[name] = value
+    return values
