@@ -86,14 +86,14 @@ def write(path, values):
 
 
 def read(path):
-    """Read a parameter file back; raise on a missing file, an unparsed line or a missing value."""
+    """Read a parameter file back, skipping # lines; raise on a missing file, an unparsed line or a missing value."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such parameter file")
     values = {name: [None] * count for name, (count, _, _) in NAMES.items()}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("#"):
             continue
         if len(words) != 3 or words[0] not in NAMES:
             raise ValueError(f"{path}:{number}: unparsed line {line[:80]!r}")
