@@ -1,0 +1,194 @@
+// isspeak training logic
+
+module isspeak_logic (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        reg_write,
+    input  logic [5:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata,
+    output logic [15:0] tx_word,
+    input  logic [15:0] rx_word,
+    input  logic [4:1]  sat,
+    output logic [1:0]  tap,
+    output logic        clear,
+    output logic        hold,
+    output logic [1:0]  launch_code,
+    output logic [3:0]  phase_code,
+    output logic [3:0]  offset_code,
+    output logic        bit_order,
+    output logic        trained,
+    output logic        failed,
+    output logic        reacquire
+);
+
+    logic        start;
+    logic        clear_status;
+    logic        clear_errors;
+    logic [15:0] settle_cycles;
+    logic [15:0] reacquire_cycles;
+    logic [15:0] clear_cycles;
+    logic [5:0]  lock_words;
+    logic [7:0]  lock_timeout;
+    logic [7:0]  dwell_words;
+    logic [15:0] watchdog_limit;
+    logic [7:0]  refresh_words;
+    logic [15:0] max_hold;
+    logic [6:0]  map_index;
+    logic [4:0]  map_data;
+
+    logic [4:1]  sat_sync;
+    logic        locked;
+    logic        word_error;
+    logic [15:0] error_count;
+    logic        checker_restart;
+
+    logic        scan_enable;
+    logic        scan_done;
+    logic        scan_no_eye;
+    logic        scan_hold;
+    logic [3:0]  scan_offset;
+    logic [1:0]  scan_launch;
+    logic [3:0]  scan_phase;
+    logic        scan_order;
+    logic        centre_order;
+    logic [1:0]  centre_launch;
+    logic [3:0]  centre_phase;
+    logic [4:0]  best_count;
+    logic [4:0]  run_length;
+
+    logic [1:0]  reason;
+    logic        busy;
+    logic [15:0] training_time;
+
+    // send PRBS at all times, in training and in answer to a re-acquire request
+    prbs_generator generator (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .word  (tx_word)
+    );
+
+    prbs_checker rx_checker (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .word        (rx_word),
+        .restart     (checker_restart),
+        .clear_count (clear_errors),
+        .lock_words  (lock_words),
+        .locked      (locked),
+        .word_error  (word_error),
+        .error_count (error_count)
+    );
+
+    synchronizer #(.WIDTH(4)) sat_synchronizer (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .in    (sat),
+        .out   (sat_sync)
+    );
+
+    margin_scan scan (
+        .clk              (clk),
+        .rst_n            (rst_n),
+        .enable           (scan_enable),
+        .reacquire_cycles (reacquire_cycles),
+        .lock_timeout     (lock_timeout),
+        .dwell_words      (dwell_words),
+        .locked           (locked),
+        .word_error       (word_error),
+        .map_index        (map_index),
+        .map_data         (map_data),
+        .checker_restart  (checker_restart),
+        .hold             (scan_hold),
+        .offset_code      (scan_offset),
+        .launch_code      (scan_launch),
+        .phase_code       (scan_phase),
+        .bit_order        (scan_order),
+        .done             (scan_done),
+        .no_eye           (scan_no_eye),
+        .centre_order     (centre_order),
+        .centre_launch    (centre_launch),
+        .centre_phase     (centre_phase),
+        .best_count       (best_count),
+        .run_length       (run_length)
+    );
+
+    tap_sequencer sequencer (
+        .clk              (clk),
+        .rst_n            (rst_n),
+        .start            (start),
+        .clear_status     (clear_status),
+        .sat              (sat_sync),
+        .rx_word          (rx_word),
+        .clear_cycles     (clear_cycles),
+        .settle_cycles    (settle_cycles),
+        .reacquire_cycles (reacquire_cycles),
+        .watchdog_limit   (watchdog_limit),
+        .refresh_words    (refresh_words),
+        .max_hold         (max_hold),
+        .scan_enable      (scan_enable),
+        .scan_done        (scan_done),
+        .scan_no_eye      (scan_no_eye),
+        .scan_hold        (scan_hold),
+        .scan_offset      (scan_offset),
+        .scan_launch      (scan_launch),
+        .scan_phase       (scan_phase),
+        .scan_order       (scan_order),
+        .centre_order     (centre_order),
+        .centre_launch    (centre_launch),
+        .centre_phase     (centre_phase),
+        .tap              (tap),
+        .clear            (clear),
+        .hold             (hold),
+        .launch_code      (launch_code),
+        .phase_code       (phase_code),
+        .offset_code      (offset_code),
+        .bit_order        (bit_order),
+        .trained          (trained),
+        .failed           (failed),
+        .reason           (reason),
+        .reacquire        (reacquire),
+        .busy             (busy),
+        .training_time    (training_time)
+    );
+
+    registers register_block (
+        .clk              (clk),
+        .rst_n            (rst_n),
+        .reg_write        (reg_write),
+        .reg_addr         (reg_addr),
+        .reg_wdata        (reg_wdata),
+        .reg_rdata        (reg_rdata),
+        .start            (start),
+        .clear_status     (clear_status),
+        .clear_errors     (clear_errors),
+        .settle_cycles    (settle_cycles),
+        .reacquire_cycles (reacquire_cycles),
+        .clear_cycles     (clear_cycles),
+        .lock_words       (lock_words),
+        .lock_timeout     (lock_timeout),
+        .dwell_words      (dwell_words),
+        .watchdog_limit   (watchdog_limit),
+        .refresh_words    (refresh_words),
+        .max_hold         (max_hold),
+        .map_index        (map_index),
+        .trained          (trained),
+        .failed           (failed),
+        .reason           (reason),
+        .reacquire        (reacquire),
+        .busy             (busy),
+        .locked           (locked),
+        .hold             (hold),
+        .tap              (tap),
+        .launch_code      (launch_code),
+        .phase_code       (phase_code),
+        .offset_code      (offset_code),
+        .bit_order        (bit_order),
+        .error_count      (error_count),
+        .map_data         (map_data),
+        .training_time    (training_time),
+        .best_count       (best_count),
+        .run_length       (run_length)
+    );
+
+endmodule

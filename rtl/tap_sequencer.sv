@@ -1,0 +1,286 @@
+// Training sequencer and activity hold
+
+module tap_sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        clear_status,
+    input  logic [4:1]  sat,
+    input  logic [15:0] rx_word,
+    input  logic [15:0] clear_cycles,
+    input  logic [15:0] settle_cycles,
+    input  logic [15:0] reacquire_cycles,
+    input  logic [15:0] watchdog_limit,
+    input  logic [7:0]  refresh_words,
+    input  logic [15:0] max_hold,
+    output logic        scan_enable,
+    input  logic        scan_done,
+    input  logic        scan_no_eye,
+    input  logic        scan_hold,
+    input  logic [3:0]  scan_offset,
+    input  logic [1:0]  scan_launch,
+    input  logic [3:0]  scan_phase,
+    input  logic        scan_order,
+    input  logic        centre_order,
+    input  logic [1:0]  centre_launch,
+    input  logic [3:0]  centre_phase,
+    output logic [1:0]  tap,
+    output logic        clear,
+    output logic        hold,
+    output logic [1:0]  launch_code,
+    output logic [3:0]  phase_code,
+    output logic [3:0]  offset_code,
+    output logic        bit_order,
+    output logic        trained,
+    output logic        failed,
+    output logic [1:0]  reason,
+    output logic        reacquire,
+    output logic        busy,
+    output logic [15:0] training_time
+);
+
+    localparam logic [1:0] SATURATED = 2'd1;
+    localparam logic [1:0] NO_EYE    = 2'd2;
+    localparam logic [1:0] WATCHDOG  = 2'd3;
+
+    typedef enum logic [3:0] {
+        POWER_CLEAR, IDLE, CLEAR, SETTLE, JUDGE, SETTLE_TAP, JUDGE_TAP, SCAN, FINAL, TRAINED, FAILED
+    } state_t;
+
+    state_t      state;
+    logic [15:0] count;
+    logic        loop_hold;
+    logic [21:0] elapsed;
+    logic        gate;
+    logic [7:0]  active_words;
+    logic [15:0] hold_cycles;
+
+    logic        settled;
+    logic [1:0]  last_clear;
+    logic        tap_saturated;
+    logic        idle_word;
+    logic        timed_out;
+
+    assign busy          = state == CLEAR || state == SETTLE || state == JUDGE || state == SETTLE_TAP ||
+                           state == JUDGE_TAP || state == SCAN || state == FINAL;
+    assign hold          = state == TRAINED ? gate : loop_hold;
+    assign scan_enable   = state == SCAN;
+    assign training_time = elapsed[21:6];
+
+    // pick the highest tap whose stage and all stages before it are unsaturated
+    assign last_clear = sat[2] ? 2'd0 :
+                        sat[3] ? 2'd1 :
+                        sat[4] ? 2'd2 : 2'd3;
+
+    // read the selected tap and every tap before it
+    assign tap_saturated = sat[1] || (tap >= 2'd1 && sat[2]) || (tap >= 2'd2 && sat[3]) ||
+                           (tap == 2'd3 && sat[4]);
+
+    assign settled   = count >= settle_cycles;
+    assign idle_word = rx_word == 16'h0000 || rx_word == 16'hffff;
+
+    // time the training and stop it at the watchdog
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            elapsed   <= '0;
+            timed_out <= 1'b0;
+        end else if (start) begin
+            elapsed   <= '0;
+            timed_out <= 1'b0;
+        end else begin
+            if (busy && elapsed != '1)
+                elapsed <= elapsed + 22'd1;
+            timed_out <= busy && elapsed[21:6] >= watchdog_limit;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= POWER_CLEAR;
+            count       <= '0;
+            tap         <= 2'd0;
+            clear       <= 1'b1;
+            loop_hold   <= 1'b0;
+            launch_code <= 2'd1;
+            phase_code  <= 4'd8;
+            offset_code <= 4'd8;
+            bit_order   <= 1'b0;
+            trained     <= 1'b0;
+            failed      <= 1'b0;
+            reason      <= 2'd0;
+        end else if (start) begin
+            state       <= CLEAR;
+            count       <= '0;
+            tap         <= 2'd0;
+            clear       <= 1'b1;
+            loop_hold   <= 1'b0;
+            launch_code <= 2'd1;
+            phase_code  <= 4'd8;
+            offset_code <= 4'd8;
+            bit_order   <= 1'b0;
+            trained     <= 1'b0;
+            failed      <= 1'b0;
+            reason      <= 2'd0;
+        end else if (timed_out && busy) begin
+            state  <= FAILED;
+            failed <= 1'b1;
+            reason <= WATCHDOG;
+        end else begin
+            case (state)
+                // clear the integrator once after reset
+                POWER_CLEAR: begin
+                    count <= count + 16'd1;
+                    if (count >= clear_cycles) begin
+                        state <= IDLE;
+                        clear <= 1'b0;
+                    end
+                end
+
+                IDLE: ;
+
+                // clear the integrator with the loop closed on tap 1
+                CLEAR: begin
+                    count <= count + 16'd1;
+                    if (count >= clear_cycles) begin
+                        state <= SETTLE;
+                        count <= '0;
+                        clear <= 1'b0;
+                    end
+                end
+
+                // let the loop remove the offset before saturation is judged
+                SETTLE: begin
+                    count <= count + 16'd1;
+                    if (settled)
+                        state <= JUDGE;
+                end
+
+                // fail if tap 1 is still saturated, else move to the last unsaturated tap
+                JUDGE: begin
+                    count <= '0;
+                    if (sat[1]) begin
+                        state  <= FAILED;
+                        failed <= 1'b1;
+                        reason <= SATURATED;
+                    end else if (last_clear == 2'd0) begin
+                        state <= SCAN;
+                    end else begin
+                        state <= SETTLE_TAP;
+                        tap   <= last_clear;
+                    end
+                end
+
+                // let the loop settle on the new tap
+                SETTLE_TAP: begin
+                    count <= count + 16'd1;
+                    if (settled)
+                        state <= JUDGE_TAP;
+                end
+
+                // fall back one tap while the selected one reads saturated
+                JUDGE_TAP: begin
+                    count <= '0;
+                    if (!tap_saturated) begin
+                        state <= SCAN;
+                    end else if (tap == 2'd0) begin
+                        state  <= FAILED;
+                        failed <= 1'b1;
+                        reason <= SATURATED;
+                    end else begin
+                        state <= SETTLE_TAP;
+                        tap   <= tap - 2'd1;
+                    end
+                end
+
+                // follow the margin scan's codes until it ends
+                SCAN: begin
+                    loop_hold   <= scan_hold;
+                    offset_code <= scan_offset;
+                    launch_code <= scan_launch;
+                    phase_code  <= scan_phase;
+                    bit_order   <= scan_order;
+                    if (scan_done && scan_no_eye) begin
+                        state  <= FAILED;
+                        failed <= 1'b1;
+                        reason <= NO_EYE;
+                    end else if (scan_done) begin
+                        state <= FINAL;
+                    end
+                end
+
+                // re-acquire at the centre's codes
+                FINAL: begin
+                    count       <= count + 16'd1;
+                    loop_hold   <= 1'b0;
+                    offset_code <= 4'd8;
+                    launch_code <= centre_launch;
+                    phase_code  <= centre_phase;
+                    bit_order   <= centre_order;
+                    if (count >= reacquire_cycles) begin
+                        state   <= TRAINED;
+                        trained <= 1'b1;
+                    end
+                end
+
+                TRAINED: ;
+
+                // return to the first step's codes with the loop closed
+                FAILED: begin
+                    clear       <= 1'b0;
+                    tap         <= 2'd0;
+                    loop_hold   <= 1'b0;
+                    launch_code <= 2'd1;
+                    phase_code  <= 4'd8;
+                    offset_code <= 4'd8;
+                    bit_order   <= 1'b0;
+                    if (clear_status) begin
+                        state  <= IDLE;
+                        failed <= 1'b0;
+                        reason <= 2'd0;
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+    // hold the loop from the first word without a transition until enough busy words refresh it
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gate         <= 1'b0;
+            active_words <= '0;
+            hold_cycles  <= '0;
+            reacquire    <= 1'b0;
+        end else if (state != TRAINED || start) begin
+            gate         <= 1'b0;
+            active_words <= '0;
+            hold_cycles  <= '0;
+            reacquire    <= 1'b0;
+        end else begin
+            if (idle_word) begin
+                gate         <= 1'b1;
+                active_words <= '0;
+            end else if (gate) begin
+                if (active_words + 8'd1 >= refresh_words) begin
+                    gate         <= 1'b0;
+                    active_words <= '0;
+                end else begin
+                    active_words <= active_words + 8'd1;
+                end
+            end
+
+            // ask for a re-acquisition after a long hold, and drop the request once released
+            if (!gate) begin
+                hold_cycles <= '0;
+                reacquire   <= 1'b0;
+            end else begin
+                if (hold_cycles != '1)
+                    hold_cycles <= hold_cycles + 16'd1;
+                if (hold_cycles >= max_hold)
+                    reacquire <= 1'b1;
+            end
+        end
+    end
+
+endmodule

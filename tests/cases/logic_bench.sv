@@ -1,0 +1,144 @@
+// Training test bench of isspeak_logic around the loopback stub
+
+`timescale 1ns / 1ps
+
+module logic_bench;
+
+    localparam int TRAINING_LIMIT = 200000;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        reg_write = 1'b0;
+    logic [5:0]  reg_addr = 6'h00;
+    logic [15:0] reg_wdata = 16'h0000;
+    logic [15:0] reg_rdata;
+    logic [15:0] tx_word;
+    logic [15:0] rx_word;
+    logic [4:1]  sat;
+    logic [1:0]  tap;
+    logic        clear;
+    logic        hold;
+    logic [1:0]  launch_code;
+    logic [3:0]  phase_code;
+    logic [3:0]  offset_code;
+    logic        bit_order;
+    logic        trained;
+    logic        failed;
+    logic        reacquire;
+    logic [1:0]  mode = 2'd0;
+    logic        idle = 1'b0;
+
+    int          value;
+    int          cycles;
+    logic [15:0] word;
+
+    isspeak_logic dut (
+        .clk(clk), .rst_n(rst_n), .reg_write(reg_write), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+        .reg_rdata(reg_rdata), .tx_word(tx_word), .rx_word(rx_word), .sat(sat), .tap(tap),
+        .clear(clear), .hold(hold), .launch_code(launch_code), .phase_code(phase_code),
+        .offset_code(offset_code), .bit_order(bit_order), .trained(trained), .failed(failed),
+        .reacquire(reacquire)
+    );
+
+    loopback_stub stub (
+        .clk(clk), .rst_n(rst_n), .mode(mode), .idle(idle), .tx_word(tx_word), .tap(tap), .hold(hold),
+        .launch_code(launch_code), .phase_code(phase_code), .offset_code(offset_code),
+        .bit_order(bit_order), .rx_word(rx_word), .sat(sat)
+    );
+
+    always #0.5 clk = ~clk;
+
+    task automatic write(input logic [5:0] address, input logic [15:0] data);
+        @(negedge clk);
+        reg_write = 1'b1;
+        reg_addr  = address;
+        reg_wdata = data;
+        @(negedge clk);
+        reg_write = 1'b0;
+    endtask
+
+    task automatic read(input logic [5:0] address, output logic [15:0] data);
+        @(negedge clk);
+        reg_addr = address;
+        @(negedge clk);
+        data = reg_rdata;
+    endtask
+
+    // print one cycle of the activity hold, as the logic sees rx_word
+    task automatic activity(input int words, input logic send_idle);
+        for (int n = 0; n < words; n++) begin
+            idle = send_idle;
+            @(negedge clk);
+            $display("activity %0d %0d %0d", rx_word == 16'h0000 || rx_word == 16'hffff, hold, reacquire);
+        end
+    endtask
+
+    initial begin
+        if ($value$plusargs("mode=%d", value))
+            mode = 2'(value);
+        repeat (4) @(negedge clk);
+        rst_n = 1'b1;
+
+        // read the register defaults
+        for (int address = 0; address < 18; address++) begin
+            read(6'(address), word);
+            $display("register %0d %0d", address, word);
+        end
+
+        if ($value$plusargs("settle=%d", value))
+            write(6'h03, 16'(value));
+        if ($value$plusargs("watchdog=%d", value))
+            write(6'h09, 16'(value));
+
+        // train and wait for the result
+        write(6'h00, 16'h0001);
+        cycles = 0;
+        while (!trained && !failed && cycles < TRAINING_LIMIT) begin
+            @(negedge clk);
+            cycles++;
+        end
+        $display("result trained %0d failed %0d tap %0d launch %0d phase %0d order %0d offset %0d hold %0d cycles %0d",
+                 trained, failed, tap, launch_code, phase_code, bit_order, offset_code, hold, cycles);
+        read(6'h01, word);
+        $display("status %0d", word);
+        read(6'h0f, word);
+        $display("training_time %0d", word);
+        read(6'h10, word);
+        $display("scan_result %0d %0d", word[12:8], word[4:0]);
+
+        // read the pass map back
+        for (int index = 0; index < 128; index++) begin
+            write(6'h0d, 16'(index));
+            @(negedge clk);
+            read(6'h0e, word);
+            $display("map %0d %0d", index, word);
+        end
+
+        // gaps of one to three words, then a long idle stretch that asks for re-acquisition
+        if (trained) begin
+            write(6'h0b, 16'd200);
+            activity(10, 1'b0);
+            activity(1, 1'b1);
+            activity(10, 1'b0);
+            activity(2, 1'b1);
+            activity(10, 1'b0);
+            activity(3, 1'b1);
+            activity(2, 1'b0);
+            activity(1, 1'b1);
+            activity(10, 1'b0);
+            activity(1000, 1'b1);
+            activity(20, 1'b0);
+        end
+
+        // clear a failure
+        if (failed) begin
+            write(6'h00, 16'h0002);
+            read(6'h01, word);
+            $display("cleared failed %0d status %0d", failed, word);
+        end
+
+        $display("done");
+        $finish(0);
+    end
+
+endmodule
