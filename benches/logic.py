@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+"""Logic bench around the lane model."""
+
+import argparse
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from isspeak import model, parameters  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "ss", "ff")
+SAMPLING_LIMIT_UI = 0.15
+CORRECTION_LIMIT_MV = 1.0
+PHASE_RANGE = (3, 13)
+OFFSET_MV = 30.0
+
+
+def say(text):
+    print(f"logic: {text}", flush=True)
+
+
+def clean(figures):
+    """Reasons a run left a model range, empty when none did."""
+    names = ("input_range_errors", "pad_range_errors", "correction_clip_steps")
+    return [f"{name} {figures.get(name, 'missing')}" for name in names if figures.get(name) != 0]
+
+
+def crosstalk_peak_v(values):
+    """Largest rise of the victim pad above pad_one that the two aggressors can cause together."""
+    steps = parameters.STEPS_PER_UI
+    total = 0.0
+    for name in ("pulse_aggressor1_v", "pulse_aggressor2_v"):
+        pulse = values[name]
+        total += max(sum(max(0.0, level) for level in pulse[phase::steps]) for phase in range(steps))
+    return total
+
+
+def beyond_reach_mv(values):
+    """Pad offset beyond the correction's reach that leaves the eye closed at every ladder code.
+
+    The correction stops at corr_limit_v and the scan's ladder can move the threshold by its own
+    span, so the offset left over must exceed that span and half of the pad's half swing, more than
+    the inner eye that ISI leaves. The offset must also keep the input stage inside its table while
+    the integrator is cleared, at the aggressors' worst crosstalk, or the model would leave its
+    range instead.
+    """
+    reach = values["corr_limit_v"] * abs(values["corr_gain"])
+    ladder = max(abs(level - values["ref_v"][8]) for level in values["ref_v"])
+    half = (values["pad_one_v"] - values["pad_zero_v"]) / 2
+    offset = reach + ladder + 0.5 * half
+    room = max(values["input_in_v"]) - (values["pad_one_v"] - values["ref_v"][8]) - crosstalk_peak_v(values)
+    if offset > room:
+        raise ValueError(f"an offset of {offset * 1e3:.1f} mV beyond reach would leave the input stage's "
+                         f"table, which has room for {room * 1e3:.1f} mV")
+    return offset * 1e3
+
+
+def nominal(executable, params, folder):
+    result = model.train(executable, params, folder)
+    error = abs(result["sampling_instant_ui"] - result["eye_centre_ui"])
+    problems = clean(result["figures"])
+    if error > SAMPLING_LIMIT_UI:
+        problems.append(f"sampling instant {error:.3f} UI from the eye centre")
+    if not PHASE_RANGE[0] <= result["phase_code"] <= PHASE_RANGE[1]:
+        problems.append(f"phase code {result['phase_code']} outside {PHASE_RANGE}")
+    detail = (f"tap {result['tap']}, launch {result['launch_code']}, phase {result['phase_code']}, "
+              f"order {result['bit_order']}, instant {result['sampling_instant_ui']:.3f} UI against centre "
+              f"{result['eye_centre_ui']:.3f} UI, settle {result['settle_time_us']:.3f} us")
+    return problems, detail, result["figures"]
+
+
+def offset_case(executable, params, nominal_tap, folder):
+    figures = model.run_case(executable, params, folder, "offset", "train", offset_mv=OFFSET_MV, no_settle=1)
+    problems = clean(figures)
+    if figures["trained"] != 1:
+        problems.append("training failed")
+    if figures["first_tap"] != 1:
+        problems.append(f"first settle on tap {figures['first_tap']:g}, not tap 1")
+    if nominal_tap is not None and figures["tap"] != nominal_tap:
+        problems.append(f"ended on tap {figures['tap']:g}, nominal training picked tap {nominal_tap}")
+    return problems, f"{OFFSET_MV:g} mV, first tap {figures['first_tap']:g}, final tap {figures['tap']:g}", figures
+
+
+def reach_case(executable, params, folder):
+    offset = beyond_reach_mv(parameters.read(params))
+    figures = model.run_case(executable, params, folder, "reach", "train", offset_mv=offset, no_settle=1)
+    problems = [] if figures["input_range_errors"] == 0 else ["the input stage left its table"]
+    if figures["training_hung"] != 0:
+        problems.append("training neither ended nor failed")
+    if figures["failed"] != 1 or figures["trained"] != 0:
+        problems.append("the failure was not flagged")
+    detail = (f"{offset:.1f} mV, failed {figures['failed']:g} after {figures['training_cycles']:g} cycles, "
+              f"reason {figures['failure_reason']:g}")
+    return problems, detail, figures
+
+
+def idle_case(executable, params, folder):
+    figures = model.run_case(executable, params, folder, "idle", "idle")
+    problems = clean(figures)
+    if figures.get("alignment_found") != 1:
+        problems.append("received words never matched the sent ones")
+    if figures.get("data_word_errors", -1) != 0:
+        problems.append(f"{figures.get('data_word_errors')} wrong words outside idle")
+    if figures.get("idle_correction_error_mv", 1e9) > CORRECTION_LIMIT_MV:
+        problems.append(f"correction {figures.get('idle_correction_error_mv'):.3f} mV from its null")
+    detail = (f"wrong words {figures.get('data_word_errors', -1):g}, correction within "
+              f"{figures.get('idle_correction_error_mv', float('nan')):.3f} mV of its null")
+    return problems, detail, figures
+
+
+def hold_case(executable, params, folder):
+    figures = model.run_case(executable, params, folder, "hold", "hold")
+    problems = clean(figures)
+    limit = figures.get("hold_limit_cycles", 0)
+    raised = figures.get("reacquire_raised_cycle", 0)
+    if not limit <= raised <= limit + 16:
+        problems.append(f"re-acquire raised at cycle {raised:g} of a {limit:g}-cycle hold")
+    if figures.get("reacquire_cleared_cycle", 0) == 0:
+        problems.append("re-acquire request never dropped on data")
+    if abs(figures.get("hold_drift_mv", 1e9)) > CORRECTION_LIMIT_MV:
+        problems.append(f"held correction drifted {figures.get('hold_drift_mv'):.3f} mV before the request")
+    detail = (f"request at cycle {raised:g} of {limit:g}, drift {figures.get('hold_drift_mv', float('nan')):.4f} mV, "
+              f"dropped {figures.get('reacquire_cleared_cycle', 0):g} cycles after data")
+    return problems, detail, figures
+
+
+def scan_case(executable, params, folder):
+    figures = model.run_case(executable, params, folder, "scan", "scan")
+    problems = clean(figures)
+    if figures.get("scan_trained") != 1:
+        problems.append("training failed")
+    if figures.get("scan_rows_held", 0) < 16:
+        problems.append(f"only {figures.get('scan_rows_held', 0):g} scan rows held")
+    for name in ("scan_row_drift_mv", "scan_reacquire_error_mv"):
+        if figures.get(name, 1e9) > CORRECTION_LIMIT_MV:
+            problems.append(f"{name} {figures.get(name):.3f}")
+    detail = (f"{figures.get('scan_rows_held', 0):g} rows, drift {figures.get('scan_row_drift_mv', float('nan')):.4f} mV "
+              f"a row, re-acquired within {figures.get('scan_reacquire_error_mv', float('nan')):.4f} mV")
+    return problems, detail, figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", default=str(ROOT / "tests" / "cases"),
+                        help="folder that holds params_tt.txt, params_ss.txt and params_ff.txt")
+    arguments = parser.parse_args()
+    if "SIGNOFF_DIR" not in os.environ:
+        raise RuntimeError("SIGNOFF_DIR is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    params = {corner: Path(arguments.params).resolve() / f"params_{corner}.txt" for corner in CORNERS}
+    for path in params.values():
+        parameters.read(path)
+
+    started = time.process_time()
+    say("building the model, the logic and the harness")
+    executable = model.build(folder / "build")
+
+    # Each case: (name, function, arguments); a case that raises counts as failed.
+    cases = [(f"nominal_{corner}", nominal, (params[corner],)) for corner in CORNERS]
+    cases += [
+        ("reach_tt", reach_case, (params["tt"],)),
+        ("idle_tt", idle_case, (params["tt"],)),
+        ("hold_ss", hold_case, (params["ss"],)),
+        ("scan_ss", scan_case, (params["ss"],)),
+    ]
+    outcomes = {}
+
+    def attempt(name, function, extra):
+        try:
+            return name, function(executable, *extra, folder / name)
+        except Exception as error:  # a case that cannot finish is a failure and stays in the count
+            return name, ([f"{type(error).__name__}: {error}"], "did not finish", None)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for name, outcome in pool.map(lambda case: attempt(*case), cases):
+            outcomes[name] = outcome
+            say(f"case {name}: {'pass' if not outcome[0] else 'FAIL'} ({outcome[1]}"
+                f"{'; ' + '; '.join(outcome[0]) if outcome[0] else ''})")
+
+    # the offset case compares its final tap with the fast corner's nominal training
+    nominal_ff = outcomes["nominal_ff"][2]
+    name, outcome = attempt("offset_ff", offset_case, (params["ff"], int(nominal_ff["tap"]) if nominal_ff else None))
+    outcomes[name] = outcome
+    say(f"case {name}: {'pass' if not outcome[0] else 'FAIL'} ({outcome[1]}"
+        f"{'; ' + '; '.join(outcome[0]) if outcome[0] else ''})")
+
+    failures = sum(1 for problems, _, _ in outcomes.values() if problems)
+    flagged = 1 if not outcomes["reach_tt"][0] else 0
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = time.process_time() - started + children.ru_utime + children.ru_stime
+    print(f"failures = {failures}")
+    print(f"cases = {len(outcomes)}")
+    print(f"calibration_failures_flagged = {flagged}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:
+        print(f"logic: failed: {error}", file=sys.stderr)
+        sys.exit(1)

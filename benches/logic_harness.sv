@@ -1,0 +1,384 @@
+// Logic around the lane model
+
+`timescale 1ps / 1ps
+
+module logic_harness;
+  import model_parameters::magnitude;
+
+  localparam logic [5:0] CONTROL = 6'h00;
+  localparam logic [5:0] STATUS = 6'h01;
+  localparam logic [5:0] MAX_HOLD = 6'h0b;
+  localparam int TRAINING_LIMIT = 200000;
+  localparam int SETTLE_WINDOW = 4000;
+  localparam int SETTLE_TAIL = 500;
+
+  logic        clk = 0;
+  logic        rst_n = 1;
+  logic        reg_write = 0;
+  logic [5:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic [15:0] reg_rdata;
+  logic [15:0] tx_word;
+  logic [15:0] rx_word;
+  logic [4:1]  sat;
+  logic [1:0]  tap;
+  logic        clear, hold;
+  logic [1:0]  launch_code;
+  logic [3:0]  phase_code;
+  logic [3:0]  offset_code;
+  logic        bit_order;
+  logic        trained, failed, reacquire;
+
+  isspeak_logic dut (.*);
+
+  lane_model model (
+    .clk(clk), .tx_word(tx_word), .tap(tap), .clear(clear), .hold(hold), .launch_code(launch_code),
+    .phase_code(phase_code), .offset_code(offset_code), .bit_order(bit_order), .rx_word(rx_word), .sat(sat)
+  );
+
+  always #500 clk = ~clk;
+
+  // word streams for the harness's own check, one entry a cycle
+  logic [15:0] sent[$];
+  logic [15:0] received[$];
+  bit          sent_idle[$];
+  always @(negedge clk) begin
+    sent.push_back(model.sent_word);
+    sent_idle.push_back(model.victim_source == model.IDLE);
+    received.push_back(rx_word);
+  end
+
+  // training trace: a row on every change of the codes and every 256 cycles
+  int trace_handle = 0;
+  longint cycle = 0;
+  logic [15:0] last_codes = '1;
+  always @(negedge clk) begin
+    logic [15:0] codes;
+    codes = {failed, trained, hold, clear, offset_code, phase_code, launch_code, tap};
+    cycle++;
+    if (trace_handle != 0 && (codes != last_codes || cycle % 256 == 0))
+      $fwrite(trace_handle, "%.3f %.4f %0d %0d %0d %0d %0d %0d %0d %0d\n", cycle * 1e-3,
+              model.correction_pad_v * 1e3, tap + 1, launch_code, phase_code, offset_code, hold, clear, trained, failed);
+    last_codes = codes;
+  end
+
+  task automatic write_register(logic [5:0] address, logic [15:0] data);
+    @(negedge clk);
+    reg_write = 1;
+    reg_addr = address;
+    reg_wdata = data;
+    @(negedge clk);
+    reg_write = 0;
+  endtask
+
+  task automatic read_register(logic [5:0] address, output logic [15:0] data);
+    @(negedge clk);
+    reg_addr = address;
+    @(negedge clk);
+    @(negedge clk);
+    data = reg_rdata;
+  endtask
+
+  task automatic cycles(int count);
+    repeat (count) @(negedge clk);
+  endtask
+
+  // Mean correction referred to the pad over some cycles
+  task automatic null_level(int count, output real level);
+    real sum = 0.0;
+    repeat (count) begin
+      @(negedge clk);
+      sum += model.correction_pad_v;
+    end
+    level = sum / count;
+  endtask
+
+  // Start training and wait for its end; print how it went
+  task automatic train(output bit done);
+    int count = 0;
+    int first_tap = -1;
+    int tap_changes = 0;
+    logic [1:0] last_tap;
+    logic [15:0] status;
+
+    write_register(CONTROL, 16'h0001);
+    cycles(2);
+    last_tap = tap;
+    while (!trained && !failed && count < TRAINING_LIMIT) begin
+      @(negedge clk);
+      count++;
+      if (first_tap < 0 && !clear) first_tap = int'(tap) + 1;
+      if (tap != last_tap) tap_changes++;
+      last_tap = tap;
+    end
+    read_register(STATUS, status);
+    done = trained;
+    $display("training_cycles = %0d", count);
+    $display("training_hung = %0d", !trained && !failed);
+    $display("trained = %0d", trained);
+    $display("failed = %0d", failed);
+    $display("failure_reason = %0d", status[3:2]);
+    $display("first_tap = %0d", first_tap);
+    $display("tap_changes = %0d", tap_changes);
+    $display("tap = %0d", tap + 1);
+    $display("launch_code = %0d", launch_code);
+    $display("phase_code = %0d", phase_code);
+    $display("bit_order = %0d", bit_order);
+    $display("offset_code = %0d", offset_code);
+  endtask
+
+  // Lane's own patterns on all three lines with the loop running, sampler input and tap 1 dumped
+  task automatic lane_window(string pattern_path, string dump_path);
+    int words;
+    model.load_pattern(pattern_path);
+    words = (model.pattern_length[0] + 15) / 16 + 3;
+    @(negedge clk);
+    model.dump_handle = $fopen(dump_path, "w");
+    if (model.dump_handle == 0) $fatal(1, "harness: cannot write %s", dump_path);
+    $fwrite(model.dump_handle, "time tap1 sampler\n");
+    model.victim_source = model.PATTERN;
+    model.aggressor_source = model.AGGRESSORS_PATTERN;
+    @(posedge clk);
+    $display("pattern_start_s = %e", model.word * 128 * model.step_s);
+    cycles(words);
+    $fclose(model.dump_handle);
+    model.dump_handle = 0;
+    model.victim_source = model.FROM_LOGIC;
+    model.aggressor_source = model.AGGRESSORS_PRBS;
+  endtask
+
+  // A 10 mV step at the pad with the loop on the trained tap; time until it stays within 1 mV of its new null
+  task automatic settle_test();
+    real trace[SETTLE_WINDOW];
+    real start_level, final_level, share;
+    int last_out = -1;
+    int tau_cycle = -1;
+    int held = 0;
+
+    null_level(200, start_level);
+    model.offset_v += 10e-3;
+    for (int k = 0; k < SETTLE_WINDOW; k++) begin
+      @(negedge clk);
+      trace[k] = model.correction_pad_v;
+      held += hold;
+    end
+    final_level = 0.0;
+    for (int k = SETTLE_WINDOW - SETTLE_TAIL; k < SETTLE_WINDOW; k++) final_level += trace[k] / SETTLE_TAIL;
+    for (int k = 0; k < SETTLE_WINDOW; k++) begin
+      if (magnitude(trace[k] - final_level) > 1e-3) last_out = k;
+      share = (trace[k] - start_level) / (final_level - start_level);
+      if (tau_cycle < 0 && share >= 1.0 - $exp(-1.0)) tau_cycle = k;
+    end
+    model.offset_v -= 10e-3;
+    $display("settle_held_cycles = %0d", held);
+    $display("settle_shift_mv = %.4f", (final_level - start_level) * 1e3);
+    $display("settle_found = %0d", last_out < SETTLE_WINDOW - SETTLE_TAIL);
+    $display("settle_time_us = %.4f", (last_out + 1) * 1e-3);
+    $display("loop_tau_s = %e", (tau_cycle + 1) * 1e-9);
+  endtask
+
+  // Find the bit shift between sent and received streams over a window of data words
+  function automatic int alignment(int first, int count);
+    int best = -1;
+    int best_errors = 1 << 30;
+    for (int shift = 0; shift < 128; shift++) begin
+      int errors = 0;
+      for (int b = 16 * first; b < 16 * (first + count); b++) begin
+        int source = b - shift;
+        if (source < 0) begin
+          errors += 1000;
+          break;
+        end
+        errors += received[b / 16][b % 16] != sent[source / 16][source % 16];
+      end
+      if (errors < best_errors) begin
+        best_errors = errors;
+        best = shift;
+      end
+    end
+    return best_errors == 0 ? best : -1;
+  endfunction
+
+  // Count wrong received words whose bits were all sent as data
+  function automatic void word_errors(int shift, int first, int last, output int data_errors, output int idle_errors);
+    data_errors = 0;
+    idle_errors = 0;
+    for (int w = first; w < last; w++) begin
+      bit wrong = 0;
+      bit touches_idle = 0;
+      for (int k = 0; k < 16; k++) begin
+        int source = 16 * w + k - shift;
+        wrong |= received[w][k] != sent[source / 16][source % 16];
+        touches_idle |= sent_idle[source / 16];
+      end
+      if (wrong && touches_idle) idle_errors++;
+      else if (wrong) data_errors++;
+    end
+  endfunction
+
+  // Idle for 1 us, then data, then gaps of one to three idle words; correction must stay near its null
+  task automatic idle_case();
+    real null_v, worst = 0.0;
+    int first, shift, data_errors, idle_errors;
+    int gap = 1;
+
+    null_level(500, null_v);
+    first = received.size();
+    cycles(64);
+    shift = alignment(first, 32);
+    $display("alignment_found = %0d", shift >= 0);
+
+    model.victim_source = model.IDLE;
+    repeat (1000) begin
+      @(negedge clk);
+      worst = magnitude(model.correction_pad_v - null_v) > worst ? magnitude(model.correction_pad_v - null_v) : worst;
+    end
+    model.victim_source = model.FROM_LOGIC;
+    repeat (1000) begin
+      @(negedge clk);
+      worst = magnitude(model.correction_pad_v - null_v) > worst ? magnitude(model.correction_pad_v - null_v) : worst;
+    end
+    for (int burst = 0; burst < 300; burst++) begin
+      model.victim_source = model.IDLE;
+      repeat (gap) begin
+        @(negedge clk);
+        worst = magnitude(model.correction_pad_v - null_v) > worst ? magnitude(model.correction_pad_v - null_v) : worst;
+      end
+      model.victim_source = model.FROM_LOGIC;
+      repeat (5 + burst % 4) begin
+        @(negedge clk);
+        worst = magnitude(model.correction_pad_v - null_v) > worst ? magnitude(model.correction_pad_v - null_v) : worst;
+      end
+      gap = gap % 3 + 1;
+    end
+    cycles(200);
+    if (shift >= 0) word_errors(shift, first + 8, received.size() - 8, data_errors, idle_errors);
+    else begin
+      data_errors = -1;
+      idle_errors = -1;
+    end
+    $display("idle_correction_error_mv = %.4f", worst * 1e3);
+    $display("data_word_errors = %0d", data_errors);
+    $display("idle_word_errors = %0d", idle_errors);
+    $display("idle_reacquire = %0d", reacquire);
+  endtask
+
+  // Hold for longer than the leakage allows; the logic must ask to re-acquire, then drop it on data
+  task automatic hold_case();
+    real null_v, at_raise = 0.0;
+    int raised = 0, cleared = 0;
+    logic [15:0] limit;
+
+    read_register(MAX_HOLD, limit);
+    null_level(200, null_v);
+    model.victim_source = model.IDLE;
+    for (int k = 0; k < int'(limit) + 500; k++) begin
+      @(negedge clk);
+      if (reacquire && raised == 0) begin
+        raised = k;
+        at_raise = model.correction_pad_v;
+      end
+    end
+    model.victim_source = model.FROM_LOGIC;
+    for (int k = 0; k < 1000; k++) begin
+      @(negedge clk);
+      if (!reacquire && cleared == 0) cleared = k + 1;
+    end
+    $display("hold_limit_cycles = %0d", limit);
+    $display("reacquire_raised_cycle = %0d", raised);
+    $display("reacquire_cleared_cycle = %0d", cleared);
+    $display("hold_drift_mv = %.5f", (at_raise - null_v) * 1e3);
+  endtask
+
+  // Drift of each held scan row and the correction after each re-acquisition, during training
+  task automatic scan_case(output bit done);
+    real row_start, null_v, drift = 0.0, error = 0.0;
+    bit have_null = 0;
+    int rows = 0;
+    int count = 0;
+    logic last_hold = 0;
+
+    write_register(CONTROL, 16'h0001);
+    cycles(2);
+    while (!trained && !failed && count < TRAINING_LIMIT) begin
+      @(negedge clk);
+      count++;
+      if (hold && !last_hold) begin
+        if (!have_null) begin
+          null_v = model.correction_pad_v;
+          have_null = 1;
+        end
+        error = magnitude(model.correction_pad_v - null_v) > error ? magnitude(model.correction_pad_v - null_v) : error;
+        row_start = model.correction_pad_v;
+      end
+      if (!hold && last_hold) begin
+        rows++;
+        drift = magnitude(model.correction_pad_v - row_start) > drift ? magnitude(model.correction_pad_v - row_start) : drift;
+      end
+      last_hold = hold;
+    end
+    done = trained;
+    $display("scan_trained = %0d", trained);
+    $display("scan_rows_held = %0d", rows);
+    $display("scan_row_drift_mv = %.5f", drift * 1e3);
+    $display("scan_reacquire_error_mv = %.5f", error * 1e3);
+  endtask
+
+  initial begin
+    string name, path, pattern_path, dump_path;
+    real offset_mv;
+    bit done;
+
+    if (!$value$plusargs("case=%s", name)) $fatal(1, "harness: no +case=NAME");
+    if ($value$plusargs("offset_mv=%f", offset_mv)) model.offset_v = offset_mv * 1e-3;
+    if ($value$plusargs("trace=%s", path)) begin
+      trace_handle = $fopen(path, "w");
+      if (trace_handle == 0) $fatal(1, "harness: cannot write %s", path);
+      $fwrite(trace_handle, "time_us correction_mv tap launch phase offset hold clear trained failed\n");
+    end
+
+    // Assert the reset by an edge before the first clock, so the model never sees the codes unset
+    #100 rst_n = 0;
+    cycles(5);
+    rst_n = 1;
+    cycles(64);
+
+    case (name)
+      "train": begin
+        train(done);
+        if (done) begin
+          $display("corr_v = %e", model.loop_integrator.correction);
+          $display("corr_pad_mv = %.4f", model.correction_pad_v * 1e3);
+          $display("duty_corr_v = %e", model.clock.duty);
+          $display("clk_instant_s = %e", model.clock.clk_instant(launch_code, phase_code));
+          $display("clkb_skew_s = %e", model.clock.clkb_skew());
+          if ($value$plusargs("pattern=%s", pattern_path) && $value$plusargs("dump=%s", dump_path))
+            lane_window(pattern_path, dump_path);
+          if (!$test$plusargs("no_settle")) begin
+            cycles(500);
+            settle_test();
+          end
+        end
+      end
+      "idle": begin
+        train(done);
+        if (done) idle_case();
+      end
+      "hold": begin
+        train(done);
+        if (done) hold_case();
+      end
+      "scan": scan_case(done);
+      default: $fatal(1, "harness: unknown case %s", name);
+    endcase
+
+    $display("input_range_errors = %0d", model.stage.range_errors);
+    $display("pad_range_errors = %0d", model.pad_range_errors);
+    $display("correction_clip_steps = %0d", model.loop_integrator.clip_steps);
+    $display("simulated_bits = %0d", model.word * 16);
+    if (trace_handle != 0) $fclose(trace_handle);
+    $display("harness: done");
+    $finish;
+  end
+
+endmodule

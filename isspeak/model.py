@@ -1,0 +1,206 @@
+"""Real-number lane model around the training logic, in Verilator."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import deck, eye, parameters, wave
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = "logic_harness"
+HARNESS = ROOT / "benches" / "logic_harness.sv"
+
+# packages first, then the blocks, then the module that wires them
+MODEL_FILES = [
+    "model_parameters", "transmitter", "reference_ladder", "input_stage", "la_stage", "peak_detector",
+    "sat_comparator", "integrator", "clock_path", "sampler", "deserializer", "lane_model",
+]
+
+# Lines of a harness log that void a run, besides a non-zero exit
+FAILURE = re.compile(r"%Error|%Fatal|Assertion failed|Aborting|Segmentation", re.I)
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=(.*)$")
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+def sources(root=ROOT):
+    """Return the model, logic and harness files in build order; raise on a missing one."""
+    root = Path(root)
+    files = [root / "model" / f"{name}.sv" for name in MODEL_FILES]
+    logic = sorted((root / "rtl").glob("*.sv"))
+    if not any(path.name == "isspeak_logic.sv" for path in logic):
+        raise FileNotFoundError(f"{root / 'rtl' / 'isspeak_logic.sv'}: missing")
+    files += logic + [root / "benches" / "logic_harness.sv"]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise FileNotFoundError(f"missing sources {missing}")
+    return files
+
+
+def build(folder, root=ROOT):
+    """Build model, logic and harness into folder with Verilator; return the executable's path."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if shutil.which("verilator") is None:
+        raise RuntimeError("verilator is not on the PATH")
+    objects = folder / "obj"
+    files = sources(root)
+    command = [
+        "verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "--timescale", "1ps/1ps", "-j", "2",
+        "-MAKEFLAGS", "OPT_FAST=-O2", "--top-module", TOP, "--Mdir", str(objects), "-o", "lane_model",
+        *map(str, files),
+    ]
+    say(f"building {len(files)} sources with Verilator into {objects}")
+    log = folder / "build.log"
+    with open(log, "w") as handle:
+        code = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
+    executable = objects / "lane_model"
+    if code != 0 or not executable.is_file():
+        tail = log.read_text(errors="replace").splitlines()[-15:]
+        raise RuntimeError(f"Verilator build failed (exit {code}): " + " | ".join(tail))
+    return executable
+
+
+def failures(text):
+    """Return the log lines that void a harness run."""
+    return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+
+
+def figures(text):
+    """Read every 'name = number' line; raise on a repeated, unparsed or non-finite figure."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, word = match[1], match[2].strip()
+        if name in values:
+            raise ValueError(f"{name}: printed twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise ValueError(f"{name}: unparsed value {word!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name}: {value}")
+        values[name] = value
+    return values
+
+
+def require(values, names):
+    """Raise unless every named figure is present."""
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"figures missing from the harness output: {missing}")
+    return values
+
+
+def run_harness(executable, params_path, folder, name, case, **plusargs):
+    """Run one harness case; return its figures with the process's own CPU seconds as cpu_s."""
+    params_path = Path(params_path).resolve()
+    parameters.read(params_path)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [str(executable), f"+params={params_path}", f"+case={case}"]
+    command += [f"+{key}={value}" for key, value in plusargs.items()]
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    bad = failures(text)
+    if process.returncode != 0 or bad or "harness: done" not in text:
+        raise RuntimeError(f"{name}: exit {process.returncode}, {bad[:3] or 'no end line'} (log {log})")
+    values = figures(text)
+    values["cpu_s"] = usage.ru_utime + usage.ru_stime
+    return values
+
+
+def write_pattern(path):
+    """Write the lane's victim and aggressor bits, one line each."""
+    lines = ["".join(str(bit) for bit in bits) for bits in (deck.VICTIM, deck.AGGRESSOR_1, deck.AGGRESSOR_2)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def sampling_instant(clk_instant, clkb_skew, first_bit, centre, ui):
+    """Return the sampling instant nearest the eye centre, after the launch of bit first_bit.
+
+    Samples alternate clk and clkb one UI apart from clk_instant, and a sample of odd index in the
+    model's stream is a clkb sample, later by clkb_skew. Pattern bits start on a word, so the
+    parity of a sample follows the parity of first_bit plus its distance in bits.
+    """
+    if not ui > 0:
+        raise ValueError(f"UI {ui} must be positive")
+    candidates = [shift * ui + clk_instant + (clkb_skew if (first_bit + shift) % 2 else 0.0)
+                  for shift in range(-64, 64)]
+    return min(candidates, key=lambda instant: abs(instant - centre))
+
+
+def eyes(dump, sent, start, ui):
+    """Eye at the sampler input and at tap 1 over the lane's compared bits, from a harness dump."""
+    table = wave.read_table(dump, ["time", "tap1", "sampler"])
+    sampler = eye.measure(table["time"], table["sampler"], sent, start, ui, deck.WARMUP, deck.COMPARED,
+                          deck.LATENCY_BITS)
+    tap1 = eye.measure(table["time"], table["tap1"], sent, start, ui, deck.WARMUP, deck.COMPARED,
+                       deck.LATENCY_BITS)
+    return sampler, tap1
+
+
+def train(executable, params_path, folder, offset_mv=0.0):
+    """Train the logic on the model, run the lane's patterns and the settle test; return the results."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    pattern, dump, trace = folder / "pattern.txt", folder / "lane_window.txt", folder / "training_trace.txt"
+    write_pattern(pattern)
+    for path in (dump, trace):
+        path.unlink(missing_ok=True)
+    say(f"training on {Path(params_path).name}")
+    values = run_harness(executable, params_path, folder, "train", "train", pattern=pattern, dump=dump,
+                         trace=trace, offset_mv=offset_mv)
+    require(values, ["trained", "failed", "tap", "launch_code", "phase_code", "bit_order", "offset_code"])
+    if values["trained"] != 1:
+        raise RuntimeError(f"training failed on {params_path} (failed = {values['failed']:g})")
+    require(values, ["corr_v", "duty_corr_v", "clk_instant_s", "clkb_skew_s", "pattern_start_s", "settle_found",
+                     "settle_time_us", "loop_tau_s", "simulated_bits", "input_range_errors", "pad_range_errors",
+                     "correction_clip_steps"])
+    if values["settle_found"] != 1:
+        raise RuntimeError("the correction did not settle within the settle test's window")
+    if values.get("settle_held_cycles") != 0:
+        raise RuntimeError("the logic held the loop during the settle test")
+    ui = parameters.read(params_path)["ui_s"]
+    sampler, tap1 = eyes(dump, deck.VICTIM, values["pattern_start_s"], ui)
+    instant = sampling_instant(values["clk_instant_s"], values["clkb_skew_s"], deck.WARMUP, sampler["centre"], ui)
+    result = {
+        "tap": int(values["tap"]),
+        "launch_code": int(values["launch_code"]),
+        "phase_code": int(values["phase_code"]),
+        "bit_order": int(values["bit_order"]),
+        "offset_code": int(values["offset_code"]),
+        "corr_v": values["corr_v"],
+        "duty_corr_v": values["duty_corr_v"],
+        "loop_tau_s": values["loop_tau_s"],
+        "settle_time_us": values["settle_time_us"],
+        "eye_height_tap1_mv": float(tap1["height"]) * 1e3,
+        "eye_height_mv": float(sampler["height"]) * 1e3,
+        "eye_width_ui": float(sampler["width_ui"]),
+        "sampling_instant_ui": instant / ui,
+        "eye_centre_ui": float(sampler["centre"]) / ui,
+        "cpu_s_per_bit": values["cpu_s"] / values["simulated_bits"],
+        "trace": str(trace),
+        "figures": values,
+    }
+    say(f"trained at tap {result['tap']}, launch {result['launch_code']}, phase {result['phase_code']}, "
+        f"order {result['bit_order']}; eye {result['eye_height_mv']:.0f} mV, {result['eye_width_ui']:.2f} UI; "
+        f"settled in {result['settle_time_us']:.3f} us")
+    return result
+
+
+def run_case(executable, params_path, folder, name, case, **plusargs):
+    """Run one of the logic bench's harness cases and return its figures."""
+    say(f"{name}: case {case} on {Path(params_path).name}")
+    return run_harness(executable, params_path, folder, name, case, **plusargs)

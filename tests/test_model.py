@@ -1,0 +1,184 @@
+"""Tests of the model runner's parsers and measures."""
+
+import importlib.util
+import stat
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from isspeak import deck, model, parameters, wave
+
+ROOT = Path(__file__).resolve().parents[1]
+UI = 62.5e-12
+
+
+def logic_bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def parameter_values(table_end=0.2):
+    """A complete parameter set with round numbers."""
+    values = {}
+    for name, (count, _, _) in parameters.NAMES.items():
+        values[name] = [0.0] * count if count > 1 else 0.0
+    values.update(ui_s=UI, step_s=UI / 8, pad_one_v=0.7, pad_zero_v=0.5, corr_gain=0.1, corr_limit_v=0.4,
+                  ref_v=[0.6 + (4 * code - 30) * 1e-3 for code in range(16)],
+                  input_in_v=list(np.linspace(-table_end, table_end, parameters.TABLE_POINTS)))
+    return values
+
+
+def fake_harness(folder, lines, code=0):
+    """An executable that prints the given lines and exits with code."""
+    path = Path(folder) / "harness.sh"
+    text = "\n".join(f"echo '{line}'" for line in lines)
+    path.write_text(f"#!/bin/sh\n{text}\nexit {code}\n")
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return path
+
+
+def test_figures_reads_every_line():
+    print("figures: known lines")
+    text = "chain_delay_s = 2.5e-11\nmodel: progress\ntap = 2\nsettle_time_us = 0.4370\n"
+    assert model.figures(text) == {"chain_delay_s": 2.5e-11, "tap": 2.0, "settle_time_us": 0.437}
+
+
+@pytest.mark.parametrize("text", ["tap = 2\ntap = 3\n", "tap = two\n", "settle_time_us = nan\n", "tap = \n"])
+def test_figures_refuses_garbled_lines(text):
+    print(f"figures: garbled {text!r}")
+    with pytest.raises(ValueError):
+        model.figures(text)
+
+
+def test_require_names_the_missing_figure():
+    print("require: missing figure")
+    with pytest.raises(ValueError, match="settle_time_us"):
+        model.require({"tap": 1.0}, ["tap", "settle_time_us"])
+
+
+def test_failures_catch_assertions():
+    print("failures: assertion and fatal lines")
+    text = "tap = 1\n[42] %Fatal: lane_model.sv:88: Assertion failed in model\n%Error: stop\n"
+    assert len(model.failures(text)) == 2
+    assert model.failures("tap = 1\nharness: done\n") == []
+
+
+def test_sampling_instant_picks_the_sample_nearest_the_centre():
+    print("sampling instant: clk and clkb candidates")
+    # even distance is a clk sample, odd a clkb sample that carries the skew
+    assert model.sampling_instant(0.3 * UI, 0.02 * UI, 32, 2.3 * UI, UI) == pytest.approx(2.3 * UI)
+    assert model.sampling_instant(0.3 * UI, 0.02 * UI, 32, 3.3 * UI, UI) == pytest.approx(3.32 * UI)
+    assert model.sampling_instant(0.3 * UI, 0.02 * UI, 33, 3.3 * UI, UI) == pytest.approx(3.3 * UI)
+    assert model.sampling_instant(0.3 * UI, -0.02 * UI, 32, 3.3 * UI, UI) == pytest.approx(3.28 * UI)
+    with pytest.raises(ValueError):
+        model.sampling_instant(0.0, 0.0, 0, 0.0, 0.0)
+
+
+def test_eyes_of_a_known_dump(tmp_path):
+    print("eyes: NRZ of +-0.2 V at the sampler and +-0.05 V at tap 1, two UI late")
+    start = 1e-9
+    time = np.arange(0, start + (len(deck.VICTIM) + 12) * UI, UI / 8)
+    bits = np.array(deck.VICTIM)
+    index = np.clip(np.floor((time - start - 2 * UI) / UI).astype(int), 0, len(bits) - 1)
+    level = np.where(bits[index] == 1, 1.0, -1.0)
+    path = tmp_path / "dump.txt"
+    wave.write_table(path, {"time": time, "tap1": 0.05 * level, "sampler": 0.2 * level})
+    sampler, tap1 = model.eyes(path, deck.VICTIM, start, UI)
+    assert sampler["height"] == pytest.approx(0.4, rel=1e-3)
+    assert tap1["height"] == pytest.approx(0.1, rel=1e-3)
+    assert sampler["centre"] / UI == pytest.approx(2.5, abs=0.1)
+
+
+def test_eyes_refuse_a_garbled_dump(tmp_path):
+    print("eyes: garbled and missing dumps")
+    path = tmp_path / "dump.txt"
+    path.write_text("time tap1 sampler\n0 0.1 0.2\n1e-12 0.1 oops\n")
+    with pytest.raises(ValueError):
+        model.eyes(path, deck.VICTIM, 0.0, UI)
+    with pytest.raises(ValueError):
+        model.eyes(tmp_path / "absent.txt", deck.VICTIM, 0.0, UI)
+
+
+def test_run_harness_reads_figures_and_cpu(tmp_path):
+    print("run_harness: a clean run")
+    params = tmp_path / "params.txt"
+    parameters.write(params, parameter_values())
+    executable = fake_harness(tmp_path, ["tap = 1", "trained = 1", "harness: done"])
+    values = model.run_harness(executable, params, tmp_path, "clean", "train")
+    assert values["tap"] == 1 and values["trained"] == 1 and values["cpu_s"] >= 0
+
+
+@pytest.mark.parametrize("lines, code", [
+    (["tap = 1", "harness: done"], 1),
+    (["tap = 1"], 0),
+    (["[0] %Fatal: model: parameter ui_s[0] missing", "harness: done"], 0),
+    (["tap = one", "harness: done"], 0),
+])
+def test_run_harness_fails_on_a_bad_run(tmp_path, lines, code):
+    print(f"run_harness: bad run {lines} exit {code}")
+    params = tmp_path / "params.txt"
+    parameters.write(params, parameter_values())
+    executable = fake_harness(tmp_path, lines, code)
+    with pytest.raises((RuntimeError, ValueError)):
+        model.run_harness(executable, params, tmp_path, "bad", "train")
+
+
+def test_run_harness_refuses_a_missing_parameter_file(tmp_path):
+    print("run_harness: missing parameter file")
+    executable = fake_harness(tmp_path, ["harness: done"])
+    with pytest.raises(ValueError):
+        model.run_harness(executable, tmp_path / "absent.txt", tmp_path, "bad", "train")
+
+
+def test_train_fails_when_training_fails(tmp_path):
+    print("train: a harness that reports a failed training")
+    params = tmp_path / "params.txt"
+    parameters.write(params, parameter_values())
+    lines = ["trained = 0", "failed = 1", "tap = 1", "launch_code = 1", "phase_code = 8", "bit_order = 0",
+             "offset_code = 8", "harness: done"]
+    with pytest.raises(RuntimeError, match="training failed"):
+        model.train(fake_harness(tmp_path, lines), params, tmp_path)
+
+
+def test_pattern_file_holds_the_lane_bits(tmp_path):
+    print("pattern: three lines of the lane's bits")
+    path = tmp_path / "pattern.txt"
+    model.write_pattern(path)
+    lines = path.read_text().split()
+    assert lines == ["".join(map(str, bits)) for bits in (deck.VICTIM, deck.AGGRESSOR_1, deck.AGGRESSOR_2)]
+
+
+def test_offset_beyond_reach():
+    print("logic bench: offset beyond the correction's reach")
+    bench = logic_bench()
+    # reach 40 mV, ladder 32 mV from code 8 to code 0, half swing 100 mV: 40 + 32 + 50
+    assert bench.beyond_reach_mv(parameter_values(table_end=0.25)) == pytest.approx(122.0)
+    values = parameter_values(table_end=0.25)
+    values["corr_gain"] = -0.1
+    assert bench.beyond_reach_mv(values) == pytest.approx(122.0)
+    with pytest.raises(ValueError):
+        bench.beyond_reach_mv(parameter_values(table_end=0.2))
+
+    # a crosstalk pulse that rises 20 mV in two bits of the same phase takes 40 mV of the room
+    values = parameter_values(table_end=0.25)
+    values["pulse_aggressor1_v"] = [0.02 if k in (3, 11) else -0.02 if k == 5 else 0.0
+                                    for k in range(parameters.RESPONSE_STEPS)]
+    assert bench.crosstalk_peak_v(values) == pytest.approx(0.04)
+    with pytest.raises(ValueError):
+        bench.beyond_reach_mv(values)
+
+
+def test_clean_names_every_model_range():
+    print("logic bench: model range counters")
+    bench = logic_bench()
+    assert bench.clean({"input_range_errors": 0, "pad_range_errors": 0, "correction_clip_steps": 0}) == []
+    assert len(bench.clean({"input_range_errors": 3, "pad_range_errors": 0, "correction_clip_steps": 5})) == 2
+    assert len(bench.clean({})) == 3
+
+
+if __name__ == "__main__":
+    sys.exit(pytest.main([__file__, "-v"]))
