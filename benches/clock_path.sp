@@ -11,10 +11,10 @@ Vrx vdd_rx 0 {vdd}
 Vsampler vdd_sampler 0 {vdd}
 .csparam half={vdd/2}
 
-* 8 GHz clock into the transmitter, 50 ohm source with 15 ps edges
+* 8 GHz clock into the transmitter at launch code 0, 50 ohm source with 15 ps edges
 Vdata data0 0 pulse(0 {vdd} 20p 15p 15p 47.5p 125p)
 Rdata data0 data 50
-Xtx data tx_pad vdd_tx 0 transmitter
+Xtx data tx_pad 0 0 vdd_tx 0 transmitter
 Xtrace tx_pad pad 0 package_trace
 Xpad pad vdd_term 0 rx_pad
 

@@ -17,13 +17,13 @@ Vdata source 0 PWL(
 Rdata source data 50
 Rreplica source data_replica 50
 
-* send through the package trace into the receive pad
-Xtransmitter data pad vtransmit 0 transmitter
+* send through the package trace into the receive pad, launch code 0 as in a data lane
+Xtransmitter data pad 0 0 vtransmit 0 transmitter
 Xtrace pad far 0 package_trace
 Xreceive far vreceive 0 rx_pad
 
 * load a second transmitter with a receive pad alone, for the driver's own edges
-Xedges data_replica pad_replica vreplica 0 transmitter
+Xedges data_replica pad_replica 0 0 vreplica 0 transmitter
 Xload pad_replica vreplica 0 rx_pad
 
 .tran 0.5p 3300p 0 0.5p
@@ -50,13 +50,17 @@ let rise = 1e12 * rise_time
 echo fall_ps = $&fall
 echo rise_ps = $&rise
 
-* average the power over the balanced run, the receive side shifted by the trace delay
+* average the power over the balanced run, shifted by the launch delay and at the receive side by the trace delay
 let middle = (high + low) / 2
-meas tran trace_delay trig v(pad) val=$&middle fall=1 targ v(far) val=$&middle fall=1
-let from_receive = 2000e-12 + trace_delay
-let to_receive = 3000e-12 + trace_delay
 meas tran supply find v(vtransmit) at=100p
-meas tran driver_current avg i(vtransmit) from=2000p to=3000p
+let half = supply / 2
+meas tran launch_delay trig v(data) val=$&half fall=1 targ v(pad) val=$&middle fall=1
+meas tran trace_delay trig v(pad) val=$&middle fall=1 targ v(far) val=$&middle fall=1
+let from_driver = 2000e-12 + launch_delay
+let to_driver = 3000e-12 + launch_delay
+let from_receive = from_driver + trace_delay
+let to_receive = to_driver + trace_delay
+meas tran driver_current avg i(vtransmit) from=$&from_driver to=$&to_driver
 meas tran termination_current avg i(vreceive) from=$&from_receive to=$&to_receive
 let driver_power = -1e6 * supply * driver_current
 let termination_power = -1e6 * supply * termination_current
@@ -64,5 +68,7 @@ echo driver_power_uw = $&driver_power
 echo termination_power_uw = $&termination_power
 let delay = 1e12 * trace_delay
 echo trace_delay_ps = $&delay
+let launch = 1e12 * launch_delay
+echo launch_delay_ps = $&launch
 .endc
 .end

@@ -9,16 +9,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from isspeak import bits, deck, energy, eye, wave  # noqa: E402
-from isspeak.spice import finish, start  # noqa: E402
+from isspeak import bits, deck, energy, eye, model, sampling, wave  # noqa: E402
+from isspeak.characterise import characterise  # noqa: E402
+from isspeak.spice import finish, run, start  # noqa: E402
 
-# Launch the forwarded clock 9 ps after the data, so the clock edges at the samplers fall on the
-# eye centre at delay code 8 at tt.
-CLOCK_OFFSET = 9e-12
-
-# The training logic and the real-number model do not drive this bench yet, so the lane runs at
-# tap 1, delay code 8 and ladder code 8. The data integrator starts from its loop's own operating
-# point with the pad at its mid-level, and the clock's duty integrator from zero correction.
 
 def say(text):
     print(f"lane: {text}", flush=True)
@@ -35,73 +29,78 @@ def read_presets(text, nodes):
     return values
 
 
-def measure(table, quiet):
+def measure(table, quiet, trained):
     """Return the figures of one transient run."""
     time = table["time"]
-    sampler = table[f"v({deck.PROBES['sampler_p']})"] - table[f"v({deck.PROBES['sampler_n']})"]
-    tap1 = table[f"v({deck.PROBES['tap1_p']})"] - table[f"v({deck.PROBES['tap1_n']})"]
+    probe = lambda key: table[f"v({deck.PROBES[key]})"]
     args = (deck.VICTIM, deck.START, deck.UI, deck.WARMUP, deck.COMPARED, deck.LATENCY_BITS)
-    figures = {"tap1": eye.measure(time, tap1, *args)}
+    figures = {"tap1": eye.measure(time, probe("tap1_p") - probe("tap1_n"), *args)}
     if quiet:
         return figures
-    figures["sampler"] = eye.measure(time, sampler, *args)
+    figures["sampler"] = eye.measure(time, probe("sampler_p") - probe("sampler_n"), *args)
 
-    # bits, even on clk and odd on clkb
+    # bits, paired in the trained order
     vdd = float(os.environ["SIGNOFF_VDD"])
-    probe = lambda key: table[f"v({deck.PROBES[key]})"]
     even = bits.read_sampler(time, probe("clk"), probe("q_even"), probe("qb_even"), vdd, deck.UI)
     odd = bits.read_sampler(time, probe("clkb"), probe("q_odd"), probe("qb_odd"), vdd, deck.UI)
-    figures["bits"] = bits.compare(bits.merge(even, odd), deck.VICTIM, *args[1:])
+    figures["bits"] = sampling.compare_in_order(even, odd, trained["bit_order"], *args)
+    figures["bits_in_time_order"] = bits.compare(bits.merge(even, odd), *args)
 
     # energy of the victim's data and clock paths over the compared window
     begin = deck.START + deck.WARMUP * deck.UI
     end = begin + deck.COMPARED * deck.UI
     currents = [(vdd, -table[f"i({name})"]) for name in deck.COUNTED]
     figures["energy"] = energy.per_bit(time, currents, begin, end, deck.COMPARED)
+
+    # drift of both integrators over the compared window
+    figures["data_drift"] = sampling.drift(time, probe("corr_p") - probe("corr_n"), begin, end)
+    figures["duty_drift"] = sampling.drift(time, probe("duty_p") - probe("duty_n"), begin, end)
     return figures
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+def operating_point(header, netlist, folder, name):
+    """Solve the data offset loop with the pad at its mid-level; return its node voltages."""
     files = deck.sources(netlist)
-    say(f"corner {corner}")
+    nodes, _ = deck.presets(files, netlist)
+    return read_presets(run(folder, name, deck.operating_point(header, netlist, files, nodes)), nodes)
 
-    # Preset the data receiver from the loop's operating point with the pad at its mid-level. The
-    # transient starts from these values with uic, because the whole lane has no DC solution that
-    # ngspice finds, and a DC solution at the first bit's level would drive the integrator to a rail.
-    nodes, clock = deck.presets(files, netlist)
-    say("operating point of the data offset loop")
-    run, process = start(folder, "operating_point", deck.operating_point(header, netlist, files, nodes))
-    values = read_presets(finish(run, process), nodes)
-    for node in nodes[:4]:
-        say(f"preset {node} {values[node]:.4f} V")
+
+def run_lane(header, netlist, folder, trained, params):
+    """Run the transistor lane at the trained codes and presets; return its figures by name."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    values["clock_bias"] = values["xreceiver.nbias"]
-    values["clock_ref"] = values["xreceiver.vref"]
-    values.update({node: share * vdd for node, share in clock.items()})
+    files = deck.sources(netlist)
+    nodes, clock = deck.presets(files, netlist)
+    pairs = deck.integrators(files, netlist)
+    say(f"tap {trained['tap']}, launch code {trained['launch_code']}, delay code {trained['phase_code']}, "
+        f"bit order {trained['bit_order']}, ladder code {trained['offset_code']}")
+
+    # Preset the detectors from the loop's operating point with the pad at its mid-level, and both
+    # integrators at their trained corrections. The transient starts from these values with uic,
+    # because the whole lane has no DC solution that ngspice finds.
+    say("operating point of the data offset loop")
+    operating = operating_point(header, netlist, folder, "operating_point")
+    values = deck.start_values(operating, clock, pairs, trained, vdd)
+    for node in (*nodes[:2], *pairs[0], *pairs[1]):
+        say(f"preset {node} {values[node]:.4f} V")
 
     # run switching and quiet aggressors side by side
     say("transients with switching and quiet aggressors")
     runs = {}
     for name, quiet in (("switching", False), ("quiet", True)):
         waveform = folder / name / "lane.txt"
-        text = deck.transient(header, netlist, files, values, CLOCK_OFFSET, quiet, waveform)
+        text = deck.transient(header, netlist, files, values, trained, quiet, waveform)
         runs[name] = start(folder, name, text)
-    for name, (run, process) in runs.items():
-        finish(run, process)
+    for name, (run_folder, process) in runs.items():
+        finish(run_folder, process)
         say(f"{name} run done")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     names = ["time"] + [f"v({node})" for node in deck.PROBES.values()] + [f"i({name})" for name in deck.SUPPLIES]
     tables = {name: wave.read_table(folder / name / "lane.txt", names) for name in runs}
     for name, table in tables.items():
         if table["time"][-1] < deck.STOP - deck.STEP:
             raise RuntimeError(f"{name}: waveform ends at {table['time'][-1] * 1e9:.3f} ns")
-    switching = measure(tables["switching"], quiet=False)
-    quiet = measure(tables["quiet"], quiet=True)
+    switching = measure(tables["switching"], False, trained)
+    quiet = measure(tables["quiet"], True, trained)
     errors, compared, latency = switching["bits"]
     sampler = switching["sampler"]
 
@@ -112,19 +111,77 @@ def main():
     difference = table[f"v({deck.PROBES['sampler_p']})"] - table[f"v({deck.PROBES['sampler_n']})"]
     wave.write_table(folder / "eye.txt", {"time": table["time"][window][::2], "sampler": difference[window][::2]})
     (folder / "eye.json").write_text(json.dumps({
-        "corner": corner, "ui": deck.UI, "start": deck.START, "centre": sampler["centre"],
-        "height": sampler["height"], "width_ui": sampler["width_ui"]}, indent=1))
+        "corner": os.environ.get("SIGNOFF_CORNER", "tt"), "ui": deck.UI, "start": deck.START,
+        "centre": sampler["centre"], "height": sampler["height"], "width_ui": sampler["width_ui"]}, indent=1))
 
     say(f"eye centre {sampler['centre'] / deck.UI:.3f} UI after launch, samplers at {latency:.3f} UI")
-    say(f"cpu {cpu:.0f} s for three ngspice runs")
-    print(f"bit_errors = {errors}")
-    print(f"bits_compared = {compared}")
-    print(f"eye_height_mv = {sampler['height'] * 1e3:.2f}")
-    print(f"eye_width_ui = {sampler['width_ui']:.4f}")
-    print(f"eye_height_tap1_mv = {switching['tap1']['height'] * 1e3:.2f}")
-    print(f"energy_pj_per_bit = {switching['energy'] * 1e12:.4f}")
-    print(f"aggressor_closure_pct = {eye.closure_pct(switching['tap1']['height'], quiet['tap1']['height']):.2f}")
-    print(f"clock_to_eye_centre_ui = {latency - sampler['centre'] / deck.UI:.4f}")
+    say(f"{errors} errors in bit order {trained['bit_order']}, {switching['bits_in_time_order'][0]} with the "
+        f"reads in time order")
+    say(f"correction drifts {switching['data_drift'] * 1e-6:+.4f} mV/ns, duty correction "
+        f"{switching['duty_drift'] * 1e-6:+.4f} mV/ns")
+    return {
+        "bit_errors": errors,
+        "bits_compared": compared,
+        "eye_height_mv": sampler["height"] * 1e3,
+        "eye_width_ui": sampler["width_ui"],
+        "eye_height_tap1_mv": switching["tap1"]["height"] * 1e3,
+        "energy_pj_per_bit": switching["energy"] * 1e12,
+        "aggressor_closure_pct": eye.closure_pct(switching["tap1"]["height"], quiet["tap1"]["height"]),
+        "clock_to_eye_centre_ui": latency - sampler["centre"] / deck.UI,
+        "sampling_offset_ui": sampling.offset_ui(latency, params["sampler_aperture_s"], sampler["centre"], deck.UI),
+        "preset_distance_data_mv": 1e3 * sampling.preset_distance(
+            switching["data_drift"], params["loop_tau_s"], params["corr_gain"]),
+        "preset_distance_duty_mv": 1e3 * sampling.preset_distance(switching["duty_drift"], params["duty_tau_s"]),
+    }
+
+
+def error_pct(model_value, transistor_value):
+    """Model against transistors, in percent of the transistors' figure."""
+    if not transistor_value > 0:
+        raise ValueError(f"transistor eye {transistor_value} is not open")
+    return 100 * abs(model_value - transistor_value) / transistor_value
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    say(f"corner {os.environ.get('SIGNOFF_CORNER', 'tt')}")
+
+    # characterise the blocks and train the logic on the model at this corner
+    say("characterising the blocks")
+    params = characterise(header, netlist, folder / "characterise", say=say)
+    executable = model.build(folder / "model_build")
+    trained = model.train(executable, folder / "characterise" / "params.txt", folder / "model_run")
+    trained["bit_order"] = trained["even_sampler"]
+    say(f"model: tap {trained['tap']}, launch {trained['launch_code']}, phase {trained['phase_code']}, "
+        f"ladder {trained['offset_code']}, even bits on {'clkb' if trained['bit_order'] else 'clk'}, "
+        f"correction {trained['corr_v'] * 1e3:.2f} mV, duty correction {trained['duty_corr_v'] * 1e3:.2f} mV")
+
+    # The model's duty loop settles with the data loop's time constant at tap 1, so the duty preset's
+    # distance uses that time constant too.
+    lane_params = {"sampler_aperture_s": params["sampler_aperture_s"], "corr_gain": params["corr_gain"],
+                   "loop_tau_s": trained["loop_tau_s"], "duty_tau_s": params["loop_tau_tap1_s"]}
+    figures = run_lane(header, netlist, folder, trained, lane_params)
+    figures["eye_height_error_pct"] = error_pct(trained["eye_height_mv"], figures["eye_height_mv"])
+    figures["eye_height_tap1_error_pct"] = error_pct(trained["eye_height_tap1_mv"], figures["eye_height_tap1_mv"])
+    figures["model_eye_height_mv"] = trained["eye_height_mv"]
+    figures["model_eye_height_tap1_mv"] = trained["eye_height_tap1_mv"]
+    figures["model_eye_width_ui"] = trained["eye_width_ui"]
+    (folder / "trained.json").write_text(json.dumps({key: value for key, value in trained.items()
+                                                     if key != "figures"}, indent=1))
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    say(f"cpu {cpu:.0f} s for the characterisation, the model and the lane")
+    formats = {"bit_errors": "d", "bits_compared": "d", "eye_height_mv": ".2f", "eye_width_ui": ".4f",
+               "eye_height_tap1_mv": ".2f", "energy_pj_per_bit": ".4f", "aggressor_closure_pct": ".2f",
+               "clock_to_eye_centre_ui": ".4f", "sampling_offset_ui": ".4f", "preset_distance_data_mv": ".3f",
+               "preset_distance_duty_mv": ".3f", "eye_height_error_pct": ".2f", "eye_height_tap1_error_pct": ".2f",
+               "model_eye_height_mv": ".2f", "model_eye_height_tap1_mv": ".2f", "model_eye_width_ui": ".4f"}
+    for name, value in figures.items():
+        print(f"{name} = {value:{formats[name]}}")
+    for name in ("tap", "launch_code", "phase_code", "bit_order", "offset_code"):
+        print(f"{name} = {trained[name]}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -19,6 +19,9 @@ CORRECTION_LIMIT_MV = 1.0
 PHASE_RANGE = (3, 13)
 OFFSET_MV = 30.0
 
+# cases of the training sequence and scan, against those of the activity hold (idle, gaps, long hold)
+TRAINING_CASES = ("nominal_tt", "nominal_ss", "nominal_ff", "offset_ff", "reach_tt", "scan_ss")
+
 
 def say(text):
     print(f"logic: {text}", flush=True)
@@ -100,17 +103,23 @@ def reach_case(executable, params, folder):
 
 
 def idle_case(executable, params, folder):
+    """Both idle cases from one run: (long idle outcome, gaps outcome)."""
     figures = model.run_case(executable, params, folder, "idle", "idle")
-    problems = clean(figures)
+    common = clean(figures)
     if figures.get("alignment_found") != 1:
-        problems.append("received words never matched the sent ones")
+        common.append("received words never matched the sent ones")
     if figures.get("data_word_errors", -1) != 0:
-        problems.append(f"{figures.get('data_word_errors')} wrong words outside idle")
-    if figures.get("idle_correction_error_mv", 1e9) > CORRECTION_LIMIT_MV:
-        problems.append(f"correction {figures.get('idle_correction_error_mv'):.3f} mV from its null")
-    detail = (f"wrong words {figures.get('data_word_errors', -1):g}, correction within "
-              f"{figures.get('idle_correction_error_mv', float('nan')):.3f} mV of its null")
-    return problems, detail, figures
+        common.append(f"{figures.get('data_word_errors')} wrong words outside idle")
+    outcomes = []
+    for name, label in (("idle_long_error_mv", "1 us idle, then data"), ("idle_gaps_error_mv", "gaps of 1 to 3 words")):
+        problems = list(common)
+        error = figures.get(name, 1e9)
+        if error > CORRECTION_LIMIT_MV:
+            problems.append(f"correction {error:.3f} mV from its null")
+        detail = (f"{label}: wrong words {figures.get('data_word_errors', -1):g}, correction within "
+                  f"{error:.3f} mV of its null")
+        outcomes.append((problems, detail, figures))
+    return outcomes
 
 
 def hold_case(executable, params, folder):
@@ -164,7 +173,6 @@ def main():
     cases = [(f"nominal_{corner}", nominal, (params[corner],)) for corner in CORNERS]
     cases += [
         ("reach_tt", reach_case, (params["tt"],)),
-        ("idle_tt", idle_case, (params["tt"],)),
         ("hold_ss", hold_case, (params["ss"],)),
         ("scan_ss", scan_case, (params["ss"],)),
     ]
@@ -182,6 +190,16 @@ def main():
             say(f"case {name}: {'pass' if not outcome[0] else 'FAIL'} ({outcome[1]}"
                 f"{'; ' + '; '.join(outcome[0]) if outcome[0] else ''})")
 
+    # one idle run judges the long idle and the gaps as two cases
+    try:
+        pair = idle_case(executable, params["tt"], folder / "idle_tt")
+    except Exception as error:  # a case that cannot finish is a failure and stays in the count
+        pair = [([f"{type(error).__name__}: {error}"], "did not finish", None)] * 2
+    for name, outcome in zip(("idle_tt", "gaps_tt"), pair):
+        outcomes[name] = outcome
+        say(f"case {name}: {'pass' if not outcome[0] else 'FAIL'} ({outcome[1]}"
+            f"{'; ' + '; '.join(outcome[0]) if outcome[0] else ''})")
+
     # the offset case compares its final tap with the fast corner's nominal training
     nominal_ff = outcomes["nominal_ff"][2]
     name, outcome = attempt("offset_ff", offset_case, (params["ff"], int(nominal_ff["tap"]) if nominal_ff else None))
@@ -190,11 +208,14 @@ def main():
         f"{'; ' + '; '.join(outcome[0]) if outcome[0] else ''})")
 
     failures = sum(1 for problems, _, _ in outcomes.values() if problems)
+    training = sum(1 for name, (problems, _, _) in outcomes.items() if problems and name in TRAINING_CASES)
     flagged = 1 if not outcomes["reach_tt"][0] else 0
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - started + children.ru_utime + children.ru_stime
     print(f"failures = {failures}")
     print(f"cases = {len(outcomes)}")
+    print(f"training_failures = {training}")
+    print(f"training_cases = {sum(1 for name in outcomes if name in TRAINING_CASES)}")
     print(f"calibration_failures_flagged = {flagged}")
     print(f"cpu_s = {cpu:.1f}")
     return 0

@@ -11,6 +11,9 @@ module logic_harness;
   localparam int TRAINING_LIMIT = 200000;
   localparam int SETTLE_WINDOW = 4000;
   localparam int SETTLE_TAIL = 500;
+  // Training ends 500 cycles after its last re-acquisition, about 2 to 4 loop time constants. Let the loop
+  // reach its equilibrium under data before anything is read from it.
+  localparam int EQUILIBRIUM_WAIT = 3000;
 
   logic        clk = 0;
   logic        rst_n = 1;
@@ -147,21 +150,33 @@ module logic_harness;
     model.aggressor_source = model.AGGRESSORS_PRBS;
   endtask
 
-  // A 10 mV step at the pad with the loop on the trained tap; time until it stays within 1 mV of its new null
+  // An input offset step at the pad with the loop on the trained tap, the correction dumped every cycle.
+  // The correction wanders by about 1 mV with the aggressors' crosstalk, so the settle time is read
+  // from this run less a run with no step and the same data.
   task automatic settle_test();
     real trace[SETTLE_WINDOW];
-    real start_level, final_level, share;
+    real start_level, final_level, share, step_mv;
     int last_out = -1;
     int tau_cycle = -1;
     int held = 0;
+    int handle = 0;
+    string path;
 
+    if (!$value$plusargs("settle_step_mv=%f", step_mv)) step_mv = 10.0;
+    if ($value$plusargs("settle_dump=%s", path)) begin
+      handle = $fopen(path, "w");
+      if (handle == 0) $fatal(1, "harness: cannot write %s", path);
+      $fwrite(handle, "time correction\n");
+    end
     null_level(200, start_level);
-    model.offset_v += 10e-3;
+    model.offset_v += step_mv * 1e-3;
     for (int k = 0; k < SETTLE_WINDOW; k++) begin
       @(negedge clk);
       trace[k] = model.correction_pad_v;
       held += hold;
+      if (handle != 0) $fwrite(handle, "%e %e\n", (k + 1) * 1e-9, trace[k]);
     end
+    if (handle != 0) $fclose(handle);
     final_level = 0.0;
     for (int k = SETTLE_WINDOW - SETTLE_TAIL; k < SETTLE_WINDOW; k++) final_level += trace[k] / SETTLE_TAIL;
     for (int k = 0; k < SETTLE_WINDOW; k++) begin
@@ -169,12 +184,12 @@ module logic_harness;
       share = (trace[k] - start_level) / (final_level - start_level);
       if (tau_cycle < 0 && share >= 1.0 - $exp(-1.0)) tau_cycle = k;
     end
-    model.offset_v -= 10e-3;
+    model.offset_v -= step_mv * 1e-3;
     $display("settle_held_cycles = %0d", held);
     $display("settle_shift_mv = %.4f", (final_level - start_level) * 1e3);
     $display("settle_found = %0d", last_out < SETTLE_WINDOW - SETTLE_TAIL);
-    $display("settle_time_us = %.4f", (last_out + 1) * 1e-3);
-    $display("loop_tau_s = %e", (tau_cycle + 1) * 1e-9);
+    $display("settle_time_single_us = %.4f", (last_out + 1) * 1e-3);
+    $display("loop_tau_single_s = %e", (tau_cycle + 1) * 1e-9);
   endtask
 
   // Find the bit shift between sent and received streams over a window of data words
@@ -216,12 +231,14 @@ module logic_harness;
     end
   endfunction
 
-  // Idle for 1 us, then data, then gaps of one to three idle words; correction must stay near its null
+  // Idle for 1 us, then data, then gaps of one to three idle words; correction must stay near its null.
+  // The long idle and the gaps are judged apart, each from the null before the idle.
   task automatic idle_case();
-    real null_v, worst = 0.0;
+    real null_v, worst_long = 0.0, worst_gaps = 0.0;
     int first, shift, data_errors, idle_errors;
     int gap = 1;
 
+    cycles(EQUILIBRIUM_WAIT);
     null_level(500, null_v);
     first = received.size();
     cycles(64);
@@ -231,23 +248,23 @@ module logic_harness;
     model.victim_source = model.IDLE;
     repeat (1000) begin
       @(negedge clk);
-      worst = magnitude(model.correction_pad_v - null_v) > worst ? magnitude(model.correction_pad_v - null_v) : worst;
+      worst_long = magnitude(model.correction_pad_v - null_v) > worst_long ? magnitude(model.correction_pad_v - null_v) : worst_long;
     end
     model.victim_source = model.FROM_LOGIC;
     repeat (1000) begin
       @(negedge clk);
-      worst = magnitude(model.correction_pad_v - null_v) > worst ? magnitude(model.correction_pad_v - null_v) : worst;
+      worst_long = magnitude(model.correction_pad_v - null_v) > worst_long ? magnitude(model.correction_pad_v - null_v) : worst_long;
     end
     for (int burst = 0; burst < 300; burst++) begin
       model.victim_source = model.IDLE;
       repeat (gap) begin
         @(negedge clk);
-        worst = magnitude(model.correction_pad_v - null_v) > worst ? magnitude(model.correction_pad_v - null_v) : worst;
+        worst_gaps = magnitude(model.correction_pad_v - null_v) > worst_gaps ? magnitude(model.correction_pad_v - null_v) : worst_gaps;
       end
       model.victim_source = model.FROM_LOGIC;
       repeat (5 + burst % 4) begin
         @(negedge clk);
-        worst = magnitude(model.correction_pad_v - null_v) > worst ? magnitude(model.correction_pad_v - null_v) : worst;
+        worst_gaps = magnitude(model.correction_pad_v - null_v) > worst_gaps ? magnitude(model.correction_pad_v - null_v) : worst_gaps;
       end
       gap = gap % 3 + 1;
     end
@@ -257,25 +274,32 @@ module logic_harness;
       data_errors = -1;
       idle_errors = -1;
     end
-    $display("idle_correction_error_mv = %.4f", worst * 1e3);
+    $display("idle_long_error_mv = %.4f", worst_long * 1e3);
+    $display("idle_gaps_error_mv = %.4f", worst_gaps * 1e3);
     $display("data_word_errors = %0d", data_errors);
     $display("idle_word_errors = %0d", idle_errors);
     $display("idle_reacquire = %0d", reacquire);
   endtask
 
-  // Hold for longer than the leakage allows; the logic must ask to re-acquire, then drop it on data
+  // Hold for longer than the leakage allows; the logic must ask to re-acquire, then drop it on data.
+  // The drift is read from the hold's start, because the words that pass before the logic sees the
+  // idle move the correction too, and the idle case judges those.
   task automatic hold_case();
-    real null_v, at_raise = 0.0;
-    int raised = 0, cleared = 0;
+    real at_hold = 0.0, at_raise = 0.0;
+    int raised = 0, cleared = 0, started = -1;
     logic [15:0] limit;
 
     read_register(MAX_HOLD, limit);
-    null_level(200, null_v);
+    cycles(EQUILIBRIUM_WAIT);
     model.victim_source = model.IDLE;
     for (int k = 0; k < int'(limit) + 500; k++) begin
       @(negedge clk);
+      if (hold && started < 0) begin
+        started = k;
+        at_hold = model.correction_pad_v;
+      end
       if (reacquire && raised == 0) begin
-        raised = k;
+        raised = k - started;
         at_raise = model.correction_pad_v;
       end
     end
@@ -287,7 +311,7 @@ module logic_harness;
     $display("hold_limit_cycles = %0d", limit);
     $display("reacquire_raised_cycle = %0d", raised);
     $display("reacquire_cleared_cycle = %0d", cleared);
-    $display("hold_drift_mv = %.5f", (at_raise - null_v) * 1e3);
+    $display("hold_drift_mv = %.5f", (at_raise - at_hold) * 1e3);
   endtask
 
   // Drift of each held scan row and the correction after each re-acquisition, during training
@@ -347,6 +371,7 @@ module logic_harness;
       "train": begin
         train(done);
         if (done) begin
+          cycles(EQUILIBRIUM_WAIT);
           $display("corr_v = %e", model.loop_integrator.correction);
           $display("corr_pad_mv = %.4f", model.correction_pad_v * 1e3);
           $display("duty_corr_v = %e", model.clock.duty);
@@ -355,7 +380,7 @@ module logic_harness;
           if ($value$plusargs("pattern=%s", pattern_path) && $value$plusargs("dump=%s", dump_path))
             lane_window(pattern_path, dump_path);
           if (!$test$plusargs("no_settle")) begin
-            cycles(500);
+            cycles(EQUILIBRIUM_WAIT);
             settle_test();
           end
         end

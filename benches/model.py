@@ -1,22 +1,52 @@
 #!/usr/bin/env python3
 """Model bench."""
 
+import json
 import os
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from channel import simulate  # noqa: E402
+from isspeak import characterise  # noqa: E402
 
 
 def say(text):
     print(f"model: {text}", flush=True)
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def channel_figures(header, netlist, folder):
     """Victim loss at the 8 GHz Nyquist frequency from ngspice AC on the listed package_channel."""
     loss = simulate.loss_db(netlist, folder / "channel", header=f".include {header}")
     return {"channel_loss_db": loss}
+
+
+def block_figures(values):
+    """Characterised scalars worth a glance, in the units the rows read."""
+    launch = values["launch_delay_s"]
+    return {
+        "loop_tau_tap1_us": values["loop_tau_tap1_s"] * 1e6,
+        "data_delay_ps": values["data_delay_s"] * 1e12,
+        "clock_delay_code0_ps": values["clock_delay_s"][0] * 1e12,
+        "clock_delay_range_ps": (values["clock_delay_s"][15] - values["clock_delay_s"][0]) * 1e12,
+        "sampler_aperture_ps": values["sampler_aperture_s"] * 1e12,
+        "launch_step_ps": (launch[3] - launch[0]) / 3 * 1e12,
+        "clkb_skew_ps": values["clkb_skew_s"] * 1e12,
+        "pad_swing_mv": (values["pad_one_v"] - values["pad_zero_v"]) * 1e3,
+        "corr_gain": values["corr_gain"],
+        "input_pole_ghz": values["input_pole_hz"] * 1e-9,
+    }
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 def main():
@@ -30,8 +60,26 @@ def main():
     say("channel loss in ngspice AC")
     figures = channel_figures(header, netlist, folder)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    # characterise every block at this corner
+    before = cpu_seconds()
+    values = characterise.characterise(header, netlist, folder / "characterise", say=say)
+    figures["characterise_cpu_s"] = cpu_seconds() - before
+    params = folder / "params.txt"
+    params.write_text((folder / "characterise" / "params.txt").read_text())
+    figures.update(block_figures(values))
+    say(f"characterised in {figures['characterise_cpu_s']:.0f} CPU-s, parameters in {params}")
+    show(figures)
+
+    # train the logic on the model
+    from isspeak import model
+    say("building the model around the logic")
+    executable = model.build(folder / "model_build")
+    trained = model.train(executable, params, folder / "model_run")
+    (folder / "trained.json").write_text(json.dumps(
+        {key: value for key, value in trained.items() if key != "figures"}, indent=1, default=str))
+    show({name: trained[name] for name in ("settle_time_us", "tap", "launch_code", "phase_code", "bit_order",
+                                           "offset_code", "eye_height_tap1_mv", "eye_height_mv", "eye_width_ui",
+                                           "cpu_s_per_bit")})
     return 0
 
 

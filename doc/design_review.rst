@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed before any design work by reviewers who had no part in it and had only the requirements and the plan. They worked concrete cases through it by hand and reported the faults they could show. A second reading of the plan and the requirements added cases S1 and S2. Each finding below is kept with its failing case, its severity, the fix that the design carries, and the test or run that covers it. "Built" means the test or run exists in this repository and runs in CI; "not yet built" means it is listed in ``signoff/pending``.
+The plan of the slice was reviewed before any design work by reviewers who had no part in it and had only the requirements and the plan. They worked concrete cases through it by hand and reported the faults they could show. A second reading of the plan and the requirements added cases S1 and S2. After the first transistor lane, its waveforms at tt, ss and ff were read and the plan was revised, and a reviewer with no part in the revision worked cases through the changed parts by hand (findings R12 to R16, which replace the fixes of S1 and S2). Each finding below is kept with its failing case, its severity, the fix that the design carries, and the test or run that covers it. "Built" means the test or run exists in this repository and runs in CI; "not yet built" means it is listed in ``signoff/pending``.
 
 Findings
 --------
@@ -86,11 +86,41 @@ Findings
      - At ff the clock path's unmatched delay falls by about 16 ps while the delay line's range shrinks to about 36 ps, so the eye centre needs code 16.5. A margin scan that sees only codes 9 to 15 centres at code 12, 0.17 UI early against the 0.15 UI limit.
      - high
      - A TX launch offset selectable in coarse steps of about 12 ps, trained together with the phase code. The code range is recomputed with each corner's own step and delay.
-     - ``lane`` bench at ff, whose clock edge lands 0.36 UI before the eye centre at code 8; row ``sampling_offset`` at ff once training exists.
-     - case shown, fix not yet built
+     - ``lane`` bench at ff, whose clock edge lands 0.36 UI before the eye centre at code 8.
+     - replaced by R13
    * - S2
      - Idle or constant data (0xFFFF words for 1 µs, or the line held at vdd) refreshes only one peak. The loop reads the growing peak difference as offset and drives the corrector to its 40 mV limit, so isolated bits are lost for about 50 ns when data resumes.
      - high
      - The logic holds the loop after a few words without transitions and refreshes a long hold with PRBS words.
-     - ``idle_line`` bench (the loop leaves its null at 0.73 mV/ns with the line at ``vdd``); idle-then-data case in the logic bench.
-     - case shown, fix not yet built
+     - ``idle_line`` bench (the loop leaves its null at 0.73 mV/ns with the line at ``vdd``).
+     - replaced by R15
+   * - R12
+     - The lane started the integrator at its DC null, not at the loop's equilibrium under data, and its 10 ns window cannot settle a 251 ns loop. The tap-1 eye's extremes sat +3 mV (tt), +18 mV (ss) and −19 mV (ff) off centre with no mismatch. The input stage's sides swing 108 and 184 mV at ss, so the detectors balance differently under data than at DC.
+     - high
+     - The lane presets the data integrator from the model's equilibrium under data and prints the preset's distance from equilibrium. The model takes the input stage's two sides as a measured table.
+     - ``lane`` bench: ``preset_distance_data_mv`` (project row ``preset_distance``, at most 2 mV, every corner); rows ``model_agreement_tap1`` and ``residual_offset``.
+     - STATUS_R12
+   * - R13
+     - The clock-to-data skew moves 0.88 UI over corners, more than a 0.75 UI line spans. At delay code 8 the clock samples 0.53 UI late at ss and 0.35 UI early at ff, so no code serves both.
+     - high
+     - ``tx_launch``, a four-tap CMOS delay of about 0.25 UI a tap in every transmitter (code 0 in the data transmitters), trained with the phase code and the bit order.
+     - ``tx_launch`` bench at every corner; the model's centre code at every corner (logic bench); rows ``prbs`` and ``sampling_offset`` at every corner.
+     - STATUS_R13
+   * - R14
+     - Ten seeds and two inputs make twenty equilibrium searches a corner, 25 CPU-minutes, and a fault on the offset row would rerun it at three corners. CI would take 40 minutes or more.
+     - high
+     - The offset bench presets the detectors' hold nodes too, finds the flip level at DC with the loop held, and is timed on one seed at ss first. Circuit faults aim at the model bench and a short block bench.
+     - Whole CI within 30 minutes on 8 cores, with the offset bench's CPU time printed.
+     - STATUS_R14
+   * - R15
+     - Holding the loop only after four idle words is late, and gaps of one to three words never trigger it. Three idle words in every four leave the loop tens of mV from its null.
+     - medium
+     - The integrator is gated word by word: held from the first received word that lacks a one or a zero, released after the detectors' refresh time of words with both. A hold longer than the leakage allows raises a re-acquire request.
+     - Logic bench cases: idle for 1 µs then data, repeated gaps of one to three words, a long hold that raises the request.
+     - STATUS_R15
+   * - R16
+     - The lane preset the data integrator but started the duty loop's integrator at zero correction. A 20 mV correction error moves clk and clkb by several ps in opposite directions, and at ss with doubled wires it stopped the clock at code 15.
+     - medium
+     - The lane presets the duty integrator from its settled value as well and prints its drift over the window.
+     - ``lane`` bench: ``preset_distance_duty_mv``; row ``sampling_offset`` at every corner; the lane at ss with doubled wires.
+     - STATUS_R16

@@ -87,3 +87,55 @@ Clock faded along the delay line at ss with doubled wires
 In a whole sign-off run the lane at ss with every wire load doubled lost its clock: ``clk`` sat at ``vdd`` and ``clkb`` at 0 V while the clock pad still toggled. The lane starts the duty loop from zero correction, so the pad sits above ``vref`` about 58% of the time at ss. Each delay stage with 4-fin pairs had a gain of 1.24 at DC but 0.98 at 8 GHz there, and the last stage, which also drove the wire and the converter, only 0.73. The 8 GHz swing shrank along the line while the duty error grew, until the cross-coupled pair of cml_to_cmos latched.
 
 Fix: 8-fin input pairs in all six stages (1.36 at 8 GHz), a separate output buffer for the wire and the converter, and bit capacitors retrimmed to 0.265, 0.432, 0.778 and 1.47 fF. The clock now reaches both samplers at tt, ss and ff with single and doubled wires at code 8, and the ``clock_path`` bench at ss with doubled wires gives 0.09 ps of duty error. At code 15 the clock still stops at ss with doubled wires when the duty loop starts from zero, which is listed as open.
+
+Margin scan too slow for the word clock
+---------------------------------------
+
+The first margin scan read its pass map through a 128-to-1 multiplexer whose address followed the scan state, and cleared all 640 map flip-flops from one net. Mapped to the kit's slow RVT cells and timed in OpenSTA without placement, it missed 1 GHz by 2.2 ns, and by 0.7 ps after OpenROAD's resizing.
+
+Fix: the map is read through an address register and a data register, the centre search runs two entries behind the scan, the first offset row rewrites every entry instead of a clear, and the lock, dwell and search steps have their own small counters. The same check then closed at about 815 ps. This was a scratch synthesis, not the kit's OpenROAD flow, which is not built yet.
+
+Delay-code increments wrapped at ss
+-----------------------------------
+
+The first ``model`` bench at ss printed a delay-line range of −60.5 ps. At the top codes the delay from the line's input to ``clk`` was about 140 ps, longer than the 125 ps clock period, so the first rising edge after the input edge belonged to the previous cycle.
+
+Fix: each code's delay is chained through the line's differential output, so no link of the chain reaches a period. The range at ss is now 63.3 ps, and a synthetic test with delays longer than a period catches the slip.
+
+Model settle time read inside the crosstalk's wander
+----------------------------------------------------
+
+The first ``model`` bench printed a settle time of 2.97 µs at tt, 17 of the model's own time constants, where 0.5 µs was expected. The correction wanders by about ±0.7 mV at the pad with the aggressors' crosstalk, whose pattern repeats only every 64,897 bits, so a 1 mV band about the settled level was left again long after the step had settled. The loop had also not reached its equilibrium when the step was applied, because training ends 500 cycles after its last re-acquisition.
+
+Fix: the harness waits 3 µs after training before it reads the correction or applies the step, and the settle time is read from the difference between a run with the 10 mV step and a run with the same data and no step. The ``model`` bench now gives 0.436 µs at tt, 0.748 µs at ss and 0.307 µs at ff.
+
+Model's peak detectors only followed a larger swing
+---------------------------------------------------
+
+At ff the first model refused the tap-1 detector's measured droop of −60 mV/µs (the held node leaks upward at −20 °C). With that droop taken as zero, training at ff settled the correction at 63 mV referred to the pad, and the loop's time constant read 2.4 µs.
+
+Cause: the model's held nodes fell only by droop, so each held the largest swing it had ever seen. In the circuit the switched tail discharges the peak node of whichever side is higher and charges the valley node of the lower side, so those nodes track their input both ways within about 0.7 ns.
+
+Fix: the model's detector tracks the higher side's peak and the lower side's valley with the measured attack time constant and holds the other two with the droop, an upward leak taken as zero. Training settles at 5.6, 9.6 and 2.7 mV at the pad at tt, ss and ff, and the model's eyes lie within 6% of the transistor lane's.
+
+Input table short of an offset beyond the corrector's reach
+-----------------------------------------------------------
+
+The logic bench's case of an offset beyond reach could not be set up. The corrector reaches ±139 mV at the pad at tt (±480 mV at the integrator, 0.289 V/V), so the offset must be 220 mV, while the input stage's table ended at ±200 mV with 75 mV of room left above the data.
+
+Fix: the characterisation sweeps the pad over ±460 mV, and the table carries 61 points, 10 mV apart within ±200 mV and 25 mV apart out to ±450 mV. The case now runs and training flags a failure (no eye) after 41,008 cycles.
+
+Activity hold too late for short idle gaps
+------------------------------------------
+
+The logic bench's case of repeated gaps (300 gaps of one to three idle words, each followed by five to eight data words) leaves the correction 11.1 mV from its null at the pad, against 1 mV. A single 1 µs idle followed by data stays within 0.48 mV.
+
+Cause: the logic sees a word only after the deserializer has assembled it, so the hold engages two to four words after the idle reached the detectors, and the hold is released only after the refresh words have reached the logic. During idle the higher side's peak node tracks the full DC level, and the loop moves by about 0.2 mV at the pad for each idle word it integrates. Each gap therefore pushes the correction by up to 0.6 mV, while the data words in between are mostly held, so the loop never pulls it back. With r the drift rate, τ the loop's time constant and T the idle and data time that the loop integrates, the correction settles r·τ·T(idle)/T(data) from its null, about 26 mV times that ratio at tt.
+
+Attempts, each on the model at the tt parameter set:
+
+1. Hold from the first received word without a one or a zero, release after 4 refresh words, 2 words of deserializer latency: 11.06 mV.
+2. The same with 1 refresh word: 8.80 mV.
+3. 1 refresh word and 1 word of deserializer latency: 7.70 mV.
+
+State: open. No hold decided on whole received words can meet the case, because the ratio stays near one third even with no latency beyond the word itself. The fix must act within a few bits of the idle: a transition detector on the samplers' outputs that holds the integrator, or detectors whose tail switches only on transitions. Both change circuits and are not built.

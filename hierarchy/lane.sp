@@ -1,12 +1,12 @@
 * Data slice
 .subckt lane data_v data_a1 data_a2 data_clk q_even qb_even q_odd qb_odd tap1 tap0 hold clear
-+ code3 code2 code1 code0 phase3 phase2 phase1 phase0 vdd_tx vdd_rx vdd_ctx vdd_crx vdd_agg vss
++ code3 code2 code1 code0 phase3 phase2 phase1 phase0 launch1 launch0 vdd_tx vdd_rx vdd_ctx vdd_crx vdd_agg vss
 
-* transmitters, each on its own supply
-xtx_v data_v tx_v vdd_tx vss transmitter
-xtx_a1 data_a1 tx_a1 vdd_agg vss transmitter
-xtx_a2 data_a2 tx_a2 vdd_agg vss transmitter
-xtx_clk data_clk tx_clk vdd_ctx vss transmitter
+* transmitters, each on its own supply, data at launch code 0
+xtx_v data_v tx_v vss vss vdd_tx vss transmitter
+xtx_a1 data_a1 tx_a1 vss vss vdd_agg vss transmitter
+xtx_a2 data_a2 tx_a2 vss vss vdd_agg vss transmitter
+xtx_clk data_clk tx_clk launch1 launch0 vdd_ctx vss transmitter
 
 * package
 xchannel tx_a1 tx_v tx_a2 rx_a1 rx_v rx_a2 vss package_channel

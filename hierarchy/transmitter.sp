@@ -1,8 +1,10 @@
 * Transmitter
-.subckt transmitter data pad vdd vss
-Xdriver data pad vdd vss tx_driver
+.subckt transmitter data pad sel1 sel0 vdd vss
+Xlaunch data launched sel1 sel0 vdd vss tx_launch
+Xdriver launched pad vdd vss tx_driver
 Xpad pad vss tx_pad
 
-* wire between the blocks
-Cw1 pad vss {1f*wire_scale*cap_scale}
+* wires between the blocks
+Cw_launched launched vss {1f*wire_scale*cap_scale}
+Cw_pad pad vss {1f*wire_scale*cap_scale}
 .ends transmitter

@@ -8,7 +8,7 @@ from .prbs import prbs, pwl_card, pwl_points
 ROOT = Path(__file__).resolve().parents[1]
 
 LEAF_CELLS = [
-    "tx_driver", "tx_pad", "package_channel", "package_trace", "rx_pad", "bias", "reference_ladder",
+    "tx_launch", "tx_driver", "tx_pad", "package_channel", "package_trace", "rx_pad", "bias", "reference_ladder",
     "input_stage", "la_stage", "peak_detector", "sat_comparator", "tap_mux", "integrator_cell",
     "duty_sense", "delay_line", "cml_to_cmos", "clock_buffer", "strongarm",
 ]
@@ -16,6 +16,12 @@ SHARED_PARENTS = ["transmitter", "integrator", "clock_receiver"]
 OWN_PARENTS = ["receiver", "lane"]
 
 UI = 62.5e-12
+
+# The TX die's clock launches the forwarded clock this long after the data. At tt, launch code 1
+# and delay code 8 it puts the mean sampling instant of clk and clkb on the eye centre at the sampler
+# input, with clk's sampler on the even bits (bit order 0). The mean is used because the duty
+# integrator starts at zero correction and leaves clk and clkb 0.1 UI apart.
+CLOCK_OFFSET = 59.3e-12
 EDGE = 15e-12
 START = 100e-12
 WARMUP = 32
@@ -40,6 +46,8 @@ PROBES = {
     "pad": "xlane.rx_v", "clock_pad": "xlane.rx_clk",
     "clk": "xlane.clk", "clkb": "xlane.clkb",
     "q_even": "q_even", "qb_even": "qb_even", "q_odd": "q_odd", "qb_odd": "qb_odd",
+    "corr_p": "xlane.xreceiver.corr_p", "corr_n": "xlane.xreceiver.corr_n",
+    "duty_p": "xlane.xclock.corr_p", "duty_n": "xlane.xclock.corr_n",
 }
 
 
@@ -94,7 +102,7 @@ def presets(files, netlist):
 
     The clock path has no DC solution that ngspice finds, so the lane starts with uic. Every slow
     node is preset: the data receiver's from the operating-point pass, the clock receiver's bias and
-    reference alike, its duty filters at vdd/2 and its integrator at zero correction.
+    reference alike, its duty filters at vdd/2 and its integrator at its common mode.
     """
     receiver = ["nbias", "vref", *instance_nets(files, netlist, "receiver", "integrator", ["out_p", "out_n"]),
                 *instance_nets(files, netlist, "receiver", "peak_detector", ["peak_p", "peak_n", "peak_ref"])]
@@ -103,6 +111,31 @@ def presets(files, netlist):
         **dict.fromkeys(instance_nets(files, netlist, "clock_receiver", "integrator_cell", ["out_p", "out_n"]), 9 / 14),
     }
     return [f"xreceiver.{net}" for net in receiver], {f"xclock.{net}": value for net, value in clock.items()}
+
+
+def integrators(files, netlist):
+    """Return the output pairs (positive, negative) of the data integrator and the duty integrator."""
+    data = instance_nets(files, netlist, "receiver", "integrator", ["out_p", "out_n"])
+    duty = instance_nets(files, netlist, "clock_receiver", "integrator_cell", ["out_p", "out_n"])
+    return tuple(f"xreceiver.{net}" for net in data), tuple(f"xclock.{net}" for net in duty)
+
+
+def start_values(operating_point, clock, pairs, trained, vdd):
+    """Return the lane's start voltages from the operating point and the trained corrections.
+
+    The data integrator's outputs sit at the operating point's common mode, corr_v apart, and the
+    duty integrator's at its own common mode, duty_corr_v apart. The clock receiver's bias and
+    reference take the data receiver's values.
+    """
+    values = dict(operating_point)
+    values.update({node: share * vdd for node, share in clock.items()})
+    values["clock_bias"] = operating_point["xreceiver.nbias"]
+    values["clock_ref"] = operating_point["xreceiver.vref"]
+    for (positive, negative), key in zip(pairs, ("corr_v", "duty_corr_v")):
+        middle = (values[positive] + values[negative]) / 2
+        values[positive] = middle + trained[key] / 2
+        values[negative] = middle - trained[key] / 2
+    return values
 
 
 def includes(header, netlist, files):
@@ -114,12 +147,17 @@ def supplies():
     return "\n".join(f"V{name[1:]} {net} 0 {{vdd}}" for name, net in SUPPLIES.items())
 
 
-def controls(tap=1, ladder=8, phase=8):
+def controls(tap=1, ladder=8, phase=8, launch=1):
     """Static control levels through 1 kohm from their own supply."""
+    ranges = {"tap": (tap, 1, 4), "ladder": (ladder, 0, 15), "phase": (phase, 0, 15), "launch": (launch, 0, 3)}
+    for name, (value, low, high) in ranges.items():
+        if not (isinstance(value, int) and low <= value <= high):
+            raise ValueError(f"{name} code {value!r} outside {low} .. {high}")
     lines = ["Vctl ctl 0 {vdd}"]
     levels = {"tap1": (tap - 1) >> 1 & 1, "tap0": (tap - 1) & 1, "hold": 0, "clear": 0}
     levels.update({f"code{k}": ladder >> k & 1 for k in range(4)})
     levels.update({f"phase{k}": phase >> k & 1 for k in range(4)})
+    levels.update({f"launch{k}": launch >> k & 1 for k in range(2)})
     for net, level in levels.items():
         lines.append(f"Rctl_{net} {net} {'ctl' if level else '0'} 1k")
     return "\n".join(lines)
@@ -130,8 +168,8 @@ def data_source(name, bits, start):
     return pwl_card(f"V{name}", f"src_{name}", "0", points) + f"\nR{name} src_{name} {name} 50"
 
 
-def transient(header, netlist, files, start_values, clock_offset, quiet, waveform):
-    """Return the lane's transient deck."""
+def transient(header, netlist, files, start_values, trained, quiet, waveform):
+    """Return the lane's transient deck at the trained codes."""
     aggressors = ([1] * SENT_BITS, [1] * SENT_BITS) if quiet else (AGGRESSOR_1, AGGRESSOR_2)
     saves = [f"v({node})" for node in PROBES.values()] + [f"i({name})" for name in SUPPLIES]
     lines = [
@@ -145,13 +183,15 @@ def transient(header, netlist, files, start_values, clock_offset, quiet, wavefor
         data_source("data_v", VICTIM, START),
         data_source("data_a1", aggressors[0], START),
         data_source("data_a2", aggressors[1], START),
-        data_source("data_clk", CLOCK, START + clock_offset),
+        data_source("data_clk", CLOCK, START + CLOCK_OFFSET),
         "",
-        "* tap 1, ladder code 8, delay code 8, loop running",
-        controls(),
+        f"* tap {trained['tap']}, ladder code {trained['offset_code']}, delay code {trained['phase_code']}, "
+        f"launch code {trained['launch_code']}, loop running",
+        controls(trained["tap"], trained["offset_code"], trained["phase_code"], trained["launch_code"]),
         "",
         "xlane data_v data_a1 data_a2 data_clk q_even qb_even q_odd qb_odd tap1 tap0 hold clear",
-        "+ code3 code2 code1 code0 phase3 phase2 phase1 phase0 vdd_tx vdd_rx vdd_ctx vdd_crx vdd_agg 0 lane",
+        "+ code3 code2 code1 code0 phase3 phase2 phase1 phase0 launch1 launch0",
+        "+ vdd_tx vdd_rx vdd_ctx vdd_crx vdd_agg 0 lane",
         "",
         "* deserializer inputs on the latch outputs",
         *(f"Cload_{net} {net} 0 {{1.5f*cap_scale}}" for net in ("q_even", "qb_even", "q_odd", "qb_odd")),

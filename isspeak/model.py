@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import deck, eye, parameters, wave
@@ -127,18 +128,23 @@ def write_pattern(path):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def sampling_instant(clk_instant, clkb_skew, first_bit, centre, ui):
-    """Return the sampling instant nearest the eye centre, after the launch of bit first_bit.
+def nearest_sample(clk_instant, clkb_skew, first_bit, centre, ui):
+    """Return (instant, sampler) of the sample nearest the eye centre, after the launch of bit first_bit.
 
-    Samples alternate clk and clkb one UI apart from clk_instant, and a sample of odd index in the
-    model's stream is a clkb sample, later by clkb_skew. Pattern bits start on a word, so the
-    parity of a sample follows the parity of first_bit plus its distance in bits.
+    Samples alternate clk and clkb one UI apart from clk_instant, and clk's edges fall clk_instant
+    after the launch of every even bit, so a shift of an odd number of UI makes it a clkb sample,
+    later by clkb_skew. sampler is 0 for clk and 1 for clkb.
     """
     if not ui > 0:
         raise ValueError(f"UI {ui} must be positive")
-    candidates = [shift * ui + clk_instant + (clkb_skew if (first_bit + shift) % 2 else 0.0)
+    candidates = [(shift * ui + clk_instant + (clkb_skew if (first_bit + shift) % 2 else 0.0), (first_bit + shift) % 2)
                   for shift in range(-64, 64)]
-    return min(candidates, key=lambda instant: abs(instant - centre))
+    return min(candidates, key=lambda candidate: abs(candidate[0] - centre))
+
+
+def sampling_instant(clk_instant, clkb_skew, first_bit, centre, ui):
+    """Return the sampling instant nearest the eye centre, after the launch of bit first_bit."""
+    return nearest_sample(clk_instant, clkb_skew, first_bit, centre, ui)[0]
 
 
 def eyes(dump, sent, start, ui):
@@ -151,6 +157,37 @@ def eyes(dump, sent, start, ui):
     return sampler, tap1
 
 
+def settle(stepped, unstepped, step_v=10e-3, limit_v=1e-3, tail=500):
+    """Settle time and time constant of the correction after an input offset step.
+
+    stepped and unstepped are the harness's dumps of the pad-referred correction every cycle from the
+    step on, from two runs with the same data, one with the step and one without. Their difference
+    leaves out the crosstalk's wander. The settled level is the mean of the last tail points, which
+    must move by less than a quarter of limit_v across them, and it must lie within half the step of
+    the step itself. Returns (settle time,
+    time constant) in seconds: the time after which the difference stays within limit_v of its
+    settled level, and the time it first reaches 63% of it.
+    """
+    one = wave.read_table(stepped, ["time", "correction"])
+    other = wave.read_table(unstepped, ["time", "correction"])
+    time = one["time"]
+    if len(time) != len(other["time"]) or abs(time - other["time"]).max() > 1e-15:
+        raise ValueError("the stepped and unstepped dumps differ in their time axes")
+    if len(time) <= 2 * tail:
+        raise ValueError(f"{len(time)} points are too few for a settled tail of {tail}")
+    difference = one["correction"] - other["correction"]
+    final = difference[-tail:].mean()
+    if not 0.5 * step_v < abs(final) < 1.5 * step_v:
+        raise ValueError(f"the correction moved {final * 1e3:.2f} mV for a {step_v * 1e3:.1f} mV step")
+    outside = abs(difference - final) > limit_v
+    if outside[-tail:].any() or abs(difference[-1] - difference[-tail]) > limit_v / 4:
+        raise ValueError("the correction is not settled within the dump")
+    last = outside.nonzero()[0]
+    settled = time[last[-1] + 1] if last.size else time[0]
+    reached = (difference / final >= 1 - math.exp(-1)).nonzero()[0]
+    return float(settled), float(time[reached[0]])
+
+
 def train(executable, params_path, folder, offset_mv=0.0):
     """Train the logic on the model, run the lane's patterns and the settle test; return the results."""
     folder = Path(folder).resolve()
@@ -159,22 +196,32 @@ def train(executable, params_path, folder, offset_mv=0.0):
     write_pattern(pattern)
     for path in (dump, trace):
         path.unlink(missing_ok=True)
-    say(f"training on {Path(params_path).name}")
-    values = run_harness(executable, params_path, folder, "train", "train", pattern=pattern, dump=dump,
-                         trace=trace, offset_mv=offset_mv)
+    say(f"training on {Path(params_path).name}, with and without the settle test's step")
+    stepped, unstepped = folder / "settle_step.txt", folder / "settle_none.txt"
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(run_harness, executable, params_path, folder, "train", "train", pattern=pattern,
+                            dump=dump, trace=trace, offset_mv=offset_mv, settle_dump=stepped),
+                pool.submit(run_harness, executable, params_path, folder, "train_no_step", "train",
+                            pattern=pattern, dump=folder / "lane_window_no_step.txt", offset_mv=offset_mv,
+                            settle_dump=unstepped, settle_step_mv=0)]
+        values, quiet = (run.result() for run in runs)
     require(values, ["trained", "failed", "tap", "launch_code", "phase_code", "bit_order", "offset_code"])
     if values["trained"] != 1:
         raise RuntimeError(f"training failed on {params_path} (failed = {values['failed']:g})")
-    require(values, ["corr_v", "duty_corr_v", "clk_instant_s", "clkb_skew_s", "pattern_start_s", "settle_found",
-                     "settle_time_us", "loop_tau_s", "simulated_bits", "input_range_errors", "pad_range_errors",
-                     "correction_clip_steps"])
-    if values["settle_found"] != 1:
-        raise RuntimeError("the correction did not settle within the settle test's window")
+    require(quiet, ["simulated_bits"])
+    values["cpu_s"] += quiet["cpu_s"]
+    values["simulated_bits"] += quiet["simulated_bits"]
+    require(values, ["corr_v", "duty_corr_v", "clk_instant_s", "clkb_skew_s", "pattern_start_s",
+                     "simulated_bits", "input_range_errors", "pad_range_errors", "correction_clip_steps"])
+    settle_s, tau_s = settle(stepped, unstepped)
+    values["settle_time_us"], values["loop_tau_s"] = settle_s * 1e6, tau_s
     if values.get("settle_held_cycles") != 0:
         raise RuntimeError("the logic held the loop during the settle test")
     ui = parameters.read(params_path)["ui_s"]
     sampler, tap1 = eyes(dump, deck.VICTIM, values["pattern_start_s"], ui)
-    instant = sampling_instant(values["clk_instant_s"], values["clkb_skew_s"], deck.WARMUP, sampler["centre"], ui)
+    # the sampler that reads the even bits at the trained codes, which the lane pairs first
+    instant, even_sampler = nearest_sample(values["clk_instant_s"], values["clkb_skew_s"], deck.WARMUP - deck.WARMUP % 2,
+                                           sampler["centre"], ui)
     result = {
         "tap": int(values["tap"]),
         "launch_code": int(values["launch_code"]),
@@ -189,6 +236,7 @@ def train(executable, params_path, folder, offset_mv=0.0):
         "eye_height_mv": float(sampler["height"]) * 1e3,
         "eye_width_ui": float(sampler["width_ui"]),
         "sampling_instant_ui": instant / ui,
+        "even_sampler": even_sampler,
         "eye_centre_ui": float(sampler["centre"]) / ui,
         "cpu_s_per_bit": values["cpu_s"] / values["simulated_bits"],
         "trace": str(trace),

@@ -6,7 +6,7 @@ from pathlib import Path
 UI = 62.5e-12
 STEPS_PER_UI = 8
 RESPONSE_STEPS = 24 * STEPS_PER_UI
-TABLE_POINTS = 41
+TABLE_POINTS = 61
 
 # name: (count, unit, meaning); a count of 1 is a scalar, written with index 0
 NAMES = {

@@ -135,6 +135,10 @@ def error_rate(trained, values):
             "ber_voltage": q_ber(q_voltage), "ber_time": q_ber(q_time)}
 
 
+def rate_text(rate):
+    return "below 1e-30" if rate < 1e-30 else f"{rate:.2e}"
+
+
 def table(title, rows):
     width = max(len(name) for name, _ in rows)
     print(f"\n{title}")
@@ -185,8 +189,8 @@ def main(argv):
         table(f"Error rate from the model's eye, {NOISE_MV_RMS} mV rms at the pad and {JITTER_PS_RMS} ps rms "
               f"(assumed)", [
                   ("tap-1 eye, pad-referred", f"{rates['eye_tap1_pad_v'] * 1e3:.1f} mV"),
-                  ("voltage", f"Q = {rates['q_voltage']:.1f}, error rate {rates['ber_voltage']:.2e}"),
-                  ("time", f"Q = {rates['q_time']:.1f}, error rate {rates['ber_time']:.2e}"),
+                  ("voltage", f"Q = {rates['q_voltage']:.1f}, error rate {rate_text(rates['ber_voltage'])}"),
+                  ("time", f"Q = {rates['q_time']:.1f}, error rate {rate_text(rates['ber_time'])}"),
               ])
     return 0
 

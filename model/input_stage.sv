@@ -4,7 +4,7 @@ module input_stage_model
   import model_parameters::*;
 ();
 
-  localparam int POINTS = 41;
+  localparam int POINTS = 61;
 
   // Two unequal sides from the measured DC table, then the stage's pole
   real table_in[POINTS];

@@ -182,3 +182,60 @@ def test_clean_names_every_model_range():
 
 if __name__ == "__main__":
     sys.exit(pytest.main([__file__, "-v"]))
+
+
+def settle_dumps(tmp_path, tau, final, wander=0.0, points=4000, step=1e-9):
+    """Write a stepped and an unstepped correction dump that differ by an exponential step."""
+    time = np.arange(1, points + 1) * step
+    common = wander * np.sin(2 * np.pi * time / 317e-9)
+    stepped = common + final * (1 - np.exp(-time / tau))
+    paths = []
+    for name, values in (("stepped", stepped), ("unstepped", common)):
+        path = tmp_path / f"{name}.txt"
+        wave.write_table(path, {"time": time, "correction": values})
+        paths.append(path)
+    return paths
+
+
+def test_settle_known_answer(tmp_path):
+    print("settle: an exponential of 150 ns to -9.5 mV settles within 1 mV at tau ln 9.5")
+    stepped, unstepped = settle_dumps(tmp_path, 150e-9, -9.5e-3, wander=1.5e-3)
+    settled, tau = model.settle(stepped, unstepped)
+    assert settled == pytest.approx(150e-9 * np.log(9.5), abs=2e-9)
+    assert tau == pytest.approx(150e-9, abs=2e-9)
+
+
+def test_settle_twice_the_time_constant(tmp_path):
+    print("settle: twice the time constant, twice the settle time")
+    one = model.settle(*settle_dumps(tmp_path, 100e-9, 9.5e-3))[0]
+    two = model.settle(*settle_dumps(tmp_path, 200e-9, 9.5e-3))[0]
+    assert two == pytest.approx(2 * one, rel=0.02)
+
+
+def test_settle_refuses_a_step_of_the_wrong_size(tmp_path):
+    print("settle: a correction that moved 2 mV for a 10 mV step fails")
+    with pytest.raises(ValueError, match="moved"):
+        model.settle(*settle_dumps(tmp_path, 100e-9, 2e-3))
+
+
+def test_settle_refuses_an_unsettled_dump(tmp_path):
+    print("settle: a 2 us time constant in a 4 us dump is not settled")
+    with pytest.raises(ValueError):
+        model.settle(*settle_dumps(tmp_path, 2e-6, 9.5e-3))
+
+
+def test_settle_missing_and_garbled_dumps(tmp_path):
+    print("settle: a missing or garbled dump fails")
+    stepped, unstepped = settle_dumps(tmp_path, 100e-9, 9.5e-3)
+    with pytest.raises(ValueError):
+        model.settle(stepped, tmp_path / "absent.txt")
+    unstepped.write_text("time correction\n1e-9 zero\n2e-9 0\n3e-9 0\n")
+    with pytest.raises(ValueError):
+        model.settle(stepped, unstepped)
+
+
+def test_nearest_sample_names_the_sampler():
+    print("nearest sample: an even bit is clk's at an even shift and clkb's at an odd one")
+    assert model.nearest_sample(0.3 * UI, 0.02 * UI, 32, 2.3 * UI, UI) == (pytest.approx(2.3 * UI), 0)
+    assert model.nearest_sample(0.3 * UI, 0.02 * UI, 32, 3.3 * UI, UI) == (pytest.approx(3.32 * UI), 1)
+    assert model.nearest_sample(0.3 * UI, 0.02 * UI, 33, 3.3 * UI, UI) == (pytest.approx(3.3 * UI), 0)
