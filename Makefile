@@ -5,13 +5,13 @@ JOBS ?= 8
 CONFIG := signoff/isspeak.toml
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup tools netlists unit lane signoff pending test plots clean
+.PHONY: all setup tools netlists unit lane model logic signoff pending test plots budget clean
 
 all: netlists
 
 # check the tools this machine must have
 tools:
-	@for tool in ngspice signoff $(PYTHON); do \
+	@for tool in ngspice verilator iverilog signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -n "$$PDK_ROOT" -a -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "missing ASAP7 models under PDK_ROOT"; exit 1; }
@@ -32,6 +32,18 @@ unit: netlists
 lane: setup
 	signoff sim $(CONFIG) lane --corner tt
 
+# characterise the blocks and train the logic on the model at the typical corner
+model: setup
+	signoff sim $(CONFIG) model --corner tt
+
+# the logic bench around the model at the committed parameter sets
+logic: setup
+	signoff sim $(CONFIG) logic --corner tt
+
+# the budget from the committed slow-corner parameter set
+budget: setup
+	$(PYTHON) model/budget.py tests/cases/params_ss.txt
+
 signoff: setup
 	signoff run $(CONFIG) -j $(JOBS)
 
@@ -47,6 +59,7 @@ test: unit
 plots: setup
 	$(PYTHON) doc/plots/plot_channel.py
 	$(PYTHON) doc/plots/plot_eye.py
+	$(PYTHON) doc/plots/plot_training.py
 
 clean:
 	rm -rf build

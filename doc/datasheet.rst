@@ -5,18 +5,20 @@ isspeak is one data slice of a 16 Gb/s single-ended, low-swing die-to-die link i
 
 The receiver cancels its own offset with a peak-detector loop. A switched-current peak detector at each of the four taps reports the peaks of both sides of its stage's output, and a gm-C integrator of eight binary-grouped unit cells drives a correction pair in the input stage from the selected tap. The forwarded clock passes a quarter-scale replica of the data chain, so its delay follows the data path, then a 16-code delay line, a CML-to-CMOS converter and a matched buffer. A second loop holds the clock's duty cycle.
 
-Every figure in this datasheet comes from the transistor schematics in ngspice with the kit's BSIM-CMG models, and the run that made it is named beside it. No layout has been drawn, so no figure is from an extracted netlist. The real-number model is not built yet, so no figure is from the model.
+Training logic on a 1 GHz, 16-bit word clock sets the tap, the launch and phase codes and the bit order with a margin scan. It is trained on a real-number model of the slice whose parameters come from ngspice runs of the transistor cells at the same corner, and the transistor lane then runs at the codes that the logic found.
+
+Each figure in this datasheet names the run that made it and says whether it comes from the transistor schematics in ngspice with the kit's BSIM-CMG models or from the real-number model. No layout has been drawn, so no figure is from an extracted netlist.
 
 Operating conditions
 --------------------
 
-=========== ========= ====== ========== ========== ===========
-Corner      Process   vdd    Temp.      Resistors  Capacitors
-=========== ========= ====== ========== ========== ===========
-tt          typical   0.70 V 25 °C      nominal    nominal
-ss          slow      0.665 V 105 °C    +15%       +10%
-ff          fast      0.735 V −20 °C    −15%       −10%
-=========== ========= ====== ========== ========== ===========
+====== ======= ======= ====== ========= ==========
+Corner Process vdd     Temp.  Resistors Capacitors
+====== ======= ======= ====== ========= ==========
+tt     typical 0.70 V  25 °C  nominal   nominal
+ss     slow    0.665 V 105 °C +15%      +10%
+ff     fast    0.735 V −20 °C −15%      −10%
+====== ======= ======= ====== ========= ==========
 
 Every local net carries a wire load of 0.15 fF and every net between blocks 1 fF. The doubled-wire study multiplies both by two.
 
@@ -31,6 +33,7 @@ Port                             Direction Function
 data_v                           in        victim data bit to the transmitter, CMOS level
 data_a1, data_a2                 in        aggressor data bits (neighbouring lanes), CMOS level
 data_clk                         in        forwarded clock pattern 1010…, CMOS level
+launch1, launch0                 in        launch code of the forwarded clock's tx_launch
 q_even, qb_even, q_odd, qb_odd   out       the two samplers' latched decisions
 tap1, tap0                       in        offset loop tap, tap[1:0] = k − 1
 hold, clear                      in        hold the offset integrator, clear its capacitor
@@ -77,15 +80,15 @@ Transmitter and channel
 
 The driver is a three-stage inverter pre-driver into six segments of 300 Ω (a 100 Ω transistor and a 200 Ω resistor), 50 Ω together. A one pulls all six up, and a zero pulls four down.
 
-===================================== ========= ==================================================
-Figure                                tt        Run
-===================================== ========= ==================================================
-swing at the receive pad after trace  196 mV    ``driver`` bench, ``signoff sim`` at tt
-rise / fall at the transmit pad       15.5 / 17.5 ps  same run
-driver power, balanced data           0.71 mW   same run
-termination power, balanced data      1.22 mW   same run
-victim loss at 8 GHz, pads excluded   5.25 dB   ``model`` bench, ngspice AC (limit 5.0 to 5.5 dB)
-===================================== ========= ==================================================
+==================================== ============== =================================================
+Figure                               tt             Run
+==================================== ============== =================================================
+swing at the receive pad after trace 196 mV         ``driver`` bench, ``signoff sim`` at tt
+rise / fall at the transmit pad      15.5 / 17.5 ps same run
+driver power, balanced data          0.71 mW        same run
+termination power, balanced data     1.22 mW        same run
+victim loss at 8 GHz, pads excluded  5.25 dB        ``model`` bench, ngspice AC (limit 5.0 to 5.5 dB)
+==================================== ============== =================================================
 
 The package channel is the project's own model of three coupled stripline traces, 12.5 mm long, with skin-effect and dielectric-loss branches. Its geometry, formulas and crosstalk figures are in ``channel/README.md``. No compliance with a standard is claimed.
 
@@ -127,17 +130,214 @@ StrongARM resolve time at ±10 mV            13.3 ps                 ``strongarm
 
 The line is six equal limiting stages and an output buffer, and each code bit switches a capacitor on both outputs of every stage. The clock path draws 1.21 mW at tt from pad to clock pins (``clock_path`` bench). It is monotonic at every corner. The clock_path bench presets the duty integrator and searches for its rest point instead of settling it from clear, and it runs without mismatch seeds.
 
+Launch offset
+-------------
+
+Every transmitter of the slice starts with ``tx_launch``, four taps of four inverters each, selected by the launch code (2·sel1 + sel0) through a decoder and one level of transmission gates into an output inverter that drives the pre-driver. The data transmitters run at code 0 and the forwarded clock's at the trained launch code, so only the selected taps differ between data and clock. Each step must stay below the delay line's shortest range (37.2 ps at ff), so that the phase code can bridge two launch codes, and above 8.5 ps.
+
+Delay from the cell's input to the pre-driver's input, the mean of both edges (``tx_launch`` bench, ``signoff sim`` at each corner, schematic):
+
+====== ======= ======= =======
+Code   tt      ss      ff
+====== ======= ======= =======
+0      19.5 ps 25.9 ps 15.3 ps
+1      35.0 ps 47.6 ps 26.8 ps
+2      50.5 ps 69.2 ps 38.6 ps
+3      66.1 ps 90.9 ps 50.4 ps
+====== ======= ======= =======
+
+The benches launch the forwarded clock 59.3 ps after the data at the source, which puts clk's sampler on the even bits at the eye centre at launch code 1 and phase code 8 at tt.
+
 Training
 --------
 
-The training logic is not built yet. When it is, it runs these steps, each wait bounded by a time-out, and flags a failure instead of hanging:
+The training logic (``rtl/``) runs on the 1 GHz word clock and trains the slice in this order. Every wait is bounded by a count of word-clock cycles, and a failure is flagged (``failed`` with a reason) instead of hanging.
 
-1. Clear the integrator, close the loop on tap 1 and wait for it to settle.
-2. Read sat[4:1] with the loop running, move to the last unsaturated tap, wait and read again.
-3. Centre the sampling phase with the margin scan over the phase code and the TX launch offset together, holding the loop for one offset point at a time and re-acquiring between points.
-4. Re-acquire, then capture the tap, phase code, TX launch offset, ladder code and integrator value.
+1. Clear the integrator for 32 cycles, close the loop on tap 1 at ladder code 8, launch code 1 and phase code 8, and wait 2000 cycles for it to settle.
+2. Read sat[4:1] through two-flip-flop synchronizers with the loop running. If tap 1 still reads saturated, training fails. Otherwise the loop moves to the last unsaturated tap, waits again, reads again and falls back one tap if that tap now reads saturated.
+3. Scan the margin. For each of the 16 ladder codes the loop is first re-acquired at code 8 for 500 cycles, then held while the ladder sits at that code and every sampling point is visited: 2 bit orders, 4 launch codes and 16 phase codes. A point passes at that code when the PRBS checker locks within 12 cycles and counts no error over 8 words. The pass map holds, for each of the 128 points, the number of ladder codes at which it passed.
+4. For each pair of bit order and launch code, the logic finds the longest run of phase codes whose count is at least half the best count, keeps the pair with the longest run (ties go to the run centred nearest phase code 8), and takes the run's middle code. It then sets those codes, returns the ladder to code 8, re-acquires and asserts ``trained``. If no point passed, training fails.
 
-Two rules come from simulations of the slice. At ff the eye centre lies about 5 ps past delay code 15 (``lane`` bench at ff), so the TX launch offset of the forwarded clock must be selectable in coarse steps of about 12 ps and trained with the phase code. A line held at ``vdd`` pulls the loop away from its null, because only one side's peak is refreshed: the ``idle_line`` bench at tt shows the correction falling from its null at 0.7 mV/ns. The logic must therefore hold the loop after a few words without transitions and refresh a long hold with PRBS words before data resumes.
+Training takes about 43,600 word-clock cycles (44 µs). The PRBS checker is self-synchronising: it predicts each received bit from the seven before it, so it needs no word alignment, and one wrong bit on the line counts as three checker errors.
+
+After training, the logic gates the integrator word by word. ``hold`` rises in the cycle after the first received word that is all ones or all zeros, and falls after 4 consecutive words that carry both. A hold that lasts 10,000 cycles raises ``reacquire``, which the link answers with PRBS words. The limit keeps the held correction within 0.8 mV at the pad at ss and 105 °C, where the integrator drifts by 0.26 mV/µs (``model`` bench at ss, schematic).
+
+Codes found on the model at each corner (``model`` bench, ``signoff sim`` at each corner, model with parameters from the schematic):
+
+=================================== ======== ======== ========
+Figure                              tt       ss       ff
+=================================== ======== ======== ========
+tap                                 1        1        1
+launch code                         1        2        3
+phase code                          8        9        8
+even bits read by                   clk      clkb     clk
+ladder code                         8        8        8
+settled correction at the pad       5.6 mV   9.6 mV   2.7 mV
+settled duty correction             −43.8 mV −65.6 mV −33.7 mV
+settle time of a 10 mV step         0.436 µs 0.748 µs 0.307 µs
+sampling instant against eye centre 0.004 UI 0.006 UI 0.036 UI
+=================================== ======== ======== ========
+
+The even bits are read by the sampler whose edge falls nearest the model's eye centre for an even bit at the trained launch and phase codes. The lane pairs the two samplers in that order.
+
+.. image:: plots/training_ss.png
+
+Registers
+---------
+
+``reg_rdata`` returns the addressed register one cycle after the address. Addresses not listed read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 30 8 38
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Function
+   * - 0x00
+     - control (write)
+     - [0] start, [1] clear status, [2] clear errors
+     - 0
+     - start restarts training from any state
+   * - 0x01
+     - status
+     - [0] trained, [1] failed, [3:2] reason, [4] reacquire, [5] busy, [6] locked, [7] hold
+     - 0
+     - reason 1 tap 1 saturated, 2 no eye, 3 watchdog
+   * - 0x02
+     - codes
+     - [1:0] tap − 1, [3:2] launch, [7:4] phase, [11:8] ladder, [12] bit order
+     - 0x0884
+     - live codes, held once trained
+   * - 0x03
+     - settle_cycles
+     - [15:0]
+     - 2000
+     - settle wait at tap 1 and after each tap move
+   * - 0x04
+     - reacquire_cycles
+     - [15:0]
+     - 500
+     - re-acquire wait
+   * - 0x05
+     - clear_cycles
+     - [15:0]
+     - 32
+     - integrator clear time
+   * - 0x06
+     - lock_words
+     - [5:0]
+     - 4
+     - clean words for the checker's lock
+   * - 0x07
+     - lock_timeout
+     - [7:0]
+     - 12
+     - lock time-out in cycles
+   * - 0x08
+     - dwell_words
+     - [7:0]
+     - 8
+     - error-count dwell at each point
+   * - 0x09
+     - watchdog
+     - [15:0]
+     - 1024
+     - training limit in units of 64 cycles
+   * - 0x0A
+     - refresh_words
+     - [7:0]
+     - 4
+     - busy words that release the hold
+   * - 0x0B
+     - max_hold
+     - [15:0]
+     - 10000
+     - hold length in cycles that raises reacquire
+   * - 0x0C
+     - error_count
+     - [15:0]
+     - 0
+     - checker errors, saturating
+   * - 0x0D
+     - map_index
+     - [6:0]
+     - 0
+     - {bit order, launch code, phase code}
+   * - 0x0E
+     - map_data
+     - [4:0]
+     - 0
+     - pass count at map_index, valid 3 cycles after it is written
+   * - 0x0F
+     - training_time
+     - [15:0]
+     - 0
+     - last training in units of 64 cycles
+   * - 0x10
+     - scan_result
+     - [4:0] best count, [12:8] best run length
+     - 0
+     - summary of the last scan
+
+
+Real-number model
+-----------------
+
+The model (``model/``) is SystemVerilog with ``real`` signals, one block a file, stepped at UI/8 (7.8 ps) inside the word clock's process and built with Verilator around the training logic. Every parameter comes from short ngspice runs of the listed transistor cells at the same corner in the same bench run (``isspeak/characterise.py``), and a missing or unparsed parameter stops the run.
+
+================== ===================================================================================
+Block              What it models
+================== ===================================================================================
+transmitter        victim and both aggressors as sums of their measured single-bit responses at the victim's receive pad
+clock path         launch, delay-line code, clock-path and sampler delays to each sampling instant, duty loop
+reference ladder   vref at each code
+input stage        DC table of its two unequal sides over ±450 mV, the correction referred to the pad, one pole
+la_stage           tanh limiter with its gain, limit and pole
+peak detector      the higher side's peak and the lower side's valley track their input, the others droop
+sat comparator     threshold on the tap's peak swing
+integrator         2^(4−k) unit cells at tap k, capacitor, clear, hold with leakage, rails
+sampler            sign of the sampler input at its instant, behind the data path's measured delay
+deserializer       behavioural, two words of latency
+================== ===================================================================================
+
+Its assertions stop the run on a loop of the wrong sign, pulse responses that do not sum to the measured zero level within 10%, a ladder or launch delay that is not monotonic, a chain slower than the measured pad-to-sampler delay, or a sampling instant outside the stored history. The benches also reject a run in which the pad leaves its responses' range, the input stage leaves its table or the correction reaches its rail, except the case that is meant to reach it.
+
+Parameters at each corner (``model`` bench, ``signoff sim`` at each corner, schematic; the same sets are in ``tests/cases/``):
+
+================================ ====================== ======================= ======================
+Parameter                        tt                     ss                      ff
+================================ ====================== ======================= ======================
+pad one / zero level             700.0 / 502.3 mV       665.0 / 479.3 mV        735.0 / 530.1 mV
+launch step                      15.5 ps                21.7 ps                 11.7 ps
+clock delay, phase code 0 / 15   212.5 / 262.7 ps       252.3 / 315.6 ps        186.4 / 224.9 ps
+sampler aperture                 2.18 ps                3.45 ps                 1.60 ps
+pad to sampler input             25.9 ps                29.0 ps                 22.9 ps
+duty correction, settled         -43.8 mV               -65.6 mV                -33.7 mV
+input stage pole                 15.6 GHz               15.1 GHz                16.7 GHz
+correction gain at the pad       0.289                  0.299                   0.281
+correction limit                 481 mV                 414 mV                  525 mV
+la_stage gains                   2.35, 2.34, 2.35       1.87, 1.85, 1.86        2.76, 2.75, 2.76
+la_stage limits (mV)             293, 295, 295          258, 257, 257           327, 330, 330
+detector gains, taps 1 to 4      0.59, 0.22, 0.20, 0.13 0.50, 0.19, 0.16, 0.10  0.57, 0.22, 0.22, 0.14
+detector offsets under data (mV) -7.6, -4.1, -4.5, -5.2 -13.6, -7.0, -7.3, -8.6 -3.2, -2.2, -2.8, -2.9
+saturation thresholds (mV)       690, 120, 156, 167     713, 87, 119, 123       758, 142, 184, 196
+integrator unit gm               -10.27 µA/V            -8.64 µA/V              -11.63 µA/V
+integrator capacitance           3.21 pF                3.53 pF                 2.89 pF
+held correction drift            -0.085 mV/µs           -0.260 mV/µs            -0.069 mV/µs
+loop time constant, tap 1        146 ns                 251 ns                  118 ns
+================================ ====================== ======================= ======================
+
+The characterisation takes 350 to 390 CPU-seconds a corner, most of it in the pulse and clock-path runs. The pulse, amplifier and detector runs feed the reference input from a resistor divider at the ladder's code-8 level in place of the 160-device ladder, and drive the correction inputs from fixed levels through 10 kΩ in place of the integrator, as the ``offset_loop`` and ``input_linearity`` benches do.
+
+The model's known simplifications are these. Its victim pulse is the mean of the pad's falling and rising edges, so it leaves out the 3 to 9 ps by which the pad's rising edge leads its falling edge. The duty loop settles with the data loop's time constant at tap 1. Its deserializer takes both bit orders as a one-bit shift of each other, so the scan passes both orders at the same codes and the choice between them falls to the tie rule. The lane therefore takes the order from the model's clock path, as above.
+
+Budget
+------
+
+``model/budget.py`` sets the energy, voltage and timing budgets beside a parameter set, and with a model run's ``trained.json`` as a second argument it estimates the bit error rate from the model's eye. Run it as ``python3 model/budget.py tests/cases/params_ss.txt`` (``make budget``). At ss it gives a worst-case eye of 83.0 mV at the pad from a 185.7 mV swing, 35.7 mV of ISI and 31.4 mV of crosstalk, 0.54 UI left after 28.9 ps of ISI and crosstalk jitter, and a sampling error of 0.060 UI against the 0.15 UI budget. With the ss model run's eye (86.2 mV at the pad, read at tap 1) it gives Q = 43 in voltage and Q = 50 in time, an estimated error rate below 1e-30. That estimate assumes 1 mV rms of input-referred noise and 0.5 ps rms of random jitter, which are assumptions and not measured figures, and ngspice's transient devices are silent. The energy figures in it are the lane bench's supply currents at tt.
 
 Known limits
 ------------

@@ -27,7 +27,7 @@ Findings
      - high
      - The model takes the data path's pad-to-sampler delay and the clock path's pad-to-instant delay at each code and corner. The lane prints how far the trained instant sits from the transistor eye's centre.
      - Row ``sampling_offset`` of the lane bench at every corner.
-     - not yet built
+     - built
    * - R3
      - One replica could not judge detectors whose followers differ in Vgs by about 80 mV, while tap 1's decision window is 35 mV. Either every sat bit sets or none does.
      - high
@@ -39,31 +39,31 @@ Findings
      - high
      - Training closes the loop on tap 1 before it judges saturation. The input stage swings 0.4 V a side with degeneration and is linear to ±150 mV.
      - ``input_linearity`` bench; the logic bench case with a 30 mV offset at the fast corner's swing.
-     - bench built, logic case not yet built
+     - built
    * - R5
      - Fifteen steps of 3 ps give 45 ps, short of the 47 ps needed at tt. The R·C spread leaves 34 ps at ff. One RC stage cannot delay an 8 GHz clock by a quarter period.
      - high
      - The line is two or three switched-load stages with limiting buffers, 3.13 ps a step at tt. The model checks the eye centre's code at every corner.
-     - ``delay_line`` bench over all 16 codes (monotonic, step, range); the model's centre code at every corner.
-     - bench built, model check not yet built
+     - ``delay_line`` bench over all 16 codes (monotonic, step, range); the model's centre code at every corner (logic bench, phase codes 3 to 13).
+     - built
    * - R6
      - A held integrator drifts by about 30 mV per ms for each nA of leakage at 105 °C, so a scan row held for 1 ms can cross the whole correction range. The ladder has no zero code.
      - medium
      - The scan holds the loop one point at a time and re-acquires between points. The integrator has a clear switch. Scan offsets are stated relative to the acquired null.
      - Integrator hold-droop bench at ss; logic bench case that holds through a whole row.
-     - not yet built
+     - logic case built; droop bench not yet built
    * - R7
      - Read at the sampler input, where la_stage 3 is fully switched, quiet and switching eyes both show about 600 mV, so aggressor closure reads 0% and a wrong model still agrees.
      - medium
      - Closure and a second model comparison are read at tap 1, where the chain is linear.
      - Rows ``aggressor_closure`` and ``model_agreement_tap1``.
-     - closure built, model comparison not yet built
+     - built
    * - R8
      - Settling a 200 ns loop from 10 mV to 0.1 mV takes 14,700 bit times a seed, over 12 CPU-hours a mismatch run.
      - high
      - The offset bench finds each seed's equilibrium by search. The doubled-wire offset row runs at ss only. Circuit faults aim at the model bench.
      - Whole CI under 30 minutes, with the offset bench's CPU time printed.
-     - not yet built
+     - circuit faults aimed at the model bench; offset bench not yet built
    * - R9
      - Reused la_stages in the clock path give 6.6 mV σ at the pad, 5 to 6 ps of duty error on each edge with no loop to trim it.
      - high
@@ -99,28 +99,28 @@ Findings
      - high
      - The lane presets the data integrator from the model's equilibrium under data and prints the preset's distance from equilibrium. The model takes the input stage's two sides as a measured table.
      - ``lane`` bench: ``preset_distance_data_mv`` (project row ``preset_distance``, at most 2 mV, every corner); rows ``model_agreement_tap1`` and ``residual_offset``.
-     - STATUS_R12
+     - built; the preset's distance is 0.73 mV at tt, 3.03 mV at ss and 0.21 mV at ff, so the row is missed at ss and listed
    * - R13
      - The clock-to-data skew moves 0.88 UI over corners, more than a 0.75 UI line spans. At delay code 8 the clock samples 0.53 UI late at ss and 0.35 UI early at ff, so no code serves both.
      - high
      - ``tx_launch``, a four-tap CMOS delay of about 0.25 UI a tap in every transmitter (code 0 in the data transmitters), trained with the phase code and the bit order.
      - ``tx_launch`` bench at every corner; the model's centre code at every corner (logic bench); rows ``prbs`` and ``sampling_offset`` at every corner.
-     - STATUS_R13
+     - built; the lane carries PRBS7 with no error at tt, ss and ff at the trained codes
    * - R14
      - Ten seeds and two inputs make twenty equilibrium searches a corner, 25 CPU-minutes, and a fault on the offset row would rerun it at three corners. CI would take 40 minutes or more.
      - high
      - The offset bench presets the detectors' hold nodes too, finds the flip level at DC with the loop held, and is timed on one seed at ss first. Circuit faults aim at the model bench and a short block bench.
      - Whole CI within 30 minutes on 8 cores, with the offset bench's CPU time printed.
-     - STATUS_R14
+     - circuit faults aimed at the model and logic benches; the offset bench is not built yet
    * - R15
      - Holding the loop only after four idle words is late, and gaps of one to three words never trigger it. Three idle words in every four leave the loop tens of mV from its null.
      - medium
      - The integrator is gated word by word: held from the first received word that lacks a one or a zero, released after the detectors' refresh time of words with both. A hold longer than the leakage allows raises a re-acquire request.
      - Logic bench cases: idle for 1 µs then data, repeated gaps of one to three words, a long hold that raises the request.
-     - STATUS_R15
+     - built; the 1 µs idle passes, the repeated gaps fail (11.1 mV) and are listed
    * - R16
      - The lane preset the data integrator but started the duty loop's integrator at zero correction. A 20 mV correction error moves clk and clkb by several ps in opposite directions, and at ss with doubled wires it stopped the clock at code 15.
      - medium
      - The lane presets the duty integrator from its settled value as well and prints its drift over the window.
      - ``lane`` bench: ``preset_distance_duty_mv``; row ``sampling_offset`` at every corner; the lane at ss with doubled wires.
-     - STATUS_R16
+     - built

@@ -79,7 +79,7 @@ Sampling instant moves with the corner
 
 At the fixed delay code 8 the lane samples at the eye's centre at tt, 0.47 UI off it at ss (30 wrong bits in 127) and 0.35 UI early at ff (no errors). The clock path's delay from pad to clock pin at code 0 is 80 ps at tt, 107 ps at ss and 64 ps at ff, and most of it (delay line, cml_to_cmos, clock_buffer) has no counterpart in the data path, a wider spread than the ±16 ps that the plan assumed.
 
-State: open. The margin scan of the training logic sets the code at each corner. At ff the centre needs about 5 ps more than code 15 gives, so the TX launch offset must also be selectable.
+Fix: every transmitter carries ``tx_launch``, a four-tap launch delay of 15.5 ps a tap at tt, and the training logic picks the forwarded clock's launch code with the phase code on the model. At the trained codes (launch 1, 2 and 3 at tt, ss and ff) the lane carries PRBS7 with no error at every corner and samples within 0.06 UI of the eye's centre (lane bench, scratch runs of this revision).
 
 Clock faded along the delay line at ss with doubled wires
 ---------------------------------------------------------
@@ -87,6 +87,20 @@ Clock faded along the delay line at ss with doubled wires
 In a whole sign-off run the lane at ss with every wire load doubled lost its clock: ``clk`` sat at ``vdd`` and ``clkb`` at 0 V while the clock pad still toggled. The lane starts the duty loop from zero correction, so the pad sits above ``vref`` about 58% of the time at ss. Each delay stage with 4-fin pairs had a gain of 1.24 at DC but 0.98 at 8 GHz there, and the last stage, which also drove the wire and the converter, only 0.73. The 8 GHz swing shrank along the line while the duty error grew, until the cross-coupled pair of cml_to_cmos latched.
 
 Fix: 8-fin input pairs in all six stages (1.36 at 8 GHz), a separate output buffer for the wire and the converter, and bit capacitors retrimmed to 0.265, 0.432, 0.778 and 1.47 fF. The clock now reaches both samplers at tt, ss and ff with single and doubled wires at code 8, and the ``clock_path`` bench at ss with doubled wires gives 0.09 ps of duty error. At code 15 the clock still stops at ss with doubled wires when the duty loop starts from zero, which is listed as open.
+
+Bit order against the clock offset
+----------------------------------
+
+With the clock source launched 6 ps before the data, the lane at launch code 1, phase code 8 and bit order 0 sampled on the eye's centre (+0.007 UI) but counted 64 errors in 127 bits. The bench pairs the samplers' reads starting on an even sent bit, because the TX die's word clock launches both the data and the clock, and at that offset clkb's sampler read the even bits, so every pair was swapped.
+
+Fix: the clock source's offset moved by one UI, so that clk's sampler reads the even bits at tt at launch code 1 and phase code 8. The lane also logs its errors with the reads in time order, which do not depend on the bit order.
+
+clk and clkb apart at the lane's start
+--------------------------------------
+
+At a clock offset of 56.5 ps the lane's clk sampler sat 0.096 UI early while clkb's sat 0.007 UI late. The duty integrator started at zero correction and drifted by −1.4 mV/ns over the compared window.
+
+Fix: the offset was set to 59.3 ps, which centres the mean of the two instants, and the lane now presets the duty integrator from the model's settled value (review R16). Its drift over the window fell from about 180 mV to 4 to 12 mV of correction times the loop's time constant.
 
 Margin scan too slow for the word clock
 ---------------------------------------

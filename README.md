@@ -1,50 +1,44 @@
 # isspeak
 
-isspeak is one data slice of a 16 Gb/s single-ended, low-swing die-to-die link for chiplets on an organic package, designed in the ASAP7 FinFET kit at 0.7 V. A slice is one data lane and a half-rate 8 GHz forwarded clock. The transmitter is a 50 Ω source-series-terminated driver that swings 200 mV at the terminated receive pad. The receiver is a resistor-loaded limiting amplifier whose offset is cancelled by a loop of switched-current peak detectors, one at every stage, feeding a binary-scaled gm-C integrator from the last unsaturated tap (after Crain and Perrott, *A 3.125 Gb/s Limit Amplifier in CMOS With 42 dB Gain and 1 µs Offset Compensation*, Sections II and III). Two StrongARM samplers take the even and odd bits on the forwarded clock, which passes a 16-code delay line.
+isspeak is one data slice of a 16 Gb/s single-ended, low-swing die-to-die link for chiplets on an organic package, designed in the ASAP7 FinFET kit at 0.7 V. A slice is one data lane and a half-rate 8 GHz forwarded clock. The transmitter is a 50 Ω source-series-terminated driver that swings 200 mV at the terminated receive pad, behind a four-tap launch delay that lets training move the forwarded clock against the data. The receiver is a resistor-loaded limiting amplifier whose offset is cancelled by a loop of switched-current peak detectors, one at every stage, feeding a binary-scaled gm-C integrator from the last unsaturated tap (after Crain and Perrott, *A 3.125 Gb/s Limit Amplifier in CMOS With 42 dB Gain and 1 µs Offset Compensation*, Sections II and III). Two StrongARM samplers take the even and odd bits on the forwarded clock, which passes a 16-code delay line.
 
-This is a pre-layout design on the kit's predictive models. Every block is a transistor-level schematic, and no layout has been drawn.
+SystemVerilog training logic on a 1 GHz, 16-bit word clock clears the loop, picks the tap, lets the loop settle and centres the sampling instant with a margin scan over the launch code, the phase code and the bit order. A real-number model of every block, whose parameters come from short ngspice runs of the transistor cells at the same corner, runs around that logic in Verilator. The transistor lane then runs at the codes and integrator values that the logic found on the model.
+
+This is a pre-layout design on the kit's predictive models. Every analog block is a transistor-level schematic, and no layout has been drawn.
 
 ## Block diagram
 
 ```
- TX die                      package (coupled RLGC)             RX die
- PRBS ─ tx_driver ─ tx_pad ══ aggressor 1 ══════════════ rx_pad (50 Ω to vdd)
- PRBS ─ tx_driver ─ tx_pad ══ victim ═══════════════════ rx_pad ─ input_stage ─ la_stage ×3 ─┬─ strongarm (clk)  ─ even bit
- PRBS ─ tx_driver ─ tx_pad ══ aggressor 2 ══════════════ rx_pad      ▲ vref   ▲ corr     │      └─ strongarm (clkb) ─ odd bit
-                                                                     │        │          ▼ each stage: peak_detector, sat_comparator
-                                                       reference_ladder   integrator ◄── tap_mux
- 8 GHz ─ tx_driver ─ tx_pad ══ package_trace ═══════════ rx_pad ─ input_stage ─ la_stage ×3 ─ delay_line ─ cml_to_cmos ─ clock_buffer ─ clk, clkb
-                                                                          ▲ corr (quarter scale)                           │
-                                                                      integrator_cell ◄──────────── duty_sense ◄──────────┘
+ TX die                                        package (coupled RLGC)      RX die
+ PRBS ─ tx_launch (0) ─ tx_driver ─ tx_pad ══ aggressor 1 ═════════════ rx_pad (50 Ω to vdd)
+ PRBS ─ tx_launch (0) ─ tx_driver ─ tx_pad ══ victim ══════════════════ rx_pad ─ input_stage ─ la_stage ×3 ─┬─ strongarm (clk)  ─ even bit
+ PRBS ─ tx_launch (0) ─ tx_driver ─ tx_pad ══ aggressor 2 ═════════════ rx_pad      ▲ vref   ▲ corr     │      └─ strongarm (clkb) ─ odd bit
+                                                                                    │        │          ▼ each stage: peak_detector, sat_comparator
+                                                                      reference_ladder   integrator ◄── tap_mux
+ 8 GHz ─ tx_launch (launch) ─ tx_driver ─ tx_pad ══ package_trace ═════ rx_pad ─ input_stage ─ la_stage ×3 ─ delay_line ─ cml_to_cmos ─ clock_buffer ─ clk, clkb
+                                                                                      ▲ corr (quarter scale)                          │
+                                                                                  integrator_cell ◄─────────── duty_sense ◄──────────┘
+
+ isspeak_logic (rtl/): tx_word, rx_word, sat[4:1] ─► tap, clear, hold, ladder code, launch code, phase code, bit order
 ```
 
 ## Results
 
-Every figure below is from the transistor schematics in ngspice, from the run named beside it. None is from an extracted layout, and the real-number model is not built yet. The lane figures come from 127 compared PRBS7 bits after 32 warm-up bits. ngspice's devices are silent in a transient, so a clean run proves no low error rate.
+Each figure comes from the run named beside it. "Schematic" figures are ngspice transients or analyses of the transistor schematics; "model" figures come from the real-number model, whose parameters were characterised from the schematics at the same corner in the same run. None is from an extracted layout. The lane figures come from 127 compared PRBS7 bits after 32 warm-up bits. ngspice's devices are silent in a transient, so a clean run proves no low error rate.
 
-| Figure | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| PRBS7 bit errors in 127 bits, both aggressors switching | 0 | 0 | 30 (open) | 0 | `lane` bench |
-| eye height at the sampler input | ≥ 80 mV at ss | 608 mV | 413 mV | 659 mV | `lane` bench |
-| eye width at the sampler input | ≥ 0.5 UI at ss | 0.83 UI | 0.77 UI | 0.85 UI | `lane` bench |
-| energy, driver through samplers with the clock path | ≤ 1.0 pJ/bit at tt | 0.53 pJ/bit | 0.39 | 0.72 | `lane` bench |
-| eye closed by the aggressors at tap 1 (stretch) | ≤ 25% at tt | 12.3% | 19.9% | 6.0% | `lane` bench |
-| victim channel loss at 8 GHz, pads excluded | 5.0 to 5.5 dB | 5.25 dB | | | `model` bench, ngspice AC |
-| sat[1], sat[2] at the nominal input | 0, 1 | 0, 1 | 0, 1 | 0, 1 | `saturation` bench |
-| delay line range over 15 steps | ≥ 46.9 ps at tt | 47.6 ps | 57.9 ps | 37.2 ps | `delay_line` bench |
-| clk duty error, duty loop closed | ≤ 1 ps | 0.65 ps | 0.62 ps | 0.59 ps | `clock_path` bench |
+RESULTS_TABLE
 
-All figures are from one whole sign-off run, `signoff run signoff/isspeak.toml`, made by `.ci/run` on a clean clone (17 minutes on 8 cores). At ss the lane's fixed delay code 8 puts the sampling instant 0.47 UI from the eye's centre, which the training logic will correct once it exists.
+The rows not met yet, with their reasons, are listed in `signoff/pending`, which CI prints. The main ones are the logic bench's case of repeated short idle gaps, which the word-level activity hold cannot meet (its analysis is among the design failures in `doc/`), the preset's distance from the loop's equilibrium at ss, the input stage's linearity, and the parts that are not built yet: the mismatch run of the residual offset, the integrator's hold-droop bench and the logic's OpenROAD flow.
 
 ![Sampler-input eye at tt, lane bench, schematic](doc/plots/eye_tt.png)
 
-The rows not met yet, with their reasons, are listed in `signoff/pending`, which CI prints.
+![Training on the model at ss, model bench](doc/plots/training_ss.png)
 
 ## Running it
 
-You need the ASAP7 kit under `$PDK_ROOT`, ngspice 45 with OSDI, Python 3 and the sign-off command `signoff`, which this project uses as its tool and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the ASAP7 kit under `$PDK_ROOT`, ngspice 45 with OSDI, Verilator 5, Icarus Verilog, Python 3 and the sign-off command `signoff`, which this project uses as its tool and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the transistor lane at the typical corner (installs the Python packages it needs first):
+Run the trained transistor lane at the typical corner (installs the Python packages it needs first):
 
     make lane
 
@@ -52,9 +46,9 @@ Run every test and the whole sign-off, as CI does:
 
     make test
 
-`make lane` prints the lane's figures and leaves its decks, logs and waveforms under `build/signoff/isspeak.sim.lane/`. One lane run at tt takes about 12 minutes and 25 CPU-minutes, because it simulates the operating point and then two transients (aggressors switching and quiet).
+`make lane` characterises the blocks at tt, builds the model with the logic, trains the logic on it, and then runs the transistor lane at the trained codes with both integrators preset to the values that the model settled to. It prints the lane's figures beside the model's and leaves its decks, logs and waveforms under `build/signoff/isspeak.sim.lane/`. One lane run at tt takes about 17 minutes and 42 CPU-minutes: about 6 CPU-minutes of characterisation, a few seconds of model, and then the loop's operating point and two transients (aggressors switching and quiet). Note that `signoff sim` also runs the rows at doubled wire loads at the corner it is given, which doubles that cost.
 
-Until the training logic and the real-number model exist, the lane runs at tap 1, delay code 8 and ladder code 8, and the data integrator starts from the loop's own operating point (a `.op` of the closed loop with the pad at its mid-level). The loop stays closed during the transient.
+`make model` runs the characterisation and the model alone at tt (about 5 minutes), and `make logic` runs the logic bench around the model at the committed parameter sets in `tests/cases/` (under a minute). `make budget` prints the energy, voltage and timing budgets of the slow corner.
 
 ## Repository
 
@@ -62,9 +56,11 @@ Until the training logic and the real-number model exist, the lane runs at tap 1
 |---|---|
 | `analog/` | one SPICE subcircuit a leaf cell, with the reason for each size beside the device |
 | `hierarchy/` | the parents (transmitter, receiver, integrator, clock_receiver, lane), instances and wire loads only |
-| `benches/` | ngspice decks and the command benches `lane` and `model` |
+| `rtl/` | the training logic in synthesisable SystemVerilog, one module a file |
+| `model/` | the real-number models of the blocks in SystemVerilog, one block a file, and the budget |
+| `benches/` | ngspice decks, the command benches `lane`, `model`, `logic` and `reset`, and the logic's harness around the model |
 | `channel/` | the package cross-section, its RLGC values and the generator of the channel netlists |
-| `isspeak/` | the lane's measurements: PRBS, bit compare, eye and energy |
+| `isspeak/` | the ngspice runner, the characterisation, the model's build and run, and the lane's measurements: PRBS, bit compare, eye, energy, sampling offset |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
-| `tests/` | unit tests of the measurements and the channel, with their inputs in `tests/cases/` |
+| `tests/` | unit tests of the measurements, the characterisation, the model's harness and the logic, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failures and plots |
