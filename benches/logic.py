@@ -153,6 +153,13 @@ def scan_case(executable, params, folder):
     return problems, detail, figures
 
 
+def record(outcomes, name, outcome):
+    """Keep a case's outcome and report it."""
+    outcomes[name] = outcome
+    problems, detail, _ = outcome
+    say(f"case {name}: {'FAIL' if problems else 'pass'} ({detail}{'; ' + '; '.join(problems) if problems else ''})")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", default=str(ROOT / "tests" / "cases"),
@@ -186,9 +193,7 @@ def main():
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         for name, outcome in pool.map(lambda case: attempt(*case), cases):
-            outcomes[name] = outcome
-            say(f"case {name}: {'pass' if not outcome[0] else 'FAIL'} ({outcome[1]}"
-                f"{'; ' + '; '.join(outcome[0]) if outcome[0] else ''})")
+            record(outcomes, name, outcome)
 
     # one idle run judges the long idle and the gaps as two cases
     try:
@@ -196,16 +201,12 @@ def main():
     except Exception as error:  # a case that cannot finish is a failure and stays in the count
         pair = [([f"{type(error).__name__}: {error}"], "did not finish", None)] * 2
     for name, outcome in zip(("idle_tt", "gaps_tt"), pair):
-        outcomes[name] = outcome
-        say(f"case {name}: {'pass' if not outcome[0] else 'FAIL'} ({outcome[1]}"
-            f"{'; ' + '; '.join(outcome[0]) if outcome[0] else ''})")
+        record(outcomes, name, outcome)
 
     # the offset case compares its final tap with the fast corner's nominal training
     nominal_ff = outcomes["nominal_ff"][2]
     name, outcome = attempt("offset_ff", offset_case, (params["ff"], int(nominal_ff["tap"]) if nominal_ff else None))
-    outcomes[name] = outcome
-    say(f"case {name}: {'pass' if not outcome[0] else 'FAIL'} ({outcome[1]}"
-        f"{'; ' + '; '.join(outcome[0]) if outcome[0] else ''})")
+    record(outcomes, name, outcome)
 
     failures = sum(1 for problems, _, _ in outcomes.values() if problems)
     training = sum(1 for name, (problems, _, _) in outcomes.items() if problems and name in TRAINING_CASES)
