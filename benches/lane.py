@@ -65,8 +65,11 @@ def operating_point(header, netlist, folder, name):
     return read_presets(run(folder, name, deck.operating_point(header, netlist, files, nodes)), nodes)
 
 
-def run_lane(header, netlist, folder, trained, params):
-    """Run the transistor lane at the trained codes and presets; return its figures by name."""
+def run_lane(header, netlist, folder, trained, params, with_quiet=True):
+    """Run the transistor lane at the trained codes and presets; return its figures by name.
+
+    with_quiet adds a run with quiet aggressors, from which the aggressors' closure at tap 1 is read.
+    """
     vdd = float(os.environ["SIGNOFF_VDD"])
     files = deck.sources(netlist)
     nodes, clock = deck.presets(files, netlist)
@@ -84,9 +87,9 @@ def run_lane(header, netlist, folder, trained, params):
         say(f"preset {node} {values[node]:.4f} V")
 
     # run switching and quiet aggressors side by side
-    say("transients with switching and quiet aggressors")
+    say("transients with switching" + (" and quiet aggressors" if with_quiet else " aggressors"))
     runs = {}
-    for name, quiet in (("switching", False), ("quiet", True)):
+    for name, quiet in (("switching", False), ("quiet", True))[:2 if with_quiet else 1]:
         waveform = folder / name / "lane.txt"
         text = deck.transient(header, netlist, files, values, trained, quiet, waveform)
         runs[name] = start(folder, name, text)
@@ -100,7 +103,6 @@ def run_lane(header, netlist, folder, trained, params):
         if table["time"][-1] < deck.STOP - deck.STEP:
             raise RuntimeError(f"{name}: waveform ends at {table['time'][-1] * 1e9:.3f} ns")
     switching = measure(tables["switching"], False, trained)
-    quiet = measure(tables["quiet"], True, trained)
     errors, compared, latency = switching["bits"]
     sampler = switching["sampler"]
 
@@ -119,20 +121,23 @@ def run_lane(header, netlist, folder, trained, params):
         f"reads in time order")
     say(f"correction drifts {switching['data_drift'] * 1e-6:+.4f} mV/ns, duty correction "
         f"{switching['duty_drift'] * 1e-6:+.4f} mV/ns")
-    return {
+    figures = {
         "bit_errors": errors,
         "bits_compared": compared,
         "eye_height_mv": sampler["height"] * 1e3,
         "eye_width_ui": sampler["width_ui"],
         "eye_height_tap1_mv": switching["tap1"]["height"] * 1e3,
         "energy_pj_per_bit": switching["energy"] * 1e12,
-        "aggressor_closure_pct": eye.closure_pct(switching["tap1"]["height"], quiet["tap1"]["height"]),
         "clock_to_eye_centre_ui": latency - sampler["centre"] / deck.UI,
         "sampling_offset_ui": sampling.offset_ui(latency, params["sampler_aperture_s"], sampler["centre"], deck.UI),
         "preset_distance_data_mv": 1e3 * sampling.preset_distance(
             switching["data_drift"], params["loop_tau_s"], params["corr_gain"]),
         "preset_distance_duty_mv": 1e3 * sampling.preset_distance(switching["duty_drift"], params["duty_tau_s"]),
     }
+    if with_quiet:
+        quiet = measure(tables["quiet"], True, trained)
+        figures["aggressor_closure_pct"] = eye.closure_pct(switching["tap1"]["height"], quiet["tap1"]["height"])
+    return figures
 
 
 def error_pct(model_value, transistor_value):
@@ -162,7 +167,10 @@ def main():
     # distance uses that time constant too.
     lane_params = {"sampler_aperture_s": params["sampler_aperture_s"], "corr_gain": params["corr_gain"],
                    "loop_tau_s": trained["loop_tau_s"], "duty_tau_s": params["loop_tau_tap1_s"]}
-    figures = run_lane(header, netlist, folder, trained, lane_params)
+    # The quiet run serves the aggressors' closure, which is judged at tt alone, so it is left out at
+    # the other corners to keep the whole sign-off run within its half hour.
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    figures = run_lane(header, netlist, folder, trained, lane_params, with_quiet=corner == "tt")
     figures["eye_height_error_pct"] = error_pct(trained["eye_height_mv"], figures["eye_height_mv"])
     figures["eye_height_tap1_error_pct"] = error_pct(trained["eye_height_tap1_mv"], figures["eye_height_tap1_mv"])
     figures["model_eye_height_mv"] = trained["eye_height_mv"]

@@ -111,7 +111,7 @@ def launch_figures(path, vdd):
     for code in range(4):
         base = code * decks.LAUNCH_SEGMENT
         both = []
-        for edge, after in (("rise", base + 150e-12), ("fall", base + 215e-12)):
+        for edge, after in (("rise", base + 400e-12), ("fall", base + 600e-12)):
             at_in = crossing(time, signal_in, vdd / 2, edge, after=after)
             both.append(crossing(time, signal_out, vdd / 2, edge, after=at_in) - at_in)
         delays.append(float(np.mean(both)))

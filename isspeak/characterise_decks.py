@@ -130,7 +130,8 @@ def operating_point(header, netlist, files):
     return deck.operating_point(header, netlist, files, nodes), nodes
 
 
-LAUNCH_SEGMENT = 375e-12
+LAUNCH_SEGMENT = 1000e-12
+LAUNCH_PERIOD = 500e-12
 CODE_SEGMENT = 250e-12
 CODE_SETTLE = 250e-12
 
@@ -151,17 +152,18 @@ def code_sources(name, bits, changes):
 
 
 def launch(header, netlist, files):
-    """tx_launch at each code for three clock periods, loaded by the driver.
+    """tx_launch at each code for two periods of a 2 GHz square wave, loaded by the driver.
 
-    The code changes 10 ps before each segment, and the edges measured enter more than a period later,
-    after the selector has settled.
+    At 8 GHz a delay near 125 ps (code 3 at ss with doubled wires) cannot be told from one a period
+    shorter, so the input's edges sit 250 ps apart. The code changes 10 ps before each segment, and
+    the edges measured enter 550 and 800 ps into it, after the selector has settled.
     """
     changes = [code * LAUNCH_SEGMENT - 10e-12 for code in range(1, 4)]
     return lines(
         header_lines("Launch delay at each code", header, netlist, files),
         "Vdd vdd 0 {vdd}",
-        "* 8 GHz clock into the launch cell, 50 ohm with 15 ps edges, rising at 50 ps + k*125 ps",
-        "Vin in_source 0 pulse(0 {vdd} 42.5p 15p 15p 47.5p 125p)",
+        "* 2 GHz square wave into the launch cell, 50 ohm with 15 ps edges, rising at 50 ps + k*500 ps",
+        "Vin in_source 0 pulse(0 {vdd} 42.5p 15p 15p 235p 500p)",
         "Rin in_source in 50",
         *code_sources("sel", 2, changes),
         "xlaunch in out sel1 sel0 vdd 0 tx_launch",

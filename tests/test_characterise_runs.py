@@ -72,14 +72,26 @@ def test_pulse_needs_a_swing(tmp_path):
 def test_launch(tmp_path):
     print("launch delays 20, 35, 50 and 65 ps")
     time = np.arange(0, 4 * decks.LAUNCH_SEGMENT, 0.25 * PS)
-    signal_in = square(time, 125 * PS, 50 * PS)
+    signal_in = square(time, decks.LAUNCH_PERIOD, 50 * PS)
     delays = np.array([20, 35, 50, 65]) * PS
     code = np.minimum((time // decks.LAUNCH_SEGMENT).astype(int), 3)
     signal_out = np.array([np.interp(t - delays[c], time, signal_in) for t, c in zip(time, code)])
     path = write(tmp_path / "launch", {"time": time, "v(in)": signal_in, "v(out)": signal_out})
     assert characterise.launch_figures(path, VDD) == pytest.approx(delays.tolist(), abs=0.3 * PS)
     inverted = write(tmp_path / "inverted", {"time": time, "v(in)": signal_in, "v(out)": VDD - signal_out})
-    assert characterise.launch_figures(inverted, VDD)[0] == pytest.approx(20 * PS + 62.5 * PS, abs=0.5 * PS)
+    with pytest.raises(ValueError):
+        characterise.launch_figures(inverted, VDD)
+
+
+def test_launch_past_an_eighth_of_a_nanosecond(tmp_path):
+    print("launch delays 35, 65, 95 and 126 ps, the last past an 8 GHz period")
+    time = np.arange(0, 4 * decks.LAUNCH_SEGMENT, 0.25 * PS)
+    signal_in = square(time, decks.LAUNCH_PERIOD, 50 * PS)
+    delays = np.array([35, 65, 95, 126]) * PS
+    code = np.minimum((time // decks.LAUNCH_SEGMENT).astype(int), 3)
+    signal_out = np.array([np.interp(t - delays[c], time, signal_in) for t, c in zip(time, code)])
+    path = write(tmp_path / "launch", {"time": time, "v(in)": signal_in, "v(out)": signal_out})
+    assert characterise.launch_figures(path, VDD) == pytest.approx(delays.tolist(), abs=0.3 * PS)
 
 
 def test_code_increments(tmp_path):
