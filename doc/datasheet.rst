@@ -48,23 +48,30 @@ vss                              ground
 Lane performance
 ----------------
 
-The lane bench drives 127 PRBS7 bits after 32 warm-up bits through the package channel with both aggressors switching (PRBS9 from two seeds, in step with the victim), and compares the sampled bits with those sent. It runs at tap 1, delay code 8 and ladder code 8, because the training logic is not built yet, and it starts the data integrator from the loop's own operating point with the loop closed throughout. Eye figures are read on the differential sampler input at the best phase. ngspice's devices are silent in a transient, so these runs show no low error rate and no noise margin.
+The lane bench first characterises the blocks at its corner and trains the logic on the model, then drives 127 PRBS7 bits after 32 warm-up bits through the package channel with both aggressors switching (PRBS9 from two seeds, in step with the victim) and compares the sampled bits with those sent. The transistor lane runs at the tap, launch code, phase code and ladder code that the logic found, pairs the samplers in the order that the model's clock path gives at those codes, and starts the data and duty integrators from the values that the model settled to. Eye figures are read on the differential sampler input and at tap 1 at the best phase. ngspice's devices are silent in a transient, so these runs show no low error rate and no noise margin.
 
-Figures from the ``lane`` bench of a whole sign-off run (``signoff run signoff/isspeak.toml``), schematic:
+Figures from the ``lane`` bench of a whole sign-off run (``signoff run signoff/isspeak.toml``). Transistor figures are from the schematic, model figures from the model trained in the same run:
 
-=========================================== ================ ======= ======= =======
-Figure                                      Limit            tt      ss      ff
-=========================================== ================ ======= ======= =======
-bit errors in 127 bits                      0                0       30      0
-eye height at the sampler input             ≥ 80 mV at ss    608 mV  413 mV  659 mV
-eye width at the sampler input              ≥ 0.5 UI at ss   0.83 UI 0.77 UI 0.85 UI
-eye height at tap 1                                          220 mV  144 mV  286 mV
-energy, driver through samplers (pJ/bit)    ≤ 1.0 at tt      0.53    0.39    0.72
-eye closed by the aggressors at tap 1       ≤ 25% (stretch)  12.3%   19.9%   6.0%
-clock edge against the eye centre                            −0.01 UI −0.47 UI −0.35 UI
-=========================================== ================ ======= ======= =======
+========================================== ===================== ========= ========== =========
+Figure                                     Limit                 tt        ss         ff
+========================================== ===================== ========= ========== =========
+bit errors in 127 bits                     0                     0         0          0
+eye height at the sampler input, schematic ≥ 80 mV at ss         613 mV    385 mV     691 mV
+eye height at the sampler input, model                           573 mV    412 mV     653 mV
+model against schematic, sampler input     ≤ 20% at ss           6.6%      7.1%       5.5%
+eye height at tap 1, schematic                                   219 mV    142 mV     283 mV
+eye height at tap 1, model                                       220 mV    146 mV     280 mV
+model against schematic, tap 1             ≤ 20% at ss           0.6%      2.5%       1.2%
+eye width at the sampler input, schematic  ≥ 0.5 UI at ss        0.83 UI   0.78 UI    0.85 UI
+eye width at the sampler input, model                            0.82 UI   0.79 UI    0.83 UI
+trained instant from the eye centre        ≤ 0.15 UI             0.034 UI  0.053 UI   0.020 UI
+energy, driver through samplers (pJ/bit)   ≤ 1.0 at tt           0.53      0.39       0.72
+eye closed by the aggressors at tap 1      ≤ 25% at tt (stretch) 12.2%     not run    not run
+data preset from equilibrium, at the pad   ≤ 2 mV (project)      0.73 mV   3.03 mV    0.21 mV
+launch code, phase code, even bits on                            1, 8, clk 2, 9, clkb 3, 8, clk
+========================================== ===================== ========= ========== =========
 
-At ss the fixed delay code 8 places the sampling instant 0.47 UI from the eye's centre, at its edge, and 30 bits are wrong. The clock path gains 27 ps of delay from tt to ss (``clock_path`` bench, pad to clock pin at code 0), while the data path gains less. The training logic's margin scan is what sets the code at each corner, and until it exists the every-corner PRBS row stays open. At ff the clock arrives 0.35 UI early at code 8 and no code of the line reaches the eye's centre (see Training).
+The run with quiet aggressors, from which the closure is read, is made at tt alone, where that row is judged. The trained instant is the sampler's clock edge plus its aperture (2.2, 3.5 and 1.6 ps at tt, ss and ff), and the preset's distance is the correction's drift over the compared window times the model's loop time constant at the trained tap, referred to the pad. At ss the data integrator's preset sits 3.0 mV from the transistor loop's equilibrium against the project's 2 mV, which is listed as open. Read with the transistor loop's own time constant at tap 1 (251 ns against the model's 324 ns) it is 2.3 mV. The duty integrator's preset drifts by 5, 12 and 4 mV of correction times the loop's time constant at tt, ss and ff.
 
 .. image:: plots/eye_tt.png
 
@@ -73,7 +80,21 @@ Energy counts every supply of the victim's data and clock paths: the victim's dr
 Doubled wire loads
 ------------------
 
-With every wire load doubled at ss, the ``lane`` bench of the same sign-off run gave a 397 mV, 0.77 UI eye at the sampler input (413 mV and 0.77 UI with single loads), 20.1% closure at tap 1 and no wrong bits, because the doubled loads happened to move the clock edge to 0.25 UI before the eye's centre. How the residual offset moves needs the offset bench, which is not built yet.
+With every wire load doubled at ss, the ``lane`` bench of the same sign-off run characterised the blocks and trained the logic on the model at the doubled loads, then ran the transistor lane at the codes it found (launch code 3, phase code 5, even bits on clk):
+
+====================================== ======================== ========= =========================
+Figure, ss                             single wire doubled wire Run
+====================================== ======================== ========= =========================
+bit errors in 127 bits                 0                        0         ``lane`` bench, schematic
+eye height at the sampler input        385 mV                   359 mV    same run
+eye width at the sampler input         0.78 UI                  0.76 UI   same run
+eye height at tap 1                    142 mV                   139 mV    same run
+trained instant from the eye centre    0.053 UI                 0.033 UI  same run
+model against schematic, sampler input 7.1%                     14.0%     same run, model
+residual offset                        not built                not built offset bench
+====================================== ======================== ========= =========================
+
+The doubled loads slow the clock path more than the data path, so training moved the clock's launch code from 2 to 3 and its phase code from 9 to 5. How the residual offset moves needs the offset bench, which is not built yet.
 
 Transmitter and channel
 -----------------------
@@ -162,7 +183,7 @@ Training takes about 43,600 word-clock cycles (44 µs). The PRBS checker is self
 
 After training, the logic gates the integrator word by word. ``hold`` rises in the cycle after the first received word that is all ones or all zeros, and falls after 4 consecutive words that carry both. A hold that lasts 10,000 cycles raises ``reacquire``, which the link answers with PRBS words. The limit keeps the held correction within 0.8 mV at the pad at ss and 105 °C, where the integrator drifts by 0.26 mV/µs (``model`` bench at ss, schematic).
 
-Codes found on the model at each corner (``model`` bench, ``signoff sim`` at each corner, model with parameters from the schematic):
+Codes found on the model at each corner (``model`` and ``lane`` benches of the whole sign-off run, model with parameters from the schematic; the lane prints the sampler that reads the even bits):
 
 =================================== ======== ======== ========
 Figure                              tt       ss       ff
@@ -342,4 +363,11 @@ Budget
 Known limits
 ------------
 
-The open rows and the parts not built yet are listed in ``signoff/pending``. The main ones are the training logic, the real-number model with its budget, the offset bench with its mismatch run, the trained sampling phase (which the every-corner PRBS row needs at ss) and the eye centre at ff, which lies past the last delay code. Each design failure met so far is described in ``doc/failures.rst``.
+The open rows and the parts not built yet are listed in ``signoff/pending``. The main ones are these:
+
+- The activity hold decides on whole received words, so it engages two to four words after an idle gap reaches the detectors. A single 1 µs idle leaves the correction within 0.48 mV of its null, but repeated gaps of one to three idle words move it 11.1 mV at the pad (logic bench). A hold that acts within a few bits of the idle needs a circuit that is not built.
+- At ss the data integrator's preset sits 3.0 mV from the transistor loop's equilibrium against the project's 2 mV.
+- The input stage is linear to 4.9%, 6.0% and 7.9% over ±150 mV at tt, ss and ff against 5%.
+- The offset bench with its mismatch run, the integrator's hold-droop bench and the logic's flow through the kit's OpenROAD flow are not built yet.
+
+Each design failure met so far is described in ``doc/failures.rst``.

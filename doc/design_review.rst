@@ -99,7 +99,7 @@ Findings
      - high
      - The lane presets the data integrator from the model's equilibrium under data and prints the preset's distance from equilibrium. The model takes the input stage's two sides as a measured table.
      - ``lane`` bench: ``preset_distance_data_mv`` (project row ``preset_distance``, at most 2 mV, every corner); rows ``model_agreement_tap1`` and ``residual_offset``.
-     - built; the preset's distance is 0.73 mV at tt, 3.03 mV at ss and 0.21 mV at ff, so the row is missed at ss and listed
+     - built; the preset's distance is 0.73 mV at tt, 3.03 mV at ss and 0.21 mV at ff (whole sign-off run), so the row is missed at ss and listed
    * - R13
      - The clock-to-data skew moves 0.88 UI over corners, more than a 0.75 UI line spans. At delay code 8 the clock samples 0.53 UI late at ss and 0.35 UI early at ff, so no code serves both.
      - high
@@ -111,7 +111,7 @@ Findings
      - high
      - The offset bench presets the detectors' hold nodes too, finds the flip level at DC with the loop held, and is timed on one seed at ss first. Circuit faults aim at the model bench and a short block bench.
      - Whole CI within 30 minutes on 8 cores, with the offset bench's CPU time printed.
-     - circuit faults aimed at the model and logic benches; the offset bench is not built yet
+     - circuit faults aimed at the model and logic benches; the whole CI took 31 minutes on 8 cores, a minute over, and the offset bench is not built yet
    * - R15
      - Holding the loop only after four idle words is late, and gaps of one to three words never trigger it. Three idle words in every four leave the loop tens of mV from its null.
      - medium

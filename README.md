@@ -26,7 +26,34 @@ This is a pre-layout design on the kit's predictive models. Every analog block i
 
 Each figure comes from the run named beside it. "Schematic" figures are ngspice transients or analyses of the transistor schematics; "model" figures come from the real-number model, whose parameters were characterised from the schematics at the same corner in the same run. None is from an extracted layout. The lane figures come from 127 compared PRBS7 bits after 32 warm-up bits. ngspice's devices are silent in a transient, so a clean run proves no low error rate.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| PRBS7 bit errors in 127 bits, both aggressors switching, trained codes | 0 | 0 | 0 | 0 | `lane` bench, schematic |
+| eye height at the sampler input | ≥ 80 mV at ss | 613 mV | 385 mV | 691 mV | `lane` bench, schematic |
+| eye height at the sampler input | | 573 mV | 412 mV | 653 mV | `lane` and `model` benches, model |
+| model against transistors, eye height at the sampler input | ≤ 20% at ss | 6.6% | 7.1% | 5.5% | `lane` bench |
+| eye height at tap 1 | | 219 mV | 142 mV | 283 mV | `lane` bench, schematic |
+| eye height at tap 1 | | 220 mV | 146 mV | 280 mV | `lane` and `model` benches, model |
+| model against transistors, eye height at tap 1 | ≤ 20% at ss | 0.6% | 2.5% | 1.2% | `lane` bench |
+| eye width at the sampler input | ≥ 0.5 UI at ss | 0.83 UI | 0.78 UI | 0.85 UI | `lane` bench, schematic |
+| eye width at the sampler input | | 0.82 UI | 0.79 UI | 0.83 UI | `lane` and `model` benches, model |
+| trained sampling instant from the transistor eye's centre | ≤ 0.15 UI | 0.034 UI | 0.053 UI | 0.020 UI | `lane` bench, schematic at the model's codes |
+| energy, driver through samplers with the clock path | ≤ 1.0 pJ/bit at tt | 0.53 pJ/bit | 0.39 | 0.72 | `lane` bench, schematic |
+| eye closed by the aggressors at tap 1 (stretch) | ≤ 25% at tt | 12.2% | | | `lane` bench, schematic |
+| data integrator's preset from the loop's equilibrium, at the pad | ≤ 2 mV (project) | 0.73 mV | 3.03 mV (open) | 0.21 mV | `lane` bench, schematic |
+| settle time of a 10 mV input offset step | ≤ 1 µs | 0.44 µs | 0.75 µs | 0.31 µs | `model` bench, model |
+| trained tap, launch code, phase code, even bits on | | 1, 1, 8, clk | 1, 2, 9, clkb | 1, 3, 8, clk | `model` and `lane` benches, model |
+| victim channel loss at 8 GHz, pads excluded | 5.0 to 5.5 dB | 5.25 dB | | | `model` bench, ngspice AC |
+| sat[1], sat[2] at the nominal input | 0, 1 | 0, 1 | 0, 1 | 0, 1 | `saturation` bench, schematic |
+| delay line range over 15 steps | ≥ 46.9 ps at tt | 47.6 ps | 57.9 ps | 37.2 ps | `delay_line` bench, schematic |
+| launch delay step | 8.5 to 37.2 ps (project) | 15.5 ps | 21.7 ps | 11.7 ps | `tx_launch` bench, schematic |
+| clk duty error, duty loop closed | ≤ 1 ps | 0.65 ps | 0.60 ps | 0.60 ps | `clock_path` bench, schematic |
+| logic bench cases failed, of 9 | 0 | 1 (open) | | | `logic` bench, model at the committed parameter sets |
+| unknown logic outputs after reset, of 2400 bit-cycles checked | 0 | 0 | | | `reset` bench, Icarus |
+
+All figures are from one whole sign-off run, `signoff run signoff/isspeak.toml`, made by `.ci/run` on a clean clone (31 minutes on 8 cores, a minute over the 30-minute aim; listed). Both planted faults were caught in that run: an integrator capacitor entered 2.5 times too large moves the model's settle time past 1 µs, and a margin scan that takes the first code of the best run instead of its middle fails the logic bench's training cases. The model's CPU time is about 4 µs a simulated bit.
+
+With every wire load doubled at ss, the lane of the same run (trained on the model at the same wire loads, launch code 3 and phase code 5) carried all 127 bits with no error, with a 359 mV, 0.76 UI eye at the sampler input (385 mV and 0.78 UI with single loads) and the trained instant 0.033 UI from the eye's centre. How the residual offset moves needs the offset bench, which is not built yet.
 
 The rows not met yet, with their reasons, are listed in `signoff/pending`, which CI prints. The main ones are the logic bench's case of repeated short idle gaps, which the word-level activity hold cannot meet (its analysis is among the design failures in `doc/`), the preset's distance from the loop's equilibrium at ss, the input stage's linearity, and the parts that are not built yet: the mismatch run of the residual offset, the integrator's hold-droop bench and the logic's OpenROAD flow.
 
@@ -46,7 +73,7 @@ Run every test and the whole sign-off, as CI does:
 
     make test
 
-`make lane` characterises the blocks at tt, builds the model with the logic, trains the logic on it, and then runs the transistor lane at the trained codes with both integrators preset to the values that the model settled to. It prints the lane's figures beside the model's and leaves its decks, logs and waveforms under `build/signoff/isspeak.sim.lane/`. One lane run at tt takes about 17 minutes and 42 CPU-minutes: about 6 CPU-minutes of characterisation, a few seconds of model, and then the loop's operating point and two transients (aggressors switching and quiet). Note that `signoff sim` also runs the rows at doubled wire loads at the corner it is given, which doubles that cost.
+`make lane` characterises the blocks at tt, builds the model with the logic, trains the logic on it, and then runs the transistor lane at the trained codes with both integrators preset to the values that the model settled to. It prints the lane's figures beside the model's and leaves its decks, logs and waveforms under `build/signoff/isspeak.sim.lane/`. One lane run at tt takes about 20 minutes and 33 CPU-minutes: about 7 CPU-minutes of characterisation, a few seconds of model, and then the loop's operating point and two transients (aggressors switching and quiet; the other corners run the switching one alone). Note that `signoff sim` also runs the rows at doubled wire loads at the corner it is given, which doubles that cost.
 
 `make model` runs the characterisation and the model alone at tt (about 5 minutes), and `make logic` runs the logic bench around the model at the committed parameter sets in `tests/cases/` (under a minute). `make budget` prints the energy, voltage and timing budgets of the slow corner.
 
