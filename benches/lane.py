@@ -168,7 +168,7 @@ def main():
     lane_params = {"sampler_aperture_s": params["sampler_aperture_s"], "corr_gain": params["corr_gain"],
                    "loop_tau_s": trained["loop_tau_s"], "duty_tau_s": params["loop_tau_tap1_s"]}
     # The quiet run serves the aggressors' closure, which is judged at tt alone, so it is left out at
-    # the other corners to keep the whole sign-off run within its half hour.
+    # the other corners to shorten the whole sign-off run.
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     figures = run_lane(header, netlist, folder, trained, lane_params, with_quiet=corner == "tt")
     figures["eye_height_error_pct"] = error_pct(trained["eye_height_mv"], figures["eye_height_mv"])

@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from . import bits
+
 
 def _arrays(*columns):
     """Return float arrays of equal length; raise on a short, unequal or non-finite column."""
@@ -22,9 +24,7 @@ def crossing(time, wave, level, edge, after=None):
     time, wave = _arrays(time, wave)
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge {edge!r} is neither rise nor fall")
-    above = wave - level if edge == "rise" else level - wave
-    hits = np.nonzero((above[:-1] < 0) & (above[1:] >= 0))[0]
-    times = time[hits] - above[hits] * (time[hits + 1] - time[hits]) / (above[hits + 1] - above[hits])
+    times = bits.crossings(time, wave, level, rising=edge == "rise")
     if after is not None:
         times = times[times > after]
     if not len(times):

@@ -18,9 +18,9 @@ OWN_PARENTS = ["receiver", "lane"]
 UI = 62.5e-12
 
 # The TX die's clock launches the forwarded clock this long after the data. At tt, launch code 1
-# and delay code 8 it puts the mean sampling instant of clk and clkb on the eye centre at the sampler
-# input, with clk's sampler on the even bits (bit order 0). The mean is used because the duty
-# integrator starts at zero correction and leaves clk and clkb 0.1 UI apart.
+# and delay code 8 it puts the sampling instant on the eye centre at the sampler input, with clk's
+# sampler on the even bits. It was set as the mean of clk's and clkb's instants while the duty
+# integrator still started at zero correction and left them 0.1 UI apart.
 CLOCK_OFFSET = 59.3e-12
 EDGE = 15e-12
 START = 100e-12
