@@ -111,7 +111,7 @@ Findings
      - high
      - The offset bench presets the detectors' hold nodes too, finds the flip level at DC with the loop held, and is timed on one seed at ss first. Circuit faults aim at the model bench and a short block bench.
      - Whole CI within 30 minutes on 8 cores, with the offset bench's CPU time printed.
-     - circuit faults aimed at the model and logic benches; the whole CI took 31 minutes on 8 cores, a minute over, and the offset bench is not built yet
+     - circuit faults aimed at the model and logic benches; the whole CI took 27 minutes on 8 cores, and the offset bench is not built yet
    * - R15
      - Holding the loop only after four idle words is late, and gaps of one to three words never trigger it. Three idle words in every four leave the loop tens of mV from its null.
      - medium

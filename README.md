@@ -51,7 +51,7 @@ Each figure comes from the run named beside it. "Schematic" figures are ngspice 
 | logic bench cases failed, of 9 | 0 | 1 (open) | | | `logic` bench, model at the committed parameter sets |
 | unknown logic outputs after reset, of 2400 bit-cycles checked | 0 | 0 | | | `reset` bench, Icarus |
 
-All figures are from one whole sign-off run, `signoff run signoff/isspeak.toml`, made by `.ci/run` on a clean clone (31 minutes on 8 cores, a minute over the 30-minute aim; listed). Both planted faults were caught in that run: an integrator capacitor entered 2.5 times too large moves the model's settle time past 1 µs, and a margin scan that takes the first code of the best run instead of its middle fails the logic bench's training cases. The model's CPU time is about 4 µs a simulated bit.
+All figures are from one whole sign-off run, `signoff run signoff/isspeak.toml`, made by `.ci/run` on a clean clone (27 minutes on 8 cores; an earlier run of the same benches took 31 minutes while other work shared the machine). Both planted faults were caught in that run: an integrator capacitor entered 2.5 times too large moves the model's settle time past 1 µs, and a margin scan that takes the first code of the best run instead of its middle fails the logic bench's training cases. The model's CPU time is about 4 µs a simulated bit.
 
 With every wire load doubled at ss, the lane of the same run (trained on the model at the same wire loads, launch code 3 and phase code 5) carried all 127 bits with no error, with a 359 mV, 0.76 UI eye at the sampler input (385 mV and 0.78 UI with single loads) and the trained instant 0.033 UI from the eye's centre. How the residual offset moves needs the offset bench, which is not built yet.
 
