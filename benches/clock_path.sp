@@ -86,8 +86,12 @@ while step < 4
   if step = 0
     let preset_now = -error_now / 1.6
   else
-    let slope = (errors[step] - errors[step - 1]) / (presets[step] - presets[step - 1])
-    let preset_now = presets[step] - errors[step] / slope
+    * Keep a preset whose input is below 10 uV (2 fs of duty), because two such runs can read the
+    * same input and the secant would divide by zero. A preset that moves nothing still stops the run.
+    if abs(error_now) > 1e-5
+      let slope = (errors[step] - errors[step - 1]) / (presets[step] - presets[step - 1])
+      let preset_now = presets[step] - errors[step] / slope
+    end
   end
   let step = step + 1
 end

@@ -123,7 +123,8 @@ while index < count - 1
 end
 
 * least-squares line over +-150 mV and its worst deviation, in percent of the output span
-let inside = abs(x) le 0.15
+* The window is 1 nV wider than 150 mV, because the samples at the ends land a rounding error outside.
+let inside = abs(x) le 0.150000001
 let weight = mean(inside)
 let mean_x = mean(inside * x) / weight
 let mean_y = mean(inside * y) / weight

@@ -1,0 +1,688 @@
+"""Block bench measure tests."""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from isspeak import spice  # noqa: E402
+
+VDD = 0.7
+PS = 1e-12
+
+
+def control(bench):
+    """Return the bench's .control to .endc lines, verbatim."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    found = re.findall(r"^\.control\b.*?^\.endc\b[^\n]*$", text, re.M | re.S)
+    assert len(found) == 1, f"{bench}: {len(found)} control sections"
+    assert "set num_threads=1" in found[0]
+    return found[0]
+
+
+def netlist_measures(bench):
+    """Return the bench's lines from its .tran card up to .end, verbatim."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    found = re.search(r"^\.tran\b.*?(?=^\.end\b)", text, re.M | re.S)
+    assert found and ".meas" in found.group(0), f"{bench}: no .tran card with measures"
+    return found.group(0)
+
+
+def simulate(folder, name, circuit, section, names):
+    """Run a stand-in circuit under a bench's section; return its log and figures."""
+    text = (f"* {name} stand-in\n"
+            f".param vdd={VDD} res_scale=1 cap_scale=1 wire_scale=1\n"
+            f"{circuit}\n{section}\n.end\n")
+    log = spice.run(folder, name, text)
+    return log, spice.figures(log, names)
+
+
+def trapezoids(low, high, delay, edge, flat, period, stop, rise_shift=0.0, fall_shift=0.0):
+    """PWL points, in seconds and volts, of the pulse source with the same arguments."""
+    points = []
+    start = delay
+    while start < stop:
+        points += [(start + rise_shift, low), (start + edge + rise_shift, high),
+                   (start + edge + flat + fall_shift, high), (start + 2 * edge + flat + fall_shift, low)]
+        start += period
+    return points
+
+
+def renamed(circuit, old, new):
+    """Replace text that the stand-in must contain."""
+    assert old in circuit, old
+    return circuit.replace(old, new)
+
+
+def table(points):
+    return ", ".join(f"{time:.6g}, {value:.6g}" for time, value in points)
+
+
+def delayed(node, points, selector, delays):
+    """B source whose output is points shifted by delays[code], code read from selector."""
+    lookup = ", ".join(f"{code}, {delay:.6g}" for code, delay in enumerate(delays))
+    return f"B{node} {node} 0 V = pwl(time - pwl({selector}, {lookup}), {table(points)})"
+
+
+# saturation
+
+FLAG_LEVELS = (0.05, 0.65, 0.36, 0.34)
+PEAKS = {1: (0.52, 0.48, 0.47), 2: (0.41, 0.39, 0.42), 3: (0.60, 0.50, 0.50), 4: (0.50, 0.40, 0.45)}
+
+
+def saturation_circuit(droop_mv=12.0, missing=""):
+    """Stand-ins for the flags, the held peaks and replicas (positive, negative, replica) and the tap-1 hold node."""
+    lines = []
+    for tap, level in enumerate(FLAG_LEVELS, 1):
+        lines.append(f"Vsat{tap} sat{tap} 0 {level}")
+    for tap, (positive, negative, replica) in PEAKS.items():
+        lines += [f"Vpk{tap}_p pk{tap}_p 0 {positive}", f"Vpk{tap}_n pk{tap}_n 0 {negative}",
+                  f"Vref{tap} ref{tap} 0 {replica}"]
+    hold_end = 0.6 - droop_mv / 1000
+    lines += [".subckt hold_stand_in",
+              f"Vhold high_n 0 pwl(0 0.7 3.8n 0.6 3.85n 0.6 4.19n {hold_end} 4.25n 0.4)",
+              ".ends",
+              "xpeak1 hold_stand_in"]
+    return "\n".join(line for line in lines if not (missing and line.startswith(missing + " ")))
+
+
+SATURATION = ["sat1", "sat2", "sat3", "sat4", "margin1", "margin2", "margin3", "margin4", "droop1_mv"]
+
+
+def test_saturation_known_answer(tmp_path):
+    print("flags at 0.05, 0.65, 0.36 and 0.34 V against vdd/2, margins of +30, -20, +50 and 0 mV")
+    _, values = simulate(tmp_path, "saturation", saturation_circuit(), netlist_measures("saturation"), SATURATION)
+    assert [values[f"sat{tap}"] for tap in range(1, 5)] == [0, 1, 1, 0]
+    assert values["margin1"] == pytest.approx(30, abs=0.01)
+    assert values["margin2"] == pytest.approx(-20, abs=0.01)
+    assert values["margin3"] == pytest.approx(50, abs=0.01)
+    assert values["margin4"] == pytest.approx(0, abs=0.01)
+    assert values["droop1_mv"] == pytest.approx(12, abs=0.01)
+
+
+def test_saturation_flags_read_late_and_droop_sign(tmp_path):
+    print("flags that change at 7.8 and 7.88 ns, and a hold node that rises")
+    circuit = saturation_circuit(droop_mv=-5.0)
+    circuit = renamed(circuit, "Vsat1 sat1 0 0.05", "Vsat1 sat1 0 pwl(0 0.7 7.8n 0.7 7.81n 0.05)")
+    circuit = renamed(circuit, "Vsat2 sat2 0 0.65", "Vsat2 sat2 0 pwl(0 0.05 7.8n 0.05 7.81n 0.65)")
+    circuit = renamed(circuit, "Vsat3 sat3 0 0.36", "Vsat3 sat3 0 pwl(0 0.05 7.88n 0.05 7.89n 0.65)")
+    _, values = simulate(tmp_path, "saturation", circuit, netlist_measures("saturation"), SATURATION)
+    assert [values[f"sat{tap}"] for tap in range(1, 5)] == [0, 1, 0, 0]
+    assert values["droop1_mv"] == pytest.approx(-5, abs=0.01)
+
+
+def test_saturation_margin_window(tmp_path):
+    print("replica that steps from 0.30 to 0.50 V at 6.4 ns, halfway through the window")
+    circuit = renamed(saturation_circuit(), "Vref4 ref4 0 0.45",
+                      "Vref4 ref4 0 pwl(0 0.9 4.89n 0.9 4.9n 0.3 6.399n 0.3 6.401n 0.5)")
+    _, values = simulate(tmp_path, "saturation", circuit, netlist_measures("saturation"), SATURATION)
+    assert values["margin4"] == pytest.approx(50, abs=0.1)
+
+
+@pytest.mark.parametrize("missing", ["Vsat2", "Vpk3_n", "Vref1"])
+def test_saturation_missing_net_fails(tmp_path, missing):
+    print(f"no {missing}")
+    # a margin's par() holds its nets in a B source, so a missing one floats and the operating point fails
+    with pytest.raises(RuntimeError, match="no such vector|too small"):
+        simulate(tmp_path, "saturation", saturation_circuit(missing=missing), netlist_measures("saturation"),
+                 SATURATION)
+
+
+def test_saturation_missing_hold_node_fails(tmp_path):
+    print("no xpeak1.high_n")
+    circuit = renamed(saturation_circuit(), "Vhold high_n", "Vhold held_n")
+    with pytest.raises(RuntimeError, match="no such vector"):
+        simulate(tmp_path, "saturation", circuit, netlist_measures("saturation"), SATURATION)
+
+
+# input_linearity
+
+def linearity_circuit(curve, reference=0.62, common_mode=0.41):
+    """Pad halfway between the source and vdd, and s1_p - s1_n = curve(u) with u = v(in) - v(vref)."""
+    return "\n".join([
+        "Vsupply vdd 0 {vdd}",
+        f"Vreference vref 0 {reference}",
+        "Vsource source 0 {vdd}",
+        "Rsource source in 50",
+        "Rpad in vdd 50",
+        f"Bout_p s1_p 0 V = {common_mode} + 0.5 * ({curve})",
+        f"Bout_n s1_n 0 V = {common_mode} - 0.5 * ({curve})",
+    ])
+
+
+LINEARITY = ["crossing_offset_v", "gain_crossing", "best_line_gain", "linearity_error_pct", "out_swing_mv",
+             "out_common_mode_v"]
+
+
+def expected_linearity(function):
+    """Least-squares line through the 1 mV samples over +-150 mV and its worst deviation in percent of the span."""
+    u = np.linspace(-0.15, 0.15, 301)
+    y = function(u)
+    slope, intercept = np.polyfit(u, y, 1)
+    span = function(0.15) - function(-0.15)
+    return slope, 100 * np.max(np.abs(y - slope * u - intercept)) / span, 1000 * span
+
+
+def test_linearity_cubic_known_answer(tmp_path):
+    print("gain 2 with a cubic bow of -20 V/V^3, crossing 25 mV above vref")
+    u = "(v(in) - v(vref) - 0.025)"
+    # the cube is written as a product, because ngspice's ** drops the sign of a negative base
+    curve = f"2 * {u} - 20 * {u} * {u} * {u}"
+    _, values = simulate(tmp_path, "linearity", linearity_circuit(curve), control("input_linearity"), LINEARITY)
+    assert values["crossing_offset_v"] == pytest.approx(0.025, abs=1e-4)
+    assert values["gain_crossing"] == pytest.approx(2.0, abs=0.01)
+    slope, error_pct, swing_mv = expected_linearity(lambda x: 2 * x - 20 * x ** 3)
+    assert values["best_line_gain"] == pytest.approx(slope, abs=0.002)
+    assert values["linearity_error_pct"] == pytest.approx(error_pct, rel=0.005)
+    assert values["out_swing_mv"] == pytest.approx(swing_mv, rel=0.002)
+    # the best line over +-a of g*u + c*u^3 has slope g + 3*c*a^2/5 and misses by 2*c*a^3/5 at the ends
+    assert values["best_line_gain"] == pytest.approx(2 - 20 * 3 * 0.15 ** 2 / 5, abs=0.005)
+    assert values["linearity_error_pct"] == pytest.approx(100 * 0.4 * 20 * 0.15 ** 3 / (2 * (0.3 - 20 * 0.15 ** 3)),
+                                                          rel=0.02)
+    assert values["out_common_mode_v"] == pytest.approx(0.41, abs=1e-4)
+
+
+def test_linearity_straight_line(tmp_path):
+    print("straight line of gain 3, crossing 30 mV below vref")
+    curve = "3 * (v(in) - v(vref) + 0.03)"
+    _, values = simulate(tmp_path, "linearity", linearity_circuit(curve), control("input_linearity"), LINEARITY)
+    assert values["crossing_offset_v"] == pytest.approx(-0.03, abs=1e-4)
+    assert values["best_line_gain"] == pytest.approx(3.0, abs=0.005)
+    assert values["linearity_error_pct"] < 0.05
+    assert values["out_swing_mv"] == pytest.approx(900, rel=0.005)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_linearity_one_sided_bow(tmp_path, side):
+    print(f"gain 2 compressed on the {'positive' if side > 0 else 'negative'} side only")
+    u = "(v(in) - v(vref))"
+    if side > 0:
+        curve = f"2 * {u} - 4 * ({u} > 0 ? {u} * {u} : 0)"
+    else:
+        curve = f"2 * {u} + 4 * ({u} < 0 ? {u} * {u} : 0)"
+    slope, error_pct, swing_mv = expected_linearity(lambda x: 2 * x - side * 4 * np.where(side * x > 0, x, 0) ** 2)
+    _, values = simulate(tmp_path, "linearity", linearity_circuit(curve), control("input_linearity"), LINEARITY)
+    assert values["best_line_gain"] == pytest.approx(slope, abs=0.002)
+    assert values["linearity_error_pct"] == pytest.approx(error_pct, rel=0.005)
+    assert values["out_swing_mv"] == pytest.approx(swing_mv, rel=0.002)
+
+
+def test_linearity_inverted_output_fails(tmp_path):
+    print("output that falls with the input")
+    curve = "-2 * (v(in) - v(vref))"
+    with pytest.raises(RuntimeError, match="exit 1"):
+        simulate(tmp_path, "linearity", linearity_circuit(curve), control("input_linearity"), LINEARITY)
+
+
+def test_linearity_no_crossing_fails(tmp_path):
+    print("output that stays positive")
+    curve = "0.4 + 0.5 * (v(in) - v(vref))"
+    with pytest.raises(RuntimeError, match="exit 1"):
+        simulate(tmp_path, "linearity", linearity_circuit(curve), control("input_linearity"), LINEARITY)
+
+
+def test_linearity_missing_net_fails(tmp_path):
+    print("no s1_n")
+    circuit = renamed(linearity_circuit("2 * (v(in) - v(vref))"), "Bout_n s1_n", "Bout_n s1_m")
+    with pytest.raises(RuntimeError):
+        simulate(tmp_path, "linearity", circuit, control("input_linearity"), LINEARITY)
+
+
+# delay_line
+
+DELAY_LINE = ["delay_code0_ps", "step_min_ps", "step_max_ps", "range_ps", "monotonic"]
+DELAY_CODE = f"(v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3)) / {VDD}"
+
+
+def delay_line_circuit(delays_ps, rise_shift_ps=0.0, fall_shift_ps=0.0, inverted=False):
+    """8 GHz CML input, and an output that follows it by delays_ps[code]."""
+    output = trapezoids(0.4, 0.7, 20 * PS, 15 * PS, 47.5 * PS, 125 * PS, 700 * PS,
+                        rise_shift_ps * PS, fall_shift_ps * PS)
+    positive, negative = ("out_n", "out_p") if inverted else ("out_p", "out_n")
+    return "\n".join([
+        "Vsrc_p in_p 0 pulse(0.4 0.7 20p 15p 15p 47.5p 125p)",
+        "Vsrc_n in_n 0 pulse(0.7 0.4 20p 15p 15p 47.5p 125p)",
+        ".csparam high={vdd}",
+        "Vcode3 code3 0 0",
+        "Vcode2 code2 0 0",
+        "Vcode1 code1 0 0",
+        "Vcode0 code0 0 0",
+        delayed(positive, output, DELAY_CODE, [delay * PS for delay in delays_ps]),
+        f"B{negative} {negative} 0 V = 1.1 - v({positive})",
+    ])
+
+
+def code_delays(log, label):
+    return [float(value) for value in re.findall(rf"^code \d+ {label} (\S+)", log, re.M)]
+
+
+def test_delay_line_known_answer(tmp_path):
+    print("3 ps steps from 30 ps with the step into code 9 doubled, rise 2 ps late and fall 2 ps early")
+    delays = [30 + 3 * code + (3 if code >= 9 else 0) for code in range(16)]
+    log, values = simulate(tmp_path, "delay_line", delay_line_circuit(delays, 2, -2), control("delay_line"),
+                           DELAY_LINE)
+    assert code_delays(log, "delay") == pytest.approx(delays, abs=0.05)
+    assert values["delay_code0_ps"] == pytest.approx(30, abs=0.05)
+    assert values["step_min_ps"] == pytest.approx(3, abs=0.05)
+    assert values["step_max_ps"] == pytest.approx(6, abs=0.05)
+    assert values["range_ps"] == pytest.approx(48, abs=0.05)
+    assert values["monotonic"] == 1
+
+
+def test_delay_line_averages_both_edges(tmp_path):
+    print("rising edge 4 ps late, falling edge on time")
+    delays = [30 + 3 * code for code in range(16)]
+    _, values = simulate(tmp_path, "delay_line", delay_line_circuit(delays, 4, 0), control("delay_line"), DELAY_LINE)
+    assert values["delay_code0_ps"] == pytest.approx(32, abs=0.05)
+    assert values["range_ps"] == pytest.approx(45, abs=0.05)
+
+
+@pytest.mark.parametrize("wide, narrow", [(1, 13), (14, 2)])
+def test_delay_line_worst_steps_in_both_orders(tmp_path, wide, narrow):
+    print(f"a 6 ps step into code {wide} and a 1 ps step into code {narrow}")
+    steps = [3.0] * 16
+    steps[wide], steps[narrow] = 6.0, 1.0
+    delays = list(np.cumsum([30.0] + steps[1:]))
+    _, values = simulate(tmp_path, "delay_line", delay_line_circuit(delays), control("delay_line"), DELAY_LINE)
+    assert values["step_max_ps"] == pytest.approx(6, abs=0.05)
+    assert values["step_min_ps"] == pytest.approx(1, abs=0.05)
+    assert values["range_ps"] == pytest.approx(46, abs=0.05)
+
+
+def test_delay_line_step_back_is_not_monotonic(tmp_path):
+    print("delay falls by 1 ps into code 8")
+    delays = [30 + 3 * code - (4 if code >= 8 else 0) for code in range(16)]
+    _, values = simulate(tmp_path, "delay_line", delay_line_circuit(delays), control("delay_line"), DELAY_LINE)
+    assert values["monotonic"] == 0
+    assert values["step_min_ps"] == pytest.approx(-1, abs=0.05)
+
+
+def test_delay_line_wrap_is_not_monotonic(tmp_path):
+    print("delay past one clock period from code 9, which reads one period short")
+    delays = [100 + 3 * code for code in range(16)]
+    log, values = simulate(tmp_path, "delay_line", delay_line_circuit(delays), control("delay_line"), DELAY_LINE)
+    assert code_delays(log, "delay")[9] == pytest.approx(2, abs=0.05)
+    assert values["monotonic"] == 0
+
+
+def test_delay_line_inverted_output_reads_half_period_late(tmp_path):
+    print("output pair swapped")
+    delays = [30 + 3 * code for code in range(16)]
+    _, values = simulate(tmp_path, "delay_line", delay_line_circuit(delays, inverted=True), control("delay_line"),
+                         DELAY_LINE)
+    assert values["delay_code0_ps"] == pytest.approx(92.5, abs=0.05)
+
+
+def test_delay_line_stuck_code_fails(tmp_path):
+    print("output that never crosses at code 7")
+    delays = [30 + 3 * code for code in range(16)]
+    delays[7] = 1000
+    with pytest.raises(RuntimeError, match="measure"):
+        simulate(tmp_path, "delay_line", delay_line_circuit(delays), control("delay_line"), DELAY_LINE)
+
+
+def test_delay_line_missing_net_fails(tmp_path):
+    print("no out_n")
+    circuit = renamed(delay_line_circuit([30 + 3 * code for code in range(16)]), "Bout_n out_n", "Bout_n out_m")
+    with pytest.raises(RuntimeError):
+        simulate(tmp_path, "delay_line", circuit, control("delay_line"), DELAY_LINE)
+
+
+def test_delay_line_missing_code_source_fails(tmp_path):
+    print("no Vcode2")
+    circuit = renamed(delay_line_circuit([30 + 3 * code for code in range(16)]), "Vcode2 code2 0 0",
+                      "Rcode2 code2 0 1k")
+    with pytest.raises(RuntimeError):
+        simulate(tmp_path, "delay_line", circuit, control("delay_line"), DELAY_LINE)
+
+
+# tx_launch
+
+LAUNCH = ["delay_code0_ps", "delay_code1_ps", "delay_code2_ps", "delay_code3_ps", "step_min_ps", "step_max_ps",
+          "monotonic"]
+LAUNCH_CODE = f"(2 * v(sel1_set) + v(sel0_set)) / {VDD}"
+
+
+def launch_circuit(delays_ps, rise_shift_ps=0.0, fall_shift_ps=0.0, inverted=False):
+    """Data with 15 ps edges and a 400 ps period, and a launched copy delayed by delays_ps[code]."""
+    low, high = (VDD, 0.0) if inverted else (0.0, VDD)
+    output = trapezoids(low, high, 20 * PS, 15 * PS, 185 * PS, 400 * PS, 1400 * PS,
+                        rise_shift_ps * PS, fall_shift_ps * PS)
+    return "\n".join([
+        "Vsource in 0 pulse(0 {vdd} 20p 15p 15p 185p 400p)",
+        ".csparam high={vdd}",
+        "Vsel1 sel1_set 0 0",
+        "Vsel0 sel0_set 0 0",
+        delayed("launched", output, LAUNCH_CODE, [delay * PS for delay in delays_ps]),
+    ])
+
+
+def test_launch_known_answer(tmp_path):
+    print("15.6 ps steps from 40 ps, rise 3 ps late and fall 3 ps early")
+    delays = [40 + 15.6 * code for code in range(4)]
+    log, values = simulate(tmp_path, "tx_launch", launch_circuit(delays, 3, -3), control("tx_launch"), LAUNCH)
+    assert code_delays(log, "rise") == pytest.approx([delay + 3 for delay in delays], abs=0.05)
+    assert [float(value) for value in re.findall(r"^code \d+ rise \S+ ps fall (\S+)", log, re.M)] == \
+        pytest.approx([delay - 3 for delay in delays], abs=0.05)
+    for code in range(4):
+        assert values[f"delay_code{code}_ps"] == pytest.approx(delays[code], abs=0.05)
+    assert values["step_min_ps"] == pytest.approx(15.6, abs=0.05)
+    assert values["step_max_ps"] == pytest.approx(15.6, abs=0.05)
+    assert values["monotonic"] == 1
+
+
+@pytest.mark.parametrize("steps", [(10, 20, 15), (15, 20, 10)])
+def test_launch_worst_steps_in_both_orders(tmp_path, steps):
+    print(f"steps of {steps} ps")
+    delays = list(np.cumsum((40,) + steps))
+    _, values = simulate(tmp_path, "tx_launch", launch_circuit(delays), control("tx_launch"), LAUNCH)
+    assert values["step_min_ps"] == pytest.approx(10, abs=0.05)
+    assert values["step_max_ps"] == pytest.approx(20, abs=0.05)
+    assert values["delay_code3_ps"] == pytest.approx(85, abs=0.05)
+    assert values["monotonic"] == 1
+
+
+def test_launch_step_back_is_not_monotonic(tmp_path):
+    print("code 2 launches 2 ps before code 1")
+    _, values = simulate(tmp_path, "tx_launch", launch_circuit([40, 55, 53, 68]), control("tx_launch"), LAUNCH)
+    assert values["monotonic"] == 0
+    assert values["step_min_ps"] == pytest.approx(-2, abs=0.05)
+
+
+def test_launch_code_bits_in_order(tmp_path):
+    print("sel1 alone gives code 2, sel0 alone code 1")
+    _, values = simulate(tmp_path, "tx_launch", launch_circuit([40, 50, 70, 100]), control("tx_launch"), LAUNCH)
+    assert [values[f"delay_code{code}_ps"] for code in range(4)] == pytest.approx([40, 50, 70, 100], abs=0.05)
+
+
+def test_launch_inverted_output_reads_half_period_late(tmp_path):
+    print("launched data inverted")
+    _, values = simulate(tmp_path, "tx_launch", launch_circuit([5, 10, 15, 20], inverted=True),
+                         control("tx_launch"), LAUNCH)
+    assert values["delay_code0_ps"] == pytest.approx(205, abs=0.05)
+
+
+def test_launch_stuck_code_fails(tmp_path):
+    print("output that never crosses at code 2")
+    with pytest.raises(RuntimeError, match="measure"):
+        simulate(tmp_path, "tx_launch", launch_circuit([40, 55, 5000, 85]), control("tx_launch"), LAUNCH)
+
+
+def test_launch_missing_net_fails(tmp_path):
+    print("no launched")
+    circuit = renamed(launch_circuit([40, 55, 70, 85]), "Blaunched launched", "Blaunched landed")
+    with pytest.raises(RuntimeError):
+        simulate(tmp_path, "tx_launch", circuit, control("tx_launch"), LAUNCH)
+
+
+def test_launch_missing_level_fails(tmp_path):
+    print("no high level for the code bits")
+    circuit = renamed(launch_circuit([40, 55, 70, 85]), ".csparam high={vdd}\n", "")
+    with pytest.raises(RuntimeError):
+        simulate(tmp_path, "tx_launch", circuit, control("tx_launch"), LAUNCH)
+
+
+# clock_path
+
+CLOCK_PATH = ["duty_error_clk_ps", "duty_error_clkb_ps", "skew_ps", "delay_code0_ps", "amplifier_delay_ps",
+              "clock_path_power_mw", "sampler_power_mw"]
+PERIOD = 125.0
+GAIN = 1.6
+
+
+def per_volt(slope):
+    """clk high time in ps for each volt of preset, for a settled integrator input that moves by slope."""
+    return slope * PERIOD / (2 * VDD)
+
+
+def clock_circuit(rise_skew_ps, fall_skew_ps, slope=GAIN, null=0.02, clk_stops=False, swapped_amplifier=False):
+    """Clocks whose duty moves with the preset; clkb falls rise_skew_ps after clk rises and rises fall_skew_ps
+    after clk falls. The pad crosses vref 55 ps before a clk rise and s4 crosses 20 ps after the pad."""
+    # clk's half-level high time is pw + 10 ps
+    high_clk = f"({PERIOD / 2} + {per_volt(slope)} * (preset - {null}))"
+    clk = f"Vclk clk 0 pulse(0 {{vdd}} 20p 10p 10p {{({high_clk} - 10) * 1e-12}} 125p)"
+    clkb = (f"Vclkb clkb 0 pulse({{vdd}} 0 {20 + rise_skew_ps}p 10p 10p "
+            f"{{({high_clk} + {fall_skew_ps - rise_skew_ps} - 10) * 1e-12}} 125p)")
+    if clk_stops:
+        clk = "Vclk clk 0 pwl(0 0 20p 0 30p {vdd} 0.95n {vdd} 0.96n 0)"
+    s4_p, s4_n = ("s4_n", "s4_p") if swapped_amplifier else ("s4_p", "s4_n")
+    return "\n".join([
+        ".param preset=0",
+        ".csparam half={vdd/2}",
+        clk,
+        clkb,
+        "Vreference vref 0 0.6",
+        # pad crosses at 25 - 55 ps mod 125 ps, s4 20 ps later
+        "Vpad pad 0 pulse(0.5 0.7 90p 10p 10p 52.5p 125p)",
+        ".subckt clock_stand_in",
+        "Vavg_p avg_p 0 0.33",
+        "Vavg_n avg_n 0 0.37",
+        f"Vs4_p {s4_p} 0 pulse(0.4 0.7 110p 10p 10p 52.5p 125p)",
+        f"Vs4_n {s4_n} 0 pulse(0.7 0.4 110p 10p 10p 52.5p 125p)",
+        ".ends",
+        "Xclock clock_stand_in",
+        "Vrx vdd_rx 0 {vdd}",
+        "Rrx vdd_rx 0 700",
+        "Vsampler vdd_sampler 0 {vdd}",
+        "Rsampler vdd_sampler 0 350",
+    ])
+
+
+def search_steps(log):
+    return [tuple(float(value) for value in found)
+            for found in re.findall(r"^search step \d+ preset (\S+) V settled integrator input (\S+) V", log, re.M)]
+
+
+def signed_duty(log):
+    found = re.findall(r"^clk high minus half period (\S+) ps, clkb (\S+) ps", log, re.M)
+    assert len(found) == 1
+    return tuple(float(value) for value in found[0])
+
+
+@pytest.mark.parametrize("rise_skew, fall_skew", [(3.0, 2.0), (2.0, 3.0)])
+def test_clock_path_duty_known_answer(tmp_path, rise_skew, fall_skew):
+    print(f"clkb edges {rise_skew} and {fall_skew} ps behind clk, so each clock's high time is 1 ps off its low time")
+    log, values = simulate(tmp_path, "clock_path", clock_circuit(rise_skew, fall_skew), control("clock_path"),
+                           CLOCK_PATH)
+    sign = 1 if rise_skew > fall_skew else -1
+    assert values["duty_error_clk_ps"] == pytest.approx(0.5, abs=0.02)
+    assert values["duty_error_clkb_ps"] == pytest.approx(0.5, abs=0.02)
+    assert signed_duty(log) == pytest.approx((0.5 * sign, 0.5 * sign), abs=0.02)
+    assert values["skew_ps"] == pytest.approx(3, abs=0.02)
+    final_preset, final_error = search_steps(log)[-1]
+    assert final_preset == pytest.approx(0.02 + sign * 1.0 / (2 * per_volt(GAIN)), abs=1e-4)
+    assert abs(final_error) < 1e-4
+
+
+@pytest.mark.parametrize("rise_skew, fall_skew", [(1.0, 4.0), (4.0, 1.0)])
+def test_clock_path_worst_skew_in_both_orders(tmp_path, rise_skew, fall_skew):
+    print(f"clkb edges {rise_skew} and {fall_skew} ps behind clk")
+    _, values = simulate(tmp_path, "clock_path", clock_circuit(rise_skew, fall_skew), control("clock_path"),
+                         CLOCK_PATH)
+    assert values["skew_ps"] == pytest.approx(4, abs=0.02)
+    assert values["duty_error_clk_ps"] == pytest.approx(1.5, abs=0.02)
+    assert values["duty_error_clkb_ps"] == pytest.approx(1.5, abs=0.02)
+
+
+@pytest.mark.parametrize("slope", [GAIN, -0.8])
+def test_clock_path_search_finds_null_either_sign(tmp_path, slope):
+    print(f"duty loop gain {slope}, null at 20 mV of preset")
+    log, values = simulate(tmp_path, "clock_path", clock_circuit(0.0, 0.0, slope=slope), control("clock_path"),
+                           CLOCK_PATH)
+    steps = search_steps(log)
+    assert len(steps) == 4
+    assert steps[0][0] == 0
+    assert steps[0][1] == pytest.approx(-0.02 * slope, rel=0.01)
+    assert steps[-1][0] == pytest.approx(0.02, abs=1e-4)
+    assert values["duty_error_clk_ps"] < 0.02
+    assert values["duty_error_clkb_ps"] < 0.02
+
+
+def test_clock_path_delay_and_power(tmp_path):
+    print("pad 55 ps before clk, s4 20 ps after the pad, 1 mA from vdd_rx and 2 mA from vdd_sampler")
+    _, values = simulate(tmp_path, "clock_path", clock_circuit(2.0, 2.0), control("clock_path"), CLOCK_PATH)
+    assert values["delay_code0_ps"] == pytest.approx(55, abs=0.05)
+    assert values["amplifier_delay_ps"] == pytest.approx(20, abs=0.05)
+    assert values["clock_path_power_mw"] == pytest.approx(0.7, rel=1e-3)
+    assert values["sampler_power_mw"] == pytest.approx(1.4, rel=1e-3)
+
+
+def test_clock_path_swapped_amplifier_reads_half_period_late(tmp_path):
+    print("s4 pair swapped")
+    _, values = simulate(tmp_path, "clock_path", clock_circuit(2.0, 2.0, swapped_amplifier=True),
+                         control("clock_path"), CLOCK_PATH)
+    assert values["amplifier_delay_ps"] == pytest.approx(82.5, abs=0.05)
+    assert values["delay_code0_ps"] == pytest.approx(180, abs=0.05)
+
+
+def test_clock_path_stopped_clock_fails(tmp_path):
+    print("clk stops before 0.9 ns")
+    with pytest.raises(RuntimeError, match="measure"):
+        simulate(tmp_path, "clock_path", clock_circuit(2.0, 2.0, clk_stops=True), control("clock_path"), CLOCK_PATH)
+
+
+def test_clock_path_dead_loop_fails(tmp_path):
+    print("preset that moves nothing")
+    with pytest.raises(RuntimeError):
+        simulate(tmp_path, "clock_path", clock_circuit(3.0, 2.0, slope=0.0), control("clock_path"), CLOCK_PATH)
+
+
+@pytest.mark.parametrize("old, new", [("Vclkb clkb", "Vclkb clk_bar"), ("Vavg_p avg_p", "Vavg_p average_p"),
+                                      ("Vpad pad", "Vpad pad_in"), ("Vrx vdd_rx", "Vreceiver vdd_rx")])
+def test_clock_path_missing_input_fails(tmp_path, old, new):
+    print(f"{old} renamed {new}")
+    circuit = renamed(clock_circuit(2.0, 2.0), old, new)
+    with pytest.raises(RuntimeError):
+        simulate(tmp_path, "clock_path", circuit, control("clock_path"), CLOCK_PATH)
+
+
+def test_clock_path_missing_preset_fails(tmp_path):
+    print("no preset parameter")
+    circuit = renamed(clock_circuit(2.0, 2.0), ".param preset=0", ".param preset_other=0")
+    circuit = renamed(circuit, "preset -", "preset_other -")
+    with pytest.raises(RuntimeError):
+        simulate(tmp_path, "clock_path", circuit, control("clock_path"), CLOCK_PATH)
+
+
+# strongarm
+
+STRONGARM = ["resolve_time_ps", "decisions", "decisions_correct", "power_uw"]
+
+
+def strongarm_circuit(resolves_ps, wrong=()):
+    """8 GHz clock and latched outputs that take cycle n's decision resolves_ps[n] after its rising edge;
+    even cycles decide q high unless named in wrong."""
+    q_high, q_points, qb_points = False, [(0.0, 0.0)], [(0.0, VDD)]
+    for cycle, resolve in sorted(resolves_ps.items()):
+        decided = (cycle % 2 == 0) != (cycle in wrong)
+        if decided == q_high:
+            continue
+        centre = (27.5 + 125 * (cycle - 1) + resolve) * PS
+        q_points += [(centre - 2 * PS, q_high * VDD), (centre + 2 * PS, decided * VDD)]
+        qb_points += [(centre - 2 * PS, (not q_high) * VDD), (centre + 2 * PS, (not decided) * VDD)]
+        q_high = decided
+    return "\n".join([
+        "Vdd vdd 0 {vdd}",
+        "Rload vdd 0 700",
+        ".csparam half={vdd/2}",
+        "Vclk clk 0 pulse(0 {vdd} 20p 15p 15p 47.5p 125p)",
+        f"Vq q 0 pwl({table(q_points)})",
+        f"Vqb qb 0 pwl({table(qb_points)})",
+    ])
+
+
+def resolves(changed=None):
+    """Resolve times of cycles 1 to 9, 20 ps unless changed."""
+    values = {cycle: 20.0 for cycle in range(1, 10)}
+    values.update(changed or {})
+    return values
+
+
+def test_strongarm_known_answer(tmp_path):
+    print("every cycle resolves in 20 ps but cycle 4 in 25 ps, 1 mA from vdd")
+    log, values = simulate(tmp_path, "strongarm", strongarm_circuit(resolves({4: 25.0})), control("strongarm"),
+                           STRONGARM)
+    assert values["resolve_time_ps"] == pytest.approx(25, abs=0.05)
+    assert (values["decisions"], values["decisions_correct"]) == (7, 7)
+    assert values["power_uw"] == pytest.approx(700, rel=1e-3)
+    cycles = re.findall(r"^cycle (\d+) resolve (\S+) ps correct (\S+)", log, re.M)
+    assert [int(cycle) for cycle, _, _ in cycles] == list(range(2, 9))
+    assert [float(resolve) for _, resolve, _ in cycles] == pytest.approx([20, 20, 25, 20, 20, 20, 20], abs=0.05)
+
+
+@pytest.mark.parametrize("slow", [3, 8])
+def test_strongarm_worst_resolve_in_both_orders(tmp_path, slow):
+    print(f"cycle {slow} resolves in 30 ps, cycle {11 - slow} in 26 ps")
+    _, values = simulate(tmp_path, "strongarm", strongarm_circuit(resolves({slow: 30.0, 11 - slow: 26.0})),
+                         control("strongarm"),
+                         STRONGARM)
+    assert values["resolve_time_ps"] == pytest.approx(30, abs=0.05)
+    assert values["decisions_correct"] == 7
+
+
+def test_strongarm_slow_decision_counts_wrong(tmp_path):
+    print("cycle 6 resolves in 110 ps")
+    _, values = simulate(tmp_path, "strongarm", strongarm_circuit(resolves({6: 110.0})), control("strongarm"),
+                         STRONGARM)
+    assert values["resolve_time_ps"] == pytest.approx(110, abs=0.05)
+    assert values["decisions_correct"] == 6
+
+
+def test_strongarm_wrong_decision_counts_wrong(tmp_path):
+    print("cycle 5 decides q high")
+    # The bench counts toggles, so the missed toggle at cycle 5 also costs cycle 6, and each takes the
+    # toggle two cycles on as its resolve time.
+    _, values = simulate(tmp_path, "strongarm", strongarm_circuit(resolves(), wrong={5}), control("strongarm"),
+                         STRONGARM)
+    assert values["decisions_correct"] == 5
+    assert values["resolve_time_ps"] == pytest.approx(270, abs=0.05)
+
+
+def test_strongarm_stuck_output_fails(tmp_path):
+    print("outputs stop toggling after cycle 6")
+    cycles = {cycle: value for cycle, value in resolves().items() if cycle <= 6}
+    with pytest.raises(RuntimeError, match="measure"):
+        simulate(tmp_path, "strongarm", strongarm_circuit(cycles), control("strongarm"), STRONGARM)
+
+
+def test_strongarm_missing_net_fails(tmp_path):
+    print("no qb")
+    circuit = renamed(strongarm_circuit(resolves()), "Vqb qb", "Vqb q_bar")
+    with pytest.raises(RuntimeError):
+        simulate(tmp_path, "strongarm", circuit, control("strongarm"), STRONGARM)
+
+
+# idle_line
+
+IDLE_LINE = ["corr_null_mv", "corr_20ns_mv", "corr_40ns_mv", "idle_drift_mv_per_ns"]
+
+
+def idle_circuit(slope_mv_per_ns):
+    """Correction pair 5 mV apart at the start, moving by slope_mv_per_ns."""
+    end = 5 + 40 * slope_mv_per_ns
+    return "\n".join([
+        "Vcorr_n corr_n 0 0.45",
+        f"Vcorr_p corr_p 0 pwl(0 0.455 40n {0.45 + end / 1000})",
+    ])
+
+
+@pytest.mark.parametrize("slope", [-0.1, 0.05])
+def test_idle_line_drift_known_answer(tmp_path, slope):
+    print(f"correction moving {slope} mV/ns from 5 mV")
+    _, values = simulate(tmp_path, "idle_line", idle_circuit(slope), control("idle_line"), IDLE_LINE)
+    assert values["corr_null_mv"] == pytest.approx(5 + 0.1 * slope, abs=1e-3)
+    assert values["corr_20ns_mv"] == pytest.approx(5 + 20 * slope, abs=1e-3)
+    assert values["corr_40ns_mv"] == pytest.approx(5 + 39.9 * slope, abs=1e-3)
+    # the bench prints the fall of the correction as a positive drift
+    assert values["idle_drift_mv_per_ns"] == pytest.approx(-slope, rel=1e-3)
+
+
+def test_idle_line_missing_net_fails(tmp_path):
+    print("no corr_n")
+    circuit = renamed(idle_circuit(-0.1), "Vcorr_n corr_n", "Vcorr_n corr_m")
+    with pytest.raises(RuntimeError):
+        simulate(tmp_path, "idle_line", circuit, control("idle_line"), IDLE_LINE)
