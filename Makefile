@@ -5,7 +5,7 @@ JOBS ?= 8
 CONFIG := signoff/isspeak.toml
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup tools netlists unit lane model logic signoff pending test plots budget clean
+.PHONY: all setup tools netlists unit lane model logic signoff pending test plots budget crossed clean
 
 all: netlists
 
@@ -55,6 +55,10 @@ pending:
 test: unit
 	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# the block benches at crossed corners, two runs at once, outside CI; table in build/crossed/table.md
+crossed: setup
+	$(PYTHON) benches/crossed.py -j 2
 
 plots: setup
 	$(PYTHON) doc/plots/plot_channel.py
