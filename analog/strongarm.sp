@@ -20,17 +20,23 @@ Nppre_op op clk vdd vdd pmos_lvt l=20n nfin=3
 Nppre_dn dn clk vdd vdd pmos_lvt l=20n nfin=3
 Nppre_dp dp clk vdd vdd pmos_lvt l=20n nfin=3
 
-* NAND SR latch, q is set when the in_p side falls
-* on and op drive the NMOS next to vss, so their load does not depend on the held state.
-* With them on the upper device the latch favoured its last decision by more than 10 mV.
-Npq1 q on vdd vdd pmos_lvt l=20n nfin=2
-Npq2 q qb vdd vdd pmos_lvt l=20n nfin=2
-Nq1 q qb sq vss nmos_lvt l=20n nfin=2
-Nq2 sq on vss vss nmos_lvt l=20n nfin=2
-Npqb1 qb op vdd vdd pmos_lvt l=20n nfin=2
-Npqb2 qb q vdd vdd pmos_lvt l=20n nfin=2
-Nqb1 qb q sqb vss nmos_lvt l=20n nfin=2
-Nqb2 sqb op vss vss nmos_lvt l=20n nfin=2
+* output inverters, so the SR latch's state never loads on and op
+* Driven straight from on and op, the NAND latch's held state set their load, and with mismatch at ss
+* one sampler alternated its decisions on a constant input 32 mV from its threshold.
+Nonb_p onb on vdd vdd pmos_lvt l=20n nfin=2
+Nonb_n onb on vss vss nmos_lvt l=20n nfin=1
+Nopb_p opb op vdd vdd pmos_lvt l=20n nfin=2
+Nopb_n opb op vss vss nmos_lvt l=20n nfin=1
+
+* NOR SR latch, q is set when onb rises (the in_p side fell)
+Npq1 q_mid opb vdd vdd pmos_lvt l=20n nfin=4
+Npq2 q qb q_mid vdd pmos_lvt l=20n nfin=4
+Nq1 q qb vss vss nmos_lvt l=20n nfin=1
+Nq2 q opb vss vss nmos_lvt l=20n nfin=1
+Npqb1 qb_mid onb vdd vdd pmos_lvt l=20n nfin=4
+Npqb2 qb q qb_mid vdd pmos_lvt l=20n nfin=4
+Nqb1 qb q vss vss nmos_lvt l=20n nfin=1
+Nqb2 qb onb vss vss nmos_lvt l=20n nfin=1
 
 * wire loads
 Cw_tail tail vss {0.15f*wire_scale*cap_scale}
@@ -38,6 +44,8 @@ Cw_dn dn vss {0.15f*wire_scale*cap_scale}
 Cw_dp dp vss {0.15f*wire_scale*cap_scale}
 Cw_on on vss {0.15f*wire_scale*cap_scale}
 Cw_op op vss {0.15f*wire_scale*cap_scale}
-Cw_sq sq vss {0.15f*wire_scale*cap_scale}
-Cw_sqb sqb vss {0.15f*wire_scale*cap_scale}
+Cw_onb onb vss {0.15f*wire_scale*cap_scale}
+Cw_opb opb vss {0.15f*wire_scale*cap_scale}
+Cw_q_mid q_mid vss {0.15f*wire_scale*cap_scale}
+Cw_qb_mid qb_mid vss {0.15f*wire_scale*cap_scale}
 .ends strongarm

@@ -20,8 +20,8 @@ Findings
      - A full swing selects tap 1, so la_stage 1 to 3 and both samplers sit outside the loop. With pairs sized for bandwidth alone (about 8 fins, σ = 13.5 mV) the residual offset at the pad reaches σ = 8 mV against the 5 mV limit. The lever of the input stage at the 100 mV peak is its incremental gain of about 1.6, not its small-signal gain of 2.
      - high
      - The residual is written at the sampler input with every stage after the tap. The la_stages and samplers are sized for matching (360, 185, 90 and 25 fins) with current raised to keep bandwidth. The offset bench reports the worst of a full-swing input (tap 1) and a small one (tap 4).
-     - Offset bench at every corner, both inputs, ten seeds.
-     - not yet built
+     - Offset bench at every corner, both inputs, ten seeds (``offset``, rows ``residual_offset``, ``mismatch_samples`` and ``mismatch_sigma``).
+     - built; the residual offset misses 5 mV (see the README's results) and is listed, with three attempts in the design failures
    * - R2
      - The clock path's delay that the data path lacks (cml_to_cmos, clock_buffer, delay line at code 0, the sampler's instant) is 65 to 90 ps. A model without it puts the trained phase code outside the transistor eye.
      - high
@@ -50,8 +50,8 @@ Findings
      - A held integrator drifts by about 30 mV per ms for each nA of leakage at 105 °C, so a scan row held for 1 ms can cross the whole correction range. The ladder has no zero code.
      - medium
      - The scan holds the loop one point at a time and re-acquires between points. The integrator has a clear switch. Scan offsets are stated relative to the acquired null.
-     - Integrator hold-droop bench at ss; logic bench case that holds through a whole row.
-     - logic case built; droop bench not yet built
+     - Integrator hold-droop bench at ss (``hold_droop``, project row ``hold_limit``, at least 10 µs); logic bench case that holds through a whole row.
+     - built; at a crossed corner outside CI (ff at 105 °C and 0.665 V) the hold limit is 5.6 µs, which is listed
    * - R7
      - Read at the sampler input, where la_stage 3 is fully switched, quiet and switching eyes both show about 600 mV, so aggressor closure reads 0% and a wrong model still agrees.
      - medium
@@ -63,19 +63,19 @@ Findings
      - high
      - The offset bench finds each seed's equilibrium by search. The doubled-wire offset row runs at ss only. Circuit faults aim at the model bench.
      - Whole CI under 30 minutes, with the offset bench's CPU time printed.
-     - circuit faults aimed at the model bench; offset bench not yet built
+     - built; each seed's equilibrium is found by search under data, the bench prints ``cpu_s`` (about 20 CPU-minutes a corner, listed against 15)
    * - R9
      - Reused la_stages in the clock path give 6.6 mV σ at the pad, 5 to 6 ps of duty error on each edge with no loop to trim it.
      - high
      - The clock receiver is a quarter-scale replica of the data chain with its own duty loop (duty_sense, integrator, the clock input stage's correction pair).
-     - ``clock_path`` bench: duty error of clk and clkb with the duty loop closed, every corner.
-     - built, without mismatch seeds yet
+     - ``clock_path`` bench: duty error of clk and clkb with the duty loop closed, every corner; ``clock_mismatch`` bench over ten mismatch seeds (rows ``duty_clk_mismatch`` and ``duty_clkb_mismatch``).
+     - built; with mismatch the duty error misses 1 ps at every corner, because the loop does not correct an error common to both clocks, and is listed
    * - R10
      - cml_to_cmos offset after the delay line's slowed edge becomes duty error, and sizing it for 2 ps fights the delay line's range.
      - high
      - A limiting buffer follows each delay stage, and cml_to_cmos sits inside the duty loop.
-     - The same ``clock_path`` bench.
-     - built, without mismatch seeds yet
+     - The same ``clock_path`` and ``clock_mismatch`` benches.
+     - built; missed with mismatch as R9
    * - R11
      - In-step aggressors put ±15 mV on the victim's crossings, 8.6 to 11 ps of jitter. la_stage 1 with its detector load reaches 13 to 15 GHz. The eye width at ss comes out at 0.47 to 0.51 UI.
      - high
@@ -111,7 +111,7 @@ Findings
      - high
      - The offset bench presets the detectors' hold nodes too, finds the flip level at DC with the loop held, and is timed on one seed at ss first. Circuit faults aim at the model bench and a short block bench.
      - Whole CI within 30 minutes on 8 cores, with the offset bench's CPU time printed.
-     - circuit faults aimed at the model and logic benches; the whole CI took 27 minutes on 8 cores, and the offset bench is not built yet
+     - built; circuit faults aimed at the model and saturation benches, the offset bench timed on one seed at ss and then on ten; the whole CI time is in the README
    * - R15
      - Holding the loop only after four idle words is late, and gaps of one to three words never trigger it. Three idle words in every four leave the loop tens of mV from its null.
      - medium

@@ -153,3 +153,59 @@ Attempts, each on the model at the tt parameter set:
 3. 1 refresh word and 1 word of deserializer latency: 7.70 mV.
 
 State: open. No hold decided on whole received words can meet the case, because the ratio stays near one third even with no latency beyond the word itself. The fix must act within a few bits of the idle: a transition detector on the samplers' outputs that holds the integrator, or detectors whose tail switches only on transitions. Both change circuits and are not built.
+
+A seed's DC null stood in for its equilibrium under data
+--------------------------------------------------------
+
+The first form of the offset bench found each seed's equilibrium as its DC null plus the shift that a run without mismatch showed under data, so that every seed needed only operating points. With seed 1 at ss the held chain's decision then flipped more than 20 mV below the pad's mid-level, far beyond what the stages after tap 1 could explain.
+
+Cause: at DC each detector's steering pair (16 fins, about 9.5 mV of pair offset sigma) decides which side's follower carries the tail, so its offset sets the DC balance point. Under data the pair switches fully every bit and its offset drops out. A seed's DC null therefore carries a term that its equilibrium under data does not.
+
+Fix: every seed's equilibrium is found under data, from two runs with the integrator held at two corrections. The integrator's own input offset, the loop's target, comes from a DC sweep of the integrator alone, because on tap 4 the closed loop at DC ran the integrator to a rail once the chain carried its mismatch.
+
+Detector levels settle over a hundred bits
+------------------------------------------
+
+With 12 bits of warm-up before the averaged period, the offset bench's search without mismatch put the tap-1 equilibrium under data 43 mV of correction (about 12 mV at the pad) from the DC null at ss. With 124 bits it put it 0.6 mV away.
+
+Cause: a follower's current falls steeply as its source approaches its gate less a threshold, so the held extremes reach their final levels slowly once the first few bits have brought them close. At ss the tap-1 valley node of the negative side still moved 0.15 mV a bit after 54 bits.
+
+Fix: the runs without mismatch warm up for four PRBS5 periods (124 bits), and every seed's runs start with the detectors' held nodes preset to those runs' final levels (interpolated to the equilibrium's correction) and warm up for 12 bits.
+
+Sampler alternated its decisions near its threshold
+---------------------------------------------------
+
+With mismatch seed 2 at ss, the odd sampler decided one and zero in turn on a constant input 32 mV beyond its threshold, at 8 GHz and at 4 GHz alike, so the offset bench could not find its threshold. Every internal node was fully precharged before each decision, and the pair's outputs started each regeneration with the same 23 mV lead.
+
+Cause: the NAND SR latch hung on ``on`` and ``op`` directly, and its held state set the load of those nodes. With this seed's latch devices the difference in load outweighed the lead, so each decision favoured the opposite of the last.
+
+Fix: ``on`` and ``op`` now drive a pair of small inverters, which load them alike whatever the latch holds, and the inverters drive a NOR SR latch that sets ``q`` when the ``in_p`` side falls, as before. The same seed then reads −31.0 mV of threshold, and no sampler of the ten seeds alternates.
+
+Held operating point of the integrator at tt and ff
+---------------------------------------------------
+
+The integrator hold-droop bench first took its operating point with the loop already held, so that the drift would be steady from the first nanosecond. At tt and ff that operating point did not converge. Newton left the physical region on the inner nodes of the disabled cells' off stacks, and the kit's model returned NaN or a false root (one scratch stack converged with a node at −4 kV). No gmin, source-stepping, shunt or solver option helped.
+
+Fix: the bench takes its operating point with the loop running and raises hold through the tap multiplexer at 0.1 ns, as the logic does. The off stacks' inner nodes then relax for hundreds of nanoseconds at ss and past a microsecond at ff, and slopes read in the first 40 ns were up to twice the steady drift at ss. The bench therefore reads its slope from two averaged windows between 0.4 and 1.2 µs.
+
+Clock path search divided by zero once converged
+------------------------------------------------
+
+The ``clock_path`` bench's secant search for the duty integrator's preset computed a new preset after every run, including the last. Once two runs read the same settled input, as happens when the search has converged, the step divided by zero and ngspice's error voided the run. The committed runs never met this, because their inputs still changed by 2.2 µV at the last step at tt, but a test with an exactly linear stand-in loop did.
+
+Fix: the search keeps a preset whose settled input is below 10 µV (about 2 fs of duty), and a preset that changes nothing still stops the run. The figures at tt are unchanged.
+
+Residual offset over mismatch
+-----------------------------
+
+The offset bench's first run at ss, with ten seeds, gave a worst residual offset of 18.4 mV at the pad against 5 mV. The spread over seeds was 9.4 mV (sigma) with the full swing on tap 1 and 10.6 mV with the small swing on tap 4, and the runs without mismatch put the loop's equilibrium under data within 0.6 mV of correction of its DC null.
+
+Cause: the plan's offset budget took the tap-1 detector and integrator to reach the pad over a lever of 1.6. The bench's runs without mismatch show that the detector difference moves by only 0.49 mV for each mV of offset at the pad on tap 1, and by 0.63 mV on tap 4, where the small swing leaves the detector's steering pair only partly switched. Each detector output sums a side's peak and valley with weights of a quarter, which halves its differential gain, and the followers lose a little more. The integrator's own input offset therefore reaches the pad about twice over on tap 1 and about one and a half times over on tap 4, where a single cell serves. The stages after tap 1 (la_stage 1 at 88 fins, about 2.4 mV at the pad) and the samplers (offsets up to 31 mV, about 13 mV sigma, at their input) add to it on tap 1.
+
+Attempts, each the offset bench at ss with seeds 1 to 10 on the schematic:
+
+1. The integrator cell's input and load stacks at 8 fins a device: 18.4 mV worst, 9.4 mV and 10.6 mV sigma on taps 1 and 4.
+2. The stacks at 32 fins a device (the diodes of the load mirror at 16): 10.7 mV worst, 6.1 mV and 5.7 mV sigma. The hold-droop bench then gives a hold limit of 13.2 µs at ss (16.0 µs before). This sizing is kept.
+3. The stacks at 64 fins a device: 10.7 mV worst, 5.2 mV and 4.3 mV sigma. The worst seed on tap 1 did not move, because la_stage 1 and its sampler set it, and the hold limit fell to 10.8 µs at ss, so this sizing was not kept.
+
+State: open, listed with the best figure. Meeting 5 mV over twenty samples needs a sigma near 2 mV, which takes detectors whose outputs carry the whole differential swing (with the saturation mean taken apart), la_stage 1 and the samplers at their matching sizes with current raised to keep bandwidth, and more than one integrator cell on tap 4.

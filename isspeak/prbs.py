@@ -1,7 +1,7 @@
 """PRBS sequences and their PWL sources."""
 
 # feedback taps (polynomial exponents)
-TAPS = {7: (7, 6), 9: (9, 5), 11: (11, 9), 15: (15, 14)}
+TAPS = {5: (5, 3), 7: (7, 6), 9: (9, 5), 11: (11, 9), 15: (15, 14)}
 
 
 def prbs(order, count, seed=None):

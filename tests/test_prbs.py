@@ -30,6 +30,21 @@ def test_prbs9_period():
     assert sum(bits[:511]) == 256
 
 
+def test_prbs5_period_and_runs():
+    bits = prbs(5, 62)
+    assert bits[:31] == bits[31:]
+    assert all(bits[:31] != bits[k:k + 31] for k in range(1, 31))
+    assert sum(bits[:31]) == 16
+    runs, length = [], 1
+    for previous, bit in zip(bits[:31], bits[1:32]):
+        if bit == previous:
+            length += 1
+        else:
+            runs.append(length)
+            length = 1
+    assert max(runs) == 5
+
+
 def test_seeds_differ():
     assert prbs(7, 127, seed=0x7F) != prbs(7, 127, seed=0x15)
 

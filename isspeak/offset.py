@@ -1,0 +1,479 @@
+"""Residual offset of the amplifier and offset loop over threshold mismatch."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import deck, eye, mismatch, spice, wave
+from .characterise_decks import control, lines, sampler_clocks, samplers, source, transmitter, wires
+from .prbs import prbs, pwl_card
+
+ROOT = Path(__file__).resolve().parents[1]
+UI = deck.UI
+START = 100e-12
+
+SEEDS = list(range(1, 11))
+
+# inputs: the channel's output at full swing (tap 1), and scaled about its mid-level to a share
+# small enough that no tap saturates (tap 4)
+INPUTS = {"full": (1.0, 1), "small": (0.03, 4)}
+
+# The channel carries PRBS5 on the victim. Its output from bit CUT on feeds the receiver, whose data
+# runs last a warm-up and one whole PRBS5 period, over which the detector difference is averaged.
+# A 31-bit period keeps every seed's two runs short, and its runs of up to five bits reach the
+# channel's settled levels. The detectors' held extremes approach their levels under data over a
+# hundred bits or more, so the first runs without mismatch warm up for four periods, a second pair
+# near their equilibrium starts from their held levels and warms up for two, and every seed's runs
+# start from the held levels there and warm up for a dozen bits.
+ORDER = 5
+PERIOD = 31
+CUT = 8
+NOMINAL_WARMUP = 4 * PERIOD
+REFINE_WARMUP = 2 * PERIOD
+SEED_WARMUP = 12
+CHANNEL_BITS = CUT + NOMINAL_WARMUP + PERIOD + 4
+HOLDS = ("high_p", "high_n", "low_p", "low_n")
+EMF_STEP = 5e-12
+
+# first step of the nominal search, from the DC null
+SEARCH_STEP = 0.01
+
+# flip search: pad span about the mid-level and its step in the DC sweep
+FLIP_SPAN = 0.04
+FLIP_STEP = 0.0001
+
+# sampler offset: bisection over a differential input of +-SAMPLER_SPAN at the last stage's common
+# mode, through the last stage's 500 ohm
+SAMPLER_SPAN = 0.032
+SAMPLER_ROUNDS = 10
+
+RENAME = {"in": "pad", "out_p": "sa_p", "out_n": "sa_n", "vss": "0"}
+
+
+def receiver_lines(keep):
+    """Return the receiver's named instances and their wires at the top level, ports renamed for the bench.
+
+    A wire whose net only dropped instances touched is dropped as well. The ladder is never kept: a
+    divider at its code-8 level takes its place (reference()), because its 160 devices would double
+    the chain's run time, and an error of the reference is an input offset that the loop removes.
+    """
+    text = (ROOT / "hierarchy" / "receiver.sp").read_text()
+    body = mismatch.joined(text)
+    if not body[0].lower().startswith(".subckt receiver") or not body[-1].lower().startswith(".ends"):
+        raise ValueError("receiver.sp holds no single receiver subcircuit")
+    instances, capacitors, names = [], [], set()
+    for line in body[1:-1]:
+        words = [RENAME.get(word, word) for word in line.split()]
+        kind = words[0][0].lower()
+        if kind == "x":
+            names.add(words[0].lower())
+            if words[0].lower() in keep:
+                instances.append(words)
+        elif kind == "c":
+            capacitors.append(words)
+        else:
+            raise ValueError(f"receiver line of an unexpected kind: {line}")
+    unknown = set(keep) - names
+    if unknown:
+        raise ValueError(f"the receiver holds no {sorted(unknown)}")
+    used = {word for words in instances for word in words[1:] if "=" not in word} | {"vref"}
+    kept = [words for words in capacitors if words[1] in used]
+    return [" ".join(words) for words in instances + kept]
+
+
+def reference():
+    """A divider at the ladder's code-8 level, 6/7 vdd + 2 mV."""
+    return ["Rref_top vdd vref {84*res_scale}", "Rref_bottom vref 0 {516*res_scale}"]
+
+
+CHAIN = ["xbias", "xinput", "xla1", "xla2", "xla3", "xpeak1", "xpeak2", "xpeak3", "xpeak4"]
+LOOP = ["xmux", "xintegrator"]
+
+
+def data_chain(tap):
+    """Instances that the detector difference at a tap depends on: the stages up to it, its detector,
+    and the loads of its last stage. Tap 4 takes the whole chain with the samplers."""
+    if tap == 4:
+        return CHAIN
+    return CHAIN[:tap + 2] + [f"xpeak{k}" for k in range(1, tap + 2)]
+
+
+def controls(tap):
+    """Tap pins, loop running and clear released, each through 1 kohm."""
+    levels = {"tap1": (tap - 1) >> 1 & 1, "tap0": (tap - 1) & 1, "hold": 0, "clear": 0}
+    return ["Vctl ctl 0 {vdd}", *(f"Rctl_{net} {net} {'ctl' if level else '0'} 1k" for net, level in levels.items())]
+
+
+def corrections(common):
+    """The held integrator's outputs, common plus or less half of corr_diff, through 10 kohm."""
+    return [".param corr_diff=0",
+            f"Vcorr_p corr_source_p 0 {{{common:.6f}+corr_diff/2}}", f"Vcorr_n corr_source_n 0 {{{common:.6f}-corr_diff/2}}",
+            "Rcorr_p corr_source_p corr_p 10k", "Rcorr_n corr_source_n corr_n 10k"]
+
+
+def included(header, netlist):
+    return [f'.include "{header}"', f'.include "{netlist}"',
+            f'.include "{ROOT / "hierarchy" / "integrator.sp"}"']
+
+
+def texts(netlist):
+    return [Path(netlist).read_text(), (ROOT / "hierarchy" / "integrator.sp").read_text()]
+
+
+def channel(header, netlist):
+    """Three transmitters through the package into their pads, the victim sending PRBS5 and the
+    aggressors PRBS9 from two seeds, all in step as in the lane."""
+    files = [ROOT / "hierarchy" / "transmitter.sp"]
+    victim = prbs(ORDER, CHANNEL_BITS)
+    return lines(
+        ["* Channel output for the offset bench", *included(header, netlist), f'.include "{files[0]}"', ""],
+        "* supplies",
+        "Vtx vdd_tx 0 {vdd}", "Vagg vdd_agg 0 {vdd}", "Vrx vdd_rx 0 {vdd}", "",
+        "* data sources",
+        source("data_v", victim, START), source("data_a1", prbs(9, CHANNEL_BITS, seed=0x1FF), START),
+        source("data_a2", prbs(9, CHANNEL_BITS, seed=0x0B5), START), "",
+        "* transmitters, package and pads",
+        transmitter("tx_v", "data_v", "tx_v", "vdd_tx", files),
+        transmitter("tx_a1", "data_a1", "tx_a1", "vdd_agg", files),
+        transmitter("tx_a2", "data_a2", "tx_a2", "vdd_agg", files),
+        "xchannel tx_a1 tx_v tx_a2 rx_a1 rx_v rx_a2 0 package_channel",
+        "xpad_v rx_v vdd_rx 0 rx_pad", "xpad_a1 rx_a1 vdd_agg 0 rx_pad", "xpad_a2 rx_a2 vdd_agg 0 rx_pad", "",
+        "* KLU runs this deck about a third faster than the default solver",
+        ".options klu",
+        control(f"tran 0.5p {(START + CHANNEL_BITS * UI) * 1e12:.1f}p 0 1p", "linearize", "wrdata channel v(rx_v)"),
+    ), victim
+
+
+def mid_level(time, pad, sent, first, count):
+    """Return the mid-level of the pad's ones and zeros at the instant where their eye opens most.
+
+    Bit n is launched at START + n*UI. The pad is read at the same offset after every launch in the
+    compared span, offsets from 0 to 4 UI are scanned, and the mid-level is halfway between the mean
+    of the ones and the mean of the zeros at the best offset.
+    """
+    offsets = np.arange(0, 4 * 64 + 1) * UI / 64
+    opening = eye.openings(time, pad, sent, START, UI, first, count, offsets)
+    best = offsets[int(np.argmax(opening))]
+    if opening.max() <= 0:
+        raise ValueError("the pad's eye is closed")
+    bits = np.array(sent[first:first + count])
+    reads = np.interp(START + np.arange(first, first + count) * UI + best, time, pad)
+    return (reads[bits == 1].mean() + reads[bits == 0].mean()) / 2
+
+
+def emf_points(time, pad, mid, share, vdd):
+    """Return PWL points of the source that, through 50 ohm into the terminated pad, gives the pad
+    waveform from bit CUT on, scaled about mid by share, with time counted from the cut. The pad is
+    terminated by 50 ohm to vdd.
+
+    Points are EMF_STEP apart. Each is a breakpoint that the simulator must land on, and at 1 ps they
+    made the data runs 2.5 times longer for a detector difference that moved by 0.1 uV.
+    """
+    time = np.asarray(time) - (START + CUT * UI)
+    if time[-1] < (NOMINAL_WARMUP + PERIOD) * UI:
+        raise ValueError("the channel run ends before the receiver's data run")
+    grid = np.arange(0, time[-1], EMF_STEP)
+    scaled = mid + share * (np.interp(grid, time, pad) - mid)
+    return [(float(instant), float(2 * level - vdd)) for instant, level in zip(grid, scaled)]
+
+
+def pad_source(points=None, level=None):
+    """The channel's output behind 50 ohm, as a waveform or a DC level, into its rx_pad."""
+    if points is not None:
+        card = pwl_card("Vsource", "source", "0", points)
+    else:
+        card = f"Vsource source 0 dc {level:.6f}"
+    return [card, "Rsource source pad {50*res_scale}", "xpad pad vdd 0 rx_pad", *wires("pad")]
+
+
+def integrator_deck(header, netlist, tap, levels, emf_mid, seed=None, span=0.04, step=0.00025):
+    """The offset integrator on its tap, its inputs driven through the detectors' 250 kohm summing
+    resistance at their levels under data and swept apart at DC, the input stage's correction pair
+    as its load. With a seed every transistor carries its threshold offset, read back after the sweep.
+
+    The sweep gives the integrator input at which its output settles to a given correction, the
+    loop's target under data. The sweep runs from zero up and from zero down, because at tt an
+    operating point with the inputs 40 mV apart and the outputs at a rail did not converge. A closed loop at DC cannot give it on tap 4, where the chain's DC
+    offset with mismatch ran the integrator to a rail.
+    """
+    top = "\n".join(receiver_lines(["xbias", "xinput", "xmux"]) + integrator_cells(tap) + reference())
+    body, devices = (top, []) if seed is None else mismatch.mismatched(top, texts(netlist), seed)
+    sources = []
+    for k in range(1, 5):
+        level = (levels[f"pk{k}_p"] + levels[f"pk{k}_n"]) / 2 if f"pk{k}_p" in levels else levels["default"]
+        sources += [f"Vpk{k} pk{k}_level 0 {level:.6f}",
+                    f"Rpk{k}_p pk{k}_source_p pk{k}_p {{250k*res_scale}}",
+                    f"Rpk{k}_n pk{k}_level pk{k}_n {{250k*res_scale}}"]
+        # The swept difference rides on the positive input of the tap in use, raised by Vdiff and lowered
+        # by Vdown, so both sweeps rise. The other taps' inputs sit at their level.
+        if k == tap:
+            sources += [f"Vdown{k} pk{k}_level pk{k}_down dc 0", f"Vdiff{k} pk{k}_source_p pk{k}_down dc 0"]
+        else:
+            sources.append(f"Rtie{k} pk{k}_source_p pk{k}_level 1")
+    return lines(
+        [f"* Offset integrator on tap {tap}", *included(header, netlist), ""],
+        "* loop, its bias and its load", body, "",
+        "Vrx vdd 0 {vdd}", *controls(tap), "",
+        "* detector outputs", sources, "",
+        "* pad at the mid-level", pad_source(level=emf_mid), "",
+        control(f"dc Vdiff{tap} 0 {span} {step}",
+                f"let swept = v(pk{tap}_p) - v(pk{tap}_n)",
+                "wrdata integrator_up swept v(corr_p) v(corr_n)",
+                f"dc Vdown{tap} 0 {span} {step}",
+                f"let swept = v(pk{tap}_p) - v(pk{tap}_n)",
+                "wrdata integrator_down swept v(corr_p) v(corr_n)",
+                *mismatch.readback(devices)),
+    ), devices
+
+
+# integrator cell groups that each tap enables (tap_mux)
+GROUPS = {1: "abcd", 2: "d", 3: "c", 4: "a"}
+
+
+def integrator_cells(tap):
+    """Return the integrator's cells that the tap enables, with their wires, at the top level.
+
+    At tt no operating point was found with disabled cells in the deck, whose off stacks leave inner
+    nodes at the level of their leakage, so their share of the loop's target on taps 2 to 4 is not
+    measured here.
+    """
+    body = mismatch.joined((ROOT / "hierarchy" / "integrator.sp").read_text())
+    rename = {"out_p": "corr_p", "out_n": "corr_n", "vss": "0", "bias": "nbias"}
+    kept = []
+    for line in body[1:-1]:
+        words = [rename.get(word, word) for word in line.split()]
+        if words[0][0].lower() == "x":
+            if words[5] not in {f"en_{group}" for group in GROUPS[tap]}:
+                continue
+            words[0] = f"xintegrator_{words[0][1:].lower()}"
+        elif words[0][0].lower() == "c":
+            words[0] = f"{words[0]}_integrator"
+        else:
+            raise ValueError(f"integrator line of an unexpected kind: {line}")
+        kept.append(" ".join(words))
+    return kept
+
+
+def integrator_input(folder, correction):
+    """Return the integrator input, and the output common mode, at which its output reaches correction,
+    from the sweeps up and down in folder."""
+    names = ["swept", "v(corr_p)", "v(corr_n)"]
+    up = wave.read_table(Path(folder) / "integrator_up", names)
+    down = wave.read_table(Path(folder) / "integrator_down", names)
+    columns = {name: np.concatenate([down[name][:0:-1], up[name]]) for name in names}
+    if np.any(np.diff(columns["swept"]) <= 0):
+        raise ValueError(f"{folder}: the integrator's input does not rise across the two sweeps")
+    difference = columns["v(corr_p)"] - columns["v(corr_n)"]
+    found = flip_level(columns["swept"], difference, correction)
+    common = np.interp(found, columns["swept"], (columns["v(corr_p)"] + columns["v(corr_n)"]) / 2)
+    return found, common
+
+
+def data_deck(header, netlist, tap, common, start, points, seed=None, target=None, slope=None, presets=None,
+              warmup=None):
+    """The stages up to the tap, their detectors and the last stage's loads under the channel's output,
+    the held integrator's correction at start and then at a second value.
+
+    With a seed every transistor carries its threshold offset. Without a slope the second correction is
+    SEARCH_STEP further, and with one it is where the first run's detector difference, moved along
+    slope, meets target. Each run prints its correction and the mean
+    detector difference at the tap over the last whole PRBS5 period, and the first also prints each
+    detector's mean peak less its saturation threshold (the saturation comparators' input, positive
+    when saturated). Both runs print the detectors' held extremes and outputs at their end. presets
+    gives start levels of those nodes.
+    """
+    if warmup is None:
+        warmup = NOMINAL_WARMUP if presets is None else SEED_WARMUP
+    stop = (warmup + PERIOD) * UI
+    window = f"from={(stop - PERIOD * UI) * 1e12:.1f}p to={stop * 1e12:.1f}p"
+    keep = data_chain(tap)
+    detectors = [int(name[-1]) for name in keep if name.startswith("xpeak")]
+
+    # The samplers load the last stage with their clocks held low. Clocked, their regeneration took
+    # time steps that tripled the run.
+    loads = ["Rclk clk 0 1k", "Rclkb clkb 0 1k", *samplers("sa_p", "sa_n", "vdd"), *wires("clk", "clkb")] if tap == 4 else []
+    top = "\n".join(receiver_lines(keep) + reference() + loads)
+    body = top if seed is None else mismatch.mismatched(top, texts(netlist), seed)[0]
+
+    # vectors that live across runs, made before the first
+    control_lines = [f"let correction_0 = {start:.6f}", f"let correction_1 = {start + SEARCH_STEP:.6f}"]
+    if slope is not None:
+        control_lines += [f"let target = {target:.6e}", f"let slope = {slope:.6e}"]
+    run = [f"tran 0.5p {stop * 1e12:.1f}p 0 1p", f"let difference = v(pk{tap}_p) - v(pk{tap}_n)"]
+    ends = [f"meas tran end{{step}}_{node.replace('.', '_')} find v({node}) at={stop * 1e12 - 1:.1f}p"
+            for node in held_nodes(detectors)]
+    control_lines += ["alterparam corr_diff = $&correction_0", "reset", *run,
+                      f"meas tran detector_0 avg difference {window}", *(line.format(step=0) for line in ends)]
+    for k in detectors:
+        control_lines += [f"let margin{k}_wave = (v(pk{k}_p) + v(pk{k}_n)) / 2 - v(ref{k})",
+                          f"meas tran margin{k} avg margin{k}_wave {window}"]
+    if slope is not None:
+        # at least 1 mV apart, so the secant through both runs stays defined
+        control_lines += ["let correction_1 = correction_0 + (target - detector_0) / slope",
+                          "if abs(correction_1 - correction_0) < 0.001",
+                          "  let correction_1 = correction_0 + 0.001", "end"]
+    control_lines += ["alterparam corr_diff = $&correction_1", "reset", *run,
+                      f"meas tran detector_1 avg difference {window}", *(line.format(step=1) for line in ends),
+                      'echo "correction_0 = $&correction_0"', 'echo "correction_1 = $&correction_1"']
+    return lines(
+        [f"* Detectors under data on tap {tap}", *included(header, netlist), ""],
+        "* amplifier chain to the tap, its detectors and loads", body, "",
+        "Vrx vdd 0 {vdd}", "",
+        "* the held integrator's outputs", corrections(common), "",
+        "* channel output", pad_source(points=points), "",
+        "* detectors' held levels", *(f".ic v({node})={volts:.6f}" for node, volts in (presets or {}).items()), "",
+        "* KLU runs this deck about a third faster than the default solver",
+        ".options klu",
+        control(*control_lines),
+    ), detectors
+
+
+def held_nodes(detectors):
+    """Return the held extremes and outputs of the given detectors."""
+    return [f"xpeak{k}.{node}" for k in detectors for node in HOLDS] + \
+        [f"pk{k}{side}" for k in detectors for side in ("_p", "_n")]
+
+
+def held_levels(log, detectors, corrections, found):
+    """Return the held nodes' levels at correction found, interpolated between the ends of both runs."""
+    names = [node.replace(".", "_") for node in held_nodes(detectors)]
+    ends = [spice.figures(log, [f"end{step}_{name}" for name in names]) for step in (0, 1)]
+    share = (found - corrections[0]) / (corrections[1] - corrections[0])
+    return {node: ends[0][f"end0_{name}"] + share * (ends[1][f"end1_{name}"] - ends[0][f"end0_{name}"])
+            for node, name in zip(held_nodes(detectors), names)}
+
+
+def flip_deck(header, netlist, tap, common, correction, emf_mid, seed):
+    """The amplifier chain with the loop held at correction, the pad swept at DC about its mid-level."""
+    top = "\n".join(receiver_lines(CHAIN) + reference())
+    body, devices = mismatch.mismatched(top, texts(netlist), seed)
+    span = 2 * FLIP_SPAN
+    return lines(
+        [f"* Chain held on tap {tap}, pad at DC", *included(header, netlist), ""],
+        "* amplifier chain and detectors", body, "",
+        "Vrx vdd 0 {vdd}", "",
+        "* the held integrator's outputs", corrections(common), "",
+        "* pad through 50 ohm", pad_source(level=emf_mid), "",
+        "* samplers precharged as the last stage's load",
+        "Rclk clk 0 1k", "Rclkb clkb 0 1k", samplers("sa_p", "sa_n", "vdd"), *wires("clk", "clkb"), "",
+        control(f"alterparam corr_diff = {correction:.6f}", "reset",
+                f"dc Vsource {emf_mid - span:.6f} {emf_mid + span:.6f} {2 * FLIP_STEP:.6f}",
+                "wrdata flip v(pad) v(sa_p) v(sa_n)", *mismatch.readback(devices)),
+    ), devices
+
+
+def sampler_deck(header, netlist, seed):
+    """Both samplers on their clock buffer, each from its own differential source through 500 ohm at
+    the last stage's common mode, with a bisection on each input for the level that flips it."""
+    top = "\n".join([
+        "xclock_buffer clk_in clkb_in clk clkb vdd 0 clock_buffer",
+        "xsampler_even even_p even_n clk q_even qb_even vdd 0 strongarm",
+        "xsampler_odd odd_p odd_n clkb q_odd qb_odd vdd 0 strongarm",
+    ])
+    body, devices = mismatch.mismatched(top, texts(netlist), seed)
+    # Vectors that live across runs are made before the first one, in the constant plot, because each
+    # run starts a plot of its own.
+    start = ["let trial = 0"]
+    for name in ("even", "odd"):
+        start += [f"let low_{name} = {-SAMPLER_SPAN}", f"let high_{name} = {SAMPLER_SPAN}", f"let middle_{name} = 0"]
+
+    # Each decision is read at 345 ps, after the second rising edge of its clock (clk at 160 ps, clkb
+    # at 222 ps) has been resolved and latched. Both ends come first, so a sampler that does not flip
+    # within the span fails the run.
+    ends = []
+    for level, label in ((SAMPLER_SPAN, "high"), (-SAMPLER_SPAN, "low")):
+        ends += [f"alterparam diff_even = {level}", f"alterparam diff_odd = {level}", "reset", "tran 0.5p 350p 0 1p",
+                 *(f"meas tran end_{label}_{name} find v(q_{name}) at=345p" for name in ("even", "odd")),
+                 *(f'echo "end_{label}_{name} = $&end_{label}_{name}"' for name in ("even", "odd"))]
+
+    # bisection on both inputs at once
+    rounds = [f"while trial < {SAMPLER_ROUNDS}"]
+    for name in ("even", "odd"):
+        rounds += [f"  let middle_{name} = (low_{name} + high_{name}) / 2",
+                   f"  alterparam diff_{name} = $&middle_{name}"]
+    rounds += ["  reset", "  tran 0.5p 350p 0 1p"]
+    for name in ("even", "odd"):
+        rounds += [f"  meas tran decision_{name} find v(q_{name}) at=345p",
+                   f"  if decision_{name} > half",
+                   f"    let high_{name} = middle_{name}",
+                   "  else",
+                   f"    let low_{name} = middle_{name}",
+                   "  end"]
+    rounds += ["  let trial = trial + 1", "end"]
+    for name in ("even", "odd"):
+        rounds += [f"let offset_{name} = (low_{name} + high_{name}) / 2", f'echo "sampler_{name}_v = $&offset_{name}"']
+    sources = []
+    for name in ("even", "odd"):
+        sources += [f"V{name}_p {name}_source_p 0 {{vdd-0.15+diff_{name}/2}}",
+                    f"V{name}_n {name}_source_n 0 {{vdd-0.15-diff_{name}/2}}",
+                    f"R{name}_p {name}_source_p {name}_p {{500*res_scale}}",
+                    f"R{name}_n {name}_source_n {name}_n {{500*res_scale}}", *wires(f"{name}_p", f"{name}_n")]
+    return lines(
+        ["* Sampler offsets", *included(header, netlist), ""],
+        "Vsupply vdd 0 {vdd}", "",
+        "* clocks and samplers", body,
+        "Vclk_source clk_source 0 pulse(0 {vdd} 20p 15p 15p 47.5p 125p)",
+        "Vclkb_source clkb_source 0 pulse({vdd} 0 20p 15p 15p 47.5p 125p)",
+        "Rclk_source clk_source clk_in 50", "Rclkb_source clkb_source clkb_in 50", *wires("clk", "clkb"),
+        *(f"Cload_{net} {net} 0 {{1.5f*cap_scale}}" for net in ("q_even", "qb_even", "q_odd", "qb_odd")), "",
+        "* inputs at the last stage's common mode", ".param diff_even=0 diff_odd=0", ".csparam half={vdd/2}",
+        sources, "",
+        control(*start, *ends, *rounds, *mismatch.readback(devices)),
+    ), devices
+
+
+def secant(values, detector, target):
+    """Return the correction at which the detector difference meets target, from two runs."""
+    (first, second), (low, high) = values, detector
+    if first == second or low == high:
+        raise ValueError("the search's two runs do not differ")
+    return first + (target - low) * (second - first) / (high - low)
+
+
+def flip_level(pad, difference, offset):
+    """Return the pad level at which the chain's output difference crosses the sampler's offset.
+
+    The sweep must cross exactly once, so a chain that limits before the crossing or a sampler
+    offset outside the swept output fails.
+    """
+    pad = np.asarray(pad, dtype=float)
+    excess = np.asarray(difference, dtype=float) - offset
+    if pad.size < 2 or pad.shape != excess.shape:
+        raise ValueError("the sweep needs two or more points of equal arrays")
+    signs = np.sign(excess)
+    changes = np.nonzero(signs[1:] != signs[:-1])[0]
+    if len(changes) != 1:
+        raise ValueError(f"the chain's output crosses the sampler offset {len(changes)} times in the sweep")
+    k = changes[0]
+    return pad[k] + (pad[k + 1] - pad[k]) * excess[k] / (excess[k] - excess[k + 1])
+
+
+def sampler_offsets(log):
+    """Read both samplers' offsets; raise unless each decided one at the top end and zero at the bottom."""
+    values = {}
+    for name in ("even", "odd"):
+        ends = {label: re.findall(rf"^end_{label}_{name} = (\S+)", log, re.M) for label in ("high", "low")}
+        if any(len(found) != 1 for found in ends.values()):
+            raise ValueError(f"sampler {name}: end decisions missing")
+        high, low = (float(ends[label][0]) for label in ("high", "low"))
+        if not (high > 0.5 and low < 0.1):
+            raise ValueError(f"sampler {name} does not flip within +-{SAMPLER_SPAN * 1e3:.0f} mV")
+        found = re.findall(rf"^sampler_{name}_v = (\S+)", log, re.M)
+        if len(found) != 1:
+            raise ValueError(f"sampler {name}: offset missing")
+        values[name] = float(found[0])
+    return values
+
+
+def read_sweep(path):
+    columns = wave.read_table(path, ["v(pad)", "v(sa_p)", "v(sa_n)"])
+    return columns["v(pad)"], columns["v(sa_p)"] - columns["v(sa_n)"]
+
+
+def worst(values):
+    """Return the value of largest magnitude, keeping its sign."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    return max(values, key=abs)
