@@ -145,11 +145,11 @@ def main():
     # figures
     for name in offset.INPUTS:
         values = np.array(residuals[name]) * 1e3
-        show(f"residual_{name}_worst_mv", float(np.max(np.abs(values))))
+        show(f"residual_{name}_worst_mv", abs(offset.worst(values)))
         show(f"residual_{name}_mean_mv", float(np.mean(values)))
         show(f"residual_{name}_sigma_mv", float(np.std(values, ddof=1)))
     every = np.concatenate([np.array(values) for values in residuals.values()]) * 1e3
-    show("residual_offset_mv", float(np.max(np.abs(every))))
+    show("residual_offset_mv", abs(offset.worst(every)))
     show("samples", len(offset.SEEDS))
     offsets = np.array([value for value, _ in written.values()])
     fins = np.array([count for _, count in written.values()])

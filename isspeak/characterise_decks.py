@@ -85,6 +85,22 @@ def samplers(in_p, in_n, supply):
     ]
 
 
+def package(victim, aggressor_1, aggressor_2, files):
+    """Three transmitters from their data sources through the package into their pads, the victim on
+    vdd_tx and the aggressors on vdd_agg, the victim's pad on vdd_rx."""
+    return [
+        "* data sources",
+        source("data_v", victim, START), source("data_a1", aggressor_1, START),
+        source("data_a2", aggressor_2, START), "",
+        "* transmitters, package and pads",
+        transmitter("tx_v", "data_v", "tx_v", "vdd_tx", files),
+        transmitter("tx_a1", "data_a1", "tx_a1", "vdd_agg", files),
+        transmitter("tx_a2", "data_a2", "tx_a2", "vdd_agg", files),
+        "xchannel tx_a1 tx_v tx_a2 rx_a1 rx_v rx_a2 0 package_channel",
+        "xpad_v rx_v vdd_rx 0 rx_pad", "xpad_a1 rx_a1 vdd_agg 0 rx_pad", "xpad_a2 rx_a2 vdd_agg 0 rx_pad", "",
+    ]
+
+
 def pulse_bits():
     victim = [1] * PULSE_BITS
     victim[PULSE_VICTIM] = 0
@@ -107,15 +123,7 @@ def pulse(header, netlist, files, corr_p, corr_n):
         header_lines("Pulse responses and data delay at the victim", header, netlist, files),
         "* supplies",
         "Vtx vdd_tx 0 {vdd}", "Vagg vdd_agg 0 {vdd}", "Vrx vdd_rx 0 {vdd}", "Vck vdd_ck 0 {vdd}", "",
-        "* data sources",
-        source("data_v", victim, START), source("data_a1", aggressor_1, START),
-        source("data_a2", aggressor_2, START), "",
-        "* transmitters, package and pads",
-        transmitter("tx_v", "data_v", "tx_v", "vdd_tx", files),
-        transmitter("tx_a1", "data_a1", "tx_a1", "vdd_agg", files),
-        transmitter("tx_a2", "data_a2", "tx_a2", "vdd_agg", files),
-        "xchannel tx_a1 tx_v tx_a2 rx_a1 rx_v rx_a2 0 package_channel",
-        "xpad_v rx_v vdd_rx 0 rx_pad", "xpad_a1 rx_a1 vdd_agg 0 rx_pad", "xpad_a2 rx_a2 vdd_agg 0 rx_pad", "",
+        package(victim, aggressor_1, aggressor_2, files),
         "* victim amplifier and detectors, correction at the loop's preset",
         chain("rx_v", "vdd_rx", corr_p=f"{corr_p:.6f}", corr_n=f"{corr_n:.6f}"),
         "* samplers on their clocks",

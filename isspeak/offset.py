@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import deck, eye, mismatch, spice, wave
-from .characterise_decks import control, lines, sampler_clocks, samplers, source, transmitter, wires
+from .characterise_decks import control, lines, package, samplers, wires
 from .prbs import prbs, pwl_card
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -44,9 +44,9 @@ FLIP_SPAN = 0.04
 FLIP_STEP = 0.0001
 
 # sampler offset: bisection over a differential input of +-SAMPLER_SPAN at the last stage's common
-# mode, through the last stage's 500 ohm
-SAMPLER_SPAN = 0.032
-SAMPLER_ROUNDS = 10
+# mode, through the last stage's 500 ohm; seed 2's odd sampler sits beyond -32 mV at ff
+SAMPLER_SPAN = 0.064
+SAMPLER_ROUNDS = 11
 
 RENAME = {"in": "pad", "out_p": "sa_p", "out_n": "sa_n", "vss": "0"}
 
@@ -130,15 +130,7 @@ def channel(header, netlist):
         ["* Channel output for the offset bench", *included(header, netlist), f'.include "{files[0]}"', ""],
         "* supplies",
         "Vtx vdd_tx 0 {vdd}", "Vagg vdd_agg 0 {vdd}", "Vrx vdd_rx 0 {vdd}", "",
-        "* data sources",
-        source("data_v", victim, START), source("data_a1", prbs(9, CHANNEL_BITS, seed=0x1FF), START),
-        source("data_a2", prbs(9, CHANNEL_BITS, seed=0x0B5), START), "",
-        "* transmitters, package and pads",
-        transmitter("tx_v", "data_v", "tx_v", "vdd_tx", files),
-        transmitter("tx_a1", "data_a1", "tx_a1", "vdd_agg", files),
-        transmitter("tx_a2", "data_a2", "tx_a2", "vdd_agg", files),
-        "xchannel tx_a1 tx_v tx_a2 rx_a1 rx_v rx_a2 0 package_channel",
-        "xpad_v rx_v vdd_rx 0 rx_pad", "xpad_a1 rx_a1 vdd_agg 0 rx_pad", "xpad_a2 rx_a2 vdd_agg 0 rx_pad", "",
+        package(victim, prbs(9, CHANNEL_BITS, seed=0x1FF), prbs(9, CHANNEL_BITS, seed=0x0B5), files),
         "* KLU runs this deck about a third faster than the default solver",
         ".options klu",
         control(f"tran 0.5p {(START + CHANNEL_BITS * UI) * 1e12:.1f}p 0 1p", "linearize", "wrdata channel v(rx_v)"),
