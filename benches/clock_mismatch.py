@@ -219,6 +219,10 @@ def static_deck(circuit, header, netlist, seed):
         "Vcommon common 0 {9/14*vdd}",
         "Rcommon_p corr_p common 1g",
         "Rcommon_n corr_n common 1g",
+        # With the integrator cell's 32-fin stacks, seeds 1 and 4 at ff found no operating point until
+        # every node had a 10 Gohm shunt, which leaks under 50 pA and moved seed 4's offset by 4 uV
+        # against 100 Gohm.
+        ".options rshunt=1e10",
         body,
         ".control", *control, "print all", ".endc", ".end", "",
     ])
