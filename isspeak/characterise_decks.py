@@ -287,7 +287,11 @@ def delay_codes(header, netlist, files):
 
 
 def sampler(header, netlist, files, steps, name):
-    """StrongARM with its input stepping from low to high at each given instant about the second clk edge."""
+    """StrongARM with its input stepping from low to high at each given instant about the second clk edge.
+
+    Each run ends at 275 ps, before the third edge (source at 277.5 ps), because at ss with doubled wire
+    loads the latch's q reached its full level only about 90 ps after the second edge.
+    """
     body = [
         "let steps = vector(%d)" % len(steps),
         *(f"let steps[{k}] = {value:.6e}" for k, value in enumerate(steps)),
@@ -296,7 +300,7 @@ def sampler(header, netlist, files, steps, name):
         "  let now = steps[k]",
         "  alterparam step_at = $&now",
         "  reset",
-        "  tran 0.25p 250p 0 0.5p",
+        "  tran 0.25p 275p 0 0.5p",
         "  linearize",
         f"  wrdata {name}_$&k v(in_p) v(in_n) v(clk) v(q) v(qb)",
         "  let k = k + 1",
@@ -554,6 +558,9 @@ def integrator(header, netlist, files, input_level):
         *wires("int_p", "int_n", "corr_p", "corr_n", "en_a", "en_b", "en_c", "en_d", "clear", "pad", "vref",
                "s1_p", "s1_n", "nbias"), "",
         ".ic v(corr_p)={9/14*vdd+0.01} v(corr_n)={9/14*vdd-0.01}",
+        "* With the 32-fin stacks no operating point was found at ff without a shunt. 1 Tohm at every",
+        "* node leaks 0.02 pA across the held outputs 20 mV apart, against the held run's drift.",
+        ".options rshunt=1e12",
         control(
             "op",
             "let cm = (v(corr_p) + v(corr_n)) / 2",
