@@ -50,28 +50,28 @@ Lane performance
 
 The lane bench first characterises the blocks at its corner and trains the logic on the model, then drives 127 PRBS7 bits after 32 warm-up bits through the package channel with both aggressors switching (PRBS9 from two seeds, in step with the victim) and compares the sampled bits with those sent. The transistor lane runs at the tap, launch code, phase code and ladder code that the logic found, pairs the samplers in the order that the model's clock path gives at those codes, and starts the data and duty integrators from the values that the model settled to. Eye figures are read on the differential sampler input and at tap 1 at the best phase. ngspice's devices are silent in a transient, so these runs show no low error rate and no noise margin.
 
-Figures from the ``lane`` bench of a whole sign-off run (``signoff run signoff/isspeak.toml``). Transistor figures are from the schematic, model figures from the model trained in the same run:
+Figures from the ``lane`` bench of whole sign-off runs (``signoff run signoff/isspeak.toml``): tt and ss from the run of 608986b, with the present sampler latch and integrator stacks, and ff from the run of d0e5f64, before those cells changed, because the later run's ff lane stopped in the characterisation (fixed in 378f8b3). Transistor figures are from the schematic, model figures from the model trained in the same run:
 
 ========================================== ===================== ========= ========== =========
 Figure                                     Limit                 tt        ss         ff
 ========================================== ===================== ========= ========== =========
 bit errors in 127 bits                     0                     0         0          0
-eye height at the sampler input, schematic ≥ 80 mV at ss         613 mV    385 mV     691 mV
-eye height at the sampler input, model                           573 mV    412 mV     653 mV
-model against schematic, sampler input     ≤ 20% at ss           6.6%      7.1%       5.5%
-eye height at tap 1, schematic                                   219 mV    142 mV     283 mV
+eye height at the sampler input, schematic ≥ 80 mV at ss         614 mV    389 mV     691 mV
+eye height at the sampler input, model                           573 mV    413 mV     653 mV
+model against schematic, sampler input     ≤ 20% at ss           6.7%      6.2%       5.5%
+eye height at tap 1, schematic                                   220 mV    143 mV     283 mV
 eye height at tap 1, model                                       220 mV    146 mV     280 mV
-model against schematic, tap 1             ≤ 20% at ss           0.6%      2.5%       1.2%
+model against schematic, tap 1             ≤ 20% at ss           0.4%      2.3%       1.2%
 eye width at the sampler input, schematic  ≥ 0.5 UI at ss        0.83 UI   0.78 UI    0.85 UI
 eye width at the sampler input, model                            0.82 UI   0.79 UI    0.83 UI
-trained instant from the eye centre        ≤ 0.15 UI             0.034 UI  0.053 UI   0.020 UI
+trained instant from the eye centre        ≤ 0.15 UI             0.033 UI  0.048 UI   0.020 UI
 energy, driver through samplers (pJ/bit)   ≤ 1.0 at tt           0.53      0.39       0.72
 eye closed by the aggressors at tap 1      ≤ 25% at tt (stretch) 12.2%     not run    not run
-data preset from equilibrium, at the pad   ≤ 2 mV (project)      0.73 mV   3.03 mV    0.21 mV
+data preset from equilibrium, at the pad   ≤ 2 mV (project)      0.014 mV  0.098 mV   0.21 mV
 launch code, phase code, even bits on                            1, 8, clk 2, 9, clkb 3, 8, clk
 ========================================== ===================== ========= ========== =========
 
-The run with quiet aggressors, from which the closure is read, is made at tt alone, where that row is judged. The trained instant is the sampler's clock edge plus its aperture (2.2, 3.5 and 1.6 ps at tt, ss and ff), and the preset's distance is the correction's drift over the compared window times the model's loop time constant at the trained tap, referred to the pad. At ss the data integrator's preset sits 3.0 mV from the transistor loop's equilibrium against the project's 2 mV, which is listed as open. Read with the transistor loop's own time constant at tap 1 (251 ns against the model's 324 ns) it is 2.3 mV. The duty integrator's preset drifts by 5, 12 and 4 mV of correction times the loop's time constant at tt, ss and ff.
+The run with quiet aggressors, from which the closure is read, is made at tt alone, where that row is judged. The trained instant is the sampler's clock edge plus its aperture (2.2, 3.5 and 1.6 ps at tt, ss and ff), and the preset's distance is the correction's drift over the compared window times the model's loop time constant at the trained tap, referred to the pad. With the integrator's 32-fin stacks the data integrator's preset sits within the project's 2 mV of the transistor loop's equilibrium at every corner (it was 3.0 mV at ss with the 8-fin stacks). The duty integrator's preset drifts by 8 and 20 mV (tt, ss) and 4 of correction times the loop's time constant at tt, ss and ff.
 
 .. image:: plots/eye_tt.png
 
@@ -91,10 +91,41 @@ eye width at the sampler input         0.78 UI                  0.76 UI   same r
 eye height at tap 1                    142 mV                   139 mV    same run
 trained instant from the eye centre    0.053 UI                 0.033 UI  same run
 model against schematic, sampler input 7.1%                     14.0%     same run, model
-residual offset                        not built                not built offset bench
+residual offset, worst of the run      15.25 mV                 not read  ``offset`` bench, schematic
 ====================================== ======================== ========= =========================
 
-The doubled loads slow the clock path more than the data path, so training moved the clock's launch code from 2 to 3 and its phase code from 9 to 5. How the residual offset moves needs the offset bench, which is not built yet.
+The doubled loads slow the clock path more than the data path, so training moved the clock's launch code from 2 to 3 and its phase code from 9 to 5. The lane figures in this table come from the whole run of d0e5f64, before the sampler latch and the integrator stacks changed, and the offset bench has not finished a whole run at doubled loads, so how the residual offset moves with the wire loads is not recorded yet.
+
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with heat and fast transistors with cold. The specification's ranges (0.7 V within 5%, −20 to 105 °C, resistors within 15%, capacitors within 10%) also allow the crossings below, at which every deck bench of the sign-off configuration was run once, outside CI ("failed" marks a run that found no operating point), with ``make crossed`` (48 runs, about 4900 CPU-seconds, schematic figures). Each run goes through ``signoff sim`` with ``--at``, except tx_launch, driver, ladder and delay_line at the two crossings of passives, which the sign-off command refuses (their decks never name ``res_scale``, though their cells use it), so those eight runs were made with ngspice on the deck that the sign-off command assembled, with only its corner lines changed. ``build/crossed/table.md`` gives every figure with the way it was made and the sign-off command's own verdict.
+
+=========== =========== =========== ======= ========= =========
+Crossing    Transistors Temperature Supply  res_scale cap_scale
+=========== =========== =========== ======= ========= =========
+ss_cold     ss          −20 °C      0.665 V 1.15      1.10
+ff_hot_low  ff          105 °C      0.665 V 0.85      0.90
+ss_low_rc   ss          105 °C      0.665 V 0.85      0.90
+ff_high_rc  ff          −20 °C      0.735 V 1.15      1.10
+=========== =========== =========== ======= ========= =========
+
+============================================ ============== ========== ================ ================ ================
+Figure                                       Limit          ss_cold    ff_hot_low       ss_low_rc        ff_high_rc
+============================================ ============== ========== ================ ================ ================
+launch step, smallest to largest             8.5 to 37.2 ps failed     14.4 to 14.6 ps  20.2 to 20.3 ps  12.2 to 12.5 ps
+driver swing at the terminated pad                          189 mV     179 mV           162 mV           222 mV
+input stage linearity error                  ≤ 5%           failed     5.7%             6.7%             11.8%
+sat[1], sat[2] at the nominal input          0, 1           failed     0, 1             0, 1             0, 1
+data loop time constant at tap 1                            191 ns     138 ns           243 ns           133 ns
+hold limit of the loop                       ≥ 10 µs        198 µs     5.6 µs           13.7 µs          97 µs
+delay line range over 15 steps                              57.7 ps    39.2 ps          41.5 ps          54.3 ps
+delay line largest step                      ≤ 6.26 ps      4.9 ps     3.1 ps           3.4 ps           4.4 ps
+StrongARM resolve time, right decisions of 7                16.2 ps, 7 13.1 ps, 7       17.3 ps, 7       10.8 ps, 7
+clk and clkb duty error, duty loop closed    ≤ 1 ps         0.59 ps    0.74 ps          0.43 ps          0.68 ps
+============================================ ============== ========== ================ ================ ================
+
+Three things failed. At ss_cold the benches that hold a decoder (tx_launch at launch code 2, ladder, input_linearity, amplifier and saturation) found no operating point, with NaN on every node, so their rows there are unmeasured. In scratch runs a 10 GΩ shunt let the ladder's operating point solve, which points at the inner nodes between two off devices of the decoders' stacks, whose leakage at −20 °C is near ngspice's gmin. At ff_hot_low the hold limit is 5.6 µs against the logic's 10 µs. The input stage's linearity misses 5% at every crossing that ran, as it does at the locked ss and ff corners. All three are listed as open. The shortest delay-line range, 39.2 ps at ff_hot_low, stays above the 37.2 ps on which the launch-step limit rests. These runs were made with the integrator's 8-fin stacks and the sampler before its latch was changed, and the lane, model, offset and logic benches were not run at the crossings.
 
 Transmitter and channel
 -----------------------
@@ -136,6 +167,51 @@ The saturation flags judge the mean of each detector's two peaks against a repli
 
 The ladder sets ``vref`` at 6/7 ``vdd`` + (4·code − 30) mV: −30.0, −2.0, +2.0 and +30.0 mV at codes 0, 7, 8 and 15 at tt, with 1.4 mV of kickback ripple from the input stage and 20 µW (``ladder`` bench, ``signoff sim`` at tt).
 
+Residual offset over mismatch
+-----------------------------
+
+The offset bench (``offset``) measures the input-referred offset that the loop leaves, with the specification's threshold mismatch on every transistor of the amplifier and loop cells. Each device carries ``delvtrand`` = σ₁·z/√nfin, with σ₁ = 28 mV stated slightly above the specification's 27 mV so that a finite draw cannot fall below it, and z a normal draw keyed by the seed and the device's path, so a device keeps its draw in every deck of a seed. The bench reads back from ngspice every offset and fin count that it applied and prints their RMS scaled to one fin (``vt_sigma_one_fin_mv``). The seeds are 1 to 10.
+
+For each seed the bench drives the channel's output, taken from a run of three transmitters through the package with the victim sending PRBS5 and both aggressors switching, into the pad through 50 Ω. The full swing selects tap 1, and the same waveform scaled to 3% about its mid-level (about ±3 mV at the pad) leaves every tap unsaturated and selects tap 4. The loop's equilibrium under data is found by search. The integrator is held at a correction, the detectors' held nodes are preset, the chain runs a short data window, and the mean detector difference over one whole PRBS5 period is compared with the integrator's own input offset, which a DC sweep of the seed's integrator cells gives. A second run at a correction chosen along the slope of the runs without mismatch closes the search by a secant. With the loop held there, the pad is swept at DC, and the pad level at which each sampler's decision flips (the chain's output at the sampler's own threshold, which a bisection on the seed's samplers gives) less the mid-level of the pad's ones and zeros is the residual offset.
+
+Figures from the ``offset`` bench of the whole sign-off run (schematic, ten seeds at each corner):
+
+=============================================================== ============ ============ ============ ============
+Figure                                                          Limit        tt           ss           ff
+=============================================================== ============ ============ ============ ============
+residual offset, worst of seeds, inputs and samplers            ≤ 5 mV       8.06 mV      15.25 mV     9.17 mV
+full swing on tap 1: worst, mean, sigma over 20 flips (mV)                   8.06, 2.12,  11.29, 2.81, 9.17, 0.34,
+                                                                             3.26         5.92         4.53
+small swing on tap 4: worst, mean, sigma over 20 flips (mV)                  5.56, 1.08,  15.25, 3.09, 8.79, 3.82,
+                                                                             2.51         6.90         4.14
+equilibrium without mismatch, full and small (mV of correction)              −5.3, −4.5   −16.4, −12.9 +4.0, +28.2
+seeds                                                           ≥ 10         10           10           10
+threshold sigma read back, scaled to one fin                    ≥ 27 mV      28.07 mV     28.07 mV     28.07 mV
+CPU time of the bench                                                        1063 s       1098 s       1136 s
+=============================================================== ============ ============ ============ ============
+
+Each seed gives four flip levels (two inputs, two samplers), so a corner's worst is taken over 40. The residual offset misses the specification's 5 mV at every corner and is listed as open.
+
+The runs without mismatch put each input's equilibrium under data within a few mV of correction of the loop's DC null, so the systematic part that the detectors leave under data is small. The spread over seeds is what misses the limit. The detector difference moves by only about 0.5 mV for each mV of offset at the pad on tap 1 and 0.6 mV on tap 4, because each detector output sums a side's peak and valley with weights of a quarter. The integrator's own input offset therefore reaches the pad about twice over, and la_stage 1 and the samplers, which are still sized for the eye, add their offsets on tap 1. The integrator's stacks were widened from 8 to 32 fins for this, which took the worst figure at ss from 18.4 to 10.7 mV in scratch runs; the attempts and the remaining fix are in the design failures.
+
+The equilibrium search leaves out the integrator cells that tap 4 does not enable, because ngspice found no operating point at tt with them in the deck, so their leakage's share of the target is not measured. The samplers load the last stage with their clocks held low during the data runs.
+
+Integrator hold
+---------------
+
+The hold-droop bench (``hold_droop``) holds the data integrator at tap 1 in the real loop hardware (bias block, input stage with its pad at the mid-level, divider reference, la_stages 1 and 2, the detectors of taps 1 to 3, the tap multiplexer and the integrator). The operating point is taken with the loop running and the correction preset 10 mV either way about its common mode, and hold is raised at 0.1 ns through the multiplexer, as the logic does. The drift is the slope between the correction's averages over 0.4 to 0.8 µs and 0.8 to 1.2 µs, after the off stacks have relaxed. The correction pair's gain to the pad is measured in the same deck, and the hold limit is the hold that moves the correction by 1 mV at the pad.
+
+============================================ ============ ====================================
+Figure, ss (105 °C)                          Limit        Run
+============================================ ============ ====================================
+hold limit, 1 mV at the pad                  ≥ 10 µs      13.2 µs, ``hold_droop``, whole sign-off run
+correction drift, worse of the two presets                0.254 mV/µs, same run
+correction drift referred to the pad                      0.076 mV/µs, same run
+correction pair's gain to the pad                         0.299, same run
+============================================ ============ ====================================
+
+The logic's default hold limit of 10,000 word-clock cycles (10 µs) rests on this figure at ss, where the row ``hold_limit`` is read. At tt and ff the figure still holds some of the relaxation after the enables fall, so it overstates the steady leakage. The drift depends on the held correction: at ss it is zero near +21 mV of correction and grows on either side, so the 10 µs limit holds for corrections within about −9 to +22 mV at the pad (scratch runs with the 8-fin stacks). At a crossing outside CI (ff transistors at 105 °C and 0.665 V) the limit is 5.6 µs, which is listed as open.
+
 Clock path
 ----------
 
@@ -149,7 +225,24 @@ duty error of clkb                          0.65 ps 0.62 ps 0.59 ps same run
 StrongARM resolve time at ±10 mV            13.3 ps                 ``strongarm`` bench, ``signoff sim`` at tt
 =========================================== ======= ======= ======= =====================================
 
-The line is six equal limiting stages and an output buffer, and each code bit switches a capacitor on both outputs of every stage. The clock path draws 1.21 mW at tt from pad to clock pins (``clock_path`` bench). It is monotonic at every corner. The clock_path bench presets the duty integrator and searches for its rest point instead of settling it from clear, and it runs without mismatch seeds.
+The line is six equal limiting stages and an output buffer, and each code bit switches a capacitor on both outputs of every stage. The clock path draws 1.21 mW at tt from pad to clock pins (``clock_path`` bench). It is monotonic at every corner. The clock_path bench presets the duty integrator and searches for its rest point instead of settling it from clear.
+
+The ``clock_mismatch`` bench runs the same circuit, read from the clock_path deck, with the threshold mismatch on every transistor of the clock receiver, bias, ladder and both samplers (404 devices, 28.3 mV read back and scaled to one fin) over seeds 1 to 10, and finds each seed's rest point of the duty loop by a secant search against the duty integrator's own input offset. The transmitter, package trace and pad carry no mismatch.
+
+============================================== ======= ======= ======= ========== ==========================================
+Figure                                         Limit   tt      ss      ff         Run
+============================================== ======= ======= ======= ========== ==========================================
+worst clk half-period error over ten seeds     ≤ 1 ps  1.51 ps 2.13 ps 1.40 ps*   ``clock_mismatch`` bench, whole sign-off run
+worst clkb half-period error over ten seeds    ≤ 1 ps  1.63 ps 1.90 ps 1.62 ps*   same run
+worst part common to clk and clkb                      1.46 ps 1.85 ps 1.16 ps*   same run
+worst part between clk and clkb                        0.59 ps 0.52 ps 0.93 ps*   same run
+worst clk, clkb error at zero correction               17.4,   30.5,   12.6,      same run
+                                                       14.5 ps 26.7 ps 10.3 ps*
+worst duty integrator offset at the rest point         5.2 mV  5.4 mV  10.8 mV*   same run
+CPU time of the bench                                  444 s   644 s   640 s*     same run
+============================================== ======= ======= ======= ========== ==========================================
+
+Figures marked * are from a ``signoff sim`` run at ff with the integrator's earlier 8-fin stacks, because the whole run's ff bench stopped at a DC operating point (fixed since with a 10 GΩ shunt in its DC decks). Both rows miss 1 ps at every corner and are listed as open. The loop nulls the difference of the two clocks' mean levels, so an error that lengthens or shortens both clocks' high times alike is not sensed, and in an indicative run of seed 3 at ss most of it came from cml_to_cmos and clock_buffer. The duty integrator's own offset moves clk and clkb apart by about 0.09 ps for each mV.
 
 Launch offset
 -------------
@@ -365,9 +458,11 @@ Known limits
 
 The open rows and the parts not built yet are listed in ``signoff/pending``. The main ones are these:
 
+- The residual offset over the mismatch run misses 5 mV at every corner (see Residual offset over mismatch). The detectors' small differential gain lets the integrator's offset through about twice over, and la_stage 1 and the samplers are still sized for the eye.
+- With mismatch the duty loop leaves up to about 2 ps of half-period error, because it does not sense an error common to both clocks.
 - The activity hold decides on whole received words, so it engages two to four words after an idle gap reaches the detectors. A single 1 µs idle leaves the correction within 0.48 mV of its null, but repeated gaps of one to three idle words move it 11.1 mV at the pad (logic bench). A hold that acts within a few bits of the idle needs a circuit that is not built.
-- At ss the data integrator's preset sits 3.0 mV from the transistor loop's equilibrium against the project's 2 mV.
-- The input stage is linear to 4.9%, 6.0% and 7.9% over ±150 mV at tt, ss and ff against 5%.
-- The offset bench with its mismatch run, the integrator's hold-droop bench and the logic's flow through the kit's OpenROAD flow are not built yet.
+- The input stage is linear to about 5%, 6% and 8% over ±150 mV at tt, ss and ff against 5%.
+- At crossed corners outside CI, the decoder benches find no operating point at ss and −20 °C, and the hold limit is 5.6 µs with fast transistors at 105 °C.
+- The logic's flow through the kit's OpenROAD flow is not built yet.
 
 Each design failure met so far is described in ``doc/failures.rst``.

@@ -209,3 +209,28 @@ Attempts, each the offset bench at ss with seeds 1 to 10 on the schematic:
 3. The stacks at 64 fins a device: 10.7 mV worst, 5.2 mV and 4.3 mV sigma. The worst seed on tap 1 did not move, because la_stage 1 and its sampler set it, and the hold limit fell to 10.8 µs at ss, so this sizing was not kept.
 
 State: open, listed with the best figure. Meeting 5 mV over twenty samples needs a sigma near 2 mV, which takes detectors whose outputs carry the whole differential swing (with the saturation mean taken apart), la_stage 1 and the samplers at their matching sizes with current raised to keep bandwidth, and more than one integrator cell on tap 4.
+
+Duty loop against threshold mismatch
+------------------------------------
+
+With the specification's mismatch on every transistor of the clock receiver, bias, ladder and samplers, seeds 1 to 10, the ``clock_mismatch`` bench reads a worst half-period error of 2.23 ps for clk and 2.11 ps for clkb at ss with the integrator's 8-fin stacks, against 1 ps. With the loop at zero correction the errors reach 30 ps, so the loop does most of its work.
+
+Cause: the loop nulls only the difference of the two clocks' mean levels. An error that lengthens or shortens both clocks' high times alike is not sensed, and it reaches 1.83 ps at ss (seed 3). In one indicative run of that seed, mismatch on cml_to_cmos and clock_buffer alone gave most of it. The loop also settles where that difference equals the duty integrator cell's own input offset, which moves clk and clkb apart by about 0.09 ps for each mV.
+
+State: open, one attempt. The 32-fin stacks of the integrator cell halve its offset (3.1 mV rms at ss) and the difference part (0.52 ps), but leave the common part. A fix needs the common part sensed and corrected apart, for example by a duty sense on each clock against half the supply.
+
+No operating point at ss and −20 °C
+------------------------------------
+
+At the crossed corner of slow transistors at −20 °C, the benches that hold a decoder (tx_launch at launch code 2, ladder, input_linearity, amplifier and saturation) find no operating point. Every stepping method fails and Newton ends with NaN on every node. The ladder deck also fails at tt and −20 °C, but solves at tt and 0 °C, at ff and −20 °C and at ss and 105 °C.
+
+Cause, as far as the scratch runs go: the ladder's decoder fails alone, and of its input inverters those with stacks 8 to 15 fail while those with stacks 0 to 7 solve. The nodes between two off devices of those stacks leak near ngspice's gmin at −20 °C, so Newton throws them far enough for the model to overflow. With a 10 GΩ shunt on every node the ladder's operating point solves (``vref`` 0.541 V).
+
+State: open. A shunt in the decoder benches, or decoders whose inner nodes always have a defined level, would let these benches run there; the lane was not run at this crossing.
+
+Hold limit with fast transistors at 105 °C
+------------------------------------------
+
+At the crossed corner of fast transistors at 105 °C and 0.665 V, the held data integrator drifts 0.62 mV/µs, which is 0.18 mV/µs at the pad, so the correction leaves its 1 mV window after 5.6 µs against the 10 µs that the logic's default hold of 10,000 word-clock cycles needs. The row ``hold_limit`` is read at ss, the locked corner at 105 °C, where the limit is met, but this crossing leaks about 16 times more than the ff corner at −20 °C.
+
+State: open. Halving the held leakage (rvt or stacked hold paths in the integrator cell, or more integrating capacitance, which would slow the loop) or a shorter default hold in the logic would meet it. These figures are from the integrator's 8-fin stacks.
