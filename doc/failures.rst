@@ -175,9 +175,9 @@ Fix: the runs without mismatch warm up for four PRBS5 periods (124 bits), and ev
 Sampler alternated its decisions near its threshold
 ---------------------------------------------------
 
-With mismatch seed 2 at ss, the odd sampler decided one and zero in turn on a constant input 32 mV beyond its threshold, at 8 GHz and at 4 GHz alike, so the offset bench could not find its threshold. Every internal node was fully precharged before each decision, and the pair's outputs started each regeneration with the same 23 mV lead.
+With mismatch seed 2 at ss, the odd sampler decided one and zero in turn on a constant input 32 mV beyond its threshold, at 8 GHz and at 4 GHz alike, so the offset bench could not find its threshold. Every internal node was fully precharged before each decision, and the pair's outputs started each regeneration with the same 23 mV head start.
 
-Cause: the NAND SR latch hung on ``on`` and ``op`` directly, and its held state set the load of those nodes. With this seed's latch devices the difference in load outweighed the lead, so each decision favoured the opposite of the last.
+Cause: the NAND SR latch hung on ``on`` and ``op`` directly, and its held state set the load of those nodes. With this seed's latch devices the difference in load outweighed the head start, so each decision favoured the opposite of the last.
 
 Fix: ``on`` and ``op`` now drive a pair of small inverters, which load them alike whatever the latch holds, and the inverters drive a NOR SR latch that sets ``q`` when the ``in_p`` side falls, as before. The same seed then reads −31.0 mV of threshold, and no sampler of the ten seeds alternates.
 
