@@ -335,6 +335,7 @@ def saving_deck(title, circuit, header, netlist, lines, preset, stop):
     return "\n".join([
         *header_lines(title, header, netlist),
         *lines,
+        ".options klu",
         ".control",
         "set num_threads=1",
         f"alterparam preset = {preset:.6e}",
@@ -414,6 +415,7 @@ def search_deck(circuit, header, netlist, seed, saved, static, offsets, runs, fi
         *circuit.started(currents),
         body,
         *initial_lines(circuit, nodes, static, offsets),
+        ".options klu",
         ".control",
         "set num_threads=1",
         *search_lines(offsets, runs, first_slope),

@@ -15,13 +15,13 @@ from isspeak import mismatch, offset, spice, wave  # noqa: E402
 WORKERS = 2
 
 
-def say(text):
-    print(f"offset: {time.strftime('%H:%M:%S')} {text}", flush=True)
-
-
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def say(text):
+    print(f"offset: {time.strftime('%H:%M:%S')} {cpu_seconds():.0f} cpu-s {text}", flush=True)
 
 
 def show(name, value):

@@ -234,3 +234,33 @@ Hold limit with fast transistors at 105 °C
 At the crossed corner of fast transistors at 105 °C and 0.665 V, the held data integrator drifts 0.62 mV/µs, which is 0.18 mV/µs at the pad, so the correction leaves its 1 mV window after 5.6 µs against the 10 µs that the logic's default hold of 10,000 word-clock cycles needs. The row ``hold_limit`` is read at ss, the locked corner at 105 °C, where the limit is met, but this crossing leaks about 16 times more than the ff corner at −20 °C.
 
 State: open. Halving the held leakage (rvt or stacked hold paths in the integrator cell, or more integrating capacitance, which would slow the loop) or a shorter default hold in the logic would meet it. These figures are from the integrator's 8-fin stacks.
+
+Whole sign-off run past an hour
+-------------------------------
+
+The landing run of ae3fea3, the commit that closed the offset and clock-mismatch benches, took 64 minutes on 8 cores and failed, against an aim of 30 minutes. In a whole run of the same design on a clean clone, the lanes at tt, ff and ss with doubled wires were still in their transients 42 minutes after they started, past the lane bench's 40-minute time-out.
+
+Cause: the run holds about 20,000 CPU-seconds under that load, and the benches start two ngspice runs each, so 16 or more runs shared the 8 cores and the lanes, the longest path, ran at half speed. The profile of a lane transient shows 84% of ngspice's time in the device load (BSIM-CMG evaluation), about 3.2 Newton iterations a time point and a time point every picosecond, so only fewer devices, fewer time points or fewer runs make it faster. The lane and model benches also characterised the same corner twice.
+
+Fix:
+
+1. KLU in the lane transient, the offset bench's DC sweeps and the clock-mismatch decks (about 10% on the lane, with the same time points and figures).
+2. Nine bisection rounds for the offset bench's samplers (0.25 mV resolution, offsets within 0.03 mV of eleven rounds). A 2 ps maximum step in its channel and data runs took a third fewer iterations and kept every residual within 0.26 mV at tt and ss, but at ff it moved the small input's nominal detector difference by 5 mV and the nominal search ran away to −241 mV of correction, so the bench keeps 1 ps. Its samplers need 1 ps in any case: at 2 ps seed 1's odd sampler read 16.8 mV instead of 10.6 mV.
+3. The lane and model benches share one characterisation of a corner: the first to take a lock characterises and files its folder under a hash of the corner, the cells, the parents and the code, and the other copies it.
+4. The offset and clock-mismatch benches run at a lower priority (nice 10), so the lanes keep their cores, and the lane and offset time-outs are 60 minutes.
+
+The 2 ps maximum step was also tried on the lane and kept out of it (next entry).
+
+Lane aborted at ff with a 2 ps maximum step
+-------------------------------------------
+
+With a 2 ps maximum step the lane took 35% fewer iterations over its first 0.6 ns at tt, but at ff it stopped 33 ps into the run with a time step too small at the tap select input. The lane starts with ``uic`` from zero on every node except the presets, with the supplies already at ``vdd``. Supplies that rise over 20 ps carried the ff run past that point and it stopped again at 0.59 ns, so the lane keeps its 1 ps maximum step and KLU alone. The clock-mismatch bench also keeps 1 ps: at 2 ps seed 3's open-loop duty error at tt moved by 0.25 ps and the nominal search at tt did not settle.
+
+Duty-preset search without a settled point at ff
+------------------------------------------------
+
+At ff, seed 3's duty-preset search in the ``clock_mismatch`` bench ends 1.42 mV from its target after six runs (misses of +2.09, −1.88 and +1.42 mV at presets of −83.40, −84.33 and −83.89 mV), and the bench stops, so the two duty rows have no figure at ff.
+
+Cause: the settled input is the difference of the two clocks' mean levels over one period, and at a 1 ps maximum step it jumps by about 3 mV within 0.2 mV of preset (3.87, 3.57 and 0.57 mV at presets of −83.89, −84.11 and −84.33 mV; 0.91, 0.58 and 0.26 mV with a 0.5 ps step). That is more than the search's 1 mV tolerance, so no preset meets it. At tt the 1 ps and 0.5 ps runs differ by 1.4 mV at seed 3's rest point too.
+
+State: open. A finer step (about twice the CPU) or an average over more periods would resolve the rest point, and either needs new reference figures.

@@ -199,6 +199,7 @@ def transient(header, netlist, files, start_values, trained, quiet, waveform):
         "* slow nodes preset, the rest start from zero",
         *(f".ic v(xlane.{node})={volts:.6f}" for node, volts in start_values.items()),
         "",
+        ".options klu",
         f".tran {STEP * 1e12:g}p {STOP * 1e12:.1f}p 0 1p uic",
         ".control",
         "save " + " ".join(saves),

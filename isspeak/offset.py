@@ -44,9 +44,11 @@ FLIP_SPAN = 0.04
 FLIP_STEP = 0.0001
 
 # sampler offset: bisection over a differential input of +-SAMPLER_SPAN at the last stage's common
-# mode, through the last stage's 500 ohm; seed 2's odd sampler sits beyond -32 mV at ff
+# mode, through the last stage's 500 ohm; seed 2's odd sampler sits beyond -32 mV at ff. Nine rounds
+# resolve 0.25 mV.
 SAMPLER_SPAN = 0.064
-SAMPLER_ROUNDS = 11
+SAMPLER_ROUNDS = 9
+
 
 RENAME = {"in": "pad", "out_p": "sa_p", "out_n": "sa_n", "vss": "0"}
 
@@ -209,6 +211,8 @@ def integrator_deck(header, netlist, tap, levels, emf_mid, seed=None, span=0.04,
         "Vrx vdd 0 {vdd}", *controls(tap), "",
         "* detector outputs", sources, "",
         "* pad at the mid-level", pad_source(level=emf_mid), "",
+        "* KLU takes about a third off the sweeps, with the input found within 0.1 uV",
+        ".options klu",
         control(f"dc Vdiff{tap} 0 {span} {step}",
                 f"let swept = v(pk{tap}_p) - v(pk{tap}_n)",
                 "wrdata integrator_up swept v(corr_p) v(corr_n)",
@@ -349,6 +353,7 @@ def flip_deck(header, netlist, tap, common, correction, emf_mid, seed):
         "* pad through 50 ohm", pad_source(level=emf_mid), "",
         "* samplers precharged as the last stage's load",
         "Rclk clk 0 1k", "Rclkb clkb 0 1k", samplers("sa_p", "sa_n", "vdd"), *wires("clk", "clkb"), "",
+        ".options klu",
         control(f"alterparam corr_diff = {correction:.6f}", "reset",
                 f"dc Vsource {emf_mid - span:.6f} {emf_mid + span:.6f} {2 * FLIP_STEP:.6f}",
                 "wrdata flip v(pad) v(sa_p) v(sa_n)", *mismatch.readback(devices)),

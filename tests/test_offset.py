@@ -124,3 +124,21 @@ def test_receiver_lines_keep_named_instances_and_their_wires():
     assert lines[1].split()[1] == "pad"
     with pytest.raises(ValueError):
         offset.receiver_lines(["xnothing"])
+
+
+def test_sampler_bisection_resolves_a_quarter_millivolt(tmp_path):
+    print("sampler deck: bisection rounds, span and time step")
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text((offset.ROOT / "analog" / "strongarm.sp").read_text()
+                       + (offset.ROOT / "analog" / "clock_buffer.sp").read_text())
+    text, devices = offset.sampler_deck(tmp_path / "header.sp", netlist, 1)
+    assert len(devices) == 58
+    assert f"while trial < {offset.SAMPLER_ROUNDS}" in text
+    assert 2 * offset.SAMPLER_SPAN / 2 ** offset.SAMPLER_ROUNDS == pytest.approx(0.25e-3)
+    assert "let low_odd = -0.064" in text and "let high_odd = 0.064" in text
+
+    # the decision at 345 ps moved by 6 mV of offset at a 2 ps step
+    runs = [line.split() for line in text.splitlines() if line.strip().startswith("tran ")]
+    assert len(runs) == 3
+    assert all(words[-1] == "1p" for words in runs)
+
