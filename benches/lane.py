@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from isspeak import bits, deck, energy, eye, model, sampling, store, wave  # noqa: E402
+from isspeak import bits, deck, energy, eye, model, sampling, wave  # noqa: E402
 from isspeak.characterise import characterise  # noqa: E402
 from isspeak.spice import finish, run, start  # noqa: E402
 
@@ -155,7 +155,7 @@ def main():
 
     # characterise the blocks and train the logic on the model at this corner
     say("characterising the blocks")
-    params, _ = store.characterised(header, netlist, folder / "characterise", characterise, say=say)
+    params = characterise(header, netlist, folder / "characterise", say=say)
     executable = model.build(folder / "model_build")
     trained = model.train(executable, folder / "characterise" / "params.txt", folder / "model_run")
     trained["bit_order"] = trained["even_sampler"]
@@ -180,7 +180,7 @@ def main():
                                                      if key != "figures"}, indent=1))
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    say(f"cpu {cpu:.0f} s for the characterisation (unless another bench's was copied), the model and the lane")
+    say(f"cpu {cpu:.0f} s for the characterisation, the model and the lane")
     formats = {"bit_errors": "d", "bits_compared": "d", "eye_height_mv": ".2f", "eye_width_ui": ".4f",
                "eye_height_tap1_mv": ".2f", "energy_pj_per_bit": ".4f", "aggressor_closure_pct": ".2f",
                "clock_to_eye_centre_ui": ".4f", "sampling_offset_ui": ".4f", "preset_distance_data_mv": ".3f",

@@ -3,16 +3,22 @@
 
 import json
 import os
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from channel import simulate  # noqa: E402
-from isspeak import characterise, store  # noqa: E402
+from isspeak import characterise  # noqa: E402
 
 
 def say(text):
     print(f"model: {text}", flush=True)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def channel_figures(header, netlist, folder):
@@ -55,8 +61,9 @@ def main():
     figures = channel_figures(header, netlist, folder)
 
     # characterise every block at this corner
-    values, figures["characterise_cpu_s"] = store.characterised(header, netlist, folder / "characterise",
-                                                                 characterise.characterise, say=say)
+    before = cpu_seconds()
+    values = characterise.characterise(header, netlist, folder / "characterise", say=say)
+    figures["characterise_cpu_s"] = cpu_seconds() - before
     params = folder / "params.txt"
     params.write_text((folder / "characterise" / "params.txt").read_text())
     figures.update(block_figures(values))

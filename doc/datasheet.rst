@@ -50,7 +50,7 @@ Lane performance
 
 The lane bench first characterises the blocks at its corner and trains the logic on the model, then drives 127 PRBS7 bits after 32 warm-up bits through the package channel with both aggressors switching (PRBS9 from two seeds, in step with the victim) and compares the sampled bits with those sent. The transistor lane runs at the tap, launch code, phase code and ladder code that the logic found, pairs the samplers in the order that the model's clock path gives at those codes, and starts the data and duty integrators from the values that the model settled to. Eye figures are read on the differential sampler input and at tap 1 at the best phase. ngspice's devices are silent in a transient, so these runs show no low error rate and no noise margin.
 
-Figures from the ``lane`` bench of whole sign-off runs (``signoff run signoff/isspeak.toml``): tt and ss from the run of 608986b, with the present sampler latch and integrator stacks, and ff from the run of d0e5f64, before those cells changed, because the later run's ff lane stopped in the characterisation (fixed in 378f8b3). Transistor figures are from the schematic, model figures from the model trained in the same run:
+Figures from the ``lane`` bench of the whole sign-off run (``signoff run signoff/isspeak.toml``) of 6bf2c83, made by ``.ci/run`` on a clean clone. Transistor figures are from the schematic, model figures from the model trained in the same run:
 
 ========================================== ===================== ========= ========== =========
 Figure                                     Limit                 tt        ss         ff
@@ -59,19 +59,19 @@ bit errors in 127 bits                     0                     0         0    
 eye height at the sampler input, schematic ≥ 80 mV at ss         614 mV    389 mV     691 mV
 eye height at the sampler input, model                           573 mV    413 mV     653 mV
 model against schematic, sampler input     ≤ 20% at ss           6.7%      6.2%       5.5%
-eye height at tap 1, schematic                                   220 mV    143 mV     283 mV
+eye height at tap 1, schematic                                   220 mV    143 mV     284 mV
 eye height at tap 1, model                                       220 mV    146 mV     280 mV
-model against schematic, tap 1             ≤ 20% at ss           0.4%      2.3%       1.2%
+model against schematic, tap 1             ≤ 20% at ss           0.4%      2.3%       1.6%
 eye width at the sampler input, schematic  ≥ 0.5 UI at ss        0.83 UI   0.78 UI    0.85 UI
 eye width at the sampler input, model                            0.82 UI   0.79 UI    0.83 UI
 trained instant from the eye centre        ≤ 0.15 UI             0.033 UI  0.048 UI   0.020 UI
 energy, driver through samplers (pJ/bit)   ≤ 1.0 at tt           0.53      0.39       0.72
 eye closed by the aggressors at tap 1      ≤ 25% at tt (stretch) 12.2%     not run    not run
-data preset from equilibrium, at the pad   ≤ 2 mV (project)      0.014 mV  0.098 mV   0.21 mV
+data preset from equilibrium, at the pad   ≤ 2 mV (project)      0.015 mV  0.097 mV   0.017 mV
 launch code, phase code, even bits on                            1, 8, clk 2, 9, clkb 3, 8, clk
 ========================================== ===================== ========= ========== =========
 
-The run with quiet aggressors, from which the closure is read, is made at tt alone, where that row is judged. The trained instant is the sampler's clock edge plus its aperture (2.2, 3.5 and 1.6 ps at tt, ss and ff), and the preset's distance is the correction's drift over the compared window times the model's loop time constant at the trained tap, referred to the pad. With the integrator's 32-fin stacks the data integrator's preset sits within the project's 2 mV of the transistor loop's equilibrium at every corner (it was 3.0 mV at ss with the 8-fin stacks). The duty integrator's preset drifts by 8 and 20 mV (tt, ss) and 4 of correction times the loop's time constant at tt, ss and ff.
+The run with quiet aggressors, from which the closure is read, is made at tt alone, where that row is judged. The trained instant is the sampler's clock edge plus its aperture (2.2, 3.5 and 1.6 ps at tt, ss and ff), and the preset's distance is the correction's drift over the compared window times the model's loop time constant at the trained tap, referred to the pad. With the integrator's 32-fin stacks the data integrator's preset sits within the project's 2 mV of the transistor loop's equilibrium at every corner (it was 3.0 mV at ss with the 8-fin stacks). The duty integrator's preset sits 8.1, 19.7 and 5.0 mV of correction from its equilibrium at tt, ss and ff by the same measure.
 
 .. image:: plots/eye_tt.png
 
@@ -80,21 +80,22 @@ Energy counts every supply of the victim's data and clock paths: the victim's dr
 Doubled wire loads
 ------------------
 
-With every wire load doubled at ss, the ``lane`` bench of the same sign-off run characterised the blocks and trained the logic on the model at the doubled loads, then ran the transistor lane at the codes it found (launch code 3, phase code 5, even bits on clk):
+With every wire load doubled at ss, the ``lane`` bench of the same sign-off run characterised the blocks and trained the logic on the model at the doubled loads, then ran the transistor lane at the codes it found (launch code 3, phase code 5, even bits on clk), and the ``offset`` bench ran its ten seeds at the doubled loads:
 
 ====================================== ======================== ========= =========================
 Figure, ss                             single wire doubled wire Run
 ====================================== ======================== ========= =========================
 bit errors in 127 bits                 0                        0         ``lane`` bench, schematic
-eye height at the sampler input        385 mV                   359 mV    same run
+eye height at the sampler input        389 mV                   364 mV    same run
 eye width at the sampler input         0.78 UI                  0.76 UI   same run
-eye height at tap 1                    142 mV                   139 mV    same run
-trained instant from the eye centre    0.053 UI                 0.033 UI  same run
-model against schematic, sampler input 7.1%                     14.0%     same run, model
-residual offset, worst of the run      15.25 mV                 not read  ``offset`` bench, schematic
+eye height at tap 1                    143 mV                   140 mV    same run
+trained instant from the eye centre    0.054 UI                 0.032 UI  same run
+model against schematic, sampler input 6.2%                     12.8%     same run, model
+residual offset, worst of the run      15.25 mV                 16.93 mV  ``offset`` bench, schematic with mismatch
+full input's worst residual            11.29 mV                 12.91 mV  same run
 ====================================== ======================== ========= =========================
 
-The doubled loads slow the clock path more than the data path, so training moved the clock's launch code from 2 to 3 and its phase code from 9 to 5. The lane figures in this table come from the whole run of d0e5f64, before the sampler latch and the integrator stacks changed, and the offset bench has not finished a whole run at doubled loads, so how the residual offset moves with the wire loads is not recorded yet.
+The blocks whose delay is set by their wire loads moved most. In the characterisation at the doubled loads the launch delay grew by 36%, the clock's delay through the receiver and delay line by 21% and the samplers' aperture by 15%, while the data path's delay grew by 7% and la_stage's pole fell by 8%. The small inverters of tx_launch, the delay line, cml_to_cmos and the clock buffers drive mostly wire, whereas the resistor-loaded amplifier stages drive the next stage's gates. Training absorbed the clock's extra delay by moving the launch code from 2 to 3 and the phase code from 9 to 5, so the eye lost 6% of its height and 0.015 UI of its width. The model's eye is larger than the transistors' by 12.8% at the doubled loads against 6.2% at single loads, still within the 20% that the model is held to at ss, and the reason for the wider gap has not been analysed. The residual offset over the mismatch run grew by 1.7 mV. The worst case stayed on seed 6, the small input on tap 4 and the odd sampler, whose held correction moved from −76.3 to −83.1 mV.
 
 Crossed corners
 ---------------
@@ -174,7 +175,7 @@ The offset bench (``offset``) measures the input-referred offset that the loop l
 
 For each seed the bench drives the channel's output, taken from a run of three transmitters through the package with the victim sending PRBS5 and both aggressors switching, into the pad through 50 Ω. The full swing selects tap 1, and the same waveform scaled to 3% about its mid-level (about ±3 mV at the pad) leaves every tap unsaturated and selects tap 4. The loop's equilibrium under data is found by search. The integrator is held at a correction, the detectors' held nodes are preset, the chain runs a short data window, and the mean detector difference over one whole PRBS5 period is compared with the integrator's own input offset, which a DC sweep of the seed's integrator cells gives. A second run at a correction chosen along the slope of the runs without mismatch closes the search by a secant. With the loop held there, the pad is swept at DC, and the pad level at which each sampler's decision flips (the chain's output at the sampler's own threshold, which a bisection on the seed's samplers gives) less the mid-level of the pad's ones and zeros is the residual offset.
 
-Figures from the ``offset`` bench of the whole sign-off run (schematic, ten seeds at each corner):
+Figures from the ``offset`` bench of the whole sign-off run of 6bf2c83 at tt and ss and of 608986b at ff, whose circuits are the same (schematic, ten seeds at each corner; the ff bench of the later run lost an integrator sweep's operating point under KLU, which has been taken out again):
 
 =============================================================== ============ ============ ============ ============
 Figure                                                          Limit        tt           ss           ff
@@ -187,7 +188,7 @@ small swing on tap 4: worst, mean, sigma over 20 flips (mV)                  5.5
 equilibrium without mismatch, full and small (mV of correction)              −5.3, −4.5   −16.4, −12.9 +4.0, +28.2
 seeds                                                           ≥ 10         10           10           10
 threshold sigma read back, scaled to one fin                    ≥ 27 mV      28.07 mV     28.07 mV     28.07 mV
-CPU time of the bench                                                        1063 s       1098 s       1136 s
+CPU time of the bench                                                        1347 s       1343 s       1136 s
 =============================================================== ============ ============ ============ ============
 
 Each seed gives four flip levels (two inputs, two samplers), so a corner's worst is taken over 40. The residual offset misses the specification's 5 mV at every corner and is listed as open.
@@ -220,8 +221,8 @@ Figure                                      tt      ss      ff      Run
 =========================================== ======= ======= ======= =====================================
 delay line range over 15 steps              47.6 ps 57.9 ps 37.2 ps ``delay_line`` bench, whole sign-off run
 largest step                                4.0 ps  5.4 ps  3.0 ps  same run
-duty error of clk with the duty loop closed 0.65 ps 0.62 ps 0.59 ps ``clock_path`` bench, whole sign-off run
-duty error of clkb                          0.65 ps 0.62 ps 0.59 ps same run
+duty error of clk with the duty loop closed 0.67 ps 0.63 ps 0.61 ps ``clock_path`` bench, whole sign-off run
+duty error of clkb                          0.67 ps 0.63 ps 0.61 ps same run
 StrongARM resolve time at ±10 mV            13.3 ps                 ``strongarm`` bench, ``signoff sim`` at tt
 =========================================== ======= ======= ======= =====================================
 
@@ -232,17 +233,17 @@ The ``clock_mismatch`` bench runs the same circuit, read from the clock_path dec
 ============================================== ======= ======= ======= ========== ==========================================
 Figure                                         Limit   tt      ss      ff         Run
 ============================================== ======= ======= ======= ========== ==========================================
-worst clk half-period error over ten seeds     ≤ 1 ps  1.51 ps 2.13 ps 1.40 ps*   ``clock_mismatch`` bench, whole sign-off run
-worst clkb half-period error over ten seeds    ≤ 1 ps  1.63 ps 1.90 ps 1.62 ps*   same run
-worst part common to clk and clkb                      1.46 ps 1.85 ps 1.16 ps*   same run
-worst part between clk and clkb                        0.59 ps 0.52 ps 0.93 ps*   same run
-worst clk, clkb error at zero correction               17.4,   30.5,   12.6,      same run
-                                                       14.5 ps 26.7 ps 10.3 ps*
-worst duty integrator offset at the rest point         5.2 mV  5.4 mV  10.8 mV*   same run
-CPU time of the bench                                  444 s   644 s   640 s*     same run
+worst clk half-period error over ten seeds     ≤ 1 ps  1.51 ps 2.13 ps none       ``clock_mismatch`` bench, whole sign-off run
+worst clkb half-period error over ten seeds    ≤ 1 ps  1.63 ps 1.90 ps none       same run
+worst part common to clk and clkb                      1.46 ps 1.85 ps            same run
+worst part between clk and clkb                        0.59 ps 0.52 ps            same run
+worst clk, clkb error at zero correction               17.4,   30.5,              same run
+                                                       14.5 ps 26.7 ps
+worst duty integrator offset at the rest point         5.2 mV  5.4 mV             same run
+CPU time of the bench                                  637 s   736 s              same run
 ============================================== ======= ======= ======= ========== ==========================================
 
-Figures marked * are from a ``signoff sim`` run at ff with the integrator's earlier 8-fin stacks, because the whole run's ff bench stopped at a DC operating point (fixed since with a 10 GΩ shunt in its DC decks). Both rows miss 1 ps at every corner and are listed as open. The loop nulls the difference of the two clocks' mean levels, so an error that lengthens or shortens both clocks' high times alike is not sensed, and in an indicative run of seed 3 at ss most of it came from cml_to_cmos and clock_buffer. The duty integrator's own offset moves clk and clkb apart by about 0.09 ps for each mV.
+The figures are from the whole sign-off run of 6bf2c83. At ff seed 3's preset search ends 1.42 mV from its target after six runs, so the bench stops without a figure there. The clocks' mean-level difference, which the search settles, jumps by about 3 mV within 0.2 mV of preset at the bench's 1 ps time step, more than the search's 1 mV tolerance (see the design failures). Both rows miss 1 ps at tt and ss and are listed as open. The loop nulls the difference of the two clocks' mean levels, so an error that lengthens or shortens both clocks' high times alike is not sensed, and in an indicative run of seed 3 at ss most of it came from cml_to_cmos and clock_buffer. The duty integrator's own offset moves clk and clkb apart by about 0.09 ps for each mV.
 
 Launch offset
 -------------
@@ -459,7 +460,7 @@ Known limits
 The open rows and the parts not built yet are listed in ``signoff/pending``. The main ones are these:
 
 - The residual offset over the mismatch run misses 5 mV at every corner (see Residual offset over mismatch). The detectors' small differential gain lets the integrator's offset through about twice over, and la_stage 1 and the samplers are still sized for the eye.
-- With mismatch the duty loop leaves up to about 2 ps of half-period error, because it does not sense an error common to both clocks.
+- With mismatch the duty loop leaves up to about 2 ps of half-period error, because it does not sense an error common to both clocks. At ff the clock-mismatch bench gives no figure, because one seed's preset search does not settle at its 1 ps time step.
 - The activity hold decides on whole received words, so it engages two to four words after an idle gap reaches the detectors. A single 1 µs idle leaves the correction within 0.48 mV of its null, but repeated gaps of one to three idle words move it 11.1 mV at the pad (logic bench). A hold that acts within a few bits of the idle needs a circuit that is not built.
 - The input stage is linear to about 5%, 6% and 8% over ±150 mV at tt, ss and ff against 5%.
 - At crossed corners outside CI, the decoder benches find no operating point at ss and −20 °C, and the hold limit is 5.6 µs with fast transistors at 105 °C.

@@ -240,16 +240,17 @@ Whole sign-off run past an hour
 
 The landing run of ae3fea3, the commit that closed the offset and clock-mismatch benches, took 64 minutes on 8 cores and failed, against an aim of 30 minutes. In a whole run of the same design on a clean clone, the lanes at tt, ff and ss with doubled wires were still in their transients 42 minutes after they started, past the lane bench's 40-minute time-out.
 
-Cause: the run holds about 20,000 CPU-seconds under that load, and the benches start two ngspice runs each, so 16 or more runs shared the 8 cores and the lanes, the longest path, ran at half speed. The profile of a lane transient shows 84% of ngspice's time in the device load (BSIM-CMG evaluation), about 3.2 Newton iterations a time point and a time point every picosecond, so only fewer devices, fewer time points or fewer runs make it faster. The lane and model benches also characterised the same corner twice.
+Cause: the run holds about 20,000 CPU-seconds under that load, and the benches start two ngspice runs each, so 16 or more runs shared the 8 cores and the lanes, the longest path, ran at half speed. The profile of a lane transient shows 84% of ngspice's time in the device load (BSIM-CMG evaluation), about 3.2 Newton iterations a time point and a time point every picosecond, so only fewer devices, fewer time points or fewer runs make it faster. The lane and model benches each characterise their corner, because benches share no results.
 
 Fix:
 
-1. KLU in the lane transient, the offset bench's DC sweeps and the clock-mismatch decks (about 10% on the lane, with the same time points and figures).
+1. KLU in the lane transient and the clock-mismatch transients (about 10% on the lane, with the same time points and figures). KLU in the offset bench's integrator sweeps took a third off them at tt and ss, but at ff their operating point failed (gmin and source stepping both gave up), so those sweeps keep the default solver.
 2. Nine bisection rounds for the offset bench's samplers (0.25 mV resolution, offsets within 0.03 mV of eleven rounds). A 2 ps maximum step in its channel and data runs took a third fewer iterations and kept every residual within 0.26 mV at tt and ss, but at ff it moved the small input's nominal detector difference by 5 mV and the nominal search ran away to −241 mV of correction, so the bench keeps 1 ps. Its samplers need 1 ps in any case: at 2 ps seed 1's odd sampler read 16.8 mV instead of 10.6 mV.
-3. The lane and model benches share one characterisation of a corner: the first to take a lock characterises and files its folder under a hash of the corner, the cells, the parents and the code, and the other copies it.
-4. The offset and clock-mismatch benches run at a lower priority (nice 10), so the lanes keep their cores, and the lane and offset time-outs are 60 minutes.
+3. The offset and clock-mismatch benches run at a lower priority (nice 10), so the lanes keep their cores, and the lane and offset time-outs are 60 minutes.
 
 The 2 ps maximum step was also tried on the lane and kept out of it (next entry).
+
+State: open. With these changes the whole run of 6bf2c83 took 55.6 minutes and 303 CPU-minutes on 8 cores. Its lanes finished within 28 minutes, the offset benches within 45, and the three reruns of the model bench for its circuit fault, which start only once every row is done, took 10 more. Meeting 30 minutes needs about half the CPU, for example fewer devices in the lane's slow nodes or a cheaper characterisation.
 
 Lane aborted at ff with a 2 ps maximum step
 -------------------------------------------

@@ -24,7 +24,7 @@ This is a pre-layout design on the kit's predictive models. Every analog block i
 
 ## Results
 
-Each figure comes from the run named beside it, a whole sign-off run (`signoff run signoff/isspeak.toml`) made by `.ci/run` on a clean clone. The rows of the offset, clock_mismatch and hold_droop benches and the tt and ss columns of the lane and model rows come from the run of commit 608986b, which carries the present sampler latch and integrator stacks. That run's lane and model benches at ff and with doubled wires stopped in the characterisation (fixed in 378f8b3), so the other figures still come from the run of d0e5f64, before those two cells changed. "Schematic" figures are ngspice transients or analyses of the transistor schematics; "model" figures come from the real-number model, whose parameters were characterised from the schematics at the same corner in the same run. None is from an extracted layout. The lane figures come from 127 compared PRBS7 bits after 32 warm-up bits. ngspice's devices are silent in a transient, so a clean run proves no low error rate.
+Each figure comes from the whole sign-off run (`signoff run signoff/isspeak.toml`) of commit 6bf2c83, made by `.ci/run` on a clean clone, except where a row names another run. In that run the offset bench at ff lost the operating point of an integrator sweep, which KLU had been given in that commit and no longer has, so the ff column of the offset rows comes from the run of 608986b, with the same circuits. "Schematic" figures are ngspice transients or analyses of the transistor schematics; "model" figures come from the real-number model, whose parameters were characterised from the schematics at the same corner in the same run. None is from an extracted layout. The lane figures come from 127 compared PRBS7 bits after 32 warm-up bits. ngspice's devices are silent in a transient, so a clean run proves no low error rate.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -32,32 +32,32 @@ Each figure comes from the run named beside it, a whole sign-off run (`signoff r
 | eye height at the sampler input | ≥ 80 mV at ss | 614 mV | 389 mV | 691 mV | `lane` bench, schematic |
 | eye height at the sampler input | | 573 mV | 413 mV | 653 mV | `lane` and `model` benches, model |
 | model against transistors, eye height at the sampler input | ≤ 20% at ss | 6.7% | 6.2% | 5.5% | `lane` bench |
-| eye height at tap 1 | | 220 mV | 143 mV | 283 mV | `lane` bench, schematic |
+| eye height at tap 1 | | 220 mV | 143 mV | 284 mV | `lane` bench, schematic |
 | eye height at tap 1 | | 220 mV | 146 mV | 280 mV | `lane` and `model` benches, model |
-| model against transistors, eye height at tap 1 | ≤ 20% at ss | 0.4% | 2.3% | 1.2% | `lane` bench |
+| model against transistors, eye height at tap 1 | ≤ 20% at ss | 0.4% | 2.3% | 1.6% | `lane` bench |
 | eye width at the sampler input | ≥ 0.5 UI at ss | 0.83 UI | 0.78 UI | 0.85 UI | `lane` bench, schematic |
 | eye width at the sampler input | | 0.82 UI | 0.79 UI | 0.83 UI | `lane` and `model` benches, model |
 | trained sampling instant from the transistor eye's centre | ≤ 0.15 UI | 0.033 UI | 0.048 UI | 0.020 UI | `lane` bench, schematic at the model's codes |
 | energy, driver through samplers with the clock path | ≤ 1.0 pJ/bit at tt | 0.53 pJ/bit | 0.39 | 0.72 | `lane` bench, schematic |
 | eye closed by the aggressors at tap 1 (stretch) | ≤ 25% at tt | 12.2% | | | `lane` bench, schematic |
-| data integrator's preset from the loop's equilibrium, at the pad | ≤ 2 mV (project) | 0.014 mV | 0.098 mV | 0.21 mV | `lane` bench, schematic |
-| settle time of a 10 mV input offset step | ≤ 1 µs | 0.29 µs | 0.55 µs | 0.31 µs | `model` bench, model |
-| residual offset after the loop, worst of ten seeds, both inputs and both samplers | ≤ 5 mV | 8.06 mV (open) | 15.25 mV (open) | 9.17 mV (open) | `offset` bench, schematic with mismatch |
-| threshold sigma applied, read back and scaled to one fin; seeds | ≥ 27 mV; ≥ 10 | 28.07 mV; 10 | 28.07 mV; 10 | 28.07 mV; 10 | `offset` bench |
-| clk, clkb half-period error over ten mismatch seeds, duty loop closed | ≤ 1 ps (project) | 1.51, 1.63 ps (open) | 2.13, 1.90 ps (open) | 1.40, 1.62 ps (open, 8-fin stacks) | `clock_mismatch` bench, schematic with mismatch |
+| data integrator's preset from the loop's equilibrium, at the pad | ≤ 2 mV (project) | 0.015 mV | 0.097 mV | 0.017 mV | `lane` bench, schematic |
+| settle time of a 10 mV input offset step | ≤ 1 µs | 0.29 µs | 0.55 µs | 0.18 µs | `model` bench, model |
+| residual offset after the loop, worst of ten seeds, both inputs and both samplers | ≤ 5 mV | 8.06 mV (open) | 15.25 mV (open) | 9.17 mV (open, run of 608986b) | `offset` bench, schematic with mismatch |
+| threshold sigma applied, read back and scaled to one fin; seeds | ≥ 27 mV; ≥ 10 | 28.07 mV; 10 | 28.07 mV; 10 | 28.07 mV; 10 (run of 608986b) | `offset` bench |
+| clk, clkb half-period error over ten mismatch seeds, duty loop closed | ≤ 1 ps (project) | 1.51, 1.63 ps (open) | 2.13, 1.90 ps (open) | none: seed 3's preset search does not settle (open) | `clock_mismatch` bench, schematic with mismatch |
 | hold that keeps the held correction within 1 mV at the pad | ≥ 10 µs at ss (project) | | 13.2 µs | | `hold_droop` bench, schematic |
 | trained tap, launch code, phase code, even bits on | | 1, 1, 8, clk | 1, 2, 9, clkb | 1, 3, 8, clk | `model` and `lane` benches, model |
 | victim channel loss at 8 GHz, pads excluded | 5.0 to 5.5 dB | 5.25 dB | | | `model` bench, ngspice AC |
 | sat[1], sat[2] at the nominal input | 0, 1 | 0, 1 | 0, 1 | 0, 1 | `saturation` bench, schematic |
 | delay line range over 15 steps | ≥ 46.9 ps at tt | 47.6 ps | 57.9 ps | 37.2 ps | `delay_line` bench, schematic |
 | launch delay step | 8.5 to 37.2 ps (project) | 15.5 ps | 21.7 ps | 11.7 ps | `tx_launch` bench, schematic |
-| clk duty error, duty loop closed | ≤ 1 ps | 0.65 ps | 0.60 ps | 0.60 ps | `clock_path` bench, schematic |
+| clk duty error, duty loop closed | ≤ 1 ps | 0.67 ps | 0.63 ps | 0.61 ps | `clock_path` bench, schematic |
 | logic bench cases failed, of 9 | 0 | 1 (open) | | | `logic` bench, model at the committed parameter sets |
 | unknown logic outputs after reset, of 2400 bit-cycles checked | 0 | 0 | | | `reset` bench, Icarus |
 
-The run of the final commit on a clean clone had not finished when these figures were written, and its time and verdict are not recorded here. Three faults are planted. An integrator capacitor entered 2.5 times too large moves the model's settle time past 1 µs, and a margin scan that takes the first code of the best run instead of its middle fails the logic bench's training cases; both were caught in the whole run of d0e5f64. A peak detector's threshold replica drawn at the followers' full width makes tap 2 read unsaturated; the saturation bench caught it at tt, ss and ff in `signoff sim` runs of a patched copy, and its catch in a whole run is not recorded yet. The model's CPU time is about 4 µs a simulated bit.
+The run of 6bf2c83 took 55.6 minutes on 8 cores (303 CPU-minutes) and ended in SIGNOFF FAIL on the offset bench at ff described above; everything else that failed was on the pending list. The aim is 30 minutes, which is not met and is listed as open (`ci-time`). Three faults are planted, and that run caught all three. An integrator capacitor entered 2.5 times too large moves the model's settle time to 1.35 µs at ss. A margin scan that takes the first code of the best run instead of its middle fails three of the logic bench's training cases. A peak detector's threshold replica drawn at the followers' full width makes tap 2 read unsaturated at tt, ss and ff in the saturation bench. The model's CPU time is about 5 µs a simulated bit.
 
-With every wire load doubled at ss, the lane of the run of d0e5f64 (trained on the model at the same wire loads, launch code 3 and phase code 5) carried all 127 bits with no error, with a 359 mV, 0.76 UI eye at the sampler input (385 mV and 0.78 UI with single loads). The offset bench at the doubled loads has not finished a whole run yet, so how the residual offset moves with the wire loads is not recorded.
+With every wire load doubled at ss, the lane of the run of 6bf2c83 (trained on the model at the same wire loads, launch code 3 and phase code 5) carried all 127 bits with no error, with a 364 mV, 0.76 UI eye at the sampler input (389 mV and 0.78 UI with single loads), and the residual offset over the mismatch run grew from 15.25 to 16.93 mV.
 
 The rows not met yet, with their reasons, are listed in `signoff/pending`, which CI prints. The main ones are the residual offset over the mismatch run (the detectors' small differential gain lets the integrator's offset through, and the chain after tap 1 is still sized for the eye), the duty error under mismatch (the duty loop does not sense an error common to both clocks), the logic bench's case of repeated short idle gaps, which the word-level activity hold cannot meet, the input stage's linearity, and the logic's OpenROAD flow, which is not built yet. The design failures in `doc/failures.rst` give each one's analysis and attempts.
 
@@ -73,11 +73,11 @@ Run the trained transistor lane at the typical corner (installs the Python packa
 
     make lane
 
-Run every test and the whole sign-off, as CI does:
+Run every test and the whole sign-off, as CI does (about 56 minutes on 8 cores):
 
     make test
 
-`make lane` characterises the blocks at tt, builds the model with the logic, trains the logic on it, and then runs the transistor lane at the trained codes with both integrators preset to the values that the model settled to. It prints the lane's figures beside the model's and leaves its decks, logs and waveforms under `build/signoff/isspeak.sim.lane/`. One lane run at tt takes about 20 minutes and 33 CPU-minutes: about 7 CPU-minutes of characterisation, a few seconds of model, and then the loop's operating point and two transients (aggressors switching and quiet; the other corners run the switching one alone). Note that `signoff sim` also runs the rows at doubled wire loads at the corner it is given, which doubles that cost.
+`make lane` characterises the blocks at tt, builds the model with the logic, trains the logic on it, and then runs the transistor lane at the trained codes with both integrators preset to the values that the model settled to. It prints the lane's figures beside the model's and leaves its decks, logs and waveforms under `build/signoff/isspeak.sim.lane/`. One lane run at tt takes about 25 minutes and 39 CPU-minutes (2357 CPU-s in the whole run of 6bf2c83): about 8 CPU-minutes of characterisation, a few seconds of model, and then the loop's operating point and two transients (aggressors switching and quiet; the other corners run the switching one alone). Note that `signoff sim` also runs the rows at doubled wire loads at the corner it is given, which doubles that cost.
 
 `make model` runs the characterisation and the model alone at tt (about 5 minutes), and `make logic` runs the logic bench around the model at the committed parameter sets in `tests/cases/` (under a minute). `make budget` prints the energy, voltage and timing budgets of the slow corner. `make crossed` runs every block bench once at the crossed corners that the specification's ranges allow (slow and cold, fast and hot at low supply, passives against transistors), outside CI, in about an hour on two cores, and writes `build/crossed/table.md`.
 
