@@ -50,7 +50,7 @@ Lane performance
 
 The lane bench first characterises the blocks at its corner and trains the logic on the model, then drives 127 PRBS7 bits after 32 warm-up bits through the package channel with both aggressors switching (PRBS9 from two seeds, in step with the victim) and compares the sampled bits with those sent. The transistor lane runs at the tap, launch code, phase code and ladder code that the logic found, pairs the samplers in the order that the model's clock path gives at those codes, and starts the data and duty integrators from the values that the model settled to. Eye figures are read on the differential sampler input and at tap 1 at the best phase. ngspice's devices are silent in a transient, so these runs show no low error rate and no noise margin.
 
-Figures from the ``lane`` bench of the whole sign-off run (``signoff run signoff/isspeak.toml``) of 6bf2c83, made by ``.ci/run`` on a clean clone. Transistor figures are from the schematic, model figures from the model trained in the same run:
+Figures from the ``lane`` bench of the whole sign-off run (``signoff run signoff/isspeak.toml``) of ee274cd, made by ``.ci/run`` on a clean clone. Transistor figures are from the schematic, model figures from the model trained in the same run:
 
 ========================================== ===================== ========= ========== =========
 Figure                                     Limit                 tt        ss         ff
@@ -175,7 +175,7 @@ The offset bench (``offset``) measures the input-referred offset that the loop l
 
 For each seed the bench drives the channel's output, taken from a run of three transmitters through the package with the victim sending PRBS5 and both aggressors switching, into the pad through 50 Ω. The full swing selects tap 1, and the same waveform scaled to 3% about its mid-level (about ±3 mV at the pad) leaves every tap unsaturated and selects tap 4. The loop's equilibrium under data is found by search. The integrator is held at a correction, the detectors' held nodes are preset, the chain runs a short data window, and the mean detector difference over one whole PRBS5 period is compared with the integrator's own input offset, which a DC sweep of the seed's integrator cells gives. A second run at a correction chosen along the slope of the runs without mismatch closes the search by a secant. With the loop held there, the pad is swept at DC, and the pad level at which each sampler's decision flips (the chain's output at the sampler's own threshold, which a bisection on the seed's samplers gives) less the mid-level of the pad's ones and zeros is the residual offset.
 
-Figures from the ``offset`` bench of the whole sign-off run of 6bf2c83 at tt and ss and of 608986b at ff, whose circuits are the same (schematic, ten seeds at each corner; the ff bench of the later run lost an integrator sweep's operating point under KLU, which has been taken out again):
+Figures from the ``offset`` bench of the whole sign-off run of ee274cd (schematic, ten seeds at each corner):
 
 =============================================================== ============ ============ ============ ============
 Figure                                                          Limit        tt           ss           ff
@@ -188,7 +188,7 @@ small swing on tap 4: worst, mean, sigma over 20 flips (mV)                  5.5
 equilibrium without mismatch, full and small (mV of correction)              −5.3, −4.5   −16.4, −12.9 +4.0, +28.2
 seeds                                                           ≥ 10         10           10           10
 threshold sigma read back, scaled to one fin                    ≥ 27 mV      28.07 mV     28.07 mV     28.07 mV
-CPU time of the bench                                                        1347 s       1343 s       1136 s
+CPU time of the bench                                                        1242 s       1276 s       1289 s
 =============================================================== ============ ============ ============ ============
 
 Each seed gives four flip levels (two inputs, two samplers), so a corner's worst is taken over 40. The residual offset misses the specification's 5 mV at every corner and is listed as open.
@@ -240,10 +240,10 @@ worst part between clk and clkb                        0.59 ps 0.52 ps          
 worst clk, clkb error at zero correction               17.4,   30.5,              same run
                                                        14.5 ps 26.7 ps
 worst duty integrator offset at the rest point         5.2 mV  5.4 mV             same run
-CPU time of the bench                                  637 s   736 s              same run
+CPU time of the bench                                  620 s   696 s              same run
 ============================================== ======= ======= ======= ========== ==========================================
 
-The figures are from the whole sign-off run of 6bf2c83. At ff seed 3's preset search ends 1.42 mV from its target after six runs, so the bench stops without a figure there. The clocks' mean-level difference, which the search settles, jumps by about 3 mV within 0.2 mV of preset at the bench's 1 ps time step, more than the search's 1 mV tolerance (see the design failures). Both rows miss 1 ps at tt and ss and are listed as open. The loop nulls the difference of the two clocks' mean levels, so an error that lengthens or shortens both clocks' high times alike is not sensed, and in an indicative run of seed 3 at ss most of it came from cml_to_cmos and clock_buffer. The duty integrator's own offset moves clk and clkb apart by about 0.09 ps for each mV.
+The figures are from the whole sign-off run of ee274cd. At ff seed 3's preset search ends 1.42 mV from its target after six runs, so the bench stops without a figure there. The clocks' mean-level difference, which the search settles, jumps by about 3 mV within 0.2 mV of preset at the bench's 1 ps time step, more than the search's 1 mV tolerance (see the design failures). Both rows miss 1 ps at tt and ss and are listed as open. The loop nulls the difference of the two clocks' mean levels, so an error that lengthens or shortens both clocks' high times alike is not sensed, and in an indicative run of seed 3 at ss most of it came from cml_to_cmos and clock_buffer. The duty integrator's own offset moves clk and clkb apart by about 0.09 ps for each mV.
 
 Launch offset
 -------------

@@ -250,7 +250,7 @@ Fix:
 
 The 2 ps maximum step was also tried on the lane and kept out of it (next entry).
 
-State: open. With these changes the whole run of 6bf2c83 took 55.6 minutes and 303 CPU-minutes on 8 cores. Its lanes finished within 28 minutes, the offset benches within 45, and the three reruns of the model bench for its circuit fault, which start only once every row is done, took 10 more. Meeting 30 minutes needs about half the CPU, for example fewer devices in the lane's slow nodes or a cheaper characterisation.
+State: open. With these changes the whole run of ee274cd took 45.6 minutes and 299 CPU-minutes on 8 cores. Its lanes finished within 25 minutes and the offset benches within 35, and the three reruns of the model bench for its circuit fault, which start only once every row is done, took 9 more. The run of 6bf2c83 before it, with an integrator sweep at ff broken by KLU and the characterisation helper's scratch runs beside it, took 55.6 minutes. Meeting 30 minutes needs about half the CPU, for example fewer devices in the lane's slow nodes or a cheaper characterisation.
 
 Lane aborted at ff with a 2 ps maximum step
 -------------------------------------------

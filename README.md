@@ -24,7 +24,7 @@ This is a pre-layout design on the kit's predictive models. Every analog block i
 
 ## Results
 
-Each figure comes from the whole sign-off run (`signoff run signoff/isspeak.toml`) of commit 6bf2c83, made by `.ci/run` on a clean clone, except where a row names another run. In that run the offset bench at ff lost the operating point of an integrator sweep, which KLU had been given in that commit and no longer has, so the ff column of the offset rows comes from the run of 608986b, with the same circuits. "Schematic" figures are ngspice transients or analyses of the transistor schematics; "model" figures come from the real-number model, whose parameters were characterised from the schematics at the same corner in the same run. None is from an extracted layout. The lane figures come from 127 compared PRBS7 bits after 32 warm-up bits. ngspice's devices are silent in a transient, so a clean run proves no low error rate.
+Each figure comes from the whole sign-off run (`signoff run signoff/isspeak.toml`) of commit ee274cd, made by `.ci/run` on a clean clone. "Schematic" figures are ngspice transients or analyses of the transistor schematics; "model" figures come from the real-number model, whose parameters were characterised from the schematics at the same corner in the same run. None is from an extracted layout. The lane figures come from 127 compared PRBS7 bits after 32 warm-up bits. ngspice's devices are silent in a transient, so a clean run proves no low error rate.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -42,8 +42,8 @@ Each figure comes from the whole sign-off run (`signoff run signoff/isspeak.toml
 | eye closed by the aggressors at tap 1 (stretch) | ≤ 25% at tt | 12.2% | | | `lane` bench, schematic |
 | data integrator's preset from the loop's equilibrium, at the pad | ≤ 2 mV (project) | 0.015 mV | 0.097 mV | 0.017 mV | `lane` bench, schematic |
 | settle time of a 10 mV input offset step | ≤ 1 µs | 0.29 µs | 0.55 µs | 0.18 µs | `model` bench, model |
-| residual offset after the loop, worst of ten seeds, both inputs and both samplers | ≤ 5 mV | 8.06 mV (open) | 15.25 mV (open) | 9.17 mV (open, run of 608986b) | `offset` bench, schematic with mismatch |
-| threshold sigma applied, read back and scaled to one fin; seeds | ≥ 27 mV; ≥ 10 | 28.07 mV; 10 | 28.07 mV; 10 | 28.07 mV; 10 (run of 608986b) | `offset` bench |
+| residual offset after the loop, worst of ten seeds, both inputs and both samplers | ≤ 5 mV | 8.06 mV (open) | 15.25 mV (open) | 9.17 mV (open) | `offset` bench, schematic with mismatch |
+| threshold sigma applied, read back and scaled to one fin; seeds | ≥ 27 mV; ≥ 10 | 28.07 mV; 10 | 28.07 mV; 10 | 28.07 mV; 10 | `offset` bench |
 | clk, clkb half-period error over ten mismatch seeds, duty loop closed | ≤ 1 ps (project) | 1.51, 1.63 ps (open) | 2.13, 1.90 ps (open) | none: seed 3's preset search does not settle (open) | `clock_mismatch` bench, schematic with mismatch |
 | hold that keeps the held correction within 1 mV at the pad | ≥ 10 µs at ss (project) | | 13.2 µs | | `hold_droop` bench, schematic |
 | trained tap, launch code, phase code, even bits on | | 1, 1, 8, clk | 1, 2, 9, clkb | 1, 3, 8, clk | `model` and `lane` benches, model |
@@ -55,9 +55,9 @@ Each figure comes from the whole sign-off run (`signoff run signoff/isspeak.toml
 | logic bench cases failed, of 9 | 0 | 1 (open) | | | `logic` bench, model at the committed parameter sets |
 | unknown logic outputs after reset, of 2400 bit-cycles checked | 0 | 0 | | | `reset` bench, Icarus |
 
-The run of 6bf2c83 took 55.6 minutes on 8 cores (303 CPU-minutes) and ended in SIGNOFF FAIL on the offset bench at ff described above; everything else that failed was on the pending list. The aim is 30 minutes, which is not met and is listed as open (`ci-time`). Three faults are planted, and that run caught all three. An integrator capacitor entered 2.5 times too large moves the model's settle time to 1.35 µs at ss. A margin scan that takes the first code of the best run instead of its middle fails three of the logic bench's training cases. A peak detector's threshold replica drawn at the followers' full width makes tap 2 read unsaturated at tt, ss and ff in the saturation bench. The model's CPU time is about 5 µs a simulated bit.
+That run took 45.6 minutes on 8 cores (299 CPU-minutes) and ended in SIGNOFF OPEN: everything that failed is on the pending list. The aim is 30 minutes, which is not met and is listed as open (`ci-time`). Three faults are planted, and that run caught all three. An integrator capacitor entered 2.5 times too large moves the model's settle time to 1.35 µs at ss. A margin scan that takes the first code of the best run instead of its middle fails three of the logic bench's training cases. A peak detector's threshold replica drawn at the followers' full width makes tap 2 read unsaturated at tt, ss and ff in the saturation bench. The model's CPU time is about 5 µs a simulated bit.
 
-With every wire load doubled at ss, the lane of the run of 6bf2c83 (trained on the model at the same wire loads, launch code 3 and phase code 5) carried all 127 bits with no error, with a 364 mV, 0.76 UI eye at the sampler input (389 mV and 0.78 UI with single loads), and the residual offset over the mismatch run grew from 15.25 to 16.93 mV.
+With every wire load doubled at ss, the lane of the same run (trained on the model at the same wire loads, launch code 3 and phase code 5) carried all 127 bits with no error, with a 364 mV, 0.76 UI eye at the sampler input (389 mV and 0.78 UI with single loads), and the residual offset over the mismatch run grew from 15.25 to 16.93 mV.
 
 The rows not met yet, with their reasons, are listed in `signoff/pending`, which CI prints. The main ones are the residual offset over the mismatch run (the detectors' small differential gain lets the integrator's offset through, and the chain after tap 1 is still sized for the eye), the duty error under mismatch (the duty loop does not sense an error common to both clocks), the logic bench's case of repeated short idle gaps, which the word-level activity hold cannot meet, the input stage's linearity, and the logic's OpenROAD flow, which is not built yet. The design failures in `doc/failures.rst` give each one's analysis and attempts.
 
@@ -73,11 +73,11 @@ Run the trained transistor lane at the typical corner (installs the Python packa
 
     make lane
 
-Run every test and the whole sign-off, as CI does (about 56 minutes on 8 cores):
+Run every test and the whole sign-off, as CI does (about 46 minutes on 8 cores):
 
     make test
 
-`make lane` characterises the blocks at tt, builds the model with the logic, trains the logic on it, and then runs the transistor lane at the trained codes with both integrators preset to the values that the model settled to. It prints the lane's figures beside the model's and leaves its decks, logs and waveforms under `build/signoff/isspeak.sim.lane/`. One lane run at tt takes about 25 minutes and 39 CPU-minutes (2357 CPU-s in the whole run of 6bf2c83): about 8 CPU-minutes of characterisation, a few seconds of model, and then the loop's operating point and two transients (aggressors switching and quiet; the other corners run the switching one alone). Note that `signoff sim` also runs the rows at doubled wire loads at the corner it is given, which doubles that cost.
+`make lane` characterises the blocks at tt, builds the model with the logic, trains the logic on it, and then runs the transistor lane at the trained codes with both integrators preset to the values that the model settled to. It prints the lane's figures beside the model's and leaves its decks, logs and waveforms under `build/signoff/isspeak.sim.lane/`. One lane run at tt takes about 25 minutes and 39 CPU-minutes (2174 CPU-s in the whole run of ee274cd): about 8 CPU-minutes of characterisation, a few seconds of model, and then the loop's operating point and two transients (aggressors switching and quiet; the other corners run the switching one alone). Note that `signoff sim` also runs the rows at doubled wire loads at the corner it is given, which doubles that cost.
 
 `make model` runs the characterisation and the model alone at tt (about 5 minutes), and `make logic` runs the logic bench around the model at the committed parameter sets in `tests/cases/` (under a minute). `make budget` prints the energy, voltage and timing budgets of the slow corner. `make crossed` runs every block bench once at the crossed corners that the specification's ranges allow (slow and cold, fast and hot at low supply, passives against transistors), outside CI, in about an hour on two cores, and writes `build/crossed/table.md`.
 
