@@ -49,7 +49,6 @@ FLIP_STEP = 0.0001
 SAMPLER_SPAN = 0.064
 SAMPLER_ROUNDS = 9
 
-
 RENAME = {"in": "pad", "out_p": "sa_p", "out_n": "sa_n", "vss": "0"}
 
 

@@ -141,4 +141,3 @@ def test_sampler_bisection_resolves_a_quarter_millivolt(tmp_path):
     runs = [line.split() for line in text.splitlines() if line.strip().startswith("tran ")]
     assert len(runs) == 3
     assert all(words[-1] == "1p" for words in runs)
-
