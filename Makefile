@@ -5,7 +5,7 @@ JOBS ?= 8
 CONFIG := signoff/isspeak.toml
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup tools netlists unit lane model logic signoff pending test plots budget crossed clean
+.PHONY: all setup tools netlists unit lane model logic signoff pending test plots budget budget-corners crossed clean
 
 all: netlists
 
@@ -44,6 +44,10 @@ logic: setup
 budget: setup
 	$(PYTHON) model/budget.py tests/cases/params_ss.txt
 
+# the budget at every committed corner beside the transistor lane's figures
+budget-corners: setup
+	$(PYTHON) model/budget.py --corners build/budget tests/cases/params_tt.txt tests/cases/params_ss.txt tests/cases/params_ff.txt
+
 signoff: setup
 	signoff run $(CONFIG) -j $(JOBS)
 
@@ -64,6 +68,7 @@ plots: setup
 	$(PYTHON) doc/plots/plot_channel.py
 	$(PYTHON) doc/plots/plot_eye.py
 	$(PYTHON) doc/plots/plot_training.py
+	$(PYTHON) doc/plots/plot_contours.py
 
 clean:
 	rm -rf build

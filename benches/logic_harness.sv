@@ -348,6 +348,93 @@ module logic_harness;
     $display("scan_reacquire_error_mv = %.5f", error * 1e3);
   endtask
 
+  // Margin-scan points, with word streams of the monitor's own so that a dwell's indices match the
+  // checker's. The monitor runs only in the scan_dump case, which writes the table after training.
+  localparam int SCAN_SHIFT_WINDOW = 4;
+  bit          scan_monitor = 0;
+  logic [15:0] scan_sent[$];
+  logic [15:0] scan_received[$];
+  int          point_offset[$];
+  int          point_index[$];
+  int          point_first[$];
+  int          point_words[$];
+  int          point_checker[$];
+  real         point_instant[$];
+  int          dwell_first = -1;
+  int          dwell_words = 0;
+  int          dwell_checker = 0;
+  always @(negedge clk) begin
+    if (scan_monitor) begin
+      // count the checker's errors on the word the scan judges at the next edge
+      if (dut.scan.state.name() == "DWELL") begin
+        if (dwell_first < 0) dwell_first = scan_received.size() - 1;
+        dwell_words++;
+        if (dut.rx_checker.checked) dwell_checker += $countones(dut.rx_checker.errors);
+      end else if (dut.scan.state.name() == "RECORD") begin
+        point_offset.push_back(int'(dut.scan.offset_point));
+        point_index.push_back(int'(dut.scan.point));
+        point_first.push_back(dwell_first);
+        point_words.push_back(dwell_words);
+        point_checker.push_back(dwell_checker);
+        point_instant.push_back(model.clock.clk_instant(dut.scan.launch_code, dut.scan.phase_code));
+        dwell_first = -1;
+        dwell_words = 0;
+        dwell_checker = 0;
+      end
+      scan_sent.push_back(model.sent_word);
+      scan_received.push_back(rx_word);
+    end
+  end
+
+  // Line errors of the scan's words received from first on, sent shift bits earlier
+  function automatic int scan_line_errors(int first, int count, int shift);
+    int errors = 0;
+    for (int b = 16 * first; b < 16 * (first + count); b++) begin
+      int source = b - shift;
+      if (source < 0) return 16 * count;
+      errors += scan_received[b / 16][b % 16] != scan_sent[source / 16][source % 16];
+    end
+    return errors;
+  endfunction
+
+  // Train with the scan monitored, align at the trained codes, then write one row a scan point.
+  // A point's line errors are the fewest over shifts near the trained alignment, since its codes
+  // move the sampled bit by a UI or two.
+  task automatic scan_dump_case(string path, output bit done);
+    int handle, first, shift, best, errors, points;
+    shift = -1;
+    scan_monitor = 1;
+    train(done);
+    if (done) begin
+      cycles(64);
+      first = scan_received.size() - 40;
+      for (int candidate = 0; candidate < 128 && shift < 0; candidate++)
+        if (scan_line_errors(first, 32, candidate) == 0) shift = candidate;
+    end
+    scan_monitor = 0;
+    $display("scan_alignment_found = %0d", shift >= 0);
+    if (shift < 0) return;
+    handle = $fopen(path, "w");
+    if (handle == 0) $fatal(1, "harness: cannot write %s", path);
+    $fwrite(handle, "offset_code bit_order launch_code phase_code clk_instant_s words checker_errors line_errors\n");
+    points = 0;
+    foreach (point_offset[k]) begin
+      best = -1;
+      if (point_words[k] > 0)
+        for (int candidate = shift - SCAN_SHIFT_WINDOW; candidate <= shift + SCAN_SHIFT_WINDOW; candidate++) begin
+          errors = scan_line_errors(point_first[k], point_words[k], candidate);
+          if (best < 0 || errors < best) best = errors;
+        end
+      $fwrite(handle, "%0d %0d %0d %0d %e %0d %0d %0d\n", point_offset[k], point_index[k] / 64,
+              (point_index[k] / 16) % 4, point_index[k] % 16, point_instant[k], point_words[k],
+              point_checker[k], best);
+      points++;
+    end
+    $fclose(handle);
+    $display("scan_points = %0d", points);
+    $display("scan_alignment_bits = %0d", shift);
+  endtask
+
   initial begin
     string name, path, pattern_path, dump_path;
     real offset_mv;
@@ -394,6 +481,17 @@ module logic_harness;
         if (done) hold_case();
       end
       "scan": scan_case(done);
+      "scan_dump": begin
+        if (!$value$plusargs("scan_dump=%s", path)) $fatal(1, "harness: case scan_dump needs +scan_dump=PATH");
+        scan_dump_case(path, done);
+        if (done) begin
+          cycles(EQUILIBRIUM_WAIT);
+          $display("clk_instant_s = %e", model.clock.clk_instant(launch_code, phase_code));
+          $display("clkb_skew_s = %e", model.clock.clkb_skew());
+          if ($value$plusargs("pattern=%s", pattern_path) && $value$plusargs("dump=%s", dump_path))
+            lane_window(pattern_path, dump_path);
+        end
+      end
       default: $fatal(1, "harness: unknown case %s", name);
     endcase
 

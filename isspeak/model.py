@@ -252,3 +252,31 @@ def run_case(executable, params_path, folder, name, case, **plusargs):
     """Run one of the logic bench's harness cases and return its figures."""
     say(f"{name}: case {case} on {Path(params_path).name}")
     return run_harness(executable, params_path, folder, name, case, **plusargs)
+
+
+def margin_scan(executable, params_path, folder):
+    """Train with the margin scan's points dumped, then run the lane's patterns at the trained codes.
+
+    Returns the harness figures with the paths of the scan table (scan_table) and of the eye dump
+    (eye_dump); raises if training or the alignment after it fails.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    pattern, dump, table = folder / "pattern.txt", folder / "scan_window.txt", folder / "scan_points.txt"
+    write_pattern(pattern)
+    for path in (dump, table):
+        path.unlink(missing_ok=True)
+    say(f"margin scan on {Path(params_path).name}, every point's errors dumped")
+    values = run_harness(executable, params_path, folder, "scan_dump", "scan_dump", scan_dump=table,
+                         pattern=pattern, dump=dump)
+    require(values, ["trained", "tap", "launch_code", "phase_code", "bit_order", "offset_code",
+                     "scan_alignment_found"])
+    if values["trained"] != 1 or values["scan_alignment_found"] != 1:
+        raise RuntimeError(f"margin scan on {params_path}: trained {values['trained']:g}, "
+                           f"alignment found {values['scan_alignment_found']:g}")
+    require(values, ["scan_points", "clk_instant_s", "clkb_skew_s", "pattern_start_s"])
+    for path in (table, dump):
+        if not path.is_file():
+            raise RuntimeError(f"margin scan: {path} was not written")
+    values["scan_table"], values["eye_dump"] = str(table), str(dump)
+    return values

@@ -6,6 +6,8 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from isspeak import parameters  # noqa: E402
 
@@ -36,6 +38,17 @@ NOISE_MV_RMS = 1.0
 JITTER_PS_RMS = 0.5
 SAMPLER_SENSITIVITY_MV = 5.0
 DUTY_ERROR_PS = 1.0
+
+# transistor lane at each corner, lane bench of the whole sign-off run of commit ee274cd (schematic)
+TRANSISTOR_LANE = {
+    "tt": {"eye_height_mv": 613.7, "eye_width_ui": 0.830, "eye_height_tap1_mv": 219.7, "energy_pj": 0.53,
+           "bit_errors": 0},
+    "ss": {"eye_height_mv": 389.1, "eye_width_ui": 0.776, "eye_height_tap1_mv": 142.7, "energy_pj": 0.39,
+           "bit_errors": 0},
+    "ff": {"eye_height_mv": 691.0, "eye_width_ui": 0.854, "eye_height_tap1_mv": 284.0, "energy_pj": 0.72,
+           "bit_errors": 0},
+}
+TRANSISTOR_BITS = 127
 
 
 def energy(power_mw=POWER_MW, bit_rate=BIT_RATE):
@@ -135,6 +148,213 @@ def error_rate(trained, values):
             "ber_voltage": q_ber(q_voltage), "ber_time": q_ber(q_time)}
 
 
+def q_ber_array(q):
+    """q_ber of every element of an array."""
+    return 0.5 * np.vectorize(math.erfc, otypes=[float])(np.asarray(q, dtype=float) / math.sqrt(2))
+
+
+def eye_edges(time, level, sent, start, ui, first, count, offsets):
+    """Lowest read of a sent one and highest read of a sent zero at each offset after launch.
+
+    Bit n is read at start + n*ui + offset for the count bits from first on, as in the eye measure.
+    """
+    time = np.asarray(time, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if time.shape != level.shape or time.size < 2:
+        raise ValueError("time and level must be equal arrays of two or more points")
+    if first + count > len(sent):
+        raise ValueError(f"only {len(sent)} bits were sent, {first + count} are needed")
+    bits = np.array(sent[first:first + count])
+    if bits.min() == bits.max():
+        raise ValueError("the compared bits are all equal")
+    offsets = np.asarray(offsets, dtype=float)
+    launch = start + np.arange(first, first + count) * ui
+    if launch[0] + offsets.min() < time[0] or launch[-1] + offsets.max() > time[-1]:
+        raise ValueError("the waveform does not cover every compared bit at every offset")
+    reads = np.interp(launch[None, :] + offsets[:, None], time, level)
+    return reads[:, bits == 1].min(axis=1), reads[:, bits == 0].max(axis=1)
+
+
+def error_rate_plane(offsets, ones, zeros, instants, thresholds, ui, skew=0.0,
+                     noise_v=NOISE_MV_RMS * 1e-3, jitter_s=JITTER_PS_RMS * 1e-12):
+    """Error rate at every sampling instant (columns) and threshold (rows), from the eye's edges.
+
+    ones and zeros are the eye's inner edges at each offset after launch (uniform steps), referred to
+    where noise_v acts. Half the bits are ones, each failing by the noise's tail beyond its edge, and
+    the instant moves by Gaussian jitter. The checker synchronises to whichever bit the sampler reads,
+    so an instant takes the lowest rate over whole-UI shifts. Samples alternate between clk at the
+    instant and clkb skew later, so the two rates are averaged.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    ones = np.asarray(ones, dtype=float)
+    zeros = np.asarray(zeros, dtype=float)
+    thresholds = np.asarray(thresholds, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if not (offsets.ndim == 1 and offsets.shape == ones.shape == zeros.shape and offsets.size >= 2):
+        raise ValueError("offsets, ones and zeros must be equal 1-D arrays of two or more points")
+    if thresholds.ndim != 1 or instants.ndim != 1 or thresholds.size == 0 or instants.size == 0:
+        raise ValueError("thresholds and instants must be non-empty 1-D arrays")
+    if not (noise_v > 0 and jitter_s > 0 and ui > 0):
+        raise ValueError("noise, jitter and UI must be positive")
+    step = offsets[1] - offsets[0]
+    if not step > 0 or np.abs(np.diff(offsets) - step).max() > 1e-6 * step:
+        raise ValueError("offsets must rise in equal steps")
+    if step > jitter_s / 10:
+        raise ValueError(f"offset step {step:.3g} s is too coarse for {jitter_s:.3g} s rms jitter")
+
+    # noise at each offset and threshold
+    rate = 0.5 * q_ber_array((ones[:, None] - thresholds[None, :]) / noise_v) \
+        + 0.5 * q_ber_array((thresholds[None, :] - zeros[:, None]) / noise_v)
+
+    # Jitter spreads each offset's rate over a Gaussian out to eight sigma, which leaves the ends out.
+    # Each weight is the Gaussian's integral over its own step, so a wall in the rate between two
+    # offsets gives the exact tail.
+    reach = int(math.ceil(8 * jitter_s / step))
+    if 2 * reach + 1 > offsets.size:
+        raise ValueError("the offsets span less than the jitter's reach")
+    bounds = (np.arange(-reach, reach + 2) - 0.5) * step / jitter_s
+    weights = -np.diff(q_ber_array(bounds))
+    weights /= weights.sum()
+    kept = offsets.size - 2 * reach
+    rate = sum(weight * rate[k:k + kept] for k, weight in enumerate(weights))
+    low, high = offsets[reach], offsets[reach + kept - 1]
+
+    def at(instant):
+        shifts = np.arange(math.ceil((low - instant) / ui), math.floor((high - instant) / ui) + 1)
+        if shifts.size == 0:
+            raise ValueError(f"instant {instant:.4g} s is not within one UI of the offsets {low:.4g} .. {high:.4g} s")
+        best = None
+        for shift in shifts:
+            position = (instant + shift * ui - low) / step
+            index = min(int(position), kept - 2)
+            share = position - index
+            value = rate[index] * (1 - share) + rate[index + 1] * share
+            best = value if best is None else np.minimum(best, value)
+        return best
+
+    return np.array([(at(instant) + at(instant + skew)) / 2 for instant in instants]).T
+
+
+def corner_label(path):
+    """Corner name of a parameter file, from its name (params_ss.txt is ss)."""
+    stem = Path(path).stem
+    return stem[len("params_"):] if stem.startswith("params_") else stem
+
+
+def corner_figures(values, trained=None):
+    """Budget figures of one corner's parameters, and the model's own where a training result is given."""
+    volts = voltage(values)
+    times = timing(values)
+    _, total = energy()
+    figures = {
+        "vdd_v": values["vdd_v"],
+        "temp_c": values["temp_c"],
+        "energy_pj": total[2],
+        "swing_mv": volts["swing_v"] * 1e3,
+        "pad_eye_mv": volts["eye_v"] * 1e3,
+        "tap1_eye_budget_mv": volts["eye_v"] * input_gain(values) * 1e3,
+        "open_ui": times["open_ui"],
+        "sampling_error_ui": times["sampling_error_ui"],
+    }
+    if trained is not None:
+        rates = error_rate(trained, values)
+        figures.update(
+            model_eye_height_mv=trained["eye_height_mv"],
+            model_eye_height_tap1_mv=trained["eye_height_tap1_mv"],
+            model_eye_width_ui=trained["eye_width_ui"],
+            q_voltage=rates["q_voltage"],
+            q_time=rates["q_time"],
+            ber_voltage=rates["ber_voltage"],
+            ber_time=rates["ber_time"],
+        )
+    return figures
+
+
+# rows of the corner table: (figure, key, source, format); source "transistor" reads TRANSISTOR_LANE
+CORNER_ROWS = [
+    ("supply, temperature", None, "parameter set", None),
+    ("energy (pJ/bit)", "energy_pj", "budget, tt allocation", "{:.2f}"),
+    ("energy (pJ/bit)", "energy_pj", "transistor", "{:.2f}"),
+    ("pad swing (mV)", "swing_mv", "budget", "{:.1f}"),
+    ("worst-case eye at the pad (mV)", "pad_eye_mv", "budget", "{:.1f}"),
+    ("eye height at tap 1 (mV)", "tap1_eye_budget_mv", "budget", "{:.1f}"),
+    ("eye height at tap 1 (mV)", "model_eye_height_tap1_mv", "model", "{:.1f}"),
+    ("eye height at tap 1 (mV)", "eye_height_tap1_mv", "transistor", "{:.1f}"),
+    ("eye height at the sampler input (mV)", "model_eye_height_mv", "model", "{:.1f}"),
+    ("eye height at the sampler input (mV)", "eye_height_mv", "transistor", "{:.1f}"),
+    ("eye width (UI)", "open_ui", "budget", "{:.3f}"),
+    ("eye width (UI)", "model_eye_width_ui", "model", "{:.3f}"),
+    ("eye width (UI)", "eye_width_ui", "transistor", "{:.3f}"),
+    ("sampling error (UI, budget 0.15)", "sampling_error_ui", "budget", "{:.3f}"),
+    ("error rate, voltage", "voltage", "model eye", "rate"),
+    ("error rate, time", "time", "model eye", "rate"),
+    ("bit errors", None, "transistor", None),
+]
+
+
+def corner_rows(columns):
+    """Rows (figure, source, cell a corner) of the side-by-side table; columns are (label, figures) pairs."""
+    if not columns:
+        raise ValueError("no corner to table")
+    rows = []
+    for name, key, source, form in CORNER_ROWS:
+        cells = []
+        for label, figures in columns:
+            lane = TRANSISTOR_LANE.get(label)
+            if name == "supply, temperature":
+                cells.append(f"{figures['vdd_v']:.3f} V, {figures['temp_c']:.0f} C")
+            elif name == "bit errors":
+                cells.append(f"{lane['bit_errors']} in {TRANSISTOR_BITS}" if lane else "")
+            elif source == "transistor":
+                cells.append(form.format(lane[key]) if lane else "")
+            elif form == "rate":
+                have = f"ber_{key}" in figures
+                cells.append(f"{rate_text(figures[f'ber_{key}'])} (Q = {figures[f'q_{key}']:.1f})" if have else "")
+            elif key not in figures:
+                cells.append("")
+            else:
+                cells.append(form.format(figures[key]))
+        rows.append((name, source, cells))
+    return rows
+
+
+def rst_table(header, rows):
+    """A reStructuredText simple table."""
+    table = [header] + [list(row) for row in rows]
+    widths = [max(len(str(row[k])) for row in table) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(f"{cell:<{width}}" for cell, width in zip(header, widths)).rstrip(), rule]
+    for row in table[1:]:
+        lines.append("  ".join(f"{cell if cell else '..':<{width}}" for cell, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def corners(folder, paths):
+    """Train the model on each parameter set and print the side-by-side table; return the columns."""
+    from isspeak import model
+
+    folder = Path(folder)
+    labels = [corner_label(path) for path in paths]
+    if len(set(labels)) != len(labels):
+        raise ValueError(f"corner labels repeat: {labels}")
+    print(f"budget: building the model into {folder / 'model_build'}")
+    executable = model.build(folder / "model_build")
+    columns = []
+    for label, path in zip(labels, paths):
+        values = parameters.read(path)
+        print(f"budget: training on {path}")
+        trained = model.train(executable, path, folder / label)
+        (folder / label / "trained.json").write_text(json.dumps(
+            {key: value for key, value in trained.items() if key != "figures"}, indent=1, default=str))
+        columns.append((label, corner_figures(values, trained)))
+    print(f"\nBudget beside the transistor figures ({NOISE_MV_RMS} mV rms at the pad and "
+          f"{JITTER_PS_RMS} ps rms assumed for the error rate)\n")
+    rows = [(name, source, *cells) for name, source, cells in corner_rows(columns)]
+    print(rst_table(["Figure", "Source"] + labels, rows))
+    return columns
+
+
 def rate_text(rate):
     return "below 1e-30" if rate < 1e-30 else f"{rate:.2e}"
 
@@ -147,8 +367,12 @@ def table(title, rows):
 
 
 def main(argv):
-    if len(argv) not in (1, 2):
-        print("usage: python3 model/budget.py PARAMS [TRAINED_JSON]", file=sys.stderr)
+    if len(argv) >= 3 and argv[0] == "--corners":
+        corners(argv[1], argv[2:])
+        return 0
+    if len(argv) not in (1, 2) or argv[0].startswith("--"):
+        print("usage: python3 model/budget.py PARAMS [TRAINED_JSON]\n"
+              "       python3 model/budget.py --corners FOLDER PARAMS...", file=sys.stderr)
         return 2
     values = parameters.read(argv[0])
     print(f"budget: parameters from {argv[0]}")
