@@ -1,5 +1,6 @@
 """Block bench measure tests."""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -686,3 +687,498 @@ def test_idle_line_missing_net_fails(tmp_path):
     circuit = renamed(idle_circuit(-0.1), "Vcorr_n corr_n", "Vcorr_n corr_m")
     with pytest.raises(RuntimeError):
         simulate(tmp_path, "idle_line", circuit, control("idle_line"), IDLE_LINE)
+
+
+# driver
+
+DRIVER = ["swing_mv", "fall_ps", "rise_ps", "driver_power_uw", "termination_power_uw", "trace_delay_ps",
+          "launch_delay_ps"]
+
+
+def tran_control(bench):
+    """Return the bench's .tran card and its .control to .endc lines, verbatim."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    found = re.findall(r"^\.tran\b[^\n]*$", text, re.M)
+    assert len(found) == 1, f"{bench}: {len(found)} .tran cards"
+    return f"{found[0]}\n{control(bench)}"
+
+
+def source_points(bench, source):
+    """PWL points of one of the bench's sources, in seconds and volts."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    found = re.search(rf"^{source} \S+ \S+ PWL\((.*?)\)", text, re.M | re.S)
+    assert found, f"{bench}: no PWL source {source}"
+    numbers = found.group(1).replace("+", " ").replace("{vdd}", str(VDD)).split()
+    values = [float(number[:-1]) * PS if number.endswith("p") else float(number) for number in numbers]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def crossings(points):
+    """(centre time, rising) of every change of a two-level PWL."""
+    return [((start + end) / 2, high > low)
+            for (start, low), (end, high) in zip(points, points[1:]) if high != low]
+
+
+def follower(points, low, high, delay, rise, fall, inverted=False):
+    """PWL points that switch between low and high at the crossings of points plus delay, with full edges rise and
+    fall."""
+    first = (points[0][1] > VDD / 2) != inverted
+    output = [(0.0, high if first else low)]
+    for centre, rising in crossings(points):
+        rising = rising != inverted
+        edge = rise if rising else fall
+        start, end = (low, high) if rising else (high, low)
+        output += [(centre + delay - edge / 2, start), (centre + delay + edge / 2, end)]
+    return output
+
+
+def low_share(points, start, stop):
+    """Time share of a 0 to VDD PWL spent low between start and stop."""
+    times = np.linspace(start, stop, 100001)
+    level = np.interp(times, *zip(*points))
+    return float(np.mean(1 - level / VDD))
+
+
+DRIVER_DATA = source_points("driver", "Vdata")
+
+
+def driver_circuit(launch_ps=48.0, trace_ps=92.0, fall_ps=20.0, rise_ps=30.0, inverted=False,
+                   driver_ma=2.0, termination_ma=4.0):
+    """Bench data, a pad that follows it launch_ps later between 0.5 and 0.7 V, a far end trace_ps after the pad,
+    a replica pad between 0.45 and 0.7 V with its own edges, and supply currents that follow the low share of the
+    pad and the far end."""
+    pad = follower(DRIVER_DATA, 0.5, 0.7, launch_ps * PS, 15 * PS, 15 * PS, inverted)
+    far = follower(DRIVER_DATA, 0.5, 0.7, (launch_ps + trace_ps) * PS, 15 * PS, 15 * PS, inverted)
+    replica = follower(DRIVER_DATA, 0.45, 0.7, launch_ps * PS, rise_ps * PS, fall_ps * PS, inverted)
+    return "\n".join([
+        f"Vdata data 0 pwl({table(DRIVER_DATA)})",
+        f"Vpad pad 0 pwl({table(pad)})",
+        f"Vfar far 0 pwl({table(far)})",
+        f"Vedges pad_replica 0 pwl({table(replica)})",
+        "Vtransmit vtransmit 0 {vdd}",
+        f"Bdriver vtransmit 0 I = {driver_ma}m * (0.7 - v(pad)) / 0.2",
+        "Vreceive vreceive 0 {vdd}",
+        f"Btermination vreceive 0 I = {termination_ma}m * (0.7 - v(far)) / 0.2",
+        "Vreplica vreplica 0 {vdd}",
+    ])
+
+
+def test_driver_known_answer(tmp_path):
+    print("pad 48 ps behind the data, far end 92 ps on, replica falls in 20 ps and rises in 30 ps")
+    _, values = simulate(tmp_path, "driver", driver_circuit(), tran_control("driver"), DRIVER)
+    assert values["swing_mv"] == pytest.approx(200, abs=0.01)
+    assert values["fall_ps"] == pytest.approx(16, abs=0.01)
+    assert values["rise_ps"] == pytest.approx(24, abs=0.01)
+    assert values["launch_delay_ps"] == pytest.approx(48, abs=0.01)
+    assert values["trace_delay_ps"] == pytest.approx(92, abs=0.01)
+    # The window opens at the start of the run's first edge, so it holds 492.5 ps of low level in 1000 ps.
+    assert low_share(DRIVER_DATA, 2000 * PS, 3000 * PS) == pytest.approx(0.4925, abs=1e-4)
+    assert values["driver_power_uw"] == pytest.approx(0.7 * 2000 * 0.4925, rel=1e-3)
+    assert values["termination_power_uw"] == pytest.approx(0.7 * 4000 * 0.4925, rel=1e-3)
+
+
+@pytest.mark.parametrize("launch, trace", [(20.0, 150.0), (150.0, 20.0)])
+def test_driver_power_windows_follow_both_delays(tmp_path, launch, trace):
+    print(f"pad {launch} ps behind the data, far end {trace} ps on")
+    _, values = simulate(tmp_path, "driver", driver_circuit(launch, trace), tran_control("driver"), DRIVER)
+    assert values["launch_delay_ps"] == pytest.approx(launch, abs=0.01)
+    assert values["trace_delay_ps"] == pytest.approx(trace, abs=0.01)
+    # a receive window left at the launch delay alone would see a low share of 0.44 or 0.47
+    assert values["driver_power_uw"] == pytest.approx(0.7 * 2000 * 0.4925, rel=1e-3)
+    assert values["termination_power_uw"] == pytest.approx(0.7 * 4000 * 0.4925, rel=1e-3)
+
+
+@pytest.mark.parametrize("fall, rise", [(20.0, 30.0), (30.0, 20.0)])
+def test_driver_edges_in_both_orders(tmp_path, fall, rise):
+    print(f"replica falls in {fall} ps and rises in {rise} ps")
+    _, values = simulate(tmp_path, "driver", driver_circuit(fall_ps=fall, rise_ps=rise), tran_control("driver"),
+                         DRIVER)
+    assert values["fall_ps"] == pytest.approx(0.8 * fall, abs=0.01)
+    assert values["rise_ps"] == pytest.approx(0.8 * rise, abs=0.01)
+
+
+def test_driver_inverted_pad_reads_negative_swing(tmp_path):
+    print("pad and far end inverted")
+    _, values = simulate(tmp_path, "driver", driver_circuit(inverted=True), tran_control("driver"), DRIVER)
+    assert values["swing_mv"] == pytest.approx(-200, abs=0.01)
+    # the pad's first fall follows the data's first rise, 750 ps after its first fall
+    assert values["launch_delay_ps"] == pytest.approx(798, abs=0.01)
+
+
+def test_driver_stuck_replica_fails(tmp_path):
+    print("replica that never rises after its first fall")
+    circuit = driver_circuit()
+    replica = re.search(r"^Vedges pad_replica 0 .*$", circuit, re.M).group(0)
+    circuit = renamed(circuit, replica, "Vedges pad_replica 0 pwl(0 0.7 550p 0.7 570p 0.45)")
+    with pytest.raises(RuntimeError, match="measure"):
+        simulate(tmp_path, "driver", circuit, tran_control("driver"), DRIVER)
+
+
+@pytest.mark.parametrize("node", ["data", "pad", "far", "pad_replica"])
+def test_driver_missing_node_fails(tmp_path, node):
+    print(f"no {node}")
+    circuit = re.sub(rf"\b{node}\b", f"{node}_other", driver_circuit())
+    with pytest.raises(RuntimeError, match="no such vector"):
+        simulate(tmp_path, "driver", circuit, tran_control("driver"), DRIVER)
+
+
+@pytest.mark.parametrize("source", ["Vtransmit", "Vreceive"])
+def test_driver_missing_supply_fails(tmp_path, source):
+    print(f"no {source}")
+    circuit = renamed(driver_circuit(), f"{source} ", f"{source}_other ")
+    with pytest.raises(RuntimeError, match="no such vector"):
+        simulate(tmp_path, "driver", circuit, tran_control("driver"), DRIVER)
+
+
+# ladder
+
+LADDER = ["vref_code0_mv", "vref_code7_mv", "vref_code8_mv", "vref_code15_mv", "worst_step_error_mv",
+          "worst_level_error_mv", "kickback_ripple_mv", "settle_ns", "ladder_power_uw"]
+LADDER_CODE = "(v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3)) / v(vdd)"
+IDEAL_LADDER = [4 * code - 30.0 for code in range(16)]
+
+
+def ladder_circuit(offsets_mv, tau_ns=0.25, ripple=((0.5, 0.0), (1.0, 1.5), (2.0, -0.5), (3.2, 0.0)),
+                   load_ohm=7000):
+    """vref = 6/7 vdd + offsets_mv[code] behind an RC of tau_ns, plus a ripple in mV from a PWL in ns, and code 8
+    stepping to 7 at 3.5 ns."""
+    levels = ", ".join(f"{code}, {offset / 1000:.6g}" for code, offset in enumerate(offsets_mv))
+    ripple = [(0.0, 0.0)] + list(ripple)
+    return "\n".join([
+        "Vsupply vdd 0 {vdd}",
+        f"Rload vdd 0 {load_ohm}",
+        "Vcode3 code3 0 DC 0 PWL(0 {vdd} 3.5n {vdd} 3.501n 0)",
+        "Vcode2 code2 0 DC 0 PWL(0 0 3.5n 0 3.501n {vdd})",
+        "Vcode1 code1 0 DC 0 PWL(0 0 3.5n 0 3.501n {vdd})",
+        "Vcode0 code0 0 DC 0 PWL(0 0 3.5n 0 3.501n {vdd})",
+        f"Blevel level 0 V = v(vdd) * 6 / 7 + pwl({LADDER_CODE}, {levels})",
+        "Rsettle level settled 1k",
+        f"Csettle settled 0 {tau_ns}p",
+        f"Vripple vref settled pwl({', '.join(f'{time}n, {value}m' for time, value in ripple)})",
+    ])
+
+
+def test_ladder_known_answer(tmp_path):
+    print("ideal steps with code 7 1 mV high and code 12 0.75 mV low, 2 mV of ripple and a 0.25 ns settle")
+    offsets = list(IDEAL_LADDER)
+    offsets[7] += 1.0
+    offsets[12] -= 0.75
+    _, values = simulate(tmp_path, "ladder", ladder_circuit(offsets), tran_control("ladder"), LADDER)
+    assert values["vref_code0_mv"] == pytest.approx(-30, abs=1e-3)
+    assert values["vref_code7_mv"] == pytest.approx(-1, abs=1e-3)
+    assert values["vref_code8_mv"] == pytest.approx(2, abs=1e-3)
+    assert values["vref_code15_mv"] == pytest.approx(30, abs=1e-3)
+    assert values["worst_step_error_mv"] == pytest.approx(1, abs=1e-3)
+    assert values["worst_level_error_mv"] == pytest.approx(1, abs=1e-3)
+    assert values["kickback_ripple_mv"] == pytest.approx(2, abs=1e-3)
+    # 3 mV from code 8 to 7 comes within 0.5 mV after tau * ln(6)
+    assert values["settle_ns"] == pytest.approx(0.25 * math.log(6), abs=0.003)
+    assert values["ladder_power_uw"] == pytest.approx(70, rel=1e-3)
+
+
+def test_ladder_gain_error(tmp_path):
+    print("4.2 mV steps from -31 mV")
+    offsets = [4.2 * code - 31 for code in range(16)]
+    _, values = simulate(tmp_path, "ladder", ladder_circuit(offsets), tran_control("ladder"), LADDER)
+    assert values["vref_code15_mv"] == pytest.approx(32, abs=1e-3)
+    assert values["worst_step_error_mv"] == pytest.approx(0.2, abs=1e-3)
+    assert values["worst_level_error_mv"] == pytest.approx(2, abs=1e-3)
+
+
+@pytest.mark.parametrize("wide, narrow", [(3, 12), (12, 3)])
+def test_ladder_worst_errors_in_both_orders(tmp_path, wide, narrow):
+    print(f"a 5.5 mV step into code {wide} and a 1.5 mV step into code {narrow}")
+    steps = [4.0] * 16
+    steps[wide], steps[narrow] = 5.5, 1.5
+    offsets = list(np.cumsum([-30.0] + steps[1:]))
+    _, values = simulate(tmp_path, "ladder", ladder_circuit(offsets), tran_control("ladder"), LADDER)
+    assert values["worst_step_error_mv"] == pytest.approx(2.5, abs=1e-3)
+    # the levels run 1.5 mV high between the two steps when the wide one comes first, 2.5 mV low otherwise
+    assert values["worst_level_error_mv"] == pytest.approx(1.5 if wide < narrow else 2.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("ripple", [((0.5, 0.0), (1.0, -1.2), (2.0, 0.6), (3.2, 0.0)),
+                                    ((0.5, 0.0), (1.0, 0.6), (2.0, -1.2), (3.2, 0.0))])
+def test_ladder_ripple_in_both_orders(tmp_path, ripple):
+    print("a 0.6 mV bump and a 1.2 mV dip inside the window, a 5 mV dip before it and a 5 mV bump after it")
+    spikes = ((0.2, 0.0), (0.3, -5.0), (0.4, 0.0)) + ripple + ((3.3, 0.0), (3.35, 5.0), (3.4, 0.0))
+    _, values = simulate(tmp_path, "ladder", ladder_circuit(IDEAL_LADDER, ripple=spikes), tran_control("ladder"),
+                         LADDER)
+    assert values["kickback_ripple_mv"] == pytest.approx(1.8, abs=1e-3)
+
+
+@pytest.mark.parametrize("tau", [0.1, 0.4])
+def test_ladder_settle_scales_with_tau(tmp_path, tau):
+    print(f"ideal ladder behind a {tau} ns RC")
+    _, values = simulate(tmp_path, "ladder", ladder_circuit(IDEAL_LADDER, tau_ns=tau), tran_control("ladder"),
+                         LADDER)
+    # 4 mV from code 8 to 7 comes within 0.5 mV after tau * ln(8)
+    assert values["settle_ns"] == pytest.approx(tau * math.log(8), abs=0.003)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the settle time is the last fall through 0.5 mV above the code-7 level, so an undershoot "
+                          "that recovers from below is not timed")
+def test_ladder_settle_after_undershoot(tmp_path):
+    print("vref falls to code 7 in 0.05 ns, then sags to 2 mV below it and comes back by 5 ns")
+    ripple = ((3.2, 0.0), (3.6, 0.0), (4.0, -2.0), (4.5, -2.0), (5.0, 0.0))
+    _, values = simulate(tmp_path, "ladder", ladder_circuit(IDEAL_LADDER, tau_ns=0.025, ripple=ripple),
+                         tran_control("ladder"), LADDER)
+    # vref stays more than 0.5 mV below code 7 until 4.875 ns
+    assert values["settle_ns"] == pytest.approx(1.375, abs=0.003)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="each offset goes to compose as text 100 mV up, and compose reads two neighbouring negative "
+                          "texts as one difference, so a ladder more than 100 mV low shifts its codes by one without "
+                          "an error")
+def test_ladder_far_low_reads_every_code(tmp_path):
+    print("every code 75 mV low")
+    offsets = [offset - 75 for offset in IDEAL_LADDER]
+    _, values = simulate(tmp_path, "ladder", ladder_circuit(offsets), tran_control("ladder"), LADDER)
+    assert values["vref_code0_mv"] == pytest.approx(-105, abs=1e-3)
+    assert values["vref_code7_mv"] == pytest.approx(-77, abs=1e-3)
+    assert values["worst_step_error_mv"] == pytest.approx(0, abs=1e-3)
+
+
+def test_ladder_rising_step_fails(tmp_path):
+    print("codes in falling order, so vref rises from code 8 to 7")
+    with pytest.raises(RuntimeError, match="measure"):
+        simulate(tmp_path, "ladder", ladder_circuit(IDEAL_LADDER[::-1]), tran_control("ladder"), LADDER)
+
+
+@pytest.mark.parametrize("old, new", [("Vcode2 ", "Vbit2 "), ("Vripple vref", "Vripple vref_out"),
+                                      ("Vsupply ", "Vpower ")])
+def test_ladder_missing_input_fails(tmp_path, old, new):
+    print(f"{old.strip()} renamed {new.strip()}")
+    circuit = renamed(ladder_circuit(IDEAL_LADDER), old, new)
+    with pytest.raises(RuntimeError, match="no such"):
+        simulate(tmp_path, "ladder", circuit, tran_control("ladder"), LADDER)
+
+
+# amplifier
+
+AMPLIFIER = ["pad_minus_vref_mv", "tap1_common_mode_v", "tap4_common_mode_v", "tap4_dc_output_mv", "power_mw",
+             "quarter_power_mw", "tap1_gain", "tap2_gain", "tap3_gain", "tap4_gain", "quarter_tap4_gain",
+             "correction_range_mv", "bandwidth_ghz", "stage1_bw_ghz", "stage2_bw_ghz", "stage3_bw_ghz",
+             "stage4_bw_ghz", "quarter_bandwidth_ghz"]
+
+
+def pole(name, drive, frequency_ghz):
+    """B source of drive into a 1 kohm, C low-pass with its pole at frequency_ghz; output on node name."""
+    capacitance = 1 / (2 * math.pi * 1e3 * frequency_ghz * 1e9)
+    return [f"B{name}_in {name}_in 0 V = {drive}", f"Rpole_{name} {name}_in {name} 1k",
+            f"Cpole_{name} {name} 0 {capacitance:.6g}"]
+
+
+def differential(positive, negative, node, common_mode):
+    return [f"B{positive} {positive} 0 V = {common_mode} + 0.5 * v({node})",
+            f"B{negative} {negative} 0 V = {common_mode} - 0.5 * v({node})"]
+
+
+def amplifier_circuit(gains=(2.0, 1.5, 1.5, 1.2), poles_ghz=(20.0, 30.0, 40.0, 25.0), correction_gain=0.5,
+                      input_mv=-4.0, quarter_gain=5.0, quarter_ghz=15.0):
+    """Single-pole stages on v(in) - v(vref), tap 1 also moved by correction_gain times the correction pair, common
+    modes falling by 10 mV a tap from 0.45 V, and a one-pole quarter chain; 1 mA from vdd_chain and 0.25 mA from
+    vdd_quarter."""
+    lines = [
+        "Vchain vdd_chain 0 {vdd}",
+        "Rchain vdd_chain 0 700",
+        "Vquarter vdd_quarter 0 {vdd}",
+        "Rquarter vdd_quarter 0 2800",
+        "Vreference vref 0 0.5",
+        f"Vsource in 0 DC {0.5 + input_mv / 1000:.6g} ac 1",
+        "Vcorr_p corr_p 0 0.45",
+        "Vcorr_n corr_n 0 0.45",
+    ]
+    drive = f"{gains[0]} * (v(in) - v(vref)) + {correction_gain} * (v(corr_p) - v(corr_n))"
+    for tap, (gain, frequency) in enumerate(zip(gains, poles_ghz), 1):
+        lines += pole(f"d{tap}", drive, frequency)
+        lines += differential(f"s{tap}_p", f"s{tap}_n", f"d{tap}", 0.46 - 0.01 * tap)
+        drive = f"{gains[tap] if tap < 4 else 0} * v(d{tap})"
+    lines += pole("quarter", f"{quarter_gain} * (v(in) - v(vref))", quarter_ghz)
+    lines += differential("q4_p", "q4_n", "quarter", 0.4)
+    return "\n".join(lines)
+
+
+def chain_bandwidth_ghz(poles_ghz):
+    """-3 dB frequency of cascaded real poles."""
+    polynomial = np.array([1.0])
+    for frequency in poles_ghz:
+        polynomial = np.polymul(polynomial, [1 / frequency ** 2, 1])
+    polynomial[-1] -= 2
+    squares = [root.real for root in np.roots(polynomial) if abs(root.imag) < 1e-9 and root.real > 0]
+    return math.sqrt(min(squares))
+
+
+def test_amplifier_known_answer(tmp_path):
+    print("gains 2, 1.5, 1.5, 1.2 with poles at 20, 30, 40, 25 GHz, pad 4 mV below vref, quarter chain 5 at 15 GHz")
+    _, values = simulate(tmp_path, "amplifier", amplifier_circuit(), control("amplifier"), AMPLIFIER)
+    assert values["pad_minus_vref_mv"] == pytest.approx(-4, abs=1e-3)
+    assert values["tap1_common_mode_v"] == pytest.approx(0.45, abs=1e-6)
+    assert values["tap4_common_mode_v"] == pytest.approx(0.42, abs=1e-6)
+    assert values["tap4_dc_output_mv"] == pytest.approx(-21.6, abs=1e-3)
+    assert values["power_mw"] == pytest.approx(0.7, rel=1e-4)
+    assert values["quarter_power_mw"] == pytest.approx(0.175, rel=1e-4)
+    assert [values[f"tap{tap}_gain"] for tap in range(1, 5)] == pytest.approx([2, 3, 4.5, 5.4], rel=1e-4)
+    assert values["quarter_tap4_gain"] == pytest.approx(5, rel=1e-4)
+    # 0.5 V/V of 160 mV moves tap 1 by 80 mV, which is 40 mV at the input
+    assert values["correction_range_mv"] == pytest.approx(40, rel=1e-4)
+    assert [values[f"stage{stage}_bw_ghz"] for stage in range(1, 5)] == pytest.approx([20, 30, 40, 25], rel=0.003)
+    assert values["bandwidth_ghz"] == pytest.approx(chain_bandwidth_ghz([20, 30, 40, 25]), rel=0.003)
+    assert values["bandwidth_ghz"] == pytest.approx(11.49, abs=0.01)
+    assert values["quarter_bandwidth_ghz"] == pytest.approx(15, rel=0.003)
+
+
+def test_amplifier_signs(tmp_path):
+    print("pad 3 mV above vref and a correction that pulls tap 1 the other way")
+    _, values = simulate(tmp_path, "amplifier", amplifier_circuit(correction_gain=-0.25, input_mv=3.0),
+                         control("amplifier"), AMPLIFIER)
+    assert values["pad_minus_vref_mv"] == pytest.approx(3, abs=1e-3)
+    assert values["tap4_dc_output_mv"] == pytest.approx(16.2, abs=1e-3)
+    assert values["correction_range_mv"] == pytest.approx(-20, rel=1e-4)
+
+
+@pytest.mark.parametrize("poles", [(12.0, 30.0, 40.0, 50.0), (50.0, 40.0, 30.0, 12.0)])
+def test_amplifier_stage_bandwidths_in_both_orders(tmp_path, poles):
+    print(f"poles at {poles} GHz")
+    _, values = simulate(tmp_path, "amplifier", amplifier_circuit(poles_ghz=poles), control("amplifier"), AMPLIFIER)
+    assert [values[f"stage{stage}_bw_ghz"] for stage in range(1, 5)] == pytest.approx(poles, rel=0.003)
+    assert values["bandwidth_ghz"] == pytest.approx(chain_bandwidth_ghz(poles), rel=0.003)
+
+
+def test_amplifier_slow_chain_fails(tmp_path):
+    print("chain bandwidth below 1 GHz")
+    with pytest.raises(RuntimeError, match="chain bandwidth not found"):
+        simulate(tmp_path, "amplifier", amplifier_circuit(poles_ghz=(0.5, 1.0, 1.0, 1.0)), control("amplifier"),
+                 AMPLIFIER)
+
+
+@pytest.mark.parametrize("stage", [1, 2, 3, 4, "quarter"])
+def test_amplifier_no_corner_in_sweep_fails(tmp_path, stage):
+    print(f"stage {stage} with its pole at 1 THz, past the sweep")
+    if stage == "quarter":
+        circuit = amplifier_circuit(quarter_ghz=1000.0)
+    else:
+        poles = [20.0, 30.0, 40.0, 25.0]
+        poles[stage - 1] = 1000.0
+        circuit = amplifier_circuit(poles_ghz=poles)
+    with pytest.raises(RuntimeError, match="measure"):
+        simulate(tmp_path, "amplifier", circuit, control("amplifier"), AMPLIFIER)
+
+
+@pytest.mark.parametrize("node", ["vref", "s3_p", "q4_n"])
+def test_amplifier_missing_node_fails(tmp_path, node):
+    print(f"no {node}")
+    circuit = re.sub(rf"\b{node}\b", f"{node}_other", amplifier_circuit())
+    with pytest.raises(RuntimeError, match="no such|invalid"):
+        simulate(tmp_path, "amplifier", circuit, control("amplifier"), AMPLIFIER)
+
+
+@pytest.mark.parametrize("source", ["Vcorr_p", "Vchain", "Vquarter"])
+def test_amplifier_missing_source_fails(tmp_path, source):
+    print(f"no {source}")
+    circuit = renamed(amplifier_circuit(), f"{source} ", f"{source}_other ")
+    with pytest.raises(RuntimeError, match="no such|invalid"):
+        simulate(tmp_path, "amplifier", circuit, control("amplifier"), AMPLIFIER)
+
+
+# offset_loop
+
+OFFSET_LOOP = ["op_corr_p", "op_corr_n", "op_corr_diff_mv", "corr_start_mv", "corr_end_mv", "peak_diff_start_mv",
+               "peak_diff_end_mv", "corr_drift_mv_per_ns", "loop_tau_ns", "corr_null_mv"]
+PATTERN_NS = 7.9375
+WINDOWS_NS = ((31.88, 39.8175), (39.8175, 47.755))
+
+
+def loop_circuit(null_mv=10.0, tau_ns=40.0, op_null_mv=29.0, detector_gain=0.2, ripple_mv=(2.0, 3.0)):
+    """Correction difference that starts at zero once cleared and reaches null_mv with tau_ns, and a tap-1 peak
+    difference of detector_gain times its distance from null_mv, each with a sine ripple at the pattern period;
+    op_null_mv while clear_on is 0."""
+    decay = f"exp(-time / {tau_ns}n)"
+    ripple = f"sin(2 * pi * (time - 0.13n) / {PATTERN_NS}n)"
+    return "\n".join([
+        ".param clear_on=0",
+        f"Bdiff corr_diff 0 V = (1 - {{clear_on}}) * {op_null_mv} + "
+        f"{{clear_on}} * ({null_mv} * (1 - {decay}) + {ripple_mv[0]} * {ripple})",
+        f"Bpeak peak_diff 0 V = {{clear_on}} * (-{detector_gain} * {null_mv} * {decay} + {ripple_mv[1]} * {ripple})",
+        "Bcorr_p corr_p 0 V = 0.45 + v(corr_diff) / 2000",
+        "Bcorr_n corr_n 0 V = 0.45 - v(corr_diff) / 2000",
+        "Bpk1_p pk1_p 0 V = 0.4 + v(peak_diff) / 2000",
+        "Bpk1_n pk1_n 0 V = 0.4 - v(peak_diff) / 2000",
+    ])
+
+
+def decay_average(tau_ns, window):
+    """Average of exp(-t / tau_ns) over a window in ns."""
+    start, stop = window
+    return tau_ns / (stop - start) * (math.exp(-start / tau_ns) - math.exp(-stop / tau_ns))
+
+
+@pytest.mark.parametrize("null, tau", [(10.0, 40.0), (-6.0, 150.0)])
+def test_offset_loop_known_answer(tmp_path, null, tau):
+    print(f"correction settling to {null} mV with a {tau} ns time constant, 29 mV at the operating point")
+    _, values = simulate(tmp_path, "offset_loop", loop_circuit(null, tau), control("offset_loop"), OFFSET_LOOP)
+    assert values["op_corr_p"] == pytest.approx(0.4645, abs=1e-6)
+    assert values["op_corr_n"] == pytest.approx(0.4355, abs=1e-6)
+    assert values["op_corr_diff_mv"] == pytest.approx(29, abs=1e-3)
+    corr = [null * (1 - decay_average(tau, window)) for window in WINDOWS_NS]
+    peak = [-0.2 * null * decay_average(tau, window) for window in WINDOWS_NS]
+    assert values["corr_start_mv"] == pytest.approx(corr[0], abs=1e-3)
+    assert values["corr_end_mv"] == pytest.approx(corr[1], abs=1e-3)
+    assert values["peak_diff_start_mv"] == pytest.approx(peak[0], abs=1e-3)
+    assert values["peak_diff_end_mv"] == pytest.approx(peak[1], abs=1e-3)
+    assert values["corr_drift_mv_per_ns"] == pytest.approx((corr[1] - corr[0]) / PATTERN_NS, rel=1e-3)
+    # Whole-period averages read tau as T/2 coth(T / 2 tau), within 0.4% of tau here. ngspice ends the first
+    # window at the time point after 39.8175 ns (2.7 ps later here), which lowers the reading by about 0.08%.
+    x = PATTERN_NS / (2 * tau)
+    assert values["loop_tau_ns"] == pytest.approx(PATTERN_NS / 2 / math.tanh(x), rel=2e-3)
+    assert values["loop_tau_ns"] == pytest.approx(tau, rel=0.005)
+    # extrapolating the correction to where the peak difference is zero finds the loop's own null, not the op's
+    assert values["corr_null_mv"] == pytest.approx(null, abs=2e-3)
+
+
+def test_offset_loop_runaway_reads_negative_tau(tmp_path):
+    print("correction running away from a 10 mV null with a 60 ns time constant")
+    _, values = simulate(tmp_path, "offset_loop", loop_circuit(tau_ns=-60.0), control("offset_loop"), OFFSET_LOOP)
+    x = PATTERN_NS / (2 * -60.0)
+    assert values["loop_tau_ns"] == pytest.approx(PATTERN_NS / 2 / math.tanh(x), rel=2e-3)
+    assert values["loop_tau_ns"] == pytest.approx(-60, rel=0.005)
+    assert values["corr_drift_mv_per_ns"] < 0
+    assert values["corr_null_mv"] == pytest.approx(10, abs=2e-3)
+
+
+def dead_loop_circuit(ripple_mv):
+    """Correction held at zero and the peak difference at -2 mV, each with its ripple."""
+    return renamed(loop_circuit(ripple_mv=ripple_mv), "exp(-time / 40.0n)", "1")
+
+
+def test_offset_loop_dead_loop_fails(tmp_path):
+    print("correction held at zero and the peak difference at -2 mV, no ripple")
+    with pytest.raises(RuntimeError, match="divide"):
+        simulate(tmp_path, "offset_loop", dead_loop_circuit((0.0, 0.0)), control("offset_loop"), OFFSET_LOOP)
+
+
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                   reason="tau and the null are divided by the change of the peak difference between the windows, "
+                          "which is left unchecked, so a dead loop with ripple prints a finite tau and null (about "
+                          "-1.8 ms and 1.3 mV here)")
+def test_offset_loop_dead_loop_with_ripple_fails(tmp_path):
+    print("correction held at zero and the peak difference at -2 mV, 2 and 3 mV of ripple")
+    with pytest.raises((RuntimeError, ValueError)):
+        simulate(tmp_path, "offset_loop", dead_loop_circuit((2.0, 3.0)), control("offset_loop"), OFFSET_LOOP)
+
+
+@pytest.mark.parametrize("node", ["corr_n", "pk1_n"])
+def test_offset_loop_missing_node_fails(tmp_path, node):
+    print(f"no {node}")
+    circuit = re.sub(rf"\b{node}\b", f"{node}_other", loop_circuit())
+    with pytest.raises(RuntimeError, match="invalid"):
+        simulate(tmp_path, "offset_loop", circuit, control("offset_loop"), OFFSET_LOOP)
+
+
+def test_offset_loop_missing_clear_parameter_fails(tmp_path):
+    print("no clear_on parameter")
+    circuit = loop_circuit().replace("clear_on", "clear_other")
+    with pytest.raises(RuntimeError, match="clear_on"):
+        simulate(tmp_path, "offset_loop", circuit, control("offset_loop"), OFFSET_LOOP)
