@@ -5,16 +5,17 @@ JOBS ?= 8
 CONFIG := signoff/isspeak.toml
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup tools netlists unit lane model logic signoff pending test plots budget budget-corners crossed clean
+.PHONY: all setup tools netlists unit lane model logic flow signoff pending test plots budget budget-corners crossed clean
 
 all: netlists
 
 # check the tools this machine must have
 tools:
-	@for tool in ngspice verilator iverilog signoff $(PYTHON); do \
+	@for tool in ngspice verilator iverilog yosys openroad signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -n "$$PDK_ROOT" -a -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "missing ASAP7 models under PDK_ROOT"; exit 1; }
+	@test -n "$$FLOW_HOME" -a -d "$$FLOW_HOME/platforms/asap7" || { echo "missing the stock flow's asap7 platform under FLOW_HOME"; exit 1; }
 
 # install the Python packages the scripts import
 setup: tools
@@ -47,6 +48,10 @@ budget: setup
 # the budget at every committed corner beside the transistor lane's figures
 budget-corners: setup
 	$(PYTHON) model/budget.py --corners build/budget tests/cases/params_tt.txt tests/cases/params_ss.txt tests/cases/params_ff.txt
+
+# the logic through the stock flow, with its slack at the slow and fast corners
+flow: setup
+	signoff sim $(CONFIG) flow --corner tt
 
 signoff: setup
 	signoff run $(CONFIG) -j $(JOBS)

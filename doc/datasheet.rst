@@ -454,6 +454,46 @@ Budget
 
 ``model/budget.py`` sets the energy, voltage and timing budgets beside a parameter set, and with a model run's ``trained.json`` as a second argument it estimates the bit error rate from the model's eye. Run it as ``python3 model/budget.py tests/cases/params_ss.txt`` (``make budget``). At ss it gives a worst-case eye of 83.0 mV at the pad from a 185.7 mV swing, 35.7 mV of ISI and 31.4 mV of crosstalk, 0.54 UI left after 28.9 ps of ISI and crosstalk jitter, and a sampling error of 0.060 UI against the 0.15 UI budget. With the ss model run's eye (86.2 mV at the pad, read at tap 1) it gives Q = 43 in voltage and Q = 50 in time, an estimated error rate below 1e-30. That estimate assumes 1 mV rms of input-referred noise and 0.5 ps rms of random jitter, which are assumptions and not measured figures, and ngspice's transient devices are silent. The energy figures in it are the lane bench's supply currents at tt.
 
+Budget beside the transistor figures
+------------------------------------
+
+The table sets the budget and the model beside the transistor lane at each corner. The budget and model columns come from the committed parameter sets in ``tests/cases/`` (each made by the model bench at its corner and committed in d1eadaf) and from the model trained on them by ``make budget-corners``. The transistor figures come from the lane bench of the whole sign-off run of ee274cd (schematic). The budget's energy is the allocation at tt, because the parameter sets carry no power figures. Its eye width subtracts the worst-case sum of ISI and crosstalk at the edge, so it lies well below the measured widths. The error rates assume 1 mV rms of noise at the pad and 0.5 ps rms of random jitter. At ss with every wire load doubled, the transistor lane gave a 364.4 mV, 0.761 UI eye and a 139.6 mV tap-1 eye, and no parameter set exists at doubled loads.
+
+====================================  =====================  ======================  ======================  ======================
+Figure                                Source                 tt                      ss                      ff
+====================================  =====================  ======================  ======================  ======================
+supply, temperature                   parameter set          0.700 V, 25 °C          0.665 V, 105 °C         0.735 V, −20 °C
+energy (pJ/bit)                       budget, tt allocation  0.53                    0.53                    0.53
+energy (pJ/bit)                       transistor             0.53                    0.39                    0.72
+pad swing (mV)                        budget                 197.7                   185.7                   204.9
+worst-case eye at the pad (mV)        budget                 104.7                   83.0                    115.0
+eye height at tap 1 (mV)              budget                 217.2                   140.6                   272.3
+eye height at tap 1 (mV)              model                  220.4                   146.0                   279.6
+eye height at tap 1 (mV)              transistor             219.7                   142.7                   284.0
+eye height at the sampler input (mV)  model                  572.8                   411.8                   653.0
+eye height at the sampler input (mV)  transistor             613.7                   389.1                   691.0
+eye width (UI)                        budget                 0.562                   0.538                   0.572
+eye width (UI)                        model                  0.825                   0.793                   0.831
+eye width (UI)                        transistor             0.830                   0.776                   0.854
+sampling error (UI, budget 0.15)      budget                 0.049                   0.060                   0.041
+error rate, voltage                   model eye              below 1e-30 (Q = 53.1)  below 1e-30 (Q = 43.1)  below 1e-30 (Q = 59.0)
+error rate, time                      model eye              below 1e-30 (Q = 51.5)  below 1e-30 (Q = 49.6)  below 1e-30 (Q = 51.9)
+bit errors                            transistor             0 in 127                0 in 127                0 in 127
+====================================  =====================  ======================  ======================  ======================
+
+Margin-scan contours
+--------------------
+
+.. image:: plots/contours_ss.png
+
+The plot shows the training logic's margin scan on the real-number model at ss, at the launch code (2) and bit order (0) that training chose. The filled contours give the line errors counted at each of the 256 points of phase code and offset code over the 8 words (128 bits) that the scan dwells on a point. Black points never locked, so the logic records them as failing. The right axis gives the ladder's step from its centre code, referred to the pad, and the cross marks the trained point (phase code 9, offset code 8).
+
+The lines give the error rate that the budget's Gaussian estimate assigns to each point, from 1e-12 (innermost) to 1e-3. The estimate assumes 1 mV rms of noise at the pad and 0.5 ps rms of jitter on the sampling instant, and neither value is measured. The eye's edges are the lowest one and the highest zero at tap 1 over the lane's 127 compared bits, referred to the pad by the input stage's small-signal gain (1.69 at ss) and moved 21.45 ps later, the delay from tap 1 to the sampler input. A point's rate is the mean of the clk and clkb samplers' rates. Because the checker aligns to whichever bit the sampler reads, each instant takes the lowest rate over whole-UI shifts.
+
+Of the 256 points, 143 carried all 128 bits with no error. No point with errors lies inside the 1e-12 line. Fourteen error-free points lie outside the 1e-3 line, where the estimate is more pessimistic than the scan, because its edges come from the lane's own pattern and not from the logic's PRBS7 against the aggressors' PRBS9. At the trained point the estimate is far below 1e-30.
+
+These are model figures. The model has no noise, so a scan count shows only where the deterministic eye closes, and 127 clean transistor bits say nothing below an error rate of about 1e-2. Every rate here rests on the assumed noise and jitter. ``python3 doc/plots/plot_contours.py`` (``make plots``) made the plot. It builds the model with the logic and runs it on the committed ss parameter set into ``build/contours/ss``, and the scan takes about 3 CPU-seconds.
+
 Known limits
 ------------
 

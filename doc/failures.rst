@@ -265,3 +265,12 @@ At ff, seed 3's duty-preset search in the ``clock_mismatch`` bench ends 1.42 mV 
 Cause: the settled input is the difference of the two clocks' mean levels over one period, and at a 1 ps maximum step it jumps by about 3 mV within 0.2 mV of preset (3.87, 3.57 and 0.57 mV at presets of −83.89, −84.11 and −84.33 mV; 0.91, 0.58 and 0.26 mV with a 0.5 ps step). That is more than the search's 1 mV tolerance, so no preset meets it. At tt the 1 ps and 0.5 ps runs differ by 1.4 mV at seed 3's rest point too.
 
 State: open. A finer step (about twice the CPU) or an average over more periods would resolve the rest point, and either needs new reference figures.
+
+Ripple incrementer at the slow corner of the logic
+--------------------------------------------------
+
+The first run of the logic through the stock flow (scratch run, 40% core utilisation, the platform's adder map) met setup at the slow corner by 1.41 ps after global routing, against a 1000 ps word clock. The worst path ran from ``sequencer.count[0]`` to ``sequencer.count[15]`` through sixteen half-adder cells in series, about 25 ps each at the slow corner with the 5% derate.
+
+Cause: the asap7 platform maps every adder and incrementer to its half-adder and full-adder cells before ABC sees the logic, so a 16-bit counter becomes a ripple chain that ABC cannot restructure. The flow's repair stops at zero slack, so it left the chain just meeting.
+
+Fix: ``flow/config.mk`` leaves the carry chains to ABC (an empty ``ADDER_MAP_FILE``) and asks the repair for 50 ps of setup margin. In a scratch run with that configuration the slow corner's setup slack after routing was 172 ps, and the cell count fell from 6339 to 6073.
