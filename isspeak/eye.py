@@ -3,12 +3,10 @@
 import numpy as np
 
 
-def openings(time, signal, sent, start, ui, first, count, offsets):
-    """Return the vertical opening at each offset after launch.
+def edges(time, signal, sent, start, ui, first, count, offsets):
+    """Return the lowest read of a sent one and the highest read of a sent zero at each offset.
 
-    At offset d the waveform is read at start + n*ui + d for every compared bit n. The opening is
-    the lowest read of a sent one less the highest read of a sent zero, so a ones-high eye opens
-    with a positive value and an inverted one reads negative.
+    At offset d the waveform is read at start + n*ui + d for every compared bit n.
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -21,13 +19,20 @@ def openings(time, signal, sent, start, ui, first, count, offsets):
         raise ValueError("the compared bits are all equal")
     launch = start + np.arange(first, first + count) * ui
     offsets = np.asarray(offsets, dtype=float)
-    if launch[0] + offsets[0] < time[0] or launch[-1] + offsets[-1] > time[-1]:
+    if launch[0] + offsets.min() < time[0] or launch[-1] + offsets.max() > time[-1]:
         raise ValueError("the waveform does not cover every compared bit at every offset")
-    result = np.empty(offsets.size)
-    for k, offset in enumerate(offsets):
-        reads = np.interp(launch + offset, time, signal)
-        result[k] = reads[bits == 1].min() - reads[bits == 0].max()
-    return result
+    reads = np.interp(launch[None, :] + offsets[:, None], time, signal)
+    return reads[:, bits == 1].min(axis=1), reads[:, bits == 0].max(axis=1)
+
+
+def openings(time, signal, sent, start, ui, first, count, offsets):
+    """Return the vertical opening at each offset after launch.
+
+    The opening is the lowest read of a sent one less the highest read of a sent zero, so a
+    ones-high eye opens with a positive value and an inverted one reads negative.
+    """
+    ones, zeros = edges(time, signal, sent, start, ui, first, count, offsets)
+    return ones - zeros
 
 
 def measure(time, signal, sent, start, ui, first, count, latency_bits, steps_per_ui=64):

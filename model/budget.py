@@ -153,28 +153,6 @@ def q_ber_array(q):
     return 0.5 * np.vectorize(math.erfc, otypes=[float])(np.asarray(q, dtype=float) / math.sqrt(2))
 
 
-def eye_edges(time, level, sent, start, ui, first, count, offsets):
-    """Lowest read of a sent one and highest read of a sent zero at each offset after launch.
-
-    Bit n is read at start + n*ui + offset for the count bits from first on, as in the eye measure.
-    """
-    time = np.asarray(time, dtype=float)
-    level = np.asarray(level, dtype=float)
-    if time.shape != level.shape or time.size < 2:
-        raise ValueError("time and level must be equal arrays of two or more points")
-    if first + count > len(sent):
-        raise ValueError(f"only {len(sent)} bits were sent, {first + count} are needed")
-    bits = np.array(sent[first:first + count])
-    if bits.min() == bits.max():
-        raise ValueError("the compared bits are all equal")
-    offsets = np.asarray(offsets, dtype=float)
-    launch = start + np.arange(first, first + count) * ui
-    if launch[0] + offsets.min() < time[0] or launch[-1] + offsets.max() > time[-1]:
-        raise ValueError("the waveform does not cover every compared bit at every offset")
-    reads = np.interp(launch[None, :] + offsets[:, None], time, level)
-    return reads[:, bits == 1].min(axis=1), reads[:, bits == 0].max(axis=1)
-
-
 def error_rate_plane(offsets, ones, zeros, instants, thresholds, ui, skew=0.0,
                      noise_v=NOISE_MV_RMS * 1e-3, jitter_s=JITTER_PS_RMS * 1e-12):
     """Error rate at every sampling instant (columns) and threshold (rows), from the eye's edges.

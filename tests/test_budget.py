@@ -10,6 +10,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from isspeak import eye  # noqa: E402
+
 spec = importlib.util.spec_from_file_location("budget", ROOT / "model" / "budget.py")
 budget = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(budget)
@@ -165,16 +167,16 @@ def test_eye_edges_read_each_side():
     bits = [0, 1, 1, 0, 1, 0, 0, 1, 1, 0, 1, 0]
     time, level = nrz(bits, 0.12, -0.08)
     level[4 * 16:5 * 16] = 0.05
-    ones, zeros = budget.eye_edges(time, level, bits, 0.0, UI, 1, 9, [0.5 * UI])
+    ones, zeros = eye.edges(time, level, bits, 0.0, UI, 1, 9, [0.5 * UI])
     assert ones[0] == pytest.approx(0.05)
     assert zeros[0] == pytest.approx(-0.08)
     # read a UI late, each bit sees its successor, so the eye shuts
-    ones, zeros = budget.eye_edges(time, level, bits, 0.0, UI, 1, 9, [1.5 * UI])
+    ones, zeros = eye.edges(time, level, bits, 0.0, UI, 1, 9, [1.5 * UI])
     assert ones[0] < zeros[0]
     with pytest.raises(ValueError, match="cover"):
-        budget.eye_edges(time, level, bits, 0.0, UI, 1, 11, [1.5 * UI])
+        eye.edges(time, level, bits, 0.0, UI, 1, 11, [1.5 * UI])
     with pytest.raises(ValueError, match="all equal"):
-        budget.eye_edges(time, level, [1] * 12, 0.0, UI, 1, 9, [0.5 * UI])
+        eye.edges(time, level, [1] * 12, 0.0, UI, 1, 9, [0.5 * UI])
 
 
 def test_corner_rows_put_the_transistor_figures_beside():

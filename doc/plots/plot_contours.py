@@ -62,7 +62,7 @@ def main():
                          deck.LATENCY_BITS)["centre"]
     step = budget.JITTER_PS_RMS * 1e-12 / 10
     offsets = np.arange(centre - 1.2 * ui, centre + 1.2 * ui, step)
-    ones, zeros = budget.eye_edges(time, level, deck.VICTIM, figures["pattern_start_s"], ui, deck.WARMUP,
+    ones, zeros = eye.edges(time, level, deck.VICTIM, figures["pattern_start_s"], ui, deck.WARMUP,
                                    deck.COMPARED, offsets)
 
     # error rate over fractional codes
