@@ -53,121 +53,120 @@ let supply = v(vdd)
 set high = "$&supply"
 
 * find the offset of every code against 6/7 vdd from the operating point
-* Each offset is kept 100 mV up while it is text, because compose reads -30 -26 as one difference.
+* Each offset goes to compose in parentheses, because compose reads -30 -26 as one difference.
 alter vcode0 dc = 0
 alter vcode1 dc = 0
 alter vcode2 dc = 0
 alter vcode3 dc = 0
 op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7) + 100
+let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
 set offset0 = "$&offset"
 alter vcode0 dc = $high
 alter vcode1 dc = 0
 alter vcode2 dc = 0
 alter vcode3 dc = 0
 op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7) + 100
+let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
 set offset1 = "$&offset"
 alter vcode0 dc = 0
 alter vcode1 dc = $high
 alter vcode2 dc = 0
 alter vcode3 dc = 0
 op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7) + 100
+let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
 set offset2 = "$&offset"
 alter vcode0 dc = $high
 alter vcode1 dc = $high
 alter vcode2 dc = 0
 alter vcode3 dc = 0
 op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7) + 100
+let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
 set offset3 = "$&offset"
 alter vcode0 dc = 0
 alter vcode1 dc = 0
 alter vcode2 dc = $high
 alter vcode3 dc = 0
 op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7) + 100
+let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
 set offset4 = "$&offset"
 alter vcode0 dc = $high
 alter vcode1 dc = 0
 alter vcode2 dc = $high
 alter vcode3 dc = 0
 op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7) + 100
+let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
 set offset5 = "$&offset"
 alter vcode0 dc = 0
 alter vcode1 dc = $high
 alter vcode2 dc = $high
 alter vcode3 dc = 0
 op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7) + 100
+let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
 set offset6 = "$&offset"
 alter vcode0 dc = $high
 alter vcode1 dc = $high
 alter vcode2 dc = $high
 alter vcode3 dc = 0
 op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7) + 100
+let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
 set offset7 = "$&offset"
 alter vcode0 dc = 0
 alter vcode1 dc = 0
 alter vcode2 dc = 0
 alter vcode3 dc = $high
 op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7) + 100
+let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
 set offset8 = "$&offset"
 alter vcode0 dc = $high
 alter vcode1 dc = 0
 alter vcode2 dc = 0
 alter vcode3 dc = $high
 op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7) + 100
+let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
 set offset9 = "$&offset"
 alter vcode0 dc = 0
 alter vcode1 dc = $high
 alter vcode2 dc = 0
 alter vcode3 dc = $high
 op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7) + 100
+let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
 set offset10 = "$&offset"
 alter vcode0 dc = $high
 alter vcode1 dc = $high
 alter vcode2 dc = 0
 alter vcode3 dc = $high
 op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7) + 100
+let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
 set offset11 = "$&offset"
 alter vcode0 dc = 0
 alter vcode1 dc = 0
 alter vcode2 dc = $high
 alter vcode3 dc = $high
 op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7) + 100
+let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
 set offset12 = "$&offset"
 alter vcode0 dc = $high
 alter vcode1 dc = 0
 alter vcode2 dc = $high
 alter vcode3 dc = $high
 op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7) + 100
+let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
 set offset13 = "$&offset"
 alter vcode0 dc = 0
 alter vcode1 dc = $high
 alter vcode2 dc = $high
 alter vcode3 dc = $high
 op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7) + 100
+let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
 set offset14 = "$&offset"
 alter vcode0 dc = $high
 alter vcode1 dc = $high
 alter vcode2 dc = $high
 alter vcode3 dc = $high
 op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7) + 100
+let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
 set offset15 = "$&offset"
-compose shifted values $offset0 $offset1 $offset2 $offset3 $offset4 $offset5 $offset6 $offset7 $offset8 $offset9 $offset10 $offset11 $offset12 $offset13 $offset14 $offset15
-let offsets = shifted - 100
+compose offsets values ($offset0) ($offset1) ($offset2) ($offset3) ($offset4) ($offset5) ($offset6) ($offset7) ($offset8) ($offset9) ($offset10) ($offset11) ($offset12) ($offset13) ($offset14) ($offset15)
 let offset = offsets[0]
 echo vref_code0_mv = $&offset
 let offset = offsets[7]
@@ -185,10 +184,6 @@ let ideal = 4 * vector(16) - 30
 let level_error = vecmax(abs(offsets - ideal))
 echo worst_level_error_mv = $&level_error
 
-* keep the level 0.5 mV above code 7 as text, because the transient starts a new plot
-let threshold = $high * 6 / 7 + (offsets[7] + 0.5) / 1000
-set threshold = "$&threshold"
-
 * measure the ripple from the input stage's kickback under data at code 8
 run
 meas tran ripple_low min v(vref) from=0.5n to=3.2n
@@ -196,8 +191,18 @@ meas tran ripple_high max v(vref) from=0.5n to=3.2n
 let ripple = 1000 * (ripple_high - ripple_low)
 echo kickback_ripple_mv = $&ripple
 
-* time one step from code 8 to 7 to within 0.5 mV of the operating point
-meas tran settle_time when v(vref)=$threshold fall=last
+* time one step from code 8 to 7 to its last entry into 0.5 mV of the operating point
+* A step the wrong way never enters the band from above and fails step_time. The run stops when vref ends
+* outside the band, because its last entry would then read early.
+let above = 1000 * (v(vref) - $high * 6 / 7) - ($offset7)
+let distance = abs(above)
+meas tran step_time when above=0.5 fall=1 from=3.5n
+meas tran settle_time when distance=0.5 fall=last
+let final = distance[length(distance) - 1]
+if final > 0.5
+  echo "error: vref ends more than 0.5 mV from code 7"
+  quit 1
+end
 let settle = 1e9 * settle_time - 3.5
 echo settle_ns = $&settle
 

@@ -109,6 +109,15 @@ echo "peak_diff_end_mv = $&peak_end"
 let drift = (corr_end-corr_start)/7.9375
 echo "corr_drift_mv_per_ns = $&drift"
 
+* Stop when the peak difference moves by less than 1% of its start between the windows, because tau and the
+* null are divided by that change. 1% reads as a tau of about 0.8 us, and the loop moves it by 8% at tt, 6% at ss
+* and 13% at ff (ff in a scratch run on KLU).
+let peak_change = peak_start - peak_end
+if abs(peak_change) < 0.01 * abs(peak_start)
+  echo "error: peak difference hardly moves between the windows, too little to divide by"
+  quit 1
+end
+
 * Take tau from the tap-1 peak difference, the integrator's input, which is zero at the loop's null.
 * The .op null is not used here because the detector's DC response differs from its response to data.
 let tau = 7.9375*(peak_start+peak_end)/2/(peak_start-peak_end)

@@ -99,7 +99,7 @@ Findings
      - high
      - The lane presets the data integrator from the model's equilibrium under data and prints the preset's distance from equilibrium. The model takes the input stage's two sides as a measured table.
      - ``lane`` bench: ``preset_distance_data_mv`` (project row ``preset_distance``, at most 2 mV, every corner); rows ``model_agreement_tap1`` and ``residual_offset``.
-     - built; with the integrator's 32-fin stacks the preset's distance is 0.014 mV at tt and 0.098 mV at ss (ff 0.21 mV with the earlier stacks) (whole sign-off run), within the project's 2 mV
+     - built; the preset's distance is 0.015 mV at tt, 0.097 mV at ss and 0.017 mV at ff (whole sign-off run of ee274cd), within the project's 2 mV
    * - R13
      - The clock-to-data skew moves 0.88 UI over corners, more than a 0.75 UI line spans. At delay code 8 the clock samples 0.53 UI late at ss and 0.35 UI early at ff, so no code serves both.
      - high
@@ -123,4 +123,4 @@ Findings
      - medium
      - The lane presets the duty integrator from its settled value as well and prints its drift over the window.
      - ``lane`` bench: ``preset_distance_duty_mv``; row ``sampling_offset`` at every corner; the lane at ss with doubled wires.
-     - built
+     - built; the lane at ss with doubled wires runs at its trained code, and delay code 15 there has not been run again since the preset (listed)

@@ -274,3 +274,12 @@ The first run of the logic through the stock flow (scratch run, 40% core utilisa
 Cause: the asap7 platform maps every adder and incrementer to its half-adder and full-adder cells before ABC sees the logic, so a 16-bit counter becomes a ripple chain that ABC cannot restructure. The flow's repair stops at zero slack, so it left the chain just meeting.
 
 Fix: ``flow/config.mk`` leaves the carry chains to ABC (an empty ``ADDER_MAP_FILE``) and asks the repair for 50 ps of setup margin. In a scratch run with that configuration the slow corner's setup slack after routing was 172 ps, and the cell count fell from 6339 to 6073.
+
+Offset-loop bench without an operating point at ff
+--------------------------------------------------
+
+The ``offset_loop`` bench at ff (−20 °C, 0.735 V) finds its first operating point with the loop closed (35.62 mV of correction), but once the integrator is cleared and the circuit reset, the transient's operating point fails gmin and source stepping on the default solver, with singular-matrix warnings at the cleared integrator cells. No time constant or null comes out at ff. The bench's measures were mended at the same time, and the failure is the same with the unchanged bench.
+
+Cause: not found. In scratch runs KLU finds the cleared operating point, and ``option klu`` placed after the reset lets the whole ff transient run (time constant 59.3 ns, null 51.4 mV), while the option placed before the reset is lost because the reset reloads the circuit.
+
+State: open. No row reads the ``offset_loop`` bench, so CI does not run it. The solver change would need a comparison at tt and ss before it goes in, and the bench's time constant is listed in ``signoff/pending`` beside the model's.

@@ -916,9 +916,6 @@ def test_ladder_settle_scales_with_tau(tmp_path, tau):
     assert values["settle_ns"] == pytest.approx(tau * math.log(8), abs=0.003)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the settle time is the last fall through 0.5 mV above the code-7 level, so an undershoot "
-                          "that recovers from below is not timed")
 def test_ladder_settle_after_undershoot(tmp_path):
     print("vref falls to code 7 in 0.05 ns, then sags to 2 mV below it and comes back by 5 ns")
     ripple = ((3.2, 0.0), (3.6, 0.0), (4.0, -2.0), (4.5, -2.0), (5.0, 0.0))
@@ -928,10 +925,6 @@ def test_ladder_settle_after_undershoot(tmp_path):
     assert values["settle_ns"] == pytest.approx(1.375, abs=0.003)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="each offset goes to compose as text 100 mV up, and compose reads two neighbouring negative "
-                          "texts as one difference, so a ladder more than 100 mV low shifts its codes by one without "
-                          "an error")
 def test_ladder_far_low_reads_every_code(tmp_path):
     print("every code 75 mV low")
     offsets = [offset - 75 for offset in IDEAL_LADDER]
@@ -1159,10 +1152,6 @@ def test_offset_loop_dead_loop_fails(tmp_path):
         simulate(tmp_path, "offset_loop", dead_loop_circuit((0.0, 0.0)), control("offset_loop"), OFFSET_LOOP)
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="tau and the null are divided by the change of the peak difference between the windows, "
-                          "which is left unchecked, so a dead loop with ripple prints a finite tau and null (about "
-                          "-1.8 ms and 1.3 mV here)")
 def test_offset_loop_dead_loop_with_ripple_fails(tmp_path):
     print("correction held at zero and the peak difference at -2 mV, 2 and 3 mV of ripple")
     with pytest.raises((RuntimeError, ValueError)):
