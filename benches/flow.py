@@ -42,12 +42,19 @@ def main():
     with tempfile.TemporaryDirectory(prefix="flow", dir="/tmp") as scratch:
         environment = {name: value for name, value in os.environ.items() if name not in FLOW_VARIABLES}
         environment.update(TMPDIR=scratch, TERM=os.environ.get("TERM") or "xterm")
+
+        # Stop at finish, because the flow's lvs target fails as installed
         command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
                    f"WORK_HOME={folder}", f"NUM_CORES={THREADS}", "finish"]
         say(f"running the stock flow in {folder}")
         with open(folder / "flow.log", "w") as log:
-            status = subprocess.run(command, cwd=folder, env=environment, stdout=log,
-                                    stderr=subprocess.STDOUT).returncode
+            process = subprocess.Popen(command, cwd=folder, env=environment, stdout=subprocess.PIPE,
+                                       stderr=subprocess.STDOUT, text=True, errors="replace")
+            for line in process.stdout:
+                log.write(line)
+                if line.startswith("Running "):
+                    say(line.strip())
+            status = process.wait()
     if status != 0:
         tail = (folder / "flow.log").read_text(errors="replace").splitlines()[-20:]
         print("\n".join(tail))
