@@ -233,7 +233,7 @@ Hold limit with fast transistors at 105 °C
 
 At the crossed corner of fast transistors at 105 °C and 0.665 V, the held data integrator drifts 0.62 mV/µs, which is 0.18 mV/µs at the pad, so the correction leaves its 1 mV window after 5.6 µs against the 10 µs that the logic's default hold of 10,000 word-clock cycles needs. The row ``hold_limit`` is read at ss, the locked corner at 105 °C, where the limit is met, but this crossing leaks about 16 times more than the ff corner at −20 °C.
 
-State: open. Halving the held leakage (rvt or stacked hold paths in the integrator cell, or more integrating capacitance, which would slow the loop) or a shorter default hold in the logic would meet it. These figures are from the integrator's 8-fin stacks.
+State: open. Halving the held leakage (rvt or stacked hold paths in the integrator cell, or more integrating capacitance, which would slow the loop) or a shorter default hold in the logic would meet it. These figures are from the integrator's 8-fin stacks. A rerun with the present 32-fin stacks gave 0.69 mV/µs at the integrator on the minus side and 0.18 mV/µs on the plus side, 0.20 mV/µs at the pad through the 0.29 gain, and a hold limit of 4.97 µs, so the larger stacks made it no better at hot ff. That run does not show which leakage path leads.
 
 Whole sign-off run past an hour
 -------------------------------
