@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from isspeak import flow  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
-THREADS = 4
+THREADS = min(os.cpu_count() or 1, 8)
 PLATFORM_FOLDER = Path("asap7") / "isspeak_logic" / "base"
 
 # flow variables that the caller's environment must not set
