@@ -7,7 +7,7 @@ The receiver cancels its own offset with a peak-detector loop. A switched-curren
 
 Training logic on a 1 GHz, 16-bit word clock sets the tap, the launch and phase codes and the bit order with a margin scan. It is trained on a real-number model of the slice whose parameters come from ngspice runs of the transistor cells at the same corner, and the transistor lane then runs at the codes that the logic found.
 
-Each figure in this datasheet names the run that made it and says whether it comes from the transistor schematics in ngspice with the kit's BSIM-CMG models or from the real-number model. No layout has been drawn, so no figure is from an extracted netlist.
+Each figure in this datasheet names the run that made it and says whether it comes from the transistor schematics in ngspice with the kit's BSIM-CMG models or from the real-number model. The training logic is placed and routed by the kit's stock flow, and its slacks come from that flow's extraction. No analog block has a layout, so no analog figure is from an extracted netlist.
 
 Operating conditions
 --------------------
@@ -50,7 +50,7 @@ Lane performance
 
 The lane bench first characterises the blocks at its corner and trains the logic on the model, then drives 127 PRBS7 bits after 32 warm-up bits through the package channel with both aggressors switching (PRBS9 from two seeds, in step with the victim) and compares the sampled bits with those sent. The transistor lane runs at the tap, launch code, phase code and ladder code that the logic found, pairs the samplers in the order that the model's clock path gives at those codes, and starts the data and duty integrators from the values that the model settled to. Eye figures are read on the differential sampler input and at tap 1 at the best phase. ngspice's devices are silent in a transient, so these runs show no low error rate and no noise margin.
 
-Figures from the ``lane`` bench of the whole sign-off run (``signoff run signoff/isspeak.toml``) of ee274cd, made by ``.ci/run`` on a clean clone. Transistor figures are from the schematic, model figures from the model trained in the same run:
+Figures from the ``lane`` bench of the whole sign-off run (``signoff run signoff/isspeak.toml``) of 33be091, made by ``.ci/run`` on a clean clone, which gave the same figures as the run of ee274cd. Transistor figures are from the schematic, model figures from the model trained in the same run:
 
 ========================================== ===================== ========= ========== =========
 Figure                                     Limit                 tt        ss         ff
@@ -126,7 +126,7 @@ StrongARM resolve time, right decisions of 7                16.2 ps, 7 13.1 ps, 
 clk and clkb duty error, duty loop closed    ≤ 1 ps         0.59 ps    0.74 ps          0.43 ps          0.68 ps
 ============================================ ============== ========== ================ ================ ================
 
-Three things failed. At ss_cold the benches that hold a decoder (tx_launch at launch code 2, ladder, input_linearity, amplifier and saturation) found no operating point, with NaN on every node, so their rows there are unmeasured. In scratch runs a 10 GΩ shunt let the ladder's operating point solve, which points at the inner nodes between two off devices of the decoders' stacks, whose leakage at −20 °C is near ngspice's gmin. At ff_hot_low the hold limit is 5.6 µs against the logic's 10 µs. The input stage's linearity misses 5% at every crossing that ran, as it does at the locked ss and ff corners. All three are listed as open. The shortest delay-line range, 39.2 ps at ff_hot_low, stays above the 37.2 ps on which the launch-step limit rests. These runs were made with the integrator's 8-fin stacks and the sampler before its latch was changed, and the lane, model, offset and logic benches were not run at the crossings.
+Three things failed. At ss_cold the benches that hold a decoder (tx_launch at launch code 2, ladder, input_linearity, amplifier and saturation) found no operating point, with NaN on every node, so their rows there are unmeasured. In scratch runs a 10 GΩ shunt let the ladder's operating point solve, which points at the inner nodes between two off devices of the decoders' stacks, whose leakage at −20 °C is near ngspice's gmin. At ff_hot_low the hold limit is 5.6 µs against the logic's 10 µs. The input stage's linearity misses 5% at every crossing that ran, as it does at the locked ss and ff corners. All three are listed as open. The shortest delay-line range, 39.2 ps at ff_hot_low, stays above the 37.2 ps on which the launch-step limit rests. These runs were made with the integrator's 8-fin stacks and the sampler before its latch was changed, and the lane, model, offset and logic benches were not run at the crossings. With the present cells, hold_droop at ff_hot_low and the five decoder benches at ss_cold were run again (``benches/crossed.py`` with ``--bench`` and ``--crossing``, 1149 CPU-seconds): the hold limit there is 4.97 µs, and the five benches still find no operating point, failing first at the bias node. The other figures of the table were not run again.
 
 Transmitter and channel
 -----------------------
@@ -175,7 +175,7 @@ The offset bench (``offset``) measures the input-referred offset that the loop l
 
 For each seed the bench drives the channel's output, taken from a run of three transmitters through the package with the victim sending PRBS5 and both aggressors switching, into the pad through 50 Ω. The full swing selects tap 1, and the same waveform scaled to 3% about its mid-level (about ±3 mV at the pad) leaves every tap unsaturated and selects tap 4. The loop's equilibrium under data is found by search. The integrator is held at a correction, the detectors' held nodes are preset, the chain runs a short data window, and the mean detector difference over one whole PRBS5 period is compared with the integrator's own input offset, which a DC sweep of the seed's integrator cells gives. A second run at a correction chosen along the slope of the runs without mismatch closes the search by a secant. With the loop held there, the pad is swept at DC, and the pad level at which each sampler's decision flips (the chain's output at the sampler's own threshold, which a bisection on the seed's samplers gives) less the mid-level of the pad's ones and zeros is the residual offset.
 
-Figures from the ``offset`` bench of the whole sign-off run of ee274cd (schematic, ten seeds at each corner):
+Figures from the ``offset`` bench of the whole sign-off run of 33be091 (schematic, ten seeds at each corner), the same as in the run of ee274cd except the CPU time, which grew with the run's load:
 
 =============================================================== ============ ============ ============ ============
 Figure                                                          Limit        tt           ss           ff
@@ -188,7 +188,7 @@ small swing on tap 4: worst, mean, sigma over 20 flips (mV)                  5.5
 equilibrium without mismatch, full and small (mV of correction)              −5.3, −4.5   −16.4, −12.9 +4.0, +28.2
 seeds                                                           ≥ 10         10           10           10
 threshold sigma read back, scaled to one fin                    ≥ 27 mV      28.07 mV     28.07 mV     28.07 mV
-CPU time of the bench                                                        1242 s       1276 s       1289 s
+CPU time of the bench                                                        1388 s       1422 s       1468 s
 =============================================================== ============ ============ ============ ============
 
 Each seed gives four flip levels (two inputs, two samplers), so a corner's worst is taken over 40. The residual offset misses the specification's 5 mV at every corner and is listed as open.
@@ -240,10 +240,10 @@ worst part between clk and clkb                        0.59 ps 0.52 ps          
 worst clk, clkb error at zero correction               17.4,   30.5,              same run
                                                        14.5 ps 26.7 ps
 worst duty integrator offset at the rest point         5.2 mV  5.4 mV             same run
-CPU time of the bench                                  620 s   696 s              same run
+CPU time of the bench                                  626 s   720 s              same run
 ============================================== ======= ======= ======= ========== ==========================================
 
-The figures are from the whole sign-off run of ee274cd. At ff seed 3's preset search ends 1.42 mV from its target after six runs, so the bench stops without a figure there. The clocks' mean-level difference, which the search settles, jumps by about 3 mV within 0.2 mV of preset at the bench's 1 ps time step, more than the search's 1 mV tolerance (see the design failures). Both rows miss 1 ps at tt and ss and are listed as open. The loop nulls the difference of the two clocks' mean levels, so an error that lengthens or shortens both clocks' high times alike is not sensed, and in an indicative run of seed 3 at ss most of it came from cml_to_cmos and clock_buffer. The duty integrator's own offset moves clk and clkb apart by about 0.09 ps for each mV.
+The figures are from the whole sign-off run of 33be091, and equal those of the run of ee274cd but for the CPU time. At ff seed 3's preset search ends 1.42 mV from its target after six runs, so the bench stops without a figure there. The clocks' mean-level difference, which the search settles, jumps by about 3 mV within 0.2 mV of preset at the bench's 1 ps time step, more than the search's 1 mV tolerance (see the design failures). Both rows miss 1 ps at tt and ss and are listed as open. The loop nulls the difference of the two clocks' mean levels, so an error that lengthens or shortens both clocks' high times alike is not sensed, and in an indicative run of seed 3 at ss most of it came from cml_to_cmos and clock_buffer. The duty integrator's own offset moves clk and clkb apart by about 0.09 ps for each mV.
 
 Launch offset
 -------------
@@ -398,6 +398,30 @@ Registers
      - summary of the last scan
 
 
+Logic implementation
+--------------------
+
+The training logic goes through the kit's stock OpenROAD flow with ``flow/config.mk`` on the asap7 platform (``make flow``, the ``flow`` bench). Yosys synthesises it at the slow corner, and the flow repairs it against both the slow (SS) and the fast (FF) Liberty with 50 ps of setup and 20 ps of hold margin. The constraints in ``flow/constraint.sdc`` give the 1 GHz word clock, a fifth of the cycle for the logic's inputs and outputs, and a 5% on-chip-variation derate (late delays ×1.05, early ×0.95). The global router leaves half of each layer's tracks to the detailed router. After the final extraction the flow writes the worst slack of every path group at each corner, and the bench reads the slacks from that report, the derate from the constraints as the flow's timer wrote them out, and the routing violations from the detailed router's report and log.
+
+===========================================  =====  =======================================================
+Figure                                       Limit  Routed logic
+===========================================  =====  =======================================================
+setup slack, slow corner                     ≥ 0    0.170 ns
+hold slack, slow corner                      ≥ 0    0.055 ns
+setup slack, fast corner                     ≥ 0    0.577 ns
+hold slack, fast corner                      ≥ 0    0.029 ns
+derate in the flow's timing                  ≥ 5%   5%
+routing violations                           0      0
+cells after synthesis                               6073 (884 µm²)
+instances after routing, with taps and ties         7655 (976 µm²)
+die                                                 2731 µm², 39% utilised
+CPU time of the flow                                62 CPU-minutes on 8 threads in that run (46 alone on 4)
+===========================================  =====  =======================================================
+
+The slacks come from the flow's RC extraction of the routed logic (extracted layout of the logic alone), reported for each corner by OpenSTA within the flow. The figures come from the ``flow`` bench of the whole sign-off run of 33be091, made by ``.ci/run`` on a clean clone, and ``make flow`` on the same configuration gave the same slacks to the printed digits. The 1,091 registers are all the kit's asynchronous set-reset flip-flop, since ``rst_n`` asserts asynchronously, and each takes a tie cell on its unused set or reset input.
+
+Only the detailed router's own design-rule check runs on the logic. The kit has no sign-off DRC deck for asap7 beyond the flow's, and the flow's ``make lvs`` fails as installed, so no LVS of the logic is run. The logic's layout is not joined to any analog block, and every analog block is still a schematic.
+
 Real-number model
 -----------------
 
@@ -504,6 +528,5 @@ The open rows and the parts not built yet are listed in ``signoff/pending``. The
 - The activity hold decides on whole received words, so it engages two to four words after an idle gap reaches the detectors. A single 1 µs idle leaves the correction within 0.48 mV of its null, but repeated gaps of one to three idle words move it 11.1 mV at the pad (logic bench). A hold that acts within a few bits of the idle needs a circuit that is not built.
 - The input stage is linear to about 5%, 6% and 8% over ±150 mV at tt, ss and ff against 5%.
 - At crossed corners outside CI, the decoder benches find no operating point at ss and −20 °C, and the hold limit is 5.6 µs with fast transistors at 105 °C.
-- The logic's flow through the kit's OpenROAD flow is not built yet.
 
 Each design failure met so far is described in ``doc/failures.rst``.

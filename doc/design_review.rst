@@ -111,7 +111,7 @@ Findings
      - high
      - The offset bench presets the detectors' hold nodes too, finds the flip level at DC with the loop held, and is timed on one seed at ss first. Circuit faults aim at the model bench and a short block bench.
      - Whole CI within 30 minutes on 8 cores, with the offset bench's CPU time printed.
-     - open; circuit faults aimed at the model and saturation benches, the offset bench timed on one seed at ss and then on ten, printing its CPU time (1242 to 1289 s a corner in the whole run of ee274cd); that whole CI run took 45.6 minutes on 8 cores, so the 30-minute aim is missed and listed
+     - open; circuit faults aimed at the model and saturation benches, the offset bench timed on one seed at ss and then on ten, printing its CPU time (1341 to 1468 s a corner in the whole run of 33be091); with the logic's flow and its derate fault in it, that whole CI run took 65.2 minutes on 8 cores, so the 30-minute aim is missed and listed
    * - R15
      - Holding the loop only after four idle words is late, and gaps of one to three words never trigger it. Three idle words in every four leave the loop tens of mV from its null.
      - medium

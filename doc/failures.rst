@@ -283,3 +283,21 @@ The ``offset_loop`` bench at ff (−20 °C, 0.735 V) finds its first operating p
 Cause: not found. In scratch runs KLU finds the cleared operating point, and ``option klu`` placed after the reset lets the whole ff transient run (time constant 59.3 ns, null 51.4 mV), while the option placed before the reset is lost because the reset reloads the circuit.
 
 State: open. No row reads the ``offset_loop`` bench, so CI does not run it. The solver change would need a comparison at tt and ss before it goes in, and the bench's time constant is listed in ``signoff/pending`` beside the model's.
+
+Layout fault that stopped the flow
+----------------------------------
+
+The first layout fault gave the logic a fixed 24 µm die whose core holds less than half of its cells. In the release run of f0653fc the flow stopped at global placement (utilisation 221%), the flow bench exited with an error, and the sign-off did not count the fault as caught, because no row went from pass to fail on a figure.
+
+Cause: a fault that stops a bench leaves its rows without a value, and the sign-off counts only a figure that crosses its limit.
+
+Fix: a second layout fault leaves the on-chip-variation derate out of the logic's constraints. The flow then routes and times the logic as before, and the derate row reads the missing derate. The die-too-small case stays in the configuration and is listed as a miss in ``signoff/pending``.
+
+Whole sign-off run with the logic's flow
+----------------------------------------
+
+With the logic's flow and its derate fault added, the whole CI run of 33be091 took 65.2 minutes on 8 cores (455 CPU-minutes), against 45.6 minutes (299 CPU-minutes) for ee274cd and the 30-minute aim. The sign-off command starts the flow bench only after the benches that simulate cells, about 20 minutes into the run, where it took 17 minutes and 62 CPU-minutes on 8 threads. The derate fault then runs the whole flow again after every row, so the faults took 17.7 minutes against 11 before.
+
+Cause: the detailed router takes two thirds of the flow's CPU time. Its first two passes leave about 1,400 and 100 violations, mostly end-of-line and spacing on M2, and each pass costs 13 to 18 CPU-minutes for the 7,655 instances.
+
+Attempts: a lower placement density (0.45 against 0.60) changed the router's work little (1,475 against 1,495 violations after the first pass). Taking half of each layer's capacity from the global router, against the platform's quarter, cut the detailed router from 46 to 32 CPU-minutes in scratch runs and is kept. Listing the flow first in the configuration did not make the sign-off start it earlier. The state is listed as ``ci-time``.
