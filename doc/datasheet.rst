@@ -469,7 +469,7 @@ held correction drift            -0.085 mV/µs           -0.260 mV/µs          
 loop time constant, tap 1        146 ns                 251 ns                  118 ns
 ================================ ====================== ======================= ======================
 
-The characterisation takes 350 to 390 CPU-seconds a corner, most of it in the pulse and clock-path runs. The pulse, amplifier and detector runs feed the reference input from a resistor divider at the ladder's code-8 level in place of the 160-device ladder, and drive the correction inputs from fixed levels through 10 kΩ in place of the integrator, as the ``offset_loop`` and ``input_linearity`` benches do.
+The characterisation took 350 to 390 CPU-seconds a corner when it ran alone, and 441 to 500 under the load of the whole run of 33be091 (model bench), most of it in the pulse and clock-path runs. The pulse, amplifier and detector runs feed the reference input from a resistor divider at the ladder's code-8 level in place of the 160-device ladder, and drive the correction inputs from fixed levels through 10 kΩ in place of the integrator, as the ``offset_loop`` and ``input_linearity`` benches do.
 
 The model's known simplifications are these. Its victim pulse is the mean of the pad's falling and rising edges, so it leaves out the 3 to 9 ps by which the pad's rising edge leads its falling edge. The duty loop settles with the data loop's time constant at tap 1. Its deserializer takes both bit orders as a one-bit shift of each other, so the scan passes both orders at the same codes and the choice between them falls to the tie rule. The lane therefore takes the order from the model's clock path, as above.
 
@@ -527,6 +527,7 @@ The open rows and the parts not built yet are listed in ``signoff/pending``. The
 - With mismatch the duty loop leaves up to about 2 ps of half-period error, because it does not sense an error common to both clocks. At ff the clock-mismatch bench gives no figure, because one seed's preset search does not settle at its 1 ps time step.
 - The activity hold decides on whole received words, so it engages two to four words after an idle gap reaches the detectors. A single 1 µs idle leaves the correction within 0.48 mV of its null, but repeated gaps of one to three idle words move it 11.1 mV at the pad (logic bench). A hold that acts within a few bits of the idle needs a circuit that is not built.
 - The input stage is linear to about 5%, 6% and 8% over ±150 mV at tt, ss and ff against 5%.
-- At crossed corners outside CI, the decoder benches find no operating point at ss and −20 °C, and the hold limit is 5.6 µs with fast transistors at 105 °C.
+- At crossed corners outside CI, the decoder benches find no operating point at ss and −20 °C, and the hold limit is 4.97 µs with fast transistors at 105 °C.
+- The whole CI run takes 65 minutes on 8 cores against the 30-minute aim, and the logic's flow and its derate fault take about 20 of them.
 
 Each design failure met so far is described in ``doc/failures.rst``.

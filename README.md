@@ -85,9 +85,9 @@ Run every test and the whole sign-off, as CI does (about 65 minutes on 8 cores):
 
     make test
 
-`make lane` characterises the blocks at tt, builds the model with the logic, trains the logic on it, and then runs the transistor lane at the trained codes with both integrators preset to the values that the model settled to. It prints the lane's figures beside the model's and leaves its decks, logs and waveforms under `build/signoff/isspeak.sim.lane/`. One lane run at tt takes about 25 minutes and 39 CPU-minutes (2442 CPU-s under the load of the whole run of 33be091): about 8 CPU-minutes of characterisation, a few seconds of model, and then the loop's operating point and two transients (aggressors switching and quiet; the other corners run the switching one alone). Note that `signoff sim` also runs the rows at doubled wire loads at the corner it is given, which doubles that cost.
+`make lane` characterises the blocks at tt, builds the model with the logic, trains the logic on it, and then runs the transistor lane at the trained codes with both integrators preset to the values that the model settled to. It prints the lane's figures beside the model's and leaves its decks, logs and waveforms under `build/signoff/isspeak.sim.lane/`. One lane run at tt takes about 25 minutes and 40 CPU-minutes (2442 CPU-s under the load of the whole run of 33be091): about 8 CPU-minutes of characterisation, a few seconds of model, and then the loop's operating point and two transients (aggressors switching and quiet; the other corners run the switching one alone). Note that `signoff sim` also runs the rows at doubled wire loads at the corner it is given, which doubles that cost.
 
-`make model` runs the characterisation and the model alone at tt (about 5 minutes), and `make logic` runs the logic bench around the model at the committed parameter sets in `tests/cases/` (under a minute). `make flow` takes the logic through the stock flow and prints its slacks, derate and routing violations (about 16 minutes and 46 CPU-minutes on 4 threads, two thirds of it in the detailed router). `make budget` prints the energy, voltage and timing budgets of the slow corner, `make budget-corners` sets the budget of every committed corner beside the transistor lane's figures, and `make plots` redraws the plots, the margin-scan contours among them. `make crossed` runs every block bench once at the crossed corners that the specification's ranges allow (slow and cold, fast and hot at low supply, passives against transistors), outside CI, in about an hour on two cores, and writes `build/crossed/table.md`.
+`make model` runs the characterisation and the model alone at tt (about 5 minutes), and `make logic` runs the logic bench around the model at the committed parameter sets in `tests/cases/` (under a minute). `make flow` takes the logic through the stock flow and prints its slacks, derate and routing violations (16.5 minutes and 46 CPU-minutes when it ran alone on 4 threads, two thirds of it in the detailed router; it now takes every core, up to 8). `make budget` prints the energy, voltage and timing budgets of the slow corner, `make budget-corners` sets the budget of every committed corner beside the transistor lane's figures, and `make plots` redraws the plots, the margin-scan contours among them. `make crossed` runs every block bench once at the crossed corners that the specification's ranges allow (slow and cold, fast and hot at low supply, passives against transistors), outside CI, in about an hour on two cores, and writes `build/crossed/table.md`.
 
 ## Repository
 
