@@ -528,6 +528,6 @@ The open rows and the parts not built yet are listed in ``signoff/pending``. The
 - The activity hold decides on whole received words, so it engages two to four words after an idle gap reaches the detectors. A single 1 µs idle leaves the correction within 0.48 mV of its null, but repeated gaps of one to three idle words move it 11.1 mV at the pad (logic bench). A hold that acts within a few bits of the idle needs a circuit that is not built.
 - The input stage is linear to about 5%, 6% and 8% over ±150 mV at tt, ss and ff against 5%.
 - At crossed corners outside CI, the decoder benches find no operating point at ss and −20 °C, and the hold limit is 4.97 µs with fast transistors at 105 °C.
-- The whole CI run takes 65 minutes on 8 cores against the 30-minute aim, and the logic's flow and its derate fault take about 20 of them.
+- The whole CI run takes 65 minutes on 8 cores against the 30-minute aim, and the logic's flow and its derate fault added about 20 of them (45.6 minutes before).
 
 Each design failure met so far is described in ``doc/failures.rst``.
