@@ -5,7 +5,7 @@ JOBS ?= 8
 CONFIG := signoff/isspeak.toml
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup tools netlists unit lane model logic flow signoff pending test plots budget budget-corners crossed clean
+.PHONY: all setup tools netlists unit lane model logic flow signoff pending test plots tables budget budget-corners crossed clean
 
 all: netlists
 
@@ -74,6 +74,12 @@ plots: setup
 	$(PYTHON) doc/plots/plot_eye.py
 	$(PYTHON) doc/plots/plot_training.py
 	$(PYTHON) doc/plots/plot_contours.py
+
+# the README's and the datasheet's results tables from a whole run that .ci/run made on a clean clone of COMMIT
+RUN ?= build/signoff/isspeak
+tables:
+	@test -n "$(COMMIT)" || { echo "give COMMIT, the hash of the commit that the run was made on"; exit 1; }
+	$(PYTHON) doc/tables.py --commit $(COMMIT) $(RUN)
 
 clean:
 	rm -rf build

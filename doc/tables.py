@@ -1,0 +1,551 @@
+#!/usr/bin/env python3
+"""Results tables from a sign-off run."""
+
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "isspeak.toml"
+README = ROOT / "README.md"
+DATASHEET = ROOT / "doc" / "datasheet.rst"
+
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = {"configured"}
+VERDICTS = {"PASS", "OPEN", "FAIL"}
+COUNTS = {"flag", "errors", "bits", "outputs", "cases", "failures", "violations", "samples"}
+UNITS = {"us": "µs"}
+DASH = "—"
+NO_FIGURE = "no figure"
+
+MARKERS = {
+    "md": re.compile(r"<!-- (begin|end) tables\.py ([a-z0-9-]+) -->"),
+    "rst": re.compile(r"\.\. (begin|end) tables\.py ([a-z0-9-]+)"),
+}
+
+
+class TableError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    bench: str
+    unit: str
+    low: float | None
+    high: float | None
+    corners: list
+    stretch: bool
+    locked: bool
+    no_corners: bool
+
+
+@dataclass
+class Line:
+    label: str
+    kind: str
+    rows: tuple
+
+
+@dataclass
+class Table:
+    name: str
+    style: str
+    columns: list
+    lines: list
+    absent: str
+    first: str = "Figure"
+
+
+def corner_columns(corners=("tt", "ss", "ff")):
+    return [(corner, corner, 0) for corner in corners]
+
+
+def lines(*entries):
+    return [Line(label, kind, (row,) if isinstance(row, str) else tuple(row)) for row, label, kind in entries]
+
+
+# README results, every row of the configuration
+RESULTS = Table("results", "md", corner_columns(), lines(
+    ("prbs", "PRBS7 bit errors, both aggressors switching, trained codes", "schematic"),
+    ("prbs_bits", "PRBS7 bits compared with those sent", "schematic"),
+    ("eye_height", "eye height at the sampler input", "schematic"),
+    ("model_agreement", "model against transistors, eye height at the sampler input", "model against schematic"),
+    ("model_agreement_tap1", "model against transistors, eye height at tap 1", "model against schematic"),
+    ("eye_width", "eye width at the sampler input", "schematic"),
+    ("sampling_offset", "trained sampling instant from the transistor eye's centre",
+     "schematic at the model's codes"),
+    ("energy", "energy, driver through samplers with the clock path", "schematic"),
+    ("aggressor_closure", "eye closed by the aggressors at tap 1", "schematic"),
+    ("preset_distance", "data integrator's preset from the loop's equilibrium, at the pad", "schematic"),
+    ("eye_height_wire2x", "eye height at the sampler input, every wire load doubled", "schematic"),
+    ("eye_width_wire2x", "eye width at the sampler input, every wire load doubled", "schematic"),
+    ("settle_time", "settle time of a 10 mV input offset step", "model"),
+    ("residual_offset", "residual offset after the loop, worst of the seeds, both inputs and both samplers",
+     "schematic with mismatch"),
+    ("residual_offset_wire2x", "residual offset after the loop, every wire load doubled", "schematic with mismatch"),
+    ("mismatch_sigma", "threshold sigma applied, read back and scaled to one fin", "schematic with mismatch"),
+    ("mismatch_samples", "mismatch seeds", "schematic with mismatch"),
+    ("duty_clk_mismatch", "clk half-period error over the mismatch seeds, duty loop closed",
+     "schematic with mismatch"),
+    ("duty_clkb_mismatch", "clkb half-period error over the mismatch seeds, duty loop closed",
+     "schematic with mismatch"),
+    ("hold_limit", "hold that keeps the held correction within 1 mV at the pad", "schematic"),
+    ("channel_loss", "victim channel loss at 8 GHz, pads excluded", "ngspice AC"),
+    ("saturation_tap1", "sat[1] at the nominal input", "schematic"),
+    ("saturation_tap2", "sat[2] at the nominal input", "schematic"),
+    ("input_linearity", "input stage's departure from a straight line over ±150 mV", "schematic"),
+    ("delay_range", "delay line range over 15 steps", "schematic"),
+    ("delay_step", "delay line's largest step", "schematic"),
+    ("delay_monotonic", "delay line monotonic over its 16 codes", "schematic"),
+    ("launch_step_min", "smallest launch delay step", "schematic"),
+    ("launch_step_max", "largest launch delay step", "schematic"),
+    ("launch_monotonic", "launch delay rising with every code", "schematic"),
+    ("duty_clk", "clk duty error, duty loop closed", "schematic"),
+    ("duty_clkb", "clkb duty error, duty loop closed", "schematic"),
+    ("logic_bench", "logic bench cases failed", "model at the committed parameter sets"),
+    ("logic_cases", "logic bench cases run", "model at the committed parameter sets"),
+    ("logic_training", "training cases of the logic bench failed", "model at the committed parameter sets"),
+    ("logic_training_cases", "training cases of the logic bench run", "model at the committed parameter sets"),
+    ("calibration_failure", "cases that training cannot pass and that the logic flags",
+     "model at the committed parameter sets"),
+    ("reset_unknown", "unknown logic outputs after reset", "Icarus"),
+    ("reset_checked", "logic output bits checked after reset", "Icarus"),
+    ("setup_slack_slow", "setup slack of the routed logic, slow Liberty corner", "routed logic"),
+    ("setup_slack_fast", "setup slack of the routed logic, fast Liberty corner", "routed logic"),
+    ("hold_slack_slow", "hold slack of the routed logic, slow Liberty corner", "routed logic"),
+    ("hold_slack_fast", "hold slack of the routed logic, fast Liberty corner", "routed logic"),
+    ("timing_derate", "on-chip-variation derate in the flow's timing", "routed logic"),
+    ("route_violations", "routing violations of the logic", "routed logic"),
+), "The model's eyes, the eyes at tap 1, the trained codes and the other figures that the benches print "
+   "without a row, such as the lane's energy at the corners that its row does not judge, are not in "
+   "values.csv. Each bench prints them in its log under `spec/BENCH/` beside values.csv.")
+
+# Rows that judge the same figure as a row of the table
+SAME_FIGURE = {"prbs_typical": "prbs", "prbs_typical_bits": "prbs_bits"}
+
+# Datasheet tables
+LANE = Table("lane", "rst", corner_columns(), lines(
+    ("prbs", "bit errors", "schematic"),
+    ("prbs_bits", "bits compared", "schematic"),
+    ("eye_height", "eye height at the sampler input", "schematic"),
+    ("eye_width", "eye width at the sampler input", "schematic"),
+    ("model_agreement", "model against schematic, sampler input", "model against schematic"),
+    ("model_agreement_tap1", "model against schematic, tap 1", "model against schematic"),
+    ("sampling_offset", "trained instant from the eye centre", "schematic at the model's codes"),
+    ("energy", "energy, driver through samplers", "schematic"),
+    ("aggressor_closure", "eye closed by the aggressors at tap 1", "schematic"),
+    ("preset_distance", "data preset from equilibrium, at the pad", "schematic"),
+), "The model's eyes, the eyes at tap 1, the trained codes and the figures at corners that a row does not "
+   "judge are no rows, so values.csv does not hold them. The ``lane`` bench prints them in its log under "
+   "``spec/lane/`` beside values.csv.")
+
+WIRES = Table("wires", "rst", [("single wire", "ss", 0), ("doubled wire", "ss", 1)], lines(
+    (("eye_height", "eye_height_wire2x"), "eye height at the sampler input", "schematic"),
+    (("eye_width", "eye_width_wire2x"), "eye width at the sampler input", "schematic"),
+    (("residual_offset", "residual_offset_wire2x"), "residual offset, worst of the run", "schematic with mismatch"),
+), "The limits are given for single and doubled wires. The eye at tap 1, the trained instant, the model's "
+   "agreement and the trained codes at the doubled loads are no rows, and the ``lane`` and ``offset`` benches print "
+   "them in their logs under ``spec/`` beside values.csv.", first="Figure, ss")
+
+OFFSET = Table("offset", "rst", corner_columns(), lines(
+    ("residual_offset", "residual offset, worst of seeds, inputs and samplers", "schematic with mismatch"),
+    ("mismatch_samples", "seeds", "schematic with mismatch"),
+    ("mismatch_sigma", "threshold sigma read back, scaled to one fin", "schematic with mismatch"),
+), "Each input's worst, mean and sigma, the equilibria without mismatch and the bench's CPU time are no rows. "
+   "The ``offset`` bench prints them in its log under ``spec/offset/`` beside values.csv.")
+
+HOLD = Table("hold", "rst", [("ss", "ss", 0)], lines(
+    ("hold_limit", "hold limit, 1 mV at the pad", "schematic"),
+), "The correction's drift, its drift referred to the pad and the correction pair's gain are no rows. The "
+   "``hold_droop`` bench prints them in its log under ``spec/hold_droop/`` beside values.csv.")
+
+CLOCK = Table("clock", "rst", corner_columns(), lines(
+    ("delay_range", "delay line range over 15 steps", "schematic"),
+    ("delay_step", "largest step", "schematic"),
+    ("delay_monotonic", "delay line monotonic", "schematic"),
+    ("duty_clk", "duty error of clk with the duty loop closed", "schematic"),
+    ("duty_clkb", "duty error of clkb", "schematic"),
+), "The StrongARM's resolve time has no row, and ``signoff sim signoff/isspeak.toml strongarm --corner tt`` "
+   "prints it.")
+
+MISMATCH = Table("clock-mismatch", "rst", corner_columns(), lines(
+    ("duty_clk_mismatch", "worst clk half-period error over the seeds", "schematic with mismatch"),
+    ("duty_clkb_mismatch", "worst clkb half-period error over the seeds", "schematic with mismatch"),
+), "The parts common to clk and clkb and between them, the errors at zero correction, the duty integrator's "
+   "offset and the bench's CPU time are no rows. The ``clock_mismatch`` bench prints them in its log under "
+   "``spec/clock_mismatch/`` beside values.csv.")
+
+FLOW = Table("flow", "rst", [("Routed logic", "tt", 0)], lines(
+    ("setup_slack_slow", "setup slack, slow corner", "routed logic"),
+    ("hold_slack_slow", "hold slack, slow corner", "routed logic"),
+    ("setup_slack_fast", "setup slack, fast corner", "routed logic"),
+    ("hold_slack_fast", "hold slack, fast corner", "routed logic"),
+    ("timing_derate", "derate in the flow's timing", "routed logic"),
+    ("route_violations", "routing violations", "routed logic"),
+), "The cell counts, the die's area and utilisation and the flow's CPU time are no rows. They are in the "
+   "flow's own reports and log in the ``flow`` bench's folder under ``spec/flow/`` beside values.csv.")
+
+TABLES = {"README": [RESULTS], "datasheet": [LANE, WIRES, OFFSET, HOLD, CLOCK, MISMATCH, FLOW]}
+
+
+def say(text):
+    print(f"tables: {text}", flush=True)
+
+
+# Configuration and limits
+
+class Config:
+    def __init__(self, path):
+        self.path = Path(path)
+        self.root = self.path.resolve().parent.parent
+        self.rows = {}
+        self.benches = {}
+        self.corners = []
+        top = self._load(self.path)
+        self.name = top.get("name", self.path.stem)
+        self.relative = self.path.resolve().relative_to(self.root).as_posix()
+        self._read(self.path, top, set())
+        if not self.corners:
+            raise TableError(f"{self.path}: no corner in the configuration or its includes")
+        for row in self.rows.values():
+            if row["bench"] not in self.benches:
+                raise TableError(f"row {row['name']}: bench {row['bench']} is not in the configuration")
+        self.rows = {name: self._row(spec) for name, spec in self.rows.items()}
+
+    def _load(self, path):
+        try:
+            return tomllib.loads(path.read_text(encoding="utf-8"))
+        except FileNotFoundError:
+            raise TableError(f"{path}: no such configuration file") from None
+        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+            raise TableError(f"{path}: {error}") from None
+
+    def _read(self, path, data, seen):
+        if path.resolve() in seen:
+            raise TableError(f"{path}: included twice")
+        seen.add(path.resolve())
+        includes = data.get("include", [])
+        for include in [includes] if isinstance(includes, str) else includes:
+            included = self.root / include
+            self._read(included, self._load(included), seen)
+
+        locked = path.name == f"{self.path.stem}.limits.toml"
+        self.corners += [corner["name"] for corner in data.get("corner", [])]
+        for bench in data.get("bench", []):
+            self.benches[bench["name"]] = bench
+        for spec in data.get("spec", []):
+            name = spec.get("name")
+            if name in self.rows:
+                raise TableError(f"{path}: row {name} is defined twice")
+            figure = spec.get("figure", "")
+            if "." not in figure or "unit" not in spec:
+                raise TableError(f"{path}: row {name} has no BENCH.NAME figure or no unit")
+            self.rows[name] = dict(spec, bench=figure.split(".")[0], locked=locked)
+
+    def _row(self, spec):
+        corners = spec.get("corners", self.corners)
+        unknown = [corner for corner in corners if corner not in self.corners]
+        if unknown:
+            raise TableError(f"row {spec['name']}: unknown corners {unknown}")
+        return Row(spec["name"], spec["bench"], spec["unit"], spec.get("min"), spec.get("max"), list(corners),
+                   bool(spec.get("stretch", False)), spec["locked"], "no_corners" in self.benches[spec["bench"]])
+
+
+def number(value, digits=4):
+    if value == 0:
+        return "0"
+    decimals = max(0, digits - 1 - math.floor(math.log10(abs(value))))
+    text = f"{value:.{decimals}f}"
+    return text.rstrip("0").rstrip(".") if "." in text else text
+
+
+def quantity(value, unit, digits=4):
+    text = number(value, digits)
+    if unit in COUNTS:
+        return text
+    if unit == "%":
+        return f"{text}%"
+    return f"{text} {UNITS.get(unit, unit)}"
+
+
+def limit_text(row, corners):
+    if row.low is not None and row.high is not None:
+        text = f"{number(row.low, 6)} to {quantity(row.high, row.unit, 6)}"
+    elif row.high is not None:
+        bare = row.unit in COUNTS and row.high == 0
+        text = number(row.high, 6) if bare else f"≤ {quantity(row.high, row.unit, 6)}"
+    elif row.low is not None:
+        bare = row.unit == "flag" and row.low == 1
+        text = number(row.low, 6) if bare else f"≥ {quantity(row.low, row.unit, 6)}"
+    else:
+        text = "none"
+    if text != "none" and not row.no_corners and set(row.corners) != set(corners):
+        text += " at " + ", ".join(row.corners)
+
+    # the specification's rows come from the locked limits file
+    tags = [tag for tag, present in (("project", not row.locked), ("stretch", row.stretch)) if present]
+    return f"{text} ({', '.join(tags)})" if tags else text
+
+
+def met(row, value):
+    # The sign-off fails a figure that meets a lone max only by being negative, so the table does too.
+    if row.low is None and row.high is not None and value < 0 and -value > row.high:
+        return False
+    return (row.low is None or value >= row.low) and (row.high is None or value <= row.high)
+
+
+# Run's values and report
+
+def corner_of(where, corners):
+    match = re.match(r"[A-Za-z0-9_]+", where)
+    if not match or (len(where) > match.end() and re.match(r"\w", where[match.end()])):
+        return None
+    return match.group() if match.group() in corners else None
+
+
+def read_values(path, config):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise TableError(f"{path}: {error}") from None
+    if not text.endswith("\n"):
+        raise TableError(f"{path}: the last line is cut off")
+
+    records = list(csv.reader(text.splitlines()))
+    if not records or records[0] != COLUMNS:
+        raise TableError(f"{path}: the header is {records[0] if records else 'missing'}, not {COLUMNS}")
+
+    values = {}
+    for line_number, record in enumerate(records[1:], start=2):
+        where = f"{path}:{line_number}"
+        if len(record) != len(COLUMNS):
+            raise TableError(f"{where}: {len(record)} fields, not {len(COLUMNS)}")
+        name, place, value, unit, netlist = record
+        row = config.rows.get(name)
+        if row is None:
+            raise TableError(f"{where}: row {name!r} is not in {config.path}")
+        if unit != row.unit:
+            raise TableError(f"{where}: unit {unit!r} of row {name}, whose unit is {row.unit!r}")
+        if netlist not in NETLISTS:
+            raise TableError(f"{where}: netlist {netlist!r} is none of {sorted(NETLISTS)}")
+        corner = corner_of(place, config.corners)
+        if corner is None:
+            raise TableError(f"{where}: place {place!r} names no corner of {config.corners}")
+        if corner not in row.corners:
+            raise TableError(f"{where}: row {name} is judged at {row.corners}, not at {corner}")
+        if (name, corner) in values:
+            raise TableError(f"{where}: row {name} at {corner} is given twice")
+        values[name, corner] = parse_value(value, where)
+    return values
+
+
+def parse_value(text, where):
+    # an empty, None or NaN value is a row that the run judged without a figure
+    if text.strip().lower() in ("", "none", "nan"):
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise TableError(f"{where}: value {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise TableError(f"{where}: value {text!r} is not finite")
+    return value
+
+
+def read_report(path, config):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    try:
+        report = json.loads(path.read_text(encoding="utf-8"))
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+    if not isinstance(report, dict):
+        raise TableError(f"{path}: not a report")
+    if report.get("name") != config.name:
+        raise TableError(f"{path}: a run of {report.get('name')!r}, not of {config.name!r}")
+    if report.get("verdict") not in VERDICTS:
+        raise TableError(f"{path}: verdict {report.get('verdict')!r} is not that of a whole run")
+    if report.get("not_run"):
+        raise TableError(f"{path}: the run left out {report['not_run']}, so it is not a whole run")
+    if not isinstance(report.get("checks"), dict) or "spec" not in report["checks"]:
+        raise TableError(f"{path}: the run has no spec check")
+    return report["verdict"], bool(report.get("release"))
+
+
+# Tables
+
+def code(text, style):
+    return f"``{text}``" if style == "rst" else f"`{text}`"
+
+
+def table_rows(table, config, values):
+    corners = config.corners
+    body = []
+    for line in table.lines:
+        rows = [config.rows[name] for name in line.rows]
+        limits = []
+        for row in rows:
+            text = limit_text(row, corners)
+            if text not in limits:
+                limits.append(text)
+        cells = []
+        for _, corner, index in table.columns:
+            row = rows[index]
+            if corner not in row.corners:
+                cells.append(DASH)
+                continue
+            value = values.get((row.name, corner))
+            if value is None:
+                cells.append(NO_FIGURE)
+            else:
+                cells.append(quantity(value, row.unit) + ("" if met(row, value) else " (open)"))
+        benches = ", ".join(dict.fromkeys(code(row.bench, table.style) for row in rows))
+        body.append([line.label, " / ".join(limits), *cells, f"{benches} bench, {line.kind}"])
+    return body
+
+
+def render(heading, body, style):
+    if style == "md":
+        text = ["| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
+        text += ["| " + " | ".join(cell.replace("|", "\\|") for cell in line) + " |" for line in body]
+        return text
+    widths = [max(len(line[column]) for line in [heading, *body]) for column in range(len(heading))]
+    rule = " ".join("=" * width for width in widths)
+
+    def aligned(cells):
+        return " ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return [rule, aligned(heading), rule, *[aligned(line) for line in body], rule]
+
+
+def block(table, config, values, run):
+    style = table.style
+    command = f"signoff run {config.relative}" + (" --release" if run["release"] else "")
+    intro = (f"This table is generated by {code('doc/tables.py', style)} from {code('spec/values.csv', style)} "
+             f"of the whole sign-off run ({code(command, style)}) of commit {run['commit']}, made by "
+             f"{code('.ci/run', style)} on a clean clone, which ended in SIGNOFF {run['verdict']}.")
+    heading = [table.first, "Limit", *[column[0] for column in table.columns], "Run"]
+    body = table_rows(table, config, values)
+
+    notes = []
+    if any(DASH in line[2:-1] for line in body):
+        notes.append("A dash marks a corner at which the row is not judged.")
+    once = dict.fromkeys(config.rows[name].bench for line in table.lines for name in line.rows
+                         if config.rows[name].no_corners)
+    if once and any(corner == "tt" for _, corner, _ in table.columns) and len(table.columns) > 1:
+        names = [code(name, style) for name in once]
+        listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+        benches = "bench runs" if len(names) == 1 else "benches run"
+        notes.append(f"The {listed} {benches} at no corner, and their figures stand in the tt column.")
+    if any(NO_FIGURE in line for line in body):
+        notes.append(f"\"{NO_FIGURE}\" marks a corner at which the row is judged but the run's values.csv "
+                     "holds no figure.")
+    notes.append(table.absent)
+    return [intro, "", *render(heading, body, style), "", " ".join(notes)]
+
+
+def fill(text, blocks, style, path):
+    pattern = MARKERS[style]
+    lines = text.splitlines(keepends=True)
+    found = []
+    for index, line in enumerate(lines):
+        match = pattern.fullmatch(line.rstrip("\r\n"))
+        if match:
+            found.append((index, match.group(1), match.group(2)))
+
+    # every block's markers exactly once, begin before end, none nested
+    names = [name for _, side, name in found if side == "begin"]
+    if len(found) != 2 * len(names) or any(
+            (first[1], second[1], first[2]) != ("begin", "end", second[2])
+            for first, second in zip(found[::2], found[1::2])):
+        raise TableError(f"{path}: markers out of order: {[f'{side} {name}' for _, side, name in found]}")
+    if sorted(names) != sorted(blocks) or len(set(names)) != len(names):
+        raise TableError(f"{path}: markers for {sorted(names)}, expected exactly one pair each for {sorted(blocks)}")
+
+    output, start = [], 0
+    for (begin, _, name), (end, _, _) in zip(found[::2], found[1::2]):
+        output += lines[start:begin + 1]
+        output += ["\n", *[line + "\n" for line in blocks[name]], "\n"]
+        start = end
+    output += lines[start:]
+    return "".join(output)
+
+
+def write(path, text):
+    temporary = path.with_name(f".{path.name}.tables")
+    temporary.write_text(text, encoding="utf-8")
+    os.replace(temporary, path)
+
+
+def check_layout(config):
+    listed = {name for line in RESULTS.lines for name in line.rows}
+    for table in TABLES["datasheet"]:
+        for line in table.lines:
+            for name in line.rows:
+                if name not in config.rows:
+                    raise TableError(f"table {table.name}: row {name} is not in {config.path}")
+    missing = [name for name in config.rows if name not in listed and name not in SAME_FIGURE]
+    unknown = sorted((listed | set(SAME_FIGURE)) - set(config.rows))
+    if missing or unknown:
+        raise TableError(f"the results table and {config.path} differ: rows {missing} are in no line, "
+                         f"and rows {unknown} are not in the configuration")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the results tables of the README and the datasheet "
+                                     "from a whole sign-off run.")
+    parser.add_argument("run", type=Path, help="the run's folder, build/signoff/isspeak after signoff run")
+    parser.add_argument("--commit", required=True, help="the commit that the run was made on")
+    parser.add_argument("--config", type=Path, default=CONFIG)
+    parser.add_argument("--readme", type=Path, default=README)
+    parser.add_argument("--datasheet", type=Path, default=DATASHEET)
+    args = parser.parse_args(argv)
+
+    try:
+        if not re.fullmatch(r"[0-9a-f]{7,40}", args.commit):
+            raise TableError(f"commit {args.commit!r} is not an abbreviated or full hash")
+        say(f"reading {args.config}")
+        config = Config(args.config)
+        check_layout(config)
+        say(f"reading {args.run / 'report.json'} and {args.run / 'spec' / 'values.csv'}")
+        verdict, release = read_report(args.run / "report.json", config)
+        values = read_values(args.run / "spec" / "values.csv", config)
+        present = sum(value is not None for value in values.values())
+        say(f"{present} figures for {len(config.rows)} rows, verdict {verdict}")
+
+        run = {"commit": args.commit, "verdict": verdict, "release": release}
+        documents = {"README": (args.readme, "md"), "datasheet": (args.datasheet, "rst")}
+        texts = {}
+        for key, (path, style) in documents.items():
+            try:
+                text = path.read_text(encoding="utf-8")
+            except FileNotFoundError:
+                raise TableError(f"{path}: no such file") from None
+            blocks = {table.name: block(table, config, values, run) for table in TABLES[key]}
+            texts[path] = fill(text, blocks, style, path)
+
+        # write only once every document has been filled
+        for path, text in texts.items():
+            write(path, text)
+            say(f"wrote {path}")
+    except TableError as error:
+        print(f"tables: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
