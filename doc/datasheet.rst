@@ -50,6 +50,8 @@ Lane performance
 
 The lane bench first characterises the blocks at its corner and trains the logic on the model, then drives 127 PRBS7 bits after 32 warm-up bits through the package channel with both aggressors switching (PRBS9 from two seeds, in step with the victim) and compares the sampled bits with those sent. The transistor lane runs at the tap, launch code, phase code and ladder code that the logic found, pairs the samplers in the order that the model's clock path gives at those codes, and starts the data and duty integrators from the values that the model settled to. Eye figures are read on the differential sampler input and at tap 1 at the best phase. ngspice's devices are silent in a transient, so these runs show no low error rate and no noise margin.
 
+.. begin tables.py lane
+
 Figures from the ``lane`` bench of the whole sign-off run (``signoff run signoff/isspeak.toml``) of 33be091, made by ``.ci/run`` on a clean clone, which gave the same figures as the run of ee274cd. Transistor figures are from the schematic, model figures from the model trained in the same run:
 
 ========================================== ===================== ========= ========== =========
@@ -71,6 +73,8 @@ data preset from equilibrium, at the pad   ≤ 2 mV (project)      0.015 mV  0.0
 launch code, phase code, even bits on                            1, 8, clk 2, 9, clkb 3, 8, clk
 ========================================== ===================== ========= ========== =========
 
+.. end tables.py lane
+
 The run with quiet aggressors, from which the closure is read, is made at tt alone, where that row is judged. The trained instant is the sampler's clock edge plus its aperture (2.2, 3.5 and 1.6 ps at tt, ss and ff), and the preset's distance is the correction's drift over the compared window times the model's loop time constant at the trained tap, referred to the pad. With the integrator's 32-fin stacks the data integrator's preset sits within the project's 2 mV of the transistor loop's equilibrium at every corner (it was 3.0 mV at ss with the 8-fin stacks). The duty integrator's preset sits 8.1, 19.7 and 5.0 mV of correction from its equilibrium at tt, ss and ff by the same measure.
 
 .. image:: plots/eye_tt.png
@@ -80,7 +84,11 @@ Energy counts every supply of the victim's data and clock paths: the victim's dr
 Doubled wire loads
 ------------------
 
-With every wire load doubled at ss, the ``lane`` bench of the same sign-off run characterised the blocks and trained the logic on the model at the doubled loads, then ran the transistor lane at the codes it found (launch code 3, phase code 5, even bits on clk), and the ``offset`` bench ran its ten seeds at the doubled loads:
+With every wire load doubled at ss, the ``lane`` bench characterises the blocks and trains the logic on the model at the doubled loads, then runs the transistor lane at the codes it finds, and the ``offset`` bench runs its ten seeds at the doubled loads.
+
+.. begin tables.py wires
+
+Figures from the whole sign-off run of 33be091, whose lane at the doubled loads ran at launch code 3, phase code 5 and even bits on clk:
 
 ====================================== ======================== ========= =========================
 Figure, ss                             single wire doubled wire Run
@@ -94,6 +102,8 @@ model against schematic, sampler input 6.2%                     12.8%     same r
 residual offset, worst of the run      15.25 mV                 16.93 mV  ``offset`` bench, schematic with mismatch
 full input's worst residual            11.29 mV                 12.91 mV  same run
 ====================================== ======================== ========= =========================
+
+.. end tables.py wires
 
 The blocks whose delay is set by their wire loads moved most. In the characterisation at the doubled loads the launch delay grew by 36%, the clock's delay through the receiver and delay line by 21% and the samplers' aperture by 15%, while the data path's delay grew by 7% and la_stage's pole fell by 8%. The small inverters of tx_launch, the delay line, cml_to_cmos and the clock buffers drive mostly wire, whereas the resistor-loaded amplifier stages drive the next stage's gates. Training absorbed the clock's extra delay by moving the launch code from 2 to 3 and the phase code from 9 to 5, so the eye lost 6% of its height and 0.015 UI of its width. The model's eye is larger than the transistors' by 12.8% at the doubled loads against 6.2% at single loads, still within the 20% that the model is held to at ss, and the reason for the wider gap has not been analysed. The residual offset over the mismatch run grew by 1.7 mV. The worst case stayed on seed 6, the small input on tap 4 and the odd sampler, whose held correction moved from −76.3 to −83.1 mV.
 
@@ -175,6 +185,8 @@ The offset bench (``offset``) measures the input-referred offset that the loop l
 
 For each seed the bench drives the channel's output, taken from a run of three transmitters through the package with the victim sending PRBS5 and both aggressors switching, into the pad through 50 Ω. The full swing selects tap 1, and the same waveform scaled to 3% about its mid-level (about ±3 mV at the pad) leaves every tap unsaturated and selects tap 4. The loop's equilibrium under data is found by search. The integrator is held at a correction, the detectors' held nodes are preset, the chain runs a short data window, and the mean detector difference over one whole PRBS5 period is compared with the integrator's own input offset, which a DC sweep of the seed's integrator cells gives. A second run at a correction chosen along the slope of the runs without mismatch closes the search by a secant. With the loop held there, the pad is swept at DC, and the pad level at which each sampler's decision flips (the chain's output at the sampler's own threshold, which a bisection on the seed's samplers gives) less the mid-level of the pad's ones and zeros is the residual offset.
 
+.. begin tables.py offset
+
 Figures from the ``offset`` bench of the whole sign-off run of 33be091 (schematic, ten seeds at each corner), the same as in the run of ee274cd except the CPU time, which grew with the run's load:
 
 =============================================================== ============ ============ ============ ============
@@ -191,6 +203,8 @@ threshold sigma read back, scaled to one fin                    ≥ 27 mV      2
 CPU time of the bench                                                        1388 s       1422 s       1468 s
 =============================================================== ============ ============ ============ ============
 
+.. end tables.py offset
+
 Each seed gives four flip levels (two inputs, two samplers), so a corner's worst is taken over 40. The residual offset misses the specification's 5 mV at every corner and is listed as open.
 
 The runs without mismatch put each input's equilibrium under data within a few mV of correction of the loop's DC null, so the systematic part that the detectors leave under data is small. The spread over seeds is what misses the limit. The detector difference moves by only about 0.5 mV for each mV of offset at the pad on tap 1 and 0.6 mV on tap 4, because each detector output sums a side's peak and valley with weights of a quarter. The integrator's own input offset therefore reaches the pad about twice over, and la_stage 1 and the samplers, which are still sized for the eye, add their offsets on tap 1. The integrator's stacks were widened from 8 to 32 fins for this, which took the worst figure at ss from 18.4 to 10.7 mV in scratch runs; the attempts and the remaining fix are in the design failures.
@@ -202,6 +216,8 @@ Integrator hold
 
 The hold-droop bench (``hold_droop``) holds the data integrator at tap 1 in the real loop hardware (bias block, input stage with its pad at the mid-level, divider reference, la_stages 1 and 2, the detectors of taps 1 to 3, the tap multiplexer and the integrator). The operating point is taken with the loop running and the correction preset 10 mV either way about its common mode, and hold is raised at 0.1 ns through the multiplexer, as the logic does. The drift is the slope between the correction's averages over 0.4 to 0.8 µs and 0.8 to 1.2 µs, after the off stacks have relaxed. The correction pair's gain to the pad is measured in the same deck, and the hold limit is the hold that moves the correction by 1 mV at the pad.
 
+.. begin tables.py hold
+
 ============================================ ============ ====================================
 Figure, ss (105 °C)                          Limit        Run
 ============================================ ============ ====================================
@@ -211,10 +227,14 @@ correction drift referred to the pad                      0.076 mV/µs, same run
 correction pair's gain to the pad                         0.299, same run
 ============================================ ============ ====================================
 
+.. end tables.py hold
+
 The logic's default hold limit of 10,000 word-clock cycles (10 µs) rests on this figure at ss, where the row ``hold_limit`` is read. At tt and ff the figure still holds some of the relaxation after the enables fall, so it overstates the steady leakage. The drift depends on the held correction: at ss it is zero near +21 mV of correction and grows on either side, so the 10 µs limit holds for corrections within about −9 to +22 mV at the pad (scratch runs with the 8-fin stacks). At a crossing outside CI (ff transistors at 105 °C and 0.665 V) the limit is 5.6 µs, which is listed as open.
 
 Clock path
 ----------
+
+.. begin tables.py clock
 
 =========================================== ======= ======= ======= =====================================
 Figure                                      tt      ss      ff      Run
@@ -226,9 +246,13 @@ duty error of clkb                          0.67 ps 0.63 ps 0.61 ps same run
 StrongARM resolve time at ±10 mV            13.3 ps                 ``strongarm`` bench, ``signoff sim`` at tt
 =========================================== ======= ======= ======= =====================================
 
+.. end tables.py clock
+
 The line is six equal limiting stages and an output buffer, and each code bit switches a capacitor on both outputs of every stage. The clock path draws 1.21 mW at tt from pad to clock pins (``clock_path`` bench). It is monotonic at every corner. The clock_path bench presets the duty integrator and searches for its rest point instead of settling it from clear.
 
 The ``clock_mismatch`` bench runs the same circuit, read from the clock_path deck, with the threshold mismatch on every transistor of the clock receiver, bias, ladder and both samplers (404 devices, 28.3 mV read back and scaled to one fin) over seeds 1 to 10, and finds each seed's rest point of the duty loop by a secant search against the duty integrator's own input offset. The transmitter, package trace and pad carry no mismatch.
+
+.. begin tables.py clock-mismatch
 
 ============================================== ======= ======= ======= ========== ==========================================
 Figure                                         Limit   tt      ss      ff         Run
@@ -242,6 +266,8 @@ worst clk, clkb error at zero correction               17.4,   30.5,            
 worst duty integrator offset at the rest point         5.2 mV  5.4 mV             same run
 CPU time of the bench                                  626 s   720 s              same run
 ============================================== ======= ======= ======= ========== ==========================================
+
+.. end tables.py clock-mismatch
 
 The figures are from the whole sign-off run of 33be091, and equal those of the run of ee274cd but for the CPU time. At ff seed 3's preset search ends 1.42 mV from its target after six runs, so the bench stops without a figure there. The clocks' mean-level difference, which the search settles, jumps by about 3 mV within 0.2 mV of preset at the bench's 1 ps time step, more than the search's 1 mV tolerance (see the design failures). Both rows miss 1 ps at tt and ss and are listed as open. The loop nulls the difference of the two clocks' mean levels, so an error that lengthens or shortens both clocks' high times alike is not sensed, and in an indicative run of seed 3 at ss most of it came from cml_to_cmos and clock_buffer. The duty integrator's own offset moves clk and clkb apart by about 0.09 ps for each mV.
 
@@ -403,6 +429,8 @@ Logic implementation
 
 The training logic goes through the kit's stock OpenROAD flow with ``flow/config.mk`` on the asap7 platform (``make flow``, the ``flow`` bench). Yosys synthesises it at the slow corner, and the flow repairs it against both the slow (SS) and the fast (FF) Liberty with 50 ps of setup and 20 ps of hold margin. The constraints in ``flow/constraint.sdc`` give the 1 GHz word clock, a fifth of the cycle for the logic's inputs and outputs, and a 5% on-chip-variation derate (late delays ×1.05, early ×0.95). The global router leaves half of each layer's tracks to the detailed router. After the final extraction the flow writes the worst slack of every path group at each corner, and the bench reads the slacks from that report, the derate from the constraints as the flow's timer wrote them out, and the routing violations from the detailed router's report and log.
 
+.. begin tables.py flow
+
 ===========================================  =====  =======================================================
 Figure                                       Limit  Routed logic
 ===========================================  =====  =======================================================
@@ -417,6 +445,8 @@ instances after routing, with taps and ties         7655 (976 µm²)
 die                                                 2731 µm², 39% utilised
 CPU time of the flow                                62 CPU-minutes on 8 threads in that run (46 alone on 4)
 ===========================================  =====  =======================================================
+
+.. end tables.py flow
 
 The slacks come from the flow's RC extraction of the routed logic (extracted layout of the logic alone), reported for each corner by OpenSTA within the flow. The figures come from the ``flow`` bench of the whole sign-off run of 33be091, made by ``.ci/run`` on a clean clone, and ``make flow`` on the same configuration gave the same slacks to the printed digits. The 1,091 registers are all the kit's asynchronous set-reset flip-flop, since ``rst_n`` asserts asynchronously, and each takes a tie cell on its unused set or reset input.
 

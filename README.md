@@ -24,7 +24,11 @@ The analog blocks are transistor-level schematics on the kit's predictive models
 
 ## Results
 
-Each figure comes from the whole sign-off run (`signoff run signoff/isspeak.toml`) of commit 33be091, made by `.ci/run` on a clean clone. "Schematic" figures are ngspice transients or analyses of the transistor schematics; "model" figures come from the real-number model, whose parameters were characterised from the schematics at the same corner in the same run. The logic's slacks come from the flow's extraction of the routed logic. No analog figure is from an extracted layout. The lane figures come from 127 compared PRBS7 bits after 32 warm-up bits. ngspice's devices are silent in a transient, so a clean run proves no low error rate.
+Each figure comes from a whole sign-off run (`signoff run signoff/isspeak.toml`) made by `.ci/run` on a clean clone, and the table names the run's commit. "Schematic" figures are ngspice transients or analyses of the transistor schematics; "model" figures come from the real-number model, whose parameters were characterised from the schematics at the same corner in the same run. The logic's slacks come from the flow's extraction of the routed logic. No analog figure is from an extracted layout. The lane figures come from 127 compared PRBS7 bits after 32 warm-up bits. ngspice's devices are silent in a transient, so a clean run proves no low error rate.
+
+<!-- begin tables.py results -->
+
+Figures from the whole sign-off run of commit 33be091.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -58,6 +62,8 @@ Each figure comes from the whole sign-off run (`signoff run signoff/isspeak.toml
 | hold slack of the routed logic, slow and fast Liberty corners | ≥ 0 | 0.055 ns slow, 0.029 ns fast | | | `flow` bench, routed logic |
 | on-chip-variation derate in the flow's timing | ≥ 5% | 5% | | | `flow` bench |
 | routing violations of the logic | 0 | 0 | | | `flow` bench, detailed router |
+
+<!-- end tables.py results -->
 
 That run took 65.2 minutes on 8 cores (455 CPU-minutes) and ended in SIGNOFF OPEN: everything that failed is on the pending list. The aim is 30 minutes, which is not met and is listed as open (`ci-time`). The set-up and unit tests took the first minute, the rows 46.6 minutes and the planted faults, which run after every row, the last 17.7, most of it in the derate fault's second run of the flow. Five faults are planted, and that run caught the four that a row can catch. An integrator capacitor entered 2.5 times too large moves the model's settle time to 1.35 µs at ss. A margin scan that takes the first code of the best run instead of its middle fails three of the logic bench's training cases. A peak detector's threshold replica drawn at the followers' full width makes tap 2 read unsaturated at tt, ss and ff in the saturation bench. Constraints that leave out the on-chip-variation derate let the logic route and time as before, but the flow's derate row reads 0%. A fifth planted case, a floorplan that gives the logic a fixed 24 µm die whose core holds less than half of its cells, stops the flow at global placement with an error and no figure. The sign-off counts a fault as caught only when a row goes from pass to fail on a figure, so that case is a listed miss in `signoff/pending`. The model's CPU time is about 5 µs a simulated bit.
 
