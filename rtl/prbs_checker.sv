@@ -15,11 +15,14 @@ module prbs_checker (
     // Every bit is predicted from the seven received before it, so no word alignment is needed.
     // One wrong bit on the line fails its own prediction and the two that use it (n + 6, n + 7),
     // so a single line error counts as three checker errors.
+    // A constant stream predicts itself without error, so an all-zero or all-one word counts as one
+    // more error. PRBS7 never holds 16 equal bits, so a live line is never charged for it.
 
     logic [6:0]  history;
     logic        primed;
     logic        checked;
     logic [15:0] errors;
+    logic        constant;
     logic [4:0]  word_count;
     logic [5:0]  run;
 
@@ -49,7 +52,7 @@ module prbs_checker (
         ones = {1'b0, octets[0]} + {1'b0, octets[1]};
     end
 
-    assign word_error = checked && (errors != 16'h0000);
+    assign word_error = checked && (errors != 16'h0000 || constant);
     assign locked     = run >= lock_words;
     assign sum        = {1'b0, error_count} + {12'h000, word_count};
 
@@ -60,11 +63,13 @@ module prbs_checker (
             primed  <= 1'b0;
             checked <= 1'b0;
             errors  <= '0;
+            constant <= 1'b0;
         end else begin
             history <= word[15:9];
             primed  <= 1'b1;
             checked <= primed;
             errors  <= primed ? mismatch : 16'h0000;
+            constant <= primed && (word == 16'h0000 || word == 16'hffff);
         end
     end
 
@@ -84,7 +89,7 @@ module prbs_checker (
             word_count  <= '0;
             error_count <= '0;
         end else begin
-            word_count <= ones;
+            word_count <= ones + {4'h0, constant};
             if (clear_count) begin
                 word_count  <= '0;
                 error_count <= '0;

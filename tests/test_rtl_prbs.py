@@ -102,6 +102,33 @@ def test_swapped_pairs_never_lock(checker, start):
     assert rows[-1][2] > 100
 
 
+def line_errors(bits):
+    """Checker errors that the prediction alone makes, from the second word on (the first is not checked)."""
+    return sum(bits[n] ^ bits[n - 7] ^ bits[n - 6] for n in range(16, len(bits)))
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_constant_stream_never_locks(checker, level):
+    print(f"feeding 40 words of all {'ones' if level else 'zeros'}")
+    rows = check(checker, [level] * 16 * 40, f"constant{level}")
+    assert not any(locked for locked, _, _ in rows)
+    assert all(error for _, error, _ in rows[1:])
+    # all zeros predict themselves, so each word counts once; all ones also miss every prediction.
+    # The count trails the words by three cycles.
+    per_word = 17 if level else 1
+    assert rows[-1][2] == per_word * (len(rows) - 3)
+
+
+def test_a_constant_word_adds_one_error(checker):
+    print("feeding PRBS7 with word 20 all zeros")
+    bits = list(STREAM[:16 * 40])
+    bits[16 * 20:16 * 21] = [0] * 16
+    rows = check(checker, bits, "zero_word")
+    assert rows[20][1] == 1 and rows[21][0] == 0
+    assert rows[-1][2] == line_errors(bits) + 1
+    assert rows[-1][0] == 1
+
+
 def test_missing_compiler_fails(tmp_path):
     with pytest.raises(RuntimeError, match="not found"):
         build([ROOT / "rtl" / "prbs_checker.sv"], "prbs_checker", tmp_path, compiler="iverilog-nokit")
