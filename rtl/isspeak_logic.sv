@@ -33,10 +33,14 @@ module isspeak_logic (
     logic [7:0]  dwell_words;
     logic [15:0] watchdog_limit;
     logic [7:0]  refresh_words;
+    logic [15:0] resettle_words;
+    logic [7:0]  sat_samples;
+    logic [7:0]  signal_words;
     logic [15:0] max_hold;
     logic [6:0]  map_index;
     logic [4:0]  map_data;
 
+    logic        reset_n;
     logic [4:1]  sat_sync;
     logic        locked;
     logic        word_error;
@@ -57,20 +61,29 @@ module isspeak_logic (
     logic [4:0]  best_count;
     logic [4:0]  run_length;
 
-    logic [1:0]  reason;
+    logic [2:0]  reason;
     logic        busy;
     logic [15:0] training_time;
+
+    // Assert the reset at once and release it on the clock, so that no flip-flop sees the release
+    // near an edge
+    synchronizer #(.WIDTH(1)) reset_synchronizer (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .in    (1'b1),
+        .out   (reset_n)
+    );
 
     // send PRBS at all times, in training and in answer to a re-acquire request
     prbs_generator generator (
         .clk   (clk),
-        .rst_n (rst_n),
+        .rst_n (reset_n),
         .word  (tx_word)
     );
 
     prbs_checker rx_checker (
         .clk         (clk),
-        .rst_n       (rst_n),
+        .rst_n       (reset_n),
         .word        (rx_word),
         .restart     (checker_restart),
         .clear_count (clear_errors),
@@ -82,14 +95,14 @@ module isspeak_logic (
 
     synchronizer #(.WIDTH(4)) sat_synchronizer (
         .clk   (clk),
-        .rst_n (rst_n),
+        .rst_n (reset_n),
         .in    (sat),
         .out   (sat_sync)
     );
 
     margin_scan scan (
         .clk              (clk),
-        .rst_n            (rst_n),
+        .rst_n            (reset_n),
         .enable           (scan_enable),
         .reacquire_cycles (reacquire_cycles),
         .lock_timeout     (lock_timeout),
@@ -115,7 +128,7 @@ module isspeak_logic (
 
     tap_sequencer sequencer (
         .clk              (clk),
-        .rst_n            (rst_n),
+        .rst_n            (reset_n),
         .start            (start),
         .clear_status     (clear_status),
         .sat              (sat_sync),
@@ -125,6 +138,9 @@ module isspeak_logic (
         .reacquire_cycles (reacquire_cycles),
         .watchdog_limit   (watchdog_limit),
         .refresh_words    (refresh_words),
+        .resettle_words   (resettle_words),
+        .sat_samples      (sat_samples),
+        .signal_words     (signal_words),
         .max_hold         (max_hold),
         .scan_enable      (scan_enable),
         .scan_done        (scan_done),
@@ -154,7 +170,7 @@ module isspeak_logic (
 
     registers register_block (
         .clk              (clk),
-        .rst_n            (rst_n),
+        .rst_n            (reset_n),
         .reg_write        (reg_write),
         .reg_addr         (reg_addr),
         .reg_wdata        (reg_wdata),
@@ -170,6 +186,9 @@ module isspeak_logic (
         .dwell_words      (dwell_words),
         .watchdog_limit   (watchdog_limit),
         .refresh_words    (refresh_words),
+        .resettle_words   (resettle_words),
+        .sat_samples      (sat_samples),
+        .signal_words     (signal_words),
         .max_hold         (max_hold),
         .map_index        (map_index),
         .trained          (trained),

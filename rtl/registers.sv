@@ -18,11 +18,14 @@ module registers (
     output logic [7:0]  dwell_words,
     output logic [15:0] watchdog_limit,
     output logic [7:0]  refresh_words,
+    output logic [15:0] resettle_words,
+    output logic [7:0]  sat_samples,
+    output logic [7:0]  signal_words,
     output logic [15:0] max_hold,
     output logic [6:0]  map_index,
     input  logic        trained,
     input  logic        failed,
-    input  logic [1:0]  reason,
+    input  logic [2:0]  reason,
     input  logic        reacquire,
     input  logic        busy,
     input  logic        locked,
@@ -52,6 +55,9 @@ module registers (
     localparam logic [5:0] REFRESH       = 6'h0a;
     localparam logic [5:0] MAX_HOLD      = 6'h0b;
     localparam logic [5:0] ERRORS        = 6'h0c;
+    localparam logic [5:0] RESETTLE      = 6'h14;
+    localparam logic [5:0] SAT_SAMPLES   = 6'h15;
+    localparam logic [5:0] SIGNAL        = 6'h16;
     localparam logic [5:0] MAP_INDEX     = 6'h0d;
     localparam logic [5:0] MAP_DATA      = 6'h0e;
     localparam logic [5:0] TRAINING_TIME = 6'h0f;
@@ -73,7 +79,7 @@ module registers (
     // write the settings
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            settle_cycles    <= 16'd2000;
+            settle_cycles    <= 16'd5000;
             reacquire_cycles <= 16'd500;
             clear_cycles     <= 16'd32;
             lock_words       <= 6'd4;
@@ -81,6 +87,10 @@ module registers (
             dwell_words      <= 8'd8;
             watchdog_limit   <= 16'd1024;
             refresh_words    <= 8'd4;
+            // 800 words are 3.2 loop time constants at tap 1 at ss (251 ns, model characterisation)
+            resettle_words   <= 16'd800;
+            sat_samples      <= 8'd16;
+            signal_words     <= 8'd32;
             // 10 us keeps a held correction within 0.8 mV at the pad at ss, 105 C (leakage 0.26 mV/us, model bench)
             max_hold         <= 16'd10000;
             map_index        <= 7'd0;
@@ -94,6 +104,9 @@ module registers (
                 DWELL:        dwell_words      <= reg_wdata[7:0];
                 WATCHDOG:     watchdog_limit   <= reg_wdata;
                 REFRESH:      refresh_words    <= reg_wdata[7:0];
+                RESETTLE:     resettle_words   <= reg_wdata;
+                SAT_SAMPLES:  sat_samples      <= reg_wdata[7:0];
+                SIGNAL:       signal_words     <= reg_wdata[7:0];
                 MAX_HOLD:     max_hold         <= reg_wdata;
                 MAP_INDEX:    map_index        <= reg_wdata[6:0];
                 default: ;
@@ -107,7 +120,7 @@ module registers (
             reg_rdata <= '0;
         end else begin
             case (reg_addr)
-                STATUS:        reg_rdata <= {8'h00, hold, locked, busy, reacquire, reason, failed, trained};
+                STATUS:        reg_rdata <= {7'h00, hold, locked, busy, reacquire, reason, failed, trained};
                 CODES:         reg_rdata <= {3'b000, bit_order, offset_code, phase_code, launch_code, tap};
                 SETTLE:        reg_rdata <= settle_cycles;
                 REACQUIRE:     reg_rdata <= reacquire_cycles;
@@ -117,6 +130,9 @@ module registers (
                 DWELL:         reg_rdata <= {8'h00, dwell_words};
                 WATCHDOG:      reg_rdata <= watchdog_limit;
                 REFRESH:       reg_rdata <= {8'h00, refresh_words};
+                RESETTLE:      reg_rdata <= resettle_words;
+                SAT_SAMPLES:   reg_rdata <= {8'h00, sat_samples};
+                SIGNAL:        reg_rdata <= {8'h00, signal_words};
                 MAX_HOLD:      reg_rdata <= max_hold;
                 ERRORS:        reg_rdata <= error_count;
                 MAP_INDEX:     reg_rdata <= {9'h000, map_index};

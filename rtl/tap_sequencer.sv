@@ -12,6 +12,9 @@ module tap_sequencer (
     input  logic [15:0] reacquire_cycles,
     input  logic [15:0] watchdog_limit,
     input  logic [7:0]  refresh_words,
+    input  logic [15:0] resettle_words,
+    input  logic [7:0]  sat_samples,
+    input  logic [7:0]  signal_words,
     input  logic [15:0] max_hold,
     output logic        scan_enable,
     input  logic        scan_done,
@@ -33,15 +36,16 @@ module tap_sequencer (
     output logic        bit_order,
     output logic        trained,
     output logic        failed,
-    output logic [1:0]  reason,
+    output logic [2:0]  reason,
     output logic        reacquire,
     output logic        busy,
     output logic [15:0] training_time
 );
 
-    localparam logic [1:0] SATURATED = 2'd1;
-    localparam logic [1:0] NO_EYE    = 2'd2;
-    localparam logic [1:0] WATCHDOG  = 2'd3;
+    localparam logic [2:0] SATURATED = 3'd1;
+    localparam logic [2:0] NO_EYE    = 3'd2;
+    localparam logic [2:0] WATCHDOG  = 3'd3;
+    localparam logic [2:0] NO_SIGNAL = 3'd4;
 
     typedef enum logic [3:0] {
         POWER_CLEAR, IDLE, CLEAR, SETTLE, JUDGE, SETTLE_TAP, JUDGE_TAP, SCAN, FINAL, TRAINED, FAILED
@@ -54,12 +58,20 @@ module tap_sequencer (
     logic        gate;
     logic [7:0]  active_words;
     logic [15:0] hold_cycles;
+    logic [15:0] resettle_count;
+    logic [7:0]  window_count;
+    logic [7:0]  quiet_words;
+    logic [4:1]  sat_last;
+    logic [7:0]  sat_run;
 
     logic        settled;
     logic [1:0]  last_clear;
     logic        tap_saturated;
     logic        idle_word;
     logic        timed_out;
+    logic        sat_steady;
+    logic        no_signal;
+    logic        judged;
 
     assign busy          = state == CLEAR || state == SETTLE || state == JUDGE || state == SETTLE_TAP ||
                            state == JUDGE_TAP || state == SCAN || state == FINAL;
@@ -78,6 +90,45 @@ module tap_sequencer (
 
     assign settled   = count >= settle_cycles;
     assign idle_word = rx_word == 16'h0000 || rx_word == 16'hffff;
+
+    // Count constant words over a window at every judgement, once the loop has settled on the tap.
+    // The line is judged only on the tap that training keeps, because before the loop acts, and on
+    // tap 1 at a small input, the offset left makes the samplers decide a constant on a live line.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            window_count <= '0;
+            quiet_words  <= '0;
+        end else if (state != JUDGE && state != JUDGE_TAP) begin
+            window_count <= '0;
+            quiet_words  <= '0;
+        end else if (window_count < signal_words) begin
+            window_count <= window_count + 8'd1;
+            if (idle_word) begin
+                quiet_words <= quiet_words + 8'd1;
+            end
+        end
+    end
+
+    // no signal when more than half of the window's words are constant
+    assign no_signal = {quiet_words, 1'b0} > {1'b0, signal_words};
+
+    // count equal saturation samples in a row, never while the loop is held
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sat_last <= '0;
+            sat_run  <= '0;
+        end else begin
+            sat_last <= sat;
+            if (hold || sat != sat_last) begin
+                sat_run <= '0;
+            end else if (sat_run != '1) begin
+                sat_run <= sat_run + 8'd1;
+            end
+        end
+    end
+
+    assign sat_steady = !hold && {1'b0, sat_run} + 9'd1 >= {1'b0, sat_samples};
+    assign judged     = sat_steady && window_count >= signal_words;
 
     // time the training and stop it at the watchdog
     always_ff @(posedge clk or negedge rst_n) begin
@@ -107,7 +158,7 @@ module tap_sequencer (
             bit_order   <= 1'b0;
             trained     <= 1'b0;
             failed      <= 1'b0;
-            reason      <= 2'd0;
+            reason      <= 3'd0;
         end else if (start) begin
             state       <= CLEAR;
             count       <= '0;
@@ -120,7 +171,7 @@ module tap_sequencer (
             bit_order   <= 1'b0;
             trained     <= 1'b0;
             failed      <= 1'b0;
-            reason      <= 2'd0;
+            reason      <= 3'd0;
         end else if (timed_out && busy) begin
             state  <= FAILED;
             failed <= 1'b1;
@@ -158,15 +209,21 @@ module tap_sequencer (
                 // fail if tap 1 is still saturated, else move to the last unsaturated tap
                 JUDGE: begin
                     count <= '0;
-                    if (sat[1]) begin
-                        state  <= FAILED;
-                        failed <= 1'b1;
-                        reason <= SATURATED;
-                    end else if (last_clear == 2'd0) begin
-                        state <= SCAN;
-                    end else begin
-                        state <= SETTLE_TAP;
-                        tap   <= last_clear;
+                    if (judged) begin
+                        if (sat[1]) begin
+                            state  <= FAILED;
+                            failed <= 1'b1;
+                            reason <= SATURATED;
+                        end else if (last_clear == 2'd0 && no_signal) begin
+                            state  <= FAILED;
+                            failed <= 1'b1;
+                            reason <= NO_SIGNAL;
+                        end else if (last_clear == 2'd0) begin
+                            state <= SCAN;
+                        end else begin
+                            state <= SETTLE_TAP;
+                            tap   <= last_clear;
+                        end
                     end
                 end
 
@@ -180,15 +237,21 @@ module tap_sequencer (
                 // fall back one tap while the selected one reads saturated
                 JUDGE_TAP: begin
                     count <= '0;
-                    if (!tap_saturated) begin
-                        state <= SCAN;
-                    end else if (tap == 2'd0) begin
-                        state  <= FAILED;
-                        failed <= 1'b1;
-                        reason <= SATURATED;
-                    end else begin
-                        state <= SETTLE_TAP;
-                        tap   <= tap - 2'd1;
+                    if (judged) begin
+                        if (!tap_saturated && no_signal) begin
+                            state  <= FAILED;
+                            failed <= 1'b1;
+                            reason <= NO_SIGNAL;
+                        end else if (!tap_saturated) begin
+                            state <= SCAN;
+                        end else if (tap == 2'd0) begin
+                            state  <= FAILED;
+                            failed <= 1'b1;
+                            reason <= SATURATED;
+                        end else begin
+                            state <= SETTLE_TAP;
+                            tap   <= tap - 2'd1;
+                        end
                     end
                 end
 
@@ -236,7 +299,7 @@ module tap_sequencer (
                     if (clear_status) begin
                         state  <= IDLE;
                         failed <= 1'b0;
-                        reason <= 2'd0;
+                        reason <= 3'd0;
                     end
                 end
 
@@ -252,11 +315,13 @@ module tap_sequencer (
             active_words <= '0;
             hold_cycles  <= '0;
             reacquire    <= 1'b0;
+            resettle_count <= '0;
         end else if (state != TRAINED || start) begin
             gate         <= 1'b0;
             active_words <= '0;
             hold_cycles  <= '0;
             reacquire    <= 1'b0;
+            resettle_count <= '0;
         end else begin
             if (idle_word) begin
                 gate         <= 1'b1;
@@ -270,15 +335,27 @@ module tap_sequencer (
                 end
             end
 
-            // ask for a re-acquisition after a long hold, and drop the request once released
+            // ask for a re-acquisition after a long hold
             if (!gate) begin
                 hold_cycles <= '0;
-                reacquire   <= 1'b0;
             end else begin
                 if (hold_cycles != '1)
                     hold_cycles <= hold_cycles + 16'd1;
                 if (hold_cycles >= max_hold)
                     reacquire <= 1'b1;
+            end
+
+            // Keep asking until the loop has integrated enough unheld busy words in a row to settle.
+            // An idle word restarts the count, because its hold moved the loop again.
+            if (gate || idle_word) begin
+                resettle_count <= '0;
+            end else if (reacquire) begin
+                if (resettle_count + 16'd1 >= resettle_words) begin
+                    reacquire      <= 1'b0;
+                    resettle_count <= '0;
+                end else begin
+                    resettle_count <= resettle_count + 16'd1;
+                end
             end
         end
     end

@@ -18,11 +18,18 @@ RUNS = {
     "saturated": ["+mode=2"],
     "fallback": ["+mode=3", "+settle=300"],
     "watchdog": ["+mode=0", "+watchdog=40"],
+    "dead_zero": ["+mode=0", "+dead=0"],
+    "dead_one": ["+mode=0", "+dead=1"],
+    "flicker": ["+mode=0", "+flicker=1", "+watchdog=200"],
+    "glitch": ["+mode=0", "+glitch=20"],
 }
-DEFAULTS = {0: 0, 1: 0, 2: 0x0884, 3: 2000, 4: 500, 5: 32, 6: 4, 7: 12, 8: 8, 9: 1024, 10: 4, 11: 10000,
-            13: 0, 14: 0, 15: 0, 16: 0, 17: 0}
+DEFAULTS = {0: 0, 1: 0, 2: 0x0884, 3: 5000, 4: 500, 5: 32, 6: 4, 7: 12, 8: 8, 9: 1024, 10: 4, 11: 10000,
+            13: 0, 14: 0, 15: 0, 16: 0, 17: 0, 18: 0, 19: 0, 20: 800, 21: 16, 22: 32}
+SETTLE = 5000
 MAX_HOLD = 200
 REFRESH_WORDS = 4
+RESETTLE_WORDS = 50
+REASONS = {"saturated": 1, "no eye": 2, "watchdog": 3, "no signal": 4}
 
 
 def parse(text):
@@ -79,6 +86,11 @@ def test_register_defaults(runs):
         assert registers[address] == value, f"register {address}"
 
 
+def reason(run):
+    """Failure reason from the status register."""
+    return (run["status"] >> 2) & 7
+
+
 def test_training_finds_the_window_centre(runs):
     run = runs["window"]
     result = run["result"]
@@ -88,7 +100,7 @@ def test_training_finds_the_window_centre(runs):
     assert run["status"] & 0x3 == 0x1
     assert (run["run_length"], run["best_count"]) == (8, 9)
     print(f"training took {result['cycles']} cycles")
-    assert 30000 < result["cycles"] < 50000
+    assert 2 * SETTLE + 30000 < result["cycles"] < 2 * SETTLE + 40000
     assert abs(run["training_time"] * 64 - result["cycles"]) < 200
 
 
@@ -106,18 +118,54 @@ def test_pass_map(runs):
     assert found == expected
 
 
+def activity_reference(idles, max_hold=MAX_HOLD, refresh=REFRESH_WORDS, resettle=RESETTLE_WORDS):
+    """Hold and request of every row, from the idle column, as the sequencer should set them.
+
+    Each row shows the state before its own word is taken. The hold rises after an idle word and
+    falls after refresh busy words; a hold longer than max_hold raises the request, which falls
+    after resettle busy words in a row with no hold, any idle word restarting that count.
+    """
+    gate = active = held = count = request = 0
+    rows = []
+    for idle in idles:
+        rows.append((gate, request))
+        next_gate, next_active = gate, active
+        if idle:
+            next_gate, next_active = 1, 0
+        elif gate:
+            next_gate, next_active = (0, 0) if active + 1 >= refresh else (1, active + 1)
+        next_held, next_request, next_count = held, request, count
+        if not gate:
+            next_held = 0
+        else:
+            next_held = min(held + 1, 0xFFFF)
+            if held >= max_hold:
+                next_request = 1
+        if gate or idle:
+            next_count = 0
+        elif request:
+            next_request, next_count = (0, 0) if count + 1 >= resettle else (request, count + 1)
+        gate, active, held, request, count = next_gate, next_active, next_held, next_request, next_count
+    return rows
+
+
+def test_activity_reference_known_answer():
+    print("activity reference: a long hold, a gap inside the re-settling, then enough data")
+    idles = [0] * 5 + [1] * 12 + [0] * 6 + [1] + [0] * 12
+    rows = activity_reference(idles, max_hold=8, refresh=2, resettle=5)
+    holds = [hold for hold, _ in rows]
+    requests = [request for _, request in rows]
+    assert holds == [0] * 6 + [1] * 13 + [0] * 5 + [1] * 2 + [0] * 10
+    # raised 9 rows into the hold, kept through the gap, dropped 5 unheld words after the last release
+    assert requests == [0] * 15 + [1] * 16 + [0] * 5
+
+
 def test_activity_hold_follows_idle_words(runs):
     trace = runs["window"]["activity"]
-    assert len(trace) == 1069
-    gate, active = 0, 0
-    for row, (idle, hold, _) in enumerate(trace):
-        assert hold == gate, f"activity row {row}"
-        if idle:
-            gate, active = 1, 0
-        elif gate:
-            active += 1
-            if active >= REFRESH_WORDS:
-                gate, active = 0, 0
+    assert len(trace) == 1161
+    expected = activity_reference([idle for idle, _, _ in trace])
+    for row, ((_, hold, request), (gate, asked)) in enumerate(zip(trace, expected)):
+        assert (hold, request) == (gate, asked), f"activity row {row}"
 
 
 def test_long_hold_requests_reacquisition(runs):
@@ -127,18 +175,19 @@ def test_long_hold_requests_reacquisition(runs):
     first_hold = holds.index(1, 50)
     first_request = requests.index(1)
     assert MAX_HOLD <= first_request - first_hold <= MAX_HOLD + 2
-    # short holds never ask, and the request drops within a cycle of the release
+    # short holds never ask, and the request outlasts the release and the gap after it
     assert not any(requests[:first_hold + MAX_HOLD])
-    release = holds.index(0, first_request)
-    assert requests[release + 1:] == [0] * (len(requests) - release - 1)
-    assert all(requests[first_request:release])
+    last_hold = len(holds) - 1 - holds[::-1].index(1)
+    drop = requests.index(0, first_request)
+    assert drop - last_hold - 1 == RESETTLE_WORDS
+    assert all(requests[first_request:drop]) and not any(requests[drop:])
 
 
 def test_stub_that_never_passes_fails(runs):
     run = runs["no_eye"]
     result = run["result"]
     assert result["failed"] == 1 and result["trained"] == 0
-    assert (run["status"] >> 2) & 3 == 2
+    assert reason(run) == REASONS["no eye"]
     assert result["hold"] == 0 and result["offset"] == 8
     assert run["cleared"][0] == 0 and run["cleared"][1] & 0xF == 0
 
@@ -147,8 +196,8 @@ def test_saturated_tap_one_fails_early(runs):
     run = runs["saturated"]
     result = run["result"]
     assert result["failed"] == 1 and result["trained"] == 0
-    assert (run["status"] >> 2) & 3 == 1
-    assert result["cycles"] < 2100
+    assert reason(run) == REASONS["saturated"]
+    assert SETTLE < result["cycles"] < SETTLE + 100
 
 
 def test_saturated_tap_falls_back(runs):
@@ -161,8 +210,32 @@ def test_watchdog_stops_training(runs):
     run = runs["watchdog"]
     result = run["result"]
     assert result["failed"] == 1 and result["trained"] == 0
-    assert (run["status"] >> 2) & 3 == 3
+    assert reason(run) == REASONS["watchdog"]
     assert 40 * 64 <= result["cycles"] <= 40 * 64 + 100
+
+
+@pytest.mark.parametrize("name", ["dead_zero", "dead_one"])
+def test_dead_line_fails_with_no_signal(runs, name):
+    run = runs[name]
+    result = run["result"]
+    assert result["failed"] == 1 and result["trained"] == 0
+    assert reason(run) == REASONS["no signal"]
+    # judged on the tap that training keeps (tap 2 in this mode), after both settles and one window of 32 words
+    assert result["tap"] == 1
+    assert 2 * SETTLE + 64 < result["cycles"] < 2 * SETTLE + 200
+
+
+def test_flickering_saturation_is_never_read(runs):
+    run = runs["flicker"]
+    result = run["result"]
+    assert result["failed"] == 1 and reason(run) == REASONS["watchdog"]
+    assert 200 * 64 <= result["cycles"] <= 200 * 64 + 100
+
+
+def test_saturation_glitches_are_passed_over(runs):
+    result = runs["glitch"]["result"]
+    assert result["trained"] == 1 and result["tap"] == 1
+    assert (result["order"], result["launch"], result["phase"]) == (0, 2, 6)
 
 
 def test_parse_fails_on_garbage():

@@ -31,6 +31,9 @@ module logic_bench;
     int          value;
     int          cycles;
     logic [15:0] word;
+    int          glitch_period = 0;
+    logic        flicker = 1'b0;
+    int          tick = 0;
 
     isspeak_logic dut (
         .clk(clk), .rst_n(rst_n), .reg_write(reg_write), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
@@ -47,6 +50,18 @@ module logic_bench;
     );
 
     always #0.5 clk = ~clk;
+
+    // saturation flags that alternate every cycle, or read tap 1 saturated for one cycle in every glitch_period
+    always @(negedge clk) begin
+        tick++;
+        if (flicker) begin
+            force sat = tick % 2 ? 4'b1100 : 4'b1110;
+        end else if (glitch_period > 0 && tick % glitch_period == 0) begin
+            force sat = 4'b1111;
+        end else if (glitch_period > 0) begin
+            release sat;
+        end
+    end
 
     task automatic write(input logic [5:0] address, input logic [15:0] data);
         @(negedge clk);
@@ -79,8 +94,18 @@ module logic_bench;
         repeat (4) @(negedge clk);
         rst_n = 1'b1;
 
+        // a dead line, all zeros or all ones
+        if ($value$plusargs("dead=%d", value))
+            force rx_word = value[0] ? 16'hffff : 16'h0000;
+
+        // saturation flags that alternate every cycle, or glitch now and then
+        if ($value$plusargs("flicker=%d", value))
+            flicker = value != 0;
+        if ($value$plusargs("glitch=%d", value))
+            glitch_period = value;
+
         // read the register defaults
-        for (int address = 0; address < 18; address++) begin
+        for (int address = 0; address < 23; address++) begin
             read(6'(address), word);
             $display("register %0d %0d", address, word);
         end
@@ -114,9 +139,11 @@ module logic_bench;
             $display("map %0d %0d", index, word);
         end
 
-        // gaps of one to three words, then a long idle stretch that asks for re-acquisition
+        // gaps of one to three words, then a long idle stretch that asks for re-acquisition, and data
+        // with a gap that restarts the count of words that settle the loop again
         if (trained) begin
             write(6'h0b, 16'd200);
+            write(6'h14, 16'd50);
             activity(10, 1'b0);
             activity(1, 1'b1);
             activity(10, 1'b0);
@@ -127,7 +154,9 @@ module logic_bench;
             activity(1, 1'b1);
             activity(10, 1'b0);
             activity(1000, 1'b1);
-            activity(20, 1'b0);
+            activity(30, 1'b0);
+            activity(2, 1'b1);
+            activity(80, 1'b0);
         end
 
         // clear a failure
