@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from isspeak import model, parameters  # noqa: E402
+from isspeak import model, offset, parameters  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss", "ff")
@@ -21,6 +21,17 @@ OFFSET_MV = 30.0
 
 # cases of the training sequence and scan, against those of the activity hold (idle, gaps, long hold)
 TRAINING_CASES = ("nominal_tt", "nominal_ss", "nominal_ff", "offset_ff", "reach_tt", "scan_ss")
+
+# lines that carry no signal the slice can take, each of which training must flag
+SIGNAL_CASES = ("stuck_zero_tt", "stuck_one_tt", "reach_tt", "reach_negative_tt")
+RAIL_CASES = ("rail_positive_tt", "rail_negative_tt")
+
+# the offset bench's small input, at offsets of either size on every corner's parameters
+SMALL_SHARE, SMALL_TAP = offset.INPUTS["small"]
+SMALL_OFFSETS_MV = (15.0, 30.0)
+SMALL_CASES = tuple(f"small_{size:g}_{corner}" for corner in CORNERS for size in SMALL_OFFSETS_MV)
+REACQUIRE_RAISE_SLACK = 16
+RESETTLE_SLACK = 4
 
 
 def say(text):
@@ -33,34 +44,42 @@ def clean(figures):
     return [f"{name} {figures.get(name, 'missing')}" for name in names if figures.get(name) != 0]
 
 
-def crosstalk_peak_v(values):
-    """Largest rise of the victim pad above pad_one that the two aggressors can cause together."""
+def crosstalk_peak_v(values, sign=1):
+    """Largest excursion of the victim pad beyond its level that the two aggressors can cause together.
+
+    sign 1 gives the rise above pad_one, sign -1 the fall below pad_zero, both as positive volts.
+    """
     steps = parameters.STEPS_PER_UI
     total = 0.0
     for name in ("pulse_aggressor1_v", "pulse_aggressor2_v"):
         pulse = values[name]
-        total += max(sum(max(0.0, level) for level in pulse[phase::steps]) for phase in range(steps))
+        total += max(sum(max(0.0, sign * level) for level in pulse[phase::steps]) for phase in range(steps))
     return total
 
 
-def beyond_reach_mv(values):
-    """Pad offset beyond the correction's reach that leaves the eye closed at every ladder code.
+def beyond_reach_mv(values, sign=1, share=1.0):
+    """Pad offset of the given sign beyond the correction's reach, in mV with its sign.
 
     The correction stops at corr_limit_v and the scan's ladder can move the threshold by its own
-    span, so the offset left over must exceed that span and half of the pad's half swing, more than
-    the inner eye that ISI leaves. The offset must also keep the input stage inside its table while
-    the integrator is cleared, at the aggressors' worst crosstalk, or the model would leave its
-    range instead.
+    span. Past both, share of the pad's half swing is left over. With share 1 the threshold lies
+    beyond the pad's extreme level at every ladder code, so the eye is closed whatever the ISI.
+    ISI takes only about a quarter of the half swing on this channel, so with share 0.5 an eye is
+    left open at the ladder's far codes while the code-8 eye is closed. The offset must also keep
+    the input stage inside its table while the integrator is cleared, at the aggressors' worst
+    crosstalk, or the model would leave its range instead.
     """
     reach = values["corr_limit_v"] * abs(values["corr_gain"])
     ladder = max(abs(level - values["ref_v"][8]) for level in values["ref_v"])
     half = (values["pad_one_v"] - values["pad_zero_v"]) / 2
-    offset = reach + ladder + 0.5 * half
-    room = max(values["input_in_v"]) - (values["pad_one_v"] - values["ref_v"][8]) - crosstalk_peak_v(values)
+    offset = reach + ladder + share * half
+    if sign > 0:
+        room = max(values["input_in_v"]) - (values["pad_one_v"] - values["ref_v"][8]) - crosstalk_peak_v(values)
+    else:
+        room = (values["pad_zero_v"] - values["ref_v"][8]) - min(values["input_in_v"]) - crosstalk_peak_v(values, -1)
     if offset > room:
         raise ValueError(f"an offset of {offset * 1e3:.1f} mV beyond reach would leave the input stage's "
                          f"table, which has room for {room * 1e3:.1f} mV")
-    return offset * 1e3
+    return (offset if sign > 0 else -offset) * 1e3
 
 
 def nominal(executable, params, folder):
@@ -89,15 +108,43 @@ def offset_case(executable, params, nominal_tap, folder):
     return problems, f"{OFFSET_MV:g} mV, first tap {figures['first_tap']:g}, final tap {figures['tap']:g}", figures
 
 
-def reach_case(executable, params, folder):
-    offset = beyond_reach_mv(parameters.read(params))
-    figures = model.run_case(executable, params, folder, "reach", "train", offset_mv=offset, no_settle=1)
+def flagged_case(executable, params, folder, name, **plusargs):
+    """Train on a line that the slice cannot take; training must flag it and never end trained."""
+    figures = model.run_case(executable, params, folder, name, "train", no_settle=1, **plusargs)
     problems = [] if figures["input_range_errors"] == 0 else ["the input stage left its table"]
     if figures["training_hung"] != 0:
         problems.append("training neither ended nor failed")
     if figures["failed"] != 1 or figures["trained"] != 0:
         problems.append("the failure was not flagged")
-    detail = (f"{offset:.1f} mV, failed {figures['failed']:g} after {figures['training_cycles']:g} cycles, "
+    detail = (f"failed {figures['failed']:g}, trained {figures['trained']:g} after {figures['training_cycles']:g} "
+              f"cycles, reason {figures['failure_reason']:g}")
+    return problems, detail, figures
+
+
+def reach_case(executable, params, sign, share, folder):
+    offset_mv = beyond_reach_mv(parameters.read(params), sign, share)
+    problems, detail, figures = flagged_case(executable, params, folder, "reach", offset_mv=offset_mv)
+    return problems, f"{offset_mv:.1f} mV, {detail}", figures
+
+
+def stuck_case(executable, params, level, folder):
+    problems, detail, figures = flagged_case(executable, params, folder, "stuck", victim=f"stuck_{level}")
+    return problems, f"line stuck at {level}, {detail}", figures
+
+
+def small_case(executable, params, offset_mv, folder):
+    """The offset bench's small input with an offset larger than its half swing; training must reach its tap."""
+    figures = model.run_case(executable, params, folder, "small", "train", swing_scale=SMALL_SHARE,
+                             offset_mv=offset_mv, no_settle=1)
+    problems = clean(figures)
+    if figures["trained"] != 1 or figures["failed"] != 0:
+        problems.append(f"training failed with reason {figures['failure_reason']:g}")
+    if figures["first_tap"] != 1:
+        problems.append(f"first settle on tap {figures['first_tap']:g}, not tap 1")
+    if figures["tap"] != SMALL_TAP:
+        problems.append(f"ended on tap {figures['tap']:g}, not tap {SMALL_TAP}")
+    detail = (f"{SMALL_SHARE:.0%} swing, {offset_mv:g} mV, tap {figures['tap']:g}, launch {figures['launch_code']:g}, "
+              f"phase {figures['phase_code']:g} after {figures['training_cycles']:g} cycles, "
               f"reason {figures['failure_reason']:g}")
     return problems, detail, figures
 
@@ -122,20 +169,33 @@ def idle_case(executable, params, folder):
     return outcomes
 
 
-def hold_case(executable, params, folder):
-    figures = model.run_case(executable, params, folder, "hold", "hold")
+def reacquire_case(executable, params, folder):
+    """Two holds past the limit, back to back, the first re-settling cut by an idle gap."""
+    figures = model.run_case(executable, params, folder, "reacquire", "reacquire")
+    names = ["raised_cycle", "drift_mv", "dropped", "data_words", "unheld_words", "error_mv"]
+    model.require(figures, ["hold_limit_cycles", "resettle_words", "gap_after_words"] +
+                  [f"hold{number}_{name}" for number in (1, 2) for name in names])
     problems = clean(figures)
-    limit = figures.get("hold_limit_cycles", 0)
-    raised = figures.get("reacquire_raised_cycle", 0)
-    if not limit <= raised <= limit + 16:
-        problems.append(f"re-acquire raised at cycle {raised:g} of a {limit:g}-cycle hold")
-    if figures.get("reacquire_cleared_cycle", 0) == 0:
-        problems.append("re-acquire request never dropped on data")
-    if abs(figures.get("hold_drift_mv", 1e9)) > CORRECTION_LIMIT_MV:
-        problems.append(f"held correction drifted {figures.get('hold_drift_mv'):.3f} mV before the request")
-    detail = (f"request at cycle {raised:g} of {limit:g}, drift {figures.get('hold_drift_mv', float('nan')):.4f} mV, "
-              f"dropped {figures.get('reacquire_cleared_cycle', 0):g} cycles after data")
-    return problems, detail, figures
+    limit, resettle = figures["hold_limit_cycles"], figures["resettle_words"]
+    notes = []
+    for number in (1, 2):
+        hold = {name: figures[f"hold{number}_{name}"] for name in names}
+        if not limit <= hold["raised_cycle"] <= limit + REACQUIRE_RAISE_SLACK:
+            problems.append(f"hold {number}: request raised at cycle {hold['raised_cycle']:g} of a {limit:g}-cycle hold")
+        if hold["dropped"] != 1:
+            problems.append(f"hold {number}: request never dropped")
+        elif not resettle <= hold["unheld_words"] <= resettle + RESETTLE_SLACK:
+            problems.append(f"hold {number}: request dropped after {hold['unheld_words']:g} unheld words, "
+                            f"not {resettle:g}")
+        if number == 1 and hold["data_words"] < figures["gap_after_words"] + resettle:
+            problems.append("the idle gap did not restart the count")
+        if abs(hold["drift_mv"]) > CORRECTION_LIMIT_MV:
+            problems.append(f"hold {number}: held correction drifted {hold['drift_mv']:.3f} mV")
+        if abs(hold["error_mv"]) > CORRECTION_LIMIT_MV:
+            problems.append(f"hold {number}: correction {hold['error_mv']:.3f} mV from its null at the drop")
+        notes.append(f"hold {number}: request at cycle {hold['raised_cycle']:g}, drift {hold['drift_mv']:.3f} mV, "
+                     f"dropped after {hold['data_words']:g} data words, {hold['error_mv']:.3f} mV from the null")
+    return problems, f"limit {limit:g}, re-settle {resettle:g} words; " + "; ".join(notes), figures
 
 
 def scan_case(executable, params, folder):
@@ -179,10 +239,17 @@ def main():
     # Each case: (name, function, arguments); a case that raises counts as failed.
     cases = [(f"nominal_{corner}", nominal, (params[corner],)) for corner in CORNERS]
     cases += [
-        ("reach_tt", reach_case, (params["tt"],)),
-        ("hold_ss", hold_case, (params["ss"],)),
+        ("reach_tt", reach_case, (params["tt"], 1, 1.0)),
         ("scan_ss", scan_case, (params["ss"],)),
+        ("reacquire_ss", reacquire_case, (params["ss"],)),
+        ("reach_negative_tt", reach_case, (params["tt"], -1, 1.0)),
+        ("rail_positive_tt", reach_case, (params["tt"], 1, 0.5)),
+        ("rail_negative_tt", reach_case, (params["tt"], -1, 0.5)),
+        ("stuck_zero_tt", stuck_case, (params["tt"], "zero")),
+        ("stuck_one_tt", stuck_case, (params["tt"], "one")),
     ]
+    cases += [(f"small_{size:g}_{corner}", small_case, (params[corner], size))
+              for corner in CORNERS for size in SMALL_OFFSETS_MV]
     outcomes = {}
 
     def attempt(name, function, extra):
@@ -208,8 +275,11 @@ def main():
     name, outcome = attempt("offset_ff", offset_case, (params["ff"], int(nominal_ff["tap"]) if nominal_ff else None))
     record(outcomes, name, outcome)
 
+    def failed(group):
+        return sum(1 for name, (problems, _, _) in outcomes.items() if problems and name in group)
+
     failures = sum(1 for problems, _, _ in outcomes.values() if problems)
-    training = sum(1 for name, (problems, _, _) in outcomes.items() if problems and name in TRAINING_CASES)
+    training = failed(TRAINING_CASES)
     flagged = 1 if not outcomes["reach_tt"][0] else 0
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - started + children.ru_utime + children.ru_stime
@@ -218,6 +288,13 @@ def main():
     print(f"training_failures = {training}")
     print(f"training_cases = {sum(1 for name in outcomes if name in TRAINING_CASES)}")
     print(f"calibration_failures_flagged = {flagged}")
+    print(f"loss_of_signal_failures = {failed(SIGNAL_CASES)}")
+    print(f"loss_of_signal_cases = {sum(1 for name in outcomes if name in SIGNAL_CASES)}")
+    print(f"offset_rail_failures = {failed(RAIL_CASES)}")
+    print(f"offset_rail_cases = {sum(1 for name in outcomes if name in RAIL_CASES)}")
+    print(f"small_input_failures = {failed(SMALL_CASES)}")
+    print(f"small_input_cases = {sum(1 for name in outcomes if name in SMALL_CASES)}")
+    print(f"reacquire_failures = {failed(('reacquire_ss',))}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

@@ -8,6 +8,7 @@ module logic_harness;
   localparam logic [5:0] CONTROL = 6'h00;
   localparam logic [5:0] STATUS = 6'h01;
   localparam logic [5:0] MAX_HOLD = 6'h0b;
+  localparam logic [5:0] RESETTLE = 6'h14;
   localparam int TRAINING_LIMIT = 200000;
   localparam int SETTLE_WINDOW = 4000;
   localparam int SETTLE_TAIL = 500;
@@ -120,7 +121,7 @@ module logic_harness;
     $display("training_hung = %0d", !trained && !failed);
     $display("trained = %0d", trained);
     $display("failed = %0d", failed);
-    $display("failure_reason = %0d", status[3:2]);
+    $display("failure_reason = %0d", status[4:2]);
     $display("first_tap = %0d", first_tap);
     $display("tap_changes = %0d", tap_changes);
     $display("tap = %0d", tap + 1);
@@ -281,37 +282,58 @@ module logic_harness;
     $display("idle_reacquire = %0d", reacquire);
   endtask
 
-  // Hold for longer than the leakage allows; the logic must ask to re-acquire, then drop it on data.
-  // The drift is read from the hold's start, because the words that pass before the logic sees the
-  // idle move the correction too, and the idle case judges those.
-  task automatic hold_case();
-    real at_hold = 0.0, at_raise = 0.0;
-    int raised = 0, cleared = 0, started = -1;
-    logic [15:0] limit;
+  // Two holds longer than the limit, back to back, each followed by data until the request drops. The
+  // first re-settling is cut by a two-word idle gap, which must restart its count. Each hold's drift
+  // is read from the hold's start, as the words before the logic sees the idle move the correction
+  // too, and the correction at each drop is judged against the null before the first hold.
+  task automatic reacquire_case();
+    localparam int GAP_AFTER = 300;
+    real null_v, at_hold, at_end;
+    int started, raised, words, since_hold;
+    logic [15:0] limit, resettle;
 
     read_register(MAX_HOLD, limit);
+    read_register(RESETTLE, resettle);
     cycles(EQUILIBRIUM_WAIT);
-    model.victim_source = model.IDLE;
-    for (int k = 0; k < int'(limit) + 500; k++) begin
-      @(negedge clk);
-      if (hold && started < 0) begin
-        started = k;
-        at_hold = model.correction_pad_v;
-      end
-      if (reacquire && raised == 0) begin
-        raised = k - started;
-        at_raise = model.correction_pad_v;
-      end
-    end
-    model.victim_source = model.FROM_LOGIC;
-    for (int k = 0; k < 1000; k++) begin
-      @(negedge clk);
-      if (!reacquire && cleared == 0) cleared = k + 1;
-    end
+    null_level(500, null_v);
     $display("hold_limit_cycles = %0d", limit);
-    $display("reacquire_raised_cycle = %0d", raised);
-    $display("reacquire_cleared_cycle = %0d", cleared);
-    $display("hold_drift_mv = %.5f", (at_raise - at_hold) * 1e3);
+    $display("resettle_words = %0d", resettle);
+    $display("gap_after_words = %0d", GAP_AFTER);
+    $display("null_mv = %.5f", null_v * 1e3);
+
+    for (int round = 1; round <= 2; round++) begin
+      // idle past the limit
+      started = -1;
+      raised = -1;
+      model.victim_source = model.IDLE;
+      for (int k = 0; k < int'(limit) + 500; k++) begin
+        @(negedge clk);
+        if (hold && started < 0) begin
+          started = k;
+          at_hold = model.correction_pad_v;
+        end
+        if (reacquire && raised < 0 && started >= 0) raised = k - started;
+      end
+      at_end = model.correction_pad_v;
+
+      // data until the request drops, with a gap in the first round
+      model.victim_source = model.FROM_LOGIC;
+      words = 0;
+      since_hold = 0;
+      while (reacquire && words < 4 * int'(resettle) + 1000) begin
+        if (round == 1 && words == GAP_AFTER) model.victim_source = model.IDLE;
+        if (round == 1 && words == GAP_AFTER + 2) model.victim_source = model.FROM_LOGIC;
+        @(negedge clk);
+        words++;
+        since_hold = hold ? 0 : since_hold + 1;
+      end
+      $display("hold%0d_raised_cycle = %0d", round, raised);
+      $display("hold%0d_drift_mv = %.5f", round, (at_end - at_hold) * 1e3);
+      $display("hold%0d_dropped = %0d", round, !reacquire);
+      $display("hold%0d_data_words = %0d", round, words);
+      $display("hold%0d_unheld_words = %0d", round, since_hold);
+      $display("hold%0d_error_mv = %.5f", round, (model.correction_pad_v - null_v) * 1e3);
+    end
   endtask
 
   // Drift of each held scan row and the correction after each re-acquisition, during training
@@ -436,12 +458,18 @@ module logic_harness;
   endtask
 
   initial begin
-    string name, path, pattern_path, dump_path;
-    real offset_mv;
+    string name, path, pattern_path, dump_path, victim;
+    real offset_mv, swing_scale;
     bit done;
 
     if (!$value$plusargs("case=%s", name)) $fatal(1, "harness: no +case=NAME");
     if ($value$plusargs("offset_mv=%f", offset_mv)) model.offset_v = offset_mv * 1e-3;
+    if ($value$plusargs("swing_scale=%f", swing_scale)) model.swing_scale = swing_scale;
+    if ($value$plusargs("victim=%s", victim)) begin
+      if (victim == "stuck_zero") model.victim_source = model.STUCK_ZERO;
+      else if (victim == "stuck_one") model.victim_source = model.STUCK_ONE;
+      else $fatal(1, "harness: unknown victim %s", victim);
+    end
     if ($value$plusargs("trace=%s", path)) begin
       trace_handle = $fopen(path, "w");
       if (trace_handle == 0) $fatal(1, "harness: cannot write %s", path);
@@ -476,9 +504,9 @@ module logic_harness;
         train(done);
         if (done) idle_case();
       end
-      "hold": begin
+      "reacquire": begin
         train(done);
-        if (done) hold_case();
+        if (done) reacquire_case();
       end
       "scan": scan_case(done);
       "scan_dump": begin

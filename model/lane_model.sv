@@ -24,6 +24,8 @@ module lane_model
   localparam int FROM_LOGIC = 0;
   localparam int IDLE = 1;
   localparam int PATTERN = 2;
+  localparam int STUCK_ZERO = 3;
+  localparam int STUCK_ONE = 4;
 
   // aggressor sources
   localparam int AGGRESSORS_PRBS = 0;
@@ -69,6 +71,7 @@ module lane_model
   int victim_source = FROM_LOGIC;
   int aggressor_source = AGGRESSORS_PRBS;
   real offset_v = 0.0;
+  real swing_scale = 1.0;
   int dump_handle = 0;
   bit pattern[3][PATTERN_LIMIT];
   int pattern_length[3];
@@ -251,6 +254,8 @@ module lane_model
       FROM_LOGIC: victim = tx_word;
       IDLE: victim = '1;
       PATTERN: victim = pattern_bits(0);
+      STUCK_ZERO: victim = '0;
+      STUCK_ONE: victim = '1;
       default: $fatal(1, "model: victim source %0d", victim_source);
     endcase
     case (aggressor_source)
@@ -285,6 +290,8 @@ module lane_model
         pad_range_errors++;
       end
 
+      // A small input is the whole pad, crosstalk included, scaled about the pad's mid-level
+      pad = (pad_one + pad_zero) / 2.0 + swing_scale * (pad - (pad_one + pad_zero) / 2.0);
       stage.step(pad + offset_v, ladder.vref(offset_code), loop_integrator.correction);
       tap2 = la1.step(stage.difference());
       tap3 = la2.step(tap2);

@@ -153,23 +153,32 @@ def test_pattern_file_holds_the_lane_bits(tmp_path):
 
 
 def test_offset_beyond_reach():
-    print("logic bench: offset beyond the correction's reach")
+    print("logic bench: offset beyond the correction's reach, both signs")
     bench = logic_bench()
-    # reach 40 mV, ladder 32 mV from code 8 to code 0, half swing 100 mV: 40 + 32 + 50
-    assert bench.beyond_reach_mv(parameter_values(table_end=0.25)) == pytest.approx(122.0)
-    values = parameter_values(table_end=0.25)
+    # reach 40 mV, ladder 32 mV from code 8 to code 0, half swing 100 mV: 40 + 32 + 100
+    assert bench.beyond_reach_mv(parameter_values(table_end=0.3)) == pytest.approx(172.0)
+    assert bench.beyond_reach_mv(parameter_values(table_end=0.3), -1) == pytest.approx(-172.0)
+    assert bench.beyond_reach_mv(parameter_values(table_end=0.3), 1, 0.5) == pytest.approx(122.0)
+    values = parameter_values(table_end=0.3)
     values["corr_gain"] = -0.1
-    assert bench.beyond_reach_mv(values) == pytest.approx(122.0)
-    with pytest.raises(ValueError):
-        bench.beyond_reach_mv(parameter_values(table_end=0.2))
+    assert bench.beyond_reach_mv(values) == pytest.approx(172.0)
 
-    # a crosstalk pulse that rises 20 mV in two bits of the same phase takes 40 mV of the room
-    values = parameter_values(table_end=0.25)
+    # the table holds 150 mV beyond either level: enough for 122 mV, not for 172 mV
+    assert bench.beyond_reach_mv(parameter_values(table_end=0.25), -1, 0.5) == pytest.approx(-122.0)
+    for sign in (1, -1):
+        with pytest.raises(ValueError):
+            bench.beyond_reach_mv(parameter_values(table_end=0.25), sign)
+
+    # a crosstalk pulse that rises 20 mV in two bits of the same phase takes 40 mV of the room above
+    # pad_one, and one that falls 20 mV in one bit takes 20 mV of the room below pad_zero
+    values = parameter_values(table_end=0.3)
     values["pulse_aggressor1_v"] = [0.02 if k in (3, 11) else -0.02 if k == 5 else 0.0
                                     for k in range(parameters.RESPONSE_STEPS)]
     assert bench.crosstalk_peak_v(values) == pytest.approx(0.04)
+    assert bench.crosstalk_peak_v(values, -1) == pytest.approx(0.02)
     with pytest.raises(ValueError):
         bench.beyond_reach_mv(values)
+    assert bench.beyond_reach_mv(values, -1) == pytest.approx(-172.0)
 
 
 def test_clean_names_every_model_range():
