@@ -5,7 +5,10 @@
 module reset_bench;
 
     localparam int HELD_CYCLES = 8;
-    localparam int RELEASED_CYCLES = 40;
+    localparam int RELEASE_CYCLES = 2;
+    localparam int READ_CYCLES = 64;
+    localparam int SCAN_CYCLES = 2000;
+    localparam int TRAINING_LIMIT = 200000;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -14,50 +17,93 @@ module reset_bench;
     logic [15:0] reg_wdata = 16'h0000;
     logic [15:0] rx_word = 16'h0000;
     logic [4:1]  sat = 4'b0000;
+    logic        loopback = 1'b0;
+    int          cycles;
 
-    logic [15:0] reg_rdata;
-    logic [15:0] tx_word;
-    logic [1:0]  tap;
-    logic        clear;
-    logic        hold;
-    logic [1:0]  launch_code;
-    logic [3:0]  phase_code;
-    logic [3:0]  offset_code;
-    logic        bit_order;
-    logic        trained;
-    logic        failed;
-    logic        reacquire;
+    // Outputs and the sample task come from the datasheet's reset table, so an output missing from
+    // the table stops the build and a row that is no output reads unknown.
+    `include "reset_outputs.svh"
 
-    isspeak_logic dut (
-        .clk(clk), .rst_n(rst_n), .reg_write(reg_write), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
-        .reg_rdata(reg_rdata), .tx_word(tx_word), .rx_word(rx_word), .sat(sat), .tap(tap),
-        .clear(clear), .hold(hold), .launch_code(launch_code), .phase_code(phase_code),
-        .offset_code(offset_code), .bit_order(bit_order), .trained(trained), .failed(failed),
-        .reacquire(reacquire)
-    );
+    isspeak_logic dut (.*);
 
     always #0.5 clk = ~clk;
 
-    // print every output bit, x and z included
-    task automatic sample(input string phase, input int cycle);
-        $display("sample %s %0d %b", phase, cycle,
-                 {reg_rdata, tx_word, tap, clear, hold, launch_code, phase_code, offset_code,
-                  bit_order, trained, failed, reacquire});
+    // return the sent words one cycle late while training runs
+    always @(posedge clk) begin
+        if (loopback)
+            rx_word <= tx_word;
+    end
+
+    task automatic write(input logic [5:0] address, input logic [15:0] data);
+        @(negedge clk);
+        reg_write = 1'b1;
+        reg_addr  = address;
+        reg_wdata = data;
+        @(negedge clk);
+        reg_write = 1'b0;
+        reg_addr  = 6'h00;
     endtask
 
-    // hold reset with every input known, then release it and read each address in turn
+    // train until the result or the limit
+    task automatic train();
+        write(6'h00, 16'h0001);
+        cycles = 0;
+        while (!trained && !failed && cycles < TRAINING_LIMIT) begin
+            @(negedge clk);
+            cycles++;
+        end
+    endtask
+
     initial begin
+        // hold reset from power-on with every input known
         rst_n = 1'b0;
         for (int n = 0; n < HELD_CYCLES; n++) begin
             @(negedge clk);
-            sample("held", n);
+            sample("power", n);
         end
+
+        // release between edges; the synchronizer holds the logic in reset for two more edges
         rst_n = 1'b1;
-        for (int n = 0; n < RELEASED_CYCLES; n++) begin
+        for (int n = 0; n < RELEASE_CYCLES; n++) begin
+            @(negedge clk);
+            sample("power_release", n);
+        end
+
+        // read each address in turn
+        for (int n = 0; n < READ_CYCLES; n++) begin
             reg_addr = 6'(n);
             @(negedge clk);
-            sample("released", n);
+            sample("read", n);
         end
+        reg_addr = 6'h00;
+
+        // train on the loopback until the margin scan holds the loop, and go on into the scan
+        loopback = 1'b1;
+        write(6'h00, 16'h0001);
+        cycles = 0;
+        while (!hold && !trained && !failed && cycles < TRAINING_LIMIT) begin
+            @(negedge clk);
+            cycles++;
+        end
+        $display("scan reached %0d after %0d cycles", hold && !trained && !failed, cycles);
+        repeat (SCAN_CYCLES) @(negedge clk);
+
+        // assert reset between edges and sample before the next one, then hold it
+        #0.2 rst_n = 1'b0;
+        #0.1 sample("scan_assert", 0);
+        for (int n = 0; n < HELD_CYCLES; n++) begin
+            @(negedge clk);
+            sample("scan_held", n);
+        end
+        rst_n = 1'b1;
+        for (int n = 0; n < RELEASE_CYCLES; n++) begin
+            @(negedge clk);
+            sample("scan_release", n);
+        end
+
+        // train again from the start
+        train();
+        $display("retrain trained %0d failed %0d after %0d cycles", trained, failed, cycles);
         $display("done");
         $finish(0);
     end

@@ -397,6 +397,29 @@ Registers
      - 0
      - summary of the last scan
 
+Reset
+-----
+
+``rst_n`` resets the logic asynchronously. Its assertion reaches every flip-flop at once, so the outputs take the values below without a clock, from power-on or in the middle of training. Its release passes a two-flip-flop synchronizer, so the logic leaves reset on the second rising clock edge after ``rst_n`` rises and no flip-flop sees the release near an edge. After the release the logic clears the integrator for ``clear_cycles`` and then waits for you to start training.
+
+The reset testbench reads this table and checks every output against it while ``rst_n`` is asserted and over the two edges after its release, once from power-on and once in the middle of a margin scan, after which training must run again to ``trained``.
+
+============ ==== ====== ====================================================
+Output       Bits Reset  After the release
+============ ==== ====== ====================================================
+reg_rdata    16   0x0000 the register at ``reg_addr``, one cycle late
+tx_word      16   0x0000 PRBS7 from the all-ones seed
+tap          2    0      tap 1 until training moves it
+clear        1    1      falls after ``clear_cycles``
+hold         1    0
+launch_code  2    1
+phase_code   4    8
+offset_code  4    8      ladder at its centre code
+bit_order    1    0
+trained      1    0
+failed       1    0
+reacquire    1    0
+============ ==== ====== ====================================================
 
 Logic implementation
 --------------------
