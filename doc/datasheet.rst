@@ -268,14 +268,18 @@ Training
 
 The training logic (``rtl/``) runs on the 1 GHz word clock and trains the slice in this order. Every wait is bounded by a count of word-clock cycles, and a failure is flagged (``failed`` with a reason) instead of hanging.
 
-1. Clear the integrator for 32 cycles, close the loop on tap 1 at ladder code 8, launch code 1 and phase code 8, and wait 2000 cycles for it to settle.
-2. Read sat[4:1] through two-flip-flop synchronizers with the loop running. If tap 1 still reads saturated, training fails. Otherwise the loop moves to the last unsaturated tap, waits again, reads again and falls back one tap if that tap now reads saturated.
+1. Clear the integrator for 32 cycles, close the loop on tap 1 at ladder code 8, launch code 1 and phase code 8, and wait 5000 cycles for it to settle.
+2. Read sat[4:1] through two-flip-flop synchronizers with the loop running, once it has read the same for 16 cycles in a row. If tap 1 still reads saturated, training fails. Otherwise the loop moves to the last unsaturated tap, waits 5000 cycles again, reads again and falls back one tap if that tap now reads saturated. On the tap that it keeps, the logic then watches 32 received words, and training fails with no signal if more than half of them are all zeros or all ones.
 3. Scan the margin. For each of the 16 ladder codes the loop is first re-acquired at code 8 for 500 cycles, then held while the ladder sits at that code and every sampling point is visited: 2 bit orders, 4 launch codes and 16 phase codes. A point passes at that code when the PRBS checker locks within 12 cycles and counts no error over 8 words. The pass map holds, for each of the 128 points, the number of ladder codes at which it passed.
 4. For each pair of bit order and launch code, the logic finds the longest run of phase codes whose count is at least half the best count, keeps the pair with the longest run (ties go to the run centred nearest phase code 8), and takes the run's middle code. It then sets those codes, returns the ladder to code 8, re-acquires and asserts ``trained``. If no point passed, training fails.
 
-Training takes about 43,600 word-clock cycles (44 µs). The PRBS checker is self-synchronising: it predicts each received bit from the seven before it, so it needs no word alignment, and one wrong bit on the line counts as three checker errors.
+Training takes about 45,500 word-clock cycles (46 µs) when it keeps tap 1, and about 49,700 when it moves to tap 4 (logic bench, model at the committed tt, ss and ff parameter sets). The PRBS checker is self-synchronising: it predicts each received bit from the seven before it, so it needs no word alignment, and one wrong bit on the line counts as three checker errors. A constant stream would predict itself without error, so the checker counts every word of all zeros or all ones as one more error and never locks on a dead line.
 
-After training, the logic gates the integrator word by word. ``hold`` rises in the cycle after the first received word that is all ones or all zeros, and falls after 4 consecutive words that carry both. A hold that lasts 10,000 cycles raises ``reacquire``, which the link answers with PRBS words. The limit keeps the held correction within 0.8 mV at the pad at ss and 105 °C, where the integrator drifts by 0.26 mV/µs (``model`` bench at ss, schematic).
+The settle wait covers the slowest loop that training can keep. That is tap 4 at the small input at ss, whose time constant is about 1.5 µs in the model (one integrator cell enabled), so 2000 cycles left its offset larger than the small input's half swing. The sat comparators have no hysteresis, so a reading is taken only after it has held for ``sat_samples`` cycles, and never while the loop is held. The line is judged only on the kept tap after its settle, because before the loop acts, and on tap 1 at a small input, an offset larger than the input's half swing makes the samplers decide a constant on a live line. A line stuck at one level next to switching aggressors is not constant at the samplers once the loop has pulled the threshold onto it, and training then fails with no eye instead.
+
+After training, the logic gates the integrator word by word. ``hold`` rises in the cycle after the first received word that is all ones or all zeros, and falls after 4 consecutive words that carry both. A hold that lasts 10,000 cycles raises ``reacquire``, which the link answers with PRBS words. The limit keeps the held correction within 0.8 mV at the pad at ss and 105 °C, where the integrator drifts by 0.26 mV/µs (``model`` bench at ss, schematic). ``reacquire`` stays raised until the loop has integrated 800 busy words in a row with no hold, which is 3.2 time constants of the loop at tap 1 at ss (251 ns, model characterisation). Any idle word restarts that count, because its hold has let the loop drift again.
+
+In the logic bench (``signoff sim signoff/isspeak.toml logic --corner tt``, model at the committed parameter sets), lines stuck at zero and at one fail with no eye, offsets of ±269.7 mV at tt, past both the correction and the ladder, fail with no signal after 10,100 cycles, and a 3% swing with 15 or 30 mV of offset trains to tap 4 at tt, ss and ff. After two holds of 10,500 cycles back to back at ss, the correction was within 0.28 mV of its null when each request dropped. An offset of ±220.3 mV at tt, which puts the correction at its rail and closes the eye at ladder code 8 while the ladder's far codes still open one, is reported trained, and this is listed as open.
 
 Codes found on the model at each corner (``model`` and ``lane`` benches of the whole sign-off run, model with parameters from the schematic; the lane prints the sampler that reads the even bits):
 
@@ -318,9 +322,9 @@ Registers
      - start restarts training from any state
    * - 0x01
      - status
-     - [0] trained, [1] failed, [3:2] reason, [4] reacquire, [5] busy, [6] locked, [7] hold
+     - [0] trained, [1] failed, [4:2] reason, [5] reacquire, [6] busy, [7] locked, [8] hold
      - 0
-     - reason 1 tap 1 saturated, 2 no eye, 3 watchdog
+     - reason 1 tap 1 saturated, 2 no eye, 3 watchdog, 4 no signal
    * - 0x02
      - codes
      - [1:0] tap − 1, [3:2] launch, [7:4] phase, [11:8] ladder, [12] bit order
@@ -329,7 +333,7 @@ Registers
    * - 0x03
      - settle_cycles
      - [15:0]
-     - 2000
+     - 5000
      - settle wait at tap 1 and after each tap move
    * - 0x04
      - reacquire_cycles
@@ -396,6 +400,21 @@ Registers
      - [4:0] best count, [12:8] best run length
      - 0
      - summary of the last scan
+   * - 0x14
+     - resettle_words
+     - [15:0]
+     - 800
+     - busy words with no hold, in a row, that drop reacquire
+   * - 0x15
+     - sat_samples
+     - [7:0]
+     - 16
+     - equal sat[4:1] readings in a row before one is taken
+   * - 0x16
+     - signal_words
+     - [7:0]
+     - 32
+     - words watched on the kept tap; more than half constant fails with no signal, 0 turns the check off
 
 Reset
 -----

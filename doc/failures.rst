@@ -154,6 +154,26 @@ Attempts, each on the model at the tt parameter set:
 
 State: open. No hold decided on whole received words can meet the case, because the ratio stays near one third even with no latency beyond the word itself. The fix must act within a few bits of the idle: a transition detector on the samplers' outputs that holds the integrator, or detectors whose tail switches only on transitions. Both change circuits and are not built.
 
+Small input judged dead on tap 1
+--------------------------------
+
+With the no-signal judgement placed after the first settle on tap 1, the logic bench's small input (3% of the swing, as in the offset bench) with 30 mV of offset failed with no signal at tt after 2066 cycles. The tap-1 loop had taken the correction to −24.2 mV at the pad, which left about 6 mV against a half swing of 3 mV, so the samplers decided all ones.
+
+Cause: at the small input the tap-1 detector's own offset, referred to the pad, is larger than the input's half swing, which is why training moves such an input to tap 4. Moved to after the last tap's settle, the judgement then failed the 15 mV case at ss after 4100 cycles: on tap 4 the model's loop enables one integrator cell and its time constant at ss is about 1.5 µs, so 2000 cycles took the correction only from −6.5 to −12.2 mV of the −14.1 mV it settles to.
+
+Fix: the line is judged on the tap that training keeps, after that tap's settle, and the settle wait is 5000 cycles. In scratch runs 3000 and 4000 cycles already trained both small-input cases at ss, and 5000 leaves room for the slower end of the tap-4 loop. All six small-input cases (15 and 30 mV at tt, ss and ff) train to tap 4 in the logic bench, and training that keeps tap 1 takes about 45,500 cycles instead of 43,600.
+
+Offset that rails the correction reported trained
+-------------------------------------------------
+
+An offset of −220.3 mV at tt, the mirror of the logic bench's beyond-reach case, trains the logic with the correction at its rail (138.9 mV at the pad), and the received words never match the sent ones afterwards. The logic of b833f95 does the same. The positive case at +220.3 mV had failed with no eye after 41,008 cycles, but with the no-signal window and the 5000-cycle settle it also trains, at launch code 0 and phase code 14.
+
+Cause: the case's offset (the correction's reach, the ladder's 32 mV and half of the half swing) was meant to close the eye at every ladder code, but ISI takes only about a quarter of the half swing on this channel. At the ladder's far codes a few sampling points still pass, while at ladder code 8, where the slice runs after training, the eye is closed. The margin scan judges a point by the number of ladder codes at which it passed, against half the best count, not by whether it passes at code 8, so whether the case fails depends on which points happen to pass. The received words at code 8 carry 7 to 16 ones at +220.3 mV and 0 to 7 at −220.3 mV, so the no-signal judgement, which looks for constant words, does not see them either.
+
+The beyond-reach cases now use an offset past the correction, the ladder and the whole half swing (±269.7 mV at tt), which puts the threshold beyond the pad's extreme level at every ladder code, and both fail with no signal after 10,100 cycles. The offsets of ±220.3 mV stay in the logic bench as the railed-offset cases.
+
+State: open. The fix is to take a point only if it passes at ladder code 8, or to measure its opening about code 8, which is part of the margin scan and is not built here.
+
 A seed's DC null stood in for its equilibrium under data
 --------------------------------------------------------
 
