@@ -403,6 +403,8 @@ Logic implementation
 
 The training logic goes through the kit's stock OpenROAD flow with ``flow/config.mk`` on the asap7 platform (``make flow``, the ``flow`` bench). Yosys synthesises it at the slow corner, and the flow repairs it against both the slow (SS) and the fast (FF) Liberty with 50 ps of setup and 20 ps of hold margin. The constraints in ``flow/constraint.sdc`` give the 1 GHz word clock, a fifth of the cycle for the logic's inputs and outputs, and a 5% on-chip-variation derate (late delays ×1.05, early ×0.95). The global router leaves half of each layer's tracks to the detailed router. After the final extraction the flow writes the worst slack of every path group at each corner, and the bench reads the slacks from that report, the derate from the constraints as the flow's timer wrote them out, and the routing violations from the detailed router's report and log.
 
+The ``flow`` bench runs the flow to its floorplan first and judges the floorplan before anything is placed. It reads the core utilisation that the floorplan's last step reports (cell area over core area in whole percent, taps and ties included) and the derate in the constraints that the timer writes at the floorplan. A floorplan is placed and routed only if its utilisation is at most the placer's density (``PLACE_DENSITY`` in ``flow/config.mk``, 0.45) and its derate is at least the specification's 5%. The bench reads both bounds from the configuration and the limits when it starts. Any other floorplan ends the bench after about a CPU-minute with the two figures and a line that gives the reason. The routed rows then have no figure, so they fail. A die too small for the logic, or constraints without the derate, therefore fail at the floorplan and cost no routed flow. After routing the bench prints the slacks, the derate from the final constraints, the routing violations and the routed logic's cell count. That count is the final report's cell total less taps, ties, fill cells, end caps and antenna diodes.
+
 ===========================================  =====  =======================================================
 Figure                                       Limit  Routed logic
 ===========================================  =====  =======================================================
@@ -419,6 +421,8 @@ CPU time of the flow                                62 CPU-minutes on 8 threads 
 ===========================================  =====  =======================================================
 
 The slacks come from the flow's RC extraction of the routed logic (extracted layout of the logic alone), reported for each corner by OpenSTA within the flow. The figures come from the ``flow`` bench of the whole sign-off run of 33be091, made by ``.ci/run`` on a clean clone, and ``make flow`` on the same configuration gave the same slacks to the printed digits. The 1,091 registers are all the kit's asynchronous set-reset flip-flop, since ``rst_n`` asserts asynchronously, and each takes a tie cell on its unused set or reset input.
+
+The ``flow`` bench was also run alone on three cores of this machine (``signoff sim signoff/isspeak.toml flow --corner tt`` at f5ade88, whose RTL and flow configuration are those of b833f95). From the routed logic of that RTL it gave the same slacks, derate and routing violations as the table. Its floorplan reported 38% utilisation against the placer's 45%, with the 5% derate. The routed logic holds 6006 cells (3898 combinational cells, 1091 flip-flops, 626 inverters, 265 repair buffers and 126 clock-tree cells) besides 557 taps, 1092 ties and 12,273 fill cells. The bench took 27 minutes and 36 CPU-minutes on three threads, 27 CPU-minutes of it in the detailed router, and the synthesis and floorplan about 70 CPU-seconds. In this RTL the margin scan still stores its map of passing points, which serves about 1.9k of the cells, so these figures are for the present logic and not for a streamed scan.
 
 Only the detailed router's own design-rule check runs on the logic. The kit has no sign-off DRC deck for asap7 beyond the flow's, and the flow's ``make lvs`` fails as installed, so no LVS of the logic is run. The logic's layout is not joined to any analog block, and every analog block is still a schematic.
 

@@ -291,7 +291,7 @@ The first layout fault gave the logic a fixed 24 µm die whose core holds less t
 
 Cause: a fault that stops a bench leaves its rows without a value, and the sign-off counts only a figure that crosses its limit.
 
-Fix: a second layout fault leaves the on-chip-variation derate out of the logic's constraints. The flow then routes and times the logic as before, and the derate row reads the missing derate. The die-too-small case stays in the configuration and is listed as a miss in ``signoff/pending``.
+Fix: the ``flow`` bench floorplans first and prints the core utilisation that the floorplan reports, which a project row holds to the placer's density, and the derate in the constraints that the timer writes at the floorplan. It places and routes no floorplan that fails either figure. The die-too-small fault is aimed at the utilisation row, and the fault that leaves the derate out of the constraints at the derate row. Each was run on a patched copy with ``signoff sim signoff/isspeak.toml flow --corner tt`` on three cores at 4740980. The die-too-small case read 199% utilisation and the derate case a 0% derate, each at the floorplan, in 74 and 71 CPU-seconds, and each failed its row on that figure.
 
 Whole sign-off run with the logic's flow
 ----------------------------------------
@@ -301,3 +301,5 @@ With the logic's flow and its derate fault added, the whole CI run of 33be091 to
 Cause: the detailed router takes two thirds of the flow's CPU time. Its first two passes leave about 1,400 and 100 violations, mostly end-of-line and spacing on M2, and each pass costs 13 to 18 CPU-minutes for the 7,655 instances.
 
 Attempts: a lower placement density (0.45 against 0.60) changed the router's work little (1,475 against 1,495 violations after the first pass). Taking half of each layer's capacity from the global router, against the platform's quarter, cut the detailed router from 46 to 32 CPU-minutes in scratch runs and is kept. Listing the flow first in the configuration did not make the sign-off start it earlier. The state is listed as ``ci-time``.
+
+The flow bench now routes only a floorplan that can pass (see Layout fault that stopped the flow), so the derate fault no longer runs a second routed flow. The flow bench alone took 36 CPU-minutes on three threads at f5ade88, against 62 on 8 threads in the run of 33be091, and a layout fault about 1.2 CPU-minutes.
