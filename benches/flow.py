@@ -15,7 +15,9 @@ from isspeak import flow  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
 LIMITS = ROOT / "signoff" / "isspeak.limits.toml"
-THREADS = min(len(os.sched_getaffinity(0)), 8)
+# Cap the threads at four, because the detailed router's CPU grows with them (36 CPU-minutes on
+# three threads against 62 on eight) while the sign-off runs every bench at once
+THREADS = min(len(os.sched_getaffinity(0)), 4)
 PLATFORM_FOLDER = Path("asap7") / "isspeak_logic" / "base"
 
 # flow variables that the caller's environment must not set
