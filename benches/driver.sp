@@ -8,7 +8,7 @@ Vreplica vreplica 0 {vdd}
 
 * drive 16 Gb/s data through 50 ohm with 15 ps edges
 * The pattern is 8 ones, 12 zeros, 12 ones, a balanced 16-bit run, then ones.
-Vdata source 0 PWL(
+Vdata source 0 DC {vdd} PWL(
 + 0p {vdd} 500p {vdd} 515p 0 1250p 0 1265p {vdd} 2000p {vdd}
 + 2015p 0 2062.5p 0 2077.5p {vdd} 2125p {vdd} 2140p 0 2187.5p 0
 + 2202.5p {vdd} 2312.5p {vdd} 2327.5p 0 2437.5p 0 2452.5p {vdd} 2625p {vdd}
@@ -30,13 +30,40 @@ Xload pad_replica vreplica 0 rx_pad
 
 .control
 set num_threads=1
-run
 
-* measure the settled levels at the receive pad
+* hold the data low, then high, for the settled levels at the receive pad
+* Take the swing from operating points, because the trace's skin-effect branches still move the pad by
+* about 0.6 mV per 100 ps at the end of a 12-bit run.
+op
+let supply = v(vtransmit)
+set supply = "$&supply"
+alter vdata dc = 0
+op
+let settled = v(far)
+set settled_low = "$&settled"
+alter vdata dc = $supply
+op
+let settled = v(far)
+set settled_high = "$&settled"
+let swing = 1000 * ($settled_high - $settled_low)
+echo swing_mv = $&swing
+let pad_middle = 1000 * (($settled_high + $settled_low) / 2 - $supply * 6 / 7)
+echo pad_middle_mv = $&pad_middle
+
+* read the levels at the end of the runs, for the delay thresholds
+run
+let low = -1
+let high = -1
 meas tran low find v(far) at=1240p
 meas tran high find v(far) at=1990p
-let swing = 1000 * (high - low)
-echo swing_mv = $&swing
+if low < 0
+  echo "error: no low level at the receive pad"
+  quit 1
+end
+if high < 0
+  echo "error: no high level at the receive pad"
+  quit 1
+end
 
 * measure the driver edges, 10 to 90 percent
 meas tran replica_low find v(pad_replica) at=1240p
@@ -52,7 +79,7 @@ echo rise_ps = $&rise
 
 * average the power over the balanced run, shifted by the launch delay and at the receive side by the trace delay
 let middle = (high + low) / 2
-meas tran supply find v(vtransmit) at=100p
+let supply = $supply
 let half = supply / 2
 meas tran launch_delay trig v(data) val=$&half fall=1 targ v(pad) val=$&middle fall=1
 meas tran trace_delay trig v(pad) val=$&middle fall=1 targ v(far) val=$&middle fall=1

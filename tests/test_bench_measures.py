@@ -691,7 +691,7 @@ def test_idle_line_missing_net_fails(tmp_path):
 
 # driver
 
-DRIVER = ["swing_mv", "fall_ps", "rise_ps", "driver_power_uw", "termination_power_uw", "trace_delay_ps",
+DRIVER = ["swing_mv", "pad_middle_mv", "fall_ps", "rise_ps", "driver_power_uw", "termination_power_uw", "trace_delay_ps",
           "launch_delay_ps"]
 
 
@@ -706,7 +706,7 @@ def tran_control(bench):
 def source_points(bench, source):
     """PWL points of one of the bench's sources, in seconds and volts."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    found = re.search(rf"^{source} \S+ \S+ PWL\((.*?)\)", text, re.M | re.S)
+    found = re.search(rf"^{source} \S+ \S+ (?:DC \S+ )?PWL\((.*?)\)", text, re.M | re.S)
     assert found, f"{bench}: no PWL source {source}"
     numbers = found.group(1).replace("+", " ").replace("{vdd}", str(VDD)).split()
     values = [float(number[:-1]) * PS if number.endswith("p") else float(number) for number in numbers]
@@ -743,17 +743,19 @@ DRIVER_DATA = source_points("driver", "Vdata")
 
 
 def driver_circuit(launch_ps=48.0, trace_ps=92.0, fall_ps=20.0, rise_ps=30.0, inverted=False,
-                   driver_ma=2.0, termination_ma=4.0):
+                   driver_ma=2.0, termination_ma=4.0, settled_low=0.498):
     """Bench data, a pad that follows it launch_ps later between 0.5 and 0.7 V, a far end trace_ps after the pad,
     a replica pad between 0.45 and 0.7 V with its own edges, and supply currents that follow the low share of the
-    pad and the far end."""
+    pad and the far end. At the operating point the far end sits between settled_low and 0.7 V as the data's DC
+    level sets it."""
     pad = follower(DRIVER_DATA, 0.5, 0.7, launch_ps * PS, 15 * PS, 15 * PS, inverted)
     far = follower(DRIVER_DATA, 0.5, 0.7, (launch_ps + trace_ps) * PS, 15 * PS, 15 * PS, inverted)
     replica = follower(DRIVER_DATA, 0.45, 0.7, launch_ps * PS, rise_ps * PS, fall_ps * PS, inverted)
+    share = "(1 - v(data) / 0.7)" if inverted else "v(data) / 0.7"
     return "\n".join([
-        f"Vdata data 0 pwl({table(DRIVER_DATA)})",
+        f"Vdata data 0 DC 0.7 pwl({table(DRIVER_DATA)})",
         f"Vpad pad 0 pwl({table(pad)})",
-        f"Vfar far 0 pwl({table(far)})",
+        f"Bfar far 0 V = time > 0 ? pwl(time, {table(far)}) : {settled_low} + {0.7 - settled_low:.6g} * {share}",
         f"Vedges pad_replica 0 pwl({table(replica)})",
         "Vtransmit vtransmit 0 {vdd}",
         f"Bdriver vtransmit 0 I = {driver_ma}m * (0.7 - v(pad)) / 0.2",
@@ -766,7 +768,9 @@ def driver_circuit(launch_ps=48.0, trace_ps=92.0, fall_ps=20.0, rise_ps=30.0, in
 def test_driver_known_answer(tmp_path):
     print("pad 48 ps behind the data, far end 92 ps on, replica falls in 20 ps and rises in 30 ps")
     _, values = simulate(tmp_path, "driver", driver_circuit(), tran_control("driver"), DRIVER)
-    assert values["swing_mv"] == pytest.approx(200, abs=0.01)
+    # the swing comes from the settled levels, 0.498 and 0.7 V, not from the run's 0.5 and 0.7 V
+    assert values["swing_mv"] == pytest.approx(202, abs=0.01)
+    assert values["pad_middle_mv"] == pytest.approx(-1, abs=0.01)
     assert values["fall_ps"] == pytest.approx(16, abs=0.01)
     assert values["rise_ps"] == pytest.approx(24, abs=0.01)
     assert values["launch_delay_ps"] == pytest.approx(48, abs=0.01)
@@ -800,7 +804,7 @@ def test_driver_edges_in_both_orders(tmp_path, fall, rise):
 def test_driver_inverted_pad_reads_negative_swing(tmp_path):
     print("pad and far end inverted")
     _, values = simulate(tmp_path, "driver", driver_circuit(inverted=True), tran_control("driver"), DRIVER)
-    assert values["swing_mv"] == pytest.approx(-200, abs=0.01)
+    assert values["swing_mv"] == pytest.approx(-202, abs=0.01)
     # the pad's first fall follows the data's first rise, 750 ps after its first fall
     assert values["launch_delay_ps"] == pytest.approx(798, abs=0.01)
 
@@ -818,7 +822,8 @@ def test_driver_stuck_replica_fails(tmp_path):
 def test_driver_missing_node_fails(tmp_path, node):
     print(f"no {node}")
     circuit = re.sub(rf"\b{node}\b", f"{node}_other", driver_circuit())
-    with pytest.raises(RuntimeError, match="no such vector"):
+    # the far end is read first at the operating point, where a missing node is an invalid expression
+    with pytest.raises(RuntimeError, match="no such vector|invalid"):
         simulate(tmp_path, "driver", circuit, tran_control("driver"), DRIVER)
 
 
