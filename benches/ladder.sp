@@ -52,142 +52,63 @@ op
 let supply = v(vdd)
 set high = "$&supply"
 
-* find the offset of every code against 6/7 vdd from the operating point
-* Each offset goes to compose in parentheses, because compose reads -30 -26 as one difference.
-alter vcode0 dc = 0
-alter vcode1 dc = 0
-alter vcode2 dc = 0
-alter vcode3 dc = 0
-op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
-set offset0 = "$&offset"
-alter vcode0 dc = $high
-alter vcode1 dc = 0
-alter vcode2 dc = 0
-alter vcode3 dc = 0
-op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
-set offset1 = "$&offset"
-alter vcode0 dc = 0
-alter vcode1 dc = $high
-alter vcode2 dc = 0
-alter vcode3 dc = 0
-op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
-set offset2 = "$&offset"
-alter vcode0 dc = $high
-alter vcode1 dc = $high
-alter vcode2 dc = 0
-alter vcode3 dc = 0
-op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
-set offset3 = "$&offset"
-alter vcode0 dc = 0
-alter vcode1 dc = 0
-alter vcode2 dc = $high
-alter vcode3 dc = 0
-op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
-set offset4 = "$&offset"
-alter vcode0 dc = $high
-alter vcode1 dc = 0
-alter vcode2 dc = $high
-alter vcode3 dc = 0
-op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
-set offset5 = "$&offset"
-alter vcode0 dc = 0
-alter vcode1 dc = $high
-alter vcode2 dc = $high
-alter vcode3 dc = 0
-op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
-set offset6 = "$&offset"
-alter vcode0 dc = $high
-alter vcode1 dc = $high
-alter vcode2 dc = $high
-alter vcode3 dc = 0
-op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
-set offset7 = "$&offset"
-alter vcode0 dc = 0
-alter vcode1 dc = 0
-alter vcode2 dc = 0
-alter vcode3 dc = $high
-op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
-set offset8 = "$&offset"
-alter vcode0 dc = $high
-alter vcode1 dc = 0
-alter vcode2 dc = 0
-alter vcode3 dc = $high
-op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
-set offset9 = "$&offset"
-alter vcode0 dc = 0
-alter vcode1 dc = $high
-alter vcode2 dc = 0
-alter vcode3 dc = $high
-op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
-set offset10 = "$&offset"
-alter vcode0 dc = $high
-alter vcode1 dc = $high
-alter vcode2 dc = 0
-alter vcode3 dc = $high
-op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
-set offset11 = "$&offset"
-alter vcode0 dc = 0
-alter vcode1 dc = 0
-alter vcode2 dc = $high
-alter vcode3 dc = $high
-op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
-set offset12 = "$&offset"
-alter vcode0 dc = $high
-alter vcode1 dc = 0
-alter vcode2 dc = $high
-alter vcode3 dc = $high
-op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
-set offset13 = "$&offset"
-alter vcode0 dc = 0
-alter vcode1 dc = $high
-alter vcode2 dc = $high
-alter vcode3 dc = $high
-op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
-set offset14 = "$&offset"
-alter vcode0 dc = $high
-alter vcode1 dc = $high
-alter vcode2 dc = $high
-alter vcode3 dc = $high
-op
-let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
-set offset15 = "$&offset"
-compose offsets values ($offset0) ($offset1) ($offset2) ($offset3) ($offset4) ($offset5) ($offset6) ($offset7) ($offset8) ($offset9) ($offset10) ($offset11) ($offset12) ($offset13) ($offset14) ($offset15)
-let offset = offsets[0]
-echo vref_code0_mv = $&offset
-let offset = offsets[7]
-echo vref_code7_mv = $&offset
-let offset = offsets[8]
-echo vref_code8_mv = $&offset
-let offset = offsets[15]
-echo vref_code15_mv = $&offset
+* find the level of every code against 6/7 vdd from the operating point
+* Each op is checked against its code bits, because a failed op leaves the last plot in place. Each level goes
+* to compose in parentheses, because compose reads -30 -26 as one difference.
+set code = 0
+set offsets = ( )
+while $code < 16
+  let bit0 = $code % 2 * $high
+  let bit1 = floor($code / 2) % 2 * $high
+  let bit2 = floor($code / 4) % 2 * $high
+  let bit3 = floor($code / 8) * $high
+  alter vcode0 dc = $&bit0
+  alter vcode1 dc = $&bit1
+  alter vcode2 dc = $&bit2
+  alter vcode3 dc = $&bit3
+  op
+  let read = (v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3)) / $high
+  if abs(read - $code) > 0.01
+    echo "error: the operating point of code $code did not take its code"
+    quit 1
+  end
+  let offset = 1000 * (v(vref) - v(vdd) * 6 / 7)
+  set offsets = ( $offsets ($&offset) )
+  let next = $code + 1
+  set code = "$&next"
+end
+compose offsets values $offsets
 
-* compare each step with 4 mV and each level with 4 code - 30 mV
+* centre on the mean of codes 7 and 8, then the ends and the smallest and largest of the 15 steps
+let centre = (offsets[7] + offsets[8]) / 2
+echo centre_mv = $&centre
+let end_level = offsets[0] - centre
+echo code0_from_centre_mv = $&end_level
+let end_level = offsets[15] - centre
+echo code15_from_centre_mv = $&end_level
 let steps = offsets[1,15] - offsets[0,14]
-let step_error = vecmax(abs(steps - 4))
-echo worst_step_error_mv = $&step_error
-let ideal = 4 * vector(16) - 30
-let level_error = vecmax(abs(offsets - ideal))
-echo worst_level_error_mv = $&level_error
+let step = vecmin(steps)
+echo step_min_mv = $&step
+let step = vecmax(steps)
+echo step_max_mv = $&step
+let offset = offsets[7]
+set offset7 = "$&offset"
 
 * measure the ripple from the input stage's kickback under data at code 8
+* Every measure starts from an impossible value and is checked, because a failed measure keeps its old value.
 run
+let ripple_low = -1
+let ripple_high = -1
 meas tran ripple_low min v(vref) from=0.5n to=3.2n
 meas tran ripple_high max v(vref) from=0.5n to=3.2n
+if ripple_low < 0
+  echo "error: no ripple minimum"
+  quit 1
+end
+if ripple_high < 0
+  echo "error: no ripple maximum"
+  quit 1
+end
 let ripple = 1000 * (ripple_high - ripple_low)
 echo kickback_ripple_mv = $&ripple
 
@@ -196,8 +117,18 @@ echo kickback_ripple_mv = $&ripple
 * outside the band, because its last entry would then read early.
 let above = 1000 * (v(vref) - $high * 6 / 7) - ($offset7)
 let distance = abs(above)
+let step_time = -1
+let settle_time = -1
 meas tran step_time when above=0.5 fall=1 from=3.5n
 meas tran settle_time when distance=0.5 fall=last
+if step_time < 0
+  echo "error: vref never falls into the band of code 7"
+  quit 1
+end
+if settle_time < 0
+  echo "error: vref never enters the band of code 7"
+  quit 1
+end
 let final = distance[length(distance) - 1]
 if final > 0.5
   echo "error: vref ends more than 0.5 mV from code 7"
@@ -207,7 +138,12 @@ let settle = 1e9 * settle_time - 3.5
 echo settle_ns = $&settle
 
 * average the string and decoder power
+let current = 1
 meas tran current avg i(Vsupply) from=0.5n to=3.2n
+if current > 0
+  echo "error: no supply current"
+  quit 1
+end
 let power = -1e6 * $high * current
 echo ladder_power_uw = $&power
 .endc

@@ -837,8 +837,8 @@ def test_driver_missing_supply_fails(tmp_path, source):
 
 # ladder
 
-LADDER = ["vref_code0_mv", "vref_code7_mv", "vref_code8_mv", "vref_code15_mv", "worst_step_error_mv",
-          "worst_level_error_mv", "kickback_ripple_mv", "settle_ns", "ladder_power_uw"]
+LADDER = ["centre_mv", "code0_from_centre_mv", "code15_from_centre_mv", "step_min_mv", "step_max_mv",
+          "kickback_ripple_mv", "settle_ns", "ladder_power_uw"]
 LADDER_CODE = "(v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3)) / v(vdd)"
 IDEAL_LADDER = [4 * code - 30.0 for code in range(16)]
 
@@ -869,12 +869,13 @@ def test_ladder_known_answer(tmp_path):
     offsets[7] += 1.0
     offsets[12] -= 0.75
     _, values = simulate(tmp_path, "ladder", ladder_circuit(offsets), tran_control("ladder"), LADDER)
-    assert values["vref_code0_mv"] == pytest.approx(-30, abs=1e-3)
-    assert values["vref_code7_mv"] == pytest.approx(-1, abs=1e-3)
-    assert values["vref_code8_mv"] == pytest.approx(2, abs=1e-3)
-    assert values["vref_code15_mv"] == pytest.approx(30, abs=1e-3)
-    assert values["worst_step_error_mv"] == pytest.approx(1, abs=1e-3)
-    assert values["worst_level_error_mv"] == pytest.approx(1, abs=1e-3)
+    # the centre is the mean of codes 7 and 8, -1 and +2 mV
+    assert values["centre_mv"] == pytest.approx(0.5, abs=1e-3)
+    assert values["code0_from_centre_mv"] == pytest.approx(-30.5, abs=1e-3)
+    assert values["code15_from_centre_mv"] == pytest.approx(29.5, abs=1e-3)
+    # 3 mV from code 7 to 8, 5 mV into code 7, 3.25 and 4.75 mV either side of code 12
+    assert values["step_min_mv"] == pytest.approx(3, abs=1e-3)
+    assert values["step_max_mv"] == pytest.approx(5, abs=1e-3)
     assert values["kickback_ripple_mv"] == pytest.approx(2, abs=1e-3)
     # 3 mV from code 8 to 7 comes within 0.5 mV after tau * ln(6)
     assert values["settle_ns"] == pytest.approx(0.25 * math.log(6), abs=0.003)
@@ -885,21 +886,27 @@ def test_ladder_gain_error(tmp_path):
     print("4.2 mV steps from -31 mV")
     offsets = [4.2 * code - 31 for code in range(16)]
     _, values = simulate(tmp_path, "ladder", ladder_circuit(offsets), tran_control("ladder"), LADDER)
-    assert values["vref_code15_mv"] == pytest.approx(32, abs=1e-3)
-    assert values["worst_step_error_mv"] == pytest.approx(0.2, abs=1e-3)
-    assert values["worst_level_error_mv"] == pytest.approx(2, abs=1e-3)
+    assert values["centre_mv"] == pytest.approx(0.5, abs=1e-3)
+    assert values["code0_from_centre_mv"] == pytest.approx(-31.5, abs=1e-3)
+    assert values["code15_from_centre_mv"] == pytest.approx(31.5, abs=1e-3)
+    assert values["step_min_mv"] == pytest.approx(4.2, abs=1e-3)
+    assert values["step_max_mv"] == pytest.approx(4.2, abs=1e-3)
 
 
 @pytest.mark.parametrize("wide, narrow", [(3, 12), (12, 3)])
-def test_ladder_worst_errors_in_both_orders(tmp_path, wide, narrow):
+def test_ladder_extreme_steps_in_both_orders(tmp_path, wide, narrow):
     print(f"a 5.5 mV step into code {wide} and a 1.5 mV step into code {narrow}")
     steps = [4.0] * 16
     steps[wide], steps[narrow] = 5.5, 1.5
     offsets = list(np.cumsum([-30.0] + steps[1:]))
     _, values = simulate(tmp_path, "ladder", ladder_circuit(offsets), tran_control("ladder"), LADDER)
-    assert values["worst_step_error_mv"] == pytest.approx(2.5, abs=1e-3)
-    # the levels run 1.5 mV high between the two steps when the wide one comes first, 2.5 mV low otherwise
-    assert values["worst_level_error_mv"] == pytest.approx(1.5 if wide < narrow else 2.5, abs=1e-3)
+    assert values["step_min_mv"] == pytest.approx(1.5, abs=1e-3)
+    assert values["step_max_mv"] == pytest.approx(5.5, abs=1e-3)
+    # codes 7 and 8 sit 1.5 mV high when the wide step comes first and 2.5 mV low otherwise, and code 15 at 29 mV
+    centre = 1.5 if wide < narrow else -2.5
+    assert values["centre_mv"] == pytest.approx(centre, abs=1e-3)
+    assert values["code0_from_centre_mv"] == pytest.approx(-30 - centre, abs=1e-3)
+    assert values["code15_from_centre_mv"] == pytest.approx(29 - centre, abs=1e-3)
 
 
 @pytest.mark.parametrize("ripple", [((0.5, 0.0), (1.0, -1.2), (2.0, 0.6), (3.2, 0.0)),
@@ -934,15 +941,24 @@ def test_ladder_far_low_reads_every_code(tmp_path):
     print("every code 75 mV low")
     offsets = [offset - 75 for offset in IDEAL_LADDER]
     _, values = simulate(tmp_path, "ladder", ladder_circuit(offsets), tran_control("ladder"), LADDER)
-    assert values["vref_code0_mv"] == pytest.approx(-105, abs=1e-3)
-    assert values["vref_code7_mv"] == pytest.approx(-77, abs=1e-3)
-    assert values["worst_step_error_mv"] == pytest.approx(0, abs=1e-3)
+    assert values["centre_mv"] == pytest.approx(-75, abs=1e-3)
+    assert values["code0_from_centre_mv"] == pytest.approx(-30, abs=1e-3)
+    assert values["code15_from_centre_mv"] == pytest.approx(30, abs=1e-3)
+    assert values["step_min_mv"] == pytest.approx(4, abs=1e-3)
+    assert values["step_max_mv"] == pytest.approx(4, abs=1e-3)
 
 
 def test_ladder_rising_step_fails(tmp_path):
     print("codes in falling order, so vref rises from code 8 to 7")
     with pytest.raises(RuntimeError, match="measure"):
         simulate(tmp_path, "ladder", ladder_circuit(IDEAL_LADDER[::-1]), tran_control("ladder"), LADDER)
+
+
+def test_ladder_code_not_taken_fails(tmp_path):
+    print("code bit 2 held low whatever its source")
+    circuit = renamed(ladder_circuit(IDEAL_LADDER), "Vcode2 code2 0", "Rcode2 code2 0 1\nVcode2 code2_source 0")
+    with pytest.raises(RuntimeError, match="did not take its code"):
+        simulate(tmp_path, "ladder", circuit, tran_control("ladder"), LADDER)
 
 
 @pytest.mark.parametrize("old, new", [("Vcode2 ", "Vbit2 "), ("Vripple vref", "Vripple vref_out"),
