@@ -301,3 +301,24 @@ With the logic's flow and its derate fault added, the whole CI run of 33be091 to
 Cause: the detailed router takes two thirds of the flow's CPU time. Its first two passes leave about 1,400 and 100 violations, mostly end-of-line and spacing on M2, and each pass costs 13 to 18 CPU-minutes for the 7,655 instances.
 
 Attempts: a lower placement density (0.45 against 0.60) changed the router's work little (1,475 against 1,495 violations after the first pass). Taking half of each layer's capacity from the global router, against the platform's quarter, cut the detailed router from 46 to 32 CPU-minutes in scratch runs and is kept. Listing the flow first in the configuration did not make the sign-off start it earlier. The state is listed as ``ci-time``.
+
+Driver swing read before the pad settled
+----------------------------------------
+
+The ``driver`` bench read the receive pad's levels at the end of a 12-bit low run and a 12-bit high run, and gave 196.25 mV at tt. At that point the pad still moved by about 0.6 mV every 100 ps, because the package trace's skin-effect branches (the slowest about 230 ps) had not settled, and the high level sat 0.9 mV below ``vdd``.
+
+Fix: the bench reads the settled levels from two operating points with the data held low and then high through its 50 Ω source, and keeps the transient levels only for the delay thresholds. The ``driver`` bench (``signoff sim``, schematic) now gives 198.13 mV at tt, 185.99 mV at ss and 205.46 mV at ff.
+
+Ladder ends followed the supply
+-------------------------------
+
+The reference ladder was a resistor string from ``vdd`` to ``vss``, so every step was ``vdd`` · 140/24500. The ``ladder`` bench (``signoff sim``, schematic) put codes 0 and 15 at −28.48 and +28.47 mV from the centre (the mean of codes 7 and 8) at ss and at ±31.50 mV at ff, against −30 and +30 mV within 1 mV, with steps of 3.79 mV and 4.20 mV. Holding both ends within 1 mV needs the step within 3.3% at every corner, and the supply alone moves it by 5%.
+
+Cause: a step in proportion to ``vdd``. A step set by a current mirrored from the bias block would spread further, because that current is (``vdd`` − Vgs)/R. Scratch operating points of the bias block give I·R of 0.303, 0.272 and 0.336 V at tt, ss and ff, −10% and +11%. NMOS sinks from the bias block cannot hold the centre on 6/7 ``vdd`` either, because they can only add a positive share of Vgs to a tap's level, while tap 0 must sit a fixed 30 mV below 6/7 ``vdd``.
+
+Attempts, each the ``ladder`` bench at ss and ff on the schematic:
+
+1. Both ends held by a diode threshold in place of the supply. Tap 15 is a 1 : 6 divider between ``vdd`` and an 8-fin NMOS diode to ``vss``, tap 0 a 1 : 6 divider between a 4-fin NMOS diode hung from ``vdd`` and ``vss``. Both ends then follow 6/7 ``vdd``, and the string's current follows the two Vgs, which move little over the locked corners because slow transistors are paired with heat and fast ones with cold. The step moved by −2.1% at ss and +1.3% at ff. The four true-code buffers were dropped, so the cell holds 154 devices against 160. Codes 0 and 15 sat at −29.38 and +29.37 mV at ss and ±30.40 mV at ff, with steps of 3.91 to 3.92 and 4.05 mV and the centre 0.09 and 0.22 mV from 6/7 ``vdd``. The settling time fell from 7.88 to 5.73 ns at ss and from 4.43 to 2.90 ns at ff, but the kickback ripple rose from 0.92 to 0.96 mV at ss and from 1.89 to 1.95 mV at ff (1.39 to 1.45 mV at tt). At tt the ripple's waveform was unchanged within about 0.1 mV, except that ``vref`` drifted toward its loaded level sooner through the lower source resistance, which widened the window's peak to peak.
+2. The same string with the decoupling capacitor raised from 0.6 to 0.7 pF, which the lower source resistance allows. Codes 0 and 15 sit at −29.38 and +29.37 mV at ss and ±30.40 mV at ff, the ripple is 0.81 and 1.67 mV (1.23 mV at tt) and the settling time 6.63 and 3.35 ns (4.66 ns at tt). This design is kept.
+
+State: met at tt, ss and ff. The output resistance at ``vref``, switch included, is 2.0 to 3.8 kΩ at tt against 3.5 to 5.2 kΩ before (scratch AC runs at codes 0, 7, 8 and 15), and the ladder draws 85 µW at tt against 20 µW. The diodes' thresholds now set the span, so their mismatch moves the ladder. In scratch operating points at tt, one sigma on the upper diode (14 mV for its 4 fins) moved the ends by 0.52 mV and the centre by 0.92 mV, and one sigma on the lower diode (9.9 mV for its 8 fins) moved the centre by 0.96 mV. The offset loop removes a centre error as an input offset, and no ladder row carries mismatch samples.
