@@ -131,17 +131,11 @@ Three things failed. At ss_cold the benches that hold a decoder (tx_launch at la
 Transmitter and channel
 -----------------------
 
-The driver is a three-stage inverter pre-driver into six segments of 300 Ω (a 100 Ω transistor and a 200 Ω resistor), 50 Ω together. A one pulls all six up, and a zero pulls four down.
+The driver is a three-stage inverter pre-driver into six segments of 300 Ω (a 100 Ω transistor and a 200 Ω resistor), 50 Ω together. A one pulls all six up, and a zero pulls four down. The swing at the terminated receive pad is set by that divider, the 50 Ω termination and the trace's 18 Ω of DC resistance, so it follows ``vdd`` and the segments' transistor resistance.
 
-==================================== ============== =================================================
-Figure                               tt             Run
-==================================== ============== =================================================
-swing at the receive pad after trace 196 mV         ``driver`` bench, ``signoff sim`` at tt
-rise / fall at the transmit pad      15.5 / 17.5 ps same run
-driver power, balanced data          0.71 mW        same run
-termination power, balanced data     1.22 mW        same run
-victim loss at 8 GHz, pads excluded  5.25 dB        ``model`` bench, ngspice AC (limit 5.0 to 5.5 dB)
-==================================== ============== =================================================
+The project row ``driver_swing`` holds the settled swing at the receive pad behind the package trace between 180 and 220 mV at every corner. The ``driver`` bench reads it from two operating points with the data held low and then high through its 50 Ω source, because at the end of a 12-bit run the trace's skin-effect branches still move the pad by about 0.6 mV every 100 ps. The bench (``signoff sim`` at each corner, schematic) gives a settled swing of 198.1 mV at tt, 186.0 mV at ss and 205.5 mV at ff, and puts the pad's mid-level 0.9, 2.0 and 2.3 mV above 6/7 ``vdd``, the level that the reference ladder's centre follows.
+
+The same run at tt gives 15.5 ps rise and 17.5 ps fall at the transmit pad (10 to 90%), and with balanced data 0.76 mW in the driver and 1.26 mW in the termination. The victim's loss at 8 GHz without the pads is 5.25 dB against the specification's 5.0 to 5.5 dB (``model`` bench, ``signoff sim`` at tt, ngspice AC).
 
 The package channel is the project's own model of three coupled stripline traces, 12.5 mm long, with skin-effect and dielectric-loss branches. Its geometry, formulas and crosstalk figures are in ``channel/README.md``. No compliance with a standard is claimed.
 
@@ -166,7 +160,11 @@ The input stage falls short of two of its aims. Its gain at the crossing is 2.07
 
 The saturation flags judge the mean of each detector's two peaks against a replica at the detector's own current density. At the nominal input, sat[1] = 0 and sat[2] = 1 at tt, ss and ff (``saturation`` bench, whole sign-off run), so the loop closes on tap 1.
 
-The ladder sets ``vref`` at 6/7 ``vdd`` + (4·code − 30) mV: −30.0, −2.0, +2.0 and +30.0 mV at codes 0, 7, 8 and 15 at tt, with 1.4 mV of kickback ripple from the input stage and 20 µW (``ladder`` bench, ``signoff sim`` at tt).
+The reference ladder sets ``vref`` at 6/7 ``vdd`` + (4·code − 30) mV, and you choose the level with ``code3`` … ``code0``. Its 15 steps of 140 Ω carry 28.6 µA between two ends that are each a 1 : 6 divider against a diode threshold: tap 15 between ``vdd`` and an NMOS diode's Vgs above ``vss``, and tap 0 between ``vdd`` less a second NMOS diode's Vgs and ``vss``. Both ends follow 6/7 ``vdd``, while the step follows the diodes' Vgs instead of the supply, so the ±30 mV range holds over the supply's 5%. A NAND4 decoder selects one tap through a PMOS switch, and 0.7 pF on ``vref`` absorbs the input stage's kickback. The cell holds 154 transistors of the PDK's lvt flavour.
+
+Four project rows hold the ladder at every corner: the smallest and the largest of its 15 steps between adjacent codes within 3.5 to 4.5 mV, and codes 0 and 15 within 1 mV of −30 and +30 mV from the ladder's centre. The ``ladder`` bench defines the centre as the mean of codes 7 and 8 and reads every code from an operating point. The bench (``signoff sim`` at each corner, schematic) gives steps of 4.00 mV at tt, 3.91 to 3.92 mV at ss and 4.05 mV at ff, and puts codes 0 and 15 at −30.00 and +30.00 mV at tt, −29.38 and +29.37 mV at ss and ±30.40 mV at ff. The centre lies 0.01, 0.09 and 0.22 mV from 6/7 ``vdd`` at tt, ss and ff. Under data at code 8 the input stage's kickback leaves 1.23, 0.81 and 1.67 mV of ripple, a step from code 8 to 7 settles within 0.5 mV in 4.66, 6.63 and 3.35 ns, and the ladder draws 85, 64 and 115 µW.
+
+Note that the diodes' thresholds set the span, so their mismatch moves the ladder. In scratch operating points at tt, one sigma of threshold offset on the upper diode (14 mV for 4 fins) moved both ends by 0.52 mV and the centre by 0.92 mV, and one sigma on the lower diode (9.9 mV for 8 fins) moved the centre by 0.96 mV. The offset loop removes a centre error as an input offset, and the ladder rows carry no mismatch samples.
 
 Residual offset over mismatch
 -----------------------------
