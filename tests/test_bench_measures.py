@@ -691,7 +691,7 @@ def test_idle_line_missing_net_fails(tmp_path):
 
 # driver
 
-DRIVER = ["swing_mv", "fall_ps", "rise_ps", "driver_power_uw", "termination_power_uw", "trace_delay_ps",
+DRIVER = ["swing_mv", "pad_middle_mv", "fall_ps", "rise_ps", "driver_power_uw", "termination_power_uw", "trace_delay_ps",
           "launch_delay_ps"]
 
 
@@ -706,7 +706,7 @@ def tran_control(bench):
 def source_points(bench, source):
     """PWL points of one of the bench's sources, in seconds and volts."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    found = re.search(rf"^{source} \S+ \S+ PWL\((.*?)\)", text, re.M | re.S)
+    found = re.search(rf"^{source} \S+ \S+ (?:DC \S+ )?PWL\((.*?)\)", text, re.M | re.S)
     assert found, f"{bench}: no PWL source {source}"
     numbers = found.group(1).replace("+", " ").replace("{vdd}", str(VDD)).split()
     values = [float(number[:-1]) * PS if number.endswith("p") else float(number) for number in numbers]
@@ -743,17 +743,19 @@ DRIVER_DATA = source_points("driver", "Vdata")
 
 
 def driver_circuit(launch_ps=48.0, trace_ps=92.0, fall_ps=20.0, rise_ps=30.0, inverted=False,
-                   driver_ma=2.0, termination_ma=4.0):
+                   driver_ma=2.0, termination_ma=4.0, settled_low=0.498):
     """Bench data, a pad that follows it launch_ps later between 0.5 and 0.7 V, a far end trace_ps after the pad,
     a replica pad between 0.45 and 0.7 V with its own edges, and supply currents that follow the low share of the
-    pad and the far end."""
+    pad and the far end. At the operating point the far end sits between settled_low and 0.7 V as the data's DC
+    level sets it."""
     pad = follower(DRIVER_DATA, 0.5, 0.7, launch_ps * PS, 15 * PS, 15 * PS, inverted)
     far = follower(DRIVER_DATA, 0.5, 0.7, (launch_ps + trace_ps) * PS, 15 * PS, 15 * PS, inverted)
     replica = follower(DRIVER_DATA, 0.45, 0.7, launch_ps * PS, rise_ps * PS, fall_ps * PS, inverted)
+    share = "(1 - v(data) / 0.7)" if inverted else "v(data) / 0.7"
     return "\n".join([
-        f"Vdata data 0 pwl({table(DRIVER_DATA)})",
+        f"Vdata data 0 DC 0.7 pwl({table(DRIVER_DATA)})",
         f"Vpad pad 0 pwl({table(pad)})",
-        f"Vfar far 0 pwl({table(far)})",
+        f"Bfar far 0 V = time > 0 ? pwl(time, {table(far)}) : {settled_low} + {0.7 - settled_low:.6g} * {share}",
         f"Vedges pad_replica 0 pwl({table(replica)})",
         "Vtransmit vtransmit 0 {vdd}",
         f"Bdriver vtransmit 0 I = {driver_ma}m * (0.7 - v(pad)) / 0.2",
@@ -766,7 +768,9 @@ def driver_circuit(launch_ps=48.0, trace_ps=92.0, fall_ps=20.0, rise_ps=30.0, in
 def test_driver_known_answer(tmp_path):
     print("pad 48 ps behind the data, far end 92 ps on, replica falls in 20 ps and rises in 30 ps")
     _, values = simulate(tmp_path, "driver", driver_circuit(), tran_control("driver"), DRIVER)
-    assert values["swing_mv"] == pytest.approx(200, abs=0.01)
+    # the swing comes from the settled levels, 0.498 and 0.7 V, not from the run's 0.5 and 0.7 V
+    assert values["swing_mv"] == pytest.approx(202, abs=0.01)
+    assert values["pad_middle_mv"] == pytest.approx(-1, abs=0.01)
     assert values["fall_ps"] == pytest.approx(16, abs=0.01)
     assert values["rise_ps"] == pytest.approx(24, abs=0.01)
     assert values["launch_delay_ps"] == pytest.approx(48, abs=0.01)
@@ -800,7 +804,7 @@ def test_driver_edges_in_both_orders(tmp_path, fall, rise):
 def test_driver_inverted_pad_reads_negative_swing(tmp_path):
     print("pad and far end inverted")
     _, values = simulate(tmp_path, "driver", driver_circuit(inverted=True), tran_control("driver"), DRIVER)
-    assert values["swing_mv"] == pytest.approx(-200, abs=0.01)
+    assert values["swing_mv"] == pytest.approx(-202, abs=0.01)
     # the pad's first fall follows the data's first rise, 750 ps after its first fall
     assert values["launch_delay_ps"] == pytest.approx(798, abs=0.01)
 
@@ -818,7 +822,8 @@ def test_driver_stuck_replica_fails(tmp_path):
 def test_driver_missing_node_fails(tmp_path, node):
     print(f"no {node}")
     circuit = re.sub(rf"\b{node}\b", f"{node}_other", driver_circuit())
-    with pytest.raises(RuntimeError, match="no such vector"):
+    # the far end is read first at the operating point, where a missing node is an invalid expression
+    with pytest.raises(RuntimeError, match="no such vector|invalid"):
         simulate(tmp_path, "driver", circuit, tran_control("driver"), DRIVER)
 
 
@@ -832,8 +837,8 @@ def test_driver_missing_supply_fails(tmp_path, source):
 
 # ladder
 
-LADDER = ["vref_code0_mv", "vref_code7_mv", "vref_code8_mv", "vref_code15_mv", "worst_step_error_mv",
-          "worst_level_error_mv", "kickback_ripple_mv", "settle_ns", "ladder_power_uw"]
+LADDER = ["centre_mv", "code0_from_centre_mv", "code15_from_centre_mv", "step_min_mv", "step_max_mv",
+          "kickback_ripple_mv", "settle_ns", "ladder_power_uw"]
 LADDER_CODE = "(v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3)) / v(vdd)"
 IDEAL_LADDER = [4 * code - 30.0 for code in range(16)]
 
@@ -864,12 +869,13 @@ def test_ladder_known_answer(tmp_path):
     offsets[7] += 1.0
     offsets[12] -= 0.75
     _, values = simulate(tmp_path, "ladder", ladder_circuit(offsets), tran_control("ladder"), LADDER)
-    assert values["vref_code0_mv"] == pytest.approx(-30, abs=1e-3)
-    assert values["vref_code7_mv"] == pytest.approx(-1, abs=1e-3)
-    assert values["vref_code8_mv"] == pytest.approx(2, abs=1e-3)
-    assert values["vref_code15_mv"] == pytest.approx(30, abs=1e-3)
-    assert values["worst_step_error_mv"] == pytest.approx(1, abs=1e-3)
-    assert values["worst_level_error_mv"] == pytest.approx(1, abs=1e-3)
+    # the centre is the mean of codes 7 and 8, -1 and +2 mV
+    assert values["centre_mv"] == pytest.approx(0.5, abs=1e-3)
+    assert values["code0_from_centre_mv"] == pytest.approx(-30.5, abs=1e-3)
+    assert values["code15_from_centre_mv"] == pytest.approx(29.5, abs=1e-3)
+    # 3 mV from code 7 to 8, 5 mV into code 7, 3.25 and 4.75 mV either side of code 12
+    assert values["step_min_mv"] == pytest.approx(3, abs=1e-3)
+    assert values["step_max_mv"] == pytest.approx(5, abs=1e-3)
     assert values["kickback_ripple_mv"] == pytest.approx(2, abs=1e-3)
     # 3 mV from code 8 to 7 comes within 0.5 mV after tau * ln(6)
     assert values["settle_ns"] == pytest.approx(0.25 * math.log(6), abs=0.003)
@@ -880,21 +886,27 @@ def test_ladder_gain_error(tmp_path):
     print("4.2 mV steps from -31 mV")
     offsets = [4.2 * code - 31 for code in range(16)]
     _, values = simulate(tmp_path, "ladder", ladder_circuit(offsets), tran_control("ladder"), LADDER)
-    assert values["vref_code15_mv"] == pytest.approx(32, abs=1e-3)
-    assert values["worst_step_error_mv"] == pytest.approx(0.2, abs=1e-3)
-    assert values["worst_level_error_mv"] == pytest.approx(2, abs=1e-3)
+    assert values["centre_mv"] == pytest.approx(0.5, abs=1e-3)
+    assert values["code0_from_centre_mv"] == pytest.approx(-31.5, abs=1e-3)
+    assert values["code15_from_centre_mv"] == pytest.approx(31.5, abs=1e-3)
+    assert values["step_min_mv"] == pytest.approx(4.2, abs=1e-3)
+    assert values["step_max_mv"] == pytest.approx(4.2, abs=1e-3)
 
 
 @pytest.mark.parametrize("wide, narrow", [(3, 12), (12, 3)])
-def test_ladder_worst_errors_in_both_orders(tmp_path, wide, narrow):
+def test_ladder_extreme_steps_in_both_orders(tmp_path, wide, narrow):
     print(f"a 5.5 mV step into code {wide} and a 1.5 mV step into code {narrow}")
     steps = [4.0] * 16
     steps[wide], steps[narrow] = 5.5, 1.5
     offsets = list(np.cumsum([-30.0] + steps[1:]))
     _, values = simulate(tmp_path, "ladder", ladder_circuit(offsets), tran_control("ladder"), LADDER)
-    assert values["worst_step_error_mv"] == pytest.approx(2.5, abs=1e-3)
-    # the levels run 1.5 mV high between the two steps when the wide one comes first, 2.5 mV low otherwise
-    assert values["worst_level_error_mv"] == pytest.approx(1.5 if wide < narrow else 2.5, abs=1e-3)
+    assert values["step_min_mv"] == pytest.approx(1.5, abs=1e-3)
+    assert values["step_max_mv"] == pytest.approx(5.5, abs=1e-3)
+    # codes 7 and 8 sit 1.5 mV high when the wide step comes first and 2.5 mV low otherwise, and code 15 at 29 mV
+    centre = 1.5 if wide < narrow else -2.5
+    assert values["centre_mv"] == pytest.approx(centre, abs=1e-3)
+    assert values["code0_from_centre_mv"] == pytest.approx(-30 - centre, abs=1e-3)
+    assert values["code15_from_centre_mv"] == pytest.approx(29 - centre, abs=1e-3)
 
 
 @pytest.mark.parametrize("ripple", [((0.5, 0.0), (1.0, -1.2), (2.0, 0.6), (3.2, 0.0)),
@@ -929,15 +941,24 @@ def test_ladder_far_low_reads_every_code(tmp_path):
     print("every code 75 mV low")
     offsets = [offset - 75 for offset in IDEAL_LADDER]
     _, values = simulate(tmp_path, "ladder", ladder_circuit(offsets), tran_control("ladder"), LADDER)
-    assert values["vref_code0_mv"] == pytest.approx(-105, abs=1e-3)
-    assert values["vref_code7_mv"] == pytest.approx(-77, abs=1e-3)
-    assert values["worst_step_error_mv"] == pytest.approx(0, abs=1e-3)
+    assert values["centre_mv"] == pytest.approx(-75, abs=1e-3)
+    assert values["code0_from_centre_mv"] == pytest.approx(-30, abs=1e-3)
+    assert values["code15_from_centre_mv"] == pytest.approx(30, abs=1e-3)
+    assert values["step_min_mv"] == pytest.approx(4, abs=1e-3)
+    assert values["step_max_mv"] == pytest.approx(4, abs=1e-3)
 
 
 def test_ladder_rising_step_fails(tmp_path):
     print("codes in falling order, so vref rises from code 8 to 7")
     with pytest.raises(RuntimeError, match="measure"):
         simulate(tmp_path, "ladder", ladder_circuit(IDEAL_LADDER[::-1]), tran_control("ladder"), LADDER)
+
+
+def test_ladder_code_not_taken_fails(tmp_path):
+    print("code bit 2 held low whatever its source")
+    circuit = renamed(ladder_circuit(IDEAL_LADDER), "Vcode2 code2 0", "Rcode2 code2 0 1\nVcode2 code2_source 0")
+    with pytest.raises(RuntimeError, match="did not take its code"):
+        simulate(tmp_path, "ladder", circuit, tran_control("ladder"), LADDER)
 
 
 @pytest.mark.parametrize("old, new", [("Vcode2 ", "Vbit2 "), ("Vripple vref", "Vripple vref_out"),
