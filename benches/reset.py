@@ -9,13 +9,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-MODULES = ["prbs_generator", "prbs_checker", "synchronizer", "margin_scan", "tap_sequencer", "registers",
-           "isspeak_logic"]
+MODULES = ["prbs_generator", "prbs_checker", "synchronizer", "margin_scan", "word_align", "tap_sequencer",
+           "registers", "isspeak_logic"]
 BENCH = ROOT / "benches" / "reset_bench.sv"
 
 # outputs of isspeak_logic in the order the bench prints them
 OUTPUTS = [("reg_rdata", 16), ("tx_word", 16), ("tap", 2), ("clear", 1), ("hold", 1), ("launch_code", 2),
-           ("phase_code", 4), ("offset_code", 4), ("bit_order", 1), ("trained", 1), ("failed", 1),
+           ("phase_code", 4), ("offset_code", 4), ("slip", 4), ("trained", 1), ("failed", 1),
            ("reacquire", 1)]
 WIDTH = sum(width for _, width in OUTPUTS)
 HELD_CYCLES = 8

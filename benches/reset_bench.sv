@@ -23,7 +23,7 @@ module reset_bench;
     logic [1:0]  launch_code;
     logic [3:0]  phase_code;
     logic [3:0]  offset_code;
-    logic        bit_order;
+    logic [3:0]  slip;
     logic        trained;
     logic        failed;
     logic        reacquire;
@@ -32,7 +32,7 @@ module reset_bench;
         .clk(clk), .rst_n(rst_n), .reg_write(reg_write), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_rdata(reg_rdata), .tx_word(tx_word), .rx_word(rx_word), .sat(sat), .tap(tap),
         .clear(clear), .hold(hold), .launch_code(launch_code), .phase_code(phase_code),
-        .offset_code(offset_code), .bit_order(bit_order), .trained(trained), .failed(failed),
+        .offset_code(offset_code), .slip(slip), .trained(trained), .failed(failed),
         .reacquire(reacquire)
     );
 
@@ -42,7 +42,7 @@ module reset_bench;
     task automatic sample(input string phase, input int cycle);
         $display("sample %s %0d %b", phase, cycle,
                  {reg_rdata, tx_word, tap, clear, hold, launch_code, phase_code, offset_code,
-                  bit_order, trained, failed, reacquire});
+                  slip, trained, failed, reacquire});
     endtask
 
     // hold reset with every input known, then release it and read each address in turn

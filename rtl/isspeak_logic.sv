@@ -16,7 +16,7 @@ module isspeak_logic (
     output logic [1:0]  launch_code,
     output logic [3:0]  phase_code,
     output logic [3:0]  offset_code,
-    output logic        bit_order,
+    output logic [3:0]  slip,
     output logic        trained,
     output logic        failed,
     output logic        reacquire
@@ -34,8 +34,12 @@ module isspeak_logic (
     logic [15:0] watchdog_limit;
     logic [7:0]  refresh_words;
     logic [15:0] max_hold;
-    logic [6:0]  map_index;
-    logic [4:0]  map_data;
+    logic [5:0]  debug_index;
+    logic [4:0]  debug_count;
+    logic [4:0]  min_opening;
+    logic [7:0]  code_reacquire;
+    logic [7:0]  align_timeout;
+    logic [3:0]  align_words;
 
     logic [4:1]  sat_sync;
     logic        locked;
@@ -50,23 +54,32 @@ module isspeak_logic (
     logic [3:0]  scan_offset;
     logic [1:0]  scan_launch;
     logic [3:0]  scan_phase;
-    logic        scan_order;
-    logic        centre_order;
     logic [1:0]  centre_launch;
     logic [3:0]  centre_phase;
     logic [4:0]  best_count;
     logic [4:0]  run_length;
 
-    logic [1:0]  reason;
+    logic        align_enable;
+    logic        align_done;
+    logic        align_found;
+    logic [3:0]  align_slip;
+    logic [15:0] prbs_word;
+
+    logic [2:0]  reason;
     logic        busy;
     logic [15:0] training_time;
 
-    // send PRBS at all times, in training and in answer to a re-acquire request
+    // The framing word's 16 rotations are all distinct and none is constant, so one received word gives the slip
+    localparam logic [15:0] FRAMING_WORD = 16'hed14;
+
+    // send PRBS in training and in answer to a re-acquire request, and the framing word while aligning
     prbs_generator generator (
         .clk   (clk),
         .rst_n (rst_n),
-        .word  (tx_word)
+        .word  (prbs_word)
     );
+
+    assign tx_word = align_enable ? FRAMING_WORD : prbs_word;
 
     prbs_checker rx_checker (
         .clk         (clk),
@@ -91,26 +104,37 @@ module isspeak_logic (
         .clk              (clk),
         .rst_n            (rst_n),
         .enable           (scan_enable),
-        .reacquire_cycles (reacquire_cycles),
+        .code_reacquire   (code_reacquire),
         .lock_timeout     (lock_timeout),
         .dwell_words      (dwell_words),
+        .min_opening      (min_opening),
         .locked           (locked),
         .word_error       (word_error),
-        .map_index        (map_index),
-        .map_data         (map_data),
+        .debug_index      (debug_index),
+        .debug_count      (debug_count),
         .checker_restart  (checker_restart),
         .hold             (scan_hold),
         .offset_code      (scan_offset),
         .launch_code      (scan_launch),
         .phase_code       (scan_phase),
-        .bit_order        (scan_order),
         .done             (scan_done),
         .no_eye           (scan_no_eye),
-        .centre_order     (centre_order),
         .centre_launch    (centre_launch),
         .centre_phase     (centre_phase),
         .best_count       (best_count),
         .run_length       (run_length)
+    );
+
+    word_align #(.FRAMING(FRAMING_WORD)) aligner (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .enable      (align_enable),
+        .rx_word     (rx_word),
+        .timeout     (align_timeout),
+        .match_words (align_words),
+        .slip        (align_slip),
+        .done        (align_done),
+        .found       (align_found)
     );
 
     tap_sequencer sequencer (
@@ -133,17 +157,19 @@ module isspeak_logic (
         .scan_offset      (scan_offset),
         .scan_launch      (scan_launch),
         .scan_phase       (scan_phase),
-        .scan_order       (scan_order),
-        .centre_order     (centre_order),
         .centre_launch    (centre_launch),
         .centre_phase     (centre_phase),
+        .align_enable     (align_enable),
+        .align_done       (align_done),
+        .align_found      (align_found),
+        .align_slip       (align_slip),
         .tap              (tap),
         .clear            (clear),
         .hold             (hold),
         .launch_code      (launch_code),
         .phase_code       (phase_code),
         .offset_code      (offset_code),
-        .bit_order        (bit_order),
+        .slip             (slip),
         .trained          (trained),
         .failed           (failed),
         .reason           (reason),
@@ -171,7 +197,11 @@ module isspeak_logic (
         .watchdog_limit   (watchdog_limit),
         .refresh_words    (refresh_words),
         .max_hold         (max_hold),
-        .map_index        (map_index),
+        .debug_index      (debug_index),
+        .min_opening      (min_opening),
+        .code_reacquire   (code_reacquire),
+        .align_timeout    (align_timeout),
+        .align_words      (align_words),
         .trained          (trained),
         .failed           (failed),
         .reason           (reason),
@@ -183,9 +213,9 @@ module isspeak_logic (
         .launch_code      (launch_code),
         .phase_code       (phase_code),
         .offset_code      (offset_code),
-        .bit_order        (bit_order),
+        .slip             (slip),
         .error_count      (error_count),
-        .map_data         (map_data),
+        .debug_count      (debug_count),
         .training_time    (training_time),
         .best_count       (best_count),
         .run_length       (run_length)

@@ -19,10 +19,14 @@ module registers (
     output logic [15:0] watchdog_limit,
     output logic [7:0]  refresh_words,
     output logic [15:0] max_hold,
-    output logic [6:0]  map_index,
+    output logic [5:0]  debug_index,
+    output logic [4:0]  min_opening,
+    output logic [7:0]  code_reacquire,
+    output logic [7:0]  align_timeout,
+    output logic [3:0]  align_words,
     input  logic        trained,
     input  logic        failed,
-    input  logic [1:0]  reason,
+    input  logic [2:0]  reason,
     input  logic        reacquire,
     input  logic        busy,
     input  logic        locked,
@@ -31,9 +35,9 @@ module registers (
     input  logic [1:0]  launch_code,
     input  logic [3:0]  phase_code,
     input  logic [3:0]  offset_code,
-    input  logic        bit_order,
+    input  logic [3:0]  slip,
     input  logic [15:0] error_count,
-    input  logic [4:0]  map_data,
+    input  logic [4:0]  debug_count,
     input  logic [15:0] training_time,
     input  logic [4:0]  best_count,
     input  logic [4:0]  run_length
@@ -52,10 +56,14 @@ module registers (
     localparam logic [5:0] REFRESH       = 6'h0a;
     localparam logic [5:0] MAX_HOLD      = 6'h0b;
     localparam logic [5:0] ERRORS        = 6'h0c;
-    localparam logic [5:0] MAP_INDEX     = 6'h0d;
-    localparam logic [5:0] MAP_DATA      = 6'h0e;
+    localparam logic [5:0] DEBUG_INDEX   = 6'h0d;
+    localparam logic [5:0] DEBUG_COUNT   = 6'h0e;
     localparam logic [5:0] TRAINING_TIME = 6'h0f;
     localparam logic [5:0] SCAN_RESULT   = 6'h10;
+    localparam logic [5:0] MIN_OPENING   = 6'h11;
+    localparam logic [5:0] CODE_REACQUIRE = 6'h12;
+    localparam logic [5:0] ALIGN_TIMEOUT = 6'h13;
+    localparam logic [5:0] ALIGN_WORDS   = 6'h17;
 
     // turn control writes into one-cycle pulses
     always_ff @(posedge clk or negedge rst_n) begin
@@ -83,7 +91,11 @@ module registers (
             refresh_words    <= 8'd4;
             // 10 us keeps a held correction within 0.8 mV at the pad at ss, 105 C (leakage 0.26 mV/us, model bench)
             max_hold         <= 16'd10000;
-            map_index        <= 7'd0;
+            debug_index      <= 6'd0;
+            min_opening      <= 5'd1;
+            code_reacquire   <= 8'd24;
+            align_timeout    <= 8'd64;
+            align_words      <= 4'd4;
         end else if (reg_write) begin
             case (reg_addr)
                 SETTLE:       settle_cycles    <= reg_wdata;
@@ -95,7 +107,11 @@ module registers (
                 WATCHDOG:     watchdog_limit   <= reg_wdata;
                 REFRESH:      refresh_words    <= reg_wdata[7:0];
                 MAX_HOLD:     max_hold         <= reg_wdata;
-                MAP_INDEX:    map_index        <= reg_wdata[6:0];
+                DEBUG_INDEX:    debug_index    <= reg_wdata[5:0];
+                MIN_OPENING:    min_opening    <= reg_wdata[4:0];
+                CODE_REACQUIRE: code_reacquire <= reg_wdata[7:0];
+                ALIGN_TIMEOUT:  align_timeout  <= reg_wdata[7:0];
+                ALIGN_WORDS:    align_words    <= reg_wdata[3:0];
                 default: ;
             endcase
         end
@@ -107,8 +123,8 @@ module registers (
             reg_rdata <= '0;
         end else begin
             case (reg_addr)
-                STATUS:        reg_rdata <= {8'h00, hold, locked, busy, reacquire, reason, failed, trained};
-                CODES:         reg_rdata <= {3'b000, bit_order, offset_code, phase_code, launch_code, tap};
+                STATUS:        reg_rdata <= {7'h00, hold, locked, busy, reacquire, reason, failed, trained};
+                CODES:         reg_rdata <= {slip, offset_code, phase_code, launch_code, tap};
                 SETTLE:        reg_rdata <= settle_cycles;
                 REACQUIRE:     reg_rdata <= reacquire_cycles;
                 CLEAR:         reg_rdata <= clear_cycles;
@@ -119,10 +135,14 @@ module registers (
                 REFRESH:       reg_rdata <= {8'h00, refresh_words};
                 MAX_HOLD:      reg_rdata <= max_hold;
                 ERRORS:        reg_rdata <= error_count;
-                MAP_INDEX:     reg_rdata <= {9'h000, map_index};
-                MAP_DATA:      reg_rdata <= {11'h000, map_data};
+                DEBUG_INDEX:   reg_rdata <= {10'h000, debug_index};
+                DEBUG_COUNT:   reg_rdata <= {11'h000, debug_count};
                 TRAINING_TIME: reg_rdata <= training_time;
                 SCAN_RESULT:   reg_rdata <= {3'b000, run_length, 3'b000, best_count};
+                MIN_OPENING:   reg_rdata <= {11'h000, min_opening};
+                CODE_REACQUIRE: reg_rdata <= {8'h00, code_reacquire};
+                ALIGN_TIMEOUT: reg_rdata <= {8'h00, align_timeout};
+                ALIGN_WORDS:   reg_rdata <= {12'h000, align_words};
                 default:       reg_rdata <= '0;
             endcase
         end

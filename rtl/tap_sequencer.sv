@@ -20,31 +20,34 @@ module tap_sequencer (
     input  logic [3:0]  scan_offset,
     input  logic [1:0]  scan_launch,
     input  logic [3:0]  scan_phase,
-    input  logic        scan_order,
-    input  logic        centre_order,
     input  logic [1:0]  centre_launch,
     input  logic [3:0]  centre_phase,
+    output logic        align_enable,
+    input  logic        align_done,
+    input  logic        align_found,
+    input  logic [3:0]  align_slip,
     output logic [1:0]  tap,
     output logic        clear,
     output logic        hold,
     output logic [1:0]  launch_code,
     output logic [3:0]  phase_code,
     output logic [3:0]  offset_code,
-    output logic        bit_order,
+    output logic [3:0]  slip,
     output logic        trained,
     output logic        failed,
-    output logic [1:0]  reason,
+    output logic [2:0]  reason,
     output logic        reacquire,
     output logic        busy,
     output logic [15:0] training_time
 );
 
-    localparam logic [1:0] SATURATED = 2'd1;
-    localparam logic [1:0] NO_EYE    = 2'd2;
-    localparam logic [1:0] WATCHDOG  = 2'd3;
+    localparam logic [2:0] SATURATED    = 3'd1;
+    localparam logic [2:0] NO_EYE       = 3'd2;
+    localparam logic [2:0] WATCHDOG     = 3'd3;
+    localparam logic [2:0] NO_ALIGNMENT = 3'd5;
 
     typedef enum logic [3:0] {
-        POWER_CLEAR, IDLE, CLEAR, SETTLE, JUDGE, SETTLE_TAP, JUDGE_TAP, SCAN, FINAL, TRAINED, FAILED
+        POWER_CLEAR, IDLE, CLEAR, SETTLE, JUDGE, SETTLE_TAP, JUDGE_TAP, SCAN, FINAL, ALIGN, TRAINED, FAILED
     } state_t;
 
     state_t      state;
@@ -62,9 +65,10 @@ module tap_sequencer (
     logic        timed_out;
 
     assign busy          = state == CLEAR || state == SETTLE || state == JUDGE || state == SETTLE_TAP ||
-                           state == JUDGE_TAP || state == SCAN || state == FINAL;
+                           state == JUDGE_TAP || state == SCAN || state == FINAL || state == ALIGN;
     assign hold          = state == TRAINED ? gate : loop_hold;
     assign scan_enable   = state == SCAN;
+    assign align_enable  = state == ALIGN;
     assign training_time = elapsed[21:6];
 
     // pick the highest tap whose stage and all stages before it are unsaturated
@@ -104,10 +108,10 @@ module tap_sequencer (
             launch_code <= 2'd1;
             phase_code  <= 4'd8;
             offset_code <= 4'd8;
-            bit_order   <= 1'b0;
+            slip        <= 4'd0;
             trained     <= 1'b0;
             failed      <= 1'b0;
-            reason      <= 2'd0;
+            reason      <= 3'd0;
         end else if (start) begin
             state       <= CLEAR;
             count       <= '0;
@@ -117,10 +121,10 @@ module tap_sequencer (
             launch_code <= 2'd1;
             phase_code  <= 4'd8;
             offset_code <= 4'd8;
-            bit_order   <= 1'b0;
+            slip        <= 4'd0;
             trained     <= 1'b0;
             failed      <= 1'b0;
-            reason      <= 2'd0;
+            reason      <= 3'd0;
         end else if (timed_out && busy) begin
             state  <= FAILED;
             failed <= 1'b1;
@@ -198,7 +202,6 @@ module tap_sequencer (
                     offset_code <= scan_offset;
                     launch_code <= scan_launch;
                     phase_code  <= scan_phase;
-                    bit_order   <= scan_order;
                     if (scan_done && scan_no_eye) begin
                         state  <= FAILED;
                         failed <= 1'b1;
@@ -215,10 +218,21 @@ module tap_sequencer (
                     offset_code <= 4'd8;
                     launch_code <= centre_launch;
                     phase_code  <= centre_phase;
-                    bit_order   <= centre_order;
                     if (count >= reacquire_cycles) begin
+                        state <= ALIGN;
+                    end
+                end
+
+                // follow the word aligner's slip while the far end sends the framing word
+                ALIGN: begin
+                    slip <= align_slip;
+                    if (align_done && align_found) begin
                         state   <= TRAINED;
                         trained <= 1'b1;
+                    end else if (align_done) begin
+                        state  <= FAILED;
+                        failed <= 1'b1;
+                        reason <= NO_ALIGNMENT;
                     end
                 end
 
@@ -232,11 +246,11 @@ module tap_sequencer (
                     launch_code <= 2'd1;
                     phase_code  <= 4'd8;
                     offset_code <= 4'd8;
-                    bit_order   <= 1'b0;
+                    slip        <= 4'd0;
                     if (clear_status) begin
                         state  <= IDLE;
                         failed <= 1'b0;
-                        reason <= 2'd0;
+                        reason <= 3'd0;
                     end
                 end
 

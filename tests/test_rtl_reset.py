@@ -49,4 +49,4 @@ def test_bench_on_the_logic(tmp_path, monkeypatch, capsys):
     assert reset.main() == 0
     output = capsys.readouterr().out
     assert "unknown_outputs = 0\n" in output
-    assert f"outputs_checked = {50 * 48}\n" in output
+    assert f"outputs_checked = {53 * 48}\n" in output

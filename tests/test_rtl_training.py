@@ -8,26 +8,33 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+from isspeak import alignment  # noqa: E402
 from reset import build, rtl_sources, simulate  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 RUNS = {
-    "window": ["+mode=0"],
+    "window": ["+mode=0", "+debug=38"],
     "no_eye": ["+mode=1"],
     "saturated": ["+mode=2"],
-    "fallback": ["+mode=3", "+settle=300"],
+    "fallback": ["+mode=3", "+settle=300", "+planted=15", "+debug=3"],
     "watchdog": ["+mode=0", "+watchdog=40"],
+    "late_slip": ["+mode=0", "+planted=1", "+debug=20"],
+    "no_alignment": ["+mode=4", "+planted=5", "+debug=12"],
+    "min_opening": ["+mode=0", "+min_opening=8"],
+    "small_eye": ["+mode=0", "+min_opening=10"],
 }
 DEFAULTS = {0: 0, 1: 0, 2: 0x0884, 3: 2000, 4: 500, 5: 32, 6: 4, 7: 12, 8: 8, 9: 1024, 10: 4, 11: 10000,
-            13: 0, 14: 0, 15: 0, 16: 0, 17: 0}
+            13: 0, 14: 0, 15: 0, 16: 0, 17: 1, 18: 24, 19: 64, 23: 4}
+FRAMING_WORD = 0xED14
 MAX_HOLD = 200
 REFRESH_WORDS = 4
 
 
 def parse(text):
     """Read the bench's lines into a dict; any other line fails."""
-    run = {"registers": {}, "map": {}, "activity": []}
+    run = {"registers": {}, "words": [], "activity": []}
     finished = False
     for line in text.splitlines():
         words = line.split()
@@ -37,13 +44,13 @@ def parse(text):
             finished = True
         elif words[0] == "register" and len(words) == 3:
             run["registers"][int(words[1])] = int(words[2])
-        elif words[0] == "map" and len(words) == 3:
-            run["map"][int(words[1])] = int(words[2])
+        elif words[0] == "words" and len(words) == 3:
+            run["words"].append((int(words[1]), int(words[2])))
         elif words[0] == "activity" and len(words) == 4:
             run["activity"].append(tuple(int(word) for word in words[1:]))
         elif words[0] == "result":
             run["result"] = {key: int(value) for key, value in zip(words[1::2], words[2::2])}
-        elif words[0] in ("status", "training_time") and len(words) == 2:
+        elif words[0] in ("status", "training_time", "debug_count") and len(words) == 2:
             run[words[0]] = int(words[1])
         elif words[0] == "scan_result" and len(words) == 3:
             run["run_length"], run["best_count"] = int(words[1]), int(words[2])
@@ -79,31 +86,70 @@ def test_register_defaults(runs):
         assert registers[address] == value, f"register {address}"
 
 
+def reason(run):
+    return (run["status"] >> 2) & 7
+
+
 def test_training_finds_the_window_centre(runs):
     run = runs["window"]
     result = run["result"]
     assert result["trained"] == 1 and result["failed"] == 0
-    assert (result["order"], result["launch"], result["phase"]) == (0, 2, 6)
+    assert (result["launch"], result["phase"]) == (2, 6)
     assert result["tap"] == 1 and result["offset"] == 8 and result["hold"] == 0
     assert run["status"] & 0x3 == 0x1
-    assert (run["run_length"], run["best_count"]) == (8, 9)
+    assert (run["run_length"], run["best_count"]) == (9, 9)
     print(f"training took {result['cycles']} cycles")
-    assert 30000 < result["cycles"] < 50000
+    assert 40000 < result["cycles"] < 48000
     assert abs(run["training_time"] * 64 - result["cycles"]) < 200
 
 
-def test_pass_map(runs):
-    found = runs["window"]["map"]
-    expected = {}
-    for index in range(128):
-        order, launch, phase = index >> 6, (index >> 4) & 3, index & 15
-        count = 0
-        if order == 0:
-            count = {0: 2 if phase <= 7 else 0, 1: 1, 3: 9 if phase >= 8 else 0}.get(launch, 0)
-            if launch == 2:
-                count = 9 if 3 <= phase <= 9 else 7 if phase == 10 else 3 if phase == 2 else 0
-        expected[index] = count
-    assert found == expected
+def test_debug_point_counts(runs):
+    # launch 2 phase 6 passes codes 4 to 12, launch 0 phase 3 codes 7 and 8, launch 1 phase 4 code 8,
+    # launch 0 phase 12 codes 11 to 15
+    assert runs["window"]["debug_count"] == 9
+    assert runs["fallback"]["debug_count"] == 2
+    assert runs["late_slip"]["debug_count"] == 1
+    assert runs["no_alignment"]["debug_count"] == 5
+    assert runs["no_eye"]["debug_count"] == 0
+
+
+def test_minimum_opening_picks_the_run(runs):
+    # at 8 codes only launch 2's phases 3 to 9 and launch 3's phases 8 to 15 qualify, and the longer wins
+    run = runs["min_opening"]
+    assert run["result"]["trained"] == 1
+    assert (run["result"]["launch"], run["result"]["phase"]) == (3, 11)
+    assert (run["run_length"], run["best_count"]) == (8, 9)
+
+
+def test_eye_below_the_minimum_opening_fails(runs):
+    run = runs["small_eye"]
+    assert run["result"]["failed"] == 1 and run["result"]["trained"] == 0
+    assert reason(run) == 2
+    assert (run["run_length"], run["best_count"]) == (0, 9)
+
+
+@pytest.mark.parametrize("name, planted, slip", [("window", 0, 0), ("fallback", 15, 1), ("late_slip", 1, 15)])
+def test_word_alignment_finds_the_slip(runs, name, planted, slip):
+    run = runs[name]
+    assert run["result"]["trained"] == 1
+    assert run["result"]["slip"] == slip, f"planted {planted}"
+    sent, received = zip(*run["words"])
+    lag, errors, compared = alignment.word_shift(list(sent), list(received), range(0, 8))
+    print(f"{name}: slip {slip}, words {lag} behind, {errors} of {compared} bits wrong")
+    assert lag is not None and errors == 0
+
+
+def test_framing_word_rotations_are_distinct():
+    rotations = {((FRAMING_WORD >> r) | (FRAMING_WORD << (16 - r))) & 0xFFFF for r in range(16)}
+    assert len(rotations) == 16 and not rotations & {0x0000, 0xFFFF}
+
+
+def test_unaligned_words_fail(runs):
+    run = runs["no_alignment"]
+    result = run["result"]
+    assert result["failed"] == 1 and result["trained"] == 0
+    assert reason(run) == 5
+    assert result["hold"] == 0
 
 
 def test_activity_hold_follows_idle_words(runs):
@@ -138,30 +184,30 @@ def test_stub_that_never_passes_fails(runs):
     run = runs["no_eye"]
     result = run["result"]
     assert result["failed"] == 1 and result["trained"] == 0
-    assert (run["status"] >> 2) & 3 == 2
+    assert reason(run) == 2
     assert result["hold"] == 0 and result["offset"] == 8
-    assert run["cleared"][0] == 0 and run["cleared"][1] & 0xF == 0
+    assert run["cleared"][0] == 0 and run["cleared"][1] & 0x1F == 0
 
 
 def test_saturated_tap_one_fails_early(runs):
     run = runs["saturated"]
     result = run["result"]
     assert result["failed"] == 1 and result["trained"] == 0
-    assert (run["status"] >> 2) & 3 == 1
+    assert reason(run) == 1
     assert result["cycles"] < 2100
 
 
 def test_saturated_tap_falls_back(runs):
     result = runs["fallback"]["result"]
     assert result["trained"] == 1 and result["tap"] == 0
-    assert (result["order"], result["launch"], result["phase"]) == (0, 2, 6)
+    assert (result["launch"], result["phase"], result["slip"]) == (2, 6, 1)
 
 
 def test_watchdog_stops_training(runs):
     run = runs["watchdog"]
     result = run["result"]
     assert result["failed"] == 1 and result["trained"] == 0
-    assert (run["status"] >> 2) & 3 == 3
+    assert reason(run) == 3
     assert 40 * 64 <= result["cycles"] <= 40 * 64 + 100
 
 

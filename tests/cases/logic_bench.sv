@@ -21,11 +21,12 @@ module logic_bench;
     logic [1:0]  launch_code;
     logic [3:0]  phase_code;
     logic [3:0]  offset_code;
-    logic        bit_order;
+    logic [3:0]  slip;
     logic        trained;
     logic        failed;
     logic        reacquire;
-    logic [1:0]  mode = 2'd0;
+    logic [2:0]  mode = 3'd0;
+    logic [3:0]  planted = 4'd0;
     logic        idle = 1'b0;
 
     int          value;
@@ -36,14 +37,14 @@ module logic_bench;
         .clk(clk), .rst_n(rst_n), .reg_write(reg_write), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_rdata(reg_rdata), .tx_word(tx_word), .rx_word(rx_word), .sat(sat), .tap(tap),
         .clear(clear), .hold(hold), .launch_code(launch_code), .phase_code(phase_code),
-        .offset_code(offset_code), .bit_order(bit_order), .trained(trained), .failed(failed),
+        .offset_code(offset_code), .slip(slip), .trained(trained), .failed(failed),
         .reacquire(reacquire)
     );
 
     loopback_stub stub (
-        .clk(clk), .rst_n(rst_n), .mode(mode), .idle(idle), .tx_word(tx_word), .tap(tap), .hold(hold),
-        .launch_code(launch_code), .phase_code(phase_code), .offset_code(offset_code),
-        .bit_order(bit_order), .rx_word(rx_word), .sat(sat)
+        .clk(clk), .rst_n(rst_n), .mode(mode), .planted(planted), .idle(idle), .tx_word(tx_word), .tap(tap),
+        .hold(hold), .launch_code(launch_code), .phase_code(phase_code), .offset_code(offset_code),
+        .slip(slip), .rx_word(rx_word), .sat(sat)
     );
 
     always #0.5 clk = ~clk;
@@ -75,12 +76,14 @@ module logic_bench;
 
     initial begin
         if ($value$plusargs("mode=%d", value))
-            mode = 2'(value);
+            mode = 3'(value);
+        if ($value$plusargs("planted=%d", value))
+            planted = 4'(value);
         repeat (4) @(negedge clk);
         rst_n = 1'b1;
 
         // read the register defaults
-        for (int address = 0; address < 18; address++) begin
+        for (int address = 0; address < 24; address++) begin
             read(6'(address), word);
             $display("register %0d %0d", address, word);
         end
@@ -89,6 +92,10 @@ module logic_bench;
             write(6'h03, 16'(value));
         if ($value$plusargs("watchdog=%d", value))
             write(6'h09, 16'(value));
+        if ($value$plusargs("debug=%d", value))
+            write(6'h0d, 16'(value));
+        if ($value$plusargs("min_opening=%d", value))
+            write(6'h11, 16'(value));
 
         // train and wait for the result
         write(6'h00, 16'h0001);
@@ -97,8 +104,8 @@ module logic_bench;
             @(negedge clk);
             cycles++;
         end
-        $display("result trained %0d failed %0d tap %0d launch %0d phase %0d order %0d offset %0d hold %0d cycles %0d",
-                 trained, failed, tap, launch_code, phase_code, bit_order, offset_code, hold, cycles);
+        $display("result trained %0d failed %0d tap %0d launch %0d phase %0d slip %0d offset %0d hold %0d cycles %0d",
+                 trained, failed, tap, launch_code, phase_code, slip, offset_code, hold, cycles);
         read(6'h01, word);
         $display("status %0d", word);
         read(6'h0f, word);
@@ -106,12 +113,15 @@ module logic_bench;
         read(6'h10, word);
         $display("scan_result %0d %0d", word[12:8], word[4:0]);
 
-        // read the pass map back
-        for (int index = 0; index < 128; index++) begin
-            write(6'h0d, 16'(index));
-            @(negedge clk);
-            read(6'h0e, word);
-            $display("map %0d %0d", index, word);
+        read(6'h0e, word);
+        $display("debug_count %0d", word);
+
+        // words sent and received at the trained slip
+        if (trained) begin
+            for (int n = 0; n < 48; n++) begin
+                @(negedge clk);
+                $display("words %0d %0d", tx_word, rx_word);
+            end
         end
 
         // gaps of one to three words, then a long idle stretch that asks for re-acquisition

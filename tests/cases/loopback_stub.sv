@@ -5,7 +5,8 @@
 module loopback_stub (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic [1:0]  mode,
+    input  logic [2:0]  mode,
+    input  logic [3:0]  planted,
     input  logic        idle,
     input  logic [15:0] tx_word,
     input  logic [1:0]  tap,
@@ -13,22 +14,23 @@ module loopback_stub (
     input  logic [1:0]  launch_code,
     input  logic [3:0]  phase_code,
     input  logic [3:0]  offset_code,
-    input  logic        bit_order,
+    input  logic [3:0]  slip,
     output logic [15:0] rx_word,
     output logic [4:1]  sat
 );
 
-    // Modes 0 and 3 have a known pass window, mode 1 never passes and mode 2 keeps tap 1 saturated.
-    // Mode 3 reads tap 4 clear at tap 1 but tap 2 saturated once the tap has moved.
+    // Modes 0, 3 and 4 have a known pass window, mode 1 never passes and mode 2 keeps tap 1 saturated.
+    // Mode 3 reads tap 4 clear at tap 1 but tap 2 saturated once the tap has moved. Mode 4 ignores the
+    // slip, so the words never align.
 
-    logic [15:0] delayed [2];
-    logic [15:0] swapped;
+    logic [47:0] sent;
+    logic [15:0] word;
 
-    // pass window in bit order 0 only; the expected centre is launch 2, phase 6
+    // pass window; the expected centre is launch 2, phase 6, since launch 0's phases 8 to 15 fail at code 8
     function automatic logic passes(input logic [1:0] launch, input logic [3:0] phase, input logic [3:0] offset);
         case (launch)
-            2'd0: return phase <= 4'd7 && offset >= 4'd7 && offset <= 4'd8;
-            2'd1: return offset == 4'd8;
+            2'd0: return (phase <= 4'd7 && offset >= 4'd7 && offset <= 4'd8) || (phase >= 4'd8 && offset >= 4'd11);
+            2'd1: return phase >= 4'd4 && phase <= 4'd11 && offset == 4'd8;
             2'd2: return (phase >= 4'd3 && phase <= 4'd9 && offset >= 4'd4 && offset <= 4'd12) ||
                          (phase == 4'd10 && offset >= 4'd5 && offset <= 4'd11) ||
                          (phase == 4'd2 && offset >= 4'd7 && offset <= 4'd9);
@@ -37,32 +39,29 @@ module loopback_stub (
     endfunction
 
     always_comb begin
-        for (int i = 0; i < 16; i++)
-            swapped[i] = delayed[1][i ^ 1];
         case (mode)
-            2'd0, 2'd1: sat = 4'b1100;
-            2'd2:       sat = 4'b1111;
-            default:    sat = tap == 2'd0 ? 4'b1000 : 4'b1110;
+            3'd2:    sat = 4'b1111;
+            3'd3:    sat = tap == 2'd0 ? 4'b1000 : 4'b1110;
+            default: sat = 4'b1100;
         endcase
     end
 
-    // deliver the sent words two words late, swapped in the wrong bit order, with an error outside the window
+    // assemble each word planted + slip bits into the last three sent, bit 0 first
+    assign word = mode == 3'd4 ? sent[planted +: 16] : sent[{1'b0, planted} + {1'b0, slip} +: 16];
+
+    // deliver the words with an error outside the window
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            delayed[0] <= '0;
-            delayed[1] <= '0;
-            rx_word    <= '0;
+            sent    <= '0;
+            rx_word <= '0;
         end else begin
-            delayed[0] <= tx_word;
-            delayed[1] <= delayed[0];
+            sent <= {tx_word, sent[47:16]};
             if (idle)
                 rx_word <= 16'h0000;
-            else if (bit_order)
-                rx_word <= swapped;
-            else if ((mode == 2'd0 || mode == 2'd3) && passes(launch_code, phase_code, offset_code))
-                rx_word <= delayed[1];
+            else if (mode != 3'd1 && mode != 3'd2 && passes(launch_code, phase_code, offset_code))
+                rx_word <= word;
             else
-                rx_word <= delayed[1] ^ 16'h0100;
+                rx_word <= word ^ 16'h0100;
         end
     end
 
