@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from isspeak import model, parameters  # noqa: E402
+from isspeak import alignment, model, parameters  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss", "ff")
@@ -18,6 +18,11 @@ SAMPLING_LIMIT_UI = 0.15
 CORRECTION_LIMIT_MV = 1.0
 PHASE_RANGE = (3, 13)
 OFFSET_MV = 30.0
+SCAN_HOLDS = 64 * 16
+PLANTED_SLIPS = (0, 1, 15)
+PLANTED_LATENCIES = (0, 8)
+SMALL_EYE_SWING = 0.4
+SMALL_EYE_OPENING = 16
 
 # cases of the training sequence and scan, against those of the activity hold (idle, gaps, long hold)
 TRAINING_CASES = ("nominal_tt", "nominal_ss", "nominal_ff", "offset_ff", "reach_tt", "scan_ss")
@@ -72,7 +77,7 @@ def nominal(executable, params, folder):
     if not PHASE_RANGE[0] <= result["phase_code"] <= PHASE_RANGE[1]:
         problems.append(f"phase code {result['phase_code']} outside {PHASE_RANGE}")
     detail = (f"tap {result['tap']}, launch {result['launch_code']}, phase {result['phase_code']}, "
-              f"order {result['bit_order']}, instant {result['sampling_instant_ui']:.3f} UI against centre "
+              f"slip {result['slip']}, instant {result['sampling_instant_ui']:.3f} UI against centre "
               f"{result['eye_centre_ui']:.3f} UI, settle {result['settle_time_us']:.3f} us")
     return problems, detail, result["figures"]
 
@@ -143,13 +148,66 @@ def scan_case(executable, params, folder):
     problems = clean(figures)
     if figures.get("scan_trained") != 1:
         problems.append("training failed")
-    if figures.get("scan_rows_held", 0) < 16:
-        problems.append(f"only {figures.get('scan_rows_held', 0):g} scan rows held")
-    for name in ("scan_row_drift_mv", "scan_reacquire_error_mv"):
+    if figures.get("scan_holds") != SCAN_HOLDS:
+        problems.append(f"{figures.get('scan_holds', 0):g} scan holds, {SCAN_HOLDS} expected")
+    for name in ("scan_hold_drift_mv", "scan_reacquire_error_mv"):
         if figures.get(name, 1e9) > CORRECTION_LIMIT_MV:
             problems.append(f"{name} {figures.get(name):.3f}")
-    detail = (f"{figures.get('scan_rows_held', 0):g} rows, drift {figures.get('scan_row_drift_mv', float('nan')):.4f} mV "
-              f"a row, re-acquired within {figures.get('scan_reacquire_error_mv', float('nan')):.4f} mV")
+    detail = (f"{figures.get('scan_holds', 0):g} holds in {figures.get('scan_training_cycles', 0):g} cycles, drift "
+              f"{figures.get('scan_hold_drift_mv', float('nan')):.4f} mV a hold, correction within "
+              f"{figures.get('scan_reacquire_error_mv', float('nan')):.4f} mV of its null at every hold")
+    return problems, detail, figures
+
+
+def slip_case(executable, params, slip, latency, folder):
+    """Training at a planted slip and latency; the received words must then match the sent ones whole."""
+    dump = Path(folder) / "words.txt"
+    dump.unlink(missing_ok=True)
+    figures = model.run_case(executable, params, folder, "slip", "slip", planted_slip=slip, planted_latency=latency,
+                             slip_dump=dump)
+    problems = clean(figures)
+    if figures.get("failed") == 1 and figures.get("failure_reason") == 5:
+        return problems, f"planted {slip} bits, {latency} words: flagged, no word alignment", figures
+    if figures.get("trained") != 1:
+        problems.append(f"training failed with reason {figures.get('failure_reason', -1):g}")
+        return problems, f"planted {slip} bits, {latency} words", figures
+    # The words lag by the deserializer's latency or one word less, and the search must span 8 lags at most
+    latency_words = int(figures["slip_latency_words"])
+    lag, errors, compared = alignment.word_shift(*alignment.read_words(dump), range(latency_words - 2, latency_words + 6))
+    if lag is None:
+        problems.append(f"no whole-word shift matches, {errors} of {compared} bits wrong at best")
+    detail = (f"planted {slip} bits, {latency} words: slip {figures['slip']:g}, received words "
+              f"{lag if lag is not None else 'never'} words behind, {errors} of {compared} bits wrong")
+    return problems, detail, figures
+
+
+def swing_params(path, scale, out):
+    """Write a copy of a parameter set whose pad swings scale times as far about its mid-level."""
+    values = parameters.read(path)
+    middle = (values["pad_one_v"] + values["pad_zero_v"]) / 2
+    for name in ("pad_one_v", "pad_zero_v"):
+        values[name] = middle + scale * (values[name] - middle)
+    for name in ("pulse_victim_v", "pulse_aggressor1_v", "pulse_aggressor2_v"):
+        values[name] = [scale * level for level in values[name]]
+    parameters.write(out, values)
+    return out
+
+
+def small_eye_case(executable, params, folder):
+    """An eye narrower than the minimum opening must be flagged with no eye and never trained."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    small = swing_params(params, SMALL_EYE_SWING, Path(folder) / "params_small_eye.txt")
+    figures = model.run_case(executable, small, folder, "small_eye", "train", min_opening=SMALL_EYE_OPENING,
+                             no_settle=1)
+    problems = clean(figures)
+    if figures.get("training_hung") != 0:
+        problems.append("training neither ended nor failed")
+    if figures.get("trained") != 0 or figures.get("failed") != 1 or figures.get("failure_reason") != 2:
+        problems.append(f"not flagged as no eye (trained {figures.get('trained', -1):g}, "
+                        f"reason {figures.get('failure_reason', -1):g})")
+    detail = (f"swing {SMALL_EYE_SWING:g} of nominal, minimum opening {SMALL_EYE_OPENING} codes: failed "
+              f"{figures.get('failed', -1):g} after {figures.get('training_cycles', 0):g} cycles, reason "
+              f"{figures.get('failure_reason', -1):g}")
     return problems, detail, figures
 
 
@@ -182,7 +240,10 @@ def main():
         ("reach_tt", reach_case, (params["tt"],)),
         ("hold_ss", hold_case, (params["ss"],)),
         ("scan_ss", scan_case, (params["ss"],)),
+        ("small_eye_tt", small_eye_case, (params["tt"],)),
     ]
+    cases += [(f"slip{slip}_latency{latency}_tt", slip_case, (params["tt"], slip, latency))
+              for slip in PLANTED_SLIPS for latency in PLANTED_LATENCIES]
     outcomes = {}
 
     def attempt(name, function, extra):
@@ -211,6 +272,7 @@ def main():
     failures = sum(1 for problems, _, _ in outcomes.values() if problems)
     training = sum(1 for name, (problems, _, _) in outcomes.items() if problems and name in TRAINING_CASES)
     flagged = 1 if not outcomes["reach_tt"][0] else 0
+    slips = [name for name in outcomes if name.startswith("slip")]
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - started + children.ru_utime + children.ru_stime
     print(f"failures = {failures}")
@@ -218,6 +280,9 @@ def main():
     print(f"training_failures = {training}")
     print(f"training_cases = {sum(1 for name in outcomes if name in TRAINING_CASES)}")
     print(f"calibration_failures_flagged = {flagged}")
+    print(f"slip_failures = {sum(1 for name in slips if outcomes[name][0])}")
+    print(f"slip_cases = {len(slips)}")
+    print(f"small_eye_failures = {1 if outcomes['small_eye_tt'][0] else 0}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

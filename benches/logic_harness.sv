@@ -8,6 +8,7 @@ module logic_harness;
   localparam logic [5:0] CONTROL = 6'h00;
   localparam logic [5:0] STATUS = 6'h01;
   localparam logic [5:0] MAX_HOLD = 6'h0b;
+  localparam logic [5:0] MIN_OPENING = 6'h11;
   localparam int TRAINING_LIMIT = 200000;
   localparam int SETTLE_WINDOW = 4000;
   localparam int SETTLE_TAIL = 500;
@@ -29,14 +30,14 @@ module logic_harness;
   logic [1:0]  launch_code;
   logic [3:0]  phase_code;
   logic [3:0]  offset_code;
-  logic        bit_order;
+  logic [3:0]  slip;
   logic        trained, failed, reacquire;
 
   isspeak_logic dut (.*);
 
   lane_model model (
     .clk(clk), .tx_word(tx_word), .tap(tap), .clear(clear), .hold(hold), .launch_code(launch_code),
-    .phase_code(phase_code), .offset_code(offset_code), .bit_order(bit_order), .rx_word(rx_word), .sat(sat)
+    .phase_code(phase_code), .offset_code(offset_code), .slip(slip), .rx_word(rx_word), .sat(sat)
   );
 
   always #500 clk = ~clk;
@@ -120,13 +121,13 @@ module logic_harness;
     $display("training_hung = %0d", !trained && !failed);
     $display("trained = %0d", trained);
     $display("failed = %0d", failed);
-    $display("failure_reason = %0d", status[3:2]);
+    $display("failure_reason = %0d", status[4:2]);
     $display("first_tap = %0d", first_tap);
     $display("tap_changes = %0d", tap_changes);
     $display("tap = %0d", tap + 1);
     $display("launch_code = %0d", launch_code);
     $display("phase_code = %0d", phase_code);
-    $display("bit_order = %0d", bit_order);
+    $display("slip = %0d", slip);
     $display("offset_code = %0d", offset_code);
   endtask
 
@@ -314,11 +315,11 @@ module logic_harness;
     $display("hold_drift_mv = %.5f", (at_raise - at_hold) * 1e3);
   endtask
 
-  // Drift of each held scan row and the correction after each re-acquisition, during training
+  // Drift of each held scan code and the correction at each hold, during training
   task automatic scan_case(output bit done);
-    real row_start, null_v, drift = 0.0, error = 0.0;
+    real hold_start, null_v, drift = 0.0, error = 0.0;
     bit have_null = 0;
-    int rows = 0;
+    int holds = 0;
     int count = 0;
     logic last_hold = 0;
 
@@ -333,18 +334,19 @@ module logic_harness;
           have_null = 1;
         end
         error = magnitude(model.correction_pad_v - null_v) > error ? magnitude(model.correction_pad_v - null_v) : error;
-        row_start = model.correction_pad_v;
+        hold_start = model.correction_pad_v;
       end
       if (!hold && last_hold) begin
-        rows++;
-        drift = magnitude(model.correction_pad_v - row_start) > drift ? magnitude(model.correction_pad_v - row_start) : drift;
+        holds++;
+        drift = magnitude(model.correction_pad_v - hold_start) > drift ? magnitude(model.correction_pad_v - hold_start) : drift;
       end
       last_hold = hold;
     end
     done = trained;
     $display("scan_trained = %0d", trained);
-    $display("scan_rows_held = %0d", rows);
-    $display("scan_row_drift_mv = %.5f", drift * 1e3);
+    $display("scan_training_cycles = %0d", count);
+    $display("scan_holds = %0d", holds);
+    $display("scan_hold_drift_mv = %.5f", drift * 1e3);
     $display("scan_reacquire_error_mv = %.5f", error * 1e3);
   endtask
 
@@ -355,7 +357,8 @@ module logic_harness;
   logic [15:0] scan_sent[$];
   logic [15:0] scan_received[$];
   int          point_offset[$];
-  int          point_index[$];
+  int          point_launch[$];
+  int          point_phase[$];
   int          point_first[$];
   int          point_words[$];
   int          point_checker[$];
@@ -370,9 +373,10 @@ module logic_harness;
         if (dwell_first < 0) dwell_first = scan_received.size() - 1;
         dwell_words++;
         if (dut.rx_checker.checked) dwell_checker += $countones(dut.rx_checker.errors);
-      end else if (dut.scan.state.name() == "RECORD") begin
-        point_offset.push_back(int'(dut.scan.offset_point));
-        point_index.push_back(int'(dut.scan.point));
+      end else if (dut.scan.state.name() == "RESTORE") begin
+        point_offset.push_back(int'(dut.scan.code));
+        point_launch.push_back(int'(dut.scan.launch_code));
+        point_phase.push_back(int'(dut.scan.phase_code));
         point_first.push_back(dwell_first);
         point_words.push_back(dwell_words);
         point_checker.push_back(dwell_checker);
@@ -397,9 +401,10 @@ module logic_harness;
     return errors;
   endfunction
 
-  // Train with the scan monitored, align at the trained codes, then write one row a scan point.
-  // A point's line errors are the fewest over shifts near the trained alignment, since its codes
-  // move the sampled bit by a UI or two.
+  // Train with the scan monitored, align at the trained codes, then write one row for each ladder code
+  // of each scan point. The scan ran at slip 0, so its words lag the trained ones by the slip. A row's
+  // line errors are the fewest over shifts near that alignment, since its codes move the sampled bit
+  // by a UI or two.
   task automatic scan_dump_case(string path, output bit done);
     int handle, first, shift, best, errors, points;
     shift = -1;
@@ -411,12 +416,13 @@ module logic_harness;
       for (int candidate = 0; candidate < 128 && shift < 0; candidate++)
         if (scan_line_errors(first, 32, candidate) == 0) shift = candidate;
     end
+    if (shift >= 0) shift += int'(slip);
     scan_monitor = 0;
     $display("scan_alignment_found = %0d", shift >= 0);
     if (shift < 0) return;
     handle = $fopen(path, "w");
     if (handle == 0) $fatal(1, "harness: cannot write %s", path);
-    $fwrite(handle, "offset_code bit_order launch_code phase_code clk_instant_s words checker_errors line_errors\n");
+    $fwrite(handle, "offset_code launch_code phase_code clk_instant_s words checker_errors line_errors\n");
     points = 0;
     foreach (point_offset[k]) begin
       best = -1;
@@ -425,9 +431,8 @@ module logic_harness;
           errors = scan_line_errors(point_first[k], point_words[k], candidate);
           if (best < 0 || errors < best) best = errors;
         end
-      $fwrite(handle, "%0d %0d %0d %0d %e %0d %0d %0d\n", point_offset[k], point_index[k] / 64,
-              (point_index[k] / 16) % 4, point_index[k] % 16, point_instant[k], point_words[k],
-              point_checker[k], best);
+      $fwrite(handle, "%0d %0d %0d %e %0d %0d %0d\n", point_offset[k], point_launch[k], point_phase[k],
+              point_instant[k], point_words[k], point_checker[k], best);
       points++;
     end
     $fclose(handle);
@@ -435,9 +440,27 @@ module logic_harness;
     $display("scan_alignment_bits = %0d", shift);
   endtask
 
+  // Words sent and received after training at a planted slip and latency, one row a cycle
+  localparam int SLIP_DUMP_WORDS = 96;
+  task automatic slip_case(string path);
+    int handle, first;
+
+    cycles(64);
+    first = received.size() - 32;
+    cycles(SLIP_DUMP_WORDS);
+    handle = $fopen(path, "w");
+    if (handle == 0) $fatal(1, "harness: cannot write %s", path);
+    $fwrite(handle, "sent received\n");
+    for (int w = first; w < first + 32 + SLIP_DUMP_WORDS; w++) $fwrite(handle, "%04h %04h\n", sent[w], received[w]);
+    $fclose(handle);
+    $display("slip_planted = %0d", model.words_out.planted_slip);
+    $display("slip_latency_words = %0d", model.words_out.latency);
+  endtask
+
   initial begin
     string name, path, pattern_path, dump_path;
     real offset_mv;
+    int opening;
     bit done;
 
     if (!$value$plusargs("case=%s", name)) $fatal(1, "harness: no +case=NAME");
@@ -453,6 +476,7 @@ module logic_harness;
     cycles(5);
     rst_n = 1;
     cycles(64);
+    if ($value$plusargs("min_opening=%d", opening)) write_register(MIN_OPENING, 16'(opening));
 
     case (name)
       "train": begin
@@ -481,6 +505,11 @@ module logic_harness;
         if (done) hold_case();
       end
       "scan": scan_case(done);
+      "slip": begin
+        if (!$value$plusargs("slip_dump=%s", path)) $fatal(1, "harness: case slip needs +slip_dump=PATH");
+        train(done);
+        if (done) slip_case(path);
+      end
       "scan_dump": begin
         if (!$value$plusargs("scan_dump=%s", path)) $fatal(1, "harness: case scan_dump needs +scan_dump=PATH");
         scan_dump_case(path, done);

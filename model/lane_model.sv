@@ -11,13 +11,12 @@ module lane_model
   input  logic [1:0]  launch_code,
   input  logic [3:0]  phase_code,
   input  logic [3:0]  offset_code,
-  input  logic        bit_order,
+  input  logic [3:0]  slip,
   output logic [15:0] rx_word,
   output logic [4:1]  sat
 );
 
   localparam int STEPS = 128;
-  localparam longint LATENCY_WORDS = 2;
   localparam int PATTERN_LIMIT = 4096;
 
   // victim sources
@@ -235,7 +234,7 @@ module lane_model
     clk_instant = clock.clk_instant(launch_code, phase_code);
     clkb_skew = clock.clkb_skew();
     for (int k = 0; k < 16; k++)
-      bits[k] = samplers.decide(words_out.instant(index, k, bit_order, clk_instant, clkb_skew));
+      bits[k] = samplers.decide(words_out.instant(index, k, slip, clk_instant, clkb_skew));
     return bits;
   endfunction
 
@@ -319,8 +318,8 @@ module lane_model
     saturated = {comparator4.judge(detector4.swing()), comparator3.judge(detector3.swing()),
                  comparator2.judge(detector2.swing()), comparator1.judge(detector1.swing())};
     sat <= saturated;
-    if (word >= LATENCY_WORDS)
-      rx_word <= received(word - LATENCY_WORDS);
+    if (word >= words_out.latency)
+      rx_word <= received(word - words_out.latency);
     else
       rx_word <= '0;
     word++;
