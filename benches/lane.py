@@ -39,11 +39,11 @@ def measure(table, quiet, trained):
         return figures
     figures["sampler"] = eye.measure(time, probe("sampler_p") - probe("sampler_n"), *args)
 
-    # bits, paired in the trained order
+    # bits, paired as the trained slip pairs them
     vdd = float(os.environ["SIGNOFF_VDD"])
     even = bits.read_sampler(time, probe("clk"), probe("q_even"), probe("qb_even"), vdd, deck.UI)
     odd = bits.read_sampler(time, probe("clkb"), probe("q_odd"), probe("qb_odd"), vdd, deck.UI)
-    figures["bits"] = sampling.compare_in_order(even, odd, trained["bit_order"], *args)
+    figures["bits"] = sampling.compare_at_slip(even, odd, trained["slip"], *args)
     figures["bits_in_time_order"] = bits.compare(bits.merge(even, odd), *args)
 
     # energy of the victim's data and clock paths over the compared window
@@ -75,7 +75,7 @@ def run_lane(header, netlist, folder, trained, params, with_quiet=True):
     nodes, clock = deck.presets(files, netlist)
     pairs = deck.integrators(files, netlist)
     say(f"tap {trained['tap']}, launch code {trained['launch_code']}, delay code {trained['phase_code']}, "
-        f"bit order {trained['bit_order']}, ladder code {trained['offset_code']}")
+        f"slip {trained['slip']}, ladder code {trained['offset_code']}")
 
     # Preset the detectors from the loop's operating point with the pad at its mid-level, and both
     # integrators at their trained corrections. The transient starts from these values with uic,
@@ -117,7 +117,7 @@ def run_lane(header, netlist, folder, trained, params, with_quiet=True):
         "centre": sampler["centre"], "height": sampler["height"], "width_ui": sampler["width_ui"]}, indent=1))
 
     say(f"eye centre {sampler['centre'] / deck.UI:.3f} UI after launch, samplers at {latency:.3f} UI")
-    say(f"{errors} errors in bit order {trained['bit_order']}, {switching['bits_in_time_order'][0]} with the "
+    say(f"{errors} errors paired at slip {trained['slip']}, {switching['bits_in_time_order'][0]} with the "
         f"reads in time order")
     say(f"correction drifts {switching['data_drift'] * 1e-6:+.4f} mV/ns, duty correction "
         f"{switching['duty_drift'] * 1e-6:+.4f} mV/ns")
@@ -158,9 +158,9 @@ def main():
     params = characterise(header, netlist, folder / "characterise", say=say)
     executable = model.build(folder / "model_build")
     trained = model.train(executable, folder / "characterise" / "params.txt", folder / "model_run")
-    trained["bit_order"] = trained["even_sampler"]
     say(f"model: tap {trained['tap']}, launch {trained['launch_code']}, phase {trained['phase_code']}, "
-        f"ladder {trained['offset_code']}, even bits on {'clkb' if trained['bit_order'] else 'clk'}, "
+        f"ladder {trained['offset_code']}, slip {trained['slip']}, even bits on "
+        f"{'clkb' if sampling.even_sampler(trained['slip']) else 'clk'}, "
         f"correction {trained['corr_v'] * 1e3:.2f} mV, duty correction {trained['duty_corr_v'] * 1e3:.2f} mV")
 
     # The model's duty loop settles with the data loop's time constant at tap 1, so the duty preset's
@@ -188,8 +188,9 @@ def main():
                "model_eye_height_mv": ".2f", "model_eye_height_tap1_mv": ".2f", "model_eye_width_ui": ".4f"}
     for name, value in figures.items():
         print(f"{name} = {value:{formats[name]}}")
-    for name in ("tap", "launch_code", "phase_code", "bit_order", "offset_code"):
+    for name in ("tap", "launch_code", "phase_code", "slip", "offset_code"):
         print(f"{name} = {trained[name]}")
+    print(f"even_sampler = {sampling.even_sampler(trained['slip'])}")
     print(f"cpu_s = {cpu:.1f}")
 
 

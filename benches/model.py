@@ -77,7 +77,7 @@ def main():
     trained = model.train(executable, params, folder / "model_run")
     (folder / "trained.json").write_text(json.dumps(
         {key: value for key, value in trained.items() if key != "figures"}, indent=1, default=str))
-    show({name: trained[name] for name in ("settle_time_us", "tap", "launch_code", "phase_code", "bit_order",
+    show({name: trained[name] for name in ("settle_time_us", "tap", "launch_code", "phase_code", "slip",
                                            "offset_code", "eye_height_tap1_mv", "eye_height_mv", "eye_width_ui",
                                            "cpu_s_per_bit")})
     return 0

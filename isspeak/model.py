@@ -8,7 +8,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import deck, eye, parameters, wave
+from . import deck, eye, parameters, sampling, wave
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "logic_harness"
@@ -128,25 +128,6 @@ def write_pattern(path):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def nearest_sample(clk_instant, clkb_skew, first_bit, centre, ui):
-    """Return (instant, sampler) of the sample nearest the eye centre, after the launch of bit first_bit.
-
-    Samples alternate clk and clkb one UI apart from clk_instant, and clk's edges fall clk_instant
-    after the launch of every even bit, so a shift of an odd number of UI makes it a clkb sample,
-    later by clkb_skew. sampler is 0 for clk and 1 for clkb.
-    """
-    if not ui > 0:
-        raise ValueError(f"UI {ui} must be positive")
-    candidates = [(shift * ui + clk_instant + (clkb_skew if (first_bit + shift) % 2 else 0.0), (first_bit + shift) % 2)
-                  for shift in range(-64, 64)]
-    return min(candidates, key=lambda candidate: abs(candidate[0] - centre))
-
-
-def sampling_instant(clk_instant, clkb_skew, first_bit, centre, ui):
-    """Return the sampling instant nearest the eye centre, after the launch of bit first_bit."""
-    return nearest_sample(clk_instant, clkb_skew, first_bit, centre, ui)[0]
-
-
 def eyes(dump, sent, start, ui):
     """Eye at the sampler input and at tap 1 over the lane's compared bits, from a harness dump."""
     table = wave.read_table(dump, ["time", "tap1", "sampler"])
@@ -205,7 +186,7 @@ def train(executable, params_path, folder, offset_mv=0.0):
                             pattern=pattern, dump=folder / "lane_window_no_step.txt", offset_mv=offset_mv,
                             settle_dump=unstepped, settle_step_mv=0)]
         values, quiet = (run.result() for run in runs)
-    require(values, ["trained", "failed", "tap", "launch_code", "phase_code", "bit_order", "offset_code"])
+    require(values, ["trained", "failed", "tap", "launch_code", "phase_code", "slip", "offset_code"])
     if values["trained"] != 1:
         raise RuntimeError(f"training failed on {params_path} (failed = {values['failed']:g})")
     require(quiet, ["simulated_bits"])
@@ -219,14 +200,17 @@ def train(executable, params_path, folder, offset_mv=0.0):
         raise RuntimeError("the logic held the loop during the settle test")
     ui = parameters.read(params_path)["ui_s"]
     sampler, tap1 = eyes(dump, deck.VICTIM, values["pattern_start_s"], ui)
-    # the sampler that reads the even bits at the trained codes, which the lane pairs first
-    instant, even_sampler = nearest_sample(values["clk_instant_s"], values["clkb_skew_s"], deck.WARMUP - deck.WARMUP % 2,
-                                           sampler["centre"], ui)
+    # the sample that reads an even bit at the trained slip and codes, and its sampler, which the lane pairs first
+    slip = int(values["slip"])
+    if slip != values["slip"]:
+        raise ValueError(f"slip {values['slip']} is not a whole number")
+    instant, even_sampler = sampling.slip_sample(values["clk_instant_s"], values["clkb_skew_s"], slip, sampler["centre"],
+                                                 ui)
     result = {
         "tap": int(values["tap"]),
         "launch_code": int(values["launch_code"]),
         "phase_code": int(values["phase_code"]),
-        "bit_order": int(values["bit_order"]),
+        "slip": slip,
         "offset_code": int(values["offset_code"]),
         "corr_v": values["corr_v"],
         "duty_corr_v": values["duty_corr_v"],
@@ -243,7 +227,7 @@ def train(executable, params_path, folder, offset_mv=0.0):
         "figures": values,
     }
     say(f"trained at tap {result['tap']}, launch {result['launch_code']}, phase {result['phase_code']}, "
-        f"order {result['bit_order']}; eye {result['eye_height_mv']:.0f} mV, {result['eye_width_ui']:.2f} UI; "
+        f"slip {result['slip']}; eye {result['eye_height_mv']:.0f} mV, {result['eye_width_ui']:.2f} UI; "
         f"settled in {result['settle_time_us']:.3f} us")
     return result
 
@@ -269,7 +253,7 @@ def margin_scan(executable, params_path, folder):
     say(f"margin scan on {Path(params_path).name}, every point's errors dumped")
     values = run_harness(executable, params_path, folder, "scan_dump", "scan_dump", scan_dump=table,
                          pattern=pattern, dump=dump)
-    require(values, ["trained", "tap", "launch_code", "phase_code", "bit_order", "offset_code",
+    require(values, ["trained", "tap", "launch_code", "phase_code", "slip", "offset_code",
                      "scan_alignment_found"])
     if values["trained"] != 1 or values["scan_alignment_found"] != 1:
         raise RuntimeError(f"margin scan on {params_path}: trained {values['trained']:g}, "

@@ -1,22 +1,49 @@
-"""Trained sampling instant, bit order and preset drift."""
+"""Trained sampling instant, sampler pairing and preset drift."""
 
 import numpy as np
 
 from . import bits
 
 
-def compare_in_order(even, odd, bit_order, sent, start, ui, first, count, latency_bits):
-    """Count errors with the two samplers' reads paired in the trained bit order.
+def even_sampler(slip):
+    """Return the sampler that reads the even sent bits at a trained slip: 0 for clk, 1 for clkb.
 
-    The deserializer puts one sampler's read first in each pair: clk's sampler for bit order 0 and
-    clkb's for bit order 1. Its pairs start on the even sent bits, because the TX die's word clock
-    launches both the data and the forwarded clock. The reads are first aligned in time order with
-    bits.compare. When the even bit falls on the other sampler, the trained order swaps the two
-    bits of every pair, and the errors are counted again with each read held against the other
-    bit of its pair. Returns (errors, compared, latency in UI of the first compared bit).
+    The deserializer starts each word slip samples after its boundary at slip 0, and clk and clkb
+    samples alternate, clk's on the even ones. A word starts on an even sent bit, because the TX die's
+    word clock launches both the data and the forwarded clock, so an odd slip puts it on clkb.
     """
-    if bit_order not in (0, 1):
-        raise ValueError(f"bit order {bit_order} is neither 0 nor 1")
+    if isinstance(slip, bool) or not isinstance(slip, (int, np.integer)) or not 0 <= slip <= 15:
+        raise ValueError(f"slip {slip!r} is not a whole number of bits from 0 to 15")
+    return int(slip) % 2
+
+
+def slip_sample(clk_instant, clkb_skew, slip, centre, ui):
+    """Return (instant, sampler) of the sample that reads an even sent bit at a trained slip.
+
+    The sample that reads bit b is b + m with m = slip modulo 16, and it falls m UI plus clk_instant
+    after b's launch, clkb_skew later on clkb. Of the candidates 16 UI apart the one nearest the eye
+    centre is taken. The instant and centre are after the bit's launch.
+    """
+    sampler = even_sampler(slip)
+    values = (clk_instant, clkb_skew, centre, ui)
+    if not all(np.isfinite(value) for value in values):
+        raise ValueError(f"sampling instant from non-finite values {values}")
+    if not ui > 0:
+        raise ValueError(f"UI {ui} must be positive")
+    candidates = [(slip + 16 * wrap) * ui + clk_instant + (clkb_skew if sampler else 0.0) for wrap in range(-4, 4)]
+    return min(candidates, key=lambda instant: abs(instant - centre)), sampler
+
+
+def compare_at_slip(even, odd, slip, sent, start, ui, first, count, latency_bits):
+    """Count errors with the two samplers' reads paired as the trained slip pairs them.
+
+    even and odd are the reads of clk's and clkb's samplers. The deserializer's pairs start on the
+    even sent bits, read by the sampler that even_sampler gives for the slip. The reads are first
+    aligned in time order with bits.compare. When the even bit falls on the other sampler, the slip
+    swaps the two bits of every pair, and the errors are counted again with each read held against
+    the other bit of its pair. Returns (errors, compared, latency in UI of the first compared bit).
+    """
+    first_sampler = even_sampler(slip)
     samples = bits.merge([(edge, bit, 0) for edge, bit in even], [(edge, bit, 1) for edge, bit in odd])
     errors, compared, latency = bits.compare([sample[:2] for sample in samples], sent, start, ui, first,
                                              count, latency_bits)
@@ -25,7 +52,7 @@ def compare_in_order(even, odd, bit_order, sent, start, ui, first, count, latenc
     edges = np.array([sample[0] for sample in samples])
     index = int(np.argmin(np.abs(edges - (start + (first + latency) * ui))))
     sampler = samples[index][2]
-    if (sampler == bit_order) == (first % 2 == 0):
+    if (sampler == first_sampler) == (first % 2 == 0):
         return errors, compared, latency
 
     # count again with every pair swapped

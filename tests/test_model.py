@@ -67,17 +67,6 @@ def test_failures_catch_assertions():
     assert model.failures("tap = 1\nharness: done\n") == []
 
 
-def test_sampling_instant_picks_the_sample_nearest_the_centre():
-    print("sampling instant: clk and clkb candidates")
-    # even distance is a clk sample, odd a clkb sample that carries the skew
-    assert model.sampling_instant(0.3 * UI, 0.02 * UI, 32, 2.3 * UI, UI) == pytest.approx(2.3 * UI)
-    assert model.sampling_instant(0.3 * UI, 0.02 * UI, 32, 3.3 * UI, UI) == pytest.approx(3.32 * UI)
-    assert model.sampling_instant(0.3 * UI, 0.02 * UI, 33, 3.3 * UI, UI) == pytest.approx(3.3 * UI)
-    assert model.sampling_instant(0.3 * UI, -0.02 * UI, 32, 3.3 * UI, UI) == pytest.approx(3.28 * UI)
-    with pytest.raises(ValueError):
-        model.sampling_instant(0.0, 0.0, 0, 0.0, 0.0)
-
-
 def test_eyes_of_a_known_dump(tmp_path):
     print("eyes: NRZ of +-0.2 V at the sampler and +-0.05 V at tap 1, two UI late")
     start = 1e-9
@@ -138,7 +127,7 @@ def test_train_fails_when_training_fails(tmp_path):
     print("train: a harness that reports a failed training")
     params = tmp_path / "params.txt"
     parameters.write(params, parameter_values())
-    lines = ["trained = 0", "failed = 1", "tap = 1", "launch_code = 1", "phase_code = 8", "bit_order = 0",
+    lines = ["trained = 0", "failed = 1", "tap = 1", "launch_code = 1", "phase_code = 8", "slip = 14",
              "offset_code = 8", "harness: done"]
     with pytest.raises(RuntimeError, match="training failed"):
         model.train(fake_harness(tmp_path, lines), params, tmp_path)
@@ -232,10 +221,3 @@ def test_settle_missing_and_garbled_dumps(tmp_path):
     unstepped.write_text("time correction\n1e-9 zero\n2e-9 0\n3e-9 0\n")
     with pytest.raises(ValueError):
         model.settle(stepped, unstepped)
-
-
-def test_nearest_sample_names_the_sampler():
-    print("nearest sample: an even bit is clk's at an even shift and clkb's at an odd one")
-    assert model.nearest_sample(0.3 * UI, 0.02 * UI, 32, 2.3 * UI, UI) == (pytest.approx(2.3 * UI), 0)
-    assert model.nearest_sample(0.3 * UI, 0.02 * UI, 32, 3.3 * UI, UI) == (pytest.approx(3.32 * UI), 1)
-    assert model.nearest_sample(0.3 * UI, 0.02 * UI, 33, 3.3 * UI, UI) == (pytest.approx(3.3 * UI), 0)

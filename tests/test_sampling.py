@@ -1,4 +1,4 @@
-"""Bit order, sampling offset and preset drift tests."""
+"""Sampler pairing, sampling offset and preset drift tests."""
 
 import sys
 from pathlib import Path
@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from isspeak.prbs import prbs  # noqa: E402
-from isspeak.sampling import compare_in_order, drift, offset_ui, preset_distance  # noqa: E402
+from isspeak.sampling import (compare_at_slip, drift, even_sampler, offset_ui, preset_distance,  # noqa: E402
+                              slip_sample)
 
 UI = 62.5e-12
 START = 100e-12
@@ -29,29 +30,29 @@ def swapped_errors():
     return sum(SENT[n ^ 1] != SENT[n] for n in range(FIRST, FIRST + COUNT))
 
 
-def compare(even, odd, order):
-    return compare_in_order(even, odd, order, SENT, START, UI, FIRST, COUNT, LATENCY_BITS)
+def compare(even, odd, slip):
+    return compare_at_slip(even, odd, slip, SENT, START, UI, FIRST, COUNT, LATENCY_BITS)
 
 
-def test_matching_order_has_no_errors():
-    print("clk's sampler on even bits, bit order 0")
-    errors, compared, latency = compare(*reads(), 0)
+def test_even_slip_pairs_clk_first():
+    print("clk's sampler on even bits, slip 14")
+    errors, compared, latency = compare(*reads(), 14)
     assert (errors, compared) == (0, COUNT)
     assert latency == pytest.approx(3.4)
 
 
-def test_clkb_first_needs_order_one():
-    print("clkb's sampler on even bits, bit order 1")
-    errors, _, latency = compare(*reads(latency_ui=4.4, clk_parity=1), 1)
+def test_odd_slip_pairs_clkb_first():
+    print("clkb's sampler on even bits, slip 13")
+    errors, _, latency = compare(*reads(latency_ui=4.4, clk_parity=1), 13)
     assert errors == 0
     assert latency == pytest.approx(4.4)
 
 
-def test_wrong_order_swaps_every_pair():
-    print("wrong bit order in both directions")
+def test_wrong_parity_swaps_every_pair():
+    print("slip of the other parity in both directions")
     expected = swapped_errors()
     assert expected > COUNT // 4
-    assert compare(*reads(), 1)[0] == expected
+    assert compare(*reads(), 13)[0] == expected
     assert compare(*reads(latency_ui=4.4, clk_parity=1), 0)[0] == expected
 
 
@@ -61,12 +62,50 @@ def test_flipped_bit_counts_once():
     assert compare(*reads(flip={41}), 0)[0] == 1
 
 
-def test_bad_order_and_missing_partner_fail():
-    print("bit order 2 and a truncated record")
+def test_even_sampler_of_each_parity():
+    print("even bits on clk for even slips, on clkb for odd ones")
+    assert [even_sampler(slip) for slip in (0, 1, 14, 15)] == [0, 1, 0, 1]
+    assert even_sampler(np.int64(3)) == 1
+
+
+@pytest.mark.parametrize("slip", [16, -1, 2.0, "3", None, True])
+def test_garbled_slip_fails(slip):
+    print(f"slip {slip!r}")
     with pytest.raises(ValueError):
-        compare(*reads(), 2)
+        even_sampler(slip)
+    with pytest.raises(ValueError):
+        compare(*reads(), slip)
+
+
+def test_missing_partner_fails():
+    print("truncated record")
     with pytest.raises(ValueError):
         compare(*reads(last=FIRST + COUNT), 1)
+
+
+def test_slip_sample_known_answers():
+    print("the sample that reads an even bit at slips 14, 13 and 15")
+    clk_instant, skew, centre = 5.084 * UI, 0.02 * UI, 3.088 * UI
+    # slip 14 reads each bit two samples before its own index, on clk
+    instant, sampler = slip_sample(clk_instant, skew, 14, centre, UI)
+    assert (instant, sampler) == (pytest.approx(3.084 * UI), 0)
+    # slip 13 reads it three samples before, on clkb, skew later
+    instant, sampler = slip_sample(clk_instant, skew, 13, 2.1 * UI, UI)
+    assert (instant, sampler) == (pytest.approx(2.104 * UI), 1)
+    # a slip one bit off samples a UI from the centre, and the skew's sign shows
+    instant, sampler = slip_sample(clk_instant, -skew, 15, centre, UI)
+    assert (instant, sampler) == (pytest.approx(4.064 * UI), 1)
+    assert abs(instant - centre) / UI == pytest.approx(0.976)
+
+
+def test_slip_sample_bad_inputs_fail():
+    print("slip_sample from a nan, a zero UI and a garbled slip")
+    with pytest.raises(ValueError):
+        slip_sample(float("nan"), 0.0, 14, 3 * UI, UI)
+    with pytest.raises(ValueError):
+        slip_sample(5 * UI, 0.0, 14, 3 * UI, 0.0)
+    with pytest.raises(ValueError):
+        slip_sample(5 * UI, 0.0, 16, 3 * UI, UI)
 
 
 def test_offset_known_answers():
