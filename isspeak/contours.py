@@ -4,8 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-COLUMNS = ["offset_code", "bit_order", "launch_code", "phase_code", "clk_instant_s", "words", "checker_errors",
-           "line_errors"]
+COLUMNS = ["offset_code", "launch_code", "phase_code", "clk_instant_s", "words", "checker_errors", "line_errors"]
 CODES = 16
 
 
@@ -28,8 +27,8 @@ def read_scan(path):
             row["clk_instant_s"] = float(words[COLUMNS.index("clk_instant_s")])
         except ValueError:
             raise ValueError(f"{path}:{number}: unparsed row {line[:80]!r}") from None
-        point = (row["offset_code"], row["bit_order"], row["launch_code"], row["phase_code"])
-        ranges = (CODES, 2, 4, CODES)
+        point = (row["offset_code"], row["launch_code"], row["phase_code"])
+        ranges = (CODES, 4, CODES)
         if any(not 0 <= code < limit for code, limit in zip(point, ranges)):
             raise ValueError(f"{path}:{number}: code out of range in {line[:80]!r}")
         if point in seen:
@@ -46,8 +45,8 @@ def read_scan(path):
     return rows
 
 
-def plane(rows, bit_order, launch_code):
-    """Line errors over offset code (rows) and phase code (columns) at one bit order and launch code.
+def plane(rows, launch_code):
+    """Line errors over offset code (rows) and phase code (columns) at one launch code.
 
     Returns errors (NaN where the point never locked), the clk instant of each phase code and the bits
     dwelt at each point. Raises unless all 256 points are there with one dwell length and one instant
@@ -58,7 +57,7 @@ def plane(rows, bit_order, launch_code):
     words = set()
     count = 0
     for row in rows:
-        if row["bit_order"] != bit_order or row["launch_code"] != launch_code:
+        if row["launch_code"] != launch_code:
             continue
         offset, phase = row["offset_code"], row["phase_code"]
         instants[offset, phase] = row["clk_instant_s"]
@@ -67,10 +66,9 @@ def plane(rows, bit_order, launch_code):
             words.add(row["words"])
         count += 1
     if count != CODES * CODES:
-        raise ValueError(f"{count} points at bit order {bit_order}, launch code {launch_code}; "
-                         f"{CODES * CODES} expected")
+        raise ValueError(f"{count} points at launch code {launch_code}; {CODES * CODES} expected")
     if len(words) != 1:
-        raise ValueError(f"dwell lengths {sorted(words)} at bit order {bit_order}, launch code {launch_code}")
+        raise ValueError(f"dwell lengths {sorted(words)} at launch code {launch_code}")
     spread = np.ptp(instants, axis=0)
     if spread.max() > 1e-15:
         raise ValueError("a phase code's clk instant differs between offset codes")

@@ -20,26 +20,25 @@ def errors_at(offset, phase):
 
 def write_scan(path, skip=None, words=8):
     lines = [" ".join(contours.COLUMNS)]
-    for offset in range(16):
-        for order in range(2):
-            for launch in range(4):
-                for phase in range(16):
-                    if (offset, order, launch, phase) == skip:
-                        continue
-                    count = errors_at(offset, phase) if (order, launch) == (1, 2) else 0
-                    instant = 300e-12 + launch * 20e-12 + phase * 4e-12
-                    dwelt = 0 if count is None else words
-                    lines.append(f"{offset} {order} {launch} {phase} {instant:e} {dwelt} "
-                                 f"{0 if count is None else 3 * count} {-1 if count is None else count}")
+    for launch in range(4):
+        for phase in range(16):
+            for offset in range(16):
+                if (offset, launch, phase) == skip:
+                    continue
+                count = errors_at(offset, phase) if launch == 2 else 0
+                instant = 300e-12 + launch * 20e-12 + phase * 4e-12
+                dwelt = 0 if count is None else words
+                lines.append(f"{offset} {launch} {phase} {instant:e} {dwelt} "
+                             f"{0 if count is None else 3 * count} {-1 if count is None else count}")
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
 def test_plane_reads_offset_rows_and_phase_columns(tmp_path):
-    print("plane: known counts at bit order 1, launch code 2")
+    print("plane: known counts at launch code 2")
     rows = contours.read_scan(write_scan(tmp_path / "scan.txt"))
-    assert len(rows) == 2048
-    result = contours.plane(rows, 1, 2)
+    assert len(rows) == 1024
+    result = contours.plane(rows, 2)
     assert result["errors"][3, 5] == 20
     assert result["errors"][5, 3] == 28
     assert result["errors"][15, 0] == 75
@@ -48,28 +47,28 @@ def test_plane_reads_offset_rows_and_phase_columns(tmp_path):
     assert result["bits"] == 128
     assert result["instants"][0] == pytest.approx(340e-12)
     assert result["instants"][15] == pytest.approx(400e-12)
-    assert np.nansum(contours.plane(rows, 0, 2)["errors"]) == 0
+    assert np.nansum(contours.plane(rows, 1)["errors"]) == 0
 
 
 def test_plane_needs_every_point(tmp_path):
     print("plane: one point missing")
-    rows = contours.read_scan(write_scan(tmp_path / "scan.txt", skip=(7, 1, 2, 9)))
-    contours.plane(rows, 0, 2)
+    rows = contours.read_scan(write_scan(tmp_path / "scan.txt", skip=(7, 2, 9)))
+    contours.plane(rows, 1)
     with pytest.raises(ValueError, match="255 points"):
-        contours.plane(rows, 1, 2)
+        contours.plane(rows, 2)
 
 
 def test_plane_refuses_mixed_dwells(tmp_path):
     print("plane: two dwell lengths")
     path = write_scan(tmp_path / "scan.txt")
     lines = path.read_text().splitlines()
-    index = next(k for k, line in enumerate(lines) if line.startswith("9 1 2 4 "))
+    index = next(k for k, line in enumerate(lines) if line.startswith("9 2 4 "))
     words = lines[index].split()
-    words[5] = "16"
+    words[4] = "16"
     lines[index] = " ".join(words)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError, match="dwell lengths"):
-        contours.plane(contours.read_scan(path), 1, 2)
+        contours.plane(contours.read_scan(path), 2)
 
 
 @pytest.mark.parametrize("name, match", [("scan_garbled.txt", "unparsed"), ("scan_repeated.txt", "repeated"),
@@ -80,9 +79,9 @@ def test_read_scan_refuses_bad_tables(name, match):
         contours.read_scan(CASES / name)
 
 
-@pytest.mark.parametrize("row, match", [("0 0 0 0 3e-10 8 0", "7 values"), ("0 0 4 0 3e-10 8 0 0", "out of range"),
-                                        ("0 0 0 0 3e-10 0 0 2", "words dwelt"), ("0 0 0 0 nan 8 0 0", "bad value"),
-                                        ("0 0 0 0 3e-10 8 0 -1", "words dwelt")])
+@pytest.mark.parametrize("row, match", [("0 0 0 3e-10 8 0", "6 values"), ("0 4 0 3e-10 8 0 0", "out of range"),
+                                        ("16 0 0 3e-10 8 0 0", "out of range"), ("0 0 0 3e-10 0 0 2", "words dwelt"),
+                                        ("0 0 0 nan 8 0 0", "bad value"), ("0 0 0 3e-10 8 0 -1", "words dwelt")])
 def test_read_scan_refuses_bad_rows(tmp_path, row, match):
     print(f"read_scan: row {row!r}")
     path = tmp_path / "scan.txt"
@@ -116,8 +115,8 @@ def test_chain_delay_finds_the_shift():
         contours.chain_delay(time[:40], early[:40], late[:40], 2 * UI)
 
 
-FIGURES = ["trained = 1", "tap = 1", "launch_code = 2", "phase_code = 9", "bit_order = 0", "offset_code = 8",
-           "scan_points = 2048", "clk_instant_s = 4.0e-10", "clkb_skew_s = 9.3e-15", "pattern_start_s = 4.5e-05"]
+FIGURES = ["trained = 1", "tap = 1", "launch_code = 2", "phase_code = 9", "slip = 13", "offset_code = 8",
+           "scan_points = 1024", "clk_instant_s = 4.0e-10", "clkb_skew_s = 9.3e-15", "pattern_start_s = 4.5e-05"]
 
 
 def fake_scan_harness(folder, lines, write=True):

@@ -43,12 +43,12 @@ def main():
     executable = model.build(folder / "model_build")
     figures = model.margin_scan(executable, PARAMS, folder / "run")
     (folder / "scan.json").write_text(json.dumps(figures, indent=1))
-    order, launch = int(figures["bit_order"]), int(figures["launch_code"])
-    phase, offset = int(figures["phase_code"]), int(figures["offset_code"])
-    say(f"trained at launch code {launch}, phase code {phase}, bit order {order}, offset code {offset}")
+    launch, phase = int(figures["launch_code"]), int(figures["phase_code"])
+    offset, slip = int(figures["offset_code"]), int(figures["slip"])
+    say(f"trained at launch code {launch}, phase code {phase}, offset code {offset}, slip {slip}")
 
-    # error counts at the trained launch code and bit order
-    scan = contours.plane(contours.read_scan(figures["scan_table"]), order, launch)
+    # error counts at the trained launch code
+    scan = contours.plane(contours.read_scan(figures["scan_table"]), launch)
     bits = scan["bits"]
     shown = np.where(np.isnan(scan["errors"]), bits + 1, scan["errors"])
 
@@ -96,7 +96,7 @@ def main():
     axes.plot(phase, offset, marker="+", color="tab:green", markersize=12, markeredgewidth=2, linestyle="none",
               label="trained")
     axes.legend(loc="lower left", fontsize=7)
-    axes.set_xlabel(f"phase code (launch code {launch}, bit order {order})")
+    axes.set_xlabel(f"phase code (launch code {launch})")
     axes.set_ylabel("offset code")
     axes.set_xticks(codes[::2])
     axes.set_yticks(codes[::2])
