@@ -5,7 +5,7 @@ isspeak is one data slice of a 16 Gb/s single-ended, low-swing die-to-die link i
 
 The receiver cancels its own offset with a peak-detector loop. A switched-current peak detector at each of the four taps reports the peaks of both sides of its stage's output, and a gm-C integrator of eight binary-grouped unit cells drives a correction pair in the input stage from the selected tap. The forwarded clock passes a quarter-scale replica of the data chain, so its delay follows the data path, then a 16-code delay line, a CML-to-CMOS converter and a matched buffer. A second loop holds the clock's duty cycle.
 
-Training logic on a 1 GHz, 16-bit word clock sets the tap, the launch and phase codes and the bit order with a margin scan. It is trained on a real-number model of the slice whose parameters come from ngspice runs of the transistor cells at the same corner, and the transistor lane then runs at the codes that the logic found.
+Training logic on a 1 GHz, 16-bit word clock sets the tap and the launch and phase codes with a margin scan, then aligns the word boundary. It is trained on a real-number model of the slice whose parameters come from ngspice runs of the transistor cells at the same corner, and the transistor lane then runs at the codes that the logic found.
 
 Each figure in this datasheet names the run that made it and says whether it comes from the transistor schematics in ngspice with the kit's BSIM-CMG models or from the real-number model. The training logic is placed and routed by the kit's stock flow, and its slacks come from that flow's extraction. No analog block has a layout, so no analog figure is from an extracted netlist.
 
@@ -48,7 +48,7 @@ vss                              ground
 Lane performance
 ----------------
 
-The lane bench first characterises the blocks at its corner and trains the logic on the model, then drives 127 PRBS7 bits after 32 warm-up bits through the package channel with both aggressors switching (PRBS9 from two seeds, in step with the victim) and compares the sampled bits with those sent. The transistor lane runs at the tap, launch code, phase code and ladder code that the logic found, pairs the samplers in the order that the model's clock path gives at those codes, and starts the data and duty integrators from the values that the model settled to. Eye figures are read on the differential sampler input and at tap 1 at the best phase. ngspice's devices are silent in a transient, so these runs show no low error rate and no noise margin.
+The lane bench first characterises the blocks at its corner and trains the logic on the model, then drives 127 PRBS7 bits after 32 warm-up bits through the package channel with both aggressors switching (PRBS9 from two seeds, in step with the victim) and compares the sampled bits with those sent. The transistor lane runs at the tap, launch code, phase code and ladder code that the logic found and pairs the samplers as the logic's slip does, so an even slip pairs each even bit read by clk's sampler with the next bit read by clkb's, and an odd slip the other way round. It starts the data and duty integrators from the values that the model settled to. Eye figures are read on the differential sampler input and at tap 1 at the best phase. ngspice's devices are silent in a transient, so these runs show no low error rate and no noise margin.
 
 Figures from the ``lane`` bench of the whole sign-off run (``signoff run signoff/isspeak.toml``) of 33be091, made by ``.ci/run`` on a clean clone, which gave the same figures as the run of ee274cd. Transistor figures are from the schematic, model figures from the model trained in the same run:
 
@@ -270,10 +270,16 @@ The training logic (``rtl/``) runs on the 1 GHz word clock and trains the slice 
 
 1. Clear the integrator for 32 cycles, close the loop on tap 1 at ladder code 8, launch code 1 and phase code 8, and wait 2000 cycles for it to settle.
 2. Read sat[4:1] through two-flip-flop synchronizers with the loop running. If tap 1 still reads saturated, training fails. Otherwise the loop moves to the last unsaturated tap, waits again, reads again and falls back one tap if that tap now reads saturated.
-3. Scan the margin. For each of the 16 ladder codes the loop is first re-acquired at code 8 for 500 cycles, then held while the ladder sits at that code and every sampling point is visited: 2 bit orders, 4 launch codes and 16 phase codes. A point passes at that code when the PRBS checker locks within 12 cycles and counts no error over 8 words. The pass map holds, for each of the 128 points, the number of ladder codes at which it passed.
-4. For each pair of bit order and launch code, the logic finds the longest run of phase codes whose count is at least half the best count, keeps the pair with the longest run (ties go to the run centred nearest phase code 8), and takes the run's middle code. It then sets those codes, returns the ladder to code 8, re-acquires and asserts ``trained``. If no point passed, training fails.
+3. Scan the margin. The scan visits 64 sampling points, the 16 phase codes at each of the 4 launch codes, and steps the ladder through its 16 codes at every point. For each code the loop is held, the ladder moves to the code, and the code passes if the PRBS checker locks within 12 cycles and then counts no error over 8 words. The ladder returns to code 8 before the loop is released, so the loop never sees the step, and the loop runs for 24 cycles (``code_reacquire``) before the next code is held. A point's count is the number of ladder codes that pass.
+4. Pick the centre. A point qualifies when it passes at code 8, where the loop runs once trained, and its count reaches ``min_opening``. Only two runs of qualifying phase codes at one launch code are kept, the current one and the best so far. The longer run is the better, a tie goes to the run centred nearer phase code 8 and then to the earlier run. The centre is the best run's middle phase code, the lower of the two for an even length. If no point qualifies, training fails with reason 2 (no eye).
+5. Re-acquire for 500 cycles at the centre's launch and phase codes with the ladder at code 8.
+6. Align the word boundary. The logic puts the framing word 0xED14 on ``tx_word`` in place of PRBS, and the link carries it to the far transmitter. Its 16 rotations are all distinct, none is constant, and every other rotation differs from it in at least 8 bits, so one received word shows the slip. When a received word equals the framing word rotated by r bits, the logic moves ``slip`` r bits earlier and skips 4 words while the new slip reaches the deserializer. Once 4 framing words (``align_words``) arrive in a row, the logic keeps the slip, returns to PRBS and asserts ``trained``. If that takes longer than 64 cycles (``align_timeout``), training fails with reason 5 (no word alignment).
 
-Training takes about 43,600 word-clock cycles (44 µs). The PRBS checker is self-synchronising: it predicts each received bit from the seven before it, so it needs no word alignment, and one wrong bit on the line counts as three checker errors.
+The deserializer outside the slice applies ``slip[3:0]``. At slip s it starts each word s bits later than at slip 0, taking the two samplers' decisions in time order. clk's sampler decides one bit and clkb's the next, so an odd slip starts each word on clkb's sampler. ``slip`` is 0 from reset and from the start of training until the alignment step.
+
+The default ``min_opening`` of 1 code lets a small input train. At 3% of the full swing, the small input's eye at the pad is about 3 mV tall and passes at code 8 alone, since the codes next to it lie 4 mV away. At full swing the best points of the model pass all 16 codes, so if your link never runs at a small swing, you can raise ``min_opening`` (for example to 8 codes, about 32 mV at the pad) and training then flags a narrower eye with reason 2 instead of training on it. Write ``debug_index`` before you start training to read one point's count from ``debug_count`` afterwards.
+
+Training takes 43,500 to 43,700 word-clock cycles (44 µs) on the model at the three committed parameter sets (``logic`` bench, ``signoff sim`` at tt). The PRBS checker is self-synchronising: it predicts each received bit from the seven before it, so the scan needs no word alignment, and one wrong bit on the line counts as three checker errors. For the same reason PRBS cannot align words. PRBS7 repeats every 127 bits and 8 words are 128 bits, so a stream that is one bit late looks like one that is 8 words late, and the alignment uses the framing word instead.
 
 After training, the logic gates the integrator word by word. ``hold`` rises in the cycle after the first received word that is all ones or all zeros, and falls after 4 consecutive words that carry both. A hold that lasts 10,000 cycles raises ``reacquire``, which the link answers with PRBS words. The limit keeps the held correction within 0.8 mV at the pad at ss and 105 °C, where the integrator drifts by 0.26 mV/µs (``model`` bench at ss, schematic).
 
@@ -293,7 +299,7 @@ settle time of a 10 mV step         0.436 µs 0.748 µs 0.307 µs
 sampling instant against eye centre 0.004 UI 0.006 UI 0.036 UI
 =================================== ======== ======== ========
 
-The even bits are read by the sampler whose edge falls nearest the model's eye centre for an even bit at the trained launch and phase codes. The lane pairs the two samplers in that order.
+The table comes from the run of 33be091, before the scan was streamed and the bit order gave way to the slip. The lane now pairs the two samplers as the trained slip does: an even slip puts the even bits on clk's sampler and an odd slip on clkb's.
 
 .. image:: plots/training_ss.png
 
@@ -323,7 +329,7 @@ Registers
      - reason 1 tap 1 saturated, 2 no eye, 3 watchdog
    * - 0x02
      - codes
-     - [1:0] tap − 1, [3:2] launch, [7:4] phase, [11:8] ladder, [12] bit order
+     - [1:0] tap − 1, [3:2] launch, [7:4] phase, [11:8] ladder, [15:12] slip
      - 0x0884
      - live codes, held once trained
    * - 0x03
@@ -377,15 +383,15 @@ Registers
      - 0
      - checker errors, saturating
    * - 0x0D
-     - map_index
-     - [6:0]
+     - debug_index
+     - [5:0]
      - 0
-     - {bit order, launch code, phase code}
+     - {launch code, phase code} of the point whose count debug_count keeps
    * - 0x0E
-     - map_data
+     - debug_count
      - [4:0]
      - 0
-     - pass count at map_index, valid 3 cycles after it is written
+     - ladder codes passed at debug_index in the last scan
    * - 0x0F
      - training_time
      - [15:0]
@@ -395,7 +401,27 @@ Registers
      - scan_result
      - [4:0] best count, [12:8] best run length
      - 0
-     - summary of the last scan
+     - largest count of any point and length of the run trained on, last scan
+   * - 0x11
+     - min_opening
+     - [4:0]
+     - 1
+     - ladder codes, code 8 among them, that a point must pass to join a run
+   * - 0x12
+     - code_reacquire
+     - [7:0]
+     - 24
+     - cycles the loop runs between two ladder codes of the scan
+   * - 0x13
+     - align_timeout
+     - [7:0]
+     - 64
+     - word-alignment limit in cycles
+   * - 0x17
+     - align_words
+     - [3:0]
+     - 4
+     - framing words in a row that confirm the slip
 
 
 Logic implementation
@@ -439,7 +465,7 @@ peak detector      the higher side's peak and the lower side's valley track thei
 sat comparator     threshold on the tap's peak swing
 integrator         2^(4−k) unit cells at tap k, capacitor, clear, hold with leakage, rails
 sampler            sign of the sampler input at its instant, behind the data path's measured delay
-deserializer       behavioural, two words of latency
+deserializer       each word from the samplers' decisions in time order, clk's and clkb's one UI apart, starting slip bits later, two words of latency; a planted slip and latency for the logic bench
 ================== ===================================================================================
 
 Its assertions stop the run on a loop of the wrong sign, pulse responses that do not sum to the measured zero level within 10%, a ladder or launch delay that is not monotonic, a chain slower than the measured pad-to-sampler delay, or a sampling instant outside the stored history. The benches also reject a run in which the pad leaves its responses' range, the input stage leaves its table or the correction reaches its rail, except the case that is meant to reach it.
@@ -471,7 +497,7 @@ loop time constant, tap 1        146 ns                 251 ns                  
 
 The characterisation took 350 to 390 CPU-seconds a corner when it ran alone, and 441 to 500 under the load of the whole run of 33be091 (model bench), most of it in the pulse and clock-path runs. The pulse, amplifier and detector runs feed the reference input from a resistor divider at the ladder's code-8 level in place of the 160-device ladder, and drive the correction inputs from fixed levels through 10 kΩ in place of the integrator, as the ``offset_loop`` and ``input_linearity`` benches do.
 
-The model's known simplifications are these. Its victim pulse is the mean of the pad's falling and rising edges, so it leaves out the 3 to 9 ps by which the pad's rising edge leads its falling edge. The duty loop settles with the data loop's time constant at tap 1. Its deserializer takes both bit orders as a one-bit shift of each other, so the scan passes both orders at the same codes and the choice between them falls to the tie rule. The lane therefore takes the order from the model's clock path, as above.
+The model's known simplifications are these. Its victim pulse is the mean of the pad's falling and rising edges, so it leaves out the 3 to 9 ps by which the pad's rising edge leads its falling edge. The duty loop settles with the data loop's time constant at tap 1.
 
 Budget
 ------
@@ -510,13 +536,13 @@ Margin-scan contours
 
 .. image:: plots/contours_ss.png
 
-The plot shows the training logic's margin scan on the real-number model at ss, at the launch code (2) and bit order (0) that training chose. The filled contours give the line errors counted at each of the 256 points of phase code and offset code over the 8 words (128 bits) that the scan dwells on a point. Black points never locked, so the logic records them as failing. The right axis gives the ladder's step from its centre code, referred to the pad, and the cross marks the trained point (phase code 9, offset code 8).
+The plot shows the training logic's margin scan on the real-number model at ss, at the launch code (2) that training chose. The filled contours give the line errors counted at each of the 256 pairs of phase code and offset code over the 8 words (128 bits) that the scan dwells on each ladder code. Black pairs never locked, so the logic counts them as failing. The right axis gives the ladder's step from its centre code, referred to the pad, and the cross marks the trained point (phase code 9, offset code 8, slip 13).
 
 The lines give the error rate that the budget's Gaussian estimate assigns to each point, from 1e-12 (innermost) to 1e-3. The estimate assumes 1 mV rms of noise at the pad and 0.5 ps rms of jitter on the sampling instant, and neither value is measured. The eye's edges are the lowest one and the highest zero at tap 1 over the lane's 127 compared bits, referred to the pad by the input stage's small-signal gain (1.69 at ss) and moved 21.45 ps later, the delay from tap 1 to the sampler input. A point's rate is the mean of the clk and clkb samplers' rates. Because the checker aligns to whichever bit the sampler reads, each instant takes the lowest rate over whole-UI shifts.
 
-Of the 256 points, 143 carried all 128 bits with no error. No point with errors lies inside the 1e-12 line. Fourteen error-free points lie outside the 1e-3 line, where the estimate is more pessimistic than the scan, because its edges come from the lane's own pattern and not from the logic's PRBS7 against the aggressors' PRBS9. At the trained point the estimate is far below 1e-30.
+Of the 256 pairs, 139 carried all 128 bits with no error. One pair with errors lies just inside the 1e-12 line, at offset code 15 and phase code 14 with one line error, where the estimate gives 1.0e-12. Fourteen error-free pairs lie outside the 1e-3 line, where the estimate is more pessimistic than the scan, because its edges come from the lane's own pattern and not from the logic's PRBS7 against the aggressors' PRBS9. At the trained point the estimate is far below 1e-30.
 
-These are model figures. The model has no noise, so a scan count shows only where the deterministic eye closes, and 127 clean transistor bits say nothing below an error rate of about 1e-2. Every rate here rests on the assumed noise and jitter. ``python3 doc/plots/plot_contours.py`` (``make plots``) made the plot. It builds the model with the logic and runs it on the committed ss parameter set into ``build/contours/ss``, and the scan takes about 3 CPU-seconds.
+These are model figures. The model has no noise, so a scan count shows only where the deterministic eye closes, and 127 clean transistor bits say nothing below an error rate of about 1e-2. Every rate here rests on the assumed noise and jitter. ``python3 doc/plots/plot_contours.py`` (``make plots``) made the plot. It builds the model with the logic and runs it on the committed ss parameter set into ``build/contours/ss``, and the training with its scan takes about 2 CPU-seconds.
 
 Known limits
 ------------
