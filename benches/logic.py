@@ -160,7 +160,7 @@ def scan_case(executable, params, folder):
 
 
 def slip_case(executable, params, slip, latency, folder):
-    """Training at a planted slip and latency; the received words must then match the sent ones whole."""
+    """Train at a planted slip and latency; the received words must then equal the sent ones whole words later."""
     dump = Path(folder) / "words.txt"
     dump.unlink(missing_ok=True)
     figures = model.run_case(executable, params, folder, "slip", "slip", planted_slip=slip, planted_latency=latency,

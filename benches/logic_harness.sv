@@ -402,9 +402,9 @@ module logic_harness;
   endfunction
 
   // Train with the scan monitored, align at the trained codes, then write one row for each ladder code
-  // of each scan point. The scan ran at slip 0, so its words lag the trained ones by the slip. A row's
-  // line errors are the fewest over shifts near that alignment, since its codes move the sampled bit
-  // by a UI or two.
+  // of each scan point. The scan ran at slip 0, which puts its received bits slip bits further from the
+  // sent ones than the trained words. A row's line errors are the fewest over shifts near that
+  // alignment, since its codes move the sampled bit by a UI or two.
   task automatic scan_dump_case(string path, output bit done);
     int handle, first, shift, best, errors, points;
     shift = -1;

@@ -221,3 +221,20 @@ def test_settle_missing_and_garbled_dumps(tmp_path):
     unstepped.write_text("time correction\n1e-9 zero\n2e-9 0\n3e-9 0\n")
     with pytest.raises(ValueError):
         model.settle(stepped, unstepped)
+
+
+def test_swing_params_scale_about_the_mid_level(tmp_path):
+    print("logic bench: a parameter set at 0.4 of the swing")
+    values = parameter_values()
+    values["pulse_victim_v"] = [-0.2 if k < 8 else 0.0 for k in range(parameters.RESPONSE_STEPS)]
+    values["pulse_aggressor1_v"] = [0.01 * (k % 3) for k in range(parameters.RESPONSE_STEPS)]
+    source = tmp_path / "params.txt"
+    parameters.write(source, values)
+    scaled = parameters.read(logic_bench().swing_params(source, 0.4, tmp_path / "small.txt"))
+    assert scaled["pad_one_v"] == pytest.approx(0.64)
+    assert scaled["pad_zero_v"] == pytest.approx(0.56)
+    assert scaled["pulse_victim_v"][0] == pytest.approx(-0.08)
+    assert scaled["pulse_aggressor1_v"][2] == pytest.approx(0.008)
+    assert scaled["ref_v"] == values["ref_v"]
+    with pytest.raises(ValueError):
+        logic_bench().swing_params(tmp_path / "absent.txt", 0.4, tmp_path / "none.txt")
