@@ -117,7 +117,7 @@ def test_bench_on_the_logic(tmp_path, monkeypatch, capsys):
     print("running the reset bench on rtl/")
     figures = run_bench(tmp_path, monkeypatch, capsys, reset.DATASHEET)
     samples = sum(count for _, count in reset.PHASES)
-    assert figures == {"unknown_outputs": 0, "outputs_checked": 50 * samples, "wrong_reset_values": 0,
+    assert figures == {"unknown_outputs": 0, "outputs_checked": 53 * samples, "wrong_reset_values": 0,
                        "retraining_failures": 0}
 
 
