@@ -303,13 +303,13 @@ The deserializer outside the slice applies ``slip[3:0]``. At slip s it starts ea
 
 The default ``min_opening`` of 1 code lets a small input train. At 3% of the full swing, the small input's eye at the pad is about 3 mV tall and passes at code 8 alone, since the codes next to it lie 4 mV away. At full swing the best points of the model pass all 16 codes, so if your link never runs at a small swing, you can raise ``min_opening`` (for example to 8 codes, about 32 mV at the pad) and training then flags a narrower eye with reason 2 instead of training on it. Write ``debug_index`` before you start training to read one point's count from ``debug_count`` afterwards.
 
-Training takes about TRAINING_CYCLES word-clock cycles when it keeps tap 1, and about TAP4_CYCLES when it moves to tap 4 (``logic`` bench, ``signoff sim`` at tt, model at the committed tt, ss and ff parameter sets). The PRBS checker is self-synchronising: it predicts each received bit from the seven before it, so the scan needs no word alignment, and one wrong bit on the line counts as three checker errors. A constant stream would predict itself without error, so the checker counts every word of all zeros or all ones as one more error and never locks on a dead line. For the same reason PRBS cannot align words. PRBS7 repeats every 127 bits and 8 words are 128 bits, so a stream that is one bit late looks like one that is 8 words late, and the alignment uses the framing word instead.
+Training takes about 46,600 word-clock cycles (47 µs) when it keeps tap 1, and about 51,600 when it moves to tap 4 (``logic`` bench, ``signoff sim`` at tt, model at the committed tt, ss and ff parameter sets). The PRBS checker is self-synchronising: it predicts each received bit from the seven before it, so the scan needs no word alignment, and one wrong bit on the line counts as three checker errors. A constant stream would predict itself without error, so the checker counts every word of all zeros or all ones as one more error and never locks on a dead line. For the same reason PRBS cannot align words. PRBS7 repeats every 127 bits and 8 words are 128 bits, so a stream that is one bit late looks like one that is 8 words late, and the alignment uses the framing word instead.
 
 The settle wait covers the slowest loop that training can keep. That is tap 4 at the small input at ss, whose time constant is about 1.5 µs in the model (one integrator cell enabled), so 2000 cycles left its offset larger than the small input's half swing. The sat comparators have no hysteresis, so a reading is taken only after it has held for ``sat_samples`` cycles, and never while the loop is held. The line is judged only on the kept tap after its settle, because before the loop acts, and on tap 1 at a small input, an offset larger than the input's half swing makes the samplers decide a constant on a live line. A line stuck at one level next to switching aggressors is not constant at the samplers once the loop has pulled the threshold onto it, and training then fails with no eye instead.
 
 After training, the logic gates the integrator word by word. ``hold`` rises in the cycle after the first received word that is all ones or all zeros, and falls after 4 consecutive words that carry both. A hold that lasts 10,000 cycles raises ``reacquire``, which the link answers with PRBS words. The limit keeps the held correction within 0.8 mV at the pad at ss and 105 °C, where the integrator drifts by 0.26 mV/µs (``model`` bench at ss, schematic). ``reacquire`` stays raised until the loop has integrated 800 busy words in a row with no hold, which is 3.2 time constants of the loop at tap 1 at ss (251 ns, model characterisation). Any idle word restarts that count, because its hold has let the loop drift again.
 
-In the logic bench (``signoff sim signoff/isspeak.toml logic --corner tt``, model at the committed parameter sets), lines stuck at zero and at one fail with no eye, offsets of ±269.7 mV at tt, past both the correction and the ladder, fail with no signal after 10,100 cycles, and a 3% swing with 15 or 30 mV of offset trains to tap 4 at tt, ss and ff. After two holds of 10,500 cycles back to back at ss, the correction was within 0.28 mV of its null when each request dropped. An offset of ±220.3 mV at tt, which puts the correction at its rail and closes the eye at ladder code 8 while the ladder's far codes still open one, is reported trained, and this is listed as open.
+In the logic bench (``signoff sim signoff/isspeak.toml logic --corner tt``, model at the committed parameter sets), lines stuck at zero and at one fail with no eye, offsets of ±269.7 mV at tt, past both the correction and the ladder, fail with no signal after 10,100 cycles, and offsets of ±220.3 mV, which put the correction at its rail and close the eye at ladder code 8 while the ladder's far codes still open a few points, fail with no eye. A 3% swing with 15 or 30 mV of offset trains to tap 4 at tt, ss and ff. After two holds of 10,500 cycles back to back at ss, the correction was within 0.15 mV of its null when each request dropped. Planted slips of 0, 1 and 15 bits at latencies of 0 and 8 words are all found, and the received PRBS words then equal the sent ones one or nine words later with no wrong bit. An eye at 0.4 of the swing with ``min_opening`` at 16 codes fails with no eye.
 
 Codes found on the model at each corner (``model`` and ``lane`` benches of the whole sign-off run, model with parameters from the schematic; the lane prints the sampler that reads the even bits):
 

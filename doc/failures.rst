@@ -161,7 +161,7 @@ With the no-signal judgement placed after the first settle on tap 1, the logic b
 
 Cause: at the small input the tap-1 detector's own offset, referred to the pad, is larger than the input's half swing, which is why training moves such an input to tap 4. Moved to after the last tap's settle, the judgement then failed the 15 mV case at ss after 4100 cycles: on tap 4 the model's loop enables one integrator cell and its time constant at ss is about 1.5 µs, so 2000 cycles took the correction only from −6.5 to −12.2 mV of the −14.1 mV it settles to.
 
-Fix: the line is judged on the tap that training keeps, after that tap's settle, and the settle wait is 5000 cycles. In scratch runs 3000 and 4000 cycles already trained both small-input cases at ss, and 5000 leaves room for the slower end of the tap-4 loop. All six small-input cases (15 and 30 mV at tt, ss and ff) train to tap 4 in the logic bench, and training that keeps tap 1 takes about 45,500 cycles instead of 43,600.
+Fix: the line is judged on the tap that training keeps, after that tap's settle, and the settle wait is 5000 cycles. In scratch runs 3000 and 4000 cycles already trained both small-input cases at ss, and 5000 leaves room for the slower end of the tap-4 loop. All six small-input cases (15 and 30 mV at tt, ss and ff) train to tap 4 in the logic bench, and training that keeps tap 1 took about 45,500 cycles instead of 43,600 with the scan of that time.
 
 Offset that rails the correction reported trained
 -------------------------------------------------
@@ -172,7 +172,7 @@ Cause: the case's offset (the correction's reach, the ladder's 32 mV and half of
 
 The beyond-reach cases now use an offset past the correction, the ladder and the whole half swing (±269.7 mV at tt), which puts the threshold beyond the pad's extreme level at every ladder code, and both fail with no signal after 10,100 cycles. The offsets of ±220.3 mV stay in the logic bench as the railed-offset cases.
 
-State: open. The fix is to take a point only if it passes at ladder code 8, or to measure its opening about code 8, which is part of the margin scan and is not built here.
+Fix: the streamed margin scan takes a point into a run only if it passes at ladder code 8, where the slice runs once trained, as well as reaching the minimum opening. In the logic bench of the merged logic (``signoff sim`` at tt) both railed-offset cases now fail with no eye, +220.3 mV after 46,128 cycles and −220.3 mV after 59,914.
 
 A seed's DC null stood in for its equilibrium under data
 --------------------------------------------------------

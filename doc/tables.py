@@ -20,7 +20,7 @@ DATASHEET = ROOT / "doc" / "datasheet.rst"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"configured"}
 VERDICTS = {"PASS", "OPEN", "FAIL"}
-COUNTS = {"flag", "errors", "bits", "outputs", "cases", "failures", "violations", "samples"}
+COUNTS = {"flag", "errors", "bits", "outputs", "cases", "failures", "violations", "samples", "values"}
 UNITS = {"us": "µs"}
 DASH = "—"
 NO_FIGURE = "no figure"
@@ -100,6 +100,11 @@ RESULTS = Table("results", "md", corner_columns(), lines(
      "schematic with mismatch"),
     ("hold_limit", "hold that keeps the held correction within 1 mV at the pad", "schematic"),
     ("channel_loss", "victim channel loss at 8 GHz, pads excluded", "ngspice AC"),
+    ("driver_swing", "driver's swing at the terminated receive pad", "schematic"),
+    ("ladder_step_min", "smallest step of the reference ladder", "schematic"),
+    ("ladder_step_max", "largest step of the reference ladder", "schematic"),
+    ("ladder_code0", "ladder code 0 from the ladder's centre", "schematic"),
+    ("ladder_code15", "ladder code 15 from the ladder's centre", "schematic"),
     ("saturation_tap1", "sat[1] at the nominal input", "schematic"),
     ("saturation_tap2", "sat[2] at the nominal input", "schematic"),
     ("input_linearity", "input stage's departure from a straight line over ±150 mV", "schematic"),
@@ -117,8 +122,21 @@ RESULTS = Table("results", "md", corner_columns(), lines(
     ("logic_training_cases", "training cases of the logic bench run", "model at the committed parameter sets"),
     ("calibration_failure", "cases that training cannot pass and that the logic flags",
      "model at the committed parameter sets"),
+    ("logic_loss_of_signal", "dead-line and beyond-reach cases not flagged", "model at the committed parameter sets"),
+    ("logic_loss_of_signal_cases", "dead-line and beyond-reach cases run", "model at the committed parameter sets"),
+    ("logic_offset_rail", "railed-offset cases not flagged", "model at the committed parameter sets"),
+    ("logic_offset_rail_cases", "railed-offset cases run", "model at the committed parameter sets"),
+    ("logic_small_input", "small-input cases that did not train to tap 4", "model at the committed parameter sets"),
+    ("logic_small_input_cases", "small-input cases run", "model at the committed parameter sets"),
+    ("logic_reacquire", "re-acquire case outside 1 mV of its null", "model at the committed parameter sets"),
+    ("logic_slip", "word-alignment cases failed", "model at the committed parameter sets"),
+    ("logic_slip_cases", "word-alignment cases run", "model at the committed parameter sets"),
+    ("logic_small_eye", "eye below the minimum opening not flagged", "model at the committed parameter sets"),
     ("reset_unknown", "unknown logic outputs after reset", "Icarus"),
     ("reset_checked", "logic output bits checked after reset", "Icarus"),
+    ("reset_values", "logic outputs that differ from the datasheet's reset table", "Icarus"),
+    ("reset_retraining", "training that fails after a reset in the middle of a scan", "Icarus"),
+    ("core_utilisation", "core utilisation of the logic's floorplan", "floorplan"),
     ("setup_slack_slow", "setup slack of the routed logic, slow Liberty corner", "routed logic"),
     ("setup_slack_fast", "setup slack of the routed logic, fast Liberty corner", "routed logic"),
     ("hold_slack_slow", "hold slack of the routed logic, slow Liberty corner", "routed logic"),
@@ -185,6 +203,7 @@ MISMATCH = Table("clock-mismatch", "rst", corner_columns(), lines(
    "``spec/clock_mismatch/`` beside values.csv.")
 
 FLOW = Table("flow", "rst", [("Routed logic", "tt", 0)], lines(
+    ("core_utilisation", "core utilisation at the floorplan", "floorplan"),
     ("setup_slack_slow", "setup slack, slow corner", "routed logic"),
     ("hold_slack_slow", "hold slack, slow corner", "routed logic"),
     ("setup_slack_fast", "setup slack, fast corner", "routed logic"),
