@@ -117,10 +117,146 @@ Findings
      - medium
      - The integrator is gated word by word: held from the first received word that lacks a one or a zero, released after the detectors' refresh time of words with both. A hold longer than the leakage allows raises a re-acquire request.
      - Logic bench cases: idle for 1 µs then data, repeated gaps of one to three words, a long hold that raises the request.
-     - built; the 1 µs idle passes, the repeated gaps fail (11.1 mV) and are listed
+     - built; the 1 µs idle passes and the repeated gaps fail (11.8 mV, ``logic`` bench) and are listed; R25's fix replaces this one and is not yet built
    * - R16
      - The lane preset the data integrator but started the duty loop's integrator at zero correction. A 20 mV correction error moves clk and clkb by several ps in opposite directions, and at ss with doubled wires it stopped the clock at code 15.
      - medium
      - The lane presets the duty integrator from its settled value as well and prints its drift over the window.
      - ``lane`` bench: ``preset_distance_duty_mv``; row ``sampling_offset`` at every corner; the lane at ss with doubled wires.
      - built; the lane at ss with doubled wires runs at its trained code, and delay code 15 there has not been run again since the preset (listed)
+
+Findings of the second revision
+-------------------------------
+
+The whole sign-off run of b833f95 was read as a review package: the netlists of the loop and clock cells, the offset bench's sweeps, flip levels and device draws seed by seed at every corner, the logic and its bench, and the run's process accounting. Cases were worked by hand and with short single-threaded ngspice runs at ss on copies of the decks, and the plan was revised (findings R17 to R31). A reader with no part in that revision then worked cases through the changed parts by hand (R32 to R36). R25's fix replaces R15's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R17
+     - The offset bench's per-seed search overstated the worst seeds, because each seed warmed up for 12 bits from the presets of the runs without mismatch and the detector answered only 0.24 to 0.92 of each step. Seed 6 at ss on the full input read +11.29 mV, where a four-period warm-up gives +5.40 mV.
+     - high
+     - Every seed warms up four PRBS5 periods once and carries its end state into its next search step. A search that ends more than 0.1 mV from its target, or whose slope changes sign, is refused.
+     - ``offset`` bench at every corner; a unit test of the refusal on a synthetic unbracketed search.
+     - not yet built (listed)
+   * - R18
+     - At ff the small input's equilibrium without mismatch was never bracketed, so every small-input seed at ff started about 35 mV of correction from its equilibrium.
+     - high
+     - The small input's search starts from its own DC null and must bracket its target.
+     - ``offset`` bench at ff with both inputs; ``systematic_offset_mv`` printed at every corner.
+     - not yet built (listed)
+   * - R19
+     - The detector's lever under the channel's data is 0.74, 0.50 and 0.86 at tt, ss and ff against the 1.6 assumed, because each output sums a side's peak and valley with weights of a quarter, and its 16-fin steering pairs set most of its offset.
+     - high
+     - Each detector output is its own side's (peak + valley)/2, the saturation mean has its own network, and the steering pairs and followers are sized for matching.
+     - ``offset`` bench at every corner; ``saturation`` bench (sat[1] = 0 and sat[2] = 1).
+     - not yet built (listed)
+   * - R20
+     - On tap 4 a single integrator cell's offset exceeds what the tap-4 detector answers at the small input. Seed 6 at ss ended 8.3 mV of detector difference from its target with a slope of −0.245.
+     - high
+     - Tap 4 enables at least four cells, and its followers grow to about 128 fins.
+     - ``offset`` bench, small input, every corner; the model's settle time at tap 4.
+     - not yet built (listed)
+   * - R21
+     - la_stage 1 (88 fins) and the samplers are the largest terms outside the loop on tap 1. Seed 7 at ss put +6.0 mV at the pad through la_stage 1 alone, and the samplers read up to −35.1 mV at ff.
+     - high
+     - la_stage 1 at about 700 fins and la_stage 2 doubled, with current raised to keep bandwidth, samplers doubled, and a bias that holds I·R at ss.
+     - ``offset`` bench; lane eye rows at ss; ``energy`` at tt.
+     - not yet built (listed)
+   * - R22
+     - Nothing compares the model's loop dynamics with the transistors'. At ss the model's time constant is 251 ns and the transistor loop's 136 ns.
+     - medium
+     - The model's loop time constant is held within 20% of the transistor loop's at the trained tap and corner.
+     - Project row on the time constants' agreement at every corner (``model`` bench).
+     - not yet built (listed)
+   * - R23
+     - A dead lane trained. The self-synchronising PRBS checker predicts a constant stream without error (0 ⊕ 0 ⊕ 0 = 0), so with ``rx_word`` held at 0x0000 it locked, every scan point passed and training ended trained. The bench's beyond-reach case used a positive offset only, whose all-ones words the checker did reject.
+     - high
+     - The checker counts a word of all zeros or all ones as an error. On the tap that training keeps, after its settle, more than half constant words in a window of 32 fail training with reason 4 (no signal). A scan point qualifies only if it passes at ladder code 8 and reaches the minimum opening.
+     - ``logic`` bench: a line stuck at zero, a line stuck at one, offsets beyond reach of either sign (project rows ``logic_loss_of_signal`` and ``logic_loss_of_signal_cases``) and offsets that rail the correction of either sign (``logic_offset_rail``); unit tests of the checker and of dead lines on the training stub.
+     - built; every such case is flagged and none trains (``signoff sim`` of the logic bench at the merged logic)
+   * - R24
+     - The re-acquire request dropped four words after the hold released, so a long hold was never followed by a settled loop, and a second long idle left 1.54 mV at the pad.
+     - high
+     - The request stays raised until ``resettle_words`` (800, 3.2 τ at tap 1 at ss) busy words in a row pass with no hold, and any idle word restarts the count.
+     - ``logic`` bench case ``reacquire_ss``: two holds past the limit back to back, the correction within 1 mV of its null before the holds when each request drops (project row ``logic_reacquire``); a reference model of hold and request in the unit tests.
+     - built; −0.14 and +0.05 mV from the null at the two drops
+   * - R25
+     - A hold decided on received words acts three to four words late, and an idle that straddles a word boundary is never held. Gaps of one to three idle words moved the correction 11.1 mV at the pad against 1 mV.
+     - high
+     - ``activity_hold``, a run-length hold on the samplers' decisions, ORed with the logic's hold at ``tap_mux``.
+     - ``activity_hold`` bench at every corner (latency, release, held fraction); logic bench gaps of 6 to 48 bits at random bit positions; row ``logic_bench``.
+     - not yet built (listed)
+   * - R26
+     - The bit order could not be observed, because the model's deserializer gave the same instants for both orders, and the word boundary was never trained.
+     - medium
+     - The bit-order axis is gone. ``word_align`` finds the slip (0 to 15 bits) on a framing word, training captures it on ``slip[3:0]``, the model's deserializer is bit-exact to it, and the lane pairs its samplers from its parity.
+     - ``logic`` bench cases at planted slips of 0, 1 and 15 at latencies of 0 and 8 words (project rows ``logic_slip`` and ``logic_slip_cases``); unit tests of the pairing; the lane at tt at the trained slip.
+     - built; every planted slip found with no wrong bit, and the lane at tt carried 127 bits with no error at slip 14 (``signoff sim`` of the lane on the scan's branch)
+   * - R27
+     - The scan stored a 640-flip-flop map and judged each point against half the global best, which accepts an eye a few mV tall. About 1.9k of the routed logic's 6073 cells served the map.
+     - medium
+     - The scan streams. It steps the 16 ladder codes at each of the 64 points, holds the loop one code at a time, and keeps only the current and the best run of points that pass at code 8 and reach ``min_opening``. One point's count stays readable for debug.
+     - ``logic`` bench case ``small_eye_tt`` (project row ``logic_small_eye``); ``scan_ss``; unit tests of the minimum opening; the flow bench prints the routed logic's cell count.
+     - built; synthesis fell from 6073 to 2722 cells (the flow's synthesis on the scan's branch)
+   * - R28
+     - The reset test looked only for unknown outputs, so a wrong reset value passed, reset was never asserted mid-scan, and ``rst_n``'s release was not synchronised.
+     - medium
+     - ``rst_n`` asserts asynchronously and is released through a two-flip-flop synchronizer. The reset bench reads the datasheet's reset table and checks every output against it at power-on and in the middle of a margin scan, and then trains again.
+     - ``reset`` bench: ``wrong_reset_values`` and ``retraining_failures`` (project rows ``reset_values`` and ``reset_retraining``) beside the locked rows; unit tests of the table reader with a wrong value caught in a copy.
+     - built
+   * - R29
+     - The duty loop nulls only the difference of the two clocks' mean levels. Seed 3 at ss leaves an error common to both high times of 1.83 ps, and at ff the preset search stops 1.42 mV from its target with no figure.
+     - high
+     - A second sense compares the clocks' mean with half the supply and trims the converter's common threshold through its own ``integrator_cell``.
+     - ``clock_mismatch`` bench at tt, ss and ff.
+     - not yet built (listed)
+   * - R30
+     - The CPU budget under-counted the run by half, and the faults ran in two serial chains: the derate fault reran a 61 CPU-minute flow, and the die-too-small fault stopped the flow with no figure, so it was a listed miss.
+     - high
+     - The flow bench floorplans first, prints ``core_utilisation_pct`` and ``derate_pct`` from the floorplan's own outputs, and routes only a floorplan that can pass. Both layout faults fail a row at the floorplan. The flow runs on at most four threads.
+     - ``flow`` bench (project row ``core_utilisation``); faults ``flow_derate_left_out`` (row ``timing_derate``) and ``flow_die_too_small`` (row ``core_utilisation``); whole CI time and CPU in the README.
+     - built for the flow; the CI time toward 30 minutes is listed as ``ci-time``
+   * - R31
+     - Numbers that the specification states for blocks had benches that CI never ran: the driver's 200 mV swing and the ladder's 4 mV steps over ±30 mV were held by no row.
+     - medium
+     - Rows for the driver's settled swing at the terminated pad (180 to 220 mV), every ladder step (3.5 to 4.5 mV) and the ladder's end codes (within 1 mV of ∓30 mV from its centre), at every corner. The ladder's ends are now held by two diode thresholds, because a plain string's step followed the supply by 5%.
+     - ``driver`` and ``ladder`` benches at tt, ss and ff (project rows ``driver_swing``, ``ladder_step_min``, ``ladder_step_max``, ``ladder_code0``, ``ladder_code15``).
+     - built; met at tt, ss and ff (``signoff sim`` of each bench)
+   * - R32
+     - A run-length hold at four bits engages on ordinary PRBS7 data, which carries runs of 7, 6 and 5 bits. With a 1.5 ns release the hold is high for 64 of 127 bits, and a 10 mV step then settles in 1.16 µs at ss.
+     - high
+     - The run threshold is ten bits, above the longest run the data carries. ``run_hold`` reaches the logic, and the re-acquire count counts only words with neither hold.
+     - ``activity_hold`` bench (held fraction under PRBS7, idle latency) at every corner; the model's settle time at ss with the hold modelled.
+     - not yet built (listed)
+   * - R33
+     - At a small input with a raw offset larger than its half-swing, a judgement on the samplers' decisions before the loop acts sees a constant on a live line and fails training.
+     - high
+     - Loss of signal is judged only on the tap that training keeps, after that tap's settle, and the settle wait is 5000 cycles for the tap-4 loop at ss. ``activity_hold``'s enable after the first acquisition belongs to R25.
+     - ``logic`` bench cases at 3% of the swing with 15 and 30 mV of offset at each corner's parameter set, each training to tap 4 with no flag (project rows ``logic_small_input`` and ``logic_small_input_cases``), while the dead lines still flag.
+     - built for the logic; the ``activity_hold`` enable is not built (listed under R25)
+   * - R34
+     - A longer warm-up in every search window would triple the offset bench's CPU, to about 262 CPU-minutes for four runs.
+     - high
+     - Each seed warms up once and carries its end state into the next search step, which then needs only the detectors' refresh.
+     - ``offset`` bench prints its CPU-seconds a seed; whole CI time.
+     - not yet built (listed)
+   * - R35
+     - A threshold common to the converter's two halves cannot move the spacing of clk's and clkb's rising edges, which sets the sampling instants, and no high-time sense sees the paths' rising-delay difference.
+     - medium
+     - The clock's figure is the rising-edge spacing, held within 1 ps of a UI over the mismatch run. The second loop trims the common threshold for the high-time rows, and the first loop senses the spacing itself if the spacing misses.
+     - ``clock_mismatch`` bench prints the spacing error over the seeds at tt, ss and ff (project row).
+     - not yet built (listed)
+   * - R36
+     - A PRBS carries no word boundary: 16 · 8 = 128 ≡ 1 mod 127, so slip s + 1 at latency L is the same stream as slip s at L + 8, and a slip found against the PRBS is arbitrary.
+     - medium
+     - The far transmitter sends the framing word 0xED14, whose 16 rotations are all distinct and none constant, and ``word_align`` finds the slip at which the received word equals it, with a time-out and reason 5.
+     - ``logic`` bench cases at planted slips of 0, 1 and 15 at latencies L and L + 8; unit tests of the framing word's rotations and of a line that never aligns.
+     - built

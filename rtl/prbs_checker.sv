@@ -34,8 +34,9 @@ module prbs_checker (
     // predict each bit from the stream bits 7 and 6 before it
     assign stream = {word, history};
     always_comb begin
-        for (int i = 0; i < 16; i++)
+        for (int i = 0; i < 16; i++) begin
             mismatch[i] = stream[i + 7] ^ stream[i] ^ stream[i + 1];
+        end
     end
 
     // count the word's errors in a tree of small adders
@@ -43,12 +44,15 @@ module prbs_checker (
         logic [1:0] pairs [8];
         logic [2:0] quads [4];
         logic [3:0] octets [2];
-        for (int i = 0; i < 8; i++)
+        for (int i = 0; i < 8; i++) begin
             pairs[i] = {1'b0, errors[2 * i]} + {1'b0, errors[2 * i + 1]};
-        for (int i = 0; i < 4; i++)
+        end
+        for (int i = 0; i < 4; i++) begin
             quads[i] = {1'b0, pairs[2 * i]} + {1'b0, pairs[2 * i + 1]};
-        for (int i = 0; i < 2; i++)
+        end
+        for (int i = 0; i < 2; i++) begin
             octets[i] = {1'b0, quads[2 * i]} + {1'b0, quads[2 * i + 1]};
+        end
         ones = {1'b0, octets[0]} + {1'b0, octets[1]};
     end
 
@@ -75,12 +79,13 @@ module prbs_checker (
 
     // count clean words since the last error or restart
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             run <= '0;
-        else if (restart || word_error)
+        end else if (restart || word_error) begin
             run <= '0;
-        else if (checked && !locked)
+        end else if (checked && !locked) begin
             run <= run + 6'd1;
+        end
     end
 
     // accumulate the errors, saturating at all ones

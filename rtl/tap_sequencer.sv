@@ -52,9 +52,9 @@ module tap_sequencer (
 
     typedef enum logic [3:0] {
         POWER_CLEAR, IDLE, CLEAR, SETTLE, JUDGE, SETTLE_TAP, JUDGE_TAP, SCAN, FINAL, ALIGN, TRAINED, FAILED
-    } state_t;
+    } state_e;
 
-    state_t      state;
+    state_e      state;
     logic [15:0] count;
     logic        loop_hold;
     logic [21:0] elapsed;
@@ -143,8 +143,9 @@ module tap_sequencer (
             elapsed   <= '0;
             timed_out <= 1'b0;
         end else begin
-            if (busy && elapsed != '1)
+            if (busy && elapsed != '1) begin
                 elapsed <= elapsed + 22'd1;
+            end
             timed_out <= busy && elapsed[21:6] >= watchdog_limit;
         end
     end
@@ -181,7 +182,7 @@ module tap_sequencer (
             failed <= 1'b1;
             reason <= WATCHDOG;
         end else begin
-            case (state)
+            unique case (state)
                 // clear the integrator once after reset
                 POWER_CLEAR: begin
                     count <= count + 16'd1;
@@ -206,8 +207,9 @@ module tap_sequencer (
                 // let the loop remove the offset before saturation is judged
                 SETTLE: begin
                     count <= count + 16'd1;
-                    if (settled)
+                    if (settled) begin
                         state <= JUDGE;
+                    end
                 end
 
                 // fail if tap 1 is still saturated, else move to the last unsaturated tap
@@ -234,8 +236,9 @@ module tap_sequencer (
                 // let the loop settle on the new tap
                 SETTLE_TAP: begin
                     count <= count + 16'd1;
-                    if (settled)
+                    if (settled) begin
                         state <= JUDGE_TAP;
+                    end
                 end
 
                 // fall back one tap while the selected one reads saturated
@@ -353,10 +356,12 @@ module tap_sequencer (
             if (!gate) begin
                 hold_cycles <= '0;
             end else begin
-                if (hold_cycles != '1)
+                if (hold_cycles != '1) begin
                     hold_cycles <= hold_cycles + 16'd1;
-                if (hold_cycles >= max_hold)
+                end
+                if (hold_cycles >= max_hold) begin
                     reacquire <= 1'b1;
+                end
             end
 
             // Keep asking until the loop has integrated enough unheld busy words in a row to settle.
