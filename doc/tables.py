@@ -18,7 +18,8 @@ README = ROOT / "README.md"
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-NETLISTS = {"configured"}
+# "configured" for a bench with no cells, "schematic" for one that simulates the listed cells
+NETLISTS = {"configured", "schematic"}
 VERDICTS = {"PASS", "OPEN", "FAIL"}
 COUNTS = {"flag", "errors", "bits", "outputs", "cases", "failures", "violations", "samples", "values"}
 UNITS = {"us": "µs"}

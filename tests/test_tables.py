@@ -269,3 +269,13 @@ def test_project_documents_have_every_marker(tmp_path):
     assert outside(readme.read_text(), MD_BLOCKS) == outside((ROOT / "README.md").read_text(), MD_BLOCKS)
     assert outside(datasheet.read_text(), RST_BLOCKS) == outside(
         (ROOT / "doc" / "datasheet.rst").read_text(), RST_BLOCKS)
+
+
+def test_schematic_and_configured_netlists_are_read(tmp_path):
+    print("tables: a lane row on the schematic beside a logic row with no cells")
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\r\neye_height,ss,412.5,mV,schematic\r\n"
+                      "logic_bench,tt,1.0,failures,configured\r\n")
+    config = tables.Config(tables.CONFIG)
+    read = tables.read_values(values, config)
+    assert read == {("eye_height", "ss"): 412.5, ("logic_bench", "tt"): 1.0}
