@@ -21,7 +21,7 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 # "configured" for a bench with no cells, "schematic" for one that simulates the listed cells
 NETLISTS = {"configured", "schematic"}
 VERDICTS = {"PASS", "OPEN", "FAIL"}
-COUNTS = {"flag", "errors", "bits", "outputs", "cases", "failures", "violations", "samples", "values"}
+COUNTS = {"flag", "errors", "bits", "outputs", "cases", "failures", "violations", "samples", "values", "code"}
 UNITS = {"us": "µs"}
 DASH = "—"
 NO_FIGURE = "no figure"
@@ -82,11 +82,21 @@ RESULTS = Table("results", "md", corner_columns(), lines(
     ("model_agreement", "model against transistors, eye height at the sampler input", "model against schematic"),
     ("model_agreement_tap1", "model against transistors, eye height at tap 1", "model against schematic"),
     ("eye_width", "eye width at the sampler input", "schematic"),
+    ("eye_height_tap1", "eye height at tap 1", "schematic"),
+    ("model_eye_height", "model's eye height at the sampler input", "model"),
+    ("model_eye_height_tap1", "model's eye height at tap 1", "model"),
+    ("model_eye_width", "model's eye width at the sampler input", "model"),
     ("sampling_offset", "trained sampling instant from the transistor eye's centre",
      "schematic at the model's codes"),
     ("energy", "energy, driver through samplers with the clock path", "schematic"),
+    ("energy_every_corner", "energy at every corner, driver through samplers with the clock path", "schematic"),
     ("aggressor_closure", "eye closed by the aggressors at tap 1", "schematic"),
     ("preset_distance", "data integrator's preset from the loop's equilibrium, at the pad", "schematic"),
+    ("preset_distance_duty", "duty integrator's preset from the loop's equilibrium", "schematic"),
+    ("trained_tap", "trained tap", "model"),
+    ("trained_launch_code", "trained launch code", "model"),
+    ("trained_phase_code", "trained phase code", "model"),
+    ("trained_slip", "trained slip", "model"),
     ("eye_height_wire2x", "eye height at the sampler input, every wire load doubled", "schematic"),
     ("eye_width_wire2x", "eye width at the sampler input, every wire load doubled", "schematic"),
     ("settle_time", "settle time of a 10 mV input offset step", "model"),
@@ -144,9 +154,9 @@ RESULTS = Table("results", "md", corner_columns(), lines(
     ("hold_slack_fast", "hold slack of the routed logic, fast Liberty corner", "routed logic"),
     ("timing_derate", "on-chip-variation derate in the flow's timing", "routed logic"),
     ("route_violations", "routing violations of the logic", "routed logic"),
-), "The model's eyes, the eyes at tap 1, the trained codes and the other figures that the benches print "
-   "without a row, such as the lane's energy at the corners that its row does not judge, are not in "
-   "values.csv. Each bench prints them in its log under `spec/BENCH/` beside values.csv.")
+), "Rows whose limit reads \"recorded\" have no bound and gate nothing. The other figures "
+   "that the benches print without a row are not in values.csv, and each bench prints them in its log "
+   "under `spec/BENCH/` beside values.csv.")
 
 # Rows that judge the same figure as a row of the table
 SAME_FIGURE = {"prbs_typical": "prbs", "prbs_typical_bits": "prbs_bits"}
@@ -163,9 +173,19 @@ LANE = Table("lane", "rst", corner_columns(), lines(
     ("energy", "energy, driver through samplers", "schematic"),
     ("aggressor_closure", "eye closed by the aggressors at tap 1", "schematic"),
     ("preset_distance", "data preset from equilibrium, at the pad", "schematic"),
-), "The model's eyes, the eyes at tap 1, the trained codes and the figures at corners that a row does not "
-   "judge are no rows, so values.csv does not hold them. The ``lane`` bench prints them in its log under "
-   "``spec/lane/`` beside values.csv.")
+    ("preset_distance_duty", "duty preset from equilibrium", "schematic"),
+    ("eye_height_tap1", "eye height at tap 1", "schematic"),
+    ("model_eye_height", "model's eye height at the sampler input", "model"),
+    ("model_eye_height_tap1", "model's eye height at tap 1", "model"),
+    ("model_eye_width", "model's eye width at the sampler input", "model"),
+    ("energy_every_corner", "energy at every corner", "schematic"),
+    ("trained_tap", "tap", "model"),
+    ("trained_launch_code", "launch code", "model"),
+    ("trained_phase_code", "phase code", "model"),
+    ("trained_slip", "slip", "model"),
+), "The model's figures come from the model trained at each corner's characterisation in the same bench run. "
+   "Rows whose limit reads \"recorded\" have no bound and gate nothing. The ``lane`` bench prints its other "
+   "figures in its log under ``spec/lane/`` beside values.csv.")
 
 WIRES = Table("wires", "rst", [("single wire", "ss", 0), ("doubled wire", "ss", 1)], lines(
     (("eye_height", "eye_height_wire2x"), "eye height at the sampler input", "schematic"),
@@ -307,8 +327,9 @@ def limit_text(row, corners):
         bare = row.unit == "flag" and row.low == 1
         text = number(row.low, 6) if bare else f"≥ {quantity(row.low, row.unit, 6)}"
     else:
-        text = "none"
-    if text != "none" and not row.no_corners and set(row.corners) != set(corners):
+        # a row with no bound is recorded for the tables and gates nothing
+        return "recorded"
+    if not row.no_corners and set(row.corners) != set(corners):
         text += " at " + ", ".join(row.corners)
 
     # the specification's rows come from the locked limits file

@@ -78,7 +78,7 @@ def test_cells_limits_and_runs(tmp_path):
         "≤ 2 mV (project)", "1.5 mV", "no figure", "no figure", "`lane` bench, schematic"]
     assert cells["victim channel loss at 8 GHz, pads excluded"][:2] == ["5 to 5.5 dB at tt", "5.75 dB (open)"]
     assert cells["settle time of a 10 mV input offset step"][1:4] == ["no figure", "no figure", "0.75 µs"]
-    assert cells["residual offset after the loop, every wire load doubled"][:3] == ["none (stretch)", "—", "12.35 mV"]
+    assert cells["residual offset after the loop, every wire load doubled"][:3] == ["recorded", "—", "12.35 mV"]
     assert cells["logic output bits checked after reset"][:2] == ["≥ 1", "2400"]
     assert cells["routing violations of the logic"][-1] == "`flow` bench, routed logic"
 
