@@ -311,23 +311,7 @@ After training, the logic gates the integrator word by word. ``hold`` rises in t
 
 In the logic bench (``signoff sim signoff/isspeak.toml logic --corner tt``, model at the committed parameter sets), lines stuck at zero and at one fail with no eye, offsets of ±269.7 mV at tt, past both the correction and the ladder, fail with no signal after 10,100 cycles, and offsets of ±220.3 mV, which put the correction at its rail and close the eye at ladder code 8 while the ladder's far codes still open a few points, fail with no eye. A 3% swing with 15 or 30 mV of offset trains to tap 4 at tt, ss and ff. After two holds of 10,500 cycles back to back at ss, the correction was within 0.15 mV of its null when each request dropped. Planted slips of 0, 1 and 15 bits at latencies of 0 and 8 words are all found, and the received PRBS words then equal the sent ones one or nine words later with no wrong bit. An eye at 0.4 of the swing with ``min_opening`` at 16 codes fails with no eye.
 
-Codes found on the model at each corner (``model`` and ``lane`` benches of the whole sign-off run, model with parameters from the schematic; the lane prints the sampler that reads the even bits):
-
-=================================== ======== ======== ========
-Figure                              tt       ss       ff
-=================================== ======== ======== ========
-tap                                 1        1        1
-launch code                         1        2        3
-phase code                          8        9        8
-even bits read by                   clk      clkb     clk
-ladder code                         8        8        8
-settled correction at the pad       5.6 mV   9.6 mV   2.7 mV
-settled duty correction             −43.8 mV −65.6 mV −33.7 mV
-settle time of a 10 mV step         0.436 µs 0.748 µs 0.307 µs
-sampling instant against eye centre 0.004 UI 0.006 UI 0.036 UI
-=================================== ======== ======== ========
-
-The table comes from the run of 33be091, before the scan was streamed and the bit order gave way to the slip. The lane now pairs the two samplers as the trained slip does: an even slip puts the even bits on clk's sampler and an odd slip on clkb's.
+The codes that training finds on the model at each corner (tap, launch code, phase code and slip) and the model's eyes at those codes are in the Lane performance table, from the lane bench of the whole sign-off run. The lane pairs its two samplers as the trained slip does: an even slip puts the even bits on clk's sampler and an odd slip on clkb's.
 
 .. image:: plots/training_ss.png
 

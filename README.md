@@ -2,7 +2,7 @@
 
 isspeak is one data slice of a 16 Gb/s single-ended, low-swing die-to-die link for chiplets on an organic package, designed in the ASAP7 FinFET kit at 0.7 V. A slice is one data lane and a half-rate 8 GHz forwarded clock. The transmitter is a 50 Ω source-series-terminated driver that swings 200 mV at the terminated receive pad, behind a four-tap launch delay that lets training move the forwarded clock against the data. The receiver is a resistor-loaded limiting amplifier whose offset is cancelled by a loop of switched-current peak detectors, one at every stage, feeding a binary-scaled gm-C integrator from the last unsaturated tap (after Crain and Perrott, *A 3.125 Gb/s Limit Amplifier in CMOS With 42 dB Gain and 1 µs Offset Compensation*, Sections II and III). Two StrongARM samplers take the even and odd bits on the forwarded clock, which passes a 16-code delay line.
 
-SystemVerilog training logic on a 1 GHz, 16-bit word clock clears the loop, picks the tap, lets the loop settle and centres the sampling instant with a margin scan over the launch code, the phase code and the bit order. A real-number model of every block, whose parameters come from short ngspice runs of the transistor cells at the same corner, runs around that logic in Verilator. The transistor lane then runs at the codes and integrator values that the logic found on the model.
+SystemVerilog training logic on a 1 GHz, 16-bit word clock clears the loop, picks the tap, lets the loop settle, refuses a line that carries no signal, centres the sampling instant with a streamed margin scan over the launch code and the phase code, and aligns the word boundary on a framing word. A real-number model of every block, whose parameters come from short ngspice runs of the transistor cells at the same corner, runs around that logic in Verilator. The transistor lane then runs at the codes and integrator values that the logic found on the model.
 
 The analog blocks are transistor-level schematics on the kit's predictive models, simulated with estimated wire loads, and none has a layout yet. The training logic is placed and routed through the kit's stock OpenROAD flow and timed at its slow and fast corners.
 
@@ -19,7 +19,7 @@ The analog blocks are transistor-level schematics on the kit's predictive models
                                                                                       ▲ corr (quarter scale)                          │
                                                                                   integrator_cell ◄─────────── duty_sense ◄──────────┘
 
- isspeak_logic (rtl/): tx_word, rx_word, sat[4:1] ─► tap, clear, hold, ladder code, launch code, phase code, bit order
+ isspeak_logic (rtl/): tx_word, rx_word, sat[4:1] ─► tap, clear, hold, ladder code, launch code, phase code, slip
 ```
 
 ## Results
@@ -93,7 +93,7 @@ Run every test and the whole sign-off, as CI does (about 65 minutes on 8 cores):
 
 `make lane` characterises the blocks at tt, builds the model with the logic, trains the logic on it, and then runs the transistor lane at the trained codes with both integrators preset to the values that the model settled to. It prints the lane's figures beside the model's and leaves its decks, logs and waveforms under `build/signoff/isspeak.sim.lane/`. One lane run at tt takes about 25 minutes and 40 CPU-minutes (2442 CPU-s under the load of the whole run of 33be091): about 8 CPU-minutes of characterisation, a few seconds of model, and then the loop's operating point and two transients (aggressors switching and quiet; the other corners run the switching one alone). Note that `signoff sim` also runs the rows at doubled wire loads at the corner it is given, which doubles that cost.
 
-`make model` runs the characterisation and the model alone at tt (about 5 minutes), and `make logic` runs the logic bench around the model at the committed parameter sets in `tests/cases/` (under a minute). `make flow` takes the logic through the stock flow and prints its slacks, derate and routing violations (16.5 minutes and 46 CPU-minutes when it ran alone on 4 threads, two thirds of it in the detailed router; it now takes every core, up to 8). `make budget` prints the energy, voltage and timing budgets of the slow corner, `make budget-corners` sets the budget of every committed corner beside the transistor lane's figures, and `make plots` redraws the plots, the margin-scan contours among them. `make crossed` runs every block bench once at the crossed corners that the specification's ranges allow (slow and cold, fast and hot at low supply, passives against transistors), outside CI, in about an hour on two cores, and writes `build/crossed/table.md`.
+`make model` runs the characterisation and the model alone at tt (about 5 minutes), and `make logic` runs the logic bench's 27 cases around the model at the committed parameter sets in `tests/cases/` (about a minute and 2 CPU-minutes). `make flow` floorplans the logic in the stock flow, prints the floorplan's core utilisation and derate, and routes it only if both can pass, then prints its slacks, derate, routing violations and cell count. It runs on at most four threads, because the detailed router's CPU time grows with its threads. `make budget` prints the energy, voltage and timing budgets of the slow corner, `make budget-corners` sets the budget of every committed corner beside the transistor lane's figures, and `make plots` redraws the plots, the margin-scan contours among them. `make tables RUN=build/signoff/isspeak COMMIT=hash` rewrites the results tables of this README and of the datasheet from the values.csv of a whole run that `.ci/run` made on a clean clone of that commit. `make crossed` runs every block bench once at the crossed corners that the specification's ranges allow (slow and cold, fast and hot at low supply, passives against transistors), outside CI, in about an hour on two cores, and writes `build/crossed/table.md`.
 
 ## Repository
 
@@ -106,7 +106,7 @@ Run every test and the whole sign-off, as CI does (about 65 minutes on 8 cores):
 | `model/` | the real-number models of the blocks in SystemVerilog, one block a file, and the budget |
 | `benches/` | ngspice decks, the command benches `lane`, `model`, `offset`, `clock_mismatch`, `logic`, `reset` and `flow`, the logic's harness around the model, and the crossed-corner runner |
 | `channel/` | the package cross-section, its RLGC values and the generator of the channel netlists |
-| `isspeak/` | the ngspice runner, the characterisation, the model's build and run, the threshold mismatch writer, the offset bench's decks and measures, the margin scan's tables, the reader of the flow's reports, and the lane's measurements: PRBS, bit compare, eye, energy, sampling offset |
+| `isspeak/` | the ngspice runner, the characterisation, the model's build and run, the threshold mismatch writer, the offset bench's decks and measures, the margin scan's tables, the reader of the flow's reports, and the lane's measurements: PRBS, bit compare at the trained slip, word alignment, eye, energy, sampling offset |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
 | `tests/` | unit tests of the measurements, the characterisation, the model's harness and the logic, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, design failures and plots |
+| `doc/` | datasheet, design review, design failures, plots and the script that writes the results tables |
