@@ -322,7 +322,7 @@ Cause: the detailed router takes two thirds of the flow's CPU time. Its first tw
 
 Attempts: a lower placement density (0.45 against 0.60) changed the router's work little (1,475 against 1,495 violations after the first pass). Taking half of each layer's capacity from the global router, against the platform's quarter, cut the detailed router from 46 to 32 CPU-minutes in scratch runs and is kept. Listing the flow first in the configuration did not make the sign-off start it earlier. The state is listed as ``ci-time``.
 
-The flow bench now routes only a floorplan that can pass (see Layout fault that stopped the flow), so the derate fault no longer runs a second routed flow. The flow bench alone took 36 CPU-minutes on three threads at f5ade88, against 62 on 8 threads in the run of 33be091, and a layout fault about 1.2 CPU-minutes.
+The flow bench now routes only a floorplan that can pass (see Layout fault that stopped the flow), so the derate fault no longer runs a second routed flow. The flow bench alone took 36 CPU-minutes on three threads at f5ade88, against 62 on 8 threads in the run of 33be091, and a layout fault about 1.2 CPU-minutes. The bench now runs on at most four threads, and the streamed margin scan halved the logic (3374 routed cells against 6006). The whole CI run of e4d508c took 37.1 minutes and 229 CPU-minutes on 8 cores, with the flow at 17 CPU-minutes, the rows at 26.7 minutes and the faults at 9.2. State: open against the 30-minute aim, and listed as ``ci-time``.
 
 Driver swing read before the pad settled
 ----------------------------------------
