@@ -42,14 +42,14 @@ module word_align #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             elapsed <= '0;
-            in_row <= '0;
+            in_row  <= '0;
             settle  <= '0;
             slip    <= '0;
             done    <= 1'b0;
             found   <= 1'b0;
         end else if (!enable) begin
             elapsed <= '0;
-            in_row <= '0;
+            in_row  <= '0;
             settle  <= '0;
             slip    <= '0;
             done    <= 1'b0;
@@ -65,9 +65,9 @@ module word_align #(
             end else if (rotated) begin
                 slip    <= slip - rotation;
                 settle  <= SLIP_SETTLE;
-                in_row <= '0;
+                in_row  <= '0;
             end else begin
-                in_row <= '0;
+                in_row  <= '0;
             end
 
             // stop on enough framing words in a row, or give up at the time-out
