@@ -35,6 +35,11 @@ RAIL_CASES = ("rail_positive_tt", "rail_negative_tt")
 SMALL_SHARE, SMALL_TAP = offset.INPUTS["small"]
 SMALL_OFFSETS_MV = (15.0, 30.0)
 SMALL_CASES = tuple(f"small_{size:g}_{corner}" for corner in CORNERS for size in SMALL_OFFSETS_MV)
+
+# word alignment at each planted slip and latency
+SLIP_CASES = {f"slip{slip}_latency{latency}_tt": (slip, latency)
+              for slip in PLANTED_SLIPS for latency in PLANTED_LATENCIES}
+
 REACQUIRE_RAISE_SLACK = 16
 RESETTLE_SLACK = 4
 
@@ -295,8 +300,7 @@ def main():
     ]
     cases += [(f"small_{size:g}_{corner}", small_case, (params[corner], size))
               for corner in CORNERS for size in SMALL_OFFSETS_MV]
-    cases += [(f"slip{slip}_latency{latency}_tt", slip_case, (params["tt"], slip, latency))
-              for slip in PLANTED_SLIPS for latency in PLANTED_LATENCIES]
+    cases += [(name, slip_case, (params["tt"], *planted)) for name, planted in SLIP_CASES.items()]
     outcomes = {}
 
     def attempt(name, function, extra):
@@ -325,27 +329,29 @@ def main():
     def failed(group):
         return sum(1 for name, (problems, _, _) in outcomes.items() if problems and name in group)
 
+    def ran(group):
+        return sum(1 for name in outcomes if name in group)
+
     failures = sum(1 for problems, _, _ in outcomes.values() if problems)
     training = failed(TRAINING_CASES)
     flagged = 1 if not outcomes["reach_tt"][0] else 0
-    slips = [name for name in outcomes if name.startswith("slip")]
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - started + children.ru_utime + children.ru_stime
     print(f"failures = {failures}")
     print(f"cases = {len(outcomes)}")
     print(f"training_failures = {training}")
-    print(f"training_cases = {sum(1 for name in outcomes if name in TRAINING_CASES)}")
+    print(f"training_cases = {ran(TRAINING_CASES)}")
     print(f"calibration_failures_flagged = {flagged}")
     print(f"loss_of_signal_failures = {failed(SIGNAL_CASES)}")
-    print(f"loss_of_signal_cases = {sum(1 for name in outcomes if name in SIGNAL_CASES)}")
+    print(f"loss_of_signal_cases = {ran(SIGNAL_CASES)}")
     print(f"offset_rail_failures = {failed(RAIL_CASES)}")
-    print(f"offset_rail_cases = {sum(1 for name in outcomes if name in RAIL_CASES)}")
+    print(f"offset_rail_cases = {ran(RAIL_CASES)}")
     print(f"small_input_failures = {failed(SMALL_CASES)}")
-    print(f"small_input_cases = {sum(1 for name in outcomes if name in SMALL_CASES)}")
+    print(f"small_input_cases = {ran(SMALL_CASES)}")
     print(f"reacquire_failures = {failed(('reacquire_ss',))}")
-    print(f"slip_failures = {sum(1 for name in slips if outcomes[name][0])}")
-    print(f"slip_cases = {len(slips)}")
-    print(f"small_eye_failures = {1 if outcomes['small_eye_tt'][0] else 0}")
+    print(f"slip_failures = {failed(SLIP_CASES)}")
+    print(f"slip_cases = {ran(SLIP_CASES)}")
+    print(f"small_eye_failures = {failed(('small_eye_tt',))}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 
