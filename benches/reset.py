@@ -9,6 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from isspeak.model import logic_sources  # noqa: E402
+
 BENCH = ROOT / "benches" / "reset_bench.sv"
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 OUTPUTS_FILE = "reset_outputs.svh"
@@ -34,14 +37,6 @@ VALUE = re.compile(r"^(0x[0-9a-f]+|\d+)$", re.I)
 
 def say(text):
     print(f"reset: {text}", flush=True)
-
-
-def rtl_sources():
-    """Return the logic's source files, failing when the top module is missing."""
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    if not any(path.name == "isspeak_logic.sv" for path in sources):
-        raise FileNotFoundError(f"{ROOT / 'rtl' / 'isspeak_logic.sv'}: missing")
-    return sources
 
 
 def build(sources, top, folder, compiler="iverilog", include=()):
@@ -226,7 +221,7 @@ def main(datasheet=DATASHEET):
     (folder / OUTPUTS_FILE).write_text(outputs_include(table))
 
     say(f"compiling rtl/ and the reset bench with Icarus, {len(table)} outputs")
-    executable = build(rtl_sources() + [BENCH], "reset_bench", folder, include=[folder])
+    executable = build(logic_sources(ROOT) + [BENCH], "reset_bench", folder, include=[folder])
 
     say(f"reset at power-on and in the middle of a margin scan, {HELD_CYCLES} cycles each, then training again")
     samples, scan, retrain = read_log(simulate(executable, folder), table)

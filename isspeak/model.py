@@ -29,14 +29,19 @@ def say(text):
     print(f"model: {text}", flush=True)
 
 
+def logic_sources(root=ROOT):
+    """Return the training logic's files in rtl/; raise when the top module is missing."""
+    logic = sorted((Path(root) / "rtl").glob("*.sv"))
+    if not any(path.name == "isspeak_logic.sv" for path in logic):
+        raise FileNotFoundError(f"{Path(root) / 'rtl' / 'isspeak_logic.sv'}: missing")
+    return logic
+
+
 def sources(root=ROOT):
     """Return the model, logic and harness files in build order; raise on a missing one."""
     root = Path(root)
     files = [root / "model" / f"{name}.sv" for name in MODEL_FILES]
-    logic = sorted((root / "rtl").glob("*.sv"))
-    if not any(path.name == "isspeak_logic.sv" for path in logic):
-        raise FileNotFoundError(f"{root / 'rtl' / 'isspeak_logic.sv'}: missing")
-    files += logic + [root / "benches" / "logic_harness.sv"]
+    files += logic_sources(root) + [root / "benches" / "logic_harness.sv"]
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise FileNotFoundError(f"missing sources {missing}")

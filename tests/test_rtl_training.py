@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from isspeak import alignment  # noqa: E402
-from reset import build, rtl_sources, simulate  # noqa: E402
+from isspeak.model import logic_sources  # noqa: E402
+from reset import build, simulate  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 RUNS = {
@@ -75,7 +76,7 @@ def parse(text):
 def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("training")
     print("building the training bench")
-    executable = build(rtl_sources() + [CASES / "loopback_stub.sv", CASES / "logic_bench.sv"], "logic_bench", folder)
+    executable = build(logic_sources() + [CASES / "loopback_stub.sv", CASES / "logic_bench.sv"], "logic_bench", folder)
 
     def one(name):
         print(f"running {name}")
