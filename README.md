@@ -110,7 +110,7 @@ A dash marks a corner at which the row is not judged. The `logic`, `reset` and `
 
 <!-- end tables.py results -->
 
-That run took 37.1 minutes on 8 cores (229 CPU-minutes) and ended in SIGNOFF OPEN: everything that failed is on the pending list. The aim is 30 minutes, which is not met and is listed as open (`ci-time`). The set-up and unit tests took the first 1.2 minutes, the rows 26.7 minutes and the planted faults, which run after every row, the last 9.2. The four lane runs took 72 CPU-minutes of it, the four offset runs 56, the three clock-mismatch runs 23 and the flow 17 on four threads. The flow bench floorplans first and routes only a floorplan that can pass, so neither layout fault routes the logic again, and the streamed margin scan halved the logic to 3374 routed cells.
+That run took 37.1 minutes on 8 cores (229 CPU-minutes) and ended in SIGNOFF OPEN: everything that failed is on the pending list. The aim is 30 minutes, which is not met and is listed as open (`ci-time`). The set-up and unit tests took the first 1.2 minutes, the rows 26.7 minutes and the planted faults, which run after every row, the last 9.2. The four lane runs took 72 CPU-minutes of it, the four offset runs 56, the three clock-mismatch runs 23 and the flow 17 on four threads. A second whole run from `.ci/run` on a clean clone with an empty HOME, of ae0fc2d (the same design, with two bench scripts tidied), gave the same values.csv to the last digit, the same verdict and the same five caught faults, but took 43.9 minutes and 265 CPU-minutes, so the time varies by about a fifth between runs on this machine. The flow bench floorplans first and routes only a floorplan that can pass, so neither layout fault routes the logic again, and the streamed margin scan halved the logic to 3374 routed cells.
 
 Five faults are planted, and that run caught all five, each by a row that went from pass to fail on a figure. An integrator capacitor entered 2.5 times too large moves the model's settle time to 1.42 µs at ss. A margin scan that takes the first point of the best run instead of its middle fails three of the logic bench's training cases. A peak detector's threshold replica drawn at the followers' full width makes tap 2 read unsaturated at tt, ss and ff in the saturation bench. Constraints that leave out the on-chip-variation derate give a floorplan whose constraints read 0%. A floorplan that gives the logic a fixed 24 µm die reports 107% core utilisation against the placer's 45%.
 
