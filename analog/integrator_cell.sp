@@ -16,46 +16,43 @@ Ntail6 ts5 bias ts6 vss nmos_lvt l=20n nfin=1
 Ntail7 ts6 bias ts7 vss nmos_lvt l=20n nfin=1
 Ntail8 ts7 bias tail_foot vss nmos_lvt l=20n nfin=1
 
-* input pair, eight-high stacks of 32 fins, inverting so that out_p falls while int_p is above int_n
+* input pair, eight-high stacks of 64 fins
 * A stack acts as one long device, so its output resistance rises while the subthreshold gm holds.
-* Its 256 fin-lengths give about 1.7 mV of offset sigma a device, a quarter of the area it had at
-* 8 fins, because the integrator's offset reaches the pad over a lever of about 0.5 at tap 1. rvt
-* keeps the tail in saturation at the 0.35 to 0.55 V peak levels.
-Nin_p1 out_p int_p ip1 vss nmos_rvt l=20n nfin=32
-Nin_p2 ip1 int_p ip2 vss nmos_rvt l=20n nfin=32
-Nin_p3 ip2 int_p ip3 vss nmos_rvt l=20n nfin=32
-Nin_p4 ip3 int_p ip4 vss nmos_rvt l=20n nfin=32
-Nin_p5 ip4 int_p ip5 vss nmos_rvt l=20n nfin=32
-Nin_p6 ip5 int_p ip6 vss nmos_rvt l=20n nfin=32
-Nin_p7 ip6 int_p ip7 vss nmos_rvt l=20n nfin=32
-Nin_p8 ip7 int_p tail vss nmos_rvt l=20n nfin=32
-Nin_n1 out_n int_n in1 vss nmos_rvt l=20n nfin=32
-Nin_n2 in1 int_n in2 vss nmos_rvt l=20n nfin=32
-Nin_n3 in2 int_n in3 vss nmos_rvt l=20n nfin=32
-Nin_n4 in3 int_n in4 vss nmos_rvt l=20n nfin=32
-Nin_n5 in4 int_n in5 vss nmos_rvt l=20n nfin=32
-Nin_n6 in5 int_n in6 vss nmos_rvt l=20n nfin=32
-Nin_n7 in6 int_n in7 vss nmos_rvt l=20n nfin=32
-Nin_n8 in7 int_n tail vss nmos_rvt l=20n nfin=32
+* rvt keeps the tail in saturation at the 0.35 to 0.55 V peak levels.
+Nin_p1 out_p int_p ip1 vss nmos_rvt l=20n nfin=64
+Nin_p2 ip1 int_p ip2 vss nmos_rvt l=20n nfin=64
+Nin_p3 ip2 int_p ip3 vss nmos_rvt l=20n nfin=64
+Nin_p4 ip3 int_p ip4 vss nmos_rvt l=20n nfin=64
+Nin_p5 ip4 int_p ip5 vss nmos_rvt l=20n nfin=64
+Nin_p6 ip5 int_p ip6 vss nmos_rvt l=20n nfin=64
+Nin_p7 ip6 int_p ip7 vss nmos_rvt l=20n nfin=64
+Nin_p8 ip7 int_p tail vss nmos_rvt l=20n nfin=64
+Nin_n1 out_n int_n in1 vss nmos_rvt l=20n nfin=64
+Nin_n2 in1 int_n in2 vss nmos_rvt l=20n nfin=64
+Nin_n3 in2 int_n in3 vss nmos_rvt l=20n nfin=64
+Nin_n4 in3 int_n in4 vss nmos_rvt l=20n nfin=64
+Nin_n5 in4 int_n in5 vss nmos_rvt l=20n nfin=64
+Nin_n6 in5 int_n in6 vss nmos_rvt l=20n nfin=64
+Nin_n7 in6 int_n in7 vss nmos_rvt l=20n nfin=64
+Nin_n8 in7 int_n tail vss nmos_rvt l=20n nfin=64
 
-* current source loads, eight-high stacks of 32 fins for a differential gain near 140 and a mismatch
-* no larger than the input pair's, rvt for low leakage while off
-Nload_p1 out_p load_gate lp1 vdd pmos_rvt l=20n nfin=32
-Nload_p2 lp1 load_gate lp2 vdd pmos_rvt l=20n nfin=32
-Nload_p3 lp2 load_gate lp3 vdd pmos_rvt l=20n nfin=32
-Nload_p4 lp3 load_gate lp4 vdd pmos_rvt l=20n nfin=32
-Nload_p5 lp4 load_gate lp5 vdd pmos_rvt l=20n nfin=32
-Nload_p6 lp5 load_gate lp6 vdd pmos_rvt l=20n nfin=32
-Nload_p7 lp6 load_gate lp7 vdd pmos_rvt l=20n nfin=32
-Nload_p8 lp7 load_gate vdd vdd pmos_rvt l=20n nfin=32
-Nload_n1 out_n load_gate ln1 vdd pmos_rvt l=20n nfin=32
-Nload_n2 ln1 load_gate ln2 vdd pmos_rvt l=20n nfin=32
-Nload_n3 ln2 load_gate ln3 vdd pmos_rvt l=20n nfin=32
-Nload_n4 ln3 load_gate ln4 vdd pmos_rvt l=20n nfin=32
-Nload_n5 ln4 load_gate ln5 vdd pmos_rvt l=20n nfin=32
-Nload_n6 ln5 load_gate ln6 vdd pmos_rvt l=20n nfin=32
-Nload_n7 ln6 load_gate ln7 vdd pmos_rvt l=20n nfin=32
-Nload_n8 ln7 load_gate vdd vdd pmos_rvt l=20n nfin=32
+* current source loads, eight-high stacks of 64 fins, rvt for low leakage while off
+Nload_p1 out_p load_gate lp1 vdd pmos_rvt l=20n nfin=64
+Nload_p2 lp1 load_gate lp2 vdd pmos_rvt l=20n nfin=64
+Nload_p3 lp2 load_gate lp3 vdd pmos_rvt l=20n nfin=64
+Nload_p4 lp3 load_gate lp4 vdd pmos_rvt l=20n nfin=64
+Nload_p5 lp4 load_gate lp5 vdd pmos_rvt l=20n nfin=64
+Nload_p6 lp5 load_gate lp6 vdd pmos_rvt l=20n nfin=64
+Nload_p7 lp6 load_gate lp7 vdd pmos_rvt l=20n nfin=64
+Nload_p8 lp7 load_gate vdd vdd pmos_rvt l=20n nfin=64
+Nload_n1 out_n load_gate ln1 vdd pmos_rvt l=20n nfin=64
+Nload_n2 ln1 load_gate ln2 vdd pmos_rvt l=20n nfin=64
+Nload_n3 ln2 load_gate ln3 vdd pmos_rvt l=20n nfin=64
+Nload_n4 ln3 load_gate ln4 vdd pmos_rvt l=20n nfin=64
+Nload_n5 ln4 load_gate ln5 vdd pmos_rvt l=20n nfin=64
+Nload_n6 ln5 load_gate ln6 vdd pmos_rvt l=20n nfin=64
+Nload_n7 ln6 load_gate ln7 vdd pmos_rvt l=20n nfin=64
+Nload_n8 ln7 load_gate vdd vdd pmos_rvt l=20n nfin=64
 
 * common-mode reference, 9/14 of vdd (0.45 V at tt) from an eighth of the divider
 Rcm_top vdd cm_ref {2.857e6*res_scale}
@@ -83,21 +80,21 @@ Ncm_tail16 cs15 bias cm_foot vss nmos_lvt l=20n nfin=1
 Ncm_sense_p vdd out_p cm_tail vss nmos_rvt l=20n nfin=4
 Ncm_sense_n vdd out_n cm_tail vss nmos_rvt l=20n nfin=4
 Ncm_ref load_gate cm_ref cm_tail vss nmos_rvt l=20n nfin=8
-Ndiode1 load_gate load_gate dd1 vdd pmos_rvt l=20n nfin=16
-Ndiode2 dd1 load_gate dd2 vdd pmos_rvt l=20n nfin=16
-Ndiode3 dd2 load_gate dd3 vdd pmos_rvt l=20n nfin=16
-Ndiode4 dd3 load_gate dd4 vdd pmos_rvt l=20n nfin=16
-Ndiode5 dd4 load_gate dd5 vdd pmos_rvt l=20n nfin=16
-Ndiode6 dd5 load_gate dd6 vdd pmos_rvt l=20n nfin=16
-Ndiode7 dd6 load_gate dd7 vdd pmos_rvt l=20n nfin=16
-Ndiode8 dd7 load_gate vdd vdd pmos_rvt l=20n nfin=16
+Ndiode1 load_gate load_gate dd1 vdd pmos_rvt l=20n nfin=32
+Ndiode2 dd1 load_gate dd2 vdd pmos_rvt l=20n nfin=32
+Ndiode3 dd2 load_gate dd3 vdd pmos_rvt l=20n nfin=32
+Ndiode4 dd3 load_gate dd4 vdd pmos_rvt l=20n nfin=32
+Ndiode5 dd4 load_gate dd5 vdd pmos_rvt l=20n nfin=32
+Ndiode6 dd5 load_gate dd6 vdd pmos_rvt l=20n nfin=32
+Ndiode7 dd6 load_gate dd7 vdd pmos_rvt l=20n nfin=32
+Ndiode8 dd7 load_gate vdd vdd pmos_rvt l=20n nfin=32
 
 * Pull the load gate to vdd while disabled, so an idle cell neither charges nor loads the common capacitor.
 Nload_off load_gate enable vdd vdd pmos_lvt l=20n nfin=1
 
-* eighth of the integrating capacitor, 0.4 pF a side for a loop tau near 150 ns at tap 1
-Cint_p out_p vss {0.4p*cap_scale}
-Cint_n out_n vss {0.4p*cap_scale}
+* eighth of the integrating capacitor, 0.8 pF a side
+Cint_p out_p vss {0.8p*cap_scale}
+Cint_n out_n vss {0.8p*cap_scale}
 
 * eighth of the clear switch
 Nclear_n out_p clear out_n vss nmos_lvt l=20n nfin=2
