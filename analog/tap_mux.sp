@@ -51,30 +51,24 @@ Npass_p4_p p4 select4_b int_p vdd pmos_lvt l=20n nfin=2
 Npass_n4_n n4 select4 int_n vss nmos_lvt l=20n nfin=2
 Npass_n4_p n4 select4_b int_n vdd pmos_lvt l=20n nfin=2
 
-* group enables, 8 cells at tap 1, 4 at tap 2, 2 at tap 3 and 1 at tap 4, none while hold is high
-* en_a serves taps 1 and 4, en_b tap 1 only, en_c taps 1 and 3, en_d taps 1 and 2
-Nmiddle_taps_pa middle_taps_mid select1 vdd vdd pmos_lvt l=20n nfin=2
-Nmiddle_taps_pb taps23 select4 middle_taps_mid vdd pmos_lvt l=20n nfin=2
-Nmiddle_taps_na taps23 select1 vss vss nmos_lvt l=20n nfin=1
-Nmiddle_taps_nb taps23 select4 vss vss nmos_lvt l=20n nfin=1
+* group enables, none while hold is high
+* en_d serves every tap, en_c taps 1 and 2, en_a taps 1 and 3, en_b tap 1 only
+Ngate_d_p en_d hold vdd vdd pmos_lvt l=20n nfin=2
+Ngate_d_n en_d hold vss vss nmos_lvt l=20n nfin=1
+Ngate_c_pa gate_c_mid hold vdd vdd pmos_lvt l=20n nfin=2
+Ngate_c_pb en_c tap1 gate_c_mid vdd pmos_lvt l=20n nfin=2
+Ngate_c_na en_c hold vss vss nmos_lvt l=20n nfin=1
+Ngate_c_nb en_c tap1 vss vss nmos_lvt l=20n nfin=1
 Ngate_a_pa gate_a_mid hold vdd vdd pmos_lvt l=20n nfin=2
-Ngate_a_pb en_a taps23 gate_a_mid vdd pmos_lvt l=20n nfin=2
+Ngate_a_pb en_a tap0 gate_a_mid vdd pmos_lvt l=20n nfin=2
 Ngate_a_na en_a hold vss vss nmos_lvt l=20n nfin=1
-Ngate_a_nb en_a taps23 vss vss nmos_lvt l=20n nfin=1
+Ngate_a_nb en_a tap0 vss vss nmos_lvt l=20n nfin=1
 Ngate_b_pa gate_b_mid1 hold vdd vdd pmos_lvt l=20n nfin=3
 Ngate_b_pb gate_b_mid2 tap1 gate_b_mid1 vdd pmos_lvt l=20n nfin=3
 Ngate_b_pc en_b tap0 gate_b_mid2 vdd pmos_lvt l=20n nfin=3
 Ngate_b_na en_b hold vss vss nmos_lvt l=20n nfin=1
 Ngate_b_nb en_b tap1 vss vss nmos_lvt l=20n nfin=1
 Ngate_b_nc en_b tap0 vss vss nmos_lvt l=20n nfin=1
-Ngate_c_pa gate_c_mid hold vdd vdd pmos_lvt l=20n nfin=2
-Ngate_c_pb en_c tap0 gate_c_mid vdd pmos_lvt l=20n nfin=2
-Ngate_c_na en_c hold vss vss nmos_lvt l=20n nfin=1
-Ngate_c_nb en_c tap0 vss vss nmos_lvt l=20n nfin=1
-Ngate_d_pa gate_d_mid hold vdd vdd pmos_lvt l=20n nfin=2
-Ngate_d_pb en_d tap1 gate_d_mid vdd pmos_lvt l=20n nfin=2
-Ngate_d_na en_d hold vss vss nmos_lvt l=20n nfin=1
-Ngate_d_nb en_d tap1 vss vss nmos_lvt l=20n nfin=1
 
 * wire loads
 Cw_tap1_b tap1_b vss {0.15f*wire_scale*cap_scale}
@@ -91,11 +85,8 @@ Cw_dec1_mid dec1_mid vss {0.15f*wire_scale*cap_scale}
 Cw_dec2_mid dec2_mid vss {0.15f*wire_scale*cap_scale}
 Cw_dec3_mid dec3_mid vss {0.15f*wire_scale*cap_scale}
 Cw_dec4_mid dec4_mid vss {0.15f*wire_scale*cap_scale}
-Cw_taps23 taps23 vss {0.15f*wire_scale*cap_scale}
-Cw_middle_taps_mid middle_taps_mid vss {0.15f*wire_scale*cap_scale}
 Cw_gate_a_mid gate_a_mid vss {0.15f*wire_scale*cap_scale}
 Cw_gate_b_mid1 gate_b_mid1 vss {0.15f*wire_scale*cap_scale}
 Cw_gate_b_mid2 gate_b_mid2 vss {0.15f*wire_scale*cap_scale}
 Cw_gate_c_mid gate_c_mid vss {0.15f*wire_scale*cap_scale}
-Cw_gate_d_mid gate_d_mid vss {0.15f*wire_scale*cap_scale}
 .ends tap_mux

@@ -221,7 +221,7 @@ def integrator_deck(header, netlist, tap, levels, emf_mid, seed=None, span=0.04,
 
 
 # integrator cell groups that each tap enables (tap_mux)
-GROUPS = {1: "abcd", 2: "d", 3: "c", 4: "a"}
+GROUPS = {1: "abcd", 2: "cd", 3: "ad", 4: "d"}
 
 
 def integrator_cells(tap):

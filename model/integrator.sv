@@ -4,8 +4,8 @@ module integrator_model
   import model_parameters::*;
 ();
 
-  // Binary-scaled gm cells on one capacitor; the selected tap enables 2^(4-k) of them
-  real gm;
+  // Eight gm cells in binary groups on one capacitor; tap_mux enables 8, 6, 5 and 4 at taps 1 to 4
+  real gm[4];
   real cap;
   real leak;
   real limit;
@@ -15,7 +15,7 @@ module integrator_model
   bit clipping;
 
   function automatic void configure();
-    gm = value("integrator_gm_s");
+    foreach (gm[k]) gm[k] = value("integrator_gm_s", k);
     cap = positive("integrator_cap_f");
     leak = value("integrator_leak_v_per_s");
     limit = positive("corr_limit_v");
@@ -27,7 +27,12 @@ module integrator_model
 
   function automatic int cells(logic [1:0] tap);
     assert (!$isunknown(tap)) else $fatal(1, "model: tap code unknown");
-    return 8 >> tap;
+    case (tap)
+      2'd0: return 8;
+      2'd1: return 6;
+      2'd2: return 5;
+      default: return 4;
+    endcase
   endfunction
 
   // Integrate the selected tap unless held; leakage moves it either way, and clear shorts it
@@ -41,7 +46,7 @@ module integrator_model
       return;
     end
     next = correction + leak * step_s;
-    if (!hold) next += cells(tap) * gm * detector_difference * step_s / cap;
+    if (!hold) next += cells(tap) * gm[tap] * detector_difference * step_s / cap;
 
     // The correction stops at its rail, which is a range the loop must never reach
     assert (next <= limit && next >= -limit) else begin
