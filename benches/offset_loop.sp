@@ -45,10 +45,8 @@ xpeak1 s1_p s1_n pk1_p pk1_n ref1 vdd 0 nbias peak_detector size=1
 xpeak2 s2_p s2_n pk2_p pk2_n ref2 vdd 0 nbias peak_detector size=2
 xpeak3 s3_p s3_n pk3_p pk3_n ref3 vdd 0 nbias peak_detector size=3
 
-* loop closed on tap 1, clear released at 0.3 ns for the transient
-.param clear_on=0
-Vclear clear_source 0 PWL(0 {clear_on*vdd} 300p {clear_on*vdd} 315p 0)
-Rclear clear_source clear 1k
+* loop closed on tap 1
+Rclear clear 0 1k
 Rtap1 tap1 0 1k
 Rtap0 tap0 0 1k
 Rhold hold 0 1k
@@ -77,6 +75,9 @@ Cw_ref3 ref3 0 {1f*wire_scale*cap_scale}
 
 .include ../hierarchy/integrator.sp
 
+* correction preset at the integrator's common mode, released at the transient's start
+.ic v(corr_p)={9/14*vdd} v(corr_n)={9/14*vdd}
+
 .control
 set num_threads=1
 
@@ -89,9 +90,8 @@ echo "op_corr_p = $&null_p"
 echo "op_corr_n = $&null_n"
 echo "op_corr_diff_mv = $&null_diff"
 
-* transient from the cleared integrator, six pattern periods
-alterparam clear_on=1
-reset
+* transient from the correction preset to zero, six pattern periods
+* The preset stands in for the clear switch, because at ff no operating point was found with the cells cleared.
 tran 1p 47.755n 0 10p
 let corr_diff = (v(corr_p)-v(corr_n))*1000
 let peak_diff = (v(pk1_p)-v(pk1_n))*1000
@@ -122,6 +122,12 @@ end
 * The .op null is not used here because the detector's DC response differs from its response to data.
 let tau = 7.9375*(peak_start+peak_end)/2/(peak_start-peak_end)
 echo "loop_tau_ns = $&tau"
+
+* split tau into the integrator's rate and the lever from correction to peak difference
+let rate = drift/((peak_start+peak_end)/2)
+let lever = (peak_end-peak_start)/(corr_end-corr_start)
+echo "loop_integrator_rate_per_ns = $&rate"
+echo "loop_lever = $&lever"
 
 * correction where the peak difference reaches zero, extrapolated linearly
 let corr_null = corr_end-peak_end*(corr_end-corr_start)/(peak_end-peak_start)

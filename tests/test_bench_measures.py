@@ -1100,22 +1100,23 @@ def test_amplifier_missing_source_fails(tmp_path, source):
 # offset_loop
 
 OFFSET_LOOP = ["op_corr_p", "op_corr_n", "op_corr_diff_mv", "corr_start_mv", "corr_end_mv", "peak_diff_start_mv",
-               "peak_diff_end_mv", "corr_drift_mv_per_ns", "loop_tau_ns", "corr_null_mv"]
+               "peak_diff_end_mv", "corr_drift_mv_per_ns", "loop_tau_ns", "loop_integrator_rate_per_ns", "loop_lever",
+               "corr_null_mv"]
 PATTERN_NS = 7.9375
 WINDOWS_NS = ((31.88, 39.8175), (39.8175, 47.755))
 
 
 def loop_circuit(null_mv=10.0, tau_ns=40.0, op_null_mv=29.0, detector_gain=0.2, ripple_mv=(2.0, 3.0)):
-    """Correction difference that starts at zero once cleared and reaches null_mv with tau_ns, and a tap-1 peak
-    difference of detector_gain times its distance from null_mv, each with a sine ripple at the pattern period;
-    op_null_mv while clear_on is 0."""
+    """Correction difference that starts at zero in the transient and reaches null_mv with tau_ns, and a tap-1
+    peak difference of detector_gain times its distance from null_mv, each with a sine ripple at the pattern
+    period; op_null_mv at time zero, where the operating points are taken."""
     decay = f"exp(-time / {tau_ns}n)"
     ripple = f"sin(2 * pi * (time - 0.13n) / {PATTERN_NS}n)"
+    running = "(time > 0 ? 1 : 0)"
     return "\n".join([
-        ".param clear_on=0",
-        f"Bdiff corr_diff 0 V = (1 - {{clear_on}}) * {op_null_mv} + "
-        f"{{clear_on}} * ({null_mv} * (1 - {decay}) + {ripple_mv[0]} * {ripple})",
-        f"Bpeak peak_diff 0 V = {{clear_on}} * (-{detector_gain} * {null_mv} * {decay} + {ripple_mv[1]} * {ripple})",
+        f"Bdiff corr_diff 0 V = (1 - {running}) * {op_null_mv} + "
+        f"{running} * ({null_mv} * (1 - {decay}) + {ripple_mv[0]} * {ripple})",
+        f"Bpeak peak_diff 0 V = {running} * (-{detector_gain} * {null_mv} * {decay} + {ripple_mv[1]} * {ripple})",
         "Bcorr_p corr_p 0 V = 0.45 + v(corr_diff) / 2000",
         "Bcorr_n corr_n 0 V = 0.45 - v(corr_diff) / 2000",
         "Bpk1_p pk1_p 0 V = 0.4 + v(peak_diff) / 2000",
@@ -1148,6 +1149,10 @@ def test_offset_loop_known_answer(tmp_path, null, tau):
     x = PATTERN_NS / (2 * tau)
     assert values["loop_tau_ns"] == pytest.approx(PATTERN_NS / 2 / math.tanh(x), rel=2e-3)
     assert values["loop_tau_ns"] == pytest.approx(tau, rel=0.005)
+    # the lever is the detector gain of the stand-in, and the rate times the lever gives -1/tau
+    assert values["loop_lever"] == pytest.approx(0.2, rel=1e-3)
+    assert values["loop_integrator_rate_per_ns"] * values["loop_lever"] == pytest.approx(
+        -1 / values["loop_tau_ns"], rel=1e-3)
     # extrapolating the correction to where the peak difference is zero finds the loop's own null, not the op's
     assert values["corr_null_mv"] == pytest.approx(null, abs=2e-3)
 
@@ -1187,8 +1192,3 @@ def test_offset_loop_missing_node_fails(tmp_path, node):
         simulate(tmp_path, "offset_loop", circuit, control("offset_loop"), OFFSET_LOOP)
 
 
-def test_offset_loop_missing_clear_parameter_fails(tmp_path):
-    print("no clear_on parameter")
-    circuit = loop_circuit().replace("clear_on", "clear_other")
-    with pytest.raises(RuntimeError, match="clear_on"):
-        simulate(tmp_path, "offset_loop", circuit, control("offset_loop"), OFFSET_LOOP)
