@@ -95,6 +95,7 @@ echo "op_corr_diff_mv = $&null_diff"
 tran 1p 47.755n 0 10p
 let corr_diff = (v(corr_p)-v(corr_n))*1000
 let peak_diff = (v(pk1_p)-v(pk1_n))*1000
+let tap_diff = (v(s1_p)-v(s1_n))*1000
 
 * Average over whole pattern periods to remove the data ripple. Both windows start past 30 ns, three
 * times the pole of the detector output sums, so only the loop's own pole is left.
@@ -102,6 +103,8 @@ meas tran corr_start avg corr_diff from=31.88n to=39.8175n
 meas tran corr_end avg corr_diff from=39.8175n to=47.755n
 meas tran peak_start avg peak_diff from=31.88n to=39.8175n
 meas tran peak_end avg peak_diff from=39.8175n to=47.755n
+meas tran tap_start avg tap_diff from=31.88n to=39.8175n
+meas tran tap_end avg tap_diff from=39.8175n to=47.755n
 echo "corr_start_mv = $&corr_start"
 echo "corr_end_mv = $&corr_end"
 echo "peak_diff_start_mv = $&peak_start"
@@ -128,6 +131,12 @@ let rate = drift/((peak_start+peak_end)/2)
 let lever = (peak_end-peak_start)/(corr_end-corr_start)
 echo "loop_integrator_rate_per_ns = $&rate"
 echo "loop_lever = $&lever"
+
+* split the lever at tap 1, whose mean over whole periods moves with its mid-level
+let amplifier_lever = (tap_end-tap_start)/(corr_end-corr_start)
+let detector_lever = (peak_end-peak_start)/(tap_end-tap_start)
+echo "loop_amplifier_lever = $&amplifier_lever"
+echo "loop_detector_lever = $&detector_lever"
 
 * correction where the peak difference reaches zero, extrapolated linearly
 let corr_null = corr_end-peak_end*(corr_end-corr_start)/(peak_end-peak_start)

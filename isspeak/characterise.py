@@ -320,7 +320,12 @@ def saturation_thresholds(path, taps=(1, 2, 3, 4)):
     return thresholds
 
 
-def integrator_figures(run):
+def integrator_figures(run, others=()):
+    """Unit gm at tap 1's input level and at each of others' levels, capacitance, DC limits and held drift.
+
+    run is the full integrator run at tap 1's detector level under data; others are AC-only runs at the
+    levels of taps 2 to 4, because the cells' gm follows their input level.
+    """
     plain = wave.read_table(Path(run) / "ac_plain", ["frequency", "gain_im"])
     extra = wave.read_table(Path(run) / "ac_extra", ["frequency", "gain_im"])
     ratio = gm_over_c(plain["frequency"], plain["gain_im"], *INTEGRATOR_BAND)
@@ -328,16 +333,58 @@ def integrator_figures(run):
     if not abs(ratio_extra) < abs(ratio):
         raise ValueError("the added capacitor did not slow the integrator")
     cap = EXTRA_CAP * ratio_extra / (ratio - ratio_extra)
+    ratios = [ratio]
+    for other in others:
+        table = wave.read_table(Path(other) / "ac_plain", ["frequency", "gain_im"])
+        ratios.append(gm_over_c(table["frequency"], table["gain_im"], *INTEGRATOR_BAND))
     log = (Path(run) / "run.log").read_text()
     figures = spice.figures(log, ["corr_cm", "corr_high", "corr_low"])
     held = wave.read_table(Path(run) / "held", ["time", "v(corr_p)", "v(corr_n)"])
-    drift = slope(held["time"], held["v(corr_p)"] - held["v(corr_n)"], 2e-9, held["time"][-1])
+    drift = slope(held["time"], held["v(corr_p)"] - held["v(corr_n)"], decks.HELD_SETTLE, held["time"][-1])
+    gm = [value * cap / CELLS_TAP1 for value in ratios]
     return {
-        "integrator_gm_s": ratio * cap / CELLS_TAP1,
+        "integrator_gm_s": gm if others else gm[0],
         "integrator_cap_f": cap,
         "corr_cm_v": figures["corr_cm"],
         "corr_limit_v": min(abs(figures["corr_high"]), abs(figures["corr_low"])),
         "integrator_leak_v_per_s": drift,
+    }
+
+
+def detector_levels(path, taps):
+    """Common mode of each tap's detector outputs, (pk_p + pk_n)/2, over the first data window.
+
+    The integrator's inputs sit at this level under data, which lies well above the level at DC.
+    """
+    names = [name for k in taps for name in (f"v(pk{k}_p)", f"v(pk{k}_n)")]
+    data = wave.read_table(path, ["time", *names])
+    end = decks.START + (decks.DETECTOR_IDLE + decks.DETECTOR_DATA) * UI
+    window = (end - decks.DETECTOR_WINDOW * UI, end)
+    return [window_mean(data["time"], (data[f"v(pk{k}_p)"] + data[f"v(pk{k}_n)"]) / 2, *window) for k in taps]
+
+
+def transistor_loop(log, values, amplifier_gain):
+    """The closed transistor loop's time constant on tap 1 and its two halves, beside the model's parts.
+
+    The rate is the correction's slope per mV of peak difference (per ns), the lever the peak
+    difference's change per mV of correction, so tau = -1 / (rate * lever) for either. The lever splits
+    at tap 1 into the amplifier's part (correction to tap) and the detector's (tap to peak difference).
+    """
+    loop = spice.figures(log, ["loop_tau_ns", "loop_integrator_rate_per_ns", "loop_lever", "loop_amplifier_lever",
+                               "loop_detector_lever", "corr_null_mv"])
+    if not loop["loop_tau_ns"] > 0:
+        raise ValueError(f"the transistor loop runs away (tau {loop['loop_tau_ns']:.4g} ns)")
+    return {
+        "tau_s": loop["loop_tau_ns"] * 1e-9,
+        "rate_per_s": loop["loop_integrator_rate_per_ns"] * 1e9,
+        "lever": loop["loop_lever"],
+        "amplifier_lever": loop["loop_amplifier_lever"],
+        "detector_lever": loop["loop_detector_lever"],
+        "null_v": loop["corr_null_mv"] * 1e-3,
+        "parts_rate_per_s": CELLS_TAP1 * values["integrator_gm_s"][0] / values["integrator_cap_f"],
+        "parts_lever": values["detector_gain"][0] * amplifier_gain * values["corr_gain"],
+        "parts_amplifier_lever": amplifier_gain * values["corr_gain"],
+        "parts_detector_lever": values["detector_gain"][0],
     }
 
 
@@ -371,17 +418,16 @@ def characterise(header, netlist, folder, say=print):
     low, high = flip_bracket(decks.COARSE_STEPS, sweep_coarse[2])
     fine_steps = np.linspace(low, high, decks.FINE_COUNT + 2)[1:-1].tolist()
 
-    say("characterise: pulses, clock path, detectors, integrator, amplifier AC, sampler fine sweep")
-    peak_level = float(np.mean([presets[node] for node in nodes if re.search(r"pk1_[pn]$", node)]))
+    say("characterise: closed loop, pulses, clock path, detectors, amplifier AC, sampler fine sweep")
     correction = [presets[node] for node in nodes if re.search(r"corr_[pn]$", node)]
     if len(correction) != 2:
         raise ValueError(f"operating point: {len(correction)} correction nodes, two expected")
     second = {
+        "loop": decks.offset_loop(header, netlist, files),
         "pulse": decks.pulse(header, netlist, files, *correction),
         "clock": decks.clock(header, netlist, files, presets["xreceiver.nbias"], presets["xreceiver.vref"]),
         "detector": decks.detector(header, netlist, files, extra["source_level"] / 2 + vdd / 2),
         "detector_cells": decks.detector_cells(header, netlist, files, extra["common_modes"], values["la_gain"]),
-        "integrator": decks.integrator(header, netlist, files, peak_level),
         "amplifier_ac": decks.amplifier_ac(header, netlist, files, extra["source_level"]),
         "sampler_fine": decks.sampler(header, netlist, files, fine_steps, "fine"),
     }
@@ -399,7 +445,17 @@ def characterise(header, netlist, folder, say=print):
     skew = edge_skew(folder / "pulse" / "pulse", values["pad_one_v"], values["pad_zero_v"])
     say(f"characterise: the victim pad's rising edge lags its falling edge by {skew * 1e12:.2f} ps")
     values["data_delay_s"] = data_delay_figure(folder / "pulse" / "pulse")
-    values.update(integrator_figures(folder / "integrator"))
+
+    # integrator at each tap's detector level under data
+    levels = detector_levels(folder / "detector" / "detector", (1,)) + \
+        detector_levels(folder / "detector_cells" / "cells", (2, 3, 4))
+    say("characterise: integrator at the detectors' levels under data, " +
+        ", ".join(f"{level:.3f}" for level in levels) + " V at taps 1 to 4")
+    third = {"integrator": decks.integrator(header, netlist, files, levels[0])}
+    third.update({f"integrator_tap{k}": decks.integrator(header, netlist, files, levels[k - 1], full=False)
+                  for k in (2, 3, 4)})
+    logs.update(spice.run_all(folder, third, workers=2))
+    values.update(integrator_figures(folder / "integrator", [folder / f"integrator_tap{k}" for k in (2, 3, 4)]))
     sweep_fine = sampler_sweep(folder / "sampler_fine", "fine", decks.FINE_COUNT, vdd)
     steps, clocks, decisions = (np.concatenate(columns) for columns in zip(sweep_coarse, sweep_fine))
     values["sampler_aperture_s"] = flip_instant(steps, decisions) - float(np.mean(clocks))
@@ -410,7 +466,8 @@ def characterise(header, netlist, folder, say=print):
     order = np.argsort(coarse["x"])
     gains = [slope_near(coarse["x"][order], coarse["tap1"][order], extra["crossing_x"] + sign * swing_pad / 2,
                         0.01)[1] for sign in (-1, 1)]
-    values["loop_tau_tap1_s"] = loop_tau(values["integrator_cap_f"], values["integrator_gm_s"], CELLS_TAP1,
+    values["loop_tau_tap1_s"] = loop_tau(values["integrator_cap_f"], values["integrator_gm_s"][0], CELLS_TAP1,
                                          values["detector_gain"][0], float(np.mean(gains)), values["corr_gain"])
     parameters.write(folder / "params.txt", values)
+    values["transistor_loop"] = transistor_loop(logs["loop"], values, float(np.mean(gains)))
     return values

@@ -1,5 +1,6 @@
 """Characterisation decks."""
 
+import re
 from pathlib import Path
 
 from . import deck
@@ -31,6 +32,12 @@ COARSE_STEPS = [136e-12 + 6e-12 * k for k in range(11)]
 FINE_COUNT = 7
 
 CORRECTION_STEP = 0.04
+
+# held integrator run, drift read from HELD_SETTLE to HELD_STOP
+HELD_SETTLE = 400e-9
+HELD_STOP = 1200e-9
+
+OFFSET_LOOP = deck.ROOT / "benches" / "offset_loop.sp"
 
 
 def lines(*groups):
@@ -522,7 +529,7 @@ def detector_cells(header, netlist, files, common_modes, gains, tap_swing=0.1, t
             body += ["Rclk clk 0 1k", "Rclkb clkb 0 1k", *samplers("s4_p", "s4_n", "vdd"), *wires("clk", "clkb")]
         body.append("")
     stop = START + len(bits) * UI
-    vectors = " ".join(f"v(s{k}_p) v(s{k}_n) v(ref{k}) " + " ".join(
+    vectors = " ".join(f"v(s{k}_p) v(s{k}_n) v(pk{k}_p) v(pk{k}_n) v(ref{k}) " + " ".join(
         f"v(xpeak{k}.{node})" for node in ("high_p", "high_n", "low_p", "low_n")) for k in (2, 3, 4))
     return lines(
         header_lines("Detectors of taps 2 to 4, unsaturated", header, netlist, files),
@@ -531,10 +538,47 @@ def detector_cells(header, netlist, files, common_modes, gains, tap_swing=0.1, t
     )
 
 
-def integrator(header, netlist, files, input_level):
-    """Integrator at tap 1 (all eight cells) driven from the peak level through 250 kohm, the data input
-    stage's correction pair as its load: AC gain with and without 1 pF more on each output, the
-    output at DC with a large input either way, and the held drift."""
+def integrator(header, netlist, files, input_level, full=True):
+    """Integrator (all eight cells) driven at a detector's output level through 250 kohm, the data input
+    stage's correction pair as its load: AC gain, and with full, the AC gain with 1 pF more on each
+    output, the output at DC with a large input either way, and the held drift."""
+    analyses = [
+        "op",
+        "let cm = (v(corr_p) + v(corr_n)) / 2",
+        "echo \"corr_cm = $&cm\"",
+        "ac dec 20 100k 1g",
+        "let gain = (v(corr_p) - v(corr_n)) / (v(int_p) - v(int_n))",
+        "let gain_im = imag(gain)",
+        "wrdata ac_plain gain_im",
+    ]
+    if full:
+        analyses += [
+            "alterparam extra = 1p",
+            "reset",
+            "ac dec 20 100k 1g",
+            "let gain = (v(corr_p) - v(corr_n)) / (v(int_p) - v(int_n))",
+            "let gain_im = imag(gain)",
+            "wrdata ac_extra gain_im",
+            "alterparam extra = 0",
+            "alterparam input_diff = 0.1",
+            "reset",
+            "op",
+            "let diff = v(corr_p) - v(corr_n)",
+            "echo \"corr_high = $&diff\"",
+            "alterparam input_diff = -0.1",
+            "reset",
+            "op",
+            "let diff = v(corr_p) - v(corr_n)",
+            "echo \"corr_low = $&diff\"",
+            "* held: every cell disabled, outputs preset 20 mV apart",
+            "* The off stacks' inner nodes relax for hundreds of ns, so the drift is read after 0.4 us.",
+            "alterparam input_diff = 0",
+            "alterparam held = 1",
+            "reset",
+            f"tran 1n {HELD_STOP * 1e9:.0f}n 0 2n",
+            "linearize",
+            "wrdata held v(corr_p) v(corr_n)",
+        ]
     return lines(
         header_lines("Offset integrator", header, netlist, files),
         "Vsupply vdd 0 {vdd}",
@@ -561,37 +605,19 @@ def integrator(header, netlist, files, input_level):
         "* With the 32-fin stacks no operating point was found at ff without a shunt. 1 Tohm at every",
         "* node leaks 0.02 pA across the held outputs 20 mV apart, against the held run's drift.",
         ".options rshunt=1e12",
-        control(
-            "op",
-            "let cm = (v(corr_p) + v(corr_n)) / 2",
-            "echo \"corr_cm = $&cm\"",
-            "ac dec 20 100k 1g",
-            "let gain = (v(corr_p) - v(corr_n)) / (v(int_p) - v(int_n))",
-            "let gain_im = imag(gain)",
-            "wrdata ac_plain gain_im",
-            "alterparam extra = 1p",
-            "reset",
-            "ac dec 20 100k 1g",
-            "let gain = (v(corr_p) - v(corr_n)) / (v(int_p) - v(int_n))",
-            "let gain_im = imag(gain)",
-            "wrdata ac_extra gain_im",
-            "alterparam extra = 0",
-            "alterparam input_diff = 0.1",
-            "reset",
-            "op",
-            "let diff = v(corr_p) - v(corr_n)",
-            "echo \"corr_high = $&diff\"",
-            "alterparam input_diff = -0.1",
-            "reset",
-            "op",
-            "let diff = v(corr_p) - v(corr_n)",
-            "echo \"corr_low = $&diff\"",
-            "* held: every cell disabled, outputs preset 20 mV apart",
-            "alterparam input_diff = 0",
-            "alterparam held = 1",
-            "reset",
-            "tran 20p 10n 0 100p",
-            "linearize",
-            "wrdata held v(corr_p) v(corr_n)",
-        ),
+        control(*analyses),
     )
+
+
+def offset_loop(header, netlist, files, bench=OFFSET_LOOP):
+    """The offset_loop bench's closed loop on tap 1 and its measures, with this run's includes.
+
+    The bench's title and its include of the integrator are replaced by the corner's header, the cell
+    netlist and the parents, so both runs simulate the same text.
+    """
+    text = Path(bench).read_text()
+    own = re.findall(r"(?im)^\s*\.include\s+\S*hierarchy/integrator\.sp\s*$", text)
+    if len(own) != 1 or not text.startswith("*"):
+        raise ValueError(f"{bench}: expected a title line and one include of hierarchy/integrator.sp")
+    body = text.split("\n", 1)[1].replace(own[0], "")
+    return lines(header_lines("Offset loop on tap 1, from the offset_loop bench", header, netlist, files), body)

@@ -58,7 +58,7 @@ NAMES = {
     "sat_threshold_v": (4, "V", "tap's differential peak swing at which sat rises"),
 
     # integrator
-    "integrator_gm_s": (1, "A/V", "unit cell's differential output current per volt of int_p - int_n"),
+    "integrator_gm_s": (4, "A/V", "unit cell's output current per volt of int_p - int_n at each tap's detector level"),
     "integrator_cap_f": (1, "F", "capacitance on each output, all cells"),
     "integrator_leak_v_per_s": (1, "V/s", "held correction's drift at the corner's temperature"),
     "loop_tau_tap1_s": (1, "s", "loop time constant at tap 1, transistors"),

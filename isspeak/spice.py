@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import time
 from pathlib import Path
 
 # Lines of an ngspice log that void a run. ngspice can abort on a small time step and still exit 0,
@@ -50,8 +51,16 @@ def run_all(folder, decks, workers=2):
         while pending and len(running) < workers:
             name, text = pending.pop(0)
             running.append((name, *start(folder, name, text)))
-        name, run_folder, process = running.pop(0)
-        logs[name] = finish(run_folder, process)
+
+        # collect whichever run ends first, so a long run does not idle the other worker
+        ended = [item for item in running if item[2].poll() is not None]
+        if not ended:
+            time.sleep(0.2)
+            continue
+        for item in ended:
+            running.remove(item)
+            name, run_folder, process = item
+            logs[name] = finish(run_folder, process)
     return logs
 
 

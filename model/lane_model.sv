@@ -124,9 +124,9 @@ module lane_model
 
     // The loop must be negative feedback at every tap
     for (int k = 0; k < 4; k++)
-      assert (value("integrator_gm_s") * value("detector_gain", k) * corr_gain < 0.0)
+      assert (value("integrator_gm_s", k) * value("detector_gain", k) * corr_gain < 0.0)
         else $fatal(1, "model: loop sign at tap %0d is positive (gm %g, corr_gain %g)",
-                    k + 1, value("integrator_gm_s"), corr_gain);
+                    k + 1, value("integrator_gm_s", k), corr_gain);
 
     // Pure delay that brings the chain's own delay up to the transistors' pad-to-sampler delay
     chain_delay_s = chain_delay();

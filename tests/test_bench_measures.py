@@ -1101,9 +1101,11 @@ def test_amplifier_missing_source_fails(tmp_path, source):
 
 OFFSET_LOOP = ["op_corr_p", "op_corr_n", "op_corr_diff_mv", "corr_start_mv", "corr_end_mv", "peak_diff_start_mv",
                "peak_diff_end_mv", "corr_drift_mv_per_ns", "loop_tau_ns", "loop_integrator_rate_per_ns", "loop_lever",
-               "corr_null_mv"]
+               "loop_amplifier_lever", "loop_detector_lever", "corr_null_mv"]
 PATTERN_NS = 7.9375
 WINDOWS_NS = ((31.88, 39.8175), (39.8175, 47.755))
+# tap 1's differential in the stand-in is its peak difference over this detector gain
+TAP_TO_PEAK = 0.5
 
 
 def loop_circuit(null_mv=10.0, tau_ns=40.0, op_null_mv=29.0, detector_gain=0.2, ripple_mv=(2.0, 3.0)):
@@ -1121,6 +1123,8 @@ def loop_circuit(null_mv=10.0, tau_ns=40.0, op_null_mv=29.0, detector_gain=0.2, 
         "Bcorr_n corr_n 0 V = 0.45 - v(corr_diff) / 2000",
         "Bpk1_p pk1_p 0 V = 0.4 + v(peak_diff) / 2000",
         "Bpk1_n pk1_n 0 V = 0.4 - v(peak_diff) / 2000",
+        f"Bs1_p s1_p 0 V = 0.45 + v(peak_diff) / {2000 * TAP_TO_PEAK}",
+        f"Bs1_n s1_n 0 V = 0.45 - v(peak_diff) / {2000 * TAP_TO_PEAK}",
     ])
 
 
@@ -1151,6 +1155,8 @@ def test_offset_loop_known_answer(tmp_path, null, tau):
     assert values["loop_tau_ns"] == pytest.approx(tau, rel=0.005)
     # the lever is the detector gain of the stand-in, and the rate times the lever gives -1/tau
     assert values["loop_lever"] == pytest.approx(0.2, rel=1e-3)
+    assert values["loop_detector_lever"] == pytest.approx(TAP_TO_PEAK, rel=1e-3)
+    assert values["loop_amplifier_lever"] == pytest.approx(0.2 / TAP_TO_PEAK, rel=1e-3)
     assert values["loop_integrator_rate_per_ns"] * values["loop_lever"] == pytest.approx(
         -1 / values["loop_tau_ns"], rel=1e-3)
     # extrapolating the correction to where the peak difference is zero finds the loop's own null, not the op's

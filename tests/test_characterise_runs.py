@@ -148,23 +148,40 @@ def test_clock(tmp_path):
         characterise.clock_figures(write(tmp_path / "short", columns), VDD)
 
 
-def test_integrator(tmp_path):
-    print("8 cells of -10 uA/V on 3.2 pF a side, limits +-0.48 V, held drift -50 V/s")
+def integrator_run(folder, gm, cap=3.2e-12, extra=True):
+    """AC tables of eight cells of gm on cap a side, and with 1 pF more when extra."""
+    folder.mkdir(exist_ok=True)
     frequency = np.logspace(5, 9, 81)
-    for name, cap in (("ac_plain", 3.2e-12), ("ac_extra", 4.2e-12)):
-        gain = 8 * -10e-6 / cap / (1j * 2 * np.pi * frequency + 2e5)
-        write(tmp_path / name, {"frequency": frequency, "gain_im": gain.imag})
+    for name, load in (("ac_plain", cap), ("ac_extra", cap + 1e-12))[:2 if extra else 1]:
+        gain = 8 * gm / load / (1j * 2 * np.pi * frequency + 2e5)
+        write(folder / name, {"frequency": frequency, "gain_im": gain.imag})
+    return folder
+
+
+def test_integrator(tmp_path):
+    print("8 cells of -10 uA/V on 3.2 pF a side, limits +-0.48 V, held drift -50 V/s after a relaxation")
+    integrator_run(tmp_path, -10e-6)
     (tmp_path / "run.log").write_text("corr_cm = 0.472\ncorr_high = -0.48\ncorr_low = 0.47\n")
-    time = np.linspace(0, 10e-9, 101)
-    write(tmp_path / "held", {"time": time, "v(corr_p)": 0.482 - 25 * time, "v(corr_n)": 0.462 + 25 * time})
+    time = np.linspace(0, decks.HELD_STOP, 1201)
+    # the off stacks' relaxation, 30 ns and 2 mV, stays out of the drift's window
+    relax = 0.002 * np.exp(-time / 30e-9)
+    write(tmp_path / "held", {"time": time, "v(corr_p)": 0.482 - 25 * time + relax, "v(corr_n)": 0.462 + 25 * time})
     values = characterise.integrator_figures(tmp_path)
     assert values["integrator_gm_s"] == pytest.approx(-10e-6, rel=0.01)
     assert values["integrator_cap_f"] == pytest.approx(3.2e-12, rel=0.01)
     assert values["corr_cm_v"] == pytest.approx(0.472)
     assert values["corr_limit_v"] == pytest.approx(0.47)
-    assert values["integrator_leak_v_per_s"] == pytest.approx(-50, rel=1e-3)
+    assert values["integrator_leak_v_per_s"] == pytest.approx(-50, rel=0.01)
+
+    # other taps' runs give their own gm on the same capacitor, in tap order
+    others = [integrator_run(tmp_path / f"tap{k}", gm, extra=False) for k, gm in ((2, -14e-6), (3, -20e-6), (4, -7e-6))]
+    values = characterise.integrator_figures(tmp_path, others)
+    assert values["integrator_gm_s"] == pytest.approx([-10e-6, -14e-6, -20e-6, -7e-6], rel=0.01)
+    with pytest.raises(ValueError):
+        characterise.integrator_figures(tmp_path, [tmp_path / "absent"])
 
     # the larger capacitor must slow the integrator
+    frequency = np.logspace(5, 9, 81)
     gain = 8 * -10e-6 / 2.2e-12 / (1j * 2 * np.pi * frequency)
     write(tmp_path / "ac_extra", {"frequency": frequency, "gain_im": gain.imag})
     with pytest.raises(ValueError):
@@ -174,6 +191,61 @@ def test_integrator(tmp_path):
     (tmp_path / "run.log").write_text("corr_cm = 0.472\ncorr_high = -0.48\n")
     with pytest.raises(ValueError):
         characterise.integrator_figures(tmp_path)
+
+
+def test_detector_levels(tmp_path):
+    print("detector outputs about 0.40 V at tap 1 and 0.35 V at tap 2 in the first data window, 0.30 V before")
+    time = np.arange(0, decks.START + (decks.DETECTOR_IDLE + 2 * decks.DETECTOR_DATA) * UI, 1 * PS)
+    begin = decks.START + decks.DETECTOR_IDLE * UI
+    columns = {"time": time}
+    for k, level in ((1, 0.40), (2, 0.35)):
+        common = np.where(time >= begin, level, 0.30)
+        columns[f"v(pk{k}_p)"] = common + 0.004
+        columns[f"v(pk{k}_n)"] = common - 0.004
+    path = write(tmp_path / "detector", columns)
+    assert characterise.detector_levels(path, (1, 2)) == pytest.approx([0.40, 0.35], abs=1e-6)
+    with pytest.raises(ValueError):
+        characterise.detector_levels(path, (3,))
+
+
+def test_transistor_loop():
+    print("tau 95 ns, rate -0.045 per ns and lever 0.236 beside parts of 8 x -10 uA/V on 3.2 pF, 0.6 x 1.5 x 0.3")
+    log = ("loop_tau_ns = 94.5\nloop_integrator_rate_per_ns = -0.045\nloop_lever = 0.236\n"
+           "loop_amplifier_lever = 0.472\nloop_detector_lever = 0.5\ncorr_null_mv = 27.9\n")
+    values = {"integrator_gm_s": [-10e-6, 0, 0, 0], "integrator_cap_f": 3.2e-12, "detector_gain": [0.6, 0, 0, 0],
+              "corr_gain": 0.3}
+    loop = characterise.transistor_loop(log, values, 1.5)
+    assert loop["tau_s"] == pytest.approx(94.5e-9)
+    assert loop["rate_per_s"] == pytest.approx(-4.5e7)
+    assert loop["lever"] == pytest.approx(0.236)
+    assert loop["null_v"] == pytest.approx(0.0279)
+    assert loop["parts_rate_per_s"] == pytest.approx(-2.5e7)
+    assert loop["parts_lever"] == pytest.approx(0.27)
+    assert loop["amplifier_lever"] == pytest.approx(0.472)
+    assert loop["detector_lever"] == pytest.approx(0.5)
+    assert loop["parts_amplifier_lever"] == pytest.approx(0.45)
+    assert loop["parts_detector_lever"] == pytest.approx(0.6)
+
+    # a loop that runs away, and a missing figure, fail
+    with pytest.raises(ValueError):
+        characterise.transistor_loop(log.replace("94.5", "-94.5"), values, 1.5)
+    with pytest.raises(ValueError):
+        characterise.transistor_loop(log.replace("loop_lever = 0.236\n", ""), values, 1.5)
+
+
+def test_offset_loop_deck_takes_the_bench_text(tmp_path):
+    print("the bench's circuit and control with the run's includes, and a bench without its include refused")
+    header, netlist = tmp_path / "header.sp", tmp_path / "cells.sp"
+    text = decks.offset_loop(header, netlist, [tmp_path / "integrator.sp"])
+    bench = decks.OFFSET_LOOP.read_text()
+    assert text.startswith("* Offset loop")
+    assert "../hierarchy/integrator.sp" not in text
+    assert f'.include "{tmp_path / "integrator.sp"}"' in text
+    assert bench[bench.index(".control"):] in text
+    broken = tmp_path / "broken.sp"
+    broken.write_text(bench.replace(".include ../hierarchy/integrator.sp", ""))
+    with pytest.raises(ValueError):
+        decks.offset_loop(header, netlist, [], bench=broken)
 
 
 def test_detector(tmp_path):
