@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from channel import simulate  # noqa: E402
-from isspeak import characterise  # noqa: E402
+from isspeak import characterise, offset  # noqa: E402
 
 
 def say(text):
@@ -41,6 +41,36 @@ def block_figures(values):
         "pad_swing_mv": (values["pad_one_v"] - values["pad_zero_v"]) * 1e3,
         "corr_gain": values["corr_gain"],
         "input_pole_ghz": values["input_pole_hz"] * 1e-9,
+    }
+
+
+def error_pct(model, transistor):
+    return 100 * (model - transistor) / transistor
+
+
+def loop_agreement(trained, values):
+    """The model's loop time constant from its characterised parts against the closed transistor loop's,
+    both on tap 1, which the model must have trained on.
+
+    The rate and lever errors compare the parts (integrator gm over C, detector gain, tap-1 gain at the
+    data's peaks times the correction gain) with the transistor loop's own halves. The model run's time
+    constant is printed beside them; it sees the channel's ISI and crosstalk, the transistor loop does not.
+    """
+    if trained["tap"] != 1:
+        raise RuntimeError(f"trained at tap {trained['tap']}, and the transistor loop runs on tap 1")
+    loop = values["transistor_loop"]
+    parts_s, transistor_s = values["loop_tau_tap1_s"], loop["tau_s"]
+    return {
+        "loop_tau_model_ns": parts_s * 1e9,
+        "loop_tau_transistor_ns": transistor_s * 1e9,
+        "loop_tau_error_pct": error_pct(parts_s, transistor_s),
+        "loop_tau_run_ns": trained["loop_tau_s"] * 1e9,
+        "loop_tau_run_error_pct": error_pct(trained["loop_tau_s"], transistor_s),
+        "loop_rate_error_pct": error_pct(loop["parts_rate_per_s"], loop["rate_per_s"]),
+        "loop_lever_error_pct": error_pct(loop["parts_lever"], loop["lever"]),
+        "loop_amplifier_lever_error_pct": error_pct(loop["parts_amplifier_lever"], loop["amplifier_lever"]),
+        "loop_detector_lever_error_pct": error_pct(loop["parts_detector_lever"], loop["detector_lever"]),
+        "loop_null_transistor_mv": loop["null_v"] * 1e3,
     }
 
 
@@ -80,6 +110,14 @@ def main():
     show({name: trained[name] for name in ("settle_time_us", "tap", "launch_code", "phase_code", "slip",
                                            "offset_code", "eye_height_tap1_mv", "eye_height_mv", "eye_width_ui",
                                            "cpu_s_per_bit")})
+
+    # settle time on tap 4 at the offset bench's small input
+    small = model.settle_small(executable, params, folder / "model_tap4", offset.INPUTS["small"][0])
+    show({"settle_time_tap4_us": small["settle_time_us"], "loop_tau_tap4_us": small["loop_tau_s"] * 1e6,
+          "settle_tap4_cpu_s": small["cpu_s"]})
+
+    # model's loop against the transistor loop
+    show(loop_agreement(trained, values))
     return 0
 
 

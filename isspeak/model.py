@@ -237,6 +237,35 @@ def train(executable, params_path, folder, offset_mv=0.0):
     return result
 
 
+def settle_small(executable, params_path, folder, swing_scale, step_mv=0.5, limit_mv=0.05):
+    """Train at a small input, which must reach tap 4, then read the settle time of a step there.
+
+    The step is kept well inside the small input's eye, because at 1 mV the samplers already decided a few
+    constant words at ss and the logic held the loop. The band keeps the row's ratio of 1 mV to 10 mV.
+    Returns the tap, the settle time in us, the loop's time constant in s and the runs' CPU seconds.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    say(f"settle test at {swing_scale:g} of the swing, {step_mv:g} mV step, on {Path(params_path).name}")
+    stepped, unstepped = folder / "settle_step.txt", folder / "settle_none.txt"
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(run_harness, executable, params_path, folder, "small_step", "train",
+                            swing_scale=swing_scale, settle_dump=stepped, settle_step_mv=step_mv),
+                pool.submit(run_harness, executable, params_path, folder, "small_no_step", "train",
+                            swing_scale=swing_scale, settle_dump=unstepped, settle_step_mv=0)]
+        results = [run.result() for run in runs]
+    for values in results:
+        require(values, ["trained", "tap", "settle_held_cycles"])
+        if values["trained"] != 1 or values["tap"] != 4:
+            raise RuntimeError(f"the small input trained {values['trained']:g} at tap {values['tap']:g}, not at tap 4")
+        if values["settle_held_cycles"] != 0:
+            raise RuntimeError("the logic held the loop during the small input's settle test")
+    settle_s, tau_s = settle(stepped, unstepped, step_v=step_mv * 1e-3, limit_v=limit_mv * 1e-3)
+    say(f"tap 4 settled in {settle_s * 1e6:.3f} us, time constant {tau_s * 1e9:.0f} ns")
+    return {"tap": 4, "settle_time_us": settle_s * 1e6, "loop_tau_s": tau_s,
+            "cpu_s": sum(values["cpu_s"] for values in results)}
+
+
 def run_case(executable, params_path, folder, name, case, **plusargs):
     """Run one of the logic bench's harness cases and return its figures."""
     say(f"{name}: case {case} on {Path(params_path).name}")

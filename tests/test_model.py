@@ -231,3 +231,69 @@ def test_settle_missing_and_garbled_dumps(tmp_path):
     with pytest.raises(ValueError):
         model.settle(stepped, unstepped)
 
+
+
+@pytest.mark.parametrize("lines, match", [
+    (["trained = 1", "tap = 1", "settle_held_cycles = 0"], "not at tap 4"),
+    (["trained = 0", "tap = 4", "settle_held_cycles = 0"], "not at tap 4"),
+    (["trained = 1", "tap = 4", "settle_held_cycles = 12"], "held the loop"),
+    (["trained = 1", "settle_held_cycles = 0"], "missing"),
+])
+def test_settle_small_refuses_a_wrong_run(tmp_path, lines, match):
+    print(f"settle_small: {lines}")
+    params = tmp_path / "params.txt"
+    parameters.write(params, parameter_values())
+    with pytest.raises((RuntimeError, ValueError), match=match):
+        model.settle_small(fake_harness(tmp_path, lines + ["harness: done"]), params, tmp_path, 0.03)
+
+
+def test_settle_small_reads_a_small_step(tmp_path):
+    print("settle_small: an exponential of 600 ns to 0.475 mV settles within 0.05 mV at tau ln 9.5")
+    params = tmp_path / "params.txt"
+    parameters.write(params, parameter_values())
+    stepped, unstepped = settle_dumps(tmp_path, 600e-9, 0.475e-3, wander=0.025e-3)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    # the harness writes its own dumps, so the fake one copies the prepared ones into place
+    script = tmp_path / "harness.sh"
+    script.write_text(f"#!/bin/sh\ncase \"$*\" in *settle_step_mv=0) cp {unstepped} {folder}/settle_none.txt ;;\n"
+                      f"*) cp {stepped} {folder}/settle_step.txt ;; esac\n"
+                      "echo 'trained = 1'\necho 'tap = 4'\necho 'settle_held_cycles = 0'\necho 'harness: done'\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    result = model.settle_small(script, params, folder, 0.03)
+    # the tail's mean still lies 1 uV short of the final level, which moves the band's edge by about 11 ns
+    assert result["settle_time_us"] == pytest.approx(0.6 * np.log(9.5), abs=0.015)
+    assert result["loop_tau_s"] == pytest.approx(600e-9, abs=3e-9)
+    assert result["tap"] == 4
+
+
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_loop_agreement_known_answer():
+    print("parts 120 ns against transistors 100 ns reads +20%; the run's 80 ns -20%; parts' errors in their own signs")
+    values = {"loop_tau_tap1_s": 120e-9,
+              "transistor_loop": {"tau_s": 100e-9, "rate_per_s": -4e7, "lever": 0.25, "null_v": 0.028,
+                                  "amplifier_lever": 0.5, "detector_lever": 0.5, "parts_rate_per_s": -2e7,
+                                  "parts_lever": 0.3, "parts_amplifier_lever": 0.4, "parts_detector_lever": 0.75}}
+    figures = model_bench().loop_agreement({"tap": 1, "loop_tau_s": 80e-9}, values)
+    assert figures["loop_tau_error_pct"] == pytest.approx(20)
+    assert figures["loop_tau_model_ns"] == pytest.approx(120)
+    assert figures["loop_tau_run_error_pct"] == pytest.approx(-20)
+    assert figures["loop_rate_error_pct"] == pytest.approx(-50)
+    assert figures["loop_lever_error_pct"] == pytest.approx(20)
+    assert figures["loop_amplifier_lever_error_pct"] == pytest.approx(-20)
+    assert figures["loop_detector_lever_error_pct"] == pytest.approx(50)
+    values["loop_tau_tap1_s"] = 80e-9
+    assert model_bench().loop_agreement({"tap": 1, "loop_tau_s": 80e-9}, values)["loop_tau_error_pct"] == \
+        pytest.approx(-20)
+
+
+def test_loop_agreement_refuses_another_tap():
+    print("a model trained at tap 4 has no transistor loop to compare with")
+    with pytest.raises(RuntimeError, match="tap 4"):
+        model_bench().loop_agreement({"tap": 4, "loop_tau_s": 1e-7}, {"transistor_loop": {}})
