@@ -49,23 +49,23 @@ def error_pct(model, transistor):
 
 
 def loop_agreement(trained, values):
-    """The model's loop time constant from its characterised parts against the closed transistor loop's,
-    both on tap 1, which the model must have trained on.
+    """The model's loop time constant on the trained tap 1 against the closed transistor loop's.
 
-    The rate and lever errors compare the parts (integrator gm over C, detector gain, tap-1 gain at the
-    data's peaks times the correction gain) with the transistor loop's own halves. The model run's time
-    constant is printed beside them; it sees the channel's ISI and crosstalk, the transistor loop does not.
+    The model's figure is its settle test's 63% time, so it holds every part as the model uses it. The
+    time constant from the characterised parts and their errors against the transistor loop's own halves
+    (integrator rate, lever from correction to tap 1 and from tap 1 to the peak difference) are printed
+    beside it. The model run sees the channel's ISI and crosstalk, the transistor loop clean data.
     """
     if trained["tap"] != 1:
         raise RuntimeError(f"trained at tap {trained['tap']}, and the transistor loop runs on tap 1")
     loop = values["transistor_loop"]
-    parts_s, transistor_s = values["loop_tau_tap1_s"], loop["tau_s"]
+    model_s, parts_s, transistor_s = trained["loop_tau_s"], values["loop_tau_tap1_s"], loop["tau_s"]
     return {
-        "loop_tau_model_ns": parts_s * 1e9,
+        "loop_tau_model_ns": model_s * 1e9,
         "loop_tau_transistor_ns": transistor_s * 1e9,
-        "loop_tau_error_pct": error_pct(parts_s, transistor_s),
-        "loop_tau_run_ns": trained["loop_tau_s"] * 1e9,
-        "loop_tau_run_error_pct": error_pct(trained["loop_tau_s"], transistor_s),
+        "loop_tau_error_pct": error_pct(model_s, transistor_s),
+        "loop_tau_parts_ns": parts_s * 1e9,
+        "loop_tau_parts_error_pct": error_pct(parts_s, transistor_s),
         "loop_rate_error_pct": error_pct(loop["parts_rate_per_s"], loop["rate_per_s"]),
         "loop_lever_error_pct": error_pct(loop["parts_lever"], loop["lever"]),
         "loop_amplifier_lever_error_pct": error_pct(loop["parts_amplifier_lever"], loop["amplifier_lever"]),

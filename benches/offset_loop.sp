@@ -76,10 +76,18 @@ Cw_ref3 ref3 0 {1f*wire_scale*cap_scale}
 .include ../hierarchy/integrator.sp
 
 * correction preset at the integrator's common mode, released at the transient's start
-.ic v(corr_p)={9/14*vdd} v(corr_n)={9/14*vdd}
+* The preset stands in for the clear switch, whose cleared operating point was not found at ff. The preset
+* needs the 1 Tohm shunt at every node at tt and ff, as the characterisation's held integrator does.
+.param preset=0
+.ic v(corr_p)={9/14*vdd+preset/2} v(corr_n)={9/14*vdd-preset/2}
+.options rshunt=1e12
 
 .control
 set num_threads=1
+
+* Keep the results in one vector made before the first analysis, so that later analyses can read them.
+* 0 to 2 correction, drift and peak difference of the first run, 3 to 5 of the second, 6 and 7 tap 1's mid-level
+let results = vector(8)
 
 * operating point of the closed loop, the integrator preset for a lane
 op
@@ -90,56 +98,88 @@ echo "op_corr_p = $&null_p"
 echo "op_corr_n = $&null_n"
 echo "op_corr_diff_mv = $&null_diff"
 
-* transient from the correction preset to zero, six pattern periods
-* The preset stands in for the clear switch, because at ff no operating point was found with the cells cleared.
-tran 1p 47.755n 0 10p
+* Run the loop twice, from presets of 0 and 40 mV, for five pattern periods. The detectors' held extremes
+* settle from their DC levels for hundreds of bits alike in both runs, so the two runs' difference leaves
+* the loop's own response. The last period starts past 30 ns, three times the pole of the detector output
+* sums.
+tran 1p 39.85n 0 10p
 let corr_diff = (v(corr_p)-v(corr_n))*1000
 let peak_diff = (v(pk1_p)-v(pk1_n))*1000
 let tap_diff = (v(s1_p)-v(s1_n))*1000
+meas tran corr_a avg corr_diff from=31.88n to=39.8175n
+meas tran corr_a_first find corr_diff at=31.88n
+meas tran corr_a_last find corr_diff at=39.8175n
+meas tran peak_a avg peak_diff from=31.88n to=39.8175n
+meas tran tap_a_high max tap_diff from=31.88n to=39.8175n
+meas tran tap_a_low min tap_diff from=31.88n to=39.8175n
+let results[0] = corr_a
+let results[1] = (corr_a_last-corr_a_first)/7.9375
+let results[2] = peak_a
+let results[6] = (tap_a_high+tap_a_low)/2
 
-* Average over whole pattern periods to remove the data ripple. Both windows start past 30 ns, three
-* times the pole of the detector output sums, so only the loop's own pole is left.
-meas tran corr_start avg corr_diff from=31.88n to=39.8175n
-meas tran corr_end avg corr_diff from=39.8175n to=47.755n
-meas tran peak_start avg peak_diff from=31.88n to=39.8175n
-meas tran peak_end avg peak_diff from=39.8175n to=47.755n
-meas tran tap_start avg tap_diff from=31.88n to=39.8175n
-meas tran tap_end avg tap_diff from=39.8175n to=47.755n
-echo "corr_start_mv = $&corr_start"
-echo "corr_end_mv = $&corr_end"
-echo "peak_diff_start_mv = $&peak_start"
-echo "peak_diff_end_mv = $&peak_end"
-let drift = (corr_end-corr_start)/7.9375
-echo "corr_drift_mv_per_ns = $&drift"
+alterparam preset=0.04
+reset
+tran 1p 39.85n 0 10p
+let corr_diff = (v(corr_p)-v(corr_n))*1000
+let peak_diff = (v(pk1_p)-v(pk1_n))*1000
+let tap_diff = (v(s1_p)-v(s1_n))*1000
+meas tran corr_b avg corr_diff from=31.88n to=39.8175n
+meas tran corr_b_first find corr_diff at=31.88n
+meas tran corr_b_last find corr_diff at=39.8175n
+meas tran peak_b avg peak_diff from=31.88n to=39.8175n
+meas tran tap_b_high max tap_diff from=31.88n to=39.8175n
+meas tran tap_b_low min tap_diff from=31.88n to=39.8175n
+let results[3] = corr_b
+let results[4] = (corr_b_last-corr_b_first)/7.9375
+let results[5] = peak_b
+let results[7] = (tap_b_high+tap_b_low)/2
 
-* Stop when the peak difference moves by less than 1% of its start between the windows, because tau and the
-* null are divided by that change. 1% reads as a tau of about 0.8 us, and the loop moves it by 8% at tt, 6% at ss
-* and 13% at ff (ff in a scratch run on KLU).
-let peak_change = peak_start - peak_end
-if abs(peak_change) < 0.01 * abs(peak_start)
-  echo "error: peak difference hardly moves between the windows, too little to divide by"
+* The drifts are read between the same phase of two periods, so the data ripple drops out.
+let corr_first = results[0]
+let drift_first = results[1]
+let peak_first = results[2]
+let corr_second = results[3]
+let drift_second = results[4]
+let peak_second = results[5]
+echo "corr_first_mv = $&corr_first"
+echo "corr_second_mv = $&corr_second"
+echo "drift_first_mv_per_ns = $&drift_first"
+echo "drift_second_mv_per_ns = $&drift_second"
+echo "peak_diff_first_mv = $&peak_first"
+echo "peak_diff_second_mv = $&peak_second"
+
+* Stop when the runs' drifts differ by less than 1% of the larger, because tau is divided by that difference.
+let drift_change = drift_second-drift_first
+let drift_largest = abs(drift_first)
+if abs(drift_second) > drift_largest
+  let drift_largest = abs(drift_second)
+end
+if abs(drift_change) < 0.01*drift_largest
+  echo "error: the two runs' drifts hardly differ, too little to divide by"
   quit 1
 end
 
-* Take tau from the tap-1 peak difference, the integrator's input, which is zero at the loop's null.
-* The .op null is not used here because the detector's DC response differs from its response to data.
-let tau = 7.9375*(peak_start+peak_end)/2/(peak_start-peak_end)
+* The difference of two runs of a first-order loop decays with its time constant.
+let corr_change = corr_second-corr_first
+let tau = -corr_change/drift_change
 echo "loop_tau_ns = $&tau"
 
 * split tau into the integrator's rate and the lever from correction to peak difference
-let rate = drift/((peak_start+peak_end)/2)
-let lever = (peak_end-peak_start)/(corr_end-corr_start)
+let peak_change = peak_second-peak_first
+let rate = drift_change/peak_change
+let lever = peak_change/corr_change
 echo "loop_integrator_rate_per_ns = $&rate"
 echo "loop_lever = $&lever"
 
-* split the lever at tap 1, whose mean over whole periods moves with its mid-level
-let amplifier_lever = (tap_end-tap_start)/(corr_end-corr_start)
-let detector_lever = (peak_end-peak_start)/(tap_end-tap_start)
+* split the lever at tap 1's mid-level, the mean of its extremes, which the detectors follow
+let tap_change = results[7]-results[6]
+let amplifier_lever = tap_change/corr_change
+let detector_lever = peak_change/tap_change
 echo "loop_amplifier_lever = $&amplifier_lever"
 echo "loop_detector_lever = $&detector_lever"
 
-* correction where the peak difference reaches zero, extrapolated linearly
-let corr_null = corr_end-peak_end*(corr_end-corr_start)/(peak_end-peak_start)
+* correction at which the drift is zero, the loop's null under data
+let corr_null = corr_first-drift_first*corr_change/drift_change
 echo "corr_null_mv = $&corr_null"
 .endc
 

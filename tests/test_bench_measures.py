@@ -1099,26 +1099,31 @@ def test_amplifier_missing_source_fails(tmp_path, source):
 
 # offset_loop
 
-OFFSET_LOOP = ["op_corr_p", "op_corr_n", "op_corr_diff_mv", "corr_start_mv", "corr_end_mv", "peak_diff_start_mv",
-               "peak_diff_end_mv", "corr_drift_mv_per_ns", "loop_tau_ns", "loop_integrator_rate_per_ns", "loop_lever",
-               "loop_amplifier_lever", "loop_detector_lever", "corr_null_mv"]
+OFFSET_LOOP = ["op_corr_p", "op_corr_n", "op_corr_diff_mv", "corr_first_mv", "corr_second_mv",
+               "drift_first_mv_per_ns", "drift_second_mv_per_ns", "peak_diff_first_mv", "peak_diff_second_mv",
+               "loop_tau_ns", "loop_integrator_rate_per_ns", "loop_lever", "loop_amplifier_lever",
+               "loop_detector_lever", "corr_null_mv"]
 PATTERN_NS = 7.9375
-WINDOWS_NS = ((31.88, 39.8175), (39.8175, 47.755))
+WINDOW_NS = (31.88, 39.8175)
+PRESETS_MV = (0.0, 40.0)
 # tap 1's differential in the stand-in is its peak difference over this detector gain
 TAP_TO_PEAK = 0.5
 
 
-def loop_circuit(null_mv=10.0, tau_ns=40.0, op_null_mv=29.0, detector_gain=0.2, ripple_mv=(2.0, 3.0)):
-    """Correction difference that starts at zero in the transient and reaches null_mv with tau_ns, and a tap-1
-    peak difference of detector_gain times its distance from null_mv, each with a sine ripple at the pattern
-    period; op_null_mv at time zero, where the operating points are taken."""
+def loop_circuit(null_mv=10.0, tau_ns=40.0, op_null_mv=29.0, lever=0.2, ripple_mv=(2.0, 3.0), creep_mv=0.0):
+    """Correction difference that starts at the preset in the transient and reaches null_mv with tau_ns, and
+    a tap-1 peak difference of lever times its distance from null_mv plus a creep common to every run,
+    each with a sine ripple at the pattern period; op_null_mv at time zero, where the operating points are
+    taken."""
     decay = f"exp(-time / {tau_ns}n)"
     ripple = f"sin(2 * pi * (time - 0.13n) / {PATTERN_NS}n)"
     running = "(time > 0 ? 1 : 0)"
+    creep = f"{creep_mv} * exp(-time / 20n)"
     return "\n".join([
-        f"Bdiff corr_diff 0 V = (1 - {running}) * {op_null_mv} + "
-        f"{running} * ({null_mv} * (1 - {decay}) + {ripple_mv[0]} * {ripple})",
-        f"Bpeak peak_diff 0 V = {running} * (-{detector_gain} * {null_mv} * {decay} + {ripple_mv[1]} * {ripple})",
+        ".param preset=0",
+        f"Bloop loop 0 V = {null_mv} + ({{preset}} * 1000 - {null_mv}) * {decay}",
+        f"Bdiff corr_diff 0 V = (1 - {running}) * {op_null_mv} + {running} * (v(loop) + {ripple_mv[0]} * {ripple})",
+        f"Bpeak peak_diff 0 V = {running} * ({lever} * (v(loop) - {null_mv}) + {creep} + {ripple_mv[1]} * {ripple})",
         "Bcorr_p corr_p 0 V = 0.45 + v(corr_diff) / 2000",
         "Bcorr_n corr_n 0 V = 0.45 - v(corr_diff) / 2000",
         "Bpk1_p pk1_p 0 V = 0.4 + v(peak_diff) / 2000",
@@ -1128,54 +1133,52 @@ def loop_circuit(null_mv=10.0, tau_ns=40.0, op_null_mv=29.0, detector_gain=0.2, 
     ])
 
 
-def decay_average(tau_ns, window):
-    """Average of exp(-t / tau_ns) over a window in ns."""
-    start, stop = window
-    return tau_ns / (stop - start) * (math.exp(-start / tau_ns) - math.exp(-stop / tau_ns))
+def window_average(null, tau, preset):
+    """Average of the stand-in's loop correction over the measured window."""
+    start, stop = WINDOW_NS
+    share = tau / (stop - start) * (math.exp(-start / tau) - math.exp(-stop / tau))
+    return null + (preset - null) * share
 
 
-@pytest.mark.parametrize("null, tau", [(10.0, 40.0), (-6.0, 150.0)])
-def test_offset_loop_known_answer(tmp_path, null, tau):
-    print(f"correction settling to {null} mV with a {tau} ns time constant, 29 mV at the operating point")
-    _, values = simulate(tmp_path, "offset_loop", loop_circuit(null, tau), control("offset_loop"), OFFSET_LOOP)
+@pytest.mark.parametrize("null, tau, creep", [(10.0, 40.0, 0.0), (-6.0, 150.0, 0.0), (25.0, 400.0, -3.0)])
+def test_offset_loop_known_answer(tmp_path, null, tau, creep):
+    print(f"correction settling to {null} mV with a {tau} ns time constant from 0 and 40 mV, "
+          f"{creep} mV of common creep, 29 mV at the operating point")
+    _, values = simulate(tmp_path, "offset_loop", loop_circuit(null, tau, creep_mv=creep), control("offset_loop"),
+                         OFFSET_LOOP)
     assert values["op_corr_p"] == pytest.approx(0.4645, abs=1e-6)
     assert values["op_corr_n"] == pytest.approx(0.4355, abs=1e-6)
     assert values["op_corr_diff_mv"] == pytest.approx(29, abs=1e-3)
-    corr = [null * (1 - decay_average(tau, window)) for window in WINDOWS_NS]
-    peak = [-0.2 * null * decay_average(tau, window) for window in WINDOWS_NS]
-    assert values["corr_start_mv"] == pytest.approx(corr[0], abs=1e-3)
-    assert values["corr_end_mv"] == pytest.approx(corr[1], abs=1e-3)
-    assert values["peak_diff_start_mv"] == pytest.approx(peak[0], abs=1e-3)
-    assert values["peak_diff_end_mv"] == pytest.approx(peak[1], abs=1e-3)
-    assert values["corr_drift_mv_per_ns"] == pytest.approx((corr[1] - corr[0]) / PATTERN_NS, rel=1e-3)
-    # Whole-period averages read tau as T/2 coth(T / 2 tau), within 0.4% of tau here. ngspice ends the first
-    # window at the time point after 39.8175 ns (2.7 ps later here), which lowers the reading by about 0.08%.
-    x = PATTERN_NS / (2 * tau)
-    assert values["loop_tau_ns"] == pytest.approx(PATTERN_NS / 2 / math.tanh(x), rel=2e-3)
-    assert values["loop_tau_ns"] == pytest.approx(tau, rel=0.005)
-    # the lever is the detector gain of the stand-in, and the rate times the lever gives -1/tau
+    corr = [window_average(null, tau, preset) for preset in PRESETS_MV]
+    assert values["corr_first_mv"] == pytest.approx(corr[0], abs=2e-3)
+    assert values["corr_second_mv"] == pytest.approx(corr[1], abs=2e-3)
+    # the drift over a whole period is the loop's change over it, the ripple's phase being the same
+    start, stop = WINDOW_NS
+    drift = [(null - preset) * (math.exp(-start / tau) - math.exp(-stop / tau)) / PATTERN_NS for preset in PRESETS_MV]
+    assert values["drift_first_mv_per_ns"] == pytest.approx(drift[0], rel=2e-3, abs=1e-6)
+    assert values["drift_second_mv_per_ns"] == pytest.approx(drift[1], rel=2e-3, abs=1e-6)
+    # a period's change over the period's mean distance reads an exponential's tau exactly
+    assert values["loop_tau_ns"] == pytest.approx(tau, rel=2e-3)
     assert values["loop_lever"] == pytest.approx(0.2, rel=1e-3)
-    assert values["loop_detector_lever"] == pytest.approx(TAP_TO_PEAK, rel=1e-3)
-    assert values["loop_amplifier_lever"] == pytest.approx(0.2 / TAP_TO_PEAK, rel=1e-3)
     assert values["loop_integrator_rate_per_ns"] * values["loop_lever"] == pytest.approx(
         -1 / values["loop_tau_ns"], rel=1e-3)
-    # extrapolating the correction to where the peak difference is zero finds the loop's own null, not the op's
+    # the split reads the tap's extremes, which the decay within a window moves slightly off its mean
+    assert values["loop_detector_lever"] == pytest.approx(TAP_TO_PEAK, rel=5e-3)
+    assert values["loop_amplifier_lever"] == pytest.approx(0.2 / TAP_TO_PEAK, rel=5e-3)
+    # the correction at zero drift is the loop's own null, not the op's
     assert values["corr_null_mv"] == pytest.approx(null, abs=2e-3)
 
 
 def test_offset_loop_runaway_reads_negative_tau(tmp_path):
     print("correction running away from a 10 mV null with a 60 ns time constant")
     _, values = simulate(tmp_path, "offset_loop", loop_circuit(tau_ns=-60.0), control("offset_loop"), OFFSET_LOOP)
-    x = PATTERN_NS / (2 * -60.0)
-    assert values["loop_tau_ns"] == pytest.approx(PATTERN_NS / 2 / math.tanh(x), rel=2e-3)
-    assert values["loop_tau_ns"] == pytest.approx(-60, rel=0.005)
-    assert values["corr_drift_mv_per_ns"] < 0
+    assert values["loop_tau_ns"] == pytest.approx(-60, rel=2e-3)
     assert values["corr_null_mv"] == pytest.approx(10, abs=2e-3)
 
 
 def dead_loop_circuit(ripple_mv):
-    """Correction held at zero and the peak difference at -2 mV, each with its ripple."""
-    return renamed(loop_circuit(ripple_mv=ripple_mv), "exp(-time / 40.0n)", "1")
+    """Correction held at zero and the peak difference at -2 mV in both runs, each with its ripple."""
+    return renamed(loop_circuit(ripple_mv=ripple_mv), "({preset} * 1000 - 10.0) * exp(-time / 40.0n)", "-10.0")
 
 
 def test_offset_loop_dead_loop_fails(tmp_path):

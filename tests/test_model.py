@@ -275,20 +275,19 @@ def model_bench():
 
 
 def test_loop_agreement_known_answer():
-    print("parts 120 ns against transistors 100 ns reads +20%; the run's 80 ns -20%; parts' errors in their own signs")
-    values = {"loop_tau_tap1_s": 120e-9,
+    print("model run 120 ns against transistors 100 ns reads +20%; parts of 80 ns -20%; parts' errors in their signs")
+    values = {"loop_tau_tap1_s": 80e-9,
               "transistor_loop": {"tau_s": 100e-9, "rate_per_s": -4e7, "lever": 0.25, "null_v": 0.028,
                                   "amplifier_lever": 0.5, "detector_lever": 0.5, "parts_rate_per_s": -2e7,
                                   "parts_lever": 0.3, "parts_amplifier_lever": 0.4, "parts_detector_lever": 0.75}}
-    figures = model_bench().loop_agreement({"tap": 1, "loop_tau_s": 80e-9}, values)
+    figures = model_bench().loop_agreement({"tap": 1, "loop_tau_s": 120e-9}, values)
     assert figures["loop_tau_error_pct"] == pytest.approx(20)
     assert figures["loop_tau_model_ns"] == pytest.approx(120)
-    assert figures["loop_tau_run_error_pct"] == pytest.approx(-20)
+    assert figures["loop_tau_parts_error_pct"] == pytest.approx(-20)
     assert figures["loop_rate_error_pct"] == pytest.approx(-50)
     assert figures["loop_lever_error_pct"] == pytest.approx(20)
     assert figures["loop_amplifier_lever_error_pct"] == pytest.approx(-20)
     assert figures["loop_detector_lever_error_pct"] == pytest.approx(50)
-    values["loop_tau_tap1_s"] = 80e-9
     assert model_bench().loop_agreement({"tap": 1, "loop_tau_s": 80e-9}, values)["loop_tau_error_pct"] == \
         pytest.approx(-20)
 
