@@ -228,6 +228,8 @@ Attempts, each the offset bench at ss with seeds 1 to 10 on the schematic:
 2. The stacks at 32 fins a device (the diodes of the load mirror at 16): 10.7 mV worst, 6.1 mV and 5.7 mV sigma. The hold-droop bench then gives a hold limit of 13.2 µs at ss (16.0 µs before). This sizing is kept.
 3. The stacks at 64 fins a device: 10.7 mV worst, 5.2 mV and 4.3 mV sigma. The worst seed on tap 1 did not move, because la_stage 1 and its sampler set it, and the hold limit fell to 10.8 µs at ss, so this sizing was not kept.
 
+The cell now has the 64-fin stacks with its capacitor doubled to 0.8 pF a side, which gives a hold limit of 21.0 µs at ss (``hold_droop`` bench), and tap 4 enables four cells (taps 1 to 4 enable 8, 6, 5 and 4). The offset bench has not been run with them.
+
 State: open, listed with the best figure. Meeting 5 mV over twenty samples needs a sigma near 2 mV, which takes detectors whose outputs carry the whole differential swing (with the saturation mean taken apart), la_stage 1 and the samplers at their matching sizes with current raised to keep bandwidth, and more than one integrator cell on tap 4.
 
 Duty loop against threshold mismatch
@@ -298,11 +300,29 @@ Fix: ``flow/config.mk`` leaves the carry chains to ABC (an empty ``ADDER_MAP_FIL
 Offset-loop bench without an operating point at ff
 --------------------------------------------------
 
-The ``offset_loop`` bench at ff (−20 °C, 0.735 V) finds its first operating point with the loop closed (35.62 mV of correction), but once the integrator is cleared and the circuit reset, the transient's operating point fails gmin and source stepping on the default solver, with singular-matrix warnings at the cleared integrator cells. No time constant or null comes out at ff. The bench's measures were mended at the same time, and the failure is the same with the unchanged bench.
+The ``offset_loop`` bench at ff (−20 °C, 0.735 V) finds its first operating point with the loop closed (35.62 mV of correction), but once the integrator is cleared and the circuit reset, the transient's operating point fails gmin and source stepping on the default solver, with singular-matrix warnings at the cleared integrator cells. No time constant or null comes out at ff.
 
-Cause: not found. In scratch runs KLU finds the cleared operating point, and ``option klu`` placed after the reset lets the whole ff transient run (time constant 59.3 ns, null 51.4 mV), while the option placed before the reset is lost because the reset reloads the circuit.
+Cause: not found. In scratch runs KLU finds the cleared operating point. A preset of the correction by ``.ic`` in place of the clear failed the same way at tt, with singular-matrix warnings at the cells' clear switches.
 
-State: open. No row reads the ``offset_loop`` bench, so CI does not run it. The solver change would need a comparison at tt and ss before it goes in, and the bench's time constant is listed in ``signoff/pending`` beside the model's.
+Fix: the bench presets the correction by ``.ic`` and adds a 1 TΩ shunt at every node (``.options rshunt=1e12``), as the characterisation's held integrator already did. Both transients then start at tt, ss and ff (``offset_loop`` bench at tt and ss, and the same deck in the ``model`` bench at ff).
+
+Offset-loop bench read the detectors' settling as the loop
+----------------------------------------------------------
+
+With the integrator's capacitor doubled, the ``offset_loop`` bench's single transient from a cleared or preset integrator read −267 ns at tt from a step of the reference and 514 ns at tt from a preset, with nulls of 8 and 68 mV of correction. The detectors' held extremes settle from their DC levels for hundreds of bits, and over the bench's two windows after 31.9 ns that settling moved the peak difference as much as the loop did.
+
+Fix: the bench runs the loop twice, preset 40 mV of correction apart, and reads the time constant from the difference of the two runs over the same period (the correction's mean difference over the difference of its drifts), so the detectors' settling, common to both runs, drops out. A stand-in with 3 mV of common creep and a 400 ns loop reads its time constant within 0.2%. The two runs cost about 170 to 200 CPU-seconds against 71 for the single one.
+
+Model's loop time constant against the transistor loop's
+--------------------------------------------------------
+
+At ss the model's time constant from its characterised parts was 251 ns and the transistor loop's (``offset_loop`` bench) 136 ns, and at tt 146 ns against 94.5 ns. No row compared them.
+
+Cause: the characterisation measured the integrator's gm with its inputs at the detectors' output level at DC, about 0.30 V at tt, where the cells' tail stack is not in saturation. Under data the detector outputs sit near 0.39 V. Scratch AC runs of the integrator with the 32-fin stacks at tt gave −10.3 µA/V a cell at 0.30 V, −18.8 at 0.40 V and −20.4 at 0.45 V. The transistor loop at tt integrated 0.045 mV/ns for each mV of peak difference against the parts' 0.026, while its lever from correction to peak difference (0.236) was within 12% of the parts' (0.268).
+
+Fix: the characterisation reads each tap's detector output level under data from its detector runs and measures the cells' gm there, one figure a tap, and the model integrates each tap with its own gm. The held drift is read from 0.4 to 1.2 µs, because the larger stacks' inner nodes were still relaxing in the former 10 ns window. The ``model`` bench runs the ``offset_loop`` deck in its own characterisation and prints the model run's time constant against it, with the parts' errors in each half of the loop. In the ``model`` bench (``signoff sim`` at each corner, 64-fin stacks on 0.8 pF) the model run's time constant on tap 1 is 199, 445 and 115 ns at tt, ss and ff against the transistor loop's 189.0, 428.9 and 102.3 ns (+5.3%, +3.8% and +12.5%), and the parts' integrator rate lies within 5% of the transistor loop's.
+
+State: the rate is fixed. The parts' lever from correction to peak difference is still 28%, 36% and 7% high at tt, ss and ff, so the time constant from the parts reads 19%, 23% and 3% short. The correction pair acts on the input stage's outputs, so it moves tap 1's extremes by the stage's gain at the crossing, while the parts take the gain at the data's peaks (16 to 21% low). The characterised detector gain, whose shift is read after 32 bits, is 36 to 63% above the detector's gain between the two loop runs. Neither part was changed, because the detector changes with review R19, and the model run, which the settle-time row judges, agrees within 13%.
 
 Layout fault that stopped the flow
 ----------------------------------
