@@ -155,7 +155,7 @@ def main():
 
     # characterise the blocks and train the logic on the model at this corner
     say("characterising the blocks")
-    params = characterise(header, netlist, folder / "characterise", say=say)
+    params = characterise(header, netlist, folder / "characterise", say=say, closed_loop=False)
     executable = model.build(folder / "model_build")
     trained = model.train(executable, folder / "characterise" / "params.txt", folder / "model_run")
     say(f"model: tap {trained['tap']}, launch {trained['launch_code']}, phase {trained['phase_code']}, "

@@ -388,8 +388,12 @@ def transistor_loop(log, values, amplifier_gain):
     }
 
 
-def characterise(header, netlist, folder, say=print):
-    """Characterise every block at the header's corner and write folder/params.txt; return the values."""
+def characterise(header, netlist, folder, say=print, closed_loop=True):
+    """Characterise every block at the header's corner and write folder/params.txt; return the values.
+
+    With closed_loop, the offset_loop deck's transistor loop runs as well and its figures are returned
+    under transistor_loop; the model has no parameter from it.
+    """
     header, netlist, folder = Path(header), Path(netlist), Path(folder)
     files = deck.sources(netlist)
     vdd, temp = corner_values(header)
@@ -418,19 +422,20 @@ def characterise(header, netlist, folder, say=print):
     low, high = flip_bracket(decks.COARSE_STEPS, sweep_coarse[2])
     fine_steps = np.linspace(low, high, decks.FINE_COUNT + 2)[1:-1].tolist()
 
-    say("characterise: closed loop, pulses, clock path, detectors, amplifier AC, sampler fine sweep")
+    say("characterise: " + ("closed loop, " if closed_loop else "") +
+        "pulses, clock path, detectors, amplifier AC, sampler fine sweep")
     correction = [presets[node] for node in nodes if re.search(r"corr_[pn]$", node)]
     if len(correction) != 2:
         raise ValueError(f"operating point: {len(correction)} correction nodes, two expected")
-    second = {
-        "loop": decks.offset_loop(header, netlist, files),
+    second = {"loop": decks.offset_loop(header, netlist, files)} if closed_loop else {}
+    second.update({
         "pulse": decks.pulse(header, netlist, files, *correction),
         "clock": decks.clock(header, netlist, files, presets["xreceiver.nbias"], presets["xreceiver.vref"]),
         "detector": decks.detector(header, netlist, files, extra["source_level"] / 2 + vdd / 2),
         "detector_cells": decks.detector_cells(header, netlist, files, extra["common_modes"], values["la_gain"]),
         "amplifier_ac": decks.amplifier_ac(header, netlist, files, extra["source_level"]),
         "sampler_fine": decks.sampler(header, netlist, files, fine_steps, "fine"),
-    }
+    })
     logs.update(spice.run_all(folder, second, workers=2))
 
     clock = clock_figures(folder / "clock" / "clock", vdd)
@@ -469,5 +474,6 @@ def characterise(header, netlist, folder, say=print):
     values["loop_tau_tap1_s"] = loop_tau(values["integrator_cap_f"], values["integrator_gm_s"][0], CELLS_TAP1,
                                          values["detector_gain"][0], float(np.mean(gains)), values["corr_gain"])
     parameters.write(folder / "params.txt", values)
-    values["transistor_loop"] = transistor_loop(logs["loop"], values, float(np.mean(gains)))
+    if closed_loop:
+        values["transistor_loop"] = transistor_loop(logs["loop"], values, float(np.mean(gains)))
     return values
