@@ -1,14 +1,15 @@
 * Peak detector
-.subckt peak_detector in_p in_n peak_p peak_n peak_ref vdd vss bias size=1
+.subckt peak_detector in_p in_n peak_p peak_n mean peak_ref vdd vss bias size=1
 
-* followers, 640 fins at tap 1 for about 1.5 mV of pair offset sigma, quartered at each later tap
-.param follower_fins={size < 1.5 ? 640 : (size < 2.5 ? 160 : (size < 3.5 ? 48 : 16))}
+* follower sizes, 1280 fins at tap 1 falling to 128 at tap 4
+.param follower_fins={size < 1.5 ? 1280 : (size < 2.5 ? 640 : (size < 3.5 ? 256 : 128))}
+.param steer_fins=256
 
 * peak followers with the steering pair that switches the 40 uA tail to the high side
 Nfollow_p vdd in_p high_p vss nmos_lvt l=20n nfin={follower_fins}
 Nfollow_n vdd in_n high_n vss nmos_lvt l=20n nfin={follower_fins}
-Nsteer_p high_p in_p steer vss nmos_lvt l=20n nfin=16
-Nsteer_n high_n in_n steer vss nmos_lvt l=20n nfin=16
+Nsteer_p high_p in_p steer vss nmos_lvt l=20n nfin={steer_fins}
+Nsteer_n high_n in_n steer vss nmos_lvt l=20n nfin={steer_fins}
 Ntail steer bias vss vss nmos_lvt l=20n nfin=4
 
 * PMOS tail bias, 10 uA
@@ -19,8 +20,8 @@ Nmirror_p pbias pbias vdd vdd pmos_lvt l=20n nfin=1
 * slvt leaves the PMOS tail about 0.1 V at the input stage's low level.
 Nvalley_p vss in_p low_p vdd pmos_slvt l=20n nfin={follower_fins}
 Nvalley_n vss in_n low_n vdd pmos_slvt l=20n nfin={follower_fins}
-Nvsteer_p low_p in_p vsteer vdd pmos_slvt l=20n nfin=16
-Nvsteer_n low_n in_n vsteer vdd pmos_slvt l=20n nfin=16
+Nvsteer_p low_p in_p vsteer vdd pmos_slvt l=20n nfin={steer_fins}
+Nvsteer_n low_n in_n vsteer vdd pmos_slvt l=20n nfin={steer_fins}
 Nvtail vsteer pbias vdd vdd pmos_lvt l=20n nfin=4
 
 * hold capacitors, 300 fF so the switched 40 uA sags and recovers by little within a bit
@@ -32,18 +33,22 @@ Chigh_n high_n vss {hold_cap*cap_scale}
 Clow_p low_p vss {hold_cap*cap_scale}
 Clow_n low_n vss {hold_cap*cap_scale}
 
-* output sums, peak_p = (2 high_p + high_n + low_p)/4
-* A driven stage can swing its two sides by different amounts (the input stage moves its common mode
-* with the pad). Adding each side's valley to its peak cancels that in peak_p - peak_n, and the extra
-* peak weight keeps the swing in the mean for the saturation comparator.
-Rsum_hp high_p peak_p {500k*res_scale}
-Rsum_hn_p high_n peak_p {1meg*res_scale}
-Rsum_lp low_p peak_p {1meg*res_scale}
-Rsum_hn high_n peak_n {500k*res_scale}
-Rsum_hp_n high_p peak_n {1meg*res_scale}
-Rsum_ln low_n peak_n {1meg*res_scale}
+* outputs, each side's (peak + valley)/2 behind 250 kohm
+* Each side's valley cancels a common-mode shift of that side (the input stage moves its common mode
+* with the pad), and the difference peak_p - peak_n carries the whole offset.
+Rout_hp high_p peak_p {500k*res_scale}
+Rout_lp low_p peak_p {500k*res_scale}
+Rout_hn high_n peak_n {500k*res_scale}
+Rout_ln low_n peak_n {500k*res_scale}
 
-* saturation threshold replicas at the followers' current density, mixed 3 to 1 like the output mean
+* saturation mean, (3 (high_p + high_n) + low_p + low_n)/8 behind 1 Mohm
+* The weight on the peaks keeps the swing in the mean. Megohm values keep the hold capacitors' drift small.
+Rmean_hp high_p mean {8meg/3*res_scale}
+Rmean_hn high_n mean {8meg/3*res_scale}
+Rmean_lp low_p mean {8meg*res_scale}
+Rmean_ln low_n mean {8meg*res_scale}
+
+* saturation threshold replicas at the followers' current density, mixed 3 to 1 like the mean
 * The NMOS gate sits 60 mV and the PMOS gate 300 mV below vdd, a fully switched stage's high and low.
 Rthreshold vdd ref_gate {24k*res_scale}
 Nreplica ref_gate ref_gate ref_high vss nmos_lvt l=20n nfin={follower_fins/16}

@@ -1,5 +1,5 @@
 * Saturation comparator
-.subckt sat_comparator peak_p peak_n peak_ref sat vdd vss bias
+.subckt sat_comparator mean peak_ref sat vdd vss bias
 
 * tail, four-high stack of one-fin devices for 2.5 uA
 Ntail1 tail bias t1 vss nmos_lvt l=20n nfin=1
@@ -7,9 +7,8 @@ Ntail2 t1 bias t2 vss nmos_lvt l=20n nfin=1
 Ntail3 t2 bias t3 vss nmos_lvt l=20n nfin=1
 Ntail4 t3 bias vss vss nmos_lvt l=20n nfin=1
 
-* input pair, the two peaks share one side so their mean is compared with peak_ref
-Nin_p left peak_p tail vss nmos_lvt l=20n nfin=4
-Nin_n left peak_n tail vss nmos_lvt l=20n nfin=4
+* input pair
+Nin_mean left mean tail vss nmos_lvt l=20n nfin=8
 Nin_ref right peak_ref tail vss nmos_lvt l=20n nfin=8
 
 * diode loads with equal cross-coupled devices
