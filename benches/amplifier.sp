@@ -32,10 +32,10 @@ xla2 s2_p s2_n s3_p s3_n vdd_chain 0 nbias la_stage size=2
 xla3 s3_p s3_n s4_p s4_n vdd_chain 0 nbias la_stage size=3
 
 * peak detector at every tap
-xpeak1 s1_p s1_n pk1_p pk1_n ref1 vdd 0 nbias peak_detector size=1
-xpeak2 s2_p s2_n pk2_p pk2_n ref2 vdd 0 nbias peak_detector size=2
-xpeak3 s3_p s3_n pk3_p pk3_n ref3 vdd 0 nbias peak_detector size=3
-xpeak4 s4_p s4_n pk4_p pk4_n ref4 vdd 0 nbias peak_detector size=4
+xpeak1 s1_p s1_n pk1_p pk1_n mean1 ref1 vdd 0 nbias peak_detector size=1
+xpeak2 s2_p s2_n pk2_p pk2_n mean2 ref2 vdd 0 nbias peak_detector size=2
+xpeak3 s3_p s3_n pk3_p pk3_n mean3 ref3 vdd 0 nbias peak_detector size=3
+xpeak4 s4_p s4_n pk4_p pk4_n mean4 ref4 vdd 0 nbias peak_detector size=4
 
 * two samplers, clocks held low so their inputs sit in the reset state
 Rclock clock 0 1k

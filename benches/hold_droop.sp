@@ -18,9 +18,9 @@ Rref_bottom vref 0 {610*res_scale}
 xinput pad vref corr_p corr_n s1_p s1_n vdd 0 nbias input_stage
 xla1 s1_p s1_n s2_p s2_n vdd 0 nbias la_stage size=1
 xla2 s2_p s2_n s3_p s3_n vdd 0 nbias la_stage size=2
-xpeak1 s1_p s1_n pk1_p pk1_n ref1 vdd 0 nbias peak_detector size=1
-xpeak2 s2_p s2_n pk2_p pk2_n ref2 vdd 0 nbias peak_detector size=2
-xpeak3 s3_p s3_n pk3_p pk3_n ref3 vdd 0 nbias peak_detector size=3
+xpeak1 s1_p s1_n pk1_p pk1_n mean1 ref1 vdd 0 nbias peak_detector size=1
+xpeak2 s2_p s2_n pk2_p pk2_n mean2 ref2 vdd 0 nbias peak_detector size=2
+xpeak3 s3_p s3_n pk3_p pk3_n mean3 ref3 vdd 0 nbias peak_detector size=3
 
 * select tap 1 and assert hold at 0.1 ns, so that the multiplexer drops the enables
 * Take the operating point with the loop running, because with the loop held Newton ends in NaN on the
@@ -49,8 +49,11 @@ Cw_pk2_p pk2_p 0 {1f*wire_scale*cap_scale}
 Cw_pk2_n pk2_n 0 {1f*wire_scale*cap_scale}
 Cw_pk3_p pk3_p 0 {1f*wire_scale*cap_scale}
 Cw_pk3_n pk3_n 0 {1f*wire_scale*cap_scale}
+Cw_mean1 mean1 0 {1f*wire_scale*cap_scale}
 Cw_ref1 ref1 0 {1f*wire_scale*cap_scale}
+Cw_mean2 mean2 0 {1f*wire_scale*cap_scale}
 Cw_ref2 ref2 0 {1f*wire_scale*cap_scale}
+Cw_mean3 mean3 0 {1f*wire_scale*cap_scale}
 Cw_ref3 ref3 0 {1f*wire_scale*cap_scale}
 Cw_hold hold 0 {1f*wire_scale*cap_scale}
 Cw_tap1 tap1 0 {1f*wire_scale*cap_scale}

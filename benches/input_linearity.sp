@@ -25,8 +25,8 @@ Rcorr_n corr corr_n 10k
 * input stage loaded by la_stage 1 and the detectors
 xinput in vref corr_p corr_n s1_p s1_n vdd 0 nbias input_stage
 xla1 s1_p s1_n s2_p s2_n vdd 0 nbias la_stage size=1
-xpeak1 s1_p s1_n pk1_p pk1_n ref1 vdd 0 nbias peak_detector size=1
-xpeak2 s2_p s2_n pk2_p pk2_n ref2 vdd 0 nbias peak_detector size=2
+xpeak1 s1_p s1_n pk1_p pk1_n mean1 ref1 vdd 0 nbias peak_detector size=1
+xpeak2 s2_p s2_n pk2_p pk2_n mean2 ref2 vdd 0 nbias peak_detector size=2
 
 * wires between blocks
 Cw_s1_p s1_p 0 {1f*wire_scale*cap_scale}

@@ -54,14 +54,14 @@ xsampler_even s4_p s4_n clk q_even qb_even vdd 0 strongarm
 xsampler_odd s4_p s4_n clkb q_odd qb_odd vdd 0 strongarm
 
 * peak detectors and comparators
-xpeak1 s1_p s1_n pk1_p pk1_n ref1 vdd 0 nbias peak_detector size=1
-xpeak2 s2_p s2_n pk2_p pk2_n ref2 vdd 0 nbias peak_detector size=2
-xpeak3 s3_p s3_n pk3_p pk3_n ref3 vdd 0 nbias peak_detector size=3
-xpeak4 s4_p s4_n pk4_p pk4_n ref4 vdd 0 nbias peak_detector size=4
-xsat1 pk1_p pk1_n ref1 sat1 vdd 0 nbias sat_comparator
-xsat2 pk2_p pk2_n ref2 sat2 vdd 0 nbias sat_comparator
-xsat3 pk3_p pk3_n ref3 sat3 vdd 0 nbias sat_comparator
-xsat4 pk4_p pk4_n ref4 sat4 vdd 0 nbias sat_comparator
+xpeak1 s1_p s1_n pk1_p pk1_n mean1 ref1 vdd 0 nbias peak_detector size=1
+xpeak2 s2_p s2_n pk2_p pk2_n mean2 ref2 vdd 0 nbias peak_detector size=2
+xpeak3 s3_p s3_n pk3_p pk3_n mean3 ref3 vdd 0 nbias peak_detector size=3
+xpeak4 s4_p s4_n pk4_p pk4_n mean4 ref4 vdd 0 nbias peak_detector size=4
+xsat1 mean1 ref1 sat1 vdd 0 nbias sat_comparator
+xsat2 mean2 ref2 sat2 vdd 0 nbias sat_comparator
+xsat3 mean3 ref3 sat3 vdd 0 nbias sat_comparator
+xsat4 mean4 ref4 sat4 vdd 0 nbias sat_comparator
 
 * correction inputs at the cleared integrator's common mode, 9/14 of vdd from a divider
 Rcorr_top_p vdd corr_p 50k
@@ -89,9 +89,13 @@ Cw_pk3_p pk3_p 0 {1f*wire_scale*cap_scale}
 Cw_pk3_n pk3_n 0 {1f*wire_scale*cap_scale}
 Cw_pk4_p pk4_p 0 {1f*wire_scale*cap_scale}
 Cw_pk4_n pk4_n 0 {1f*wire_scale*cap_scale}
+Cw_mean1 mean1 0 {1f*wire_scale*cap_scale}
 Cw_ref1 ref1 0 {1f*wire_scale*cap_scale}
+Cw_mean2 mean2 0 {1f*wire_scale*cap_scale}
 Cw_ref2 ref2 0 {1f*wire_scale*cap_scale}
+Cw_mean3 mean3 0 {1f*wire_scale*cap_scale}
 Cw_ref3 ref3 0 {1f*wire_scale*cap_scale}
+Cw_mean4 mean4 0 {1f*wire_scale*cap_scale}
 Cw_ref4 ref4 0 {1f*wire_scale*cap_scale}
 Cw_sat1 sat1 0 {1f*wire_scale*cap_scale}
 Cw_sat2 sat2 0 {1f*wire_scale*cap_scale}
@@ -114,11 +118,11 @@ Cw_clkb clkb 0 {1f*wire_scale*cap_scale}
 .meas tran sat3 param='sat3_level > vdd/2'
 .meas tran sat4 param='sat4_level > vdd/2'
 
-* mean of the held peaks against the replica, over the last 3 ns
-.meas tran margin1 avg par('((v(pk1_p)+v(pk1_n))/2-v(ref1))*1000') from=4.9n to=7.9n
-.meas tran margin2 avg par('((v(pk2_p)+v(pk2_n))/2-v(ref2))*1000') from=4.9n to=7.9n
-.meas tran margin3 avg par('((v(pk3_p)+v(pk3_n))/2-v(ref3))*1000') from=4.9n to=7.9n
-.meas tran margin4 avg par('((v(pk4_p)+v(pk4_n))/2-v(ref4))*1000') from=4.9n to=7.9n
+* saturation mean against the replica, over the last 3 ns
+.meas tran margin1 avg par('(v(mean1)-v(ref1))*1000') from=4.9n to=7.9n
+.meas tran margin2 avg par('(v(mean2)-v(ref2))*1000') from=4.9n to=7.9n
+.meas tran margin3 avg par('(v(mean3)-v(ref3))*1000') from=4.9n to=7.9n
+.meas tran margin4 avg par('(v(mean4)-v(ref4))*1000') from=4.9n to=7.9n
 
 * droop of the held tap-1 peak over the seven-one run from 3.75 to 4.19 ns
 .meas tran hold_start find v(xpeak1.high_n) at=3.85n

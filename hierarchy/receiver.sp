@@ -12,14 +12,14 @@ xla2 s2_p s2_n s3_p s3_n vdd vss nbias la_stage size=2 scale=1
 xla3 s3_p s3_n out_p out_n vdd vss nbias la_stage size=3 scale=1
 
 * peak detectors and saturation flags
-xpeak1 s1_p s1_n pk1_p pk1_n ref1 vdd vss nbias peak_detector size=1
-xpeak2 s2_p s2_n pk2_p pk2_n ref2 vdd vss nbias peak_detector size=2
-xpeak3 s3_p s3_n pk3_p pk3_n ref3 vdd vss nbias peak_detector size=3
-xpeak4 out_p out_n pk4_p pk4_n ref4 vdd vss nbias peak_detector size=4
-xsat1 pk1_p pk1_n ref1 sat1 vdd vss nbias sat_comparator
-xsat2 pk2_p pk2_n ref2 sat2 vdd vss nbias sat_comparator
-xsat3 pk3_p pk3_n ref3 sat3 vdd vss nbias sat_comparator
-xsat4 pk4_p pk4_n ref4 sat4 vdd vss nbias sat_comparator
+xpeak1 s1_p s1_n pk1_p pk1_n mean1 ref1 vdd vss nbias peak_detector size=1
+xpeak2 s2_p s2_n pk2_p pk2_n mean2 ref2 vdd vss nbias peak_detector size=2
+xpeak3 s3_p s3_n pk3_p pk3_n mean3 ref3 vdd vss nbias peak_detector size=3
+xpeak4 out_p out_n pk4_p pk4_n mean4 ref4 vdd vss nbias peak_detector size=4
+xsat1 mean1 ref1 sat1 vdd vss nbias sat_comparator
+xsat2 mean2 ref2 sat2 vdd vss nbias sat_comparator
+xsat3 mean3 ref3 sat3 vdd vss nbias sat_comparator
+xsat4 mean4 ref4 sat4 vdd vss nbias sat_comparator
 
 * offset loop
 xmux pk1_p pk1_n pk2_p pk2_n pk3_p pk3_n pk4_p pk4_n tap1 tap0 hold int_p int_n en_a en_b en_c en_d vdd vss tap_mux
@@ -42,9 +42,13 @@ Cw_pk3_p pk3_p vss {1f*wire_scale*cap_scale}
 Cw_pk3_n pk3_n vss {1f*wire_scale*cap_scale}
 Cw_pk4_p pk4_p vss {1f*wire_scale*cap_scale}
 Cw_pk4_n pk4_n vss {1f*wire_scale*cap_scale}
+Cw_mean1 mean1 vss {1f*wire_scale*cap_scale}
 Cw_ref1 ref1 vss {1f*wire_scale*cap_scale}
+Cw_mean2 mean2 vss {1f*wire_scale*cap_scale}
 Cw_ref2 ref2 vss {1f*wire_scale*cap_scale}
+Cw_mean3 mean3 vss {1f*wire_scale*cap_scale}
 Cw_ref3 ref3 vss {1f*wire_scale*cap_scale}
+Cw_mean4 mean4 vss {1f*wire_scale*cap_scale}
 Cw_ref4 ref4 vss {1f*wire_scale*cap_scale}
 Cw_int_p int_p vss {1f*wire_scale*cap_scale}
 Cw_int_n int_n vss {1f*wire_scale*cap_scale}

@@ -186,7 +186,7 @@ def sampler_sweep(folder, name, count, vdd):
 
 
 CHAIN = ["v(pad)", "v(vref)"] + [f"v(s{k}_{side})" for k in range(1, 5) for side in "pn"] + \
-    [f"v({name}{k}{side})" for k in range(1, 5) for name, side in (("pk", "_p"), ("pk", "_n"), ("ref", ""))]
+    [f"v({name}{k}{side})" for k in range(1, 5) for name, side in (("pk", "_p"), ("pk", "_n"), ("mean", ""), ("ref", ""))]
 
 
 def differences(data):
@@ -195,7 +195,7 @@ def differences(data):
     for k in range(1, 5):
         out[f"tap{k}"] = data[f"v(s{k}_p)"] - data[f"v(s{k}_n)"]
         out[f"peak{k}"] = data[f"v(pk{k}_p)"] - data[f"v(pk{k}_n)"]
-        out[f"margin{k}"] = (data[f"v(pk{k}_p)"] + data[f"v(pk{k}_n)"]) / 2 - data[f"v(ref{k})"]
+        out[f"margin{k}"] = data[f"v(mean{k})"] - data[f"v(ref{k})"]
     return out
 
 
@@ -254,11 +254,11 @@ def ac_figures(path):
 def held_difference(data, k):
     """peak_p - peak_n that the summing resistors settle to, from the four hold nodes of tap k.
 
-    peak_p = (2 high_p + high_n + low_p)/4 and peak_n likewise, so the difference is
-    (high_p - high_n + low_p - low_n)/4. The sums' own pole (about 10 ns) is far slower than a run.
+    peak_p = (high_p + low_p)/2 and peak_n likewise, so the difference is
+    (high_p - high_n + low_p - low_n)/2. The sums' own pole (about 10 ns) is far slower than a run.
     """
     node = lambda name: data[f"v(xpeak{k}.{name})"]
-    return (node("high_p") - node("high_n") + node("low_p") - node("low_n")) / 4
+    return (node("high_p") - node("high_n") + node("low_p") - node("low_n")) / 2
 
 
 def detector_figures(path, taps=(1, 2, 3, 4)):
@@ -296,7 +296,7 @@ def detector_figures(path, taps=(1, 2, 3, 4)):
 
 
 def saturation_thresholds(path, taps=(1, 2, 3, 4)):
-    """Tap swing at which each comparator's input, the mean of the peaks less peak_ref, reaches zero,
+    """Tap swing at which each comparator's input, the saturation mean less peak_ref, reaches zero,
     on the line through the idle point and the nominal data window of a detector run."""
     nodes = ("high_p", "high_n", "low_p", "low_n")
     names = [name for k in taps for name in (f"v(s{k}_p)", f"v(s{k}_n)", f"v(ref{k})",
@@ -310,7 +310,7 @@ def saturation_thresholds(path, taps=(1, 2, 3, 4)):
     for k in taps:
         tap = data[f"v(s{k}_p)"] - data[f"v(s{k}_n)"]
         node = lambda name: data[f"v(xpeak{k}.{name})"]
-        # the comparator sees the mean of the peaks, (3 (high_p + high_n) + low_p + low_n)/8
+        # saturation mean from the hold nodes, clear of its network's pole
         mean = (3 * (node("high_p") + node("high_n")) + node("low_p") + node("low_n")) / 8 - data[f"v(ref{k})"]
         idle_amplitude, _ = swing(cut(time, tap, decks.START, begin))
         amplitude, _ = swing(cut(time, tap, *window))

@@ -373,13 +373,13 @@ def chain(pad, supply="vdd", comparators=False, corr_p="{9/14*vdd+corr_diff/2}",
         f"xla1 s1_p s1_n s2_p s2_n {supply} 0 nbias la_stage size=1",
         f"xla2 s2_p s2_n s3_p s3_n {supply} 0 nbias la_stage size=2",
         f"xla3 s3_p s3_n s4_p s4_n {supply} 0 nbias la_stage size=3",
-        *(f"xpeak{k} s{k}_p s{k}_n pk{k}_p pk{k}_n ref{k} {supply} 0 nbias peak_detector size={k}"
+        *(f"xpeak{k} s{k}_p s{k}_n pk{k}_p pk{k}_n mean{k} ref{k} {supply} 0 nbias peak_detector size={k}"
           for k in range(1, 5)),
-        *(f"xsat{k} pk{k}_p pk{k}_n ref{k} sat{k} {supply} 0 nbias sat_comparator" for k in range(1, 5) if comparators),
+        *(f"xsat{k} mean{k} ref{k} sat{k} {supply} 0 nbias sat_comparator" for k in range(1, 5) if comparators),
         *(wires(*(f"sat{k}" for k in range(1, 5))) if comparators else []), "",
         *wires(pad, "vref", "nbias", "corr_p", "corr_n",
                *(f"{name}{k}{side}" for k in range(1, 5) for name, side in
-                 (("s", "_p"), ("s", "_n"), ("pk", "_p"), ("pk", "_n"), ("ref", "")))),
+                 (("s", "_p"), ("s", "_n"), ("pk", "_p"), ("pk", "_n"), ("mean", ""), ("ref", "")))),
     ]
 
 
@@ -389,7 +389,7 @@ def driven_pad(source_line):
 
 
 CHAIN_VECTORS = ("v(pad) v(vref) " + " ".join(f"v(s{k}_p) v(s{k}_n)" for k in range(1, 5)) + " "
-                 + " ".join(f"v(pk{k}_p) v(pk{k}_n) v(ref{k})" for k in range(1, 5)))
+                 + " ".join(f"v(pk{k}_p) v(pk{k}_n) v(mean{k}) v(ref{k})" for k in range(1, 5)))
 
 
 def amplifier_dc(header, netlist, files):
@@ -511,9 +511,10 @@ def detector_cells(header, netlist, files, common_modes, gains, tap_swing=0.1, t
             pwl_card(f"Vin{k}_n", f"in{k}_source_n", "0", [(time, common - volts) for time, volts in half]),
             f"Rin{k}_p in{k}_source_p in{k}_p {{500*res_scale}}", f"Rin{k}_n in{k}_source_n in{k}_n {{500*res_scale}}",
             f"xdrive{k} in{k}_p in{k}_n s{k}_p s{k}_n vdd 0 nbias la_stage size={k - 1}",
-            f"xpeak{k} s{k}_p s{k}_n pk{k}_p pk{k}_n ref{k} vdd 0 nbias peak_detector size={k}",
-            f"xsat{k} pk{k}_p pk{k}_n ref{k} sat{k} vdd 0 nbias sat_comparator",
-            *(wires(f"in{k}_p", f"in{k}_n", f"s{k}_p", f"s{k}_n", f"pk{k}_p", f"pk{k}_n", f"ref{k}", f"sat{k}")),
+            f"xpeak{k} s{k}_p s{k}_n pk{k}_p pk{k}_n mean{k} ref{k} vdd 0 nbias peak_detector size={k}",
+            f"xsat{k} mean{k} ref{k} sat{k} vdd 0 nbias sat_comparator",
+            *(wires(f"in{k}_p", f"in{k}_n", f"s{k}_p", f"s{k}_n", f"pk{k}_p", f"pk{k}_n", f"mean{k}", f"ref{k}",
+                    f"sat{k}")),
         ]
         if k < 4:
             body += [f"xnext{k} s{k}_p s{k}_n next{k}_p next{k}_n vdd 0 nbias la_stage size={k}",

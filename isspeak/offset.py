@@ -272,7 +272,7 @@ def data_deck(header, netlist, tap, common, start, points, seed=None, target=Non
     SEARCH_STEP further, and with one it is where the first run's detector difference, moved along
     slope, meets target. Each run prints its correction and the mean
     detector difference at the tap over the last whole PRBS5 period, and the first also prints each
-    detector's mean peak less its saturation threshold (the saturation comparators' input, positive
+    detector's saturation mean less its threshold (the saturation comparator's input, positive
     when saturated). Both runs print the detectors' held extremes and outputs at their end. presets
     gives start levels of those nodes.
     """
@@ -299,7 +299,7 @@ def data_deck(header, netlist, tap, common, start, points, seed=None, target=Non
     control_lines += ["alterparam corr_diff = $&correction_0", "reset", *run,
                       f"meas tran detector_0 avg difference {window}", *(line.format(step=0) for line in ends)]
     for k in detectors:
-        control_lines += [f"let margin{k}_wave = (v(pk{k}_p) + v(pk{k}_n)) / 2 - v(ref{k})",
+        control_lines += [f"let margin{k}_wave = v(mean{k}) - v(ref{k})",
                           f"meas tran margin{k} avg margin{k}_wave {window}"]
     if slope is not None:
         # at least 1 mV apart, so the secant through both runs stays defined

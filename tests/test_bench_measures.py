@@ -72,17 +72,16 @@ def delayed(node, points, selector, delays):
 # saturation
 
 FLAG_LEVELS = (0.05, 0.65, 0.36, 0.34)
-PEAKS = {1: (0.52, 0.48, 0.47), 2: (0.41, 0.39, 0.42), 3: (0.60, 0.50, 0.50), 4: (0.50, 0.40, 0.45)}
+MEANS = {1: (0.50, 0.47), 2: (0.40, 0.42), 3: (0.55, 0.50), 4: (0.45, 0.45)}
 
 
 def saturation_circuit(droop_mv=12.0, missing=""):
-    """Stand-ins for the flags, the held peaks and replicas (positive, negative, replica) and the tap-1 hold node."""
+    """Stand-ins for the flags, the saturation means and replicas (mean, replica) and the tap-1 hold node."""
     lines = []
     for tap, level in enumerate(FLAG_LEVELS, 1):
         lines.append(f"Vsat{tap} sat{tap} 0 {level}")
-    for tap, (positive, negative, replica) in PEAKS.items():
-        lines += [f"Vpk{tap}_p pk{tap}_p 0 {positive}", f"Vpk{tap}_n pk{tap}_n 0 {negative}",
-                  f"Vref{tap} ref{tap} 0 {replica}"]
+    for tap, (mean, replica) in MEANS.items():
+        lines += [f"Vmean{tap} mean{tap} 0 {mean}", f"Vref{tap} ref{tap} 0 {replica}"]
     hold_end = 0.6 - droop_mv / 1000
     lines += [".subckt hold_stand_in",
               f"Vhold high_n 0 pwl(0 0.7 3.8n 0.6 3.85n 0.6 4.19n {hold_end} 4.25n 0.4)",
@@ -124,7 +123,7 @@ def test_saturation_margin_window(tmp_path):
     assert values["margin4"] == pytest.approx(50, abs=0.1)
 
 
-@pytest.mark.parametrize("missing", ["Vsat2", "Vpk3_n", "Vref1"])
+@pytest.mark.parametrize("missing", ["Vsat2", "Vmean3", "Vref1"])
 def test_saturation_missing_net_fails(tmp_path, missing):
     print(f"no {missing}")
     # a margin's par() holds its nets in a B source, so a missing one floats and the operating point fails

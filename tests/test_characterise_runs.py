@@ -189,7 +189,7 @@ def test_detector(tmp_path):
     tap = np.where(time >= second_end, middle + 0.2, tap)
     high_n = np.where(data, 0.5 - 0.05 * np.exp(-(time - begin) / 0.3e-9), 0.45)
     high_n = np.where(time >= second_end, high_n - 1e5 * (time - second_end), high_n)
-    high_p = high_n + 4 * (0.5 * middle + 0.001)
+    high_p = high_n + 2 * (0.5 * middle + 0.001)
     low = np.full_like(time, 0.3)
     mean = (3 * (high_p + high_n) + 2 * low) / 8
     reference = mean - np.where(data, 0.02, -0.04)
