@@ -1,9 +1,11 @@
 * Peak detector
 .subckt peak_detector in_p in_n peak_p peak_n mean peak_ref vdd vss bias size=1
 
-* follower sizes, 1280 fins at tap 1 falling to 128 at tap 4
-.param follower_fins={size < 1.5 ? 1280 : (size < 2.5 ? 640 : (size < 3.5 ? 256 : 128))}
-.param steer_fins=256
+* follower and steering sizes for matching
+* Taps 2 and 3 scale tap 1's sizes by the square of the gain ratio in front of them (ss), so their
+* offsets reach the pad as tap 1's do. Tap 4 is larger because it serves the small input.
+.param follower_fins={size < 1.5 ? 1280 : (size < 2.5 ? 384 : 128)}
+.param steer_fins={size < 1.5 ? 256 : (size < 2.5 ? 80 : (size < 3.5 ? 32 : 256))}
 
 * peak followers with the steering pair that switches the 40 uA tail to the high side
 Nfollow_p vdd in_p high_p vss nmos_lvt l=20n nfin={follower_fins}
