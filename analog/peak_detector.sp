@@ -2,10 +2,11 @@
 .subckt peak_detector in_p in_n peak_p peak_n mean peak_ref vdd vss bias size=1
 
 * follower and steering sizes for matching
-* Taps 2 and 3 scale tap 1's sizes by the square of the gain ratio in front of them (ss), so their
-* offsets reach the pad as tap 1's do. Tap 4 is larger because it serves the small input.
-.param follower_fins={size < 1.5 ? 1280 : (size < 2.5 ? 384 : 128)}
-.param steer_fins={size < 1.5 ? 256 : (size < 2.5 ? 80 : (size < 3.5 ? 32 : 256))}
+* Taps 2 to 4 stay at 128-fin followers and 32-fin steering pairs. At the 40 uA tail a larger follower
+* runs in weak inversion and a larger steering pair lifts its source above the held peak, and either
+* lifts a held node faster than 1 mV/ns at a tap's small swing.
+.param follower_fins={size < 1.5 ? 1280 : 128}
+.param steer_fins={size < 1.5 ? 256 : 32}
 
 * peak followers with the steering pair that switches the 40 uA tail to the high side
 Nfollow_p vdd in_p high_p vss nmos_lvt l=20n nfin={follower_fins}
