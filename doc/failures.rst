@@ -46,6 +46,17 @@ Cause: a nearly fixed leakage current into the 300 fF hold capacitor. The drift 
 
 Fix: 750 fF at tap 1, 300 fF at taps 2 to 4. The drift is now −0.43, −0.09 and −0.64 mV at tt, ss and ff (``saturation`` bench), and the loop's time constant did not change.
 
+Detector sizes limited by the held nodes' lift
+----------------------------------------------
+
+The detectors were first sized for matching with their tails left at 40 µA: followers of 1280 fins at tap 1 and 128 at tap 4, steering pairs of 256 fins at taps 1 and 4, and taps 2 and 3 scaled from tap 1 by the square of the gain in front of them (followers of 384 and 128 fins, steering pairs of 80 and 32). The model bench at tt refused that set, because the characterised held node of tap 2 rose at 1.79 mV/ns and that of tap 4 at 3.56 mV/ns, against the model's limit of 1 mV/ns.
+
+Cause: at 40 µA a 384-fin follower runs in weak inversion, so the unsaturated swing of the characterisation (about ±0.1 V at the tap) does not cut off the lower side's follower, which keeps charging its held node. At tap 4 the 256-fin steering pair needs less gate drive than the 128-fin follower, so the pair's common source sits above the held peak and its held-side device conducts into it. Hold capacitors of 1.2 pF at taps 2 to 4 brought the lift under 1 mV/ns in scratch reruns of the characterisation's detector run, but cut the detector gain of tap 2 at ss from 0.37 to 0.12, so they were dropped.
+
+Fix: taps 2 to 4 use 128-fin followers and 32-fin steering pairs, and the characterised lift is 0.38 to 0.46 mV/ns at tt. Tap 1 keeps 1280 and 256 fins with its 750 fF capacitors (0.02 mV/ns at tt). The model bench at tt passes with this set.
+
+State: open for tap 4, whose steering pairs stay at 32 fins instead of the planned 256, so their offset (about 4.8 mV σ a device) is a larger term on tap 4 than the budget assumed. The offset bench has not been rerun with these detectors.
+
 Offset loop bench read its time constant inside a faster pole
 -------------------------------------------------------------
 
