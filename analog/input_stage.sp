@@ -1,40 +1,41 @@
 * Input stage
 .subckt input_stage in ref corr_p corr_n out_p out_n vdd vss bias scale=1
 
-* loads, 230 ohm with the 1.57 mA main tail for 0.36 V a side and gain 2 at the crossing
-Rload_p vdd out_p {230*res_scale/scale}
-Rload_n vdd out_n {230*res_scale/scale}
+* loads, 92 ohm with the 3.9 mA main tail for 0.36 V a side and gain 2 at the crossing
+* The stage is 2.5 times its first size, so it keeps its bandwidth into la_stage 1's 704-fin pair.
+Rload_p vdd out_p {92*res_scale/scale}
+Rload_n vdd out_n {92*res_scale/scale}
 
-* main pair, 192 fins for gm at gain 2
+* main pair, 480 fins for gm at gain 2
 * The sram flavour has the highest threshold in the kit, which keeps the in device near saturation
 * with its gate at ref + 150 mV and its drain 0.44 V lower. rvt or lvt compress that side first.
-Nin out_n in src_in vss nmos_sram l=20n nfin={192*scale}
-Nref out_p ref src_ref vss nmos_sram l=20n nfin={192*scale}
+Nin out_n in src_in vss nmos_sram l=20n nfin={480*scale}
+Nref out_p ref src_ref vss nmos_sram l=20n nfin={480*scale}
 
 * degeneration legs into one tail, small because gain 2 at 0.36 V a side leaves little gm to spare
-Rdeg_in src_in tail {20*res_scale/scale}
-Rdeg_ref src_ref tail {20*res_scale/scale}
+Rdeg_in src_in tail {8*res_scale/scale}
+Rdeg_ref src_ref tail {8*res_scale/scale}
 
 * local bias at 2.5 uA a fin, so the main tail saturates down to about 0.08 V
-Nbias_sink bias_p bias vss vss nmos_lvt l=20n nfin={4*scale}
-Nbias_pdiode bias_p bias_p vdd vdd pmos_lvt l=20n nfin={4*scale}
-Nbias_psource tail_bias bias_p vdd vdd pmos_lvt l=20n nfin={4*scale}
-Nbias_ndiode tail_bias tail_bias vss vss nmos_lvt l=20n nfin={16*scale}
+Nbias_sink bias_p bias vss vss nmos_lvt l=20n nfin={10*scale}
+Nbias_pdiode bias_p bias_p vdd vdd pmos_lvt l=20n nfin={10*scale}
+Nbias_psource tail_bias bias_p vdd vdd pmos_lvt l=20n nfin={10*scale}
+Nbias_ndiode tail_bias tail_bias vss vss nmos_lvt l=20n nfin={40*scale}
 
-* main tail, 800 fins of the 2.5 uA unit, about 1.57 mA at its 0.1 V drain
-Ntail tail tail_bias vss vss nmos_lvt l=20n nfin={800*scale}
+* main tail, 2000 fins of the 2.5 uA unit, about 3.9 mA at its 0.1 V drain
+Ntail tail tail_bias vss vss nmos_lvt l=20n nfin={2000*scale}
 
 * correction pair, slvt so its sources clear the tails at a 0.45 V gate level
 * corr_p pulls out_n down as in does, so a positive corr_p - corr_n adds to in - ref.
-Ncorr_p out_n corr_p corr_src_p vss nmos_slvt l=20n nfin={48*scale}
-Ncorr_n out_p corr_n corr_src_n vss nmos_slvt l=20n nfin={48*scale}
+Ncorr_p out_n corr_p corr_src_p vss nmos_slvt l=20n nfin={120*scale}
+Ncorr_n out_p corr_n corr_src_n vss nmos_slvt l=20n nfin={120*scale}
 
 * correction degeneration, gm about 0.28 of the main pair and 42 to 45 mV at the input for 160 mV
-Rcorr corr_src_p corr_src_n {150*res_scale/scale}
+Rcorr corr_src_p corr_src_n {60*res_scale/scale}
 
-* correction tails, 0.3 mA each
-Ncorr_tail_p corr_src_p bias vss vss nmos_lvt l=20n nfin={32*scale}
-Ncorr_tail_n corr_src_n bias vss vss nmos_lvt l=20n nfin={32*scale}
+* correction tails, 0.75 mA each
+Ncorr_tail_p corr_src_p bias vss vss nmos_lvt l=20n nfin={80*scale}
+Ncorr_tail_n corr_src_n bias vss vss nmos_lvt l=20n nfin={80*scale}
 
 * wire loads
 Cw_src_in src_in vss {0.15f*wire_scale*cap_scale}

@@ -1,19 +1,23 @@
 * Limiting amplifier stage
 .subckt la_stage in_p in_n out_p out_n vdd vss bias size=1 scale=1
 
-* Every position has the same sizing for now. A wider stage 3 took 10 GHz from stage 2.
+* sizes by position
+* Stage 1 is sized for matching, since its offset reaches the pad divided only by the input stage's gain.
+.param pair_fins={size==1 ? 704 : size==2 ? 176 : 88}
+.param tail_fins={size==1 ? 150 : size==2 ? 90 : 60}
+.param load_ohms={size==1 ? 200 : size==2 ? 333 : 500}
 
-* loads, 500 ohm with the 0.6 mA tail for 0.3 V a side
-Rload_p vdd out_p {500*res_scale/scale}
-Rload_n vdd out_n {500*res_scale/scale}
+* loads, I*R = 0.3 V a side
+Rload_p vdd out_p {load_ohms*res_scale/scale}
+Rload_n vdd out_n {load_ohms*res_scale/scale}
 
-* input pair, 88 fins for gain 2.3 at tt and 1.9 at ss
+* input pair
 * slvt keeps the tail above 0.2 V at the input stage's 0.45 V output level.
-Nin_p out_n in_p src vss nmos_slvt l=20n nfin={88*scale}
-Nin_n out_p in_n src vss nmos_slvt l=20n nfin={88*scale}
+Nin_p out_n in_p src vss nmos_slvt l=20n nfin={pair_fins*scale}
+Nin_n out_p in_n src vss nmos_slvt l=20n nfin={pair_fins*scale}
 
-* tail, 60 fins of the 10 uA unit
-Ntail src bias vss vss nmos_lvt l=20n nfin={60*scale}
+* tail of the 10 uA unit
+Ntail src bias vss vss nmos_lvt l=20n nfin={tail_fins*scale}
 
 * wire loads
 Cw_src src vss {0.15f*wire_scale*cap_scale}
