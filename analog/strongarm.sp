@@ -2,41 +2,42 @@
 .subckt strongarm in_p in_n clk q qb vdd vss
 
 * tail switch, wide to shorten the integration phase
-Ntail tail clk vss vss nmos_lvt l=20n nfin=16
+Ntail tail clk vss vss nmos_lvt l=20n nfin=32
 
-* input pair, 24 fins a side for about 7.8 mV of pair offset sigma
-Nin_p dn in_p tail vss nmos_lvt l=20n nfin=24
-Nin_n dp in_n tail vss nmos_lvt l=20n nfin=24
+* input pair, 48 fins a side for about 5.5 mV of pair offset sigma
+Nin_p dn in_p tail vss nmos_lvt l=20n nfin=48
+Nin_n dp in_n tail vss nmos_lvt l=20n nfin=48
 
 * cross-coupled latch, sized for regeneration speed against the SR latch load
-Nlat_n on op dn vss nmos_lvt l=20n nfin=6
-Nlat_p op on dp vss nmos_lvt l=20n nfin=6
-Nplat_n on op vdd vdd pmos_lvt l=20n nfin=4
-Nplat_p op on vdd vdd pmos_lvt l=20n nfin=4
+* Every device is twice its first size, so the latch's own offset falls with the pair's.
+Nlat_n on op dn vss nmos_lvt l=20n nfin=12
+Nlat_p op on dp vss nmos_lvt l=20n nfin=12
+Nplat_n on op vdd vdd pmos_lvt l=20n nfin=8
+Nplat_p op on vdd vdd pmos_lvt l=20n nfin=8
 
 * precharge of outputs and pair drains while clk is low
-Nppre_on on clk vdd vdd pmos_lvt l=20n nfin=3
-Nppre_op op clk vdd vdd pmos_lvt l=20n nfin=3
-Nppre_dn dn clk vdd vdd pmos_lvt l=20n nfin=3
-Nppre_dp dp clk vdd vdd pmos_lvt l=20n nfin=3
+Nppre_on on clk vdd vdd pmos_lvt l=20n nfin=6
+Nppre_op op clk vdd vdd pmos_lvt l=20n nfin=6
+Nppre_dn dn clk vdd vdd pmos_lvt l=20n nfin=6
+Nppre_dp dp clk vdd vdd pmos_lvt l=20n nfin=6
 
 * output inverters, so the SR latch's state never loads on and op
 * Driven straight from on and op, the NAND latch's held state set their load, and with mismatch at ss
 * one sampler alternated its decisions on a constant input 32 mV from its threshold.
-Nonb_p onb on vdd vdd pmos_lvt l=20n nfin=2
-Nonb_n onb on vss vss nmos_lvt l=20n nfin=1
-Nopb_p opb op vdd vdd pmos_lvt l=20n nfin=2
-Nopb_n opb op vss vss nmos_lvt l=20n nfin=1
+Nonb_p onb on vdd vdd pmos_lvt l=20n nfin=4
+Nonb_n onb on vss vss nmos_lvt l=20n nfin=2
+Nopb_p opb op vdd vdd pmos_lvt l=20n nfin=4
+Nopb_n opb op vss vss nmos_lvt l=20n nfin=2
 
 * NOR SR latch, q is set when onb rises (the in_p side fell)
-Npq1 q_mid opb vdd vdd pmos_lvt l=20n nfin=4
-Npq2 q qb q_mid vdd pmos_lvt l=20n nfin=4
-Nq1 q qb vss vss nmos_lvt l=20n nfin=1
-Nq2 q opb vss vss nmos_lvt l=20n nfin=1
-Npqb1 qb_mid onb vdd vdd pmos_lvt l=20n nfin=4
-Npqb2 qb q qb_mid vdd pmos_lvt l=20n nfin=4
-Nqb1 qb q vss vss nmos_lvt l=20n nfin=1
-Nqb2 qb onb vss vss nmos_lvt l=20n nfin=1
+Npq1 q_mid opb vdd vdd pmos_lvt l=20n nfin=8
+Npq2 q qb q_mid vdd pmos_lvt l=20n nfin=8
+Nq1 q qb vss vss nmos_lvt l=20n nfin=2
+Nq2 q opb vss vss nmos_lvt l=20n nfin=2
+Npqb1 qb_mid onb vdd vdd pmos_lvt l=20n nfin=8
+Npqb2 qb q qb_mid vdd pmos_lvt l=20n nfin=8
+Nqb1 qb q vss vss nmos_lvt l=20n nfin=2
+Nqb2 qb onb vss vss nmos_lvt l=20n nfin=2
 
 * wire loads
 Cw_tail tail vss {0.15f*wire_scale*cap_scale}
