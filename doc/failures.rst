@@ -17,9 +17,15 @@ Input stage short of gain and linearity at the corners
 
 The ``input_linearity`` bench gives a gain at the crossing of 2.07 at tt but 1.69 at ss, and the differential output deviates from a straight line by 4.9% (tt) to 7.9% (ff) over ±150 mV at the input.
 
-Cause: at 0.7 V an NMOS pair whose gate rises to ``vref`` + 150 mV cannot also swing its drain 0.36 V below ``vdd`` and stay in saturation, and the resistor-referenced bias lets I·R fall at ss. The main pair uses the kit's highest-threshold flavour to keep the input device out of triode as long as possible.
+Cause: at 0.7 V an NMOS pair whose gate rises to ``vref`` + 150 mV cannot also swing its drain 0.36 V below ``vdd`` and stay in saturation. The main tail sits near triode, so at ss (0.665 V) its current is set by its own drain voltage rather than by its mirror, and the stage loses gain there even when the bias holds I·R. The main pair uses the kit's highest-threshold flavour to keep the input device out of triode as long as possible.
 
-State: open. The gain and range that can be had together at this supply are listed in ``signoff/pending``.
+Attempts, each a sweep of the input stage with the ``input_linearity`` bench's loads (scratch runs on the schematic, the same measure as the bench):
+
+1. A bias that holds I·R at ss (see Bias current fell at the slow corner) with this stage unchanged. The ``input_linearity`` bench gives 5.08%, 5.77% and 7.62% at tt, ss and ff, with gains of 2.08, 1.71 and 2.37. The gain at ss moved by 0.02 only, for the cause above.
+2. Level-shift followers (``nmos_slvt``, one Vgs below the pad and ``vref``) into an ``slvt`` pair with a saturated tail. The in device then stays saturated at +150 mV, but the pad drives one side only, so the pair's sources follow half the input swing, and the tail enters triode at −150 mV while the pair's steering compresses at +150 mV. Over follower density, pair width, degeneration, tail current and load, the best linearity was 3.25% at tt with a gain of 1.67 (4.39% and 1.47 at ss). Every variant with a gain of 2.0 at ss read 9% or more, and the stage's bandwidth into la_stage 1 and its detector was 11 to 13 GHz.
+3. The followers with PMOS current sources on the outputs that carry most of the pair's standing current, so the tail steers twice the loads' I·R. This gave 4.42%, 3.66% and 4.44% at tt, ss and ff, but with gains of 2.10, 1.74 and 2.41, a bandwidth of 9.8 GHz at tt against 13.6 GHz, and half the correction range (22 mV at the input). The gain at ss moved between 1.37 and 2.04 when the PMOS sources' current changed by ±20% against the tail's, so the stage would hang on the match of two mirrors.
+
+State: open. Gain 2 over ±150 mV puts ±150 mV on each output, close to the tail's full steering at 0.36 V of I·R a side, and every topology tried here traded linearity against the gain at ss or against bandwidth. The stage keeps its first topology, at 2.5 times its first size (see la_stage 1 loaded the input stage).
 
 Tap-1 detector read data as offset
 ----------------------------------
@@ -344,3 +350,21 @@ Attempts, each the ``ladder`` bench at ss and ff on the schematic:
 2. The same string with the decoupling capacitor raised from 0.6 to 0.7 pF, which the lower source resistance allows. Codes 0 and 15 sit at −29.38 and +29.37 mV at ss and ±30.40 mV at ff, the ripple is 0.81 and 1.67 mV (1.23 mV at tt) and the settling time 6.63 and 3.35 ns (4.66 ns at tt). This design is kept.
 
 State: met at tt, ss and ff. The output resistance at ``vref``, switch included, is 2.0 to 3.8 kΩ at tt against 3.5 to 5.2 kΩ before (scratch AC runs at codes 0, 7, 8 and 15), and the ladder draws 85 µW at tt against 20 µW. The diodes' thresholds now set the span, so their mismatch moves the ladder. In scratch operating points at tt, one sigma on the upper diode (14 mV for its 4 fins) moved the ends by 0.52 mV and the centre by 0.92 mV, and one sigma on the lower diode (9.9 mV for its 8 fins) moved the centre by 0.96 mV. The offset loop removes a centre error as an input offset, and no ladder row carries mismatch samples.
+
+Bias current fell at the slow corner
+------------------------------------
+
+The first bias block set its reference current as (``vdd`` − Vgs)/R through a 2-fin diode at 10 µA a fin. At ss the supply is 35 mV lower and the diode's Vgs 27 mV higher, so I·R of a resistor-loaded stage fell to 0.89 of its tt value and rose to 1.12 at ff (scratch operating points of the bias block with a 10-fin tail into 1 kΩ).
+
+Fix: the resistor now feeds a 24-fin diode at about 0.2 µA a fin, whose Vgs falls with temperature about as fast as the slow corner raises it, and a PMOS mirror copies four times that current into the 2-fin output diode. The same operating points give 0.98 of the tt value at ss and 1.09 at ff. The block draws 29.6 µA at tt against 20.2 µA.
+
+The first version carried 50 fF on the reference node. A transient started with ``uic`` presets only ``nbias``, and the reference node then took about a nanosecond to charge through its 115 kΩ, so ``nbias`` sagged through the first nanosecond. The ``clock_path`` bench at tt read 2.89 ps of duty error on both clocks against 0.67 ps (scratch run). Without that capacitor the reference node settles within about 0.2 ns and the bench reads 0.669 ps. State: fixed.
+
+la_stage 1 loaded the input stage
+---------------------------------
+
+With la_stage 1's pair raised from 88 to 704 fins for matching (1.5 mA tail, 200 Ω loads) and the input stage unchanged, the ``amplifier`` bench at tt gave a bandwidth of 6.6 GHz for the input stage against 13.6 GHz, and 6.0 GHz for the chain against 8.2 GHz (scratch runs). A 352-fin pair gave 9.3 to 9.4 GHz for the input stage.
+
+Cause: la_stage 1's input capacitance, most of it the pair's gate-drain capacitance multiplied by the stage's gain, sits on the input stage's outputs.
+
+Fix: the input stage is 2.5 times its first size (92 Ω loads, 3.9 mA main tail, 480-fin pair, correction pair and tails alike), so its voltages and its linearity are unchanged. The ``amplifier`` bench at tt gives 13.4 GHz for the input stage and 8.6 GHz for the chain (2.0 times its earlier size gave 11.0 and 8.0 GHz). The data chain draws 5.99 mW at tt against 2.79 mW, and the clock receiver's quarter-scale chain 1.50 mW against 0.70 mW.
