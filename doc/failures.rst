@@ -21,11 +21,20 @@ Cause: at 0.7 V an NMOS pair whose gate rises to ``vref`` + 150 mV cannot also s
 
 Attempts, each a sweep of the input stage with the ``input_linearity`` bench's loads (scratch runs on the schematic, the same measure as the bench):
 
-1. A bias that holds I·R at ss (see Bias current fell at the slow corner) with this stage unchanged. The ``input_linearity`` bench gives 5.08%, 5.77% and 7.62% at tt, ss and ff, with gains of 2.08, 1.71 and 2.37. The gain at ss moved by 0.02 only, for the cause above.
-2. Level-shift followers (``nmos_slvt``, one Vgs below the pad and ``vref``) into an ``slvt`` pair with a saturated tail. The in device then stays saturated at +150 mV, but the pad drives one side only, so the pair's sources follow half the input swing, and the tail enters triode at −150 mV while the pair's steering compresses at +150 mV. Over follower density, pair width, degeneration, tail current and load, the best linearity was 3.25% at tt with a gain of 1.67 (4.39% and 1.47 at ss). Every variant with a gain of 2.0 at ss read 9% or more, and the stage's bandwidth into la_stage 1 and its detector was 11 to 13 GHz.
-3. The followers with PMOS current sources on the outputs that carry most of the pair's standing current, so the tail steers twice the loads' I·R. This gave 4.42%, 3.66% and 4.44% at tt, ss and ff, but with gains of 2.10, 1.74 and 2.41, a bandwidth of 9.8 GHz at tt against 13.6 GHz, and half the correction range (22 mV at the input). The gain at ss moved between 1.37 and 2.04 when the PMOS sources' current changed by ±20% against the tail's, so the stage would hang on the match of two mirrors.
+1. A bias that holds I·R at ss (see Bias current fell at the slow corner
+------------------------------------
 
-State: open. Gain 2 over ±150 mV puts ±150 mV on each output, close to the tail's full steering at 0.36 V of I·R a side, and every topology tried here traded linearity against the gain at ss or against bandwidth. The stage keeps its first topology, at 2.5 times its first size (see la_stage 1 loaded the input stage).
+The first bias block set its reference current as (``vdd`` − Vgs)/R through a 2-fin diode at 10 µA a fin. At ss the supply is 35 mV lower and the diode's Vgs 27 mV higher, so I·R of a resistor-loaded stage fell to 0.89 of its tt value and rose to 1.12 at ff (scratch operating points of the bias block with a 10-fin tail into 1 kΩ).
+
+Fix: the resistor now feeds a 24-fin diode at about 0.2 µA a fin, whose Vgs falls with temperature about as fast as the slow corner raises it, and a PMOS mirror copies four times that current into the 2-fin output diode. The same operating points give 0.98 of the tt value at ss and 1.09 at ff. The block draws 29.6 µA at tt against 20.2 µA.
+
+The first version carried 50 fF on the reference node. A transient started with ``uic`` presets only ``nbias``, and the reference node then took about a nanosecond to charge through its 115 kΩ, so ``nbias`` sagged through the first nanosecond. The ``clock_path`` bench at tt read 2.89 ps of duty error on both clocks against 0.67 ps (scratch run). Without that capacitor the reference node settles within about 0.2 ns and the bench reads 0.669 ps.
+
+The copy of the reference runs in weak inversion, where each mV of threshold moves the current by about 3%. Twenty operating points with the stated threshold mismatch on every device of the block and of a 10-fin tail (seeds 1 to 20, scratch runs at tt) give the tail's current a spread of 42% (sigma) against 12% with the first bias block. A version with 480-fin reference and copy diodes, a 10 : 20-fin PMOS mirror at 10 µA a fin and a 20-fin output diode brought the spread back to 12%, but held I·R only to 0.92 of tt at ss, and the ``offset`` bench at tt stopped at seed 9, whose operating point failed at the reference node (scratch run). The first bias block with the enlarged input stage and la_stages stopped the same bench at its first operating point, at ``nbias`` (scratch run).
+
+State: open. The 24-fin version is kept, because every bench that was run passes its operating point with it, and the offset bench at tt reads 14.58 mV worst against 8.06 mV before this change (see matching-sizes in ``signoff/pending``). How much of that comes from the bias current's spread has not been measured.
+
+la_stage 1 loaded the input stage).
 
 Tap-1 detector read data as offset
 ----------------------------------
