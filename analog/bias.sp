@@ -10,6 +10,7 @@ Rref vdd ref {115k*res_scale}
 Nref_diode ref ref vss vss nmos_lvt l=20n nfin=24
 
 * copy of the reference current
+* It runs in weak inversion, where each mV of threshold mismatch moves the current by about 3%.
 Nref_copy mirror ref vss vss nmos_lvt l=20n nfin=24
 
 * PMOS mirror, four times the reference
