@@ -32,7 +32,7 @@ The first version carried 50 fF on the reference node. A transient started with 
 
 The copy of the reference runs in weak inversion, where each mV of threshold moves the current by about 3%. Twenty operating points with the stated threshold mismatch on every device of the block and of a 10-fin tail (seeds 1 to 20, scratch runs at tt) give the tail's current a spread of 42% (sigma) against 12% with the first bias block. A version with 480-fin reference and copy diodes, a 10 : 20-fin PMOS mirror at 10 µA a fin and a 20-fin output diode brought the spread back to 12%, but held I·R only to 0.92 of tt at ss, and the ``offset`` bench at tt stopped at seed 9, whose operating point failed at the reference node (scratch run). The first bias block with the enlarged input stage and la_stages stopped the same bench at its first operating point, at ``nbias`` (scratch run).
 
-State: open. The 24-fin version is kept, because every bench that was run passes its operating point with it, and the offset bench at tt reads 14.58 mV worst against 8.06 mV before this change (see matching-sizes in ``signoff/pending``). How much of that comes from the bias current's spread has not been measured.
+State: open. The 24-fin version is kept, because every bench that was run passes its operating point with it, and the offset bench at tt reads 14.58 mV worst against 8.06 mV before this change (see matching-sizes in ``signoff/pending``). How much of that comes from the bias current's spread has not been measured. The spread does show in the clock path: the ``clock_mismatch`` bench at tt (``signoff sim``, schematic) reads ``nbias`` from 0.338 to 0.434 V over seeds 1 to 10 and a worst half-period error of 3.39 ps (clk) and 4.23 ps (clkb) against 1.51 and 1.62 ps in the whole CI run of e4d508c, most of it common to both clocks (3.81 ps). The fix needs a copy that is wide enough for matching and still finds its operating point under every seed.
 
 la_stage 1 loaded the input stage).
 
