@@ -14,6 +14,9 @@ from isspeak import mismatch, offset, spice, wave  # noqa: E402
 
 WORKERS = 2
 
+# correction step of the chain's second sweep without mismatch, for the correction's gain to the pad
+LEVER_STEP = 0.005
+
 
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -34,14 +37,16 @@ def record(written, seed, devices, log):
     written.update({(seed, path): (value, count) for path, value, count in zip(devices, values, fins)})
 
 
-def search(log, target):
-    """Return the correction where the detector difference meets target, the slope and both corrections
-    tried, from a data run."""
-    values = spice.figures(log, ["correction_0", "correction_1", "detector_0", "detector_1"])
-    corrections = (values["correction_0"], values["correction_1"])
-    detector = (values["detector_0"], values["detector_1"])
-    found = offset.secant(corrections, detector, target)
-    return found, (detector[1] - detector[0]) / (corrections[1] - corrections[0]), corrections
+def found(log, target, slope, label):
+    """Return the correction and slope that a data run's search found, and its step count."""
+    corrections, detector = offset.search_steps(log)
+    steps = " ".join(f"{value * 1e3:+.3f}/{difference * 1e3:+.3f}" for value, difference in zip(corrections, detector))
+    say(f"{label}: correction/detector difference {steps} mV, target {target * 1e3:+.3f} mV")
+    try:
+        correction, measured = offset.accepted(corrections, detector, target, slope)
+    except ValueError as error:
+        raise ValueError(f"{label}: search refused, {error}") from None
+    return correction, measured, len(corrections)
 
 
 def main():
@@ -52,56 +57,76 @@ def main():
     for path in (header, netlist):
         if not path.is_file():
             raise FileNotFoundError(f"{path}: missing")
+    cpu = {}
+
+    def execute(name, text):
+        log = spice.run(folder, name, text)
+        cpu[name] = log.cpu_s
+        return log
+
+    def execute_all(decks):
+        logs = spice.run_all(folder, decks, WORKERS)
+        cpu.update({name: log.cpu_s for name, log in logs.items()})
+        return logs
 
     # channel output at the pad
     say("channel output, three transmitters through the package")
     text, sent = offset.channel(header, netlist)
-    spice.run(folder, "channel", text)
+    execute("channel", text)
     table = wave.read_table(folder / "channel" / "channel", ["time", "v(rx_v)"])
     instants, pad = table["time"], table["v(rx_v)"]
-    mid = offset.mid_level(instants, pad, sent, offset.CUT, offset.NOMINAL_WARMUP + offset.PERIOD)
+    mid = offset.mid_level(instants, pad, sent, offset.CUT, offset.WARMUP + offset.PERIOD)
     emf_mid = 2 * mid - vdd
     points = {name: offset.emf_points(instants, pad, mid, share, vdd) for name, (share, _) in offset.INPUTS.items()}
     say(f"pad mid-level {mid:.4f} V")
 
-    # Search without mismatch, at the integrator's common mode, first on the full input from zero
-    # correction. The small input starts from the full input's equilibrium: from zero, the chain's
-    # offset at tt left tap 4 clipped on one side, and the detector difference hardly moved.
+    # Search without mismatch at the integrator's common mode, first for a zero detector difference and
+    # then, from there, for the integrator's input target. The full input starts from zero correction,
+    # the small input from its own DC null on tap 4.
     common = 9 / 14 * vdd
-    starts, slopes, presets, detectors, margins = {}, {}, {}, {}, {}
+    starts, slopes, presets, nominal = {}, {}, {}, {}
     for name, (share, tap) in offset.INPUTS.items():
-        begin = starts.get("full", 0.0)
+        begin = 0.0
+        if tap == 4:
+            begin = offset.dc_null(execute(f"null_{name}", offset.null_deck(header, netlist, tap, common, emf_mid)))
+            say(f"{name} input, tap {tap}: DC null at {begin * 1e3:+.2f} mV of correction")
         say(f"{name} input, tap {tap}: detectors under the channel's output without mismatch, from "
             f"{begin * 1e3:+.2f} mV of correction")
-        text, detectors[name] = offset.data_deck(header, netlist, tap, common, begin, points[name])
-        log = spice.run(folder, f"data_nominal_{name}", text)
-        margins[name] = spice.figures(log, [f"margin{k}" for k in detectors[name]])
-        levels = offset.held_levels(log, detectors[name], (begin, begin + offset.SEARCH_STEP), begin)
-        first, _, _ = search(log, 0.0)
-        spice.run(folder, f"integrator_nominal_{name}", offset.integrator_deck(
+        text, detectors = offset.data_deck(header, netlist, tap, common, begin, points[name])
+        log = execute(f"data_nominal_{name}", text)
+        first, slope, _ = found(log, 0.0, None, f"{name} input, zero difference")
+        levels = offset.held_levels(log, detectors)
+        execute(f"integrator_nominal_{name}", offset.integrator_deck(
             header, netlist, tap, {**levels, "default": levels["pk1_p"]}, emf_mid)[0])
         target, _ = offset.integrator_input(folder / f"integrator_nominal_{name}", first)
-        estimate, slope, tried = search(log, target)
-        refined = spice.run(folder, f"data_refined_{name}", offset.data_deck(
-            header, netlist, tap, common, estimate, points[name], None, target, slope,
-            offset.held_levels(log, detectors[name], tried, estimate), offset.REFINE_WARMUP)[0])
-        starts[name], slopes[name], tried = search(refined, target)
-        presets[name] = offset.held_levels(refined, detectors[name], tried, starts[name])
+        log = execute(f"data_refined_{name}", offset.data_deck(
+            header, netlist, tap, common, first, points[name], None, target, slope, levels)[0])
+        starts[name], slopes[name], _ = found(log, target, slope, f"{name} input, integrator target")
+        presets[name] = offset.held_levels(log, detectors)
+        nominal[name] = offset.integrator_input(folder / f"integrator_nominal_{name}", starts[name])
+        margins = spice.figures(log, [f"margin{k}" for k in detectors])
         say(f"{name} input, tap {tap}: equilibrium under data at {starts[name] * 1e3:+.2f} mV of correction")
         show(f"correction_{name}_mv", starts[name] * 1e3)
-        for k in detectors[name]:
-            show(f"saturation_margin{k}_{name}_mv", margins[name][f"margin{k}"] * 1e3)
+        show(f"slope_{name}", slopes[name])
+        for k in detectors:
+            show(f"saturation_margin{k}_{name}_mv", margins[f"margin{k}"] * 1e3)
 
-    # seeds: integrator inputs at the nominal equilibrium's correction, sampler offsets
-    say(f"integrator inputs and sampler offsets with mismatch, seeds {offset.SEEDS[0]} to {offset.SEEDS[-1]}")
+    # seeds: integrator inputs at the nominal equilibrium's correction, sampler offsets; and the chain
+    # and samplers without mismatch
+    say(f"integrator inputs and sampler offsets with mismatch, seeds {offset.SEEDS[0]} to {offset.SEEDS[-1]}, "
+        "and the chain held at the equilibria without mismatch")
     decks, devices = {}, {}
+    for name, (share, tap) in offset.INPUTS.items():
+        decks[f"flip_nominal_{name}"], _ = offset.flip_deck(
+            header, netlist, tap, nominal[name][1], starts[name], emf_mid, moved_to=starts[name] + LEVER_STEP)
+    decks["samplers_nominal"], _ = offset.sampler_deck(header, netlist)
     for seed in offset.SEEDS:
         for name, (share, tap) in offset.INPUTS.items():
             levels = {**presets[name], "default": presets[name]["pk1_p"]}
             decks[f"seed{seed}_integrator_{name}"], devices[seed, name] = offset.integrator_deck(
                 header, netlist, tap, levels, emf_mid, seed)
         decks[f"seed{seed}_samplers"], devices[seed, "samplers"] = offset.sampler_deck(header, netlist, seed)
-    logs = spice.run_all(folder, decks, WORKERS)
+    logs = execute_all(decks)
     written = {}
     for seed in offset.SEEDS:
         for part, key in [*((f"integrator_{name}", name) for name in offset.INPUTS), ("samplers", "samplers")]:
@@ -109,18 +134,44 @@ def main():
     targets = {(seed, name): offset.integrator_input(folder / f"seed{seed}_integrator_{name}", starts[name])
                for seed in offset.SEEDS for name in offset.INPUTS}
     samplers = {seed: offset.sampler_offsets(logs[f"seed{seed}_samplers"]) for seed in offset.SEEDS}
+    unmatched = offset.sampler_offsets(logs["samplers_nominal"])
+
+    # without mismatch: residual and the correction's gain to the pad's flip level
+    systematic, levers = {}, {}
+    for name in offset.INPUTS:
+        sweep_pad, difference = offset.read_sweep(folder / f"flip_nominal_{name}" / "flip")
+        systematic[name] = [offset.flip_level(sweep_pad, difference, value) - mid for value in unmatched.values()]
+        moved_pad, moved_difference = offset.read_sweep(folder / f"flip_nominal_{name}" / "flip_moved")
+        gain = (offset.flip_level(moved_pad, moved_difference, 0.0) - offset.flip_level(sweep_pad, difference, 0.0)) / LEVER_STEP
+        levers[name] = slopes[name] / gain
+        say(f"{name} input without mismatch: residual " + ", ".join(f"{value * 1e3:+.3f}" for value in systematic[name])
+            + " mV (even, odd sampler), sampler offsets " + ", ".join(f"{value * 1e3:+.2f}" for value in unmatched.values())
+            + f" mV, correction to pad {gain:+.3f}, pad to detector difference {levers[name]:+.3f}")
+        show(f"systematic_{name}_mv", offset.worst(systematic[name]) * 1e3)
+        show(f"correction_gain_{name}", gain)
+        show(f"lever_{name}", levers[name])
 
     # seeds: equilibrium under data by search from the nominal one
-    say("detectors under the channel's output with mismatch, two held corrections a seed and input")
+    say("detectors under the channel's output with mismatch, one carried search a seed and input")
     decks = {}
     for seed in offset.SEEDS:
         for name, (share, tap) in offset.INPUTS.items():
             target, common = targets[seed, name]
             decks[f"seed{seed}_data_{name}"], _ = offset.data_deck(
                 header, netlist, tap, common, starts[name], points[name], seed, target, slopes[name], presets[name])
-    logs = spice.run_all(folder, decks, WORKERS)
-    held = {(seed, name): search(logs[f"seed{seed}_data_{name}"], targets[seed, name][0])[0]
-            for seed in offset.SEEDS for name in offset.INPUTS}
+    logs = execute_all(decks)
+    held, steps, refused = {}, {name: [] for name in offset.INPUTS}, []
+    for seed in offset.SEEDS:
+        for name in offset.INPUTS:
+            try:
+                held[seed, name], _, count = found(logs[f"seed{seed}_data_{name}"], targets[seed, name][0],
+                                                   slopes[name], f"seed {seed}, {name} input")
+                steps[name].append(count)
+            except ValueError as error:
+                say(str(error))
+                refused.append(str(error))
+    if refused:
+        raise RuntimeError(f"{len(refused)} searches refused: " + "; ".join(refused))
 
     # seeds: flip level with the loop held at the equilibrium
     say("flip levels at DC with the loop held")
@@ -129,15 +180,17 @@ def main():
         for name, (share, tap) in offset.INPUTS.items():
             decks[f"seed{seed}_flip_{name}"], chain[seed] = offset.flip_deck(
                 header, netlist, tap, targets[seed, name][1], held[seed, name], emf_mid, seed)
-    logs = spice.run_all(folder, decks, WORKERS)
+    logs = execute_all(decks)
     for seed in offset.SEEDS:
         record(written, seed, chain[seed], logs[f"seed{seed}_flip_full"])
     residuals = {name: [] for name in offset.INPUTS}
+    gains = {name: [] for name in offset.INPUTS}
     for seed in offset.SEEDS:
         for name in offset.INPUTS:
             sweep_pad, difference = offset.read_sweep(folder / f"seed{seed}_flip_{name}" / "flip")
             values = [offset.flip_level(sweep_pad, difference, value) - mid for value in samplers[seed].values()]
             residuals[name] += values
+            gains[name] += [offset.flip_gain(sweep_pad, difference, value) for value in samplers[seed].values()]
             say(f"seed {seed}, {name} input: correction held at {held[seed, name] * 1e3:+.2f} mV, residual "
                 + ", ".join(f"{value * 1e3:+.2f}" for value in values) + " mV (even, odd sampler), sampler offsets "
                 + ", ".join(f"{value * 1e3:+.1f}" for value in samplers[seed].values()) + " mV")
@@ -147,14 +200,25 @@ def main():
         values = np.array(residuals[name]) * 1e3
         show(f"residual_{name}_worst_mv", abs(offset.worst(values)))
         show(f"residual_{name}_mean_mv", float(np.mean(values)))
-        show(f"residual_{name}_sigma_mv", float(np.std(values, ddof=1)))
+        show(f"residual_{name}_sigma_mv", offset.sigma(values))
+        show(f"search_steps_{name}_max", max(steps[name]))
+        integrator, sampler, rest = offset.terms(
+            [targets[seed, name][0] for seed in offset.SEEDS], levers[name],
+            [value for seed in offset.SEEDS for value in samplers[seed].values()], gains[name], residuals[name])
+        show(f"sigma_integrator_{name}_mv", integrator * 1e3)
+        show(f"sigma_sampler_{name}_mv", sampler * 1e3)
+        show(f"sigma_chain_{name}_mv", rest * 1e3)
     every = np.concatenate([np.array(values) for values in residuals.values()]) * 1e3
     show("residual_offset_mv", abs(offset.worst(every)))
+    show("systematic_offset_mv", abs(offset.worst([value for values in systematic.values() for value in values])) * 1e3)
     show("samples", len(offset.SEEDS))
     offsets = np.array([value for value, _ in written.values()])
     fins = np.array([count for _, count in written.values()])
     show("vt_sigma_one_fin_mv", mismatch.sigma_one_fin(offsets, fins) * 1e3)
     show("devices_per_seed", len(offsets) / len(offset.SEEDS))
+    for seed in offset.SEEDS:
+        show(f"cpu_seed{seed}_s", sum(value for run, value in cpu.items() if run.startswith(f"seed{seed}_")))
+    show("cpu_runs_s", sum(cpu.values()))
     show("cpu_s", cpu_seconds())
 
 

@@ -19,25 +19,29 @@ SEEDS = list(range(1, 11))
 # small enough that no tap saturates (tap 4)
 INPUTS = {"full": (1.0, 1), "small": (0.03, 4)}
 
-# The channel carries PRBS5 on the victim. Its output from bit CUT on feeds the receiver, whose data
-# runs last a warm-up and one whole PRBS5 period, over which the detector difference is averaged.
-# A 31-bit period keeps every seed's two runs short, and its runs of up to five bits reach the
-# channel's settled levels. The detectors' held extremes approach their levels under data over a
-# hundred bits or more, so the first runs without mismatch warm up for four periods, a second pair
-# near their equilibrium starts from their held levels and warms up for two, and every seed's runs
-# start from the held levels there and warm up for a dozen bits.
+# The channel carries PRBS5 on the victim, and its output from bit CUT on feeds the receiver. A data
+# run warms up once for four PRBS5 periods, because the detectors' held extremes approach their levels
+# under data over a hundred bits or more, and then searches the held correction step by step within
+# the same transient. Each later step needs only the detectors' refresh before its window. Every
+# window is one whole PRBS5 period, so its mean does not depend on the phase at which it starts.
 ORDER = 5
 PERIOD = 31
 CUT = 8
-NOMINAL_WARMUP = 4 * PERIOD
-REFINE_WARMUP = 2 * PERIOD
-SEED_WARMUP = 12
-CHANNEL_BITS = CUT + NOMINAL_WARMUP + PERIOD + 4
+WARMUP = 4 * PERIOD
+REFRESH = 24
+STEPS = 6
+RUN_BITS = WARMUP + PERIOD + (STEPS - 1) * (REFRESH + PERIOD)
+CHANNEL_BITS = CUT + RUN_BITS + 4
 HOLDS = ("high_p", "high_n", "low_p", "low_n")
 EMF_STEP = 5e-12
 
-# first step of the nominal search, from the DC null
+# first step of a search without mismatch, and the detector difference at which a search ends
 SEARCH_STEP = 0.01
+TOLERANCE = 1e-4
+
+# DC sweep of the correction for the small input's null
+NULL_SPAN = 0.05
+NULL_STEP = 0.005
 
 # flip search: pad span about the mid-level and its step in the DC sweep
 FLIP_SPAN = 0.04
@@ -106,11 +110,20 @@ def controls(tap):
     return ["Vctl ctl 0 {vdd}", *(f"Rctl_{net} {net} {'ctl' if level else '0'} 1k" for net, level in levels.items())]
 
 
-def corrections(common):
-    """The held integrator's outputs, common plus or less half of corr_diff, through 10 kohm."""
-    return [".param corr_diff=0",
-            f"Vcorr_p corr_source_p 0 {{{common:.6f}+corr_diff/2}}", f"Vcorr_n corr_source_n 0 {{{common:.6f}-corr_diff/2}}",
+def corrections(common, correction):
+    """The held integrator's outputs, common plus or less half of correction, through 10 kohm.
+
+    Both are plain DC sources, so alter can move them while a transient is paused.
+    """
+    return [f"Vcorr_p corr_source_p 0 dc {common + correction / 2:.6f}",
+            f"Vcorr_n corr_source_n 0 dc {common - correction / 2:.6f}",
             "Rcorr_p corr_source_p corr_p 10k", "Rcorr_n corr_source_n corr_n 10k"]
+
+
+def moved(common, vector):
+    """Control lines that move the held correction to the value of a vector."""
+    return [f"let level_p = {common:.6f} + {vector} / 2", f"let level_n = {common:.6f} - {vector} / 2",
+            "alter Vcorr_p dc=$&level_p", "alter Vcorr_n dc=$&level_n"]
 
 
 def included(header, netlist):
@@ -164,7 +177,7 @@ def emf_points(time, pad, mid, share, vdd):
     made the data runs 2.5 times longer for a detector difference that moved by 0.1 uV.
     """
     time = np.asarray(time) - (START + CUT * UI)
-    if time[-1] < (NOMINAL_WARMUP + PERIOD) * UI:
+    if time[-1] < RUN_BITS * UI:
         raise ValueError("the channel run ends before the receiver's data run")
     grid = np.arange(0, time[-1], EMF_STEP)
     scaled = mid + share * (np.interp(grid, time, pad) - mid)
@@ -263,23 +276,24 @@ def integrator_input(folder, correction):
     return found, common
 
 
-def data_deck(header, netlist, tap, common, start, points, seed=None, target=None, slope=None, presets=None,
-              warmup=None):
-    """The stages up to the tap, their detectors and the last stage's loads under the channel's output,
-    the held integrator's correction at start and then at a second value.
+def window_end(step):
+    """Return the end of a search step's measuring window, from the start of the data run."""
+    return (WARMUP + PERIOD + (step - 1) * (REFRESH + PERIOD)) * UI
 
-    With a seed every transistor carries its threshold offset. Without a slope the second correction is
-    SEARCH_STEP further, and with one it is where the first run's detector difference, moved along
-    slope, meets target. Each run prints its correction and the mean
-    detector difference at the tap over the last whole PRBS5 period, and the first also prints each
-    detector's mean peak less its saturation threshold (the saturation comparators' input, positive
-    when saturated). Both runs print the detectors' held extremes and outputs at their end. presets
-    gives start levels of those nodes.
+
+def data_deck(header, netlist, tap, common, start, points, seed=None, target=0.0, slope=None, presets=None):
+    """The stages up to the tap, their detectors and the last stage's loads under the channel's output,
+    with the held integrator's correction searched for the detector difference target in one transient.
+
+    The run warms up at start and measures the mean detector difference at the tap over one PRBS5
+    period. Each later step moves the correction by a secant through the last two steps, the first
+    along slope (or SEARCH_STEP up without one), refreshes the detectors for REFRESH bits and measures
+    again, until the difference is within TOLERANCE of target or STEPS are done. Every step prints
+    "search STEP CORRECTION DIFFERENCE". The first step also prints each detector's mean peak less its
+    saturation threshold (the saturation comparators' input, positive when saturated), and the run
+    prints the detectors' held extremes and outputs at its end. presets gives start levels of those
+    nodes. With a seed every transistor carries its threshold offset.
     """
-    if warmup is None:
-        warmup = NOMINAL_WARMUP if presets is None else SEED_WARMUP
-    stop = (warmup + PERIOD) * UI
-    window = f"from={(stop - PERIOD * UI) * 1e12:.1f}p to={stop * 1e12:.1f}p"
     keep = data_chain(tap)
     detectors = [int(name[-1]) for name in keep if name.startswith("xpeak")]
 
@@ -289,31 +303,51 @@ def data_deck(header, netlist, tap, common, start, points, seed=None, target=Non
     top = "\n".join(receiver_lines(keep) + reference() + loads)
     body = top if seed is None else mismatch.mismatched(top, texts(netlist), seed)[0]
 
-    # vectors that live across runs, made before the first
-    control_lines = [f"let correction_0 = {start:.6f}", f"let correction_1 = {start + SEARCH_STEP:.6f}"]
-    if slope is not None:
-        control_lines += [f"let target = {target:.6e}", f"let slope = {slope:.6e}"]
-    run = [f"tran 0.5p {stop * 1e12:.1f}p 0 1p", f"let difference = v(pk{tap}_p) - v(pk{tap}_n)"]
-    ends = [f"meas tran end{{step}}_{node.replace('.', '_')} find v({node}) at={stop * 1e12 - 1:.1f}p"
-            for node in held_nodes(detectors)]
-    control_lines += ["alterparam corr_diff = $&correction_0", "reset", *run,
-                      f"meas tran detector_0 avg difference {window}", *(line.format(step=0) for line in ends)]
+    # first step
+    first = window_end(1)
+    window = f"from={(first - PERIOD * UI) * 1e12:.1f}p to={first * 1e12:.1f}p"
+    control_lines = [f"let target = {target:.6e}", f"let correction = {start:.6e}", f"let tolerance = {TOLERANCE:.1e}",
+                     f"let stop_time = {first:.6e}", f"stop when time > {first * 1e12:.1f}p",
+                     f"tran 0.5p {RUN_BITS * UI * 1e12:.1f}p 0 1p",
+                     f"let difference = v(pk{tap}_p) - v(pk{tap}_n)",
+                     f"meas tran detector avg difference {window}",
+                     'echo "search 1 $&correction $&detector"']
     for k in detectors:
         control_lines += [f"let margin{k}_wave = (v(pk{k}_p) + v(pk{k}_n)) / 2 - v(ref{k})",
                           f"meas tran margin{k} avg margin{k}_wave {window}"]
-    if slope is not None:
-        # at least 1 mV apart, so the secant through both runs stays defined
-        control_lines += ["let correction_1 = correction_0 + (target - detector_0) / slope",
-                          "if abs(correction_1 - correction_0) < 0.001",
-                          "  let correction_1 = correction_0 + 0.001", "end"]
-    control_lines += ["alterparam corr_diff = $&correction_1", "reset", *run,
-                      f"meas tran detector_1 avg difference {window}", *(line.format(step=1) for line in ends),
-                      'echo "correction_0 = $&correction_0"', 'echo "correction_1 = $&correction_1"']
+    if slope is None:
+        control_lines.append(f"let slope = (target - detector) / {SEARCH_STEP}")
+    else:
+        control_lines.append(f"let slope = {slope:.6e}")
+
+    # later steps, each a secant through the last two
+    control_lines += ["let step = 1",
+                      f"while step < {STEPS} and abs(detector - target) > tolerance",
+                      "  let previous_correction = correction",
+                      "  let previous_detector = detector",
+                      "  let correction = correction + (target - detector) / slope",
+                      *(f"  {line}" for line in moved(common, "correction")),
+                      "  let step = step + 1",
+                      f"  let stop_time = {first:.6e} + (step - 1) * {(REFRESH + PERIOD) * UI:.6e}",
+                      f"  let from_time = stop_time - {PERIOD * UI:.6e}",
+                      "  delete all",
+                      "  stop when time > $&stop_time",
+                      "  resume",
+                      f"  let difference = v(pk{tap}_p) - v(pk{tap}_n)",
+                      "  meas tran detector avg difference from=$&from_time to=$&stop_time",
+                      '  echo "search $&step $&correction $&detector"',
+                      "  if abs(detector - previous_detector) > 0",
+                      "    let slope = (detector - previous_detector) / (correction - previous_correction)",
+                      "  end",
+                      "end",
+                      "let end_time = stop_time - 1e-12",
+                      *(f"meas tran end_{node.replace('.', '_')} find v({node}) at=$&end_time"
+                        for node in held_nodes(detectors))]
     return lines(
         [f"* Detectors under data on tap {tap}", *included(header, netlist), ""],
         "* amplifier chain to the tap, its detectors and loads", body, "",
         "Vrx vdd 0 {vdd}", "",
-        "* the held integrator's outputs", corrections(common), "",
+        "* the held integrator's outputs", corrections(common, start), "",
         "* channel output", pad_source(points=points), "",
         "* detectors' held levels", *(f".ic v({node})={volts:.6f}" for node, volts in (presets or {}).items()), "",
         "* KLU runs this deck about a third faster than the default solver",
@@ -322,49 +356,133 @@ def data_deck(header, netlist, tap, common, start, points, seed=None, target=Non
     ), detectors
 
 
+def null_deck(header, netlist, tap, common, emf_mid):
+    """The stages up to the tap and their detectors with the pad at its mid-level, the held correction
+    stepped over +-NULL_SPAN at DC. Each point prints "null CORRECTION DIFFERENCE" at the tap."""
+    keep = data_chain(tap)
+    loads = ["Rclk clk 0 1k", "Rclkb clkb 0 1k", *samplers("sa_p", "sa_n", "vdd"), *wires("clk", "clkb")] if tap == 4 else []
+    body = "\n".join(receiver_lines(keep) + reference() + loads)
+    count = int(round(2 * NULL_SPAN / NULL_STEP))
+    points = []
+    for value in np.linspace(-NULL_SPAN, NULL_SPAN, count + 1):
+        points += [f"let correction = {value:.6f}", *moved(common, "correction"), "op",
+                   f"let null_difference = v(pk{tap}_p) - v(pk{tap}_n)",
+                   'echo "null $&correction $&null_difference"']
+    return lines(
+        [f"* Detectors on tap {tap} at DC", *included(header, netlist), ""],
+        "* amplifier chain to the tap, its detectors and loads", body, "",
+        "Vrx vdd 0 {vdd}", "",
+        "* the held integrator's outputs", corrections(common, 0.0), "",
+        "* pad at the mid-level", pad_source(level=emf_mid), "",
+        control(*points),
+    )
+
+
+def dc_null(log):
+    """Return the correction at which the detector difference crosses zero, from a null deck's log."""
+    rows = re.findall(r"^null (\S+) (\S+)\s*$", log, re.M)
+    if len(rows) < 2:
+        raise ValueError(f"{len(rows)} points in the null sweep")
+    try:
+        values = np.array(rows, dtype=float)
+    except ValueError:
+        raise ValueError("unparsed point in the null sweep") from None
+    if not np.all(np.isfinite(values)) or np.any(np.diff(values[:, 0]) <= 0):
+        raise ValueError("the null sweep's points are not finite and rising")
+    return flip_level(values[:, 0], values[:, 1], 0.0)
+
+
+def search_steps(log):
+    """Read a data run's search steps; return (corrections, detector differences) in step order."""
+    rows = re.findall(r"^search (\S+) (\S+) (\S+)\s*$", log, re.M)
+    if not rows:
+        raise ValueError("no search step in the log")
+    try:
+        steps = [int(row[0]) for row in rows]
+        values = np.array([row[1:] for row in rows], dtype=float)
+    except ValueError:
+        raise ValueError("unparsed search step") from None
+    if steps != list(range(1, len(steps) + 1)):
+        raise ValueError(f"search steps {steps} are not 1 to {len(steps)}")
+    return values[:, 0], values[:, 1]
+
+
+def accepted(corrections, detector, target, slope=None, tolerance=TOLERANCE):
+    """Return the correction and slope that a search found; raise if it is not to be trusted.
+
+    The search must end within tolerance of target, and every slope between its steps must have the
+    sign of the first (slope, when given, is the one its first step used). The correction found is
+    the last step's, moved by one more secant step along the last slope.
+    """
+    corrections = np.asarray(corrections, dtype=float)
+    detector = np.asarray(detector, dtype=float)
+    given = [] if slope is None else [slope]
+    if corrections.size == 0 or corrections.shape != detector.shape:
+        raise ValueError("the search needs one or more steps of equal arrays")
+    if not (np.all(np.isfinite(corrections)) and np.all(np.isfinite(detector)) and np.all(np.isfinite([target, *given]))):
+        raise ValueError("a search value is not finite")
+    miss = detector[-1] - target
+    if abs(miss) > tolerance:
+        raise ValueError(f"the search ends {miss * 1e3:+.3f} mV from its target after {corrections.size} steps")
+    moves = np.diff(corrections)
+    if np.any(moves == 0):
+        raise ValueError("two search steps at the same correction")
+    slopes = np.array([*given, *(np.diff(detector) / moves)])
+    if slopes.size == 0:
+        raise ValueError("the search has no slope")
+    signs = np.sign(slopes)
+    if np.any(signs == 0) or np.any(signs != signs[0]):
+        raise ValueError("the search's slope changes sign: " + ", ".join(f"{value:.3g}" for value in slopes))
+    return corrections[-1] - miss / slopes[-1], slopes[-1]
+
+
 def held_nodes(detectors):
     """Return the held extremes and outputs of the given detectors."""
     return [f"xpeak{k}.{node}" for k in detectors for node in HOLDS] + \
         [f"pk{k}{side}" for k in detectors for side in ("_p", "_n")]
 
 
-def held_levels(log, detectors, corrections, found):
-    """Return the held nodes' levels at correction found, interpolated between the ends of both runs."""
-    names = [node.replace(".", "_") for node in held_nodes(detectors)]
-    ends = [spice.figures(log, [f"end{step}_{name}" for name in names]) for step in (0, 1)]
-    share = (found - corrections[0]) / (corrections[1] - corrections[0])
-    return {node: ends[0][f"end0_{name}"] + share * (ends[1][f"end1_{name}"] - ends[0][f"end0_{name}"])
-            for node, name in zip(held_nodes(detectors), names)}
+def held_levels(log, detectors):
+    """Return the held nodes' levels at the end of a data run."""
+    names = {node: f"end_{node.replace('.', '_')}" for node in held_nodes(detectors)}
+    ends = spice.figures(log, list(names.values()))
+    return {node: ends[name] for node, name in names.items()}
 
 
-def flip_deck(header, netlist, tap, common, correction, emf_mid, seed):
-    """The amplifier chain with the loop held at correction, the pad swept at DC about its mid-level."""
+def flip_deck(header, netlist, tap, common, correction, emf_mid, seed=None, moved_to=None):
+    """The amplifier chain with the loop held at correction, the pad swept at DC about its mid-level
+    (written to flip). With a seed every transistor carries its threshold offset. With moved_to the
+    sweep is repeated with the correction held there (written to flip_moved)."""
     top = "\n".join(receiver_lines(CHAIN) + reference())
-    body, devices = mismatch.mismatched(top, texts(netlist), seed)
+    body, devices = (top, []) if seed is None else mismatch.mismatched(top, texts(netlist), seed)
     span = 2 * FLIP_SPAN
+    sweep = f"dc Vsource {emf_mid - span:.6f} {emf_mid + span:.6f} {2 * FLIP_STEP:.6f}"
+    runs = [sweep, "wrdata flip v(pad) v(sa_p) v(sa_n)"]
+    if moved_to is not None:
+        runs += [f"let moved_correction = {moved_to:.6f}", *moved(common, "moved_correction"),
+                 sweep, "wrdata flip_moved v(pad) v(sa_p) v(sa_n)"]
     return lines(
         [f"* Chain held on tap {tap}, pad at DC", *included(header, netlist), ""],
         "* amplifier chain and detectors", body, "",
         "Vrx vdd 0 {vdd}", "",
-        "* the held integrator's outputs", corrections(common), "",
+        "* the held integrator's outputs", corrections(common, correction), "",
         "* pad through 50 ohm", pad_source(level=emf_mid), "",
         "* samplers precharged as the last stage's load",
         "Rclk clk 0 1k", "Rclkb clkb 0 1k", samplers("sa_p", "sa_n", "vdd"), *wires("clk", "clkb"), "",
-        control(f"alterparam corr_diff = {correction:.6f}", "reset",
-                f"dc Vsource {emf_mid - span:.6f} {emf_mid + span:.6f} {2 * FLIP_STEP:.6f}",
-                "wrdata flip v(pad) v(sa_p) v(sa_n)", *mismatch.readback(devices)),
+        control(*runs, *mismatch.readback(devices)),
     ), devices
 
 
-def sampler_deck(header, netlist, seed):
+def sampler_deck(header, netlist, seed=None):
     """Both samplers on their clock buffer, each from its own differential source through 500 ohm at
-    the last stage's common mode, with a bisection on each input for the level that flips it."""
+    the last stage's common mode, with a bisection on each input for the level that flips it. With a
+    seed every transistor carries its threshold offset."""
     top = "\n".join([
         "xclock_buffer clk_in clkb_in clk clkb vdd 0 clock_buffer",
         "xsampler_even even_p even_n clk q_even qb_even vdd 0 strongarm",
         "xsampler_odd odd_p odd_n clkb q_odd qb_odd vdd 0 strongarm",
     ])
-    body, devices = mismatch.mismatched(top, texts(netlist), seed)
+    body, devices = (top + "\n", []) if seed is None else mismatch.mismatched(top, texts(netlist), seed)
     # Vectors that live across runs are made before the first one, in the constant plot, because each
     # run starts a plot of its own.
     start = ["let trial = 0"]
@@ -440,6 +558,42 @@ def flip_level(pad, difference, offset):
         raise ValueError(f"the chain's output crosses the sampler offset {len(changes)} times in the sweep")
     k = changes[0]
     return pad[k] + (pad[k + 1] - pad[k]) * excess[k] / (excess[k] - excess[k + 1])
+
+
+def flip_gain(pad, difference, offset):
+    """Return the chain's gain from the pad to its output difference where it crosses the sampler's offset,
+    the slope of the sweep's segment that holds the crossing."""
+    level = flip_level(pad, difference, offset)
+    pad, difference = np.asarray(pad, dtype=float), np.asarray(difference, dtype=float)
+    k = min(max(int(np.searchsorted(pad, level)) - 1, 0), pad.size - 2)
+    return (difference[k + 1] - difference[k]) / (pad[k + 1] - pad[k])
+
+
+def sigma(values):
+    """Sample standard deviation; raise on fewer than two or non-finite values."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("a spread needs two or more finite values")
+    return float(np.std(values, ddof=1))
+
+
+def terms(targets, lever, sampler_offsets, gains, residual):
+    """Return the spread at the pad of the integrator's and the samplers' terms, and of the rest.
+
+    targets are the seeds' integrator input targets and lever the detector difference that a volt at
+    the pad moves. sampler_offsets and gains are each sampler's offset and its chain's gain at the flip,
+    and residual the residual offsets over the same seeds. The rest is the root of what the two terms
+    leave of the residual's variance, negative when they exceed it.
+    """
+    if not np.isfinite(lever) or lever == 0:
+        raise ValueError(f"lever {lever}")
+    gains = np.asarray(gains, dtype=float)
+    if gains.shape != np.shape(sampler_offsets) or np.any(gains == 0):
+        raise ValueError("each sampler offset needs its own non-zero gain")
+    integrator = sigma(np.asarray(targets) / lever)
+    sampler = sigma(np.asarray(sampler_offsets) / gains)
+    rest = sigma(residual) ** 2 - integrator ** 2 - sampler ** 2
+    return integrator, sampler, float(np.sign(rest) * np.sqrt(abs(rest)))
 
 
 def sampler_offsets(log):

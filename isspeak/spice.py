@@ -1,5 +1,6 @@
 """ngspice runs."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -26,11 +27,25 @@ def failures(text):
     return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
 
 
+class Log(str):
+    """A run's log text, with the run's own CPU time in cpu_s."""
+
+    cpu_s = 0.0
+
+
+def wait(process):
+    """Reap a process; return its exit code and the CPU-seconds it and its children used."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def finish(run, process):
     """Wait for a run and return its log; raise on a non-zero exit or any failure line."""
-    code = process.wait()
+    code, cpu = wait(process)
     log = Path(run) / "run.log"
-    text = log.read_text(errors="replace") if log.is_file() else ""
+    text = Log(log.read_text(errors="replace") if log.is_file() else "")
+    text.cpu_s = cpu
     bad = failures(text)
     if code != 0 or bad:
         raise RuntimeError(f"{Path(run).name}: exit {code}, {bad[:5]}")

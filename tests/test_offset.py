@@ -41,7 +41,7 @@ def test_mid_level_fails_on_an_inverted_or_short_pad():
 
 def test_emf_points_scale_about_mid_from_the_cut():
     cut = offset.START + offset.CUT * UI
-    times = np.arange(0, cut + (offset.NOMINAL_WARMUP + offset.PERIOD + 1) * UI, 1e-12)
+    times = np.arange(0, cut + (offset.RUN_BITS + 1) * UI, 1e-12)
     pad = np.where(times < cut + 10e-12, 0.6, 0.4)
     points = offset.emf_points(times, pad, 0.5, 0.5, 0.7)
     assert points[0][0] == 0
