@@ -38,10 +38,10 @@ def record(written, seed, devices, log):
 
 
 def found(log, target, slope, label):
-    """Return the correction and slope that a data run's search found, and its step count."""
+    """Return the correction and slope that a data run's search found, and its number of windows."""
     corrections, detector = offset.search_steps(log)
-    steps = " ".join(f"{value * 1e3:+.3f}/{difference * 1e3:+.3f}" for value, difference in zip(corrections, detector))
-    say(f"{label}: correction/detector difference {steps} mV, target {target * 1e3:+.3f} mV")
+    rows = " ".join(f"{value * 1e3:+.3f}/{difference * 1e3:+.3f}" for value, difference in zip(corrections, detector))
+    say(f"{label}: correction/detector difference {rows} mV, target {target * 1e3:+.3f} mV, {log.cpu_s:.0f} cpu-s")
     try:
         correction, measured = offset.accepted(corrections, detector, target, slope)
     except ValueError as error:
@@ -75,7 +75,7 @@ def main():
     execute("channel", text)
     table = wave.read_table(folder / "channel" / "channel", ["time", "v(rx_v)"])
     instants, pad = table["time"], table["v(rx_v)"]
-    mid = offset.mid_level(instants, pad, sent, offset.CUT, offset.WARMUP + offset.PERIOD)
+    mid = offset.mid_level(instants, pad, sent, offset.CUT + offset.SETTLED_PERIOD * offset.PERIOD, offset.PERIOD)
     emf_mid = 2 * mid - vdd
     points = {name: offset.emf_points(instants, pad, mid, share, vdd) for name, (share, _) in offset.INPUTS.items()}
     say(f"pad mid-level {mid:.4f} V")
@@ -201,7 +201,7 @@ def main():
         show(f"residual_{name}_worst_mv", abs(offset.worst(values)))
         show(f"residual_{name}_mean_mv", float(np.mean(values)))
         show(f"residual_{name}_sigma_mv", offset.sigma(values))
-        show(f"search_steps_{name}_max", max(steps[name]))
+        show(f"search_windows_{name}_max", max(steps[name]))
         integrator, sampler, rest = offset.terms(
             [targets[seed, name][0] for seed in offset.SEEDS], levers[name],
             [value for seed in offset.SEEDS for value in samplers[seed].values()], gains[name], residuals[name])

@@ -19,19 +19,27 @@ SEEDS = list(range(1, 11))
 # small enough that no tap saturates (tap 4)
 INPUTS = {"full": (1.0, 1), "small": (0.03, 4)}
 
-# The channel carries PRBS5 on the victim, and its output from bit CUT on feeds the receiver. A data
-# run warms up once for four PRBS5 periods, because the detectors' held extremes approach their levels
-# under data over a hundred bits or more, and then searches the held correction step by step within
-# the same transient. Each later step needs only the detectors' refresh before its window. Every
-# window is one whole PRBS5 period, so its mean does not depend on the phase at which it starts.
+# The victim and both aggressors send PRBS5, the aggressors 10 and 21 bits ahead, so the pad repeats
+# every 31 bits once the channel has settled. With PRBS9 aggressors the mean detector difference over
+# a period wandered by about 0.8 mV from one period to the next at a fixed correction, more than a
+# search can resolve. The receiver's source repeats the channel's second period (SETTLED_PERIOD).
 ORDER = 5
 PERIOD = 31
+AGGRESSOR_SHIFTS = (10, 21)
 CUT = 8
+CHANNEL_BITS = CUT + 3 * PERIOD + 4
+SETTLED_PERIOD = 1
+REPEAT = 1e-3
+
+# A data run warms up once for four periods and then searches the held correction within the same
+# transient, each row one whole period's window. A move refreshes the detectors before its window
+# for REFRESH bits, longer at tap 1, whose detectors answered 60% of a 10 mV move within 55 bits at ss
+# (about 45 bits of time constant) where tap 4's answered 95%. A search ends once two windows in a
+# row at one correction are within TOLERANCE of the target, so a window read while the detectors are
+# still moving is not taken as settled.
 WARMUP = 4 * PERIOD
-REFRESH = 24
-STEPS = 6
-RUN_BITS = WARMUP + PERIOD + (STEPS - 1) * (REFRESH + PERIOD)
-CHANNEL_BITS = CUT + RUN_BITS + 4
+REFRESH = {1: 4 * PERIOD, 4: 2 * PERIOD}
+ROWS = 8
 HOLDS = ("high_p", "high_n", "low_p", "low_n")
 EMF_STEP = 5e-12
 
@@ -120,7 +128,7 @@ def corrections(common, correction):
             "Rcorr_p corr_source_p corr_p 10k", "Rcorr_n corr_source_n corr_n 10k"]
 
 
-def moved(common, vector):
+def moved_lines(common, vector):
     """Control lines that move the held correction to the value of a vector."""
     return [f"let level_p = {common:.6f} + {vector} / 2", f"let level_n = {common:.6f} - {vector} / 2",
             "alter Vcorr_p dc=$&level_p", "alter Vcorr_n dc=$&level_n"]
@@ -136,15 +144,17 @@ def texts(netlist):
 
 
 def channel(header, netlist):
-    """Three transmitters through the package into their pads, the victim sending PRBS5 and the
-    aggressors PRBS9 from two seeds, all in step as in the lane."""
+    """Three transmitters through the package into their pads, all sending PRBS5 in step as in the
+    lane, the aggressors shifted from the victim."""
     files = [ROOT / "hierarchy" / "transmitter.sp"]
-    victim = prbs(ORDER, CHANNEL_BITS)
+    sequence = prbs(ORDER, CHANNEL_BITS + PERIOD)
+    victim = sequence[:CHANNEL_BITS]
+    aggressors = [sequence[shift:shift + CHANNEL_BITS] for shift in AGGRESSOR_SHIFTS]
     return lines(
         ["* Channel output for the offset bench", *included(header, netlist), f'.include "{files[0]}"', ""],
         "* supplies",
         "Vtx vdd_tx 0 {vdd}", "Vagg vdd_agg 0 {vdd}", "Vrx vdd_rx 0 {vdd}", "",
-        package(victim, prbs(9, CHANNEL_BITS, seed=0x1FF), prbs(9, CHANNEL_BITS, seed=0x0B5), files),
+        package(victim, *aggressors, files),
         "* KLU runs this deck about a third faster than the default solver",
         ".options klu",
         control(f"tran 0.5p {(START + CHANNEL_BITS * UI) * 1e12:.1f}p 0 1p", "linearize", "wrdata channel v(rx_v)"),
@@ -168,20 +178,34 @@ def mid_level(time, pad, sent, first, count):
     return (reads[bits == 1].mean() + reads[bits == 0].mean()) / 2
 
 
-def emf_points(time, pad, mid, share, vdd):
-    """Return PWL points of the source that, through 50 ohm into the terminated pad, gives the pad
-    waveform from bit CUT on, scaled about mid by share, with time counted from the cut. The pad is
-    terminated by 50 ohm to vdd.
+def period_wave(time, pad):
+    """Return one period of the settled pad waveform, the channel's period SETTLED_PERIOD after bit CUT,
+    on a grid of about EMF_STEP; raise unless the next period repeats it within REPEAT."""
+    time, pad = np.asarray(time, dtype=float), np.asarray(pad, dtype=float)
+    length = PERIOD * UI
+    begin = START + (CUT + SETTLED_PERIOD * PERIOD) * UI
+    if time.size < 2 or time.shape != pad.shape or time[-1] < begin + 2 * length:
+        raise ValueError("the channel run ends before its settled periods")
+    grid = np.arange(int(np.ceil(length / EMF_STEP))) * length / int(np.ceil(length / EMF_STEP))
+    first = np.interp(begin + grid, time, pad)
+    change = np.max(np.abs(np.interp(begin + length + grid, time, pad) - first))
+    if not np.all(np.isfinite(first)) or not change <= REPEAT:
+        raise ValueError(f"the pad changes by {change * 1e3:.3f} mV from one period to the next")
+    return grid, first
 
-    Points are EMF_STEP apart. Each is a breakpoint that the simulator must land on, and at 1 ps they
-    made the data runs 2.5 times longer for a detector difference that moved by 0.1 uV.
+
+def emf_points(time, pad, mid, share, vdd):
+    """Return PWL points of the source that, through 50 ohm into the terminated pad, repeats the pad's
+    settled period for the longest data run, scaled about mid by share. The pad is terminated by 50 ohm to vdd.
+
+    Points are about EMF_STEP apart. Each is a breakpoint that the simulator must land on, and at 1 ps
+    they made the data runs 2.5 times longer for a detector difference that moved by 0.1 uV.
     """
-    time = np.asarray(time) - (START + CUT * UI)
-    if time[-1] < RUN_BITS * UI:
-        raise ValueError("the channel run ends before the receiver's data run")
-    grid = np.arange(0, time[-1], EMF_STEP)
-    scaled = mid + share * (np.interp(grid, time, pad) - mid)
-    return [(float(instant), float(2 * level - vdd)) for instant, level in zip(grid, scaled)]
+    grid, period = period_wave(time, pad)
+    step = grid[1] - grid[0]
+    count = int(np.ceil(max(map(run_bits, REFRESH)) * UI / step)) + 1
+    scaled = mid + share * (period[np.arange(count) % grid.size] - mid)
+    return [(float(k * step), float(2 * level - vdd)) for k, level in enumerate(scaled)]
 
 
 def pad_source(points=None, level=None):
@@ -276,9 +300,9 @@ def integrator_input(folder, correction):
     return found, common
 
 
-def window_end(step):
-    """Return the end of a search step's measuring window, from the start of the data run."""
-    return (WARMUP + PERIOD + (step - 1) * (REFRESH + PERIOD)) * UI
+def run_bits(tap):
+    """Return the length of the longest data run on a tap, in bits."""
+    return WARMUP + PERIOD + (ROWS - 1) * (REFRESH[tap] + PERIOD)
 
 
 def data_deck(header, netlist, tap, common, start, points, seed=None, target=0.0, slope=None, presets=None):
@@ -286,10 +310,12 @@ def data_deck(header, netlist, tap, common, start, points, seed=None, target=0.0
     with the held integrator's correction searched for the detector difference target in one transient.
 
     The run warms up at start and measures the mean detector difference at the tap over one PRBS5
-    period. Each later step moves the correction by a secant through the last two steps, the first
-    along slope (or SEARCH_STEP up without one), refreshes the detectors for REFRESH bits and measures
-    again, until the difference is within TOLERANCE of target or STEPS are done. Every step prints
-    "search STEP CORRECTION DIFFERENCE". The first step also prints each detector's mean peak less its
+    period. While the last window misses target by more than TOLERANCE, the correction moves by a
+    secant through the last two windows at different corrections (the first move along slope, or
+    SEARCH_STEP up without one) and the next window follows REFRESH bits later. A window within
+    TOLERANCE is followed at once by a second at the same correction, and the search ends when that
+    one is within TOLERANCE too, or after ROWS windows. Every window prints
+    "search ROW CORRECTION DIFFERENCE". The first also prints each detector's mean peak less its
     saturation threshold (the saturation comparators' input, positive when saturated), and the run
     prints the detectors' held extremes and outputs at its end. presets gives start levels of those
     nodes. With a seed every transistor carries its threshold offset.
@@ -303,12 +329,12 @@ def data_deck(header, netlist, tap, common, start, points, seed=None, target=0.0
     top = "\n".join(receiver_lines(keep) + reference() + loads)
     body = top if seed is None else mismatch.mismatched(top, texts(netlist), seed)[0]
 
-    # first step
-    first = window_end(1)
-    window = f"from={(first - PERIOD * UI) * 1e12:.1f}p to={first * 1e12:.1f}p"
+    # first window
+    first = (WARMUP + PERIOD) * UI
+    window = f"from={WARMUP * UI * 1e12:.1f}p to={first * 1e12:.1f}p"
     control_lines = [f"let target = {target:.6e}", f"let correction = {start:.6e}", f"let tolerance = {TOLERANCE:.1e}",
                      f"let stop_time = {first:.6e}", f"stop when time > {first * 1e12:.1f}p",
-                     f"tran 0.5p {RUN_BITS * UI * 1e12:.1f}p 0 1p",
+                     f"tran 0.5p {run_bits(tap) * UI * 1e12:.1f}p 0 1p",
                      f"let difference = v(pk{tap}_p) - v(pk{tap}_n)",
                      f"meas tran detector avg difference {window}",
                      'echo "search 1 $&correction $&detector"']
@@ -320,24 +346,35 @@ def data_deck(header, netlist, tap, common, start, points, seed=None, target=0.0
     else:
         control_lines.append(f"let slope = {slope:.6e}")
 
-    # later steps, each a secant through the last two
-    control_lines += ["let step = 1",
-                      f"while step < {STEPS} and abs(detector - target) > tolerance",
+    # Later windows: a move and a refresh while the last one misses, a second window at once when it
+    # does not. The secant runs through the latest window at the last correction.
+    control_lines += ["let row = 1", "let settled = 0", "let moved = 1",
+                      f"while row < {ROWS} and settled = 0",
                       "  let previous_correction = correction",
                       "  let previous_detector = detector",
-                      "  let correction = correction + (target - detector) / slope",
-                      *(f"  {line}" for line in moved(common, "correction")),
-                      "  let step = step + 1",
-                      f"  let stop_time = {first:.6e} + (step - 1) * {(REFRESH + PERIOD) * UI:.6e}",
+                      "  let moved = 0",
+                      "  let wait = 0",
+                      "  if abs(detector - target) > tolerance",
+                      "    let correction = correction + (target - detector) / slope",
+                      *(f"    {line}" for line in moved_lines(common, "correction")),
+                      "    let moved = 1",
+                      f"    let wait = {REFRESH[tap] * UI:.6e}",
+                      "  end",
+                      "  let row = row + 1",
+                      f"  let stop_time = stop_time + wait + {PERIOD * UI:.6e}",
                       f"  let from_time = stop_time - {PERIOD * UI:.6e}",
                       "  delete all",
                       "  stop when time > $&stop_time",
                       "  resume",
                       f"  let difference = v(pk{tap}_p) - v(pk{tap}_n)",
                       "  meas tran detector avg difference from=$&from_time to=$&stop_time",
-                      '  echo "search $&step $&correction $&detector"',
-                      "  if abs(detector - previous_detector) > 0",
+                      '  echo "search $&row $&correction $&detector"',
+                      "  if moved = 1",
                       "    let slope = (detector - previous_detector) / (correction - previous_correction)",
+                      "  else",
+                      "    if abs(detector - target) <= tolerance",
+                      "      let settled = 1",
+                      "    end",
                       "  end",
                       "end",
                       "let end_time = stop_time - 1e-12",
@@ -365,7 +402,7 @@ def null_deck(header, netlist, tap, common, emf_mid):
     count = int(round(2 * NULL_SPAN / NULL_STEP))
     points = []
     for value in np.linspace(-NULL_SPAN, NULL_SPAN, count + 1):
-        points += [f"let correction = {value:.6f}", *moved(common, "correction"), "op",
+        points += [f"let correction = {value:.6f}", *moved_lines(common, "correction"), "op",
                    f"let null_difference = v(pk{tap}_p) - v(pk{tap}_n)",
                    'echo "null $&correction $&null_difference"']
     return lines(
@@ -410,24 +447,25 @@ def search_steps(log):
 def accepted(corrections, detector, target, slope=None, tolerance=TOLERANCE):
     """Return the correction and slope that a search found; raise if it is not to be trusted.
 
-    The search must end within tolerance of target, and every slope between its steps must have the
-    sign of the first (slope, when given, is the one its first step used). The correction found is
-    the last step's, moved by one more secant step along the last slope.
+    The search must end with two windows at one correction, both within tolerance of target, and
+    every slope between windows at different corrections must have the sign of the first (slope, when
+    given, is the one its first move used). The correction found is the last one, moved by one more
+    secant step along the last slope.
     """
     corrections = np.asarray(corrections, dtype=float)
     detector = np.asarray(detector, dtype=float)
     given = [] if slope is None else [slope]
     if corrections.size == 0 or corrections.shape != detector.shape:
-        raise ValueError("the search needs one or more steps of equal arrays")
+        raise ValueError("the search needs one or more windows of equal arrays")
     if not (np.all(np.isfinite(corrections)) and np.all(np.isfinite(detector)) and np.all(np.isfinite([target, *given]))):
         raise ValueError("a search value is not finite")
     miss = detector[-1] - target
     if abs(miss) > tolerance:
-        raise ValueError(f"the search ends {miss * 1e3:+.3f} mV from its target after {corrections.size} steps")
-    moves = np.diff(corrections)
-    if np.any(moves == 0):
-        raise ValueError("two search steps at the same correction")
-    slopes = np.array([*given, *(np.diff(detector) / moves)])
+        raise ValueError(f"the search ends {miss * 1e3:+.3f} mV from its target after {corrections.size} windows")
+    if corrections.size < 2 or corrections[-1] != corrections[-2] or abs(detector[-2] - target) > tolerance:
+        raise ValueError("the search ends without two windows in a row on its target at one correction")
+    moves = np.nonzero(np.diff(corrections))[0]
+    slopes = np.array([*given, *((detector[k + 1] - detector[k]) / (corrections[k + 1] - corrections[k]) for k in moves)])
     if slopes.size == 0:
         raise ValueError("the search has no slope")
     signs = np.sign(slopes)
@@ -459,7 +497,7 @@ def flip_deck(header, netlist, tap, common, correction, emf_mid, seed=None, move
     sweep = f"dc Vsource {emf_mid - span:.6f} {emf_mid + span:.6f} {2 * FLIP_STEP:.6f}"
     runs = [sweep, "wrdata flip v(pad) v(sa_p) v(sa_n)"]
     if moved_to is not None:
-        runs += [f"let moved_correction = {moved_to:.6f}", *moved(common, "moved_correction"),
+        runs += [f"let moved_correction = {moved_to:.6f}", *moved_lines(common, "moved_correction"),
                  sweep, "wrdata flip_moved v(pad) v(sa_p) v(sa_n)"]
     return lines(
         [f"* Chain held on tap {tap}, pad at DC", *included(header, netlist), ""],
@@ -552,8 +590,10 @@ def flip_level(pad, difference, offset):
     excess = np.asarray(difference, dtype=float) - offset
     if pad.size < 2 or pad.shape != excess.shape:
         raise ValueError("the sweep needs two or more points of equal arrays")
-    signs = np.sign(excess)
-    changes = np.nonzero(signs[1:] != signs[:-1])[0]
+    # a point exactly on the offset counts once, as the start of its crossing
+    rising = (excess[:-1] <= 0) & (excess[1:] > 0)
+    falling = (excess[:-1] >= 0) & (excess[1:] < 0)
+    changes = np.nonzero(rising | falling)[0]
     if len(changes) != 1:
         raise ValueError(f"the chain's output crosses the sampler offset {len(changes)} times in the sweep")
     k = changes[0]

@@ -39,18 +39,40 @@ def test_mid_level_fails_on_an_inverted_or_short_pad():
         offset.mid_level(times[:2000], pad[:2000], BITS, 8, 60)
 
 
-def test_emf_points_scale_about_mid_from_the_cut():
-    cut = offset.START + offset.CUT * UI
-    times = np.arange(0, cut + (offset.RUN_BITS + 1) * UI, 1e-12)
-    pad = np.where(times < cut + 10e-12, 0.6, 0.4)
+def periodic_pad(settle=0.0):
+    """A pad that repeats every PRBS5 period, a 0.6 V pulse over its bits 5 to 14 on 0.4 V, after a
+    start transient of the given size that decays over 3 ns."""
+    times = np.arange(0, offset.START + (offset.CHANNEL_BITS + 1) * UI, 1e-13)
+    phase = ((times - offset.START) / UI) % offset.PERIOD
+    ramp = np.clip(np.minimum(phase - 5, 15 - phase) / 0.24 + 0.5, 0, 1)
+    pad = 0.4 + 0.2 * ramp + settle * np.exp(-times / 3e-9)
+    return times, pad
+
+
+def test_emf_points_repeat_the_settled_period_scaled_about_mid():
+    print("source: a periodic pad repeated over the longest data run")
+    times, pad = periodic_pad()
     points = offset.emf_points(times, pad, 0.5, 0.5, 0.7)
-    assert points[0][0] == 0
-    assert points[1][0] - points[0][0] == pytest.approx(offset.EMF_STEP)
+    step = points[1][0] - points[0][0]
+    assert points[0][0] == 0 and step == pytest.approx(offset.EMF_STEP, rel=0.01)
+    assert points[-1][0] >= max(map(offset.run_bits, offset.REFRESH)) * UI
     # the pad through 50 ohm into 50 ohm to vdd sits halfway between the source and vdd
-    levels = [(emf + 0.7) / 2 for _, emf in points]
-    assert levels[0] == pytest.approx(0.55) and levels[-1] == pytest.approx(0.45)
-    with pytest.raises(ValueError):
-        offset.emf_points(times[:len(times) // 2], pad[:len(times) // 2], 0.5, 1.0, 0.7)
+    levels = np.array([(emf + 0.7) / 2 for _, emf in points])
+    assert levels.max() == pytest.approx(0.55) and levels.min() == pytest.approx(0.45)
+    per = int(round(offset.PERIOD * UI / step))
+    assert np.allclose(levels[per:2 * per], levels[:per])
+    # the data run starts at the victim's bit CUT + PERIOD, 15 - CUT bits before the pulse ends
+    low = np.nonzero(levels[:per] < 0.5)[0]
+    assert levels[0] > 0.5 and low[0] * step == pytest.approx((15 - offset.CUT) * UI, abs=2 * step)
+
+
+def test_emf_points_fail_on_an_unsettled_or_short_channel():
+    times, pad = periodic_pad(settle=2.0)
+    with pytest.raises(ValueError, match="one period to the next"):
+        offset.emf_points(times, pad, 0.5, 0.5, 0.7)
+    times, pad = periodic_pad()
+    with pytest.raises(ValueError, match="ends before"):
+        offset.emf_points(times[:len(times) // 2], pad[:len(times) // 2], 0.5, 0.5, 0.7)
 
 
 def test_secant_finds_the_target():
@@ -141,3 +163,166 @@ def test_sampler_bisection_resolves_a_quarter_millivolt(tmp_path):
     runs = [line.split() for line in text.splitlines() if line.strip().startswith("tran ")]
     assert len(runs) == 3
     assert all(words[-1] == "1p" for words in runs)
+
+
+def test_accepted_ends_on_two_windows_on_target_and_one_more_secant_step():
+    print("search: a detector of slope 0.5 reaching 1 mV, then a second window")
+    corrections = [0.0, 0.004, 0.0021, 0.0021]
+    detector = [-0.00004, 0.00196, 0.00109, 0.00101]
+    correction, slope = offset.accepted(corrections, detector, 0.001, 0.45)
+    assert slope == pytest.approx((0.00109 - 0.00196) / (0.0021 - 0.004))
+    assert correction == pytest.approx(0.0021 - 0.00001 / slope)
+
+
+def test_accepted_takes_a_first_window_on_target_with_the_given_slope():
+    assert offset.accepted([0.003, 0.003], [0.00095, 0.00105], 0.001, -0.5) == (pytest.approx(0.0031), -0.5)
+    with pytest.raises(ValueError, match="no slope"):
+        offset.accepted([0.003, 0.003], [0.00095, 0.00105], 0.001)
+
+
+def test_accepted_refuses_an_unbracketed_search():
+    print("search: windows that never reach the target, as at ff without the DC null")
+    corrections = [-0.0383, -0.0214, 0.004, 0.014, 0.020, 0.024]
+    detector = [-0.0482, -0.0359, -0.0300, -0.0250, -0.0220, -0.0200]
+    with pytest.raises(ValueError, match="from its target"):
+        offset.accepted(corrections, detector, 0.0)
+    with pytest.raises(ValueError, match="from its target"):
+        offset.accepted([0.0, 0.01, 0.01], [0.0, 0.00011, 0.00011], 0.0, 0.011)
+
+
+def test_accepted_refuses_a_window_still_moving_or_alone():
+    with pytest.raises(ValueError, match="two windows"):
+        offset.accepted([0.0, 0.01, 0.01], [0.0, 0.0003, 0.00005], 0.0, 0.03)
+    with pytest.raises(ValueError, match="two windows"):
+        offset.accepted([0.0, 0.01], [0.003, 0.00005], 0.0, 0.3)
+    with pytest.raises(ValueError, match="two windows"):
+        offset.accepted([0.01], [0.00005], 0.0, 0.3)
+
+
+def test_accepted_refuses_a_slope_that_changes_sign():
+    with pytest.raises(ValueError, match="sign"):
+        offset.accepted([0.0, 0.01, 0.005, 0.005], [0.0, 0.005, 0.006, 0.006], 0.006)
+    with pytest.raises(ValueError, match="sign"):
+        offset.accepted([0.005, 0.01, 0.0, 0.0], [0.006, 0.005, 0.0, 0.0], 0.0)
+    with pytest.raises(ValueError, match="sign"):
+        offset.accepted([0.0, 0.01, 0.01], [0.0, 0.005, 0.005], 0.005, -0.5)
+    with pytest.raises(ValueError, match="sign"):
+        offset.accepted([0.0, 0.01, 0.02, 0.02], [0.0, 0.005, 0.005, 0.005], 0.005)
+
+
+@pytest.mark.parametrize("corrections, detector, target, slope", [
+    ([], [], 0.0, None),
+    ([0.0, 0.01], [0.0], 0.0, None),
+    ([0.0, float("nan"), float("nan")], [0.0, 0.0, 0.0], 0.0, 0.5),
+    ([0.0, 0.01, 0.01], [0.0, float("inf"), 0.0], 0.0, 0.5),
+    ([0.0, 0.01, 0.01], [0.0, 0.005, 0.005], float("nan"), None),
+    ([0.0, 0.01, 0.01], [0.0, 0.005, 0.005], 0.005, float("nan")),
+])
+def test_accepted_refuses_missing_or_non_finite_values(corrections, detector, target, slope):
+    with pytest.raises(ValueError):
+        offset.accepted(corrections, detector, target, slope)
+
+
+SEARCH = """search 1 -0.002 0.00731
+detector = 7.3e-03
+search 2 0.012 0.0021
+search 3 0.0151 0.00101
+"""
+
+
+def test_search_steps_read_in_order():
+    corrections, detector = offset.search_steps(SEARCH)
+    assert list(corrections) == [-0.002, 0.012, 0.0151]
+    assert list(detector) == [0.00731, 0.0021, 0.00101]
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    SEARCH.replace("search 2 ", "search 4 "),
+    SEARCH.replace("0.0021", "0.00x21"),
+    SEARCH + "search 3 0.0151 0.00101\n",
+])
+def test_search_steps_fail_on_a_missing_garbled_or_repeated_step(log):
+    with pytest.raises(ValueError):
+        offset.search_steps(log)
+
+
+def test_dc_null_finds_the_zero_crossing():
+    print("null sweep: difference 0.3 * (correction + 6.8 mV)")
+    rows = [f"null {value:.4f} {0.3 * (value + 0.0068):.6g}" for value in np.arange(-0.05, 0.0501, 0.005)]
+    assert offset.dc_null("\n".join(rows)) == pytest.approx(-0.0068, abs=1e-7)
+    falling = [f"null {value:.4f} {-0.3 * (value - 0.004):.6g}" for value in np.arange(-0.05, 0.0501, 0.005)]
+    assert offset.dc_null("\n".join(falling)) == pytest.approx(0.004, abs=1e-7)
+
+
+@pytest.mark.parametrize("log", [
+    "null 0.0 0.001\n",
+    "null -0.01 0.001\nnull 0.01 0.002\n",
+    "null -0.01 -0.001\nnull 0.01 nan\n",
+    "null 0.01 -0.001\nnull -0.01 0.001\n",
+    "null -0.01 -0.001\nnull 0.0x1 0.001\n",
+])
+def test_dc_null_fails_without_a_single_crossing_or_on_garbled_points(log):
+    with pytest.raises(ValueError):
+        offset.dc_null(log)
+
+
+def test_flip_gain_known_slope_and_sign():
+    pad = np.linspace(0.48, 0.52, 401)
+    assert offset.flip_gain(pad, 20 * (pad - 0.5), 0.01) == pytest.approx(20)
+    assert offset.flip_gain(pad, -12 * (pad - 0.5), 0.01) == pytest.approx(-12)
+    limited = np.tanh(40 * (pad - 0.5))
+    assert offset.flip_gain(pad, limited, 0.0) == pytest.approx(40, rel=0.01)
+    assert offset.flip_gain(pad, limited, 0.5) == pytest.approx(30, rel=0.01)
+    with pytest.raises(ValueError):
+        offset.flip_gain(pad, 20 * (pad - 0.5), 0.5)
+
+
+def test_terms_known_spreads():
+    print("terms: targets of 1 mV sigma over a lever of 0.5, samplers of 20 mV over a gain of 10")
+    targets = [0.001, -0.001, 0.001, -0.001]
+    sampler_offsets = [0.02, -0.02, 0.02, -0.02]
+    base = np.sqrt(4 / 3)
+    integrator, sampler, rest = offset.terms(targets, 0.5, sampler_offsets, [10.0] * 4,
+                                             [0.005, -0.005, 0.005, -0.005])
+    assert integrator == pytest.approx(0.002 * base)
+    assert sampler == pytest.approx(0.002 * base)
+    assert rest == pytest.approx(np.sqrt(0.005 ** 2 - 2 * 0.002 ** 2) * base)
+    assert offset.terms(targets, -0.5, sampler_offsets, [-10.0] * 4, [0.001] * 3 + [0.0])[2] < 0
+    with pytest.raises(ValueError):
+        offset.terms(targets, 0.0, sampler_offsets, [10.0] * 4, targets)
+    with pytest.raises(ValueError):
+        offset.terms(targets, 0.5, sampler_offsets, [10.0] * 3, targets)
+    with pytest.raises(ValueError):
+        offset.terms(targets, 0.5, sampler_offsets, [10.0] * 4, [0.001])
+    with pytest.raises(ValueError):
+        offset.terms(targets[:3] + [float("nan")], 0.5, sampler_offsets, [10.0] * 4, targets)
+
+
+def test_data_deck_carries_one_search_through_pauses(tmp_path):
+    print("data deck: one warm-up, then windows a period long after a refresh or at once")
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("")
+    points = [(0.0, 0.1), (offset.run_bits(1) * UI, 0.1)]
+    text, detectors = offset.data_deck(tmp_path / "header.sp", netlist, 1, 0.45, 0.002, points, None,
+                                       0.0005, 0.4, {"pk1_p": 0.3})
+    assert detectors == [1, 2]
+    assert text.count("\ntran ") == 1 and "reset" not in text and "alterparam" not in text
+    assert f"stop when time > {(offset.WARMUP + offset.PERIOD) * UI * 1e12:.1f}p" in text
+    assert f"from={offset.WARMUP * UI * 1e12:.1f}p" in text
+    assert f"while row < {offset.ROWS} and settled = 0" in text
+    assert f"let wait = {offset.REFRESH[1] * UI:.6e}" in text
+    assert f"let stop_time = stop_time + wait + {offset.PERIOD * UI:.6e}" in text
+    assert "alter Vcorr_p dc=$&level_p" in text and "resume" in text
+    assert "Vcorr_p corr_source_p 0 dc 0.451000" in text and "Vcorr_n corr_source_n 0 dc 0.449000" in text
+    assert "let slope = 4.000000e-01" in text and ".ic v(pk1_p)=0.300000" in text
+    assert offset.run_bits(1) == offset.WARMUP + offset.PERIOD + (offset.ROWS - 1) * (offset.REFRESH[1] + offset.PERIOD)
+    assert all(bits % offset.PERIOD == 0 for bits in offset.REFRESH.values())
+
+
+def test_flip_level_counts_a_point_on_the_offset_once():
+    pad = np.array([0.49, 0.50, 0.51])
+    assert offset.flip_level(pad, np.array([-1.0, 0.0, 1.0]), 0.0) == 0.50
+    assert offset.flip_level(pad, np.array([1.0, 0.0, -1.0]), 0.0) == 0.50
+    with pytest.raises(ValueError):
+        offset.flip_level(np.append(pad, 0.52), np.array([-1.0, 0.0, -1.0, 1.0]), 0.0)
