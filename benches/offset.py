@@ -38,7 +38,8 @@ def record(written, seed, devices, log):
 
 
 def found(log, target, slope, label):
-    """Return the correction and slope that a data run's search found, and its number of windows."""
+    """Return the correction and slope that a data run's search found, and its windows' corrections and
+    detector differences."""
     corrections, detector = offset.search_steps(log)
     rows = " ".join(f"{value * 1e3:+.3f}/{difference * 1e3:+.3f}" for value, difference in zip(corrections, detector))
     say(f"{label}: correction/detector difference {rows} mV, target {target * 1e3:+.3f} mV, {log.cpu_s:.0f} cpu-s")
@@ -46,7 +47,7 @@ def found(log, target, slope, label):
         correction, measured = offset.accepted(corrections, detector, target, slope)
     except ValueError as error:
         raise ValueError(f"{label}: search refused, {error}") from None
-    return correction, measured, len(corrections)
+    return correction, measured, corrections, detector
 
 
 def main():
@@ -81,31 +82,38 @@ def main():
     say(f"pad mid-level {mid:.4f} V")
 
     # Search without mismatch at the integrator's common mode, first for a zero detector difference and
-    # then, from there, for the integrator's input target. The full input starts from zero correction,
-    # the small input from its own DC null on tap 4.
+    # then for the integrator's input target, starting SEARCH_STEP / 2 above the first. The seeds' first
+    # move takes the slope between the first search's last window and the second's first, both settled.
+    # The full input starts from zero correction, the small input from its own DC null on tap 4.
     common = 9 / 14 * vdd
     starts, slopes, presets, nominal = {}, {}, {}, {}
     for name, (share, tap) in offset.INPUTS.items():
         begin = 0.0
         if tap == 4:
-            begin = offset.dc_null(execute(f"null_{name}", offset.null_deck(header, netlist, tap, common, emf_mid)))
+            rising = slopes["full"] > 0
+            begin = offset.dc_null(execute(f"null_{name}", offset.null_deck(header, netlist, tap, common, emf_mid)), rising)
             say(f"{name} input, tap {tap}: DC null at {begin * 1e3:+.2f} mV of correction")
         say(f"{name} input, tap {tap}: detectors under the channel's output without mismatch, from "
             f"{begin * 1e3:+.2f} mV of correction")
         text, detectors = offset.data_deck(header, netlist, tap, common, begin, points[name])
         log = execute(f"data_nominal_{name}", text)
-        first, slope, _ = found(log, 0.0, None, f"{name} input, zero difference")
+        first, slope, tried, measured = found(log, 0.0, None, f"{name} input, zero difference")
         levels = offset.held_levels(log, detectors)
         execute(f"integrator_nominal_{name}", offset.integrator_deck(
             header, netlist, tap, {**levels, "default": levels["pk1_p"]}, emf_mid)[0])
         target, _ = offset.integrator_input(folder / f"integrator_nominal_{name}", first)
+        moved = first + offset.SEARCH_STEP / 2
         log = execute(f"data_refined_{name}", offset.data_deck(
-            header, netlist, tap, common, first, points[name], None, target, slope, levels)[0])
-        starts[name], slopes[name], _ = found(log, target, slope, f"{name} input, integrator target")
+            header, netlist, tap, common, moved, points[name], None, target, slope, levels)[0])
+        starts[name], _, _, detector = found(log, target, slope, f"{name} input, integrator target")
+        slopes[name] = (detector[0] - measured[-1]) / (moved - tried[-1])
+        if np.sign(slopes[name]) != np.sign(slope):
+            raise ValueError(f"{name} input: the settled slope {slopes[name]:.3g} and the search's {slope:.3g} differ in sign")
         presets[name] = offset.held_levels(log, detectors)
         nominal[name] = offset.integrator_input(folder / f"integrator_nominal_{name}", starts[name])
         margins = spice.figures(log, [f"margin{k}" for k in detectors])
-        say(f"{name} input, tap {tap}: equilibrium under data at {starts[name] * 1e3:+.2f} mV of correction")
+        say(f"{name} input, tap {tap}: equilibrium under data at {starts[name] * 1e3:+.2f} mV of correction, "
+            f"settled slope {slopes[name]:.4f}")
         show(f"correction_{name}_mv", starts[name] * 1e3)
         show(f"slope_{name}", slopes[name])
         for k in detectors:

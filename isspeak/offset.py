@@ -415,8 +415,13 @@ def null_deck(header, netlist, tap, common, emf_mid):
     )
 
 
-def dc_null(log):
-    """Return the correction at which the detector difference crosses zero, from a null deck's log."""
+def dc_null(log, rising=True):
+    """Return the correction at which the detector difference crosses zero in the loop's sense, rising
+    with the correction when rising, from a null deck's log.
+
+    At tap 4 the chain limits beyond about 20 mV of correction at ss and the difference folds back
+    through zero, so a crossing in the other sense is not a null.
+    """
     rows = re.findall(r"^null (\S+) (\S+)\s*$", log, re.M)
     if len(rows) < 2:
         raise ValueError(f"{len(rows)} points in the null sweep")
@@ -426,7 +431,12 @@ def dc_null(log):
         raise ValueError("unparsed point in the null sweep") from None
     if not np.all(np.isfinite(values)) or np.any(np.diff(values[:, 0]) <= 0):
         raise ValueError("the null sweep's points are not finite and rising")
-    return flip_level(values[:, 0], values[:, 1], 0.0)
+    correction, difference = values[:, 0], values[:, 1] if rising else -values[:, 1]
+    crossings = np.nonzero((difference[:-1] <= 0) & (difference[1:] > 0))[0]
+    if len(crossings) != 1:
+        raise ValueError(f"the null sweep crosses zero {len(crossings)} times in the loop's sense")
+    k = crossings[0]
+    return correction[k] + (correction[k + 1] - correction[k]) * difference[k] / (difference[k] - difference[k + 1])
 
 
 def search_steps(log):
