@@ -312,7 +312,8 @@ def data_deck(header, netlist, tap, common, start, points, seed=None, target=0.0
     The run warms up at start and measures the mean detector difference at the tap over one PRBS5
     period. While the last window misses target by more than TOLERANCE, the correction moves by a
     secant through the last two windows at different corrections (the first move along slope, or
-    SEARCH_STEP up without one) and the next window follows REFRESH bits later. A window within
+    SEARCH_STEP up without one, even from a window on target) and the next window follows REFRESH
+    bits later. A window within
     TOLERANCE is followed at once by a second at the same correction, and the search ends when that
     one is within TOLERANCE too, or after ROWS windows. Every window prints
     "search ROW CORRECTION DIFFERENCE". The first also prints each detector's mean peak less its
@@ -341,15 +342,30 @@ def data_deck(header, netlist, tap, common, start, points, seed=None, target=0.0
     for k in detectors:
         control_lines += [f"let margin{k}_wave = (v(pk{k}_p) + v(pk{k}_n)) / 2 - v(ref{k})",
                           f"meas tran margin{k} avg margin{k}_wave {window}"]
-    if slope is None:
-        control_lines.append(f"let slope = (target - detector) / {SEARCH_STEP}")
-    else:
-        control_lines.append(f"let slope = {slope:.6e}")
 
     # Later windows: a move and a refresh while the last one misses, a second window at once when it
-    # does not. The secant runs through the latest window at the last correction.
-    control_lines += ["let row = 1", "let settled = 0", "let moved = 1",
-                      f"while row < {ROWS} and settled = 0",
+    # does not. The secant runs through the latest window at the last correction. Without a slope the
+    # first move is SEARCH_STEP up, whatever the first window reads.
+    def next_window(indent):
+        return [f"{indent}let row = row + 1",
+                f"{indent}let stop_time = stop_time + wait + {PERIOD * UI:.6e}",
+                f"{indent}let from_time = stop_time - {PERIOD * UI:.6e}",
+                f"{indent}delete all",
+                f"{indent}stop when time > $&stop_time",
+                f"{indent}resume",
+                f"{indent}let difference = v(pk{tap}_p) - v(pk{tap}_n)",
+                f"{indent}meas tran detector avg difference from=$&from_time to=$&stop_time",
+                f'{indent}echo "search $&row $&correction $&detector"']
+
+    control_lines += ["let row = 1", "let settled = 0"]
+    if slope is None:
+        control_lines += ["let previous_correction = correction", "let previous_detector = detector",
+                          f"let correction = correction + {SEARCH_STEP}", *moved_lines(common, "correction"),
+                          f"let wait = {REFRESH[tap] * UI:.6e}", *next_window(""),
+                          "let slope = (detector - previous_detector) / (correction - previous_correction)"]
+    else:
+        control_lines.append(f"let slope = {slope:.6e}")
+    control_lines += [f"while row < {ROWS} and settled = 0",
                       "  let previous_correction = correction",
                       "  let previous_detector = detector",
                       "  let moved = 0",
@@ -360,15 +376,7 @@ def data_deck(header, netlist, tap, common, start, points, seed=None, target=0.0
                       "    let moved = 1",
                       f"    let wait = {REFRESH[tap] * UI:.6e}",
                       "  end",
-                      "  let row = row + 1",
-                      f"  let stop_time = stop_time + wait + {PERIOD * UI:.6e}",
-                      f"  let from_time = stop_time - {PERIOD * UI:.6e}",
-                      "  delete all",
-                      "  stop when time > $&stop_time",
-                      "  resume",
-                      f"  let difference = v(pk{tap}_p) - v(pk{tap}_n)",
-                      "  meas tran detector avg difference from=$&from_time to=$&stop_time",
-                      '  echo "search $&row $&correction $&detector"',
+                      *next_window("  "),
                       "  if moved = 1",
                       "    let slope = (detector - previous_detector) / (correction - previous_correction)",
                       "  else",

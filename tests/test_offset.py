@@ -331,6 +331,10 @@ def test_data_deck_carries_one_search_through_pauses(tmp_path):
     assert "let slope = 4.000000e-01" in text and ".ic v(pk1_p)=0.300000" in text
     assert offset.run_bits(1) == offset.WARMUP + offset.PERIOD + (offset.ROWS - 1) * (offset.REFRESH[1] + offset.PERIOD)
     assert all(bits % offset.PERIOD == 0 for bits in offset.REFRESH.values())
+    text, _ = offset.data_deck(tmp_path / "header.sp", netlist, 4, 0.45, 0.0, points)
+    before, loop = text.split("\nwhile ")
+    assert f"let correction = correction + {offset.SEARCH_STEP}" in before and "search $&row" in before
+    assert before.index("let slope = (detector - previous_detector)") > before.index("resume")
 
 
 def test_flip_level_counts_a_point_on_the_offset_once():
