@@ -1,0 +1,36 @@
+"""ngspice runner."""
+
+import pytest
+
+from isspeak import spice
+
+BUSY = """* CPU time of a run
+V1 a 0 dc 1
+R1 a b 1k
+C1 b 0 1p
+.control
+set num_threads=1
+tran 1p {stop} 0 1p
+echo "done = 1"
+.endc
+.end
+"""
+
+
+def test_run_reports_its_own_cpu_time(tmp_path):
+    print("runner: CPU time of a short and a longer transient")
+    short = spice.run(tmp_path, "short", BUSY.format(stop="20n"))
+    longer = spice.run(tmp_path, "longer", BUSY.format(stop="300n"))
+    assert spice.figures(short, ["done"]) == {"done": 1.0}
+    assert 0 < short.cpu_s < longer.cpu_s
+    assert longer.cpu_s > 5 * short.cpu_s
+
+
+def test_run_all_keeps_each_run_time(tmp_path):
+    logs = spice.run_all(tmp_path, {"first": BUSY.format(stop="20n"), "second": BUSY.format(stop="300n")}, 2)
+    assert 0 < logs["first"].cpu_s < logs["second"].cpu_s
+
+
+def test_run_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(RuntimeError):
+        spice.run(tmp_path, "broken", BUSY.format(stop="20n").replace("R1 a b 1k", "R1 a b"))
