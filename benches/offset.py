@@ -172,62 +172,66 @@ def main():
     for seed in offset.SEEDS:
         for name in offset.INPUTS:
             try:
-                held[seed, name], _, count = found(logs[f"seed{seed}_data_{name}"], targets[seed, name][0],
-                                                   slopes[name], f"seed {seed}, {name} input")
-                steps[name].append(count)
+                held[seed, name], _, tried, _ = found(logs[f"seed{seed}_data_{name}"], targets[seed, name][0],
+                                                      slopes[name], f"seed {seed}, {name} input")
+                steps[name].append(len(tried))
             except ValueError as error:
                 say(str(error))
                 refused.append(str(error))
-    if refused:
-        raise RuntimeError(f"{len(refused)} searches refused: " + "; ".join(refused))
 
-    # seeds: flip level with the loop held at the equilibrium
+    # seeds: flip level with the loop held at the equilibrium, for every search accepted
     say("flip levels at DC with the loop held")
     decks, chain = {}, {}
-    for seed in offset.SEEDS:
-        for name, (share, tap) in offset.INPUTS.items():
-            decks[f"seed{seed}_flip_{name}"], chain[seed] = offset.flip_deck(
-                header, netlist, tap, targets[seed, name][1], held[seed, name], emf_mid, seed)
+    for (seed, name), correction in held.items():
+        tap = offset.INPUTS[name][1]
+        decks[f"seed{seed}_flip_{name}"], chain[seed] = offset.flip_deck(
+            header, netlist, tap, targets[seed, name][1], correction, emf_mid, seed)
     logs = execute_all(decks)
-    for seed in offset.SEEDS:
-        record(written, seed, chain[seed], logs[f"seed{seed}_flip_full"])
+    for seed in {seed for seed, _ in held}:
+        name = next(name for name in offset.INPUTS if (seed, name) in held)
+        record(written, seed, chain[seed], logs[f"seed{seed}_flip_{name}"])
     residuals = {name: [] for name in offset.INPUTS}
     gains = {name: [] for name in offset.INPUTS}
-    for seed in offset.SEEDS:
-        for name in offset.INPUTS:
-            sweep_pad, difference = offset.read_sweep(folder / f"seed{seed}_flip_{name}" / "flip")
-            values = [offset.flip_level(sweep_pad, difference, value) - mid for value in samplers[seed].values()]
-            residuals[name] += values
-            gains[name] += [offset.flip_gain(sweep_pad, difference, value) for value in samplers[seed].values()]
-            say(f"seed {seed}, {name} input: correction held at {held[seed, name] * 1e3:+.2f} mV, residual "
-                + ", ".join(f"{value * 1e3:+.2f}" for value in values) + " mV (even, odd sampler), sampler offsets "
-                + ", ".join(f"{value * 1e3:+.1f}" for value in samplers[seed].values()) + " mV")
+    for (seed, name), correction in held.items():
+        sweep_pad, difference = offset.read_sweep(folder / f"seed{seed}_flip_{name}" / "flip")
+        values = [offset.flip_level(sweep_pad, difference, value) - mid for value in samplers[seed].values()]
+        residuals[name] += values
+        gains[name] += [offset.flip_gain(sweep_pad, difference, value) for value in samplers[seed].values()]
+        say(f"seed {seed}, {name} input: correction held at {correction * 1e3:+.2f} mV, residual "
+            + ", ".join(f"{value * 1e3:+.2f}" for value in values) + " mV (even, odd sampler), sampler offsets "
+            + ", ".join(f"{value * 1e3:+.1f}" for value in samplers[seed].values()) + " mV")
 
-    # figures
+    # Figures. With a search refused they are printed over the accepted ones under names of their own,
+    # and the bench fails.
+    prefix = "accepted_" if refused else ""
+    show("refused_searches", len(refused))
     for name in offset.INPUTS:
+        accepted = [seed for seed in offset.SEEDS if (seed, name) in held]
         values = np.array(residuals[name]) * 1e3
-        show(f"residual_{name}_worst_mv", abs(offset.worst(values)))
-        show(f"residual_{name}_mean_mv", float(np.mean(values)))
-        show(f"residual_{name}_sigma_mv", offset.sigma(values))
-        show(f"search_windows_{name}_max", max(steps[name]))
+        show(f"{prefix}residual_{name}_worst_mv", abs(offset.worst(values)))
+        show(f"{prefix}residual_{name}_mean_mv", float(np.mean(values)))
+        show(f"{prefix}residual_{name}_sigma_mv", offset.sigma(values))
+        show(f"{prefix}search_windows_{name}_max", max(steps[name]))
         integrator, sampler, rest = offset.terms(
-            [targets[seed, name][0] for seed in offset.SEEDS], levers[name],
-            [value for seed in offset.SEEDS for value in samplers[seed].values()], gains[name], residuals[name])
-        show(f"sigma_integrator_{name}_mv", integrator * 1e3)
-        show(f"sigma_sampler_{name}_mv", sampler * 1e3)
-        show(f"sigma_chain_{name}_mv", rest * 1e3)
+            [targets[seed, name][0] for seed in accepted], levers[name],
+            [value for seed in accepted for value in samplers[seed].values()], gains[name], residuals[name])
+        show(f"{prefix}sigma_integrator_{name}_mv", integrator * 1e3)
+        show(f"{prefix}sigma_sampler_{name}_mv", sampler * 1e3)
+        show(f"{prefix}sigma_chain_{name}_mv", rest * 1e3)
     every = np.concatenate([np.array(values) for values in residuals.values()]) * 1e3
-    show("residual_offset_mv", abs(offset.worst(every)))
+    show(f"{prefix}residual_offset_mv", abs(offset.worst(every)))
     show("systematic_offset_mv", abs(offset.worst([value for values in systematic.values() for value in values])) * 1e3)
-    show("samples", len(offset.SEEDS))
+    show(f"{prefix}samples", len({seed for seed, _ in held}) if refused else len(offset.SEEDS))
     offsets = np.array([value for value, _ in written.values()])
     fins = np.array([count for _, count in written.values()])
-    show("vt_sigma_one_fin_mv", mismatch.sigma_one_fin(offsets, fins) * 1e3)
-    show("devices_per_seed", len(offsets) / len(offset.SEEDS))
+    show(f"{prefix}vt_sigma_one_fin_mv", mismatch.sigma_one_fin(offsets, fins) * 1e3)
+    show(f"{prefix}devices_per_seed", len(offsets) / len({seed for seed, _ in written}))
     for seed in offset.SEEDS:
         show(f"cpu_seed{seed}_s", sum(value for run, value in cpu.items() if run.startswith(f"seed{seed}_")))
     show("cpu_runs_s", sum(cpu.values()))
     show("cpu_s", cpu_seconds())
+    if refused:
+        raise RuntimeError(f"{len(refused)} searches refused: " + "; ".join(refused))
 
 
 if __name__ == "__main__":

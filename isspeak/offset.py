@@ -38,7 +38,7 @@ REPEAT = 1e-3
 # row at one correction are within TOLERANCE of the target, so a window read while the detectors are
 # still moving is not taken as settled.
 WARMUP = 4 * PERIOD
-REFRESH = {1: 4 * PERIOD, 4: 2 * PERIOD}
+REFRESH = {1: 4 * PERIOD, 4: PERIOD}
 ROWS = 8
 HOLDS = ("high_p", "high_n", "low_p", "low_n")
 EMF_STEP = 5e-12
