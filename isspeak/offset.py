@@ -467,8 +467,8 @@ def accepted(corrections, detector, target, slope=None, tolerance=TOLERANCE):
 
     The search must end with two windows at one correction, both within tolerance of target, and
     every slope between windows at different corrections must have the sign of the first (slope, when
-    given, is the one its first move used). The correction found is the last one, moved by one more
-    secant step along the last slope.
+    given, is the one its first move used). The correction found is the last one. A further secant
+    step is not taken, because a slope through two close windows can be a third of the settled one.
     """
     corrections = np.asarray(corrections, dtype=float)
     detector = np.asarray(detector, dtype=float)
@@ -489,7 +489,7 @@ def accepted(corrections, detector, target, slope=None, tolerance=TOLERANCE):
     signs = np.sign(slopes)
     if np.any(signs == 0) or np.any(signs != signs[0]):
         raise ValueError("the search's slope changes sign: " + ", ".join(f"{value:.3g}" for value in slopes))
-    return corrections[-1] - miss / slopes[-1], slopes[-1]
+    return corrections[-1], slopes[-1]
 
 
 def held_nodes(detectors):

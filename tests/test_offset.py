@@ -165,17 +165,17 @@ def test_sampler_bisection_resolves_a_quarter_millivolt(tmp_path):
     assert all(words[-1] == "1p" for words in runs)
 
 
-def test_accepted_ends_on_two_windows_on_target_and_one_more_secant_step():
+def test_accepted_ends_on_two_windows_on_target():
     print("search: a detector of slope 0.5 reaching 1 mV, then a second window")
     corrections = [0.0, 0.004, 0.0021, 0.0021]
     detector = [-0.00004, 0.00196, 0.00109, 0.00101]
     correction, slope = offset.accepted(corrections, detector, 0.001, 0.45)
     assert slope == pytest.approx((0.00109 - 0.00196) / (0.0021 - 0.004))
-    assert correction == pytest.approx(0.0021 - 0.00001 / slope)
+    assert correction == 0.0021
 
 
 def test_accepted_takes_a_first_window_on_target_with_the_given_slope():
-    assert offset.accepted([0.003, 0.003], [0.00095, 0.00105], 0.001, -0.5) == (pytest.approx(0.0031), -0.5)
+    assert offset.accepted([0.003, 0.003], [0.00095, 0.00105], 0.001, -0.5) == (0.003, -0.5)
     with pytest.raises(ValueError, match="no slope"):
         offset.accepted([0.003, 0.003], [0.00095, 0.00105], 0.001)
 
