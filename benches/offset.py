@@ -90,8 +90,7 @@ def main():
     for name, (share, tap) in offset.INPUTS.items():
         begin = 0.0
         if tap == 4:
-            rising = slopes["full"] > 0
-            begin = offset.dc_null(execute(f"null_{name}", offset.null_deck(header, netlist, tap, common, emf_mid)), rising)
+            begin = offset.dc_null(execute(f"null_{name}", offset.null_deck(header, netlist, tap, common, emf_mid)))
             say(f"{name} input, tap {tap}: DC null at {begin * 1e3:+.2f} mV of correction")
         say(f"{name} input, tap {tap}: detectors under the channel's output without mismatch, from "
             f"{begin * 1e3:+.2f} mV of correction")

@@ -423,12 +423,13 @@ def null_deck(header, netlist, tap, common, emf_mid):
     )
 
 
-def dc_null(log, rising=True):
-    """Return the correction at which the detector difference crosses zero in the loop's sense, rising
-    with the correction when rising, from a null deck's log.
+def dc_null(log):
+    """Return the correction nearest zero at which the detector difference crosses zero, from a null
+    deck's log.
 
-    At tap 4 the chain limits beyond about 20 mV of correction at ss and the difference folds back
-    through zero, so a crossing in the other sense is not a null.
+    At DC the tap-4 difference is not monotonic. At ss it rises through zero at -14 mV and folds back
+    through zero near +43 mV where the chain limits, and at ff it falls through zero at -7 mV, so the
+    crossing's sense is not the loop's under data and only the nearest crossing is taken.
     """
     rows = re.findall(r"^null (\S+) (\S+)\s*$", log, re.M)
     if len(rows) < 2:
@@ -439,12 +440,16 @@ def dc_null(log, rising=True):
         raise ValueError("unparsed point in the null sweep") from None
     if not np.all(np.isfinite(values)) or np.any(np.diff(values[:, 0]) <= 0):
         raise ValueError("the null sweep's points are not finite and rising")
-    correction, difference = values[:, 0], values[:, 1] if rising else -values[:, 1]
-    crossings = np.nonzero((difference[:-1] <= 0) & (difference[1:] > 0))[0]
-    if len(crossings) != 1:
-        raise ValueError(f"the null sweep crosses zero {len(crossings)} times in the loop's sense")
-    k = crossings[0]
-    return correction[k] + (correction[k + 1] - correction[k]) * difference[k] / (difference[k] - difference[k + 1])
+    correction, difference = values[:, 0], values[:, 1]
+    found = []
+    for k in np.nonzero(((difference[:-1] <= 0) & (difference[1:] > 0)) | ((difference[:-1] >= 0) & (difference[1:] < 0)))[0]:
+        found.append(correction[k] + (correction[k + 1] - correction[k]) * difference[k] / (difference[k] - difference[k + 1]))
+    if not found:
+        raise ValueError("the null sweep does not cross zero")
+    found.sort(key=abs)
+    if len(found) > 1 and abs(abs(found[1]) - abs(found[0])) < 1e-6:
+        raise ValueError(f"two crossings equally near zero, {found[0] * 1e3:+.3f} and {found[1] * 1e3:+.3f} mV")
+    return found[0]
 
 
 def search_steps(log):

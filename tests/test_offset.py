@@ -252,25 +252,24 @@ def test_dc_null_finds_the_zero_crossing():
     rows = [f"null {value:.4f} {0.3 * (value + 0.0068):.6g}" for value in np.arange(-0.05, 0.0501, 0.005)]
     assert offset.dc_null("\n".join(rows)) == pytest.approx(-0.0068, abs=1e-7)
     falling = [f"null {value:.4f} {-0.3 * (value - 0.004):.6g}" for value in np.arange(-0.05, 0.0501, 0.005)]
-    assert offset.dc_null("\n".join(falling), rising=False) == pytest.approx(0.004, abs=1e-7)
-    with pytest.raises(ValueError):
-        offset.dc_null("\n".join(falling))
+    assert offset.dc_null("\n".join(falling)) == pytest.approx(0.004, abs=1e-7)
 
 
-def test_dc_null_skips_the_fold_of_a_limiting_chain():
-    print("null sweep: the tap-4 difference of the ss run, folding back beyond +20 mV")
+def test_dc_null_takes_the_crossing_nearest_zero():
+    print("null sweep: the tap-4 difference of the ss run, folding back beyond +20 mV, in both orders")
     folded = [-3.566, -3.625, -3.450, -3.069, -2.514, -1.820, -1.028, -0.180, 0.678, 1.501, 2.244, 2.865, 3.324,
               3.585, 3.616, 3.389, 2.875, 2.047, 0.874, -0.669, -2.590]
     rows = [f"null {value:.3f} {level * 1e-3:.6g}" for value, level in zip(np.arange(-0.05, 0.0501, 0.005), folded)]
     expected = -0.015 + 0.005 * 0.180 / (0.180 + 0.678)
     assert offset.dc_null("\n".join(rows)) == pytest.approx(expected, abs=1e-7)
-    assert offset.dc_null("\n".join(rows), rising=False) == pytest.approx(0.04 + 0.005 * 0.874 / (0.874 + 0.669), abs=1e-7)
+    mirrored = [f"null {value:.3f} {level * 1e-3:.6g}" for value, level in zip(np.arange(-0.05, 0.0501, 0.005), folded[::-1])]
+    assert offset.dc_null("\n".join(mirrored)) == pytest.approx(-expected, abs=1e-7)
 
 
 @pytest.mark.parametrize("log", [
     "null 0.0 0.001\n",
     "null -0.01 0.001\nnull 0.01 0.002\n",
-    "null -0.02 -0.001\nnull -0.01 0.001\nnull 0.0 -0.001\nnull 0.01 0.001\n",
+    "null -0.01 -0.001\nnull 0.0 0.001\nnull 0.01 -0.001\n",
     "null -0.01 -0.001\nnull 0.01 nan\n",
     "null 0.01 -0.001\nnull -0.01 0.001\n",
     "null -0.01 -0.001\nnull 0.0x1 0.001\n",
