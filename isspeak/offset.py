@@ -39,7 +39,7 @@ REPEAT = 1e-3
 # still moving is not taken as settled.
 WARMUP = 4 * PERIOD
 REFRESH = {1: 4 * PERIOD, 4: PERIOD}
-ROWS = 8
+ROWS = 12
 HOLDS = ("high_p", "high_n", "low_p", "low_n")
 EMF_STEP = 5e-12
 
