@@ -55,7 +55,7 @@ def test_emf_points_repeat_the_settled_period_scaled_about_mid():
     points = offset.emf_points(times, pad, 0.5, 0.5, 0.7)
     step = points[1][0] - points[0][0]
     assert points[0][0] == 0 and step == pytest.approx(offset.EMF_STEP, rel=0.01)
-    assert points[-1][0] >= max(map(offset.run_bits, offset.REFRESH)) * UI
+    assert points[-1][0] >= max(map(offset.run_bits, offset.REFRESH)) * UI * (1 - 1e-12)
     # the pad through 50 ohm into 50 ohm to vdd sits halfway between the source and vdd
     levels = np.array([(emf + 0.7) / 2 for _, emf in points])
     assert levels.max() == pytest.approx(0.55) and levels.min() == pytest.approx(0.45)
