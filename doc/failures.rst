@@ -230,6 +230,27 @@ Attempts, each the offset bench at ss with seeds 1 to 10 on the schematic:
 
 State: open, listed with the best figure. Meeting 5 mV over twenty samples needs a sigma near 2 mV, which takes detectors whose outputs carry the whole differential swing (with the saturation mean taken apart), la_stage 1 and the samplers at their matching sizes with current raised to keep bandwidth, and more than one integrator cell on tap 4.
 
+Search of the equilibrium, redesigned
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The earlier search read each seed's detectors 12 bits after presets from the runs without mismatch, so the detectors answered only part of each step and the worst seeds were overstated. The bench now finds each seed's equilibrium in one transient a seed and input. It warms up for four PRBS5 periods at the equilibrium without mismatch, reads the mean detector difference over one period, and then moves the held correction by a secant, the first move along the settled slope of the runs without mismatch. Each move refreshes the detectors for 124 bits at tap 1 and 31 bits at tap 4 before its window. A search ends when two windows in a row at one correction lie within 0.1 mV of the integrator's target. A search that has not ended after its last allowed window, or whose slope changes sign, is refused, and the bench fails after it has printed the figures of the accepted searches under names that begin with ``accepted_``. The small input's search without mismatch starts from the tap-4 DC null nearest zero correction.
+
+Findings of this work that changed the plan:
+
+1. With PRBS9 aggressors the mean detector difference over one period wandered by about 0.8 mV at a fixed correction (scratch run at ss, tap 1, 430 bits), so windows taken at different times cannot be compared to 0.1 mV. The aggressors now send PRBS5 10 and 21 bits ahead of the victim, the channel run is 105 bits long, and the receiver's source repeats the channel's second period, which the third repeats within 0.4 µV.
+2. At ss the tap-1 detectors answered 60% of a 10 mV move of correction within 55 bits (a time constant of about 45 bits), and the tap-4 detectors 95% (scratch runs at ss on the periodic source). In the first trial at ss, with PRBS9 aggressors and the planned 24-bit refresh, the search without mismatch on tap 1 ended 2.1 mV from its target after six windows and its slope changed sign. Tap 1 therefore refreshes for 124 bits.
+3. At DC the tap-4 difference is not monotonic in the correction. At ss it rises through zero at −13.95 mV and folds back through zero near +43 mV, where the chain limits, and at ff it falls through zero at −7.86 mV, so the DC null is the crossing nearest zero.
+4. Near its target the tap-4 difference reads up to 0.19 mV apart at one correction, depending on the moves before (small input without mismatch at ss, −14.47 mV), and at ff it moves 1.2 to 2.5 mV for each mV of correction.
+5. A last secant step along the slope of two close windows, which the first build took, moved the small input's equilibrium at ss by 2.2 mV of correction, because that slope read 0.044 against a settled 0.177. A search now ends at its last window's correction.
+
+Baseline on the circuit before the third revision's cells (schematic, seeds 1 to 10):
+
+- ss, a run of the bench's script by hand at commit caa4ea4 with the header and netlist that ``signoff sim signoff/isspeak.toml offset --corner ss`` wrote, eight windows a search. Six of the 20 searches were refused: seed 5 (small input, 0.27 mV from its target after eight windows), seed 6 (small input, 0.98 mV from its target after eight windows between −68 and −115 mV of correction), seed 7 (full input, slope sign changed between two windows 1.4 mV apart; small input, cut off after eight windows), seed 9 (full input, cut off after eight windows) and seed 10 (small input, 0.47 mV from its target after eight windows between +17 and +49 mV). The bench failed. Over the 14 accepted searches the worst residual was 11.85 mV (seed 2, full input, odd sampler with a −31.1 mV offset), with 5.83 mV sigma on the full input and 5.43 mV on the small one. The systematic offset was 0.69 mV (full input) and 0.19 mV (small input). At the pad the integrator's term was 2.22 mV sigma on the full input and 4.87 mV on the small one, the samplers' 1.28 and 1.15 mV, and the rest (chain and detectors, as the root difference) 5.24 and 2.10 mV. Seed 6 on the full input read +3.70 and +5.68 mV, where the earlier search had read +11.29 mV. The run took 1905 CPU-seconds (114 to 215 a seed) on a machine shared with other runs.
+- ff, the same by hand at commit 1357da4 with twelve windows a search. The full input's search without mismatch settled at +4.17 mV of correction. The small input's search without mismatch started from the DC null at −7.86 mV and bracketed its target (−1.82 to +1.76 mV of detector difference about it), then read +0.014 mV at −7.62 mV in its twelfth window, so the confirming window was cut off and the search was refused. The bench failed before the seeds.
+- tt was not run.
+
+State: open. Every refusal at ss is a search that did not settle within eight windows, and one (seed 7, full input) also a first move too small to read through the detectors' lag. On tap 4 seeds 5, 6 and 10 need 22 to 115 mV of correction, where the difference moves by unequal amounts for equal moves and the secant over- and undershoots, and their large targets come from the single integrator cell on tap 4 (review R20). The bench was not rerun at ss with twelve windows, and no attempt has yet been made on the search's behaviour at large corrections.
+
 Duty loop against threshold mismatch
 ------------------------------------
 
