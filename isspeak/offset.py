@@ -595,14 +595,6 @@ def sampler_deck(header, netlist, seed=None):
     ), devices
 
 
-def secant(values, detector, target):
-    """Return the correction at which the detector difference meets target, from two runs."""
-    (first, second), (low, high) = values, detector
-    if first == second or low == high:
-        raise ValueError("the search's two runs do not differ")
-    return first + (target - low) * (second - first) / (high - low)
-
-
 def flip_level(pad, difference, offset):
     """Return the pad level at which the chain's output difference crosses the sampler's offset.
 

@@ -75,16 +75,6 @@ def test_emf_points_fail_on_an_unsettled_or_short_channel():
         offset.emf_points(times[:len(times) // 2], pad[:len(times) // 2], 0.5, 0.5, 0.7)
 
 
-def test_secant_finds_the_target():
-    corrections = (0.002, 0.012)
-    detector = tuple(0.4 * (value - 0.007) + 0.001 for value in corrections)
-    assert offset.secant(corrections, detector, 0.001) == pytest.approx(0.007)
-    assert offset.secant(corrections[::-1], detector[::-1], 0.001) == pytest.approx(0.007)
-    assert offset.secant(corrections, detector, 0.003) == pytest.approx(0.012)
-    with pytest.raises(ValueError):
-        offset.secant(corrections, (0.001, 0.001), 0.0)
-
-
 def test_flip_level_known_crossing_and_sign():
     print("flip level of a chain with gain 20 about 0.500 V")
     pad = np.linspace(0.48, 0.52, 401)
