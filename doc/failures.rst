@@ -247,9 +247,9 @@ Baseline on the circuit before the third revision's cells (schematic, seeds 1 to
 
 - ss, a run of the bench's script by hand at commit caa4ea4 with the header and netlist that ``signoff sim signoff/isspeak.toml offset --corner ss`` wrote, eight windows a search. Six of the 20 searches were refused: seed 5 (small input, 0.27 mV from its target after eight windows), seed 6 (small input, 0.98 mV from its target after eight windows between −68 and −115 mV of correction), seed 7 (full input, slope sign changed between two windows 1.4 mV apart; small input, cut off after eight windows), seed 9 (full input, cut off after eight windows) and seed 10 (small input, 0.47 mV from its target after eight windows between +17 and +49 mV). The bench failed. Over the 14 accepted searches the worst residual was 11.85 mV (seed 2, full input, odd sampler with a −31.1 mV offset), with 5.83 mV sigma on the full input and 5.43 mV on the small one. The systematic offset was 0.69 mV (full input) and 0.19 mV (small input). At the pad the integrator's term was 2.22 mV sigma on the full input and 4.87 mV on the small one, the samplers' 1.28 and 1.15 mV, and the rest (chain and detectors, as the root difference) 5.24 and 2.10 mV. Seed 6 on the full input read +3.70 and +5.68 mV, where the earlier search had read +11.29 mV. The run took 1905 CPU-seconds (114 to 215 a seed) on a machine shared with other runs.
 - ff, the same by hand at commit 1431904 with twelve windows a search (a first run at 1357da4 with eight windows was refused at the same place, 0.20 mV from the target). The full input's search without mismatch settled at +4.17 mV of correction. The small input's search without mismatch started from the DC null at −7.86 mV and bracketed its target (−1.82 to +1.76 mV of detector difference about it), then read +0.014 mV at −7.62 mV in its twelfth window, so the confirming window was cut off and the search was refused. The bench failed before the seeds.
-- tt was not run.
+- tt, ``signoff sim signoff/isspeak.toml offset --corner tt`` with the bench of commit 1431904 (twelve windows). The full input's search without mismatch settled at −4.80 mV of correction (settled slope 0.210). The small input's search started from the DC null at +1.38 mV and was refused after twelve windows, 1.14 mV from its target. Its secant through two windows 1.1 mV apart read a slope of 0.034 and threw the next move to +10.4 mV, and the search oscillated between −12.2 and +15.9 mV. The doubled-wire copy of the same call ended 0.34 mV from its target. The bench failed before the seeds.
 
-State: open. Every refusal at ss is a search that did not settle within eight windows, and one (seed 7, full input) also a first move too small to read through the detectors' lag. On tap 4 seeds 5, 6 and 10 need 22 to 115 mV of correction, where the difference moves by unequal amounts for equal moves and the secant over- and undershoots, and their large targets come from the single integrator cell on tap 4 (review R20). The bench was not rerun at ss with twelve windows, and no attempt has yet been made on the search's behaviour at large corrections.
+State: open. Every refusal at ss is a search that did not settle within eight windows, and one (seed 7, full input) also a first move too small to read through the detectors' lag. On tap 4 seeds 5, 6 and 10 need 22 to 115 mV of correction, where the difference moves by unequal amounts for equal moves and the secant over- and undershoots, and their large targets come from the single integrator cell on tap 4 (review R20). At tt and ff the small input's search without mismatch already fails, because on tap 4 a secant through two close windows can read a small fraction of the settled slope. In a first-order model of the detectors (a 45-bit time constant and a 93-bit refresh, twelve cases of target and slope error) a secant kept within a factor of 1.5 of the settled slope converged in all twelve and an unlimited one in nine, so that limit is the next attempt. The bench was not rerun at ss with twelve windows.
 
 Duty loop against threshold mismatch
 ------------------------------------
