@@ -249,7 +249,7 @@ Baseline on the circuit before the third revision's cells (schematic, seeds 1 to
 - ff, the same by hand at commit 1431904 with twelve windows a search (a first run at 1357da4 with eight windows was refused at the same place, 0.20 mV from the target). The full input's search without mismatch settled at +4.17 mV of correction. The small input's search without mismatch started from the DC null at −7.86 mV and bracketed its target (−1.82 to +1.76 mV of detector difference about it), then read +0.014 mV at −7.62 mV in its twelfth window, so the confirming window was cut off and the search was refused. The bench failed before the seeds.
 - tt, ``signoff sim signoff/isspeak.toml offset --corner tt`` with the bench of commit 1431904 (twelve windows). The full input's search without mismatch settled at −4.80 mV of correction (settled slope 0.210). The small input's search started from the DC null at +1.38 mV and was refused after twelve windows, 1.14 mV from its target. Its secant through two windows 1.1 mV apart read a slope of 0.034 and threw the next move to +10.4 mV, and the search oscillated between −12.2 and +15.9 mV. The doubled-wire copy of the same call ended 0.34 mV from its target. The bench failed before the seeds.
 
-State: open. Every refusal at ss is a search that did not settle within eight windows, and one (seed 7, full input) also a first move too small to read through the detectors' lag. On tap 4 seeds 5, 6 and 10 need 22 to 115 mV of correction, where the difference moves by unequal amounts for equal moves and the secant over- and undershoots, and their large targets come from the single integrator cell on tap 4 (review R20). At tt and ff the small input's search without mismatch already fails, because on tap 4 a secant through two close windows can read a small fraction of the settled slope. In a first-order model of the detectors (a 45-bit time constant and a 93-bit refresh, twelve cases of target and slope error) a secant kept within a factor of 1.5 of the settled slope converged in all twelve and an unlimited one in nine, so that limit is the next attempt. The bench was not rerun at ss with twelve windows.
+State: open. Five refusals at ss are searches that did not settle within eight windows. Seed 7's full input did settle (two windows at −19.11 mV within 0.03 mV of its target), but its first move of 1.4 mV read a slope of −0.007 through the detectors' lag, so the sign check refused it. On tap 4 seeds 5, 6 and 10 need 22 to 115 mV of correction, where the difference moves by unequal amounts for equal moves and the secant over- and undershoots, and their large targets come from the single integrator cell on tap 4 (review R20). At tt and ff the small input's search without mismatch already fails, because on tap 4 a secant through two close windows can read a small fraction of the settled slope. In a first-order model of the detectors (a 45-bit time constant and a 93-bit refresh, twelve cases of target and slope error) a secant kept within a factor of 1.5 of the settled slope converged in all twelve and an unlimited one in nine, so that limit is the next attempt. The bench was not rerun at ss with twelve windows.
 
 Duty loop against threshold mismatch
 ------------------------------------
