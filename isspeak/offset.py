@@ -19,25 +19,37 @@ SEEDS = list(range(1, 11))
 # small enough that no tap saturates (tap 4)
 INPUTS = {"full": (1.0, 1), "small": (0.03, 4)}
 
-# The channel carries PRBS5 on the victim. Its output from bit CUT on feeds the receiver, whose data
-# runs last a warm-up and one whole PRBS5 period, over which the detector difference is averaged.
-# A 31-bit period keeps every seed's two runs short, and its runs of up to five bits reach the
-# channel's settled levels. The detectors' held extremes approach their levels under data over a
-# hundred bits or more, so the first runs without mismatch warm up for four periods, a second pair
-# near their equilibrium starts from their held levels and warms up for two, and every seed's runs
-# start from the held levels there and warm up for a dozen bits.
+# The victim and both aggressors send PRBS5, the aggressors 10 and 21 bits ahead, so the pad repeats
+# every 31 bits once the channel has settled. With PRBS9 aggressors the mean detector difference over
+# a period wandered by about 0.8 mV from one period to the next at a fixed correction, more than a
+# search can resolve. The receiver's source repeats the channel's second period (SETTLED_PERIOD).
 ORDER = 5
 PERIOD = 31
+AGGRESSOR_SHIFTS = (10, 21)
 CUT = 8
-NOMINAL_WARMUP = 4 * PERIOD
-REFINE_WARMUP = 2 * PERIOD
-SEED_WARMUP = 12
-CHANNEL_BITS = CUT + NOMINAL_WARMUP + PERIOD + 4
+CHANNEL_BITS = CUT + 3 * PERIOD + 4
+SETTLED_PERIOD = 1
+REPEAT = 1e-3
+
+# A data run warms up once for four periods and then searches the held correction within the same
+# transient, each row one whole period's window. A move refreshes the detectors before its window
+# for REFRESH bits, longer at tap 1, whose detectors answered 60% of a 10 mV move within 55 bits at ss
+# (about 45 bits of time constant) where tap 4's answered 95%. A search ends once two windows in a
+# row at one correction are within TOLERANCE of the target, so a window read while the detectors are
+# still moving is not taken as settled.
+WARMUP = 4 * PERIOD
+REFRESH = {1: 4 * PERIOD, 4: PERIOD}
+ROWS = 12
 HOLDS = ("high_p", "high_n", "low_p", "low_n")
 EMF_STEP = 5e-12
 
-# first step of the nominal search, from the DC null
+# first step of a search without mismatch, and the detector difference at which a search ends
 SEARCH_STEP = 0.01
+TOLERANCE = 1e-4
+
+# DC sweep of the correction for the small input's null
+NULL_SPAN = 0.05
+NULL_STEP = 0.005
 
 # flip search: pad span about the mid-level and its step in the DC sweep
 FLIP_SPAN = 0.04
@@ -106,11 +118,20 @@ def controls(tap):
     return ["Vctl ctl 0 {vdd}", *(f"Rctl_{net} {net} {'ctl' if level else '0'} 1k" for net, level in levels.items())]
 
 
-def corrections(common):
-    """The held integrator's outputs, common plus or less half of corr_diff, through 10 kohm."""
-    return [".param corr_diff=0",
-            f"Vcorr_p corr_source_p 0 {{{common:.6f}+corr_diff/2}}", f"Vcorr_n corr_source_n 0 {{{common:.6f}-corr_diff/2}}",
+def corrections(common, correction):
+    """The held integrator's outputs, common plus or less half of correction, through 10 kohm.
+
+    Both are plain DC sources, so alter can move them while a transient is paused.
+    """
+    return [f"Vcorr_p corr_source_p 0 dc {common + correction / 2:.6f}",
+            f"Vcorr_n corr_source_n 0 dc {common - correction / 2:.6f}",
             "Rcorr_p corr_source_p corr_p 10k", "Rcorr_n corr_source_n corr_n 10k"]
+
+
+def moved_lines(common, vector):
+    """Control lines that move the held correction to the value of a vector."""
+    return [f"let level_p = {common:.6f} + {vector} / 2", f"let level_n = {common:.6f} - {vector} / 2",
+            "alter Vcorr_p dc=$&level_p", "alter Vcorr_n dc=$&level_n"]
 
 
 def included(header, netlist):
@@ -123,15 +144,17 @@ def texts(netlist):
 
 
 def channel(header, netlist):
-    """Three transmitters through the package into their pads, the victim sending PRBS5 and the
-    aggressors PRBS9 from two seeds, all in step as in the lane."""
+    """Three transmitters through the package into their pads, all sending PRBS5 in step as in the
+    lane, the aggressors shifted from the victim."""
     files = [ROOT / "hierarchy" / "transmitter.sp"]
-    victim = prbs(ORDER, CHANNEL_BITS)
+    sequence = prbs(ORDER, CHANNEL_BITS + PERIOD)
+    victim = sequence[:CHANNEL_BITS]
+    aggressors = [sequence[shift:shift + CHANNEL_BITS] for shift in AGGRESSOR_SHIFTS]
     return lines(
         ["* Channel output for the offset bench", *included(header, netlist), f'.include "{files[0]}"', ""],
         "* supplies",
         "Vtx vdd_tx 0 {vdd}", "Vagg vdd_agg 0 {vdd}", "Vrx vdd_rx 0 {vdd}", "",
-        package(victim, prbs(9, CHANNEL_BITS, seed=0x1FF), prbs(9, CHANNEL_BITS, seed=0x0B5), files),
+        package(victim, *aggressors, files),
         "* KLU runs this deck about a third faster than the default solver",
         ".options klu",
         control(f"tran 0.5p {(START + CHANNEL_BITS * UI) * 1e12:.1f}p 0 1p", "linearize", "wrdata channel v(rx_v)"),
@@ -155,20 +178,34 @@ def mid_level(time, pad, sent, first, count):
     return (reads[bits == 1].mean() + reads[bits == 0].mean()) / 2
 
 
-def emf_points(time, pad, mid, share, vdd):
-    """Return PWL points of the source that, through 50 ohm into the terminated pad, gives the pad
-    waveform from bit CUT on, scaled about mid by share, with time counted from the cut. The pad is
-    terminated by 50 ohm to vdd.
+def period_wave(time, pad):
+    """Return one period of the settled pad waveform, the channel's period SETTLED_PERIOD after bit CUT,
+    on a grid of about EMF_STEP; raise unless the next period repeats it within REPEAT."""
+    time, pad = np.asarray(time, dtype=float), np.asarray(pad, dtype=float)
+    length = PERIOD * UI
+    begin = START + (CUT + SETTLED_PERIOD * PERIOD) * UI
+    if time.size < 2 or time.shape != pad.shape or time[-1] < begin + 2 * length:
+        raise ValueError("the channel run ends before its settled periods")
+    grid = np.arange(int(np.ceil(length / EMF_STEP))) * length / int(np.ceil(length / EMF_STEP))
+    first = np.interp(begin + grid, time, pad)
+    change = np.max(np.abs(np.interp(begin + length + grid, time, pad) - first))
+    if not np.all(np.isfinite(first)) or not change <= REPEAT:
+        raise ValueError(f"the pad changes by {change * 1e3:.3f} mV from one period to the next")
+    return grid, first
 
-    Points are EMF_STEP apart. Each is a breakpoint that the simulator must land on, and at 1 ps they
-    made the data runs 2.5 times longer for a detector difference that moved by 0.1 uV.
+
+def emf_points(time, pad, mid, share, vdd):
+    """Return PWL points of the source that, through 50 ohm into the terminated pad, repeats the pad's
+    settled period for the longest data run, scaled about mid by share. The pad is terminated by 50 ohm to vdd.
+
+    Points are about EMF_STEP apart. Each is a breakpoint that the simulator must land on, and at 1 ps
+    they made the data runs 2.5 times longer for a detector difference that moved by 0.1 uV.
     """
-    time = np.asarray(time) - (START + CUT * UI)
-    if time[-1] < (NOMINAL_WARMUP + PERIOD) * UI:
-        raise ValueError("the channel run ends before the receiver's data run")
-    grid = np.arange(0, time[-1], EMF_STEP)
-    scaled = mid + share * (np.interp(grid, time, pad) - mid)
-    return [(float(instant), float(2 * level - vdd)) for instant, level in zip(grid, scaled)]
+    grid, period = period_wave(time, pad)
+    step = grid[1] - grid[0]
+    count = int(np.ceil(max(map(run_bits, REFRESH)) * UI / step)) + 1
+    scaled = mid + share * (period[np.arange(count) % grid.size] - mid)
+    return [(float(k * step), float(2 * level - vdd)) for k, level in enumerate(scaled)]
 
 
 def pad_source(points=None, level=None):
@@ -263,23 +300,27 @@ def integrator_input(folder, correction):
     return found, common
 
 
-def data_deck(header, netlist, tap, common, start, points, seed=None, target=None, slope=None, presets=None,
-              warmup=None):
-    """The stages up to the tap, their detectors and the last stage's loads under the channel's output,
-    the held integrator's correction at start and then at a second value.
+def run_bits(tap):
+    """Return the length of the longest data run on a tap, in bits."""
+    return WARMUP + PERIOD + (ROWS - 1) * (REFRESH[tap] + PERIOD)
 
-    With a seed every transistor carries its threshold offset. Without a slope the second correction is
-    SEARCH_STEP further, and with one it is where the first run's detector difference, moved along
-    slope, meets target. Each run prints its correction and the mean
-    detector difference at the tap over the last whole PRBS5 period, and the first also prints each
-    detector's saturation mean less its threshold (the saturation comparator's input, positive
-    when saturated). Both runs print the detectors' held extremes and outputs at their end. presets
-    gives start levels of those nodes.
+
+def data_deck(header, netlist, tap, common, start, points, seed=None, target=0.0, slope=None, presets=None):
+    """The stages up to the tap, their detectors and the last stage's loads under the channel's output,
+    with the held integrator's correction searched for the detector difference target in one transient.
+
+    The run warms up at start and measures the mean detector difference at the tap over one PRBS5
+    period. While the last window misses target by more than TOLERANCE, the correction moves by a
+    secant through the last two windows at different corrections (the first move along slope, or
+    SEARCH_STEP up without one, even from a window on target) and the next window follows REFRESH
+    bits later. A window within
+    TOLERANCE is followed at once by a second at the same correction, and the search ends when that
+    one is within TOLERANCE too, or after ROWS windows. Every window prints
+    "search ROW CORRECTION DIFFERENCE". The first also prints each detector's saturation mean less
+    its threshold (the saturation comparator's input, positive when saturated), and the run
+    prints the detectors' held extremes and outputs at its end. presets gives start levels of those
+    nodes. With a seed every transistor carries its threshold offset.
     """
-    if warmup is None:
-        warmup = NOMINAL_WARMUP if presets is None else SEED_WARMUP
-    stop = (warmup + PERIOD) * UI
-    window = f"from={(stop - PERIOD * UI) * 1e12:.1f}p to={stop * 1e12:.1f}p"
     keep = data_chain(tap)
     detectors = [int(name[-1]) for name in keep if name.startswith("xpeak")]
 
@@ -289,31 +330,69 @@ def data_deck(header, netlist, tap, common, start, points, seed=None, target=Non
     top = "\n".join(receiver_lines(keep) + reference() + loads)
     body = top if seed is None else mismatch.mismatched(top, texts(netlist), seed)[0]
 
-    # vectors that live across runs, made before the first
-    control_lines = [f"let correction_0 = {start:.6f}", f"let correction_1 = {start + SEARCH_STEP:.6f}"]
-    if slope is not None:
-        control_lines += [f"let target = {target:.6e}", f"let slope = {slope:.6e}"]
-    run = [f"tran 0.5p {stop * 1e12:.1f}p 0 1p", f"let difference = v(pk{tap}_p) - v(pk{tap}_n)"]
-    ends = [f"meas tran end{{step}}_{node.replace('.', '_')} find v({node}) at={stop * 1e12 - 1:.1f}p"
-            for node in held_nodes(detectors)]
-    control_lines += ["alterparam corr_diff = $&correction_0", "reset", *run,
-                      f"meas tran detector_0 avg difference {window}", *(line.format(step=0) for line in ends)]
+    # first window
+    first = (WARMUP + PERIOD) * UI
+    window = f"from={WARMUP * UI * 1e12:.1f}p to={first * 1e12:.1f}p"
+    control_lines = [f"let target = {target:.6e}", f"let correction = {start:.6e}", f"let tolerance = {TOLERANCE:.1e}",
+                     f"let stop_time = {first:.6e}", f"stop when time > {first * 1e12:.1f}p",
+                     f"tran 0.5p {run_bits(tap) * UI * 1e12:.1f}p 0 1p",
+                     f"let difference = v(pk{tap}_p) - v(pk{tap}_n)",
+                     f"meas tran detector avg difference {window}",
+                     'echo "search 1 $&correction $&detector"']
     for k in detectors:
         control_lines += [f"let margin{k}_wave = v(mean{k}) - v(ref{k})",
                           f"meas tran margin{k} avg margin{k}_wave {window}"]
-    if slope is not None:
-        # at least 1 mV apart, so the secant through both runs stays defined
-        control_lines += ["let correction_1 = correction_0 + (target - detector_0) / slope",
-                          "if abs(correction_1 - correction_0) < 0.001",
-                          "  let correction_1 = correction_0 + 0.001", "end"]
-    control_lines += ["alterparam corr_diff = $&correction_1", "reset", *run,
-                      f"meas tran detector_1 avg difference {window}", *(line.format(step=1) for line in ends),
-                      'echo "correction_0 = $&correction_0"', 'echo "correction_1 = $&correction_1"']
+
+    # Later windows: a move and a refresh while the last one misses, a second window at once when it
+    # does not. The secant runs through the latest window at the last correction. Without a slope the
+    # first move is SEARCH_STEP up, whatever the first window reads.
+    def next_window(indent):
+        return [f"{indent}let row = row + 1",
+                f"{indent}let stop_time = stop_time + wait + {PERIOD * UI:.6e}",
+                f"{indent}let from_time = stop_time - {PERIOD * UI:.6e}",
+                f"{indent}delete all",
+                f"{indent}stop when time > $&stop_time",
+                f"{indent}resume",
+                f"{indent}let difference = v(pk{tap}_p) - v(pk{tap}_n)",
+                f"{indent}meas tran detector avg difference from=$&from_time to=$&stop_time",
+                f'{indent}echo "search $&row $&correction $&detector"']
+
+    control_lines += ["let row = 1", "let settled = 0"]
+    if slope is None:
+        control_lines += ["let previous_correction = correction", "let previous_detector = detector",
+                          f"let correction = correction + {SEARCH_STEP}", *moved_lines(common, "correction"),
+                          f"let wait = {REFRESH[tap] * UI:.6e}", *next_window(""),
+                          "let slope = (detector - previous_detector) / (correction - previous_correction)"]
+    else:
+        control_lines.append(f"let slope = {slope:.6e}")
+    control_lines += [f"while row < {ROWS} and settled = 0",
+                      "  let previous_correction = correction",
+                      "  let previous_detector = detector",
+                      "  let moved = 0",
+                      "  let wait = 0",
+                      "  if abs(detector - target) > tolerance",
+                      "    let correction = correction + (target - detector) / slope",
+                      *(f"    {line}" for line in moved_lines(common, "correction")),
+                      "    let moved = 1",
+                      f"    let wait = {REFRESH[tap] * UI:.6e}",
+                      "  end",
+                      *next_window("  "),
+                      "  if moved = 1",
+                      "    let slope = (detector - previous_detector) / (correction - previous_correction)",
+                      "  else",
+                      "    if abs(detector - target) <= tolerance",
+                      "      let settled = 1",
+                      "    end",
+                      "  end",
+                      "end",
+                      "let end_time = stop_time - 1e-12",
+                      *(f"meas tran end_{node.replace('.', '_')} find v({node}) at=$&end_time"
+                        for node in held_nodes(detectors))]
     return lines(
         [f"* Detectors under data on tap {tap}", *included(header, netlist), ""],
         "* amplifier chain to the tap, its detectors and loads", body, "",
         "Vrx vdd 0 {vdd}", "",
-        "* the held integrator's outputs", corrections(common), "",
+        "* the held integrator's outputs", corrections(common, start), "",
         "* channel output", pad_source(points=points), "",
         "* detectors' held levels", *(f".ic v({node})={volts:.6f}" for node, volts in (presets or {}).items()), "",
         "* KLU runs this deck about a third faster than the default solver",
@@ -322,49 +401,149 @@ def data_deck(header, netlist, tap, common, start, points, seed=None, target=Non
     ), detectors
 
 
+def null_deck(header, netlist, tap, common, emf_mid):
+    """The stages up to the tap and their detectors with the pad at its mid-level, the held correction
+    stepped over +-NULL_SPAN at DC. Each point prints "null CORRECTION DIFFERENCE" at the tap."""
+    keep = data_chain(tap)
+    loads = ["Rclk clk 0 1k", "Rclkb clkb 0 1k", *samplers("sa_p", "sa_n", "vdd"), *wires("clk", "clkb")] if tap == 4 else []
+    body = "\n".join(receiver_lines(keep) + reference() + loads)
+    count = int(round(2 * NULL_SPAN / NULL_STEP))
+    points = []
+    for value in np.linspace(-NULL_SPAN, NULL_SPAN, count + 1):
+        points += [f"let correction = {value:.6f}", *moved_lines(common, "correction"), "op",
+                   f"let null_difference = v(pk{tap}_p) - v(pk{tap}_n)",
+                   'echo "null $&correction $&null_difference"']
+    return lines(
+        [f"* Detectors on tap {tap} at DC", *included(header, netlist), ""],
+        "* amplifier chain to the tap, its detectors and loads", body, "",
+        "Vrx vdd 0 {vdd}", "",
+        "* the held integrator's outputs", corrections(common, 0.0), "",
+        "* pad at the mid-level", pad_source(level=emf_mid), "",
+        control(*points),
+    )
+
+
+def dc_null(log):
+    """Return the correction nearest zero at which the detector difference crosses zero, from a null
+    deck's log.
+
+    At DC the tap-4 difference is not monotonic. At ss it rises through zero at -14 mV and folds back
+    through zero near +43 mV where the chain limits, and at ff it falls through zero at -7 mV, so the
+    crossing's sense is not the loop's under data and only the nearest crossing is taken.
+    """
+    rows = re.findall(r"^null (\S+) (\S+)\s*$", log, re.M)
+    if len(rows) < 2:
+        raise ValueError(f"{len(rows)} points in the null sweep")
+    try:
+        values = np.array(rows, dtype=float)
+    except ValueError:
+        raise ValueError("unparsed point in the null sweep") from None
+    if not np.all(np.isfinite(values)) or np.any(np.diff(values[:, 0]) <= 0):
+        raise ValueError("the null sweep's points are not finite and rising")
+    correction, difference = values[:, 0], values[:, 1]
+    found = []
+    for k in np.nonzero(((difference[:-1] <= 0) & (difference[1:] > 0)) | ((difference[:-1] >= 0) & (difference[1:] < 0)))[0]:
+        found.append(correction[k] + (correction[k + 1] - correction[k]) * difference[k] / (difference[k] - difference[k + 1]))
+    if not found:
+        raise ValueError("the null sweep does not cross zero")
+    found.sort(key=abs)
+    if len(found) > 1 and abs(abs(found[1]) - abs(found[0])) < 1e-6:
+        raise ValueError(f"two crossings equally near zero, {found[0] * 1e3:+.3f} and {found[1] * 1e3:+.3f} mV")
+    return found[0]
+
+
+def search_steps(log):
+    """Read a data run's search steps; return (corrections, detector differences) in step order."""
+    rows = re.findall(r"^search (\S+) (\S+) (\S+)\s*$", log, re.M)
+    if not rows:
+        raise ValueError("no search step in the log")
+    try:
+        steps = [int(row[0]) for row in rows]
+        values = np.array([row[1:] for row in rows], dtype=float)
+    except ValueError:
+        raise ValueError("unparsed search step") from None
+    if steps != list(range(1, len(steps) + 1)):
+        raise ValueError(f"search steps {steps} are not 1 to {len(steps)}")
+    return values[:, 0], values[:, 1]
+
+
+def accepted(corrections, detector, target, slope=None, tolerance=TOLERANCE):
+    """Return the correction and slope that a search found; raise if it is not to be trusted.
+
+    The search must end with two windows at one correction, both within tolerance of target, and
+    every slope between windows at different corrections must have the sign of the first (slope, when
+    given, is the one its first move used). The correction found is the last one. A further secant
+    step is not taken, because a slope through two close windows can be a third of the settled one.
+    """
+    corrections = np.asarray(corrections, dtype=float)
+    detector = np.asarray(detector, dtype=float)
+    given = [] if slope is None else [slope]
+    if corrections.size == 0 or corrections.shape != detector.shape:
+        raise ValueError("the search needs one or more windows of equal arrays")
+    if not (np.all(np.isfinite(corrections)) and np.all(np.isfinite(detector)) and np.all(np.isfinite([target, *given]))):
+        raise ValueError("a search value is not finite")
+    miss = detector[-1] - target
+    if abs(miss) > tolerance:
+        raise ValueError(f"the search ends {miss * 1e3:+.3f} mV from its target after {corrections.size} windows")
+    if corrections.size < 2 or corrections[-1] != corrections[-2] or abs(detector[-2] - target) > tolerance:
+        raise ValueError("the search ends without two windows in a row on its target at one correction")
+    moves = np.nonzero(np.diff(corrections))[0]
+    slopes = np.array([*given, *((detector[k + 1] - detector[k]) / (corrections[k + 1] - corrections[k]) for k in moves)])
+    if slopes.size == 0:
+        raise ValueError("the search has no slope")
+    signs = np.sign(slopes)
+    if np.any(signs == 0) or np.any(signs != signs[0]):
+        raise ValueError("the search's slope changes sign: " + ", ".join(f"{value:.3g}" for value in slopes))
+    return corrections[-1], slopes[-1]
+
+
 def held_nodes(detectors):
     """Return the held extremes and outputs of the given detectors."""
     return [f"xpeak{k}.{node}" for k in detectors for node in HOLDS] + \
         [f"pk{k}{side}" for k in detectors for side in ("_p", "_n")]
 
 
-def held_levels(log, detectors, corrections, found):
-    """Return the held nodes' levels at correction found, interpolated between the ends of both runs."""
-    names = [node.replace(".", "_") for node in held_nodes(detectors)]
-    ends = [spice.figures(log, [f"end{step}_{name}" for name in names]) for step in (0, 1)]
-    share = (found - corrections[0]) / (corrections[1] - corrections[0])
-    return {node: ends[0][f"end0_{name}"] + share * (ends[1][f"end1_{name}"] - ends[0][f"end0_{name}"])
-            for node, name in zip(held_nodes(detectors), names)}
+def held_levels(log, detectors):
+    """Return the held nodes' levels at the end of a data run."""
+    names = {node: f"end_{node.replace('.', '_')}" for node in held_nodes(detectors)}
+    ends = spice.figures(log, list(names.values()))
+    return {node: ends[name] for node, name in names.items()}
 
 
-def flip_deck(header, netlist, tap, common, correction, emf_mid, seed):
-    """The amplifier chain with the loop held at correction, the pad swept at DC about its mid-level."""
+def flip_deck(header, netlist, tap, common, correction, emf_mid, seed=None, moved_to=None):
+    """The amplifier chain with the loop held at correction, the pad swept at DC about its mid-level
+    (written to flip). With a seed every transistor carries its threshold offset. With moved_to the
+    sweep is repeated with the correction held there (written to flip_moved)."""
     top = "\n".join(receiver_lines(CHAIN) + reference())
-    body, devices = mismatch.mismatched(top, texts(netlist), seed)
+    body, devices = (top, []) if seed is None else mismatch.mismatched(top, texts(netlist), seed)
     span = 2 * FLIP_SPAN
+    sweep = f"dc Vsource {emf_mid - span:.6f} {emf_mid + span:.6f} {2 * FLIP_STEP:.6f}"
+    runs = [sweep, "wrdata flip v(pad) v(sa_p) v(sa_n)"]
+    if moved_to is not None:
+        runs += [f"let moved_correction = {moved_to:.6f}", *moved_lines(common, "moved_correction"),
+                 sweep, "wrdata flip_moved v(pad) v(sa_p) v(sa_n)"]
     return lines(
         [f"* Chain held on tap {tap}, pad at DC", *included(header, netlist), ""],
         "* amplifier chain and detectors", body, "",
         "Vrx vdd 0 {vdd}", "",
-        "* the held integrator's outputs", corrections(common), "",
+        "* the held integrator's outputs", corrections(common, correction), "",
         "* pad through 50 ohm", pad_source(level=emf_mid), "",
         "* samplers precharged as the last stage's load",
         "Rclk clk 0 1k", "Rclkb clkb 0 1k", samplers("sa_p", "sa_n", "vdd"), *wires("clk", "clkb"), "",
-        control(f"alterparam corr_diff = {correction:.6f}", "reset",
-                f"dc Vsource {emf_mid - span:.6f} {emf_mid + span:.6f} {2 * FLIP_STEP:.6f}",
-                "wrdata flip v(pad) v(sa_p) v(sa_n)", *mismatch.readback(devices)),
+        control(*runs, *mismatch.readback(devices)),
     ), devices
 
 
-def sampler_deck(header, netlist, seed):
+def sampler_deck(header, netlist, seed=None):
     """Both samplers on their clock buffer, each from its own differential source through 500 ohm at
-    the last stage's common mode, with a bisection on each input for the level that flips it."""
+    the last stage's common mode, with a bisection on each input for the level that flips it. With a
+    seed every transistor carries its threshold offset."""
     top = "\n".join([
         "xclock_buffer clk_in clkb_in clk clkb vdd 0 clock_buffer",
         "xsampler_even even_p even_n clk q_even qb_even vdd 0 strongarm",
         "xsampler_odd odd_p odd_n clkb q_odd qb_odd vdd 0 strongarm",
     ])
-    body, devices = mismatch.mismatched(top, texts(netlist), seed)
+    body, devices = (top + "\n", []) if seed is None else mismatch.mismatched(top, texts(netlist), seed)
     # Vectors that live across runs are made before the first one, in the constant plot, because each
     # run starts a plot of its own.
     start = ["let trial = 0"]
@@ -416,14 +595,6 @@ def sampler_deck(header, netlist, seed):
     ), devices
 
 
-def secant(values, detector, target):
-    """Return the correction at which the detector difference meets target, from two runs."""
-    (first, second), (low, high) = values, detector
-    if first == second or low == high:
-        raise ValueError("the search's two runs do not differ")
-    return first + (target - low) * (second - first) / (high - low)
-
-
 def flip_level(pad, difference, offset):
     """Return the pad level at which the chain's output difference crosses the sampler's offset.
 
@@ -434,12 +605,50 @@ def flip_level(pad, difference, offset):
     excess = np.asarray(difference, dtype=float) - offset
     if pad.size < 2 or pad.shape != excess.shape:
         raise ValueError("the sweep needs two or more points of equal arrays")
-    signs = np.sign(excess)
-    changes = np.nonzero(signs[1:] != signs[:-1])[0]
+    # a point exactly on the offset counts once, as the start of its crossing
+    rising = (excess[:-1] <= 0) & (excess[1:] > 0)
+    falling = (excess[:-1] >= 0) & (excess[1:] < 0)
+    changes = np.nonzero(rising | falling)[0]
     if len(changes) != 1:
         raise ValueError(f"the chain's output crosses the sampler offset {len(changes)} times in the sweep")
     k = changes[0]
     return pad[k] + (pad[k + 1] - pad[k]) * excess[k] / (excess[k] - excess[k + 1])
+
+
+def flip_gain(pad, difference, offset):
+    """Return the chain's gain from the pad to its output difference where it crosses the sampler's offset,
+    the slope of the sweep's segment that holds the crossing."""
+    level = flip_level(pad, difference, offset)
+    pad, difference = np.asarray(pad, dtype=float), np.asarray(difference, dtype=float)
+    k = min(max(int(np.searchsorted(pad, level)) - 1, 0), pad.size - 2)
+    return (difference[k + 1] - difference[k]) / (pad[k + 1] - pad[k])
+
+
+def sigma(values):
+    """Sample standard deviation; raise on fewer than two or non-finite values."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("a spread needs two or more finite values")
+    return float(np.std(values, ddof=1))
+
+
+def terms(targets, lever, sampler_offsets, gains, residual):
+    """Return the spread at the pad of the integrator's and the samplers' terms, and of the rest.
+
+    targets are the seeds' integrator input targets and lever the detector difference that a volt at
+    the pad moves. sampler_offsets and gains are each sampler's offset and its chain's gain at the flip,
+    and residual the residual offsets over the same seeds. The rest is the root of what the two terms
+    leave of the residual's variance, negative when they exceed it.
+    """
+    if not np.isfinite(lever) or lever == 0:
+        raise ValueError(f"lever {lever}")
+    gains = np.asarray(gains, dtype=float)
+    if gains.shape != np.shape(sampler_offsets) or np.any(gains == 0):
+        raise ValueError("each sampler offset needs its own non-zero gain")
+    integrator = sigma(np.asarray(targets) / lever)
+    sampler = sigma(np.asarray(sampler_offsets) / gains)
+    rest = sigma(residual) ** 2 - integrator ** 2 - sampler ** 2
+    return integrator, sampler, float(np.sign(rest) * np.sqrt(abs(rest)))
 
 
 def sampler_offsets(log):
