@@ -47,6 +47,12 @@ EMF_STEP = 5e-12
 SEARCH_STEP = 0.01
 TOLERANCE = 1e-4
 
+# range of a secant's slope against the reference slope, and the smallest change of detector
+# difference or of correction between windows whose slope is judged for its sign
+SLOPE_RANGE = (0.67, 1.5)
+RESOLVED = 4 * TOLERANCE
+JUDGED_MOVE = 0.002
+
 # DC sweep of the correction for the small input's null
 NULL_SPAN = 0.05
 NULL_STEP = 0.005
@@ -365,7 +371,12 @@ def data_deck(header, netlist, tap, common, start, points, seed=None, target=0.0
                           "let slope = (detector - previous_detector) / (correction - previous_correction)"]
     else:
         control_lines.append(f"let slope = {slope:.6e}")
-    control_lines += [f"while row < {ROWS} and settled = 0",
+
+    # A secant through two windows can read a fraction of the settled slope while the detectors still
+    # answer an earlier move, and one such slope sent a seed's search 2.2 mV astray, so each new slope
+    # is clamped to SLOPE_RANGE times the reference (the given slope, or the first move's).
+    low, high = SLOPE_RANGE
+    control_lines += ["let reference = slope", f"while row < {ROWS} and settled = 0",
                       "  let previous_correction = correction",
                       "  let previous_detector = detector",
                       "  let moved = 0",
@@ -378,7 +389,10 @@ def data_deck(header, netlist, tap, common, start, points, seed=None, target=0.0
                       "  end",
                       *next_window("  "),
                       "  if moved = 1",
-                      "    let slope = (detector - previous_detector) / (correction - previous_correction)",
+                      "    let ratio = (detector - previous_detector) / (correction - previous_correction) / reference",
+                      f"    if ratio > {high}", f"      let ratio = {high}", "    end",
+                      f"    if ratio < {low}", f"      let ratio = {low}", "    end",
+                      "    let slope = ratio * reference",
                       "  else",
                       "    if abs(detector - target) <= tolerance",
                       "      let settled = 1",
@@ -472,7 +486,9 @@ def accepted(corrections, detector, target, slope=None, tolerance=TOLERANCE):
 
     The search must end with two windows at one correction, both within tolerance of target, and
     every slope between windows at different corrections must have the sign of the first (slope, when
-    given, is the one its first move used). The correction found is the last one. A further secant
+    given, is the one its first move used). A slope is judged only where the detector difference moved
+    by RESOLVED or the correction by JUDGED_MOVE or more, because a smaller change after a small move
+    can be the detectors' lag behind an earlier one. The correction found is the last one. A further secant
     step is not taken, because a slope through two close windows can be a third of the settled one.
     """
     corrections = np.asarray(corrections, dtype=float)
@@ -487,7 +503,8 @@ def accepted(corrections, detector, target, slope=None, tolerance=TOLERANCE):
         raise ValueError(f"the search ends {miss * 1e3:+.3f} mV from its target after {corrections.size} windows")
     if corrections.size < 2 or corrections[-1] != corrections[-2] or abs(detector[-2] - target) > tolerance:
         raise ValueError("the search ends without two windows in a row on its target at one correction")
-    moves = np.nonzero(np.diff(corrections))[0]
+    moves = [k for k in np.nonzero(np.diff(corrections))[0]
+             if abs(detector[k + 1] - detector[k]) >= RESOLVED or abs(corrections[k + 1] - corrections[k]) >= JUDGED_MOVE]
     slopes = np.array([*given, *((detector[k + 1] - detector[k]) / (corrections[k + 1] - corrections[k]) for k in moves)])
     if slopes.size == 0:
         raise ValueError("the search has no slope")

@@ -34,16 +34,20 @@ class Log(str):
     cpu_s = 0.0
 
 
-def wait(process):
-    """Reap a process; return its exit code and the CPU-seconds it and its children used."""
-    _, status, usage = os.wait4(process.pid, 0)
+def wait(process, block=True):
+    """Reap a process; return its exit code and the CPU-seconds it and its children used, or None
+    when block is false and the process is still running."""
+    pid, status, usage = os.wait4(process.pid, 0 if block else os.WNOHANG)
+    if pid == 0:
+        return None
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def finish(run, process):
-    """Wait for a run and return its log; raise on a non-zero exit or any failure line."""
-    code, cpu = wait(process)
+def finish(run, process, reaped=None):
+    """Wait for a run and return its log; raise on a non-zero exit or any failure line. reaped holds
+    the exit code and CPU-seconds of a run that wait() has already reaped."""
+    code, cpu = reaped if reaped is not None else wait(process)
     log = Path(run) / "run.log"
     text = Log(log.read_text(errors="replace") if log.is_file() else "")
     text.cpu_s = cpu
@@ -68,14 +72,14 @@ def run_all(folder, decks, workers=2):
             running.append((name, *start(folder, name, text)))
 
         # collect whichever run ends first, so a long run does not idle the other worker
-        ended = [item for item in running if item[2].poll() is not None]
+        ended = [(item, reaped) for item in running if (reaped := wait(item[2], block=False)) is not None]
         if not ended:
             time.sleep(0.2)
             continue
-        for item in ended:
+        for item, reaped in ended:
             running.remove(item)
             name, run_folder, process = item
-            logs[name] = finish(run_folder, process)
+            logs[name] = finish(run_folder, process, reaped)
     return logs
 
 

@@ -200,6 +200,14 @@ def test_accepted_refuses_a_slope_that_changes_sign():
         offset.accepted([0.0, 0.01, 0.02, 0.02], [0.0, 0.005, 0.005, 0.005], 0.005)
 
 
+def test_accepted_passes_a_lagging_window_after_a_small_move():
+    print("a 0.5 mV move whose window still falls 0.2 mV behind an earlier move")
+    found, _ = offset.accepted([0.0, 0.01, 0.0105, 0.0105], [0.0, 0.0052, 0.0050, 0.00501], 0.005)
+    assert found == pytest.approx(0.0105)
+    with pytest.raises(ValueError, match="sign"):
+        offset.accepted([0.0, 0.01, 0.0105, 0.0105], [0.0, 0.0060, 0.0050, 0.00501], 0.005)
+
+
 @pytest.mark.parametrize("corrections, detector, target, slope", [
     ([], [], 0.0, None),
     ([0.0, 0.01], [0.0], 0.0, None),
