@@ -22,7 +22,7 @@ Every local net of a cell carries a wire load of ``{0.15f*wire_scale*cap_scale}`
 Bias
 ----
 
-All bias comes from the ``bias`` cell. Its output ``nbias`` is the gate voltage of an ``nmos_lvt`` mirror that sinks 10 µA a fin at tt with at least 0.15 V across it. The reference current is set by a resistor from ``vdd`` into a wide diode at about 0.2 µA a fin and copied four times into the output diode. The resistor makes the I·R product of a resistor-loaded stage hold over the resistor spread, and the wide diode, whose voltage falls with temperature about as fast as the slow corner raises it, makes it hold from tt to ss within about 3% (9% higher at ff). A cell with a ``bias`` port sizes its tail devices in fins from that unit current and makes any PMOS bias it needs from it internally. A transient started with ``uic`` needs only ``nbias`` preset, because the cell's inner nodes settle within about 0.2 ns. The copy of the reference current runs in weak inversion, so the stated threshold mismatch spreads the output current by about 42% (sigma), against 12% for a plain diode reference. This is listed as open in the design failures (Bias current fell at the slow corner).
+All bias comes from the ``bias`` cell. Its output ``nbias`` is the gate voltage of an ``nmos_lvt`` mirror that sinks 10 µA a fin at tt with at least 0.15 V across it. The reference current is set by a resistor, so the I·R product of a resistor-loaded stage holds over the resistor spread. A cell with a ``bias`` port sizes its tail devices in fins from that unit current and makes any PMOS bias it needs from it internally.
 
 Signalling
 ----------

@@ -26,13 +26,11 @@ Attempts, each a sweep of the input stage with the ``input_linearity`` bench's l
 
 The first bias block set its reference current as (``vdd`` − Vgs)/R through a 2-fin diode at 10 µA a fin. At ss the supply is 35 mV lower and the diode's Vgs 27 mV higher, so I·R of a resistor-loaded stage fell to 0.89 of its tt value and rose to 1.12 at ff (scratch operating points of the bias block with a 10-fin tail into 1 kΩ).
 
-Fix: the resistor now feeds a 24-fin diode at about 0.2 µA a fin, whose Vgs falls with temperature about as fast as the slow corner raises it, and a PMOS mirror copies four times that current into the 2-fin output diode. The same operating points give 0.98 of the tt value at ss and 1.09 at ff. The block draws 29.6 µA at tt against 20.2 µA.
+Attempt: the resistor fed a 24-fin diode at about 0.2 µA a fin, whose Vgs falls with temperature about as fast as the slow corner raises it, and a PMOS mirror copied four times that current into the 2-fin output diode. The same operating points gave 0.98 of the tt value at ss and 1.09 at ff, and the block drew 29.6 µA at tt against 20.2 µA. A first version with 50 fF on the reference node let ``nbias`` sag through the first nanosecond of a transient started with ``uic`` (2.89 ps of duty error in a scratch ``clock_path`` run at tt), and without it the bench read 0.669 ps.
 
-The first version carried 50 fF on the reference node. A transient started with ``uic`` presets only ``nbias``, and the reference node then took about a nanosecond to charge through its 115 kΩ, so ``nbias`` sagged through the first nanosecond. The ``clock_path`` bench at tt read 2.89 ps of duty error on both clocks against 0.67 ps (scratch run). Without that capacitor the reference node settles within about 0.2 ns and the bench reads 0.669 ps.
+The copy of the reference current runs in weak inversion, so the stated threshold mismatch spread the output current by about 42% (sigma) against 12% for the 2-fin diode at 10 µA a fin. In the ``clock_mismatch`` bench at tt (``signoff sim`` on the cells of 98b6e71) ``nbias`` ranged from 0.338 to 0.434 V over the ten seeds, and the worst half-period errors rose to 3.39 ps on clk and 4.23 ps on clkb against 1.51 and 1.62 ps. A copy with 480-fin diodes spread 12% but held I·R only to 0.92 at ss, and the offset bench's operating point failed at the reference node for seed 9. The input stage's gain at ss was 1.71 with the new bias against 1.69, because its main tail sits near triode at 0.665 V and no bias can then set its current.
 
-The copy of the reference runs in weak inversion, where each mV of threshold moves the current by about 3%. Twenty operating points with the stated threshold mismatch on every device of the block and of a 10-fin tail (seeds 1 to 20, scratch runs at tt) give the tail's current a spread of 42% (sigma) against 12% with the first bias block. A version with 480-fin reference and copy diodes, a 10 : 20-fin PMOS mirror at 10 µA a fin and a 20-fin output diode brought the spread back to 12%, but held I·R only to 0.92 of tt at ss, and the ``offset`` bench at tt stopped at seed 9, whose operating point failed at the reference node (scratch run). The first bias block with the enlarged input stage and la_stages stopped the same bench at its first operating point, at ``nbias`` (scratch run).
-
-State: open. The 24-fin version is kept, because every bench that was run passes its operating point with it, and the offset bench at tt reads 14.58 mV worst against 8.06 mV before this change (see matching-sizes in ``signoff/pending``). How much of that comes from the bias current's spread has not been measured. The spread does show in the clock path: the ``clock_mismatch`` bench at tt (``signoff sim``, schematic) reads ``nbias`` from 0.338 to 0.434 V over seeds 1 to 10 and a worst half-period error of 3.39 ps (clk) and 4.23 ps (clkb) against 1.51 and 1.62 ps in the whole CI run of e4d508c, most of it common to both clocks (3.81 ps). The fix needs a copy that is wide enough for matching and still finds its operating point under every seed.
+State: the resistor-referenced bias with its 2-fin diode is kept, and the input stage's gain at ss stays listed as ``input-stage-gain``.
 
 la_stage 1 loaded the input stage).
 

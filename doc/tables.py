@@ -107,6 +107,16 @@ RESULTS = Table("results", "md", corner_columns(), lines(
      "schematic with mismatch"),
     ("residual_offset_wire2x", "residual offset after the loop, every wire load doubled", "schematic with mismatch"),
     ("mismatch_sigma", "threshold sigma applied, read back and scaled to one fin", "schematic with mismatch"),
+    ("offset_systematic", "residual offset with no mismatch", "schematic"),
+    ("offset_sigma_full", "sigma of the residual offset, full input on tap 1", "schematic with mismatch"),
+    ("offset_term_integrator_full", "integrator's term of the offset at the pad, tap 1", "schematic with mismatch"),
+    ("offset_term_chain_full", "chain's and detectors' term of the offset at the pad, tap 1", "schematic with mismatch"),
+    ("offset_term_sampler_full", "samplers' term of the offset at the pad, tap 1", "schematic with mismatch"),
+    ("offset_sigma_small", "sigma of the residual offset, small input on tap 4", "schematic with mismatch"),
+    ("offset_term_integrator_small", "integrator's term of the offset at the pad, tap 4", "schematic with mismatch"),
+    ("offset_term_chain_small", "chain's and detectors' term of the offset at the pad, tap 4", "schematic with mismatch"),
+    ("offset_term_sampler_small", "samplers' term of the offset at the pad, tap 4", "schematic with mismatch"),
+    ("offset_cpu", "offset bench's CPU time", "schematic with mismatch"),
     ("mismatch_samples", "mismatch seeds", "schematic with mismatch"),
     ("duty_clk_mismatch", "clk half-period error over the mismatch seeds, duty loop closed",
      "schematic with mismatch"),
@@ -202,8 +212,19 @@ OFFSET = Table("offset", "rst", corner_columns(), lines(
     ("residual_offset", "residual offset, worst of seeds, inputs and samplers", "schematic with mismatch"),
     ("mismatch_samples", "seeds", "schematic with mismatch"),
     ("mismatch_sigma", "threshold sigma read back, scaled to one fin", "schematic with mismatch"),
-), "Each input's worst, mean and sigma, the equilibria without mismatch and the bench's CPU time are no rows. "
-   "The ``offset`` bench prints them in its log under ``spec/offset/`` beside values.csv.")
+    ("offset_systematic", "systematic part, no mismatch", "schematic"),
+    ("offset_sigma_full", "sigma of the residual, full input, tap 1", "schematic with mismatch"),
+    ("offset_term_integrator_full", "integrator term, tap 1", "schematic with mismatch"),
+    ("offset_term_chain_full", "chain and detector term, tap 1", "schematic with mismatch"),
+    ("offset_term_sampler_full", "sampler term, tap 1", "schematic with mismatch"),
+    ("offset_sigma_small", "sigma of the residual, small input, tap 4", "schematic with mismatch"),
+    ("offset_term_integrator_small", "integrator term, tap 4", "schematic with mismatch"),
+    ("offset_term_chain_small", "chain and detector term, tap 4", "schematic with mismatch"),
+    ("offset_term_sampler_small", "sampler term, tap 4", "schematic with mismatch"),
+    ("offset_cpu", "bench CPU time", "schematic with mismatch"),
+), "Each term is a sigma over the seeds referred to the pad. Rows whose limit reads \"recorded\" have no bound "
+   "and gate nothing. Each input's worst and mean, the equilibria without mismatch and the CPU time of each seed "
+   "are no rows. The ``offset`` bench prints them in its log under ``spec/offset/`` beside values.csv.")
 
 HOLD = Table("hold", "rst", [("ss", "ss", 0)], lines(
     ("hold_limit", "hold limit, 1 mV at the pad", "schematic"),
