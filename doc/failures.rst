@@ -21,18 +21,12 @@ Cause: at 0.7 V an NMOS pair whose gate rises to ``vref`` + 150 mV cannot also s
 
 Attempts, each a sweep of the input stage with the ``input_linearity`` bench's loads (scratch runs on the schematic, the same measure as the bench):
 
-1. A bias that holds I·R at ss (see Bias current fell at the slow corner
-------------------------------------
+1. A bias that holds I·R at ss (see Bias current fell at the slow corner), with the stage at 2.5 times its first size so that it drives la_stage 1 at 704 fins (see la_stage 1 loaded the input stage): 5.08%, 5.77% and 7.62% at tt, ss and ff, and a gain of 1.71 at ss. The main tail sits near triode at 0.665 V, so no bias can set its current there.
+2. Source followers shifting the input and the reference down into a pair with a saturated tail: 3.25% at tt at best, with a gain of 1.67, and every variant with a gain of 2.0 at ss read 9% or more.
+3. The followers of attempt 2 with PMOS current sources on the outputs in place of part of the load current: 4.42%, 3.66% and 4.44% at tt, ss and ff, but a gain of 1.74 at ss, a bandwidth of 9.8 GHz with the detector loads, and half the correction range.
+4. The main pair on the kit's highest-threshold flavour (``nmos_sram``), which is kept: 4.9%, 6.0% and 7.9%.
 
-The first bias block set its reference current as (``vdd`` − Vgs)/R through a 2-fin diode at 10 µA a fin. At ss the supply is 35 mV lower and the diode's Vgs 27 mV higher, so I·R of a resistor-loaded stage fell to 0.89 of its tt value and rose to 1.12 at ff (scratch operating points of the bias block with a 10-fin tail into 1 kΩ).
-
-Attempt: the resistor fed a 24-fin diode at about 0.2 µA a fin, whose Vgs falls with temperature about as fast as the slow corner raises it, and a PMOS mirror copied four times that current into the 2-fin output diode. The same operating points gave 0.98 of the tt value at ss and 1.09 at ff, and the block drew 29.6 µA at tt against 20.2 µA. A first version with 50 fF on the reference node let ``nbias`` sag through the first nanosecond of a transient started with ``uic`` (2.89 ps of duty error in a scratch ``clock_path`` run at tt), and without it the bench read 0.669 ps.
-
-The copy of the reference current runs in weak inversion, so the stated threshold mismatch spread the output current by about 42% (sigma) against 12% for the 2-fin diode at 10 µA a fin. In the ``clock_mismatch`` bench at tt (``signoff sim`` on the cells of 98b6e71) ``nbias`` ranged from 0.338 to 0.434 V over the ten seeds, and the worst half-period errors rose to 3.39 ps on clk and 4.23 ps on clkb against 1.51 and 1.62 ps. A copy with 480-fin diodes spread 12% but held I·R only to 0.92 at ss, and the offset bench's operating point failed at the reference node for seed 9. The input stage's gain at ss was 1.71 with the new bias against 1.69, because its main tail sits near triode at 0.665 V and no bias can then set its current.
-
-State: the resistor-referenced bias with its 2-fin diode is kept, and the input stage's gain at ss stays listed as ``input-stage-gain``.
-
-la_stage 1 loaded the input stage).
+State: open. Gain 2 over ±150 mV needs ±150 mV on each output, close to the tail's full steering at 0.36 V of I·R a side, and the one topology that met 5% at every corner gave up gain, bandwidth and correction range. The stage kept in the design is the degenerated NMOS pair, and the ``input_linearity`` bench (``signoff sim`` on the merged cells of fc82fd0) gives 5.03%, 5.98% and 8.01% at tt, ss and ff with a gain at the crossing of 2.07, 1.69 and 2.38.
 
 Tap-1 detector read data as offset
 ----------------------------------
@@ -415,9 +409,11 @@ Bias current fell at the slow corner
 
 The first bias block set its reference current as (``vdd`` − Vgs)/R through a 2-fin diode at 10 µA a fin. At ss the supply is 35 mV lower and the diode's Vgs 27 mV higher, so I·R of a resistor-loaded stage fell to 0.89 of its tt value and rose to 1.12 at ff (scratch operating points of the bias block with a 10-fin tail into 1 kΩ).
 
-Fix: the resistor now feeds a 24-fin diode at about 0.2 µA a fin, whose Vgs falls with temperature about as fast as the slow corner raises it, and a PMOS mirror copies four times that current into the 2-fin output diode. The same operating points give 0.98 of the tt value at ss and 1.09 at ff. The block draws 29.6 µA at tt against 20.2 µA.
+Attempt: the resistor fed a 24-fin diode at about 0.2 µA a fin, whose Vgs falls with temperature about as fast as the slow corner raises it, and a PMOS mirror copied four times that current into the 2-fin output diode. The same operating points gave 0.98 of the tt value at ss and 1.09 at ff, and the block drew 29.6 µA at tt against 20.2 µA. A first version with 50 fF on the reference node let ``nbias`` sag through the first nanosecond of a transient started with ``uic`` (2.89 ps of duty error in a scratch ``clock_path`` run at tt), and without it the bench read 0.669 ps.
 
-The first version carried 50 fF on the reference node. A transient started with ``uic`` presets only ``nbias``, and the reference node then took about a nanosecond to charge through its 115 kΩ, so ``nbias`` sagged through the first nanosecond. The ``clock_path`` bench at tt read 2.89 ps of duty error on both clocks against 0.67 ps (scratch run). Without that capacitor the reference node settles within about 0.2 ns and the bench reads 0.669 ps. State: fixed.
+The copy of the reference current runs in weak inversion, so the stated threshold mismatch spread a 10-fin tail's current by 42% (sigma, twenty seeded operating points at tt) against 12% for the 2-fin diode at 10 µA a fin. In the ``clock_mismatch`` bench at tt (``signoff sim`` on the cells of 98b6e71) ``nbias`` ranged from 0.338 to 0.434 V over the ten seeds, and the worst half-period errors rose to 3.39 ps on clk and 4.23 ps on clkb against 1.51 and 1.62 ps. A copy with 480-fin diodes spread 12% but held I·R only to 0.92 at ss, and the offset bench's operating point failed at the reference node for seed 9. The input stage's gain at ss was 1.71 with the new bias against 1.69, because its main tail sits near triode at 0.665 V and no bias can then set its current there.
+
+State: open. The resistor-referenced bias with its 2-fin diode is kept, and the input stage's gain at ss stays listed as ``input-stage-gain``.
 
 la_stage 1 loaded the input stage
 ---------------------------------
