@@ -33,13 +33,14 @@ REPEAT = 1e-3
 
 # A data run warms up once for four periods and then searches the held correction within the same
 # transient, each row one whole period's window. A move refreshes the detectors before its window
-# for REFRESH bits, longer at tap 1, whose detectors answered 60% of a 10 mV move within 55 bits at ss
-# (about 45 bits of time constant) where tap 4's answered 95%. A search ends once two windows in a
+# for REFRESH bits. Tap 1's detectors answered 60% of a 10 mV move within 55 bits at ss (about 45 bits
+# of time constant), and the matching-sized tap-4 detector still moved by a tenth of a move 31 bits
+# after a 31-bit refresh at tt. A search ends once two windows in a
 # row at one correction are within TOLERANCE of the target, so a window read while the detectors are
 # still moving is not taken as settled.
 WARMUP = 4 * PERIOD
-REFRESH = {1: 4 * PERIOD, 4: PERIOD}
-ROWS = 12
+REFRESH = {1: 4 * PERIOD, 4: 3 * PERIOD}
+ROWS = 16
 HOLDS = ("high_p", "high_n", "low_p", "low_n")
 EMF_STEP = 5e-12
 
