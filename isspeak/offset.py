@@ -375,7 +375,8 @@ def data_deck(header, netlist, tap, common, start, points, seed=None, target=0.0
 
     # A secant through two windows can read a fraction of the settled slope while the detectors still
     # answer an earlier move, and one such slope sent a seed's search 2.2 mV astray, so each new slope
-    # is clamped to SLOPE_RANGE times the reference (the given slope, or the first move's).
+    # is clamped to SLOPE_RANGE times the slope before it. The tap-4 slope near the equilibrium was 2.7
+    # times the first 10 mV move's at tt, so the clamp follows the search and is not fixed.
     low, high = SLOPE_RANGE
     control_lines += ["let reference = slope", f"while row < {ROWS} and settled = 0",
                       "  let previous_correction = correction",
@@ -394,6 +395,7 @@ def data_deck(header, netlist, tap, common, start, points, seed=None, target=0.0
                       f"    if ratio > {high}", f"      let ratio = {high}", "    end",
                       f"    if ratio < {low}", f"      let ratio = {low}", "    end",
                       "    let slope = ratio * reference",
+                      "    let reference = slope",
                       "  else",
                       "    if abs(detector - target) <= tolerance",
                       "      let settled = 1",

@@ -62,24 +62,49 @@ def run(folder, name, text):
     return finish(*start(folder, name, text))
 
 
+# KLU's factorisation found no initial operating point in a few mismatch draws that the default solver
+# solves, so a deck that asked for KLU and failed there runs once more without it.
+KLU = ".options klu"
+NO_OPERATING_POINT = "operating point could not be simulated"
+
+
+def without_klu(name, text, error):
+    """Return the name and text of a deck's rerun on the default solver, or None if the failure was
+    not KLU's initial operating point."""
+    if KLU not in text or NO_OPERATING_POINT not in str(error):
+        return None
+    return f"{name}_default_solver", text.replace(KLU, "* KLU found no operating point for this deck")
+
+
 def run_all(folder, decks, workers=2):
-    """Run named decks, at most workers at a time, and return their logs by name."""
-    pending = list(decks.items())
-    running, logs = [], {}
+    """Run named decks, at most workers at a time, and return their logs by name. A deck whose KLU
+    run found no initial operating point is rerun on the default solver under its name with
+    _default_solver added, and its log, with the CPU of both runs, is returned under its own name."""
+    pending = [(name, name, text) for name, text in decks.items()]
+    running, logs, spent = [], {}, {}
     while pending or running:
         while pending and len(running) < workers:
-            name, text = pending.pop(0)
-            running.append((name, *start(folder, name, text)))
+            name, run_name, text = pending.pop(0)
+            running.append((name, run_name, text, *start(folder, run_name, text)))
 
         # collect whichever run ends first, so a long run does not idle the other worker
-        ended = [(item, reaped) for item in running if (reaped := wait(item[2], block=False)) is not None]
+        ended = [(item, reaped) for item in running if (reaped := wait(item[4], block=False)) is not None]
         if not ended:
             time.sleep(0.2)
             continue
         for item, reaped in ended:
             running.remove(item)
-            name, run_folder, process = item
-            logs[name] = finish(run_folder, process, reaped)
+            name, run_name, text, run_folder, process = item
+            try:
+                logs[name] = finish(run_folder, process, reaped)
+            except RuntimeError as error:
+                rerun = without_klu(run_name, text, error) if run_name == name else None
+                if rerun is None:
+                    raise
+                spent[name] = reaped[1]
+                pending.insert(0, (name, *rerun))
+                continue
+            logs[name].cpu_s += spent.get(name, 0.0)
     return logs
 
 

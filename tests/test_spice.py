@@ -34,3 +34,14 @@ def test_run_all_keeps_each_run_time(tmp_path):
 def test_run_fails_on_a_broken_deck(tmp_path):
     with pytest.raises(RuntimeError):
         spice.run(tmp_path, "broken", BUSY.format(stop="20n").replace("R1 a b 1k", "R1 a b"))
+
+
+def test_without_klu_reruns_only_a_failed_operating_point():
+    print("a KLU deck that found no operating point is rerun on the default solver")
+    text = "* deck\n.options klu\n.end\n"
+    error = RuntimeError("seed5_data_small: exit 0, ['Error: The operating point could not be simulated successfully.']")
+    name, rerun = spice.without_klu("seed5_data_small", text, error)
+    assert name == "seed5_data_small_default_solver"
+    assert ".options klu" not in rerun and "* deck" in rerun
+    assert spice.without_klu("deck", text, RuntimeError("deck: exit 0, ['Timestep too small']")) is None
+    assert spice.without_klu("deck", "* deck\n.end\n", error) is None
