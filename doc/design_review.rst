@@ -143,39 +143,39 @@ The whole sign-off run of b833f95 was read as a review package: the netlists of 
    * - R17
      - The offset bench's per-seed search overstated the worst seeds, because each seed warmed up for 12 bits from the presets of the runs without mismatch and the detector answered only 0.24 to 0.92 of each step. Seed 6 at ss on the full input read +11.29 mV, where a four-period warm-up gives +5.40 mV.
      - high
-     - Every seed warms up four PRBS5 periods once and carries its end state into its next search step. A search that ends more than 0.1 mV from its target, or whose slope changes sign, is refused.
-     - ``offset`` bench at every corner; a unit test of the refusal on a synthetic unbracketed search.
-     - not yet built (listed)
+     - Each seed and input runs one transient that warms up four PRBS5 periods once, then moves the held correction between one-period windows with ``alter`` and ``resume``, so every window starts from the state that the last one left. Tap 1 refreshes for four periods and tap 4 for three before each window, each secant's slope stays within 0.67 to 1.5 times the slope before it, and the search ends on two windows in a row within 0.1 mV of the target. A search that ends farther, or whose slope changes sign over a resolved move, is refused and fails the bench.
+     - ``offset`` bench at tt, ss and ff (scratch runs of the bench script, and the whole CI run); unit tests of the acceptance on synthetic searches (unbracketed, sign change, lagging window, garbled values).
+     - built
    * - R18
      - At ff the small input's equilibrium without mismatch was never bracketed, so every small-input seed at ff started about 35 mV of correction from its equilibrium.
      - high
-     - The small input's search starts from its own DC null and must bracket its target.
-     - ``offset`` bench at ff with both inputs; ``systematic_offset_mv`` printed at every corner.
-     - not yet built (listed)
+     - The small input's search without mismatch starts from the tap-4 DC null nearest zero correction, from a DC sweep of the held correction with the pad at its mid-level. The bench prints ``systematic_offset_mv``, the residual of the runs without mismatch, beside the worst case.
+     - ``offset`` bench at tt, ss and ff; unit tests of the null's reader.
+     - built
    * - R19
      - The detector's lever under the channel's data is 0.74, 0.50 and 0.86 at tt, ss and ff against the 1.6 assumed, because each output sums a side's peak and valley with weights of a quarter, and its 16-fin steering pairs set most of its offset.
      - high
-     - Each detector output is its own side's (peak + valley)/2, the saturation mean has its own network, and the steering pairs and followers are sized for matching.
-     - ``offset`` bench at every corner; ``saturation`` bench (sat[1] = 0 and sat[2] = 1).
-     - not yet built (listed)
+     - Each detector output is its own side's (peak + valley)/2 behind 250 kΩ, and the saturation mean has its own 1 MΩ network into ``sat_comparator``. Tap 1 has 1280-fin followers and 256-fin steering pairs. Taps 2 to 4 have 128-fin followers and 32-fin steering pairs, because larger devices there let the held nodes rise faster than 1 mV/ns.
+     - ``saturation`` bench at tt, ss and ff (sat[1] = 0, sat[2] = 1); ``offset`` bench lever from pad to detector difference on tap 1: 0.97 at ss and 1.80 at ff against 0.50 and 0.86 before.
+     - built; tap 4's steering pairs are 32 fins, not 256
    * - R20
      - On tap 4 a single integrator cell's offset exceeds what the tap-4 detector answers at the small input. Seed 6 at ss ended 8.3 mV of detector difference from its target with a slope of −0.245.
      - high
-     - Tap 4 enables at least four cells, and its followers grow to about 128 fins.
-     - ``offset`` bench, small input, every corner; the model's settle time at tap 4.
-     - not yet built (listed)
+     - The integrator's unit pairs are 64-fin stacks on 0.8 pF a side, and the tap multiplexer enables 8, 6, 5 and 4 cells at taps 1 to 4. The ``model`` bench prints the settle time on tap 4 at the small input.
+     - ``hold_droop`` at ss (21.9 µs); ``model`` bench settle time on tap 4 (row ``settle_time_tap4``); ``offset`` bench, small input, every corner.
+     - built
    * - R21
      - la_stage 1 (88 fins) and the samplers are the largest terms outside the loop on tap 1. Seed 7 at ss put +6.0 mV at the pad through la_stage 1 alone, and the samplers read up to −35.1 mV at ff.
      - high
-     - la_stage 1 at about 700 fins and la_stage 2 doubled, with current raised to keep bandwidth, samplers doubled, and a bias that holds I·R at ss.
-     - ``offset`` bench; lane eye rows at ss; ``energy`` at tt.
-     - not yet built (listed)
+     - la_stage 1 has a 704-fin pair at 1.5 mA with 200 Ω loads, la_stage 2 a 176-fin pair at 0.9 mA with 333 Ω, and the input stage is 2.5 times its first size to drive la_stage 1. Every StrongARM device is doubled. A bias that held I·R at ss through a weak-inversion copy spread the tails' current by 42% under mismatch and was not kept.
+     - ``offset`` bench; ``amplifier`` and ``input_linearity`` benches at every corner; lane eye rows at ss and energy at tt in the whole CI run.
+     - built; the input stage's gain at ss (1.69) and its linearity stay open
    * - R22
      - Nothing compares the model's loop dynamics with the transistors'. At ss the model's time constant is 251 ns and the transistor loop's 136 ns.
      - medium
-     - The model's loop time constant is held within 20% of the transistor loop's at the trained tap and corner.
-     - Project row on the time constants' agreement at every corner (``model`` bench).
-     - not yet built (listed)
+     - The characterisation measures the integrator's gm at each tap's detector level under data. The ``model`` bench runs the ``offset_loop`` deck twice, preset 40 mV of correction apart, and prints ``loop_tau_error_pct``, the model run's time constant on the trained tap against the transistor loop's.
+     - Project row ``loop_tau_agreement`` within ±20% at tt, ss and ff (``model`` bench).
+     - built
    * - R23
      - A dead lane trained. The self-synchronising PRBS checker predicts a constant stream without error (0 ⊕ 0 ⊕ 0 = 0), so with ``rx_word`` held at 0x0000 it locked, every scan point passed and training ended trained. The bench's beyond-reach case used a positive offset only, whose all-ones words the checker did reject.
      - high
@@ -245,9 +245,9 @@ The whole sign-off run of b833f95 was read as a review package: the netlists of 
    * - R34
      - A longer warm-up in every search window would triple the offset bench's CPU, to about 262 CPU-minutes for four runs.
      - high
-     - Each seed warms up once and carries its end state into the next search step, which then needs only the detectors' refresh.
-     - ``offset`` bench prints its CPU-seconds a seed; whole CI time.
-     - not yet built (listed)
+     - The warm-up is made once a seed and input, and later windows need only the detectors' refresh. Each run's CPU time is read by the one ngspice runner, and the bench prints its CPU-seconds a seed and in all.
+     - ``offset`` bench's ``cpu_seed`` figures and the recorded row ``offset_cpu``; whole CI time.
+     - built; the bench's CPU stays above the aim (``offset-cpu``)
    * - R35
      - A threshold common to the converter's two halves cannot move the spacing of clk's and clkb's rising edges, which sets the sampling instants, and no high-time sense sees the paths' rising-delay difference.
      - medium
