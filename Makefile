@@ -75,7 +75,8 @@ plots: setup
 	$(PYTHON) doc/plots/plot_training.py
 	$(PYTHON) doc/plots/plot_contours.py
 
-# the README's and the datasheet's results tables from a whole run that .ci/run made on a clean clone of COMMIT
+# the README's and the datasheet's results tables from a whole run that .ci/run made on a clean clone of COMMIT,
+# and the datasheet's parameter table from the committed parameter sets
 RUN ?= build/signoff/isspeak
 tables:
 	@test -n "$(COMMIT)" || { echo "give COMMIT, the hash of the commit that the run was made on"; exit 1; }

@@ -261,8 +261,121 @@ FLOW = Table("flow", "rst", [("Routed logic", "tt", 0)], lines(
 TABLES = {"README": [RESULTS], "datasheet": [LANE, WIRES, OFFSET, HOLD, CLOCK, MISMATCH, FLOW]}
 
 
+@dataclass
+class ParameterLine:
+    label: str
+    entries: tuple
+    scale: float
+    unit: str
+    decimals: int
+    separator: str = ", "
+    mean_step: bool = False
+
+
+# Datasheet's model parameters, each entry "name[index]" of the parameter sets
+PARAMETER_SETS = [ROOT / "tests" / "cases" / f"params_{corner}.txt" for corner in ("tt", "ss", "ff")]
+PARAMETER_TABLE = "parameters"
+PARAMETER_LINES = [
+    ParameterLine("pad one / zero level", ("pad_one_v[0]", "pad_zero_v[0]"), 1e3, "mV", 1, " / "),
+    ParameterLine("launch step, mean of codes 0 to 3", tuple(f"launch_delay_s[{code}]" for code in range(4)),
+                  1e12, "ps", 1, mean_step=True),
+    ParameterLine("clock delay, phase code 0 / 15", ("clock_delay_s[0]", "clock_delay_s[15]"), 1e12, "ps", 1, " / "),
+    ParameterLine("sampler aperture", ("sampler_aperture_s[0]",), 1e12, "ps", 2),
+    ParameterLine("pad to sampler input", ("data_delay_s[0]",), 1e12, "ps", 1),
+    ParameterLine("duty correction, settled", ("duty_corr_v[0]",), 1e3, "mV", 1),
+    ParameterLine("input stage pole", ("input_pole_hz[0]",), 1e-9, "GHz", 1),
+    ParameterLine("correction gain at the pad", ("corr_gain[0]",), 1, "", 3),
+    ParameterLine("correction limit", ("corr_limit_v[0]",), 1e3, "mV", 0),
+    ParameterLine("la_stage gains", tuple(f"la_gain[{stage}]" for stage in range(3)), 1, "", 2),
+    ParameterLine("la_stage limits", tuple(f"la_limit_v[{stage}]" for stage in range(3)), 1e3, "mV", 0),
+    ParameterLine("detector gains, taps 1 to 4", tuple(f"detector_gain[{tap}]" for tap in range(4)), 1, "", 2),
+    ParameterLine("detector offsets under data, taps 1 to 4", tuple(f"detector_offset_v[{tap}]" for tap in range(4)),
+                  1e3, "mV", 1),
+    ParameterLine("saturation thresholds, taps 1 to 4", tuple(f"sat_threshold_v[{tap}]" for tap in range(4)),
+                  1e3, "mV", 0),
+    ParameterLine("integrator unit gm, taps 1 to 4", tuple(f"integrator_gm_s[{tap}]" for tap in range(4)),
+                  1e6, "µA/V", 1),
+    ParameterLine("integrator capacitance", ("integrator_cap_f[0]",), 1e12, "pF", 2),
+    ParameterLine("held correction drift", ("integrator_leak_v_per_s[0]",), 1e-3, "mV/µs", 3),
+    ParameterLine("loop time constant, tap 1", ("loop_tau_tap1_s[0]",), 1e9, "ns", 0),
+]
+PARAMETER_ABSENT = ("The launch step is the mean over the four launch codes. The integrator's input level at each "
+                    "tap is not in the parameter sets, and the ``model`` bench prints it in ``command.log`` "
+                    "under ``spec/model/CORNER/``.")
+
+
 def say(text):
     print(f"tables: {text}", flush=True)
+
+
+# Parameter sets
+
+def parameter_corner(path):
+    stem = Path(path).stem
+    if not re.fullmatch(r"(tables_)?params_[a-z]+", stem):
+        raise TableError(f"{path}: a parameter set is named params_CORNER.txt")
+    return stem.rsplit("_", 1)[1]
+
+
+def read_parameters(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such parameter set")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise TableError(f"{path}: {error}") from None
+    if not text.endswith("\n"):
+        raise TableError(f"{path}: the last line is cut off")
+
+    values = {}
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        where = f"{path}:{line_number}"
+        if len(words) != 3 or not re.fullmatch(r"[a-z][a-z0-9_]*", words[0]) or not words[1].isdigit():
+            raise TableError(f"{where}: unparsed line {line[:80]!r}, not 'name index value'")
+        entry = f"{words[0]}[{int(words[1])}]"
+        if entry in values:
+            raise TableError(f"{where}: {entry} is given twice")
+        value = parse_value(words[2], where)
+        if value is None:
+            raise TableError(f"{where}: {entry} has no value")
+        values[entry] = value
+    return values
+
+
+def parameter_cell(line, values, path):
+    missing = [entry for entry in line.entries if entry not in values]
+    if missing:
+        raise TableError(f"{path}: line '{line.label}' needs {', '.join(missing)}, which the set lacks")
+    figures = [values[entry] * line.scale for entry in line.entries]
+    if line.mean_step:
+        figures = [(figures[-1] - figures[0]) / (len(figures) - 1)]
+    texts = [f"{figure:.{line.decimals}f}" for figure in figures]
+    texts = [text[1:] if float(text) == 0 and text.startswith("-") else text for text in texts]
+    unit = f" {line.unit}" if line.unit else ""
+    return line.separator.join(texts) + unit
+
+
+def parameter_block(paths):
+    corners = [parameter_corner(path) for path in paths]
+    if len(set(corners)) != len(corners):
+        raise TableError(f"parameter sets of the same corner: {[str(path) for path in paths]}")
+    sets = [read_parameters(path) for path in paths]
+    body = [[line.label, *[parameter_cell(line, values, path) for values, path in zip(sets, paths)]]
+            for line in PARAMETER_LINES]
+
+    names = [code(relative(path), "rst") for path in paths]
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    intro = f"This table is generated by ``doc/tables.py`` from the parameter sets {listed}."
+    return [intro, "", *render(["Parameter", *corners], body, "rst"), "", PARAMETER_ABSENT]
+
+
+def relative(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.name
 
 
 # Configuration and limits
@@ -572,14 +685,24 @@ def check_layout(config):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the results tables of the README and the datasheet "
                                      "from a whole sign-off run.")
-    parser.add_argument("run", type=Path, help="the run's folder, build/signoff/isspeak after signoff run")
-    parser.add_argument("--commit", required=True, help="the commit that the run was made on")
+    parser.add_argument("run", type=Path, nargs="?", help="the run's folder, build/signoff/isspeak after signoff run")
+    parser.add_argument("--commit", help="the commit that the run was made on")
+    parser.add_argument("--parameters", type=Path, nargs="+", default=PARAMETER_SETS, metavar="PARAMS",
+                        help="the parameter sets of the datasheet's parameter table, params_CORNER.txt each")
+    parser.add_argument("--parameter-table", action="store_true",
+                        help="print the parameter table alone, with no run, and write nothing")
     parser.add_argument("--config", type=Path, default=CONFIG)
     parser.add_argument("--readme", type=Path, default=README)
     parser.add_argument("--datasheet", type=Path, default=DATASHEET)
     args = parser.parse_args(argv)
 
     try:
+        if args.parameter_table:
+            say(f"reading {len(args.parameters)} parameter sets")
+            print("\n".join(parameter_block(args.parameters)))
+            return 0
+        if args.run is None or args.commit is None:
+            raise TableError("give the run's folder and --commit, or --parameter-table alone")
         if not re.fullmatch(r"[0-9a-f]{7,40}", args.commit):
             raise TableError(f"commit {args.commit!r} is not an abbreviated or full hash")
         say(f"reading {args.config}")
@@ -590,6 +713,8 @@ def main(argv=None):
         values = read_values(args.run / "spec" / "values.csv", config)
         present = sum(value is not None for value in values.values())
         say(f"{present} figures for {len(config.rows)} rows, verdict {verdict}")
+        say("reading the parameter sets " + ", ".join(str(path) for path in args.parameters))
+        parameter_table = parameter_block(args.parameters)
 
         run = {"commit": args.commit, "verdict": verdict, "release": release}
         documents = {"README": (args.readme, "md"), "datasheet": (args.datasheet, "rst")}
@@ -600,6 +725,8 @@ def main(argv=None):
             except FileNotFoundError:
                 raise TableError(f"{path}: no such file") from None
             blocks = {table.name: block(table, config, values, run) for table in TABLES[key]}
+            if key == "datasheet":
+                blocks[PARAMETER_TABLE] = parameter_table
             texts[path] = fill(text, blocks, style, path)
 
         # write only once every document has been filled

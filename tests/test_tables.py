@@ -33,9 +33,13 @@ def make_documents(folder, readme=CASES / "tables_readme.md", datasheet=CASES / 
     return folder / "README.md", folder / "datasheet.rst"
 
 
-def generate(folder, run, *extra):
+PARAMETER_SETS = [CASES / f"tables_params_{corner}.txt" for corner in ("tt", "ss", "ff")]
+
+
+def generate(folder, run, *extra, parameters=PARAMETER_SETS):
     return tables.main([str(run), "--commit", COMMIT, "--readme", str(folder / "README.md"),
-                        "--datasheet", str(folder / "datasheet.rst"), *extra])
+                        "--datasheet", str(folder / "datasheet.rst"),
+                        "--parameters", *[str(path) for path in parameters], *extra])
 
 
 def markdown_cells(text):
@@ -279,3 +283,110 @@ def test_schematic_and_configured_netlists_are_read(tmp_path):
     config = tables.Config(tables.CONFIG)
     read = tables.read_values(values, config)
     assert read == {("eye_height", "ss"): 412.5, ("logic_bench", "tt"): 1.0}
+
+
+# parameter table
+
+def parameter_cells(lines):
+    """Parameter table lines by their label, cut at the column rules."""
+    rule = next(line for line in lines if line.startswith("="))
+    starts = [index for index, character in enumerate(rule) if character == "=" and (
+        index == 0 or rule[index - 1] == " ")]
+    cells = {}
+    for line in lines:
+        if line.startswith("=") or not line.strip() or line.startswith("This table") or line.startswith("The "):
+            continue
+        parts = [line[start:end].strip() for start, end in zip(starts, starts[1:] + [len(line)])]
+        cells[parts[0]] = parts[1:]
+    return cells
+
+
+def test_known_parameter_sets_give_known_cells():
+    print("tables: round parameter sets, ss twice and ff half the tt figures")
+    cells = parameter_cells(tables.parameter_block(PARAMETER_SETS))
+    assert cells["Parameter"] == ["tt", "ss", "ff"]
+    assert cells["pad one / zero level"] == ["700.0 / 500.0 mV", "1400.0 / 1000.0 mV", "350.0 / 250.0 mV"]
+    assert cells["launch step, mean of codes 0 to 3"] == ["15.0 ps", "30.0 ps", "7.5 ps"]
+    assert cells["clock delay, phase code 0 / 15"][0] == "200.0 / 260.0 ps"
+    assert cells["duty correction, settled"][0] == "-40.0 mV"
+    assert cells["correction limit"] == ["400 mV", "800 mV", "200 mV"]
+    assert cells["integrator unit gm, taps 1 to 4"][1] == "-40.0, -42.0, -44.0, -46.0 µA/V"
+    assert cells["held correction drift"][0] == "-0.015 mV/µs"
+    assert cells["loop time constant, tap 1"] == ["150 ns", "300 ns", "75 ns"]
+
+
+def test_committed_parameter_sets_give_the_datasheet_table():
+    print("tables: the committed parameter sets against the datasheet's parameter block")
+    block = tables.parameter_block(tables.PARAMETER_SETS)
+    text = (ROOT / "doc" / "datasheet.rst").read_text()
+    begin = text.index(".. begin tables.py parameters\n") + len(".. begin tables.py parameters\n")
+    end = text.index(".. end tables.py parameters\n")
+    assert text[begin:end] == "\n" + "\n".join(block) + "\n\n"
+
+
+def test_corner_order_follows_the_sets():
+    print("tables: the sets given ff first")
+    cells = parameter_cells(tables.parameter_block(PARAMETER_SETS[::-1]))
+    assert cells["Parameter"] == ["ff", "ss", "tt"]
+    assert cells["loop time constant, tap 1"] == ["75 ns", "300 ns", "150 ns"]
+
+
+def broken_set(folder, edit, corner="ss"):
+    sets = [folder / path.name for path in PARAMETER_SETS]
+    for path, target in zip(PARAMETER_SETS, sets):
+        shutil.copy(path, target)
+    target = folder / f"tables_params_{corner}.txt"
+    target.write_text(edit(target.read_text()))
+    return sets
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: re.sub(r"corr_limit_v 0 .*\n", "", text), "corr_limit_v[0]"),
+    (lambda text: re.sub(r"clock_delay_s 15 .*\n", "", text), "clock_delay_s[15]"),
+    (lambda text: text.replace("la_gain 1 ", "la_gain 1 2 "), "unparsed line"),
+    (lambda text: text.replace("corr_gain 0 ", "corr_gain zero "), "unparsed line"),
+    (lambda text: text.replace("input_pole_hz 0 3", "input_pole_hz 0 x3"), "not a number"),
+    (lambda text: text.replace("input_pole_hz 0 3.000000000e+10", "input_pole_hz 0 nan"), "no value"),
+    (lambda text: text.replace("integrator_cap_f 0 1.300000000e-11", "integrator_cap_f 0 inf"), "not finite"),
+    (lambda text: text + "corr_gain 0 1.0\n", "given twice"),
+    (lambda text: text.rstrip("\n"), "cut off"),
+])
+def test_bad_parameter_set_fails_and_writes_nothing(tmp_path, edit, message, capsys):
+    print(f"tables: a parameter set broken with '{message}'")
+    readme, datasheet = make_documents(tmp_path)
+    sets = broken_set(tmp_path, edit)
+    assert generate(tmp_path, make_run(tmp_path), parameters=sets) == 1
+    error = capsys.readouterr().err
+    assert "tables: error:" in error and message in error and "tables_params_ss.txt" in error
+    assert readme.read_text() == (CASES / "tables_readme.md").read_text()
+    assert datasheet.read_text() == (CASES / "tables_datasheet.rst").read_text()
+
+
+def test_missing_parameter_set_fails(tmp_path):
+    make_documents(tmp_path)
+    sets = [PARAMETER_SETS[0], tmp_path / "params_ss.txt", PARAMETER_SETS[2]]
+    assert generate(tmp_path, make_run(tmp_path), parameters=sets) == 1
+
+
+def test_two_sets_of_one_corner_fail(tmp_path):
+    make_documents(tmp_path)
+    twin = tmp_path / "params_tt.txt"
+    shutil.copy(PARAMETER_SETS[0], twin)
+    assert generate(tmp_path, make_run(tmp_path), parameters=[PARAMETER_SETS[0], twin]) == 1
+
+
+def test_set_named_for_no_corner_fails(tmp_path):
+    make_documents(tmp_path)
+    other = tmp_path / "ss_parameters.txt"
+    shutil.copy(PARAMETER_SETS[1], other)
+    assert generate(tmp_path, make_run(tmp_path), parameters=[PARAMETER_SETS[0], other]) == 1
+
+
+def test_parameter_table_alone_needs_no_run(capsys):
+    assert tables.main(["--parameter-table", "--parameters", *[str(path) for path in PARAMETER_SETS]]) == 0
+    assert "700.0 / 500.0 mV" in capsys.readouterr().out
+
+
+def test_no_run_and_no_parameter_table_fails(capsys):
+    assert tables.main(["--commit", COMMIT]) == 1
+    assert "tables: error:" in capsys.readouterr().err
