@@ -76,9 +76,9 @@ plots: setup
 	$(PYTHON) doc/plots/plot_contours.py
 
 # the README's and the datasheet's results tables from a whole run that .ci/run made on a clean clone of COMMIT,
-# and the datasheet's parameter table from the committed parameter sets
+# the datasheet's parameter table from the committed parameter sets, and its budget table from both
 RUN ?= build/signoff/isspeak
-tables:
+tables: budget-corners
 	@test -n "$(COMMIT)" || { echo "give COMMIT, the hash of the commit that the run was made on"; exit 1; }
 	$(PYTHON) doc/tables.py --commit $(COMMIT) $(RUN)
 

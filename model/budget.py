@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Energy, voltage and timing budgets of the slice, and its error-rate estimate."""
 
+import hashlib
 import json
 import math
 import sys
@@ -326,11 +327,22 @@ def corners(folder, paths):
         (folder / label / "trained.json").write_text(json.dumps(
             {key: value for key, value in trained.items() if key != "figures"}, indent=1, default=str))
         columns.append((label, corner_figures(values, trained)))
+    write_corners(folder / "corners.json", paths, columns)
     print(f"\nBudget beside the transistor figures ({NOISE_MV_RMS} mV rms at the pad and "
           f"{JITTER_PS_RMS} ps rms assumed for the error rate)\n")
     rows = [(name, source, *cells) for name, source, cells in corner_rows(columns)]
     print(rst_table(["Figure", "Source"] + labels, rows))
     return columns
+
+
+def write_corners(path, paths, columns):
+    """Write each corner's figures beside its parameter set's path and hash, for the datasheet's budget table."""
+    sets = [{"corner": label, "parameters": str(source),
+             "sha256": hashlib.sha256(Path(source).read_bytes()).hexdigest(), "figures": figures}
+            for source, (label, figures) in zip(paths, columns)]
+    record = {"noise_mv_rms": NOISE_MV_RMS, "jitter_ps_rms": JITTER_PS_RMS, "sets": sets}
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+    print(f"budget: wrote {path}")
 
 
 def rate_text(rate):

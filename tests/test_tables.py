@@ -1,6 +1,7 @@
 """Results tables from a sign-off run."""
 
 import importlib.util
+import json
 import re
 import shutil
 from pathlib import Path
@@ -34,11 +35,12 @@ def make_documents(folder, readme=CASES / "tables_readme.md", datasheet=CASES / 
 
 
 PARAMETER_SETS = [CASES / f"tables_params_{corner}.txt" for corner in ("tt", "ss", "ff")]
+BUDGET = CASES / "tables_budget.json"
 
 
-def generate(folder, run, *extra, parameters=PARAMETER_SETS):
+def generate(folder, run, *extra, parameters=PARAMETER_SETS, budget=BUDGET):
     return tables.main([str(run), "--commit", COMMIT, "--readme", str(folder / "README.md"),
-                        "--datasheet", str(folder / "datasheet.rst"),
+                        "--datasheet", str(folder / "datasheet.rst"), "--budget", str(budget),
                         "--parameters", *[str(path) for path in parameters], *extra])
 
 
@@ -390,3 +392,124 @@ def test_parameter_table_alone_needs_no_run(capsys):
 def test_no_run_and_no_parameter_table_fails(capsys):
     assert tables.main(["--commit", COMMIT]) == 1
     assert "tables: error:" in capsys.readouterr().err
+
+
+# budget table
+
+BUDGET_VALUES = """row,where,value,unit,netlist
+energy_every_corner,tt,0.54,pJ/bit,schematic
+energy_every_corner,ss,0.39,pJ/bit,schematic
+energy_every_corner,ff,0.74,pJ/bit,schematic
+eye_height_tap1,tt,219.64,mV,schematic
+eye_height_tap1,ss,142.58,mV,schematic
+eye_height_tap1,ff,283.29,mV,schematic
+eye_height,ss,388.68,mV,schematic
+eye_width,ss,0.7754,UI,schematic
+prbs,tt,0.0,errors,schematic
+prbs,ss,2.0,errors,schematic
+prbs,ff,0.0,errors,schematic
+prbs_bits,tt,127.0,bits,schematic
+prbs_bits,ss,127.0,bits,schematic
+prbs_bits,ff,120.0,bits,schematic
+"""
+RUN = {"commit": COMMIT, "verdict": "OPEN", "release": False}
+
+
+def budget_lines(tmp_path, budget=BUDGET, parameters=PARAMETER_SETS, text=BUDGET_VALUES):
+    config = tables.Config(tables.CONFIG)
+    values_path = tmp_path / "values.csv"
+    values_path.write_text(text)
+    values = tables.read_values(values_path, config)
+    return tables.budget_block(budget, parameters, config, values, RUN)
+
+
+def budget_cells(lines):
+    """Budget table lines by their figure and source."""
+    rule = next(line for line in lines if line.startswith("="))
+    starts = [index for index, character in enumerate(rule) if character == "=" and (
+        index == 0 or rule[index - 1] == " ")]
+    cells = {}
+    for line in lines[lines.index(rule) + 3:]:
+        if line.startswith("="):
+            break
+        parts = [line[start:end].strip() for start, end in zip(starts, starts[1:] + [len(line)])]
+        cells[parts[0], parts[1]] = parts[2:]
+    return cells
+
+
+def test_known_budget_and_lane_figures_give_known_cells(tmp_path):
+    print("tables: round budget figures beside a lane run's figures")
+    cells = budget_cells(budget_lines(tmp_path))
+    assert cells["supply, temperature", "parameter set"] == ["0.700 V, 25 °C", "0.665 V, 105 °C", "0.735 V, -20 °C"]
+    assert cells["energy (pJ/bit)", "transistor"] == ["0.54", "0.39", "0.74"]
+    assert cells["pad swing (mV)", "budget"] == ["200.0", "400.0", "100.0"]
+    assert cells["eye height at tap 1 (mV)", "model"] == ["220.0", "440.0", "110.0"]
+    assert cells["eye height at tap 1 (mV)", "transistor"] == ["219.6", "142.6", "283.3"]
+    assert cells["eye height at the sampler input (mV)", "transistor"] == ["—", "388.7", "—"]
+    assert cells["eye width (UI)", "transistor"] == ["—", "0.775", "—"]
+    assert cells["error rate, voltage", "model eye"][0] == "below 1e-30 (Q = 50.0)"
+    assert cells["error rate, time", "model eye"] == ["2.87e-07 (Q = 5.0)", "7.62e-24 (Q = 10.0)",
+                                                      "6.21e-03 (Q = 2.5)"]
+    assert cells["bit errors", "transistor"] == ["0 in 127", "2 in 127", "0 in 120"]
+
+
+def test_lane_figure_missing_prints_no_figure(tmp_path):
+    text = BUDGET_VALUES.replace("eye_height_tap1,ss,142.58,mV,schematic\n", "")
+    cells = budget_cells(budget_lines(tmp_path, text=text))
+    assert cells["eye height at tap 1 (mV)", "transistor"] == ["219.6", "no figure", "283.3"]
+
+
+def test_budget_written_by_the_budget_script_is_read_back(tmp_path):
+    print("tables: model/budget.py's corners.json read back by the budget table")
+    spec = importlib.util.spec_from_file_location("budget", ROOT / "model" / "budget.py")
+    budget = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(budget)
+    record = json.loads(BUDGET.read_text())
+    columns = [(entry["corner"], entry["figures"]) for entry in record["sets"]]
+    written = tmp_path / "corners.json"
+    budget.write_corners(written, PARAMETER_SETS, columns)
+    figures, noise, jitter = tables.read_budget(written, PARAMETER_SETS)
+    assert figures["ss"]["swing_mv"] == 400.0 and figures["ff"]["swing_mv"] == 100.0
+    assert (noise, jitter) == (budget.NOISE_MV_RMS, budget.JITTER_PS_RMS)
+
+
+def edited_budget(folder, edit):
+    record = json.loads(BUDGET.read_text())
+    edit(record)
+    path = folder / "corners.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda record: record["sets"].pop(), "not at the parameter sets'"),
+    (lambda record: record["sets"].append(dict(record["sets"][0])), "given twice"),
+    (lambda record: record["sets"][1]["figures"].pop("swing_mv"), "swing_mv at ss"),
+    (lambda record: record["sets"][2]["figures"].update(q_time="2.5"), "q_time at ff"),
+    (lambda record: record["sets"][0]["figures"].update(open_ui=float("nan")), "open_ui at tt"),
+    (lambda record: record["sets"][1].update(sha256="0" * 64), "another version"),
+    (lambda record: record.pop("noise_mv_rms"), "no noise_mv_rms"),
+])
+def test_bad_budget_fails_and_writes_nothing(tmp_path, edit, message, capsys):
+    print(f"tables: a budget file broken with '{message}'")
+    readme, datasheet = make_documents(tmp_path)
+    assert generate(tmp_path, make_run(tmp_path), budget=edited_budget(tmp_path, edit)) == 1
+    assert message in capsys.readouterr().err
+    assert readme.read_text() == (CASES / "tables_readme.md").read_text()
+    assert datasheet.read_text() == (CASES / "tables_datasheet.rst").read_text()
+
+
+def test_budget_of_an_edited_parameter_set_fails(tmp_path, capsys):
+    sets = broken_set(tmp_path, lambda text: text.replace("corr_gain 0 6.000000000e-01", "corr_gain 0 6.1e-01"))
+    make_documents(tmp_path)
+    assert generate(tmp_path, make_run(tmp_path), parameters=sets) == 1
+    assert "another version" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", [None, "{\"sets\": [", "[]"])
+def test_missing_or_garbled_budget_fails(tmp_path, text):
+    make_documents(tmp_path)
+    path = tmp_path / "corners.json"
+    if text is not None:
+        path.write_text(text)
+    assert generate(tmp_path, make_run(tmp_path), budget=path) == 1
