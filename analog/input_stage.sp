@@ -1,20 +1,21 @@
 * Input stage
 .subckt input_stage in ref corr_p corr_n out_p out_n vdd vss bias scale=1
 
-* loads, 92 ohm with the 3.9 mA main tail for 0.36 V a side and gain 2 at the crossing
+* loads, 92 ohm with the 3.9 mA main tail for 0.36 V a side
 * The stage is 2.5 times its first size, so it keeps its bandwidth into la_stage 1's 704-fin pair.
 Rload_p vdd out_p {92*res_scale/scale}
 Rload_n vdd out_n {92*res_scale/scale}
 
-* main pair, 480 fins for gm at gain 2
+* main pair, 960 fins
 * The sram flavour has the highest threshold in the kit, which keeps the in device near saturation
 * with its gate at ref + 150 mV and its drain 0.44 V lower. rvt or lvt compress that side first.
-Nin out_n in src_in vss nmos_sram l=20n nfin={480*scale}
-Nref out_p ref src_ref vss nmos_sram l=20n nfin={480*scale}
+* The wide pair with heavy legs trades gain (1.78 at tt) for linearity and a smaller systematic offset.
+Nin out_n in src_in vss nmos_sram l=20n nfin={960*scale}
+Nref out_p ref src_ref vss nmos_sram l=20n nfin={960*scale}
 
-* degeneration legs into one tail, small because gain 2 at 0.36 V a side leaves little gm to spare
-Rdeg_in src_in tail {8*res_scale/scale}
-Rdeg_ref src_ref tail {8*res_scale/scale}
+* degeneration legs into one tail
+Rdeg_in src_in tail {24*res_scale/scale}
+Rdeg_ref src_ref tail {24*res_scale/scale}
 
 * local bias at 2.5 uA a fin, so the main tail saturates down to about 0.08 V
 Nbias_sink bias_p bias vss vss nmos_lvt l=20n nfin={10*scale}
