@@ -25,8 +25,15 @@ Attempts, each a sweep of the input stage with the ``input_linearity`` bench's l
 2. Source followers shifting the input and the reference down into a pair with a saturated tail: 3.25% at tt at best, with a gain of 1.67, and every variant with a gain of 2.0 at ss read 9% or more.
 3. The followers of attempt 2 with PMOS current sources on the outputs in place of part of the load current: 4.42%, 3.66% and 4.44% at tt, ss and ff, but a gain of 1.74 at ss, a bandwidth of 9.8 GHz with the detector loads, and half the correction range.
 4. The main pair on the kit's highest-threshold flavour (``nmos_sram``), which is kept: 4.9%, 6.0% and 7.9%.
+5. PMOS current sources from ``vdd`` into both outputs, mirrored from ``nbias``, with the main tail raised by the same current so that more of the load drop carries signal: 5.02% at tt with about 0.5 mA a side and 5.77% with about 1 mA a side, and with 20 Ω legs 5.65%, 6.88% and 4.34% at tt, ss and ff at a gain of 1.55, 1.27 and 1.76. The source on the high output has 0.1 V or less across it, so it loses current where the output rises and adds to the compression.
+6. The correction pair at five eighths of its current (50-fin tails, 30 Ω between its sources) and the main tail raised to 2300 fins: 5.40%, 5.82% and 8.62% at a gain of 2.17, 1.77 and 2.47, and the correction range fell to 33.6 mV at tt (``amplifier`` bench).
+7. The main pair doubled to 960 fins with 24 Ω legs: 4.92%, 4.02% and 7.69% at a gain of 1.78, 1.54 and 1.95, 9.34 GHz at tt and 9.83 GHz at ss with its loads, and 51, 50 and 52 mV of correction range. 16 Ω legs gave 6.75%, 4.69% and 9.82% at a gain of 2.14, 1.81 and 2.38, and 1440 or 1920 fins with 30 to 32 Ω legs read 8.0% and 8.7% at ff. A wider pair lowers its gate-source voltage, which helps the tail at ss and raises the input device's source at ff.
+8. The correction pair moved from the outputs to the main pair's sources, so that its current passes through the main pair and the off side is no longer starved: 4.36%, 4.45% and 7.31% with 720 fins and 24 Ω legs (gain 1.96, 1.68 and 2.15, 13.8 GHz at tt), but the correction range fell to 6.6 mV at tt. The main pair's sources sit at 0.13 V, so the correction devices have 0.04 V and their tails 0.09 V across them, and both run in triode, where the gate difference hardly steers their current.
+9. The input half at 1.5 and 2 times the reference half's fins and current, with its load and leg scaled down by the same ratio, so that the input device's drain swings less: 5.09%, 3.70% and 7.34% (1.5 times) and 4.88%, 3.80% and 6.59% (2 times) with the correction at the sources of attempt 8, whose range was not rerun. The reference half then steers further toward cut-off, and the systematic term grows (the mean of the outputs at ±100 mV less the output at the crossing, referred to the input, reads -3.3, -1.5 and -5.2 mV at 2 times, against -1.2, +1.5 and -4.4 mV with equal halves).
 
-State: open. Gain 2 over ±150 mV needs ±150 mV on each output, close to the tail's full steering at 0.36 V of I·R a side, and the one topology that met 5% at every corner gave up gain, bandwidth and correction range. The stage kept in the design is the degenerated NMOS pair, and the ``input_linearity`` bench (``signoff sim`` on the merged cells of fc82fd0) gives 5.03%, 5.98% and 8.01% at tt, ss and ff with a gain at the crossing of 2.07, 1.69 and 2.38.
+Attempts 5 to 9 are scratch runs on the schematic with the ``input_linearity`` and ``amplifier`` benches' decks at tt, ss and ff. None of them is in the design.
+
+State: open. Gain 2 over ±150 mV needs ±150 mV on each output, close to the tail's full steering at 0.36 V of I·R a side, and the one topology that met 5% at every corner gave up gain, bandwidth and correction range. The two corners fail for different reasons. At ss the shared tail drops to 0.056 V when the input is 150 mV below ``vref``, so its current falls from 2.94 to 2.34 mA. At ff, 150 mV above ``vref``, the input device's gate sits at 0.78 V and its drain at 0.30 V, 0.48 V apart against its 0.437 V threshold, and its output conductance exceeds its transconductance (0.032 against 0.029 S). Moving the gates down with followers trades the one margin for the other, because the sum of the two is ``vref`` less the pair's overdrive. The correction's current must drop at least its own range on each load, so no change of the correction frees more than a few mV of the load drop. The stage kept in the design is the degenerated NMOS pair, and the ``input_linearity`` bench (``signoff sim`` on the cells of 30370f3) gives 5.03%, 5.98% and 8.01% at tt, ss and ff with a gain at the crossing of 2.07, 1.69 and 2.38.
 
 Tap-1 detector read data as offset
 ----------------------------------
