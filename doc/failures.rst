@@ -31,9 +31,9 @@ Attempts, each a sweep of the input stage with the ``input_linearity`` bench's l
 8. The correction pair moved from the outputs to the main pair's sources, so that its current passes through the main pair and the off side is no longer starved: 4.36%, 4.45% and 7.31% with 720 fins and 24 Ω legs (gain 1.96, 1.68 and 2.15, 13.8 GHz at tt), but the correction range fell to 6.6 mV at tt. The main pair's sources sit at 0.13 V, so the correction devices have 0.04 V and their tails 0.09 V across them, and both run in triode, where the gate difference hardly steers their current.
 9. The input half at 1.5 and 2 times the reference half's fins and current, with its load and leg scaled down by the same ratio, so that the input device's drain swings less: 5.09%, 3.70% and 7.34% (1.5 times) and 4.88%, 3.80% and 6.59% (2 times) with the correction at the sources of attempt 8, whose range was not rerun. The reference half then steers further toward cut-off, and the systematic term grows (the mean of the outputs at ±100 mV less the output at the crossing, referred to the input, reads -3.3, -1.5 and -5.2 mV at 2 times, against -1.2, +1.5 and -4.4 mV with equal halves).
 
-Attempts 5 to 9 are scratch runs on the schematic with the ``input_linearity`` and ``amplifier`` benches' decks at tt, ss and ff. None of them is in the design.
+Attempts 5 to 9 are scratch runs on the schematic with the ``input_linearity`` and ``amplifier`` benches' decks at tt, ss and ff. Attempt 7 is now the design, and the others are not.
 
-State: open. Gain 2 over ±150 mV needs ±150 mV on each output, close to the tail's full steering at 0.36 V of I·R a side, and the one topology that met 5% at every corner gave up gain, bandwidth and correction range. The two corners fail for different reasons. At ss the shared tail drops to 0.056 V when the input is 150 mV below ``vref``, so its current falls from 2.94 to 2.34 mA. At ff, 150 mV above ``vref``, the input device's gate sits at 0.78 V and its drain at 0.30 V, 0.48 V apart against its 0.437 V threshold, and its output conductance exceeds its transconductance (0.032 against 0.029 S). Moving the gates down with followers trades the one margin for the other, because the sum of the two is ``vref`` less the pair's overdrive. The correction's current must drop at least its own range on each load, so no change of the correction frees more than a few mV of the load drop. The stage kept in the design is the degenerated NMOS pair, and the ``input_linearity`` bench (``signoff sim`` on the cells of 30370f3) gives 5.03%, 5.98% and 8.01% at tt, ss and ff with a gain at the crossing of 2.07, 1.69 and 2.38.
+State: open. Gain 2 over ±150 mV needs ±150 mV on each output, close to the tail's full steering at 0.36 V of I·R a side, and the one topology that met 5% at every corner gave up gain, bandwidth and correction range. The two corners fail for different reasons. At ss the shared tail drops to 0.056 V when the input is 150 mV below ``vref``, so its current falls from 2.94 to 2.34 mA. At ff, 150 mV above ``vref``, the input device's gate sits at 0.78 V and its drain at 0.30 V, 0.48 V apart against its 0.437 V threshold, and its output conductance exceeds its transconductance (0.032 against 0.029 S). Moving the gates down with followers trades the one margin for the other, because the sum of the two is ``vref`` less the pair's overdrive. The correction's current must drop at least its own range on each load, so no change of the correction frees more than a few mV of the load drop. The design keeps the degenerated NMOS pair at attempt 7's sizes (960 fins, 24 Ω legs), because it meets the row at tt and ss and halves the compression that the offset loop leaves as a systematic offset on the full swing at ss. The ``input_linearity`` bench (``signoff sim`` on the cells of 47d43b2) gives 4.92%, 4.02% and 7.69% at tt, ss and ff with a gain at the crossing of 1.78, 1.54 and 1.95, and the ``amplifier`` bench gives 9.3 and 9.8 GHz for the stage with its loads and ±51.2 and ±49.9 mV of correction range at tt and ss. The stage before (480 fins, 8 Ω legs) gave 5.03%, 5.98% and 8.01% at a gain of 2.07, 1.69 and 2.38. At ff an output common mode near 0.49 V, which tracks ``vdd`` where the present one stays at 0.44 V, would keep the input device out of triode, and la_stage 1 and the tap-1 detector's valley followers would have to accept it; that is not built.
 
 Tap-1 detector read data as offset
 ----------------------------------
