@@ -18,10 +18,11 @@ Rdeg_in src_in tail {24*res_scale/scale}
 Rdeg_ref src_ref tail {24*res_scale/scale}
 
 * local bias at 2.5 uA a fin, so the main tail saturates down to about 0.08 V
-Nbias_sink bias_p bias vss vss nmos_lvt l=20n nfin={10*scale}
-Nbias_pdiode bias_p bias_p vdd vdd pmos_lvt l=20n nfin={10*scale}
-Nbias_psource tail_bias bias_p vdd vdd pmos_lvt l=20n nfin={10*scale}
-Nbias_ndiode tail_bias tail_bias vss vss nmos_lvt l=20n nfin={40*scale}
+* The loop's null under data follows the main tail's current, so these devices are sized for matching.
+Nbias_sink bias_p bias vss vss nmos_lvt l=20n nfin={40*scale}
+Nbias_pdiode bias_p bias_p vdd vdd pmos_lvt l=20n nfin={40*scale}
+Nbias_psource tail_bias bias_p vdd vdd pmos_lvt l=20n nfin={40*scale}
+Nbias_ndiode tail_bias tail_bias vss vss nmos_lvt l=20n nfin={160*scale}
 
 * main tail, 2000 fins of the 2.5 uA unit, about 3.9 mA at its 0.1 V drain
 Ntail tail tail_bias vss vss nmos_lvt l=20n nfin={2000*scale}
