@@ -2,11 +2,11 @@
 .subckt peak_detector in_p in_n peak_p peak_n mean peak_ref vdd vss bias size=1
 
 * follower and steering sizes for matching
-* Taps 2 to 4 stay at 64-fin followers and 16-fin steering pairs. At the 40 uA tail a larger follower
-* runs in weak inversion and a larger steering pair lifts its source above the held peak, and either
-* lifts a held node at a tap's small swing (1.46 mV/ns on tap 2 at tt with 128 and 32 fins).
-.param follower_fins={size < 1.5 ? 1280 : 64}
-.param steer_fins={size < 1.5 ? 256 : 16}
+* Taps 2 to 4 stay far below tap 1. At the 40 uA tail a larger follower runs in weak inversion and a
+* larger steering pair lifts its source above the held peak, and either lifts a held node at a tap's
+* small swing (1.46 mV/ns on tap 2 at tt with 128 and 32 fins, 3.6 mV/ns on tap 4 with 256-fin steering).
+.param follower_fins={size < 1.5 ? 1280 : (size < 2.5 ? 64 : 128)}
+.param steer_fins={size < 1.5 ? 256 : (size < 2.5 ? 16 : 32)}
 
 * peak followers with the steering pair that switches the 40 uA tail to the high side
 Nfollow_p vdd in_p high_p vss nmos_lvt l=20n nfin={follower_fins}
