@@ -278,6 +278,16 @@ Baseline on the circuit before the third revision's cells (schematic, seeds 1 to
 
 State: open. Five refusals at ss are searches that did not settle within eight windows. Seed 7's full input did settle (two windows at −19.11 mV within 0.03 mV of its target), but its first move of 1.4 mV read a slope of −0.007 through the detectors' lag, so the sign check refused it. On tap 4 seeds 5, 6 and 10 need 22 to 115 mV of correction, where the difference moves by unequal amounts for equal moves and the secant over- and undershoots, and their large targets come from the single integrator cell on tap 4 (review R20). At tt and ff the small input's search without mismatch already fails, because on tap 4 a secant through two close windows can read a small fraction of the settled slope. In a first-order model of the detectors (a 45-bit time constant and a 93-bit refresh, twelve cases of target and slope error) a secant kept within a factor of 1.5 of the settled slope converged in all twelve and an unlimited one in nine, so that limit is the next attempt. The bench was not rerun at ss with twelve windows.
 
+Residual offset with the third revision's cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The third revision changed the loop's parts (review R19 to R21): detectors whose outputs carry each side's (peak + valley)/2, the integrator's 64-fin stacks on 0.8 pF with four cells on tap 4, la_stage 1 at 704 fins, la_stage 2 at 176 and the samplers doubled. Each attempt below is the offset bench's script run by hand on the schematic with seeds 1 to 10, with the header of the corner and the cell netlist that the sign-off writes, on the commit named.
+
+1. The merged cells of aadfe00 (input stage at 480 fins with 8 Ω legs). At ss 19 of the 20 searches were accepted, with a worst of 5.41 mV over them (seed 10, full input), sigma 2.50 mV on the full input and 2.19 mV on the small one, and a systematic part of 2.07 mV. Seed 5's small input was refused, because its slope changed sign over a 2 mV move with 31 bits of refresh on tap 4. With the bench of 0097347 (three periods of refresh on tap 4, the slope clamp following the search), tt gave 8.10 mV worst (full input; small input 0.85 mV) with a systematic part of 0.95 mV, and ff 19.19 mV (full input; small input 0.36 mV) with −2.09 mV, every search accepted. The lever from pad to detector difference on tap 1 was 1.53, 0.97 and 1.80 at tt, ss and ff, against 0.74, 0.50 and 0.86 with the earlier detectors.
+2. The input stage at 960 fins with 24 Ω legs (47d43b2), which meets the linearity row at tt and ss. At ss the systematic part fell from 2.07 to 0.83 mV, and every search was accepted, but the worst rose to 6.75 mV (seed 2, full input, −6.75 mV), with sigma 2.99 mV on the full input and 2.48 mV on the small one.
+
+Cause: the full input's outliers follow the input stage's main tail current. Seed 2's search at tt (copies of its deck, scratch runs) settled at +26.8 mV of correction, at +0.26 mV with no mismatch in the input stage, at +6.6 mV with none in the input stage's local bias and tail, and at +23.1 to +25.7 mV with none in the tap-1 detector, its tails, the main pair or the correction pair. The loop nulls the mean of each output's peak and valley under data, and the stage's compression of the larger swing moves that mean with the tail's current, so a mismatch in the 10-fin and 40-fin devices of the local bias, which moves the tail's current by tens of percent, moves the null as an offset does. With the wider pair of attempt 2 seed 2 settled at +26.1 mV, at +8.7 mV with no mismatch in the local bias, and at +15.8 mV with the local bias at four times its fins and current. On the small input at ss the residual follows the tap-4 detector, whose lever from the pad is 2.5 there against 17 at tt.
+
 Duty loop against threshold mismatch
 ------------------------------------
 
