@@ -286,7 +286,12 @@ The third revision changed the loop's parts (review R19 to R21): detectors whose
 1. The merged cells of aadfe00 (input stage at 480 fins with 8 Ω legs). At ss 19 of the 20 searches were accepted, with a worst of 5.41 mV over them (seed 10, full input), sigma 2.50 mV on the full input and 2.19 mV on the small one, and a systematic part of 2.07 mV. Seed 5's small input was refused, because its slope changed sign over a 2 mV move with 31 bits of refresh on tap 4. With the bench of 0097347 (three periods of refresh on tap 4, the slope clamp following the search), tt gave 8.10 mV worst (full input; small input 0.85 mV) with a systematic part of 0.95 mV, and ff 19.19 mV (full input; small input 0.36 mV) with −2.09 mV, every search accepted. The lever from pad to detector difference on tap 1 was 1.53, 0.97 and 1.80 at tt, ss and ff, against 0.74, 0.50 and 0.86 with the earlier detectors.
 2. The input stage at 960 fins with 24 Ω legs (47d43b2), which meets the linearity row at tt and ss. At ss the systematic part fell from 2.07 to 0.83 mV, and every search was accepted, but the worst rose to 6.75 mV (seed 2, full input, −6.75 mV), with sigma 2.99 mV on the full input and 2.48 mV on the small one.
 
+3. The input stage's local bias at four times its fins and current, and tap 2's detector at 64-fin followers and 16-fin steering pairs, whose held node had lifted at 1.46 mV/ns at tt with the wider input pair and stopped the model (3e2617d). Every search was accepted at every corner. The worst is 6.45 mV at tt, 5.51 mV at ss and 12.65 mV at ff, each on seed 2's full input (−6.45, −5.51 and −12.65 mV). The sigma is 2.53, 2.54 and 4.29 mV on the full input and 0.49, 2.47 and 0.20 mV on the small one, and the systematic part is 0.38, 0.35 and 2.02 mV. The integrator's terms are 0.60, 0.91 and 0.52 mV and the samplers' 0.27, 0.63 and 0.15 mV on tap 1. The bench took 2912, 2401 and 2724 CPU-seconds. A run with taps 2 to 4 all at 64 and 16 fins was stopped before its seeds, because the small input's spread at ss follows the tap-4 detector.
+
 Cause: the full input's outliers follow the input stage's main tail current. Seed 2's search at tt (copies of its deck, scratch runs) settled at +26.8 mV of correction, at +0.26 mV with no mismatch in the input stage, at +6.6 mV with none in the input stage's local bias and tail, and at +23.1 to +25.7 mV with none in the tap-1 detector, its tails, the main pair or the correction pair. The loop nulls the mean of each output's peak and valley under data, and the stage's compression of the larger swing moves that mean with the tail's current, so a mismatch in the 10-fin and 40-fin devices of the local bias, which moves the tail's current by tens of percent, moves the null as an offset does. With the wider pair of attempt 2 seed 2 settled at +26.1 mV, at +8.7 mV with no mismatch in the local bias, and at +15.8 mV with the local bias at four times its fins and current. On the small input at ss the residual follows the tap-4 detector, whose lever from the pad is 2.5 there against 17 at tt.
+
+State: open, listed with the best figures, 6.45, 5.41 (19 of 20 searches, attempt 1) and 12.65 mV at tt, ss and ff. At ff the input stage's compression leaves 2.0 mV of systematic offset and makes the null follow the tail's current most, so the next attempt is the input stage whose output common mode follows ``vdd`` (about 0.49 V at ff, see Input stage short of gain and linearity at the corners), with its main tail's current set by devices sized for matching. At ss the small input needs a tap-4 detector with larger steering pairs that does not lift its held node, for example with a tail current that keeps the followers out of weak inversion.
+
 
 Duty loop against threshold mismatch
 ------------------------------------
