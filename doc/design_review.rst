@@ -39,7 +39,7 @@ Findings
      - high
      - Training closes the loop on tap 1 before it judges saturation. The input stage swings 0.4 V a side with degeneration and is linear to ±150 mV.
      - ``input_linearity`` bench; the logic bench case with a 30 mV offset at the fast corner's swing.
-     - built
+     - built; linear to ±150 mV at tt and ss with the 960-fin pair, open at ff (7.69%, listed)
    * - R5
      - Fifteen steps of 3 ps give 45 ps, short of the 47 ps needed at tt. The R·C spread leaves 34 ps at ff. One RC stage cannot delay an 8 GHz clock by a quarter period.
      - high
@@ -169,7 +169,7 @@ The whole sign-off run of b833f95 was read as a review package: the netlists of 
      - high
      - la_stage 1 has a 704-fin pair at 1.5 mA with 200 Ω loads, la_stage 2 a 176-fin pair at 0.9 mA with 333 Ω, and the input stage is 2.5 times its first size to drive la_stage 1. Every StrongARM device is doubled. A bias that held I·R at ss through a weak-inversion copy spread the tails' current by 42% under mismatch and was not kept.
      - ``offset`` bench; ``amplifier`` and ``input_linearity`` benches at every corner; lane eye rows at ss and energy at tt in the whole CI run.
-     - built; the input stage's gain at ss (1.69) and its linearity stay open
+     - built; the input stage's gain (1.54 at ss with the wider pair) and its linearity at ff stay open
    * - R22
      - Nothing compares the model's loop dynamics with the transistors'. At ss the model's time constant is 251 ns and the transistor loop's 136 ns.
      - medium
