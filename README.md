@@ -116,7 +116,7 @@ Five faults are planted, and that run caught all five, each by a row that went f
 
 With every wire load doubled at ss, the lane of the same run carried all 127 bits with no error, with a 364.7 mV, 0.761 UI eye at the sampler input (388.7 mV and 0.775 UI with single loads), and the residual offset over the mismatch run grew from 15.25 to 16.93 mV.
 
-The rows not met yet, with their reasons, are listed in `signoff/pending`, which CI prints. The main ones are the residual offset over the mismatch run (the detectors' small differential gain lets the integrator's offset through, and the chain after tap 1 is still sized for the eye), the duty error under mismatch (the duty loop does not sense an error common to both clocks), the logic bench's case of repeated short idle gaps, which the word-level activity hold cannot meet, and the input stage's linearity. The design failures in `doc/failures.rst` give each one's analysis and attempts, and the design review in `doc/design_review.rst` lists every finding with the test or run that covers it. The release bars (`signoff run signoff/isspeak.toml --release`) were not run on this tree; they accept no pending row, so they must fail while these rows are open.
+The rows not met yet, with their reasons, are listed in `signoff/pending`, which CI prints. The main ones are the residual offset over the mismatch run (the loop nulls the mean of each output's peak and valley under data, and the input stage's compression moves that mean with its tail current, most at ff), the input stage's linearity at ff, the loop time constant's agreement between the model and the transistor loop at ff, the duty error under mismatch (the duty loop does not sense an error common to both clocks) and the logic bench's case of repeated short idle gaps, which the word-level activity hold cannot meet. The design failures in `doc/failures.rst` give each one's analysis and attempts, and the design review in `doc/design_review.rst` lists every finding with the test or run that covers it. The release bars (`signoff run signoff/isspeak.toml --release`) were not run on this tree; they accept no pending row, so they must fail while these rows are open.
 
 ![Sampler-input eye at tt, lane bench, schematic](doc/plots/eye_tt.png)
 
