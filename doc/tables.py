@@ -345,16 +345,22 @@ def parameter_corner(path):
     return match.group(1)
 
 
-def read_parameters(path):
-    path = Path(path)
+def whole_lines(path, missing):
+    """Return a text file's contents; raise with missing if it is absent, or if it is garbled or cut off."""
     if not path.is_file():
-        raise TableError(f"{path}: no such parameter set")
+        raise TableError(f"{path}: {missing}")
     try:
         text = path.read_text(encoding="utf-8")
     except UnicodeDecodeError as error:
         raise TableError(f"{path}: {error}") from None
     if not text.endswith("\n"):
         raise TableError(f"{path}: the last line is cut off")
+    return text
+
+
+def read_parameters(path):
+    path = Path(path)
+    text = whole_lines(path, "no such parameter set")
 
     values = {}
     for line_number, line in enumerate(text.splitlines(), start=1):
@@ -616,14 +622,7 @@ def corner_of(where, corners):
 
 def read_values(path, config):
     path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: no such file")
-    try:
-        text = path.read_text(encoding="utf-8")
-    except UnicodeDecodeError as error:
-        raise TableError(f"{path}: {error}") from None
-    if not text.endswith("\n"):
-        raise TableError(f"{path}: the last line is cut off")
+    text = whole_lines(path, "no such file")
 
     records = list(csv.reader(text.splitlines()))
     if not records or records[0] != COLUMNS:
