@@ -1,14 +1,13 @@
 * Peak detector
 .subckt peak_detector in_p in_n peak_p peak_n mean peak_ref vdd vss bias size=1
 
-* follower and steering sizes for matching
-* Taps 2 to 4 stay far below tap 1. At the 40 uA tail a larger follower runs in weak inversion and a
-* larger steering pair lifts its source above the held peak, and either lifts a held node at a tap's
-* small swing (1.46 mV/ns on tap 2 at tt with 128 and 32 fins, 3.6 mV/ns on tap 4 with 256-fin steering).
+* sizes by tap, tap 1 for matching
+* Keep taps 2 to 4 small. At the 40 uA tail a larger follower runs in weak inversion and a larger
+* steering pair lifts its source above the held peak, and either one lifts a held node at a small swing.
 .param follower_fins={size < 1.5 ? 1280 : (size < 2.5 ? 64 : 128)}
 .param steer_fins={size < 1.5 ? 256 : (size < 2.5 ? 16 : 32)}
 
-* peak followers with the steering pair that switches the 40 uA tail to the high side
+* peak followers and steering pair
 Nfollow_p vdd in_p high_p vss nmos_lvt l=20n nfin={follower_fins}
 Nfollow_n vdd in_n high_n vss nmos_lvt l=20n nfin={follower_fins}
 Nsteer_p high_p in_p steer vss nmos_lvt l=20n nfin={steer_fins}
@@ -19,33 +18,29 @@ Ntail steer bias vss vss nmos_lvt l=20n nfin=4
 Nmirror_n pbias bias vss vss nmos_lvt l=20n nfin=1
 Nmirror_p pbias pbias vdd vdd pmos_lvt l=20n nfin=1
 
-* valley followers with the steering pair that switches a 40 uA PMOS tail to the low side
-* slvt leaves the PMOS tail about 0.1 V at the input stage's low level.
+* valley followers, slvt for headroom
 Nvalley_p vss in_p low_p vdd pmos_slvt l=20n nfin={follower_fins}
 Nvalley_n vss in_n low_n vdd pmos_slvt l=20n nfin={follower_fins}
 Nvsteer_p low_p in_p vsteer vdd pmos_slvt l=20n nfin={steer_fins}
 Nvsteer_n low_n in_n vsteer vdd pmos_slvt l=20n nfin={steer_fins}
 Nvtail vsteer pbias vdd vdd pmos_lvt l=20n nfin=4
 
-* hold capacitors, 300 fF so the switched 40 uA sags and recovers by little within a bit
-* Tap 1 gets 750 fF. Its small swing lets a nearly fixed leakage current move the held side, which drifted
-* 1.6 mV over a seven-bit run at ff with 300 fF.
+* hold capacitors, sized for low sag
+* Give tap 1 750 fF, because at its small swing a nearly fixed leakage current moves the held side.
 .param hold_cap={size < 1.5 ? 750f : 300f}
 Chigh_p high_p vss {hold_cap*cap_scale}
 Chigh_n high_n vss {hold_cap*cap_scale}
 Clow_p low_p vss {hold_cap*cap_scale}
 Clow_n low_n vss {hold_cap*cap_scale}
 
-* outputs, each side's (peak + valley)/2 behind 250 kohm
-* Each side's valley cancels a common-mode shift of that side (the input stage moves its common mode
-* with the pad), and the difference peak_p - peak_n carries the whole offset.
+* outputs, (peak + valley)/2 a side
 Rout_hp high_p peak_p {500k*res_scale}
 Rout_lp low_p peak_p {500k*res_scale}
 Rout_hn high_n peak_n {500k*res_scale}
 Rout_ln low_n peak_n {500k*res_scale}
 
-* saturation mean, (3 (high_p + high_n) + low_p + low_n)/8 behind 1 Mohm
-* The weight on the peaks keeps the swing in the mean. Megohm values keep the hold capacitors' drift small.
+* saturation mean, peaks weighted 3 to 1
+* Keep these in megohms to limit the drift of the hold capacitors.
 Rmean_hp high_p mean {8meg/3*res_scale}
 Rmean_hn high_n mean {8meg/3*res_scale}
 Rmean_lp low_p mean {8meg*res_scale}
