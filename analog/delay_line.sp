@@ -1,22 +1,21 @@
 * Switched-load delay line
 .subckt delay_line in_p in_n out_p out_n code3 code2 code1 code0 vdd vss bias
 
-* Six equal limiting stages carry the load, because one stage with a third of the range
-* leaves its output unsettled at 8 GHz and compresses the upper codes to half a step.
-* Each stage is 60 uA into 5 kohm for 0.3 V a side, and every code bit switches a
-* capacitor on both outputs of every stage, so the steps add alike in all six.
-* The input pairs have 8 fins, because with 4 the gain at 8 GHz fell below 1 at ss with
-* doubled wires and the clock faded out along the line.
-* The bit capacitors are trimmed off binary (0.265, 0.432, 0.778, 1.47 fF) to cancel the
-* fixed switch and gate parasitics and the slight settling loss, for 3.2 ps a step at tt.
+* six equal stages, 0.3 V a side
+* Spread the load over six stages, because a stage with a third of the range does not settle
+* at 8 GHz and compresses the upper codes to half a step.
 
 * stage 1
 Rl1_p vdd s1_p {5k*res_scale}
 Rl1_n vdd s1_n {5k*res_scale}
+* Keep 8 fins in the input pairs, because with 4 the gain at 8 GHz falls below 1 at ss with
+* doubled wires and the clock fades out along the line.
 Nin1_p s1_n in_p t1 vss nmos_lvt l=20n nfin=8
 Nin1_n s1_p in_n t1 vss nmos_lvt l=20n nfin=8
 Nt1 t1 bias vss vss nmos_lvt l=20n nfin=6
-* stage 1 load bank, switch fins binary so each bit has the same R*C
+* stage 1 load bank, equal R*C bits
+* Keep the capacitors off binary, which cancels the fixed switch and gate parasitics and the
+* settling loss for 3.2 ps a step at tt.
 Cs1p0 s1_p x1p0 {0.265f*cap_scale}
 Nx1p0 x1p0 code0 vss vss nmos_lvt l=20n nfin=1
 Cs1p1 s1_p x1p1 {0.432f*cap_scale}
@@ -40,7 +39,7 @@ Rl2_n vdd s2_n {5k*res_scale}
 Nin2_p s2_n s1_p t2 vss nmos_lvt l=20n nfin=8
 Nin2_n s2_p s1_n t2 vss nmos_lvt l=20n nfin=8
 Nt2 t2 bias vss vss nmos_lvt l=20n nfin=6
-* stage 2 load bank, switch fins binary so each bit has the same R*C
+* stage 2 load bank
 Cs2p0 s2_p x2p0 {0.265f*cap_scale}
 Nx2p0 x2p0 code0 vss vss nmos_lvt l=20n nfin=1
 Cs2p1 s2_p x2p1 {0.432f*cap_scale}
@@ -64,7 +63,7 @@ Rl3_n vdd s3_n {5k*res_scale}
 Nin3_p s3_n s2_p t3 vss nmos_lvt l=20n nfin=8
 Nin3_n s3_p s2_n t3 vss nmos_lvt l=20n nfin=8
 Nt3 t3 bias vss vss nmos_lvt l=20n nfin=6
-* stage 3 load bank, switch fins binary so each bit has the same R*C
+* stage 3 load bank
 Cs3p0 s3_p x3p0 {0.265f*cap_scale}
 Nx3p0 x3p0 code0 vss vss nmos_lvt l=20n nfin=1
 Cs3p1 s3_p x3p1 {0.432f*cap_scale}
@@ -88,7 +87,7 @@ Rl4_n vdd s4_n {5k*res_scale}
 Nin4_p s4_n s3_p t4 vss nmos_lvt l=20n nfin=8
 Nin4_n s4_p s3_n t4 vss nmos_lvt l=20n nfin=8
 Nt4 t4 bias vss vss nmos_lvt l=20n nfin=6
-* stage 4 load bank, switch fins binary so each bit has the same R*C
+* stage 4 load bank
 Cs4p0 s4_p x4p0 {0.265f*cap_scale}
 Nx4p0 x4p0 code0 vss vss nmos_lvt l=20n nfin=1
 Cs4p1 s4_p x4p1 {0.432f*cap_scale}
@@ -112,7 +111,7 @@ Rl5_n vdd s5_n {5k*res_scale}
 Nin5_p s5_n s4_p t5 vss nmos_lvt l=20n nfin=8
 Nin5_n s5_p s4_n t5 vss nmos_lvt l=20n nfin=8
 Nt5 t5 bias vss vss nmos_lvt l=20n nfin=6
-* stage 5 load bank, switch fins binary so each bit has the same R*C
+* stage 5 load bank
 Cs5p0 s5_p x5p0 {0.265f*cap_scale}
 Nx5p0 x5p0 code0 vss vss nmos_lvt l=20n nfin=1
 Cs5p1 s5_p x5p1 {0.432f*cap_scale}
@@ -136,7 +135,7 @@ Rl6_n vdd s6_n {5k*res_scale}
 Nin6_p s6_n s5_p t6 vss nmos_lvt l=20n nfin=8
 Nin6_n s6_p s5_n t6 vss nmos_lvt l=20n nfin=8
 Nt6 t6 bias vss vss nmos_lvt l=20n nfin=6
-* stage 6 load bank, switch fins binary so each bit has the same R*C
+* stage 6 load bank
 Cs6p0 s6_p x6p0 {0.265f*cap_scale}
 Nx6p0 x6p0 code0 vss vss nmos_lvt l=20n nfin=1
 Cs6p1 s6_p x6p1 {0.432f*cap_scale}
@@ -154,8 +153,7 @@ Nx6n2 x6n2 code2 vss vss nmos_lvt l=20n nfin=4
 Cs6n3 s6_n x6n3 {1.47f*cap_scale}
 Nx6n3 x6n3 code3 vss vss nmos_lvt l=20n nfin=8
 
-* output buffer, 120 uA into 2.5 kohm to drive the wire and the converter
-* Without it the last stage carried both loads and lost a third of its swing at ss.
+* output buffer into wire and converter
 Rl7_p vdd out_p {2.5k*res_scale}
 Rl7_n vdd out_n {2.5k*res_scale}
 Nin7_p out_n s6_p t7 vss nmos_lvt l=20n nfin=8

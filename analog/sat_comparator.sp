@@ -1,7 +1,7 @@
 * Saturation comparator
 .subckt sat_comparator mean peak_ref sat vdd vss bias
 
-* tail, four-high stack of one-fin devices for 2.5 uA
+* tail, stacked for 2.5 uA
 Ntail1 tail bias t1 vss nmos_lvt l=20n nfin=1
 Ntail2 t1 bias t2 vss nmos_lvt l=20n nfin=1
 Ntail3 t2 bias t3 vss nmos_lvt l=20n nfin=1
@@ -11,15 +11,15 @@ Ntail4 t3 bias vss vss nmos_lvt l=20n nfin=1
 Nin_mean left mean tail vss nmos_lvt l=20n nfin=8
 Nin_ref right peak_ref tail vss nmos_lvt l=20n nfin=8
 
-* diode loads with equal cross-coupled devices
-* Equal sizes put the load at the edge of latching, for the highest gain with one DC solution. A larger
+* diode loads, equal cross pair
+* Keep the cross devices equal to the diodes, for the highest gain with one DC solution. A larger
 * cross device adds hysteresis but makes the operating point bistable, and .op then fails at ff.
 Ndiode_left left left vdd vdd pmos_lvt l=20n nfin=5
 Ndiode_right right right vdd vdd pmos_lvt l=20n nfin=5
 Ncross_left left right vdd vdd pmos_lvt l=20n nfin=5
 Ncross_right right left vdd vdd pmos_lvt l=20n nfin=5
 
-* output stage, mirrors the left diode 2 to 1 against a 2.5 uA sink
+* output stage, 2 to 1 mirror
 Nout_p stage left vdd vdd pmos_lvt l=20n nfin=10
 Nsink1 stage bias s1 vss nmos_lvt l=20n nfin=1
 Nsink2 s1 bias s2 vss nmos_lvt l=20n nfin=1

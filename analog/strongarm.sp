@@ -1,35 +1,34 @@
 * StrongARM sampler
 .subckt strongarm in_p in_n clk q qb vdd vss
 
-* tail switch, wide to shorten the integration phase
+* tail switch, wide for short integration
 Ntail tail clk vss vss nmos_lvt l=20n nfin=32
 
-* input pair, 48 fins a side for about 5.5 mV of pair offset sigma
+* input pair, 5.5 mV offset sigma
 Nin_p dn in_p tail vss nmos_lvt l=20n nfin=48
 Nin_n dp in_n tail vss nmos_lvt l=20n nfin=48
 
-* cross-coupled latch, sized for regeneration speed against the SR latch load
-* Every device is twice its first size, so the latch's own offset falls with the pair's.
+* cross-coupled latch, scaled with pair
 Nlat_n on op dn vss nmos_lvt l=20n nfin=12
 Nlat_p op on dp vss nmos_lvt l=20n nfin=12
 Nplat_n on op vdd vdd pmos_lvt l=20n nfin=8
 Nplat_p op on vdd vdd pmos_lvt l=20n nfin=8
 
-* precharge of outputs and pair drains while clk is low
+* precharge while clk low
 Nppre_on on clk vdd vdd pmos_lvt l=20n nfin=6
 Nppre_op op clk vdd vdd pmos_lvt l=20n nfin=6
 Nppre_dn dn clk vdd vdd pmos_lvt l=20n nfin=6
 Nppre_dp dp clk vdd vdd pmos_lvt l=20n nfin=6
 
-* output inverters, so the SR latch's state never loads on and op
-* Driven straight from on and op, the NAND latch's held state set their load, and with mismatch at ss
-* one sampler alternated its decisions on a constant input 32 mV from its threshold.
+* output inverters
+* Buffer on and op from the SR latch, because its held state loads them and makes each decision
+* lean on the last.
 Nonb_p onb on vdd vdd pmos_lvt l=20n nfin=4
 Nonb_n onb on vss vss nmos_lvt l=20n nfin=2
 Nopb_p opb op vdd vdd pmos_lvt l=20n nfin=4
 Nopb_n opb op vss vss nmos_lvt l=20n nfin=2
 
-* NOR SR latch, q is set when onb rises (the in_p side fell)
+* NOR SR latch, onb sets q
 Npq1 q_mid opb vdd vdd pmos_lvt l=20n nfin=8
 Npq2 q qb q_mid vdd pmos_lvt l=20n nfin=8
 Nq1 q qb vss vss nmos_lvt l=20n nfin=2

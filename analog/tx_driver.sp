@@ -1,19 +1,18 @@
 * Source-series-terminated driver
 .subckt tx_driver data pad vdd vss
 
-* pre-driver, fanout about four a stage
+* pre-driver, fanout of four
 Np1 d1 data vdd vdd pmos_lvt l=20n nfin=4
 Nn1 d1 data vss vss nmos_lvt l=20n nfin=3
 Np2 d2 d1 vdd vdd pmos_lvt l=20n nfin=14
 Nn2 d2 d1 vss vss nmos_lvt l=20n nfin=11
-* last stage sets the pad edge, about 15 ps
+* last stage, 15 ps edge
 Np3 gate d2 vdd vdd pmos_lvt l=20n nfin=48
 Nn3 gate d2 vss vss nmos_lvt l=20n nfin=40
 
-* switched segments, one gate net so all four move together
-* Six segments of 300 ohm make the 50 ohm source. A zero pulls four down and leaves two up, which puts
-* 200 mV on the terminated receive pad after the channel's 18 ohm of DC resistance.
-* 75 P or 62 N fins are about 100 ohm at the zero level, the resistor the other 200 of 300 ohm
+* switched segments, one gate net
+* Leave two of the six 300 ohm segments up, so a zero gives 200 mV at the terminated receive pad
+* through the channel's 18 ohm. Each segment's fins are about 100 ohm at the zero level.
 Nsp1 s1 gate vdd vdd pmos_lvt l=20n nfin=75
 Nsn1 s1 gate vss vss nmos_lvt l=20n nfin=62
 Rs1 s1 pad {200*res_scale}

@@ -5,7 +5,7 @@
 xbias vdd vss nbias bias
 xladder code3 code2 code1 code0 vref vdd vss reference_ladder
 
-* amplifier chain, taps 1 to 4 at the stage outputs
+* amplifier chain, one tap a stage
 xinput in vref corr_p corr_n s1_p s1_n vdd vss nbias input_stage scale=1
 xla1 s1_p s1_n s2_p s2_n vdd vss nbias la_stage size=1 scale=1
 xla2 s2_p s2_n s3_p s3_n vdd vss nbias la_stage size=2 scale=1
