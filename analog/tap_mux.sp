@@ -1,5 +1,5 @@
 * Tap multiplexer
-.subckt tap_mux p1 n1 p2 n2 p3 n3 p4 n4 tap1 tap0 hold int_p int_n en_a en_b en_c en_d vdd vss
+.subckt tap_mux p1 n1 p2 n2 p3 n3 p4 n4 tap1 tap0 hold run_hold int_p int_n en_a en_b en_c en_d vdd vss
 
 * tap select complements
 Ninv_tap1_p tap1_b tap1 vdd vdd pmos_lvt l=20n nfin=1
@@ -51,22 +51,30 @@ Npass_p4_p p4 select4_b int_p vdd pmos_lvt l=20n nfin=2
 Npass_n4_n n4 select4 int_n vss nmos_lvt l=20n nfin=2
 Npass_n4_p n4 select4_b int_n vdd pmos_lvt l=20n nfin=2
 
-* group enables, none while hold is high
+* either hold, from the logic or from activity_hold
+Nheld_pa held_mid hold vdd vdd pmos_lvt l=20n nfin=2
+Nheld_pb running run_hold held_mid vdd pmos_lvt l=20n nfin=2
+Nheld_na running hold vss vss nmos_lvt l=20n nfin=1
+Nheld_nb running run_hold vss vss nmos_lvt l=20n nfin=1
+Ninv_running_p held running vdd vdd pmos_lvt l=20n nfin=1
+Ninv_running_n held running vss vss nmos_lvt l=20n nfin=1
+
+* group enables, none while either hold is high
 * en_d serves every tap, en_c taps 1 and 2, en_a taps 1 and 3, en_b tap 1 only
-Ngate_d_p en_d hold vdd vdd pmos_lvt l=20n nfin=2
-Ngate_d_n en_d hold vss vss nmos_lvt l=20n nfin=1
-Ngate_c_pa gate_c_mid hold vdd vdd pmos_lvt l=20n nfin=2
+Ngate_d_p en_d held vdd vdd pmos_lvt l=20n nfin=2
+Ngate_d_n en_d held vss vss nmos_lvt l=20n nfin=1
+Ngate_c_pa gate_c_mid held vdd vdd pmos_lvt l=20n nfin=2
 Ngate_c_pb en_c tap1 gate_c_mid vdd pmos_lvt l=20n nfin=2
-Ngate_c_na en_c hold vss vss nmos_lvt l=20n nfin=1
+Ngate_c_na en_c held vss vss nmos_lvt l=20n nfin=1
 Ngate_c_nb en_c tap1 vss vss nmos_lvt l=20n nfin=1
-Ngate_a_pa gate_a_mid hold vdd vdd pmos_lvt l=20n nfin=2
+Ngate_a_pa gate_a_mid held vdd vdd pmos_lvt l=20n nfin=2
 Ngate_a_pb en_a tap0 gate_a_mid vdd pmos_lvt l=20n nfin=2
-Ngate_a_na en_a hold vss vss nmos_lvt l=20n nfin=1
+Ngate_a_na en_a held vss vss nmos_lvt l=20n nfin=1
 Ngate_a_nb en_a tap0 vss vss nmos_lvt l=20n nfin=1
-Ngate_b_pa gate_b_mid1 hold vdd vdd pmos_lvt l=20n nfin=3
+Ngate_b_pa gate_b_mid1 held vdd vdd pmos_lvt l=20n nfin=3
 Ngate_b_pb gate_b_mid2 tap1 gate_b_mid1 vdd pmos_lvt l=20n nfin=3
 Ngate_b_pc en_b tap0 gate_b_mid2 vdd pmos_lvt l=20n nfin=3
-Ngate_b_na en_b hold vss vss nmos_lvt l=20n nfin=1
+Ngate_b_na en_b held vss vss nmos_lvt l=20n nfin=1
 Ngate_b_nb en_b tap1 vss vss nmos_lvt l=20n nfin=1
 Ngate_b_nc en_b tap0 vss vss nmos_lvt l=20n nfin=1
 
@@ -89,4 +97,7 @@ Cw_gate_a_mid gate_a_mid vss {0.15f*wire_scale*cap_scale}
 Cw_gate_b_mid1 gate_b_mid1 vss {0.15f*wire_scale*cap_scale}
 Cw_gate_b_mid2 gate_b_mid2 vss {0.15f*wire_scale*cap_scale}
 Cw_gate_c_mid gate_c_mid vss {0.15f*wire_scale*cap_scale}
+Cw_held_mid held_mid vss {0.15f*wire_scale*cap_scale}
+Cw_running running vss {0.15f*wire_scale*cap_scale}
+Cw_held held vss {0.15f*wire_scale*cap_scale}
 .ends tap_mux

@@ -27,10 +27,11 @@ xpeak3 s3_p s3_n pk3_p pk3_n mean3 ref3 vdd 0 nbias peak_detector size=3
 * inner nodes of the off stacks at tt and ff.
 Vhold hold_source 0 PWL(0 0 100p 0 115p {vdd})
 Rhold hold_source hold 1k
+Rrun_hold run_hold 0 1k
 Rtap1 tap1 0 1k
 Rtap0 tap0 0 1k
 Rclear clear 0 1k
-xmux pk1_p pk1_n pk2_p pk2_n pk3_p pk3_n pk3_p pk3_n tap1 tap0 hold int_p int_n en_a en_b en_c en_d vdd 0 tap_mux
+xmux pk1_p pk1_n pk2_p pk2_n pk3_p pk3_n pk3_p pk3_n tap1 tap0 hold run_hold int_p int_n en_a en_b en_c en_d vdd 0 tap_mux
 xintegrator int_p int_n corr_p corr_n en_a en_b en_c en_d clear vdd 0 nbias integrator
 
 * wires between blocks
@@ -56,6 +57,7 @@ Cw_ref2 ref2 0 {1f*wire_scale*cap_scale}
 Cw_mean3 mean3 0 {1f*wire_scale*cap_scale}
 Cw_ref3 ref3 0 {1f*wire_scale*cap_scale}
 Cw_hold hold 0 {1f*wire_scale*cap_scale}
+Cw_run_hold run_hold 0 {1f*wire_scale*cap_scale}
 Cw_tap1 tap1 0 {1f*wire_scale*cap_scale}
 Cw_tap0 tap0 0 {1f*wire_scale*cap_scale}
 

@@ -28,7 +28,8 @@ Rclear clear 0 1k
 Rtap1 tap1 0 1k
 Rtap0 tap0 0 1k
 Rhold hold 0 1k
-xmux pk1_p pk1_n pk2_p pk2_n pk3_p pk3_n pk3_p pk3_n tap1 tap0 hold int_p int_n en_a en_b en_c en_d vdd 0 tap_mux
+Rrun_hold run_hold 0 1k
+xmux pk1_p pk1_n pk2_p pk2_n pk3_p pk3_n pk3_p pk3_n tap1 tap0 hold run_hold int_p int_n en_a en_b en_c en_d vdd 0 tap_mux
 xintegrator int_p int_n corr_p corr_n en_a en_b en_c en_d clear vdd 0 nbias integrator
 
 * wires between blocks

@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from isspeak import bits, deck, energy, eye, model, sampling, wave  # noqa: E402
 from isspeak.characterise import characterise  # noqa: E402
+from isspeak.characterise_measures import held_fraction  # noqa: E402
 from isspeak.spice import finish, run, start  # noqa: E402
 
 
@@ -51,6 +52,9 @@ def measure(table, quiet, trained):
     end = begin + deck.COMPARED * deck.UI
     currents = [(vdd, -table[f"i({name})"]) for name in deck.COUNTED]
     figures["energy"] = energy.per_bit(time, currents, begin, end, deck.COMPARED)
+
+    # share of the compared window in which activity_hold holds the loop
+    figures["run_hold_fraction"] = held_fraction(time, probe("run_hold"), vdd / 2, begin, end)
 
     # drift of both integrators over the compared window
     figures["data_drift"] = sampling.drift(time, probe("corr_p") - probe("corr_n"), begin, end)
@@ -133,6 +137,7 @@ def run_lane(header, netlist, folder, trained, params, with_quiet=True):
         "preset_distance_data_mv": 1e3 * sampling.preset_distance(
             switching["data_drift"], params["loop_tau_s"], params["corr_gain"]),
         "preset_distance_duty_mv": 1e3 * sampling.preset_distance(switching["duty_drift"], params["duty_tau_s"]),
+        "run_hold_fraction": switching["run_hold_fraction"],
     }
     if with_quiet:
         quiet = measure(tables["quiet"], True, trained)
@@ -185,7 +190,8 @@ def main():
                "eye_height_tap1_mv": ".2f", "energy_pj_per_bit": ".4f", "aggressor_closure_pct": ".2f",
                "clock_to_eye_centre_ui": ".4f", "sampling_offset_ui": ".4f", "preset_distance_data_mv": ".3f",
                "preset_distance_duty_mv": ".3f", "eye_height_error_pct": ".2f", "eye_height_tap1_error_pct": ".2f",
-               "model_eye_height_mv": ".2f", "model_eye_height_tap1_mv": ".2f", "model_eye_width_ui": ".4f"}
+               "model_eye_height_mv": ".2f", "model_eye_height_tap1_mv": ".2f", "model_eye_width_ui": ".4f",
+               "run_hold_fraction": ".4f"}
     for name, value in figures.items():
         print(f"{name} = {value:{formats[name]}}")
     for name in ("tap", "launch_code", "phase_code", "slip", "offset_code"):

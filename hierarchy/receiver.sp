@@ -1,5 +1,5 @@
 * Data receiver
-.subckt receiver in out_p out_n tap1 tap0 hold clear code3 code2 code1 code0 sat4 sat3 sat2 sat1 vdd vss
+.subckt receiver in out_p out_n tap1 tap0 hold run_hold clear code3 code2 code1 code0 sat4 sat3 sat2 sat1 vdd vss
 
 * bias and reference
 xbias vdd vss nbias bias
@@ -22,7 +22,7 @@ xsat3 mean3 ref3 sat3 vdd vss nbias sat_comparator
 xsat4 mean4 ref4 sat4 vdd vss nbias sat_comparator
 
 * offset loop
-xmux pk1_p pk1_n pk2_p pk2_n pk3_p pk3_n pk4_p pk4_n tap1 tap0 hold int_p int_n en_a en_b en_c en_d vdd vss tap_mux
+xmux pk1_p pk1_n pk2_p pk2_n pk3_p pk3_n pk4_p pk4_n tap1 tap0 hold run_hold int_p int_n en_a en_b en_c en_d vdd vss tap_mux
 xintegrator int_p int_n corr_p corr_n en_a en_b en_c en_d clear vdd vss nbias integrator
 
 * wires between blocks

@@ -262,3 +262,57 @@ def loop_tau(cap, gm, cells, detector_gain, amplifier_gain, correction_gain):
     if product == 0 or cap <= 0:
         raise ValueError("a part of the loop is zero")
     return float(-cap / product)
+
+
+def held_fraction(time, wave, level, begin, end):
+    """Return the share of [begin, end] during which wave lies above level, from its interpolated crossings."""
+    time, wave = _arrays(time, wave)
+    if not begin < end or begin < time[0] or end > time[-1]:
+        raise ValueError(f"window {begin:g} to {end:g} outside the data {time[0]:g} to {time[-1]:g}")
+    edges = [(float(t), True) for t in bits.crossings(time, wave, level, rising=True)]
+    edges += [(float(t), False) for t in bits.crossings(time, wave, level, rising=False)]
+    above = float(np.interp(begin, time, wave)) > level
+    start = begin if above else None
+    total = 0.0
+    for moment, rising in sorted(edges):
+        if not begin < moment < end:
+            continue
+        if rising and start is None:
+            start = moment
+        elif not rising and start is not None:
+            total += moment - start
+            start = None
+    if start is not None:
+        total += end - start
+    return total / (end - begin)
+
+
+def activity_times(time, q_even, q_odd, run_hold, level):
+    """Return (latency, release) of activity_hold from its inputs and output.
+
+    A transition of the decided bits is a crossing of q_even or q_odd after which the two differ.
+    Latency runs from the last transition before run_hold first rises through level to that rise,
+    release from the first transition after the rise to run_hold's next fall. run_hold must start low.
+    """
+    time, q_even, q_odd, run_hold = _arrays(time, q_even, q_odd, run_hold)
+    if run_hold[0] > level:
+        raise ValueError("run_hold starts high")
+    transitions = []
+    for wave in (q_even, q_odd):
+        for rising in (True, False):
+            for moment in bits.crossings(time, wave, level, rising=rising):
+                after = min(np.searchsorted(time, moment) + 1, len(time) - 1)
+                if (q_even[after] > level) != (q_odd[after] > level):
+                    transitions.append(float(moment))
+    transitions = np.sort(transitions)
+    rise = crossing(time, run_hold, level, "rise")
+    before = transitions[transitions < rise]
+    if not len(before):
+        raise ValueError("run_hold rises before any transition")
+    resumed = transitions[transitions > rise]
+    if not len(resumed):
+        raise ValueError("no transition after run_hold rises")
+    fall = crossing(time, run_hold, level, "fall", after=float(resumed[0]))
+    if crossing(time, run_hold, level, "fall", after=rise) < resumed[0]:
+        raise ValueError("run_hold falls before transitions resume")
+    return rise - float(before[-1]), fall - float(resumed[0])

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 LEAF_CELLS = [
     "tx_launch", "tx_driver", "tx_pad", "package_channel", "package_trace", "rx_pad", "bias", "reference_ladder",
-    "input_stage", "la_stage", "peak_detector", "sat_comparator", "tap_mux", "integrator_cell",
+    "input_stage", "la_stage", "peak_detector", "sat_comparator", "tap_mux", "activity_hold", "integrator_cell",
     "duty_sense", "delay_line", "cml_to_cmos", "clock_buffer", "strongarm",
 ]
 SHARED_PARENTS = ["transmitter", "integrator", "clock_receiver"]
@@ -46,6 +46,7 @@ PROBES = {
     "pad": "xlane.rx_v", "clock_pad": "xlane.rx_clk",
     "clk": "xlane.clk", "clkb": "xlane.clkb",
     "q_even": "q_even", "qb_even": "qb_even", "q_odd": "q_odd", "qb_odd": "qb_odd",
+    "run_hold": "run_hold",
     "corr_p": "xlane.xreceiver.corr_p", "corr_n": "xlane.xreceiver.corr_n",
     "duty_p": "xlane.xclock.corr_p", "duty_n": "xlane.xclock.corr_n",
 }
@@ -120,14 +121,19 @@ def integrators(files, netlist):
     return tuple(f"xreceiver.{net}" for net in data), tuple(f"xclock.{net}" for net in duty)
 
 
+# activity_hold's timers, started as if a transition had just passed, so run_hold starts low
+ACTIVITY_TIMERS = ["xactivity.idle_timer", "xactivity.release_timer"]
+
+
 def start_values(operating_point, clock, pairs, trained, vdd):
     """Return the lane's start voltages from the operating point and the trained corrections.
 
     The data integrator's outputs sit at the operating point's common mode, corr_v apart, and the
     duty integrator's at its own common mode, duty_corr_v apart. The clock receiver's bias and
-    reference take the data receiver's values.
+    reference take the data receiver's values, and activity_hold's timers start at vdd.
     """
     values = dict(operating_point)
+    values.update(dict.fromkeys(ACTIVITY_TIMERS, vdd))
     values.update({node: share * vdd for node, share in clock.items()})
     values["clock_bias"] = operating_point["xreceiver.nbias"]
     values["clock_ref"] = operating_point["xreceiver.vref"]
@@ -147,14 +153,19 @@ def supplies():
     return "\n".join(f"V{name[1:]} {net} 0 {{vdd}}" for name, net in SUPPLIES.items())
 
 
-def controls(tap=1, ladder=8, phase=8, launch=1):
-    """Static control levels through 1 kohm from their own supply."""
+def controls(tap=1, ladder=8, phase=8, launch=1, activity=True):
+    """Static control levels through 1 kohm from their own supply.
+
+    With activity, activity_hold is enabled as after training. Without it the deck holds no
+    activity_hold, and tap_mux's run_hold input is tied low instead.
+    """
     ranges = {"tap": (tap, 1, 4), "ladder": (ladder, 0, 15), "phase": (phase, 0, 15), "launch": (launch, 0, 3)}
     for name, (value, low, high) in ranges.items():
         if not (isinstance(value, int) and low <= value <= high):
             raise ValueError(f"{name} code {value!r} outside {low} .. {high}")
     lines = ["Vctl ctl 0 {vdd}"]
     levels = {"tap1": (tap - 1) >> 1 & 1, "tap0": (tap - 1) & 1, "hold": 0, "clear": 0}
+    levels.update({"activity_enable": 1} if activity else {"run_hold": 0})
     levels.update({f"code{k}": ladder >> k & 1 for k in range(4)})
     levels.update({f"phase{k}": phase >> k & 1 for k in range(4)})
     levels.update({f"launch{k}": launch >> k & 1 for k in range(2)})
@@ -190,11 +201,12 @@ def transient(header, netlist, files, start_values, trained, quiet, waveform):
         controls(trained["tap"], trained["offset_code"], trained["phase_code"], trained["launch_code"]),
         "",
         "xlane data_v data_a1 data_a2 data_clk q_even qb_even q_odd qb_odd tap1 tap0 hold clear",
+        "+ activity_enable run_hold",
         "+ code3 code2 code1 code0 phase3 phase2 phase1 phase0 launch1 launch0",
         "+ vdd_tx vdd_rx vdd_ctx vdd_crx vdd_agg 0 lane",
         "",
-        "* deserializer inputs on the latch outputs",
-        *(f"Cload_{net} {net} 0 {{1.5f*cap_scale}}" for net in ("q_even", "qb_even", "q_odd", "qb_odd")),
+        "* deserializer inputs on the latch outputs, the logic's status input on run_hold",
+        *(f"Cload_{net} {net} 0 {{1.5f*cap_scale}}" for net in ("q_even", "qb_even", "q_odd", "qb_odd", "run_hold")),
         "",
         "* slow nodes preset, the rest start from zero",
         *(f".ic v(xlane.{node})={volts:.6f}" for node, volts in start_values.items()),
@@ -238,7 +250,7 @@ def operating_point(header, netlist, files, nodes):
         "Rline_v line_v rx_v 50",
         "xpad_v rx_v vdd_rx 0 rx_pad",
         "",
-        controls(),
+        controls(activity=False),
         "",
         instance,
         "",

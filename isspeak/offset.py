@@ -120,8 +120,9 @@ def data_chain(tap):
 
 
 def controls(tap):
-    """Tap pins, loop running and clear released, each through 1 kohm."""
-    levels = {"tap1": (tap - 1) >> 1 & 1, "tap0": (tap - 1) & 1, "hold": 0, "clear": 0}
+    """Tap pins, loop running and clear released, each through 1 kohm. No deck here holds the samplers'
+    activity_hold, so tap_mux's run_hold input is tied low like hold."""
+    levels = {"tap1": (tap - 1) >> 1 & 1, "tap0": (tap - 1) & 1, "hold": 0, "run_hold": 0, "clear": 0}
     return ["Vctl ctl 0 {vdd}", *(f"Rctl_{net} {net} {'ctl' if level else '0'} 1k" for net, level in levels.items())]
 
 
