@@ -124,6 +124,14 @@ RESULTS = Table("results", "md", corner_columns(), lines(
     ("duty_clkb_mismatch", "clkb half-period error over the mismatch seeds, duty loop closed",
      "schematic with mismatch"),
     ("hold_limit", "hold that keeps the held correction within 1 mV at the pad", "schematic"),
+    ("activity_latency_min", "activity hold's idle latency, shorter of the two idle levels", "schematic"),
+    ("activity_latency_max", "activity hold's idle latency, longer of the two idle levels", "schematic"),
+    ("activity_release_min", "activity hold's release after an idle, shorter of the two", "schematic"),
+    ("activity_release_max", "activity hold's release after an idle, longer of the two", "schematic"),
+    ("activity_held_fraction", "activity hold high over one PRBS7 period", "schematic"),
+    ("activity_disabled", "activity hold's output over an idle with enable low", "schematic"),
+    ("activity_supply_current", "activity hold's supply current under PRBS7", "schematic"),
+    ("run_hold_fraction", "activity hold high over the lane's compared PRBS7 window", "schematic"),
     ("channel_loss", "victim channel loss at 8 GHz, pads excluded", "ngspice AC"),
     ("driver_swing", "driver's swing at the terminated receive pad", "schematic"),
     ("ladder_step_min", "smallest step of the reference ladder", "schematic"),
@@ -232,6 +240,18 @@ HOLD = Table("hold", "rst", [("ss", "ss", 0)], lines(
 ), "The correction's drift, its drift referred to the pad and the correction pair's gain are no rows. The "
    "``hold_droop`` bench prints them in its log under ``spec/hold_droop/`` beside values.csv.")
 
+ACTIVITY = Table("activity-hold", "rst", corner_columns(), lines(
+    ("activity_latency_min", "idle latency, shorter of the two idle levels", "schematic"),
+    ("activity_latency_max", "idle latency, longer of the two idle levels", "schematic"),
+    ("activity_release_min", "release, shorter of the two idles", "schematic"),
+    ("activity_release_max", "release, longer of the two idles", "schematic"),
+    ("activity_held_fraction", "run_hold high over one PRBS7 period", "schematic"),
+    ("activity_disabled", "run_hold over an idle with enable low", "schematic"),
+    ("activity_supply_current", "supply current under PRBS7", "schematic"),
+    ("run_hold_fraction", "run_hold high over the lane's compared window", "schematic"),
+), "Each idle level's latency and release in ps and run_hold's highest level over the PRBS7 period are no rows. "
+   "The ``activity_hold`` bench prints them in its log under ``spec/activity_hold/`` beside values.csv.")
+
 CLOCK = Table("clock", "rst", corner_columns(), lines(
     ("delay_range", "delay line range over 15 steps", "schematic"),
     ("delay_step", "largest step", "schematic"),
@@ -259,7 +279,7 @@ FLOW = Table("flow", "rst", [("Routed logic", "tt", 0)], lines(
 ), "The cell counts, the die's area and utilisation and the flow's CPU time are no rows. They are in the "
    "flow's own reports and log in the ``flow`` bench's folder under ``spec/flow/`` beside values.csv.")
 
-TABLES = {"README": [RESULTS], "datasheet": [LANE, WIRES, OFFSET, HOLD, CLOCK, MISMATCH, FLOW]}
+TABLES = {"README": [RESULTS], "datasheet": [LANE, WIRES, OFFSET, HOLD, ACTIVITY, CLOCK, MISMATCH, FLOW]}
 
 
 @dataclass

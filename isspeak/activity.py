@@ -48,7 +48,7 @@ def bench_pattern(idle=32, resume=48):
     return bits, marks
 
 
-def characterisation_pattern(data=12, idle=24, resume=36):
+def characterisation_pattern(data=12, idle=24, resume=44):
     """Return (bits, marks) of the characterisation's short run: PRBS7, an idle at one from an even
     bit, and PRBS7 again."""
     bits = prbs(7, data)
@@ -145,8 +145,8 @@ def bench_deck(idle=32, resume=48):
                         f"targ v(run_hold) val=half rise=1 td={decided(first)}")
         measures.append(f"meas tran release_{name} trig {samplers[again % 2]} val=half cross=1 td={decided(again)} "
                         f"targ v(run_hold) val=half fall=1 td={decided(again)}")
-    figures = ["latency_ones_ps", "latency_zeros_ps", "latency_min_ps", "latency_max_ps", "latency_min_bits",
-               "latency_max_bits", "release_ones_ps", "release_zeros_ps", "release_min_ps", "release_max_ps",
+    figures = ["latency_ones_ps", "latency_zeros_ps", "latency_min_ps", "latency_max_ps", "latency_min_ui",
+               "latency_max_ui", "release_ones_ps", "release_zeros_ps", "release_min_ps", "release_max_ps",
                "run_hold_peak_mv", "run_hold_disabled_mv", "supply_current_ua"]
     lines = [
         "* Activity hold testbench",
@@ -177,8 +177,8 @@ def bench_deck(idle=32, resume=48):
         "let latency_max_ps = max(latency_ones_ps, latency_zeros_ps)",
         "let release_min_ps = min(release_ones_ps, release_zeros_ps)",
         "let release_max_ps = max(release_ones_ps, release_zeros_ps)",
-        f"let latency_min_bits = latency_min_ps / {UI * 1e12:g}",
-        f"let latency_max_bits = latency_max_ps / {UI * 1e12:g}",
+        f"let latency_min_ui = latency_min_ps / {UI * 1e12:g}",
+        f"let latency_max_ui = latency_max_ps / {UI * 1e12:g}",
         "let supply_current_ua = -1e6 * hold_current",
         "let run_hold_peak_mv = 1000 * run_hold_peak",
         "let run_hold_disabled_mv = 1000 * run_hold_disabled",

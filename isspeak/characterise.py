@@ -7,9 +7,9 @@ import numpy as np
 
 from . import characterise_decks as decks
 from . import deck, parameters, spice, wave
-from .characterise_measures import (corr_gain, crossing, edge_pulse, flip_bracket, flip_instant, gm_over_c, loop_tau,
-                                    pole_hz, sampled, slope, slope_near, swing, table_at, threshold_swing,
-                                    time_constant, window_mean, zero_crossing)
+from .characterise_measures import (activity_times, corr_gain, crossing, edge_pulse, flip_bracket, flip_instant,
+                                    gm_over_c, loop_tau, pole_hz, sampled, slope, slope_near, swing, table_at,
+                                    threshold_swing, time_constant, window_mean, zero_crossing)
 
 UI = decks.UI
 STEP = UI / parameters.STEPS_PER_UI
@@ -351,6 +351,13 @@ def integrator_figures(run, others=()):
     }
 
 
+def activity_figures(path, vdd):
+    """activity_hold's idle latency and release, in ps, from the decisions and run_hold at half the supply."""
+    data = wave.read_table(path, ["time", "v(q_even)", "v(q_odd)", "v(run_hold)"])
+    latency, release = activity_times(data["time"], data["v(q_even)"], data["v(q_odd)"], data["v(run_hold)"], vdd / 2)
+    return {"activity_latency_ps": latency * 1e12, "activity_release_ps": release * 1e12}
+
+
 def detector_levels(path, taps):
     """Common mode of each tap's detector outputs, (pk_p + pk_n)/2, over the first data window.
 
@@ -399,7 +406,7 @@ def characterise(header, netlist, folder, say=print, closed_loop=True):
     vdd, temp = corner_values(header)
     values = {"ui_s": UI, "step_s": STEP, "vdd_v": vdd, "temp_c": temp, "clock_offset_s": deck.CLOCK_OFFSET}
 
-    say("characterise: operating point, amplifier DC, delay codes, sampler, launch, ladder")
+    say("characterise: operating point, amplifier DC, delay codes, sampler, launch, ladder, activity hold")
     op_text, nodes = decks.operating_point(header, netlist, files)
     first = {
         "operating_point": op_text,
@@ -408,6 +415,7 @@ def characterise(header, netlist, folder, say=print, closed_loop=True):
         "sampler_coarse": decks.sampler(header, netlist, files, decks.COARSE_STEPS, "coarse"),
         "launch": decks.launch(header, netlist, files),
         "ladder": decks.ladder(header, netlist, files),
+        "activity": decks.activity(header, netlist, files),
     }
     logs = spice.run_all(folder, first, workers=2)
 
@@ -416,6 +424,9 @@ def characterise(header, netlist, folder, say=print, closed_loop=True):
     increments = code_increments(folder / "delay_codes" / "codes", vdd)
     levels = spice.figures(logs["ladder"], [f"ref_code_{code}" for code in range(16)])
     values["ref_v"] = [levels[f"ref_code_{code}"] for code in range(16)]
+    values.update(activity_figures(folder / "activity" / "activity", vdd))
+    say(f"characterise: activity hold latency {values['activity_latency_ps']:.1f} ps, "
+        f"release {values['activity_release_ps']:.1f} ps")
     amplifier, extra = amplifier_figures(folder / "amplifier_dc")
     values.update(amplifier)
     sweep_coarse = sampler_sweep(folder / "sampler_coarse", "coarse", len(decks.COARSE_STEPS), vdd)

@@ -3,6 +3,7 @@
 import re
 from pathlib import Path
 
+from . import activity as activity_runs
 from . import deck
 from .prbs import prbs, pwl_card
 
@@ -625,3 +626,17 @@ def offset_loop(header, netlist, files, bench=OFFSET_LOOP):
         raise ValueError(f"{bench}: expected a title line and one include of hierarchy/integrator.sp")
     body = text.split("\n", 1)[1].replace(own[0], "")
     return lines(header_lines("Offset loop on tap 1, from the offset_loop bench", header, netlist, files), body)
+
+
+def activity(header, netlist, files):
+    """activity_hold on two samplers' decisions, enabled at bit 1: PRBS7, an idle at one, PRBS7 again.
+
+    The samplers' clocks and data come from sources through their resistance, and tap_mux loads run_hold.
+    """
+    bits, marks = activity_runs.characterisation_pattern()
+    stop = activity_runs.bit_start(len(bits))
+    return lines(
+        header_lines("Activity hold latency and release", header, netlist, files),
+        activity_runs.circuit(bits, 1), "",
+        control(f"tran 0.5p {stop * 1e12:.1f}p 0 1p", "linearize", "wrdata activity v(q_even) v(q_odd) v(run_hold)"),
+    )
