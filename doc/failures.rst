@@ -179,6 +179,40 @@ Attempts, each on the model at the tt parameter set:
 
 State: open. No hold decided on whole received words can meet the case, because the ratio stays near one third even with no latency beyond the word itself. The fix must act within a few bits of the idle: a transition detector on the samplers' outputs that holds the integrator, or detectors whose tail switches only on transitions. Both change circuits and are not built.
 
+Activity hold's first timer held data
+--------------------------------------
+
+The first ``activity_hold`` discharged its idle timer through 30 kΩ onto a 2-fin NMOS gate, recharged it through two stacks of 4-fin PMOS pairs, and released through 100 kΩ onto a 4-fin PMOS gate. In the ``activity_hold`` bench at tt (scratch run) ``run_hold`` was high for 68% of a PRBS7 period.
+
+Cause: with the devices' own capacitance near 0.7 fF the timer's time constant was about 20 ps, not the 0.8 ns intended, and against 30 kΩ the reset stacks lifted the timer only to 0.62 V, and the disabling PMOS to 0.55 V.
+
+Fix: the timer resistor is 265 kΩ on a 32-fin NMOS gate, and the release resistor 650 kΩ on a 40-fin PMOS gate, so each recharge device sits about a hundred times below its resistor. The held fraction is 0 at tt, ss and ff.
+
+Activity hold's latency differed between idle levels
+----------------------------------------------------
+
+With 250 kΩ on the idle timer and the reset still made of two series PMOS pairs (one for each order of unequal decisions), the ``activity_hold`` bench at tt gave 628 ps of latency after an idle at one and 715 ps after an idle at zero (scratch run).
+
+Cause: when the decision that ends the reset arrives, the pair that turns on shares its inner node's charge with the timer. The inner node sat at whatever level the last data left it, so the timer started its run lower by a data-dependent step, and the two idle levels end the data through different pairs.
+
+Fix: a transmission-gate XNOR of the two decisions drives a single 6-fin PMOS on the timer, so no inner node touches it. The two idle levels then gave 569 and 571 ps at tt (scratch run), and 9.53 and 9.56 UI in the bench at tt.
+
+Activity hold bench without an operating point
+----------------------------------------------
+
+With both timers' MOS capacitors tied drain and source to their rail, the ``activity_hold`` bench's operating point failed at tt, with single and doubled wire loads (scratch runs). ngspice's gmin and source stepping reported a singular matrix at the capacitor devices' inner node. An earlier sizing had found its operating point by gmin stepping.
+
+Cause: the full bench's first Newton solve does not converge from ngspice's start, and in the stepping that follows the capacitor devices, which carry no current between drain and source, leave the matrix singular.
+
+Fix: each capacitor's drain has a net of its own with its wire load, and the source alone ties to the rail. The bench's operating point is then found by the first Newton solve at tt, ss and ff, and the latency moved by under 0.1 UI.
+
+Activity hold bench timed an idle from an edge that never came
+--------------------------------------------------------------
+
+The first pattern of the ``activity_hold`` bench started its idle at zero on a bit equal to the bit two before it. The latency after that idle read −1.9 ns, because the measure waited for the idle's first decision to move its sampler's output, and it did not move until the data resumed.
+
+Fix: every idle's first bit differs from both bits before it, so the decision that ends the data always moves its own sampler's output, and a test in ``tests/test_activity.py`` checks the pattern.
+
 Small input judged dead on tap 1
 --------------------------------
 
