@@ -17,6 +17,7 @@ module reset_bench;
     logic [15:0] reg_wdata = 16'h0000;
     logic [15:0] rx_word = 16'h0000;
     logic [4:1]  sat = 4'b0000;
+    logic        run_hold = 1'b0;
     logic        loopback = 1'b0;
     int          cycles;
 

@@ -10,9 +10,11 @@ module isspeak_logic (
     output logic [15:0] tx_word,
     input  logic [15:0] rx_word,
     input  logic [4:1]  sat,
+    input  logic        run_hold,
     output logic [1:0]  tap,
     output logic        clear,
     output logic        hold,
+    output logic        activity_enable,
     output logic [1:0]  launch_code,
     output logic [3:0]  phase_code,
     output logic [3:0]  offset_code,
@@ -46,6 +48,7 @@ module isspeak_logic (
 
     logic        reset_n;
     logic [4:1]  sat_sync;
+    logic        run_hold_sync;
     logic        locked;
     logic        word_error;
     logic [15:0] error_count;
@@ -113,6 +116,14 @@ module isspeak_logic (
         .out   (sat_sync)
     );
 
+    // run_hold lasts at least the cell's release (about 1.5 ns), so every pulse spans a clock edge
+    synchronizer #(.WIDTH(1)) run_hold_synchronizer (
+        .clk   (clk),
+        .rst_n (reset_n),
+        .in    (run_hold),
+        .out   (run_hold_sync)
+    );
+
     margin_scan scan (
         .clk              (clk),
         .rst_n            (reset_n),
@@ -157,6 +168,7 @@ module isspeak_logic (
         .clear_status     (clear_status),
         .sat              (sat_sync),
         .rx_word          (rx_word),
+        .run_hold         (run_hold_sync),
         .clear_cycles     (clear_cycles),
         .settle_cycles    (settle_cycles),
         .reacquire_cycles (reacquire_cycles),
@@ -182,6 +194,7 @@ module isspeak_logic (
         .tap              (tap),
         .clear            (clear),
         .hold             (hold),
+        .activity_enable  (activity_enable),
         .launch_code      (launch_code),
         .phase_code       (phase_code),
         .offset_code      (offset_code),
@@ -228,6 +241,8 @@ module isspeak_logic (
         .busy             (busy),
         .locked           (locked),
         .hold             (hold),
+        .run_hold         (run_hold_sync),
+        .activity_enable  (activity_enable),
         .tap              (tap),
         .launch_code      (launch_code),
         .phase_code       (phase_code),

@@ -34,6 +34,8 @@ module registers (
     input  logic        busy,
     input  logic        locked,
     input  logic        hold,
+    input  logic        run_hold,
+    input  logic        activity_enable,
     input  logic [1:0]  tap,
     input  logic [1:0]  launch_code,
     input  logic [3:0]  phase_code,
@@ -94,7 +96,8 @@ module registers (
             lock_timeout     <= 8'd12;
             dwell_words      <= 8'd8;
             watchdog_limit   <= 16'd1024;
-            refresh_words    <= 8'd4;
+            // 8 words keep the loop held until the detectors have recovered from an idle at vdd (logic bench)
+            refresh_words    <= 8'd8;
             // 800 words are 3.2 loop time constants at tap 1 at ss (251 ns, model characterisation)
             resettle_words   <= 16'd800;
             sat_samples      <= 8'd16;
@@ -136,7 +139,8 @@ module registers (
             reg_rdata <= '0;
         end else begin
             case (reg_addr)
-                STATUS:        reg_rdata <= {7'h00, hold, locked, busy, reacquire, reason, failed, trained};
+                STATUS:        reg_rdata <= {5'h00, activity_enable, run_hold, hold, locked, busy, reacquire, reason, failed,
+                                             trained};
                 CODES:         reg_rdata <= {slip, offset_code, phase_code, launch_code, tap};
                 SETTLE:        reg_rdata <= settle_cycles;
                 REACQUIRE:     reg_rdata <= reacquire_cycles;

@@ -1,4 +1,4 @@
-// Training sequencer and activity hold
+// Training sequencer and word-level hold
 
 module tap_sequencer (
     input  logic        clk,
@@ -7,6 +7,7 @@ module tap_sequencer (
     input  logic        clear_status,
     input  logic [4:1]  sat,
     input  logic [15:0] rx_word,
+    input  logic        run_hold,
     input  logic [15:0] clear_cycles,
     input  logic [15:0] settle_cycles,
     input  logic [15:0] reacquire_cycles,
@@ -32,6 +33,7 @@ module tap_sequencer (
     output logic [1:0]  tap,
     output logic        clear,
     output logic        hold,
+    output logic        activity_enable,
     output logic [1:0]  launch_code,
     output logic [3:0]  phase_code,
     output logic [3:0]  offset_code,
@@ -82,6 +84,12 @@ module tap_sequencer (
     assign scan_enable   = state == SCAN;
     assign align_enable  = state == ALIGN;
     assign training_time = elapsed[21:6];
+
+    // Enable the receiver's run-length hold only once training has ended. At a small input the offset that
+    // the loop leaves on tap 1 can exceed the input's half swing, so an enable after tap 1's settle sees
+    // constant decisions and locks the loop out of the new tap, and in the margin scan it disturbed the
+    // loop's re-acquisition between points.
+    assign activity_enable = trained;
 
     // pick the highest tap whose stage and all stages before it are unsaturated
     assign last_clear = sat[2] ? 2'd0 :
@@ -325,7 +333,8 @@ module tap_sequencer (
         end
     end
 
-    // hold the loop from the first word without a transition until enough busy words refresh it
+    // hold the loop from the first word without a transition, or under run_hold, until enough busy words
+    // refresh it
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gate         <= 1'b0;
@@ -340,7 +349,7 @@ module tap_sequencer (
             reacquire    <= 1'b0;
             resettle_count <= '0;
         end else begin
-            if (idle_word) begin
+            if (idle_word || run_hold) begin
                 gate         <= 1'b1;
                 active_words <= '0;
             end else if (gate) begin
@@ -365,8 +374,9 @@ module tap_sequencer (
             end
 
             // Keep asking until the loop has integrated enough unheld busy words in a row to settle.
-            // An idle word restarts the count, because its hold moved the loop again.
-            if (gate || idle_word) begin
+            // An idle word or a word under the receiver's run-length hold restarts the count, because
+            // the loop was held or moved again.
+            if (gate || idle_word || run_hold) begin
                 resettle_count <= '0;
             end else if (reacquire) begin
                 if (resettle_count + 16'd1 >= resettle_words) begin
