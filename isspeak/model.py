@@ -17,7 +17,7 @@ HARNESS = ROOT / "benches" / "logic_harness.sv"
 # packages first, then the blocks, then the module that wires them
 MODEL_FILES = [
     "model_parameters", "transmitter", "reference_ladder", "input_stage", "la_stage", "peak_detector",
-    "sat_comparator", "integrator", "clock_path", "sampler", "deserializer", "lane_model",
+    "sat_comparator", "integrator", "clock_path", "sampler", "activity_hold", "deserializer", "lane_model",
 ]
 
 # Lines of a harness log that void a run, besides a non-zero exit
@@ -203,6 +203,9 @@ def train(executable, params_path, folder, offset_mv=0.0):
     values["settle_time_us"], values["loop_tau_s"] = settle_s * 1e6, tau_s
     if values.get("settle_held_cycles") != 0:
         raise RuntimeError("the logic held the loop during the settle test")
+    require(values, ["settle_run_hold_fraction", "settle_activity_enabled_steps"])
+    if values["settle_activity_enabled_steps"] == 0:
+        raise RuntimeError("the activity hold was not enabled during the settle test")
     ui = parameters.read(params_path)["ui_s"]
     sampler, tap1 = eyes(dump, deck.VICTIM, values["pattern_start_s"], ui)
     # the sample that reads an even bit at the trained slip and codes, and its sampler, which the lane pairs first
@@ -221,6 +224,7 @@ def train(executable, params_path, folder, offset_mv=0.0):
         "duty_corr_v": values["duty_corr_v"],
         "loop_tau_s": values["loop_tau_s"],
         "settle_time_us": values["settle_time_us"],
+        "run_hold_fraction": values["settle_run_hold_fraction"],
         "eye_height_tap1_mv": float(tap1["height"]) * 1e3,
         "eye_height_mv": float(sampler["height"]) * 1e3,
         "eye_width_ui": float(sampler["width_ui"]),
@@ -255,7 +259,7 @@ def settle_small(executable, params_path, folder, swing_scale, step_mv=0.5, limi
                             swing_scale=swing_scale, settle_dump=unstepped, settle_step_mv=0)]
         results = [run.result() for run in runs]
     for values in results:
-        require(values, ["trained", "tap", "settle_held_cycles"])
+        require(values, ["trained", "tap", "settle_held_cycles", "settle_run_hold_fraction"])
         if values["trained"] != 1 or values["tap"] != 4:
             raise RuntimeError(f"the small input trained {values['trained']:g} at tap {values['tap']:g}, not at tap 4")
         if values["settle_held_cycles"] != 0:
@@ -263,6 +267,7 @@ def settle_small(executable, params_path, folder, swing_scale, step_mv=0.5, limi
     settle_s, tau_s = settle(stepped, unstepped, step_v=step_mv * 1e-3, limit_v=limit_mv * 1e-3)
     say(f"tap 4 settled in {settle_s * 1e6:.3f} us, time constant {tau_s * 1e9:.0f} ns")
     return {"tap": 4, "settle_time_us": settle_s * 1e6, "loop_tau_s": tau_s,
+            "run_hold_fraction": results[0]["settle_run_hold_fraction"],
             "cpu_s": sum(values["cpu_s"] for values in results)}
 
 

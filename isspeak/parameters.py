@@ -62,6 +62,10 @@ NAMES = {
     "integrator_cap_f": (1, "F", "capacitance on each output, all cells"),
     "integrator_leak_v_per_s": (1, "V/s", "held correction's drift at the corner's temperature"),
     "loop_tau_tap1_s": (1, "s", "loop time constant at tap 1, transistors"),
+
+    # activity hold on the samplers' decisions
+    "activity_latency_ps": (1, "ps", "last transition of the decided bits to run_hold high"),
+    "activity_release_ps": (1, "ps", "first transition after an idle to run_hold low"),
 }
 
 

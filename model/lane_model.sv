@@ -8,12 +8,14 @@ module lane_model
   input  logic [1:0]  tap,
   input  logic        clear,
   input  logic        hold,
+  input  logic        activity_enable,
   input  logic [1:0]  launch_code,
   input  logic [3:0]  phase_code,
   input  logic [3:0]  offset_code,
   input  logic [3:0]  slip,
   output logic [15:0] rx_word,
-  output logic [4:1]  sat
+  output logic [4:1]  sat,
+  output logic        run_hold
 );
 
   localparam int STEPS = 128;
@@ -49,6 +51,7 @@ module lane_model
   integrator_model loop_integrator ();
   clock_path_model clock ();
   sampler_model samplers ();
+  activity_hold_model activity ();
   deserializer_model words_out ();
 
   // a spare chain that measures its own delay at start-up
@@ -75,10 +78,13 @@ module lane_model
   bit pattern[3][PATTERN_LIMIT];
   int pattern_length[3];
   int pattern_word = 0;
+  logic [15:0] gap_mask = '0;
 
   // seen by the harness
   longint word = 0;
   logic [15:0] sent_word;
+  bit last_sent = 1;
+  longint next_sample = 0;
   real tap1_level;
   real correction_pad_v;
   int pad_range_errors = 0;
@@ -115,6 +121,7 @@ module lane_model
     comparator4.configure();
     loop_integrator.configure();
     clock.configure();
+    activity.configure();
     words_out.configure();
 
     // Superposing zero pulses assumes a linear line, so their sum must reach the zero level
@@ -230,6 +237,11 @@ module lane_model
     pattern_word = 0;
   endfunction
 
+  // Sampling instant of one bit in time order at the present codes, with no word boundary
+  function automatic real sample_instant(longint sample);
+    return sample * ui_s + clock.clk_instant(launch_code, phase_code) + ((sample % 2 == 1) ? clock.clkb_skew() : 0.0);
+  endfunction
+
   // Decide one word's bits at the present codes
   function automatic logic [15:0] received(longint index);
     logic [15:0] bits;
@@ -269,6 +281,12 @@ module lane_model
       default: $fatal(1, "model: aggressor source %0d", aggressor_source);
     endcase
     if (victim_source == PATTERN || aggressor_source == AGGRESSORS_PATTERN) pattern_word++;
+
+    // An idle transmitter holds the level of its last bit through the harness's gap
+    for (int k = 0; k < 16; k++) begin
+      if (gap_mask[k]) victim[k] = last_sent;
+      last_sent = victim[k];
+    end
     sent_word = victim;
 
     first = word * STEPS;
@@ -279,6 +297,7 @@ module lane_model
     for (int i = 0; i < STEPS; i++) begin
       longint k;
       real pad, tap2, tap3, tap4, difference;
+      bit held;
 
       k = first + longint'(i);
       pad = pad_one + victim_line.take(k) + aggressor1_line.take(k) + aggressor2_line.take(k);
@@ -311,9 +330,18 @@ module lane_model
         2'd2: difference = detector3.difference();
         default: difference = detector4.difference();
       endcase
-      loop_integrator.step(difference, tap, clear, hold);
       clock.step();
       samplers.store(k, tap4);
+
+      // Decide every bit whose sampling instant has passed, for the receiver's own run-length hold
+      while (sample_instant(next_sample) <= k * step_s && sample_instant(next_sample) < k * step_s + extra_delay_s) begin
+        activity.observe(sample_instant(next_sample), samplers.decide(sample_instant(next_sample)));
+        next_sample++;
+      end
+
+      // tap_mux cuts the enables on either hold
+      held = activity.step(k * step_s, activity_enable);
+      loop_integrator.step(difference, tap, clear, hold || held);
 
       // The sampler input lags by the pure delay, so it is written one step late
       if (dump_handle != 0 && k > 0)
@@ -325,6 +353,7 @@ module lane_model
     saturated = {comparator4.judge(detector4.swing()), comparator3.judge(detector3.swing()),
                  comparator2.judge(detector2.swing()), comparator1.judge(detector1.swing())};
     sat <= saturated;
+    run_hold <= activity.run_hold;
     if (word >= words_out.latency)
       rx_word <= received(word - words_out.latency);
     else
