@@ -28,7 +28,8 @@ SMALL_EYE_OPENING = 16
 TRAINING_CASES = ("nominal_tt", "nominal_ss", "nominal_ff", "offset_ff", "reach_tt", "scan_ss")
 
 # lines that carry no signal the slice can take, each of which training must flag
-SIGNAL_CASES = ("stuck_zero_tt", "stuck_one_tt", "reach_tt", "reach_negative_tt")
+STUCK_CASES = {f"stuck_{level}_{corner}": (corner, level) for corner in CORNERS for level in ("zero", "one")}
+SIGNAL_CASES = (*STUCK_CASES, "reach_tt", "reach_negative_tt")
 RAIL_CASES = ("rail_positive_tt", "rail_negative_tt")
 
 # the offset bench's small input, at offsets of either size on every corner's parameters
@@ -39,6 +40,11 @@ SMALL_CASES = tuple(f"small_{size:g}_{corner}" for corner in CORNERS for size in
 # word alignment at each planted slip and latency
 SLIP_CASES = {f"slip{slip}_latency{latency}_tt": (slip, latency)
               for slip in PLANTED_SLIPS for latency in PLANTED_LATENCIES}
+
+# idle stretches of a drawn length at drawn bit positions, and whole idle words, at every corner
+GAP_KINDS = {"bits": "stretches of 6 to 48 bits at drawn positions", "words": "whole idle words, 1 to 3"}
+GAP_BITS = (6, 48)
+GAP_CASES = tuple(f"gaps_{kind}_{corner}" for corner in CORNERS for kind in GAP_KINDS)
 
 REACQUIRE_RAISE_SLACK = 16
 RESETTLE_SLACK = 4
@@ -179,6 +185,31 @@ def idle_case(executable, params, folder):
     return outcomes
 
 
+def gaps_case(executable, params, folder):
+    """Both gap kinds from one run: {kind: outcome}, each judged on the correction's worst distance from its null."""
+    figures = model.run_case(executable, params, folder, "gaps", "gaps")
+    common = clean(figures)
+    if figures.get("trained") != 1:
+        common.append("training failed")
+    outcomes = {}
+    for kind, label in GAP_KINDS.items():
+        problems = list(common)
+        names = [f"gap_{kind}_{name}" for name in ("error_mv", "shortest_bits", "longest_bits", "run_holds")]
+        if any(name not in figures for name in names + ["gap_count"]):
+            problems.append("gap figures missing")
+            outcomes[kind] = (problems, f"{label}: no figures", figures)
+            continue
+        error, shortest, longest, holds = (figures[name] for name in names)
+        if error > CORRECTION_LIMIT_MV:
+            problems.append(f"correction {error:.3f} mV from its null")
+        if kind == "bits" and not (shortest == GAP_BITS[0] and longest == GAP_BITS[1]):
+            problems.append(f"drawn stretches spanned {shortest:g} to {longest:g} bits, not {GAP_BITS[0]} to {GAP_BITS[1]}")
+        detail = (f"{figures['gap_count']:g} {label} ({shortest:g} to {longest:g} bits), run_hold raised "
+                  f"{holds:g} times, correction within {error:.3f} mV of its null")
+        outcomes[kind] = (problems, detail, figures)
+    return outcomes
+
+
 def reacquire_case(executable, params, folder):
     """Two holds past the limit, back to back, the first re-settling cut by an idle gap."""
     figures = model.run_case(executable, params, folder, "reacquire", "reacquire")
@@ -294,10 +325,9 @@ def main():
         ("reach_negative_tt", reach_case, (params["tt"], -1, 1.0)),
         ("rail_positive_tt", reach_case, (params["tt"], 1, 0.5)),
         ("rail_negative_tt", reach_case, (params["tt"], -1, 0.5)),
-        ("stuck_zero_tt", stuck_case, (params["tt"], "zero")),
-        ("stuck_one_tt", stuck_case, (params["tt"], "one")),
         ("small_eye_tt", small_eye_case, (params["tt"],)),
     ]
+    cases += [(name, stuck_case, (params[corner], level)) for name, (corner, level) in STUCK_CASES.items()]
     cases += [(f"small_{size:g}_{corner}", small_case, (params[corner], size))
               for corner in CORNERS for size in SMALL_OFFSETS_MV]
     cases += [(name, slip_case, (params["tt"], *planted)) for name, planted in SLIP_CASES.items()]
@@ -320,6 +350,21 @@ def main():
         pair = [([f"{type(error).__name__}: {error}"], "did not finish", None)] * 2
     for name, outcome in zip(("idle_tt", "gaps_tt"), pair):
         record(outcomes, name, outcome)
+
+    # one run at each corner judges both gap kinds
+    def gaps(corner):
+        try:
+            return corner, gaps_case(executable, params[corner], folder / f"gaps_{corner}")
+        except Exception as error:  # a case that cannot finish is a failure and stays in the count
+            return corner, {kind: ([f"{type(error).__name__}: {error}"], "did not finish", None) for kind in GAP_KINDS}
+
+    worst = {kind: 0.0 for kind in GAP_KINDS}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for corner, pair in pool.map(gaps, CORNERS):
+            for kind, outcome in pair.items():
+                record(outcomes, f"gaps_{kind}_{corner}", outcome)
+                figures = outcome[2] or {}
+                worst[kind] = max(worst[kind], figures.get(f"gap_{kind}_error_mv", float("inf")))
 
     # the offset case compares its final tap with the fast corner's nominal training
     nominal_ff = outcomes["nominal_ff"][2]
@@ -348,6 +393,12 @@ def main():
     print(f"offset_rail_cases = {ran(RAIL_CASES)}")
     print(f"small_input_failures = {failed(SMALL_CASES)}")
     print(f"small_input_cases = {ran(SMALL_CASES)}")
+    print(f"activity_gap_failures = {failed(GAP_CASES)}")
+    print(f"activity_gap_cases = {ran(GAP_CASES)}")
+    # a run without its figure leaves the worst unprinted, so a row on it fails
+    for kind in GAP_KINDS:
+        if worst[kind] != float("inf"):
+            print(f"gap_{kind}_worst_error_mv = {worst[kind]:.4f}")
     print(f"reacquire_failures = {failed(('reacquire_ss',))}")
     print(f"slip_failures = {failed(SLIP_CASES)}")
     print(f"slip_cases = {ran(SLIP_CASES)}")

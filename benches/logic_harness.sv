@@ -28,6 +28,7 @@ module logic_harness;
   logic [4:1]  sat;
   logic [1:0]  tap;
   logic        clear, hold;
+  logic        run_hold, activity_enable;
   logic [1:0]  launch_code;
   logic [3:0]  phase_code;
   logic [3:0]  offset_code;
@@ -37,8 +38,9 @@ module logic_harness;
   isspeak_logic dut (.*);
 
   lane_model model (
-    .clk(clk), .tx_word(tx_word), .tap(tap), .clear(clear), .hold(hold), .launch_code(launch_code),
-    .phase_code(phase_code), .offset_code(offset_code), .slip(slip), .rx_word(rx_word), .sat(sat)
+    .clk(clk), .tx_word(tx_word), .tap(tap), .clear(clear), .hold(hold), .activity_enable(activity_enable),
+    .launch_code(launch_code), .phase_code(phase_code), .offset_code(offset_code), .slip(slip), .rx_word(rx_word),
+    .sat(sat), .run_hold(run_hold)
   );
 
   always #500 clk = ~clk;
@@ -162,6 +164,7 @@ module logic_harness;
     int tau_cycle = -1;
     int held = 0;
     int handle = 0;
+    longint run_held, enabled;
     string path;
 
     if (!$value$plusargs("settle_step_mv=%f", step_mv)) step_mv = 10.0;
@@ -171,6 +174,8 @@ module logic_harness;
       $fwrite(handle, "time correction\n");
     end
     null_level(200, start_level);
+    run_held = model.activity.held_steps;
+    enabled = model.activity.enabled_steps;
     model.offset_v += step_mv * 1e-3;
     for (int k = 0; k < SETTLE_WINDOW; k++) begin
       @(negedge clk);
@@ -187,7 +192,12 @@ module logic_harness;
       if (tau_cycle < 0 && share >= 1.0 - $exp(-1.0)) tau_cycle = k;
     end
     model.offset_v -= step_mv * 1e-3;
+    run_held = model.activity.held_steps - run_held;
+    enabled = model.activity.enabled_steps - enabled;
     $display("settle_held_cycles = %0d", held);
+    $display("settle_activity_enabled_steps = %0d", enabled);
+    $display("settle_run_hold_steps = %0d", run_held);
+    $display("settle_run_hold_fraction = %.6f", real'(run_held) / (SETTLE_WINDOW * model.STEPS));
     $display("settle_shift_mv = %.4f", (final_level - start_level) * 1e3);
     $display("settle_found = %0d", last_out < SETTLE_WINDOW - SETTLE_TAIL);
     $display("settle_time_single_us = %.4f", (last_out + 1) * 1e-3);
@@ -281,6 +291,74 @@ module logic_harness;
     $display("data_word_errors = %0d", data_errors);
     $display("idle_word_errors = %0d", idle_errors);
     $display("idle_reacquire = %0d", reacquire);
+  endtask
+
+  // Deterministic draws for the gap cases, so every simulator sees the same gaps
+  int unsigned draw_state = 32'h2545f491;
+  function automatic int draw(int low, int high);
+    draw_state ^= draw_state << 13;
+    draw_state ^= draw_state >> 17;
+    draw_state ^= draw_state << 5;
+    return low + int'(draw_state % (high - low + 1));
+  endfunction
+
+  // Idle stretches with the line held at its last bit's level, between five to eight words of data,
+  // one kind after the other: stretches of a drawn number of bits that start at a drawn bit, then whole
+  // idle words. Each kind is judged from the null before it.
+  localparam int GAP_COUNT = 300;
+  task automatic gaps_case();
+    real null_v, worst;
+    int gap_left, data_left, longest, shortest, raised, length;
+    logic [15:0] mask;
+    bit last_run_hold;
+
+    cycles(EQUILIBRIUM_WAIT);
+    for (int kind = 0; kind < 2; kind++) begin
+      null_level(500, null_v);
+      worst = 0.0;
+      longest = 0;
+      shortest = 1 << 30;
+      raised = 0;
+      last_run_hold = 0;
+      data_left = 16 * draw(5, 8) + (kind == 0 ? draw(0, 15) : 0);
+      gap_left = 0;
+      for (int gap = 0; gap < GAP_COUNT || gap_left > 0;) begin
+        mask = '0;
+        for (int k = 0; k < 16; k++) begin
+          if (gap_left > 0) begin
+            mask[k] = 1'b1;
+            gap_left--;
+            if (gap_left == 0) data_left = kind == 0 ? draw(80, 128) : 16 * draw(5, 8);
+          end else if (gap < GAP_COUNT) begin
+            data_left--;
+          end
+          if (gap_left == 0 && gap < GAP_COUNT && data_left == 0) begin
+            length = kind == 0 ? draw(6, 48) : 16 * draw(1, 3);
+            gap_left = length;
+            longest = length > longest ? length : longest;
+            shortest = length < shortest ? length : shortest;
+            gap++;
+          end
+        end
+        @(negedge clk);
+        model.gap_mask = mask;
+        worst = magnitude(model.correction_pad_v - null_v) > worst ? magnitude(model.correction_pad_v - null_v) : worst;
+        raised += run_hold && !last_run_hold;
+        last_run_hold = run_hold;
+      end
+      @(negedge clk);
+      model.gap_mask = '0;
+      repeat (200) begin
+        @(negedge clk);
+        worst = magnitude(model.correction_pad_v - null_v) > worst ? magnitude(model.correction_pad_v - null_v) : worst;
+      end
+      $display("%s_error_mv = %.4f", kind == 0 ? "gap_bits" : "gap_words", worst * 1e3);
+      $display("%s_shortest_bits = %0d", kind == 0 ? "gap_bits" : "gap_words", shortest);
+      $display("%s_longest_bits = %0d", kind == 0 ? "gap_bits" : "gap_words", longest);
+      $display("%s_run_holds = %0d", kind == 0 ? "gap_bits" : "gap_words", raised);
+    end
+    $display("gap_count = %0d", GAP_COUNT);
+    $display("gap_activity_enable = %0d", activity_enable);
   endtask
 
   // Two holds longer than the limit, back to back, each followed by data until the request drops. The
@@ -531,6 +609,10 @@ module logic_harness;
       "reacquire": begin
         train(done);
         if (done) reacquire_case();
+      end
+      "gaps": begin
+        train(done);
+        if (done) gaps_case();
       end
       "scan": scan_case(done);
       "slip": begin

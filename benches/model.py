@@ -107,14 +107,14 @@ def main():
     trained = model.train(executable, params, folder / "model_run")
     (folder / "trained.json").write_text(json.dumps(
         {key: value for key, value in trained.items() if key != "figures"}, indent=1, default=str))
-    show({name: trained[name] for name in ("settle_time_us", "tap", "launch_code", "phase_code", "slip",
-                                           "offset_code", "eye_height_tap1_mv", "eye_height_mv", "eye_width_ui",
+    show({name: trained[name] for name in ("settle_time_us", "run_hold_fraction", "tap", "launch_code", "phase_code",
+                                           "slip", "offset_code", "eye_height_tap1_mv", "eye_height_mv", "eye_width_ui",
                                            "cpu_s_per_bit")})
 
     # settle time on tap 4 at the offset bench's small input
     small = model.settle_small(executable, params, folder / "model_tap4", offset.INPUTS["small"][0])
     show({"settle_time_tap4_us": small["settle_time_us"], "loop_tau_tap4_us": small["loop_tau_s"] * 1e6,
-          "settle_tap4_cpu_s": small["cpu_s"]})
+          "run_hold_fraction_tap4": small["run_hold_fraction"], "settle_tap4_cpu_s": small["cpu_s"]})
 
     # model's loop against the transistor loop
     show(loop_agreement(trained, values))
