@@ -2,6 +2,7 @@
 
 import importlib.util
 import stat
+import subprocess
 import sys
 from pathlib import Path
 
@@ -234,10 +235,11 @@ def test_settle_missing_and_garbled_dumps(tmp_path):
 
 
 @pytest.mark.parametrize("lines, match", [
-    (["trained = 1", "tap = 1", "settle_held_cycles = 0"], "not at tap 4"),
-    (["trained = 0", "tap = 4", "settle_held_cycles = 0"], "not at tap 4"),
-    (["trained = 1", "tap = 4", "settle_held_cycles = 12"], "held the loop"),
-    (["trained = 1", "settle_held_cycles = 0"], "missing"),
+    (["trained = 1", "tap = 1", "settle_held_cycles = 0", "settle_run_hold_fraction = 0"], "not at tap 4"),
+    (["trained = 0", "tap = 4", "settle_held_cycles = 0", "settle_run_hold_fraction = 0"], "not at tap 4"),
+    (["trained = 1", "tap = 4", "settle_held_cycles = 12", "settle_run_hold_fraction = 0"], "held the loop"),
+    (["trained = 1", "settle_held_cycles = 0", "settle_run_hold_fraction = 0"], "missing"),
+    (["trained = 1", "tap = 4", "settle_held_cycles = 0"], "missing"),
 ])
 def test_settle_small_refuses_a_wrong_run(tmp_path, lines, match):
     print(f"settle_small: {lines}")
@@ -258,13 +260,14 @@ def test_settle_small_reads_a_small_step(tmp_path):
     script = tmp_path / "harness.sh"
     script.write_text(f"#!/bin/sh\ncase \"$*\" in *settle_step_mv=0) cp {unstepped} {folder}/settle_none.txt ;;\n"
                       f"*) cp {stepped} {folder}/settle_step.txt ;; esac\n"
-                      "echo 'trained = 1'\necho 'tap = 4'\necho 'settle_held_cycles = 0'\necho 'harness: done'\n")
+                      "echo 'trained = 1'\necho 'tap = 4'\necho 'settle_held_cycles = 0'\n"
+                      "echo 'settle_run_hold_fraction = 0.25'\necho 'harness: done'\n")
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     result = model.settle_small(script, params, folder, 0.03)
     # the tail's mean still lies 1 uV short of the final level, which moves the band's edge by about 11 ns
     assert result["settle_time_us"] == pytest.approx(0.6 * np.log(9.5), abs=0.015)
     assert result["loop_tau_s"] == pytest.approx(600e-9, abs=3e-9)
-    assert result["tap"] == 4
+    assert result["tap"] == 4 and result["run_hold_fraction"] == 0.25
 
 
 def model_bench():
@@ -296,3 +299,74 @@ def test_loop_agreement_refuses_another_tap():
     print("a model trained at tap 4 has no transistor loop to compare with")
     with pytest.raises(RuntimeError, match="tap 4"):
         model_bench().loop_agreement({"tap": 4, "loop_tau_s": 1e-7}, {"transistor_loop": {}})
+
+
+def activity_bench(folder):
+    """Build the activity hold's bench on synthetic bits in Verilator and return the executable."""
+    sources = [ROOT / "model" / "model_parameters.sv", ROOT / "model" / "activity_hold.sv",
+               ROOT / "tests" / "cases" / "activity_hold_bench.sv"]
+    print("building the activity hold's bench")
+    build = subprocess.run(["verilator", "--binary", "--assert", "-Wno-fatal", "--top-module", "activity_hold_bench",
+                            "--Mdir", str(Path(folder) / "obj"), "-o", "bench", *map(str, sources)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout[-2000:] + build.stderr[-2000:]
+    return Path(folder) / "obj" / "bench"
+
+
+def activity_params(folder, latency_ps=700.0, release_ps=1500.0):
+    params = Path(folder) / f"params_{latency_ps:g}_{release_ps:g}.txt"
+    values = parameter_values()
+    values.update(activity_latency_ps=latency_ps, activity_release_ps=release_ps)
+    parameters.write(params, values)
+    return params
+
+
+def activity_cases(executable, params):
+    """Run the bench on a parameter set and return {case: figures}; raise on a failed run or a garbled line."""
+    run = subprocess.run([str(executable), f"+params={params}"], capture_output=True, text=True)
+    if run.returncode != 0 or "done" not in run.stdout.split():
+        raise RuntimeError(f"activity bench failed: {run.stdout[-1000:]}{run.stderr[-1000:]}")
+    cases = {}
+    for line in run.stdout.splitlines():
+        words = line.split()
+        if words and words[0] == "case":
+            if len(words) != 8 or words[2::2] != ["rise_ps", "fall_ps", "held_steps"]:
+                raise ValueError(f"unparsed line {line!r}")
+            cases[words[1]] = {"rise_ps": float(words[3]), "fall_ps": float(words[5]), "held_steps": int(words[7])}
+    return cases
+
+
+@pytest.fixture(scope="module")
+def activity_executable(tmp_path_factory):
+    return activity_bench(tmp_path_factory.mktemp("activity"))
+
+
+def test_activity_hold_on_synthetic_bits(activity_executable, tmp_path):
+    print("activity hold: a 12-bit idle rises at the latency and falls at the release, a run of 7 never holds")
+    cases = activity_cases(activity_executable, activity_params(tmp_path))
+    step = UI / 8 * 1e12
+    # the idle's first bit at bit 32 is the last transition, the data's first zero at bit 44 the first after
+    idle = cases["idle12"]
+    print(f"idle of 12 bits: rise {idle['rise_ps']:.1f} ps, fall {idle['fall_ps']:.1f} ps")
+    assert 32 * 62.5 + 700 <= idle["rise_ps"] < 32 * 62.5 + 700 + step
+    assert 44 * 62.5 + 1500 <= idle["fall_ps"] < 44 * 62.5 + 1500 + step
+    for name in ("idle11", "run7", "disabled"):
+        assert cases[name]["rise_ps"] < 0 and cases[name]["held_steps"] == 0, name
+
+
+def test_activity_hold_keeps_latency_and_release_apart(activity_executable, tmp_path):
+    print("activity hold: latency and release swapped, then both halved, move the edges accordingly")
+    step = UI / 8 * 1e12
+    assert activity_cases(activity_executable, activity_params(tmp_path, 1500.0, 700.0))["idle12"]["rise_ps"] < 0
+    idle = activity_cases(activity_executable, activity_params(tmp_path, 350.0, 750.0))["idle12"]
+    assert 32 * 62.5 + 350 <= idle["rise_ps"] < 32 * 62.5 + 350 + step
+    assert 44 * 62.5 + 750 <= idle["fall_ps"] < 44 * 62.5 + 750 + step
+
+
+def test_activity_hold_refuses_a_missing_parameter(activity_executable, tmp_path):
+    print("activity hold: a parameter set without the release stops the bench")
+    params = activity_params(tmp_path)
+    params.write_text("".join(line + "\n" for line in params.read_text().splitlines()
+                              if not line.startswith("activity_release_ps")))
+    with pytest.raises(RuntimeError, match="activity_release_ps"):
+        activity_cases(activity_executable, params)

@@ -117,14 +117,14 @@ def test_bench_on_the_logic(tmp_path, monkeypatch, capsys):
     print("running the reset bench on rtl/")
     figures = run_bench(tmp_path, monkeypatch, capsys, reset.DATASHEET)
     samples = sum(count for _, count in reset.PHASES)
-    assert figures == {"unknown_outputs": 0, "outputs_checked": 53 * samples, "wrong_reset_values": 0,
+    assert figures == {"unknown_outputs": 0, "outputs_checked": 54 * samples, "wrong_reset_values": 0,
                        "retraining_failures": 0}
 
 
 def test_bench_catches_a_wrong_value_in_a_copy(tmp_path, monkeypatch, capsys):
     print("running the reset bench against a datasheet whose clear resets to 0")
     text = reset.DATASHEET.read_text()
-    row = "clear        1    1      falls after ``clear_cycles``"
+    row = "clear           1    1      falls after ``clear_cycles``"
     assert row in text
     copy = tmp_path / "datasheet.rst"
     copy.write_text(text.replace(row, row.replace("1    1", "1    0")))
@@ -136,7 +136,7 @@ def test_bench_catches_a_wrong_value_in_a_copy(tmp_path, monkeypatch, capsys):
 def test_bench_fails_on_a_missing_row(tmp_path, monkeypatch):
     print("running the reset bench against a datasheet without the reacquire row")
     text = reset.DATASHEET.read_text()
-    row = "reacquire    1    0\n"
+    row = "reacquire       1    0\n"
     assert row in text
     copy = tmp_path / "datasheet.rst"
     copy.write_text(text.replace(row, ""))

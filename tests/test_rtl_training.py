@@ -30,19 +30,19 @@ RUNS = {
     "flicker": ["+mode=0", "+flicker=1", "+watchdog=200"],
     "glitch": ["+mode=0", "+glitch=20"],
 }
-DEFAULTS = {0: 0, 1: 0, 2: 0x0884, 3: 5000, 4: 500, 5: 32, 6: 4, 7: 12, 8: 8, 9: 1024, 10: 4, 11: 10000,
+DEFAULTS = {0: 0, 1: 0, 2: 0x0884, 3: 5000, 4: 500, 5: 32, 6: 4, 7: 12, 8: 8, 9: 1024, 10: 8, 11: 10000,
             13: 0, 14: 0, 15: 0, 16: 0, 17: 1, 18: 24, 19: 64, 20: 800, 21: 16, 22: 32, 23: 4}
 SETTLE = 5000
 FRAMING_WORD = 0xED14
 MAX_HOLD = 200
-REFRESH_WORDS = 4
+REFRESH_WORDS = 8
 RESETTLE_WORDS = 50
 REASONS = {"saturated": 1, "no eye": 2, "watchdog": 3, "no signal": 4, "no alignment": 5}
 
 
 def parse(text):
     """Read the bench's lines into a dict; any other line fails."""
-    run = {"registers": {}, "words": [], "activity": []}
+    run = {"registers": {}, "words": [], "activity": [], "run_hold": [], "status_run_hold": []}
     finished = False
     for line in text.splitlines():
         words = line.split()
@@ -56,6 +56,14 @@ def parse(text):
             run["words"].append((int(words[1]), int(words[2])))
         elif words[0] == "activity" and len(words) == 4:
             run["activity"].append(tuple(int(word) for word in words[1:]))
+        elif words[0] == "run_hold" and len(words) == 5:
+            run["run_hold"].append(tuple(int(word) for word in words[1:]))
+        elif words[0] == "status_run_hold" and len(words) == 2:
+            run["status_run_hold"].append(int(words[1]))
+        elif words[:2] == ["enable", "rise"] and len(words) == 7 and words[3::2] == ["tap", "drops"]:
+            run["enable"] = {"rise": int(words[2]), "tap": int(words[4]), "drops": int(words[6])}
+        elif words[:2] == ["restart", "enable"] and len(words) == 3:
+            run["restart_enable"] = int(words[2])
         elif words[0] == "result":
             run["result"] = {key: int(value) for key, value in zip(words[1::2], words[2::2])}
         elif words[0] in ("status", "training_time", "debug_count") and len(words) == 2:
@@ -161,19 +169,23 @@ def test_unaligned_words_fail(runs):
     assert result["hold"] == 0
 
 
-def activity_reference(idles, max_hold=MAX_HOLD, refresh=REFRESH_WORDS, resettle=RESETTLE_WORDS):
+def activity_reference(idles, max_hold=MAX_HOLD, refresh=REFRESH_WORDS, resettle=RESETTLE_WORDS, run_holds=None,
+                       start=(0, 0)):
     """Hold and request of every row, from the idle column, as the sequencer should set them.
 
-    Each row shows the state before its own word is taken. The hold rises after an idle word and
-    falls after refresh busy words; a hold longer than max_hold raises the request, which falls
-    after resettle busy words in a row with no hold, any idle word restarting that count.
+    Each row shows the state before its own word is taken. The hold rises after an idle word or a word
+    under run_hold (as the sequencer takes it) and falls after refresh words with neither; a hold longer
+    than max_hold raises the request, which falls after resettle busy words in a row with no hold, any
+    idle or held word restarting that count. start gives the hold and the request before the first row.
     """
-    gate = active = held = count = request = 0
+    gate, request = start
+    active = held = count = 0
+    run_holds = run_holds or [0] * len(idles)
     rows = []
-    for idle in idles:
+    for idle, run_hold in zip(idles, run_holds):
         rows.append((gate, request))
         next_gate, next_active = gate, active
-        if idle:
+        if idle or run_hold:
             next_gate, next_active = 1, 0
         elif gate:
             next_gate, next_active = (0, 0) if active + 1 >= refresh else (1, active + 1)
@@ -184,7 +196,7 @@ def activity_reference(idles, max_hold=MAX_HOLD, refresh=REFRESH_WORDS, resettle
             next_held = min(held + 1, 0xFFFF)
             if held >= max_hold:
                 next_request = 1
-        if gate or idle:
+        if gate or idle or run_hold:
             next_count = 0
         elif request:
             next_request, next_count = (0, 0) if count + 1 >= resettle else (request, count + 1)
@@ -224,6 +236,61 @@ def test_long_hold_requests_reacquisition(runs):
     drop = requests.index(0, first_request)
     assert drop - last_hold - 1 == RESETTLE_WORDS
     assert all(requests[first_request:drop]) and not any(requests[drop:])
+
+
+def test_activity_reference_restarts_on_run_hold():
+    print("activity reference: a run_hold word inside the re-settling holds the loop and restarts the count")
+    idles = [0] * 3 + [1] * 10 + [0] * 20
+    plain = activity_reference(idles, max_hold=4, refresh=2, resettle=5)
+    held = activity_reference(idles, max_hold=4, refresh=2, resettle=5, run_holds=[0] * 17 + [1] + [0] * 15)
+    assert [request for _, request in plain].index(0, 10) == 20
+    assert [request for _, request in held].index(0, 10) == 25
+    assert [hold for hold, _ in held] == [hold for hold, _ in plain][:18] + [1, 1] + [0] * 13
+
+
+def test_enable_rises_when_training_ends(runs):
+    # low through the settle on tap 1 and every later step, high from the cycle that shows trained
+    for name in ("window", "fallback", "glitch"):
+        enable, result = runs[name]["enable"], runs[name]["result"]
+        print(f"{name}: enable rose {enable['rise']} cycles after the start, trained after {result['cycles']}")
+        assert result["trained"] == 1 and enable["rise"] == result["cycles"] and enable["drops"] == 0
+        assert enable["rise"] > 2 * SETTLE if name != "fallback" else enable["rise"] > 4 * 300
+    assert runs["window"]["restart_enable"] == 0
+
+
+def test_enable_stays_low_when_training_fails(runs):
+    # a dead line is judged with the hold disabled, and the watchdog and tap 1 saturated stop training first
+    for name in ("dead_zero", "dead_one", "watchdog", "saturated"):
+        assert runs[name]["enable"]["rise"] == -1, name
+
+
+def test_run_hold_word_restarts_the_reacquire_count(runs):
+    trace = runs["window"]["run_hold"]
+    assert len(trace) == 411
+    idles = [idle for idle, _, _, _ in trace]
+    # the synchronizer's two flip-flops put each run_hold word one row after an idle word's
+    taken = [0] + [level for _, level, _, _ in trace[:-1]]
+    expected = activity_reference(idles, run_holds=taken, start=trace[0][2:])
+    for row, ((_, _, hold, request), (gate, asked)) in enumerate(zip(trace, expected)):
+        assert (hold, request) == (gate, asked), f"run_hold row {row}"
+    requests = [request for _, _, _, request in trace]
+    holds = [hold for _, _, hold, _ in trace]
+    drop = requests.index(0, requests.index(1))
+    pulse = [level for _, level, _, _ in trace].index(1)
+    print(f"request dropped {drop - pulse} rows after the run_hold word")
+    # the word under run_hold holds the loop for the refresh words and restarts the count after them
+    assert holds[pulse + 2:pulse + 2 + REFRESH_WORDS] == [1] * REFRESH_WORDS and holds[pulse + 1] == 0
+    assert drop - pulse == 2 + REFRESH_WORDS + RESETTLE_WORDS
+    without = activity_reference(idles, start=trace[0][2:])
+    assert [request for _, request in without].index(0, drop - 60) < drop
+
+
+def test_run_hold_status_bit(runs):
+    high, low = runs["window"]["status_run_hold"]
+    # bit 9 follows run_hold through the synchronizer, bit 10 is the enable
+    assert (high >> 9) & 1 == 1 and (low >> 9) & 1 == 0
+    assert (high >> 10) & 1 == 1 and (low >> 10) & 1 == 1
+    assert high & 0x1FF == low & 0x1FF
 
 
 def test_stub_that_never_passes_fails(runs):

@@ -15,9 +15,11 @@ module logic_bench;
     logic [15:0] tx_word;
     logic [15:0] rx_word;
     logic [4:1]  sat;
+    logic        run_hold = 1'b0;
     logic [1:0]  tap;
     logic        clear;
     logic        hold;
+    logic        activity_enable;
     logic [1:0]  launch_code;
     logic [3:0]  phase_code;
     logic [3:0]  offset_code;
@@ -35,11 +37,14 @@ module logic_bench;
     int          glitch_period = 0;
     logic        flicker = 1'b0;
     int          tick = 0;
+    int          enable_rise = -1;
+    int          enable_tap = -1;
+    int          enable_drops = 0;
 
     isspeak_logic dut (
         .clk(clk), .rst_n(rst_n), .reg_write(reg_write), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
-        .reg_rdata(reg_rdata), .tx_word(tx_word), .rx_word(rx_word), .sat(sat), .tap(tap),
-        .clear(clear), .hold(hold), .launch_code(launch_code), .phase_code(phase_code),
+        .reg_rdata(reg_rdata), .tx_word(tx_word), .rx_word(rx_word), .sat(sat), .run_hold(run_hold), .tap(tap),
+        .clear(clear), .hold(hold), .activity_enable(activity_enable), .launch_code(launch_code), .phase_code(phase_code),
         .offset_code(offset_code), .slip(slip), .trained(trained), .failed(failed),
         .reacquire(reacquire)
     );
@@ -78,6 +83,17 @@ module logic_bench;
         reg_addr = address;
         @(negedge clk);
         data = reg_rdata;
+    endtask
+
+    // print cycles of the re-acquire count with run_hold driven as given
+    task automatic run_hold_words(input int words, input logic send_idle, input logic level);
+        for (int n = 0; n < words; n++) begin
+            idle = send_idle;
+            run_hold = level;
+            @(negedge clk);
+            $display("run_hold %0d %0d %0d %0d", rx_word == 16'h0000 || rx_word == 16'hffff, level, hold, reacquire);
+        end
+        run_hold = 1'b0;
     endtask
 
     // print one cycle of the activity hold, as the logic sees rx_word
@@ -130,7 +146,14 @@ module logic_bench;
         while (!trained && !failed && cycles < TRAINING_LIMIT) begin
             @(negedge clk);
             cycles++;
+            if (activity_enable && enable_rise < 0) begin
+                enable_rise = cycles;
+                enable_tap = tap;
+            end
+            if (!activity_enable && enable_rise >= 0)
+                enable_drops++;
         end
+        $display("enable rise %0d tap %0d drops %0d", enable_rise, enable_tap, enable_drops);
         $display("result trained %0d failed %0d tap %0d launch %0d phase %0d slip %0d offset %0d hold %0d cycles %0d",
                  trained, failed, tap, launch_code, phase_code, slip, offset_code, hold, cycles);
         read(6'h01, word);
@@ -169,6 +192,27 @@ module logic_bench;
             activity(30, 1'b0);
             activity(2, 1'b1);
             activity(80, 1'b0);
+
+            // a long hold, then data with one word under run_hold, which must restart the count
+            run_hold_words(300, 1'b1, 1'b0);
+            run_hold_words(30, 1'b0, 1'b0);
+            run_hold_words(1, 1'b0, 1'b1);
+            run_hold_words(80, 1'b0, 1'b0);
+
+            // run_hold and the enable in the status register
+            run_hold = 1'b1;
+            repeat (4) @(negedge clk);
+            read(6'h01, word);
+            $display("status_run_hold %0d", word);
+            run_hold = 1'b0;
+            repeat (4) @(negedge clk);
+            read(6'h01, word);
+            $display("status_run_hold %0d", word);
+
+            // a new start drops the enable until tap 1 has settled again
+            write(6'h00, 16'h0001);
+            repeat (4) @(negedge clk);
+            $display("restart enable %0d", activity_enable);
         end
 
         // clear a failure
