@@ -177,7 +177,15 @@ Attempts, each on the model at the tt parameter set:
 2. The same with 1 refresh word: 8.80 mV.
 3. 1 refresh word and 1 word of deserializer latency: 7.70 mV.
 
-State: open. No hold decided on whole received words can meet the case, because the ratio stays near one third even with no latency beyond the word itself. The fix must act within a few bits of the idle: a transition detector on the samplers' outputs that holds the integrator, or detectors whose tail switches only on transitions. Both change circuits and are not built.
+No hold decided on whole received words can meet the case, because the ratio stays near one third even with no latency beyond the word itself. The fix must act within a few bits of the idle, so the receiver now holds its loop with ``activity_hold``, a run-length hold on the samplers' decisions ORed with the logic's hold. The model applies it on its own decided bits at the cell's design targets (700 ps from the last transition to ``run_hold``, 1.5 ns from the first transition after an idle to its release). The logic bench gained idle stretches of 6 to 48 bits at drawn bit positions and gaps of one to three whole words, both with the line at its last bit's level, at each corner's parameter set. The attempts below were each run on the model at the committed parameter sets (the first by hand, the other two with ``signoff sim`` at tt).
+
+4. ``activity_enable`` raised when the settle on tap 1 ends, with the word-level hold unchanged. The stretches moved the correction 1.73, 0.86 and 2.25 mV at tt, ss and ff and the whole words 0.89, 0.99 and 2.22 mV. All six small-input cases failed with no signal. At a small input the offset that the loop leaves on tap 1 exceeds the input's half swing, so the samplers decided a constant, ``run_hold`` held the loop and tap 4 never acquired.
+5. ``run_hold`` also sets the word-level hold, which then lasts until 4 words with neither an idle word nor ``run_hold``, and the enable rises once the loop has settled on the tap that training keeps. The six small-input cases trained to tap 4. The stretches read 0.62, 0.21 and 1.26 mV and the whole words 0.41, 0.22 and 1.07 mV, and the gaps at ``vdd`` 3.82 mV at tt. The margin scan's re-acquisition at ss left the correction 1.19 mV from its null (0.33 mV before), so ``run_hold`` disturbed the loop between scan points.
+6. The enable rises with ``trained``, and the word-level hold lasts 8 words. The scan's correction is back to 0.33 mV, the gaps at ``vdd`` read 0.19 mV, the long idle 0.69 mV, and every case passes except the stretches at ff, at 1.13 mV.
+
+Cause of the miss at ff: a stretch shorter than the latency (6 to 11 bits, counting the data bits before it at the same level) is never held, and the loop at ff is the fastest (τ of 39 ns in the ff set), so it follows each such run further. In scratch runs at ff with the logic of attempt 5, stretches of 6 to 11 bits alone read 2.76 mV and stretches of 12 to 48 bits 0.86 mV, and the same data with one repeated bit in every 80 to 128 and the activity hold disabled already read 1.02 mV. In scratch runs with the present logic and a release of 3 ns, every gap case stayed within 0.72 mV at every corner (stretches 0.35, 0.19 and 0.72 mV at tt, ss and ff). Why the longer release helps at ff was not isolated.
+
+State: open at ff with the design targets. The release is the ``activity_hold`` cell's, and the parameter sets carry it until the model bench characterises it.
 
 Small input judged dead on tap 1
 --------------------------------
