@@ -183,9 +183,9 @@ No hold decided on whole received words can meet the case, because the ratio sta
 5. ``run_hold`` also sets the word-level hold, which then lasts until 4 words with neither an idle word nor ``run_hold``, and the enable rises once the loop has settled on the tap that training keeps. The six small-input cases trained to tap 4. The stretches read 0.62, 0.21 and 1.26 mV and the whole words 0.41, 0.22 and 1.07 mV, and the gaps at ``vdd`` 3.82 mV at tt. The margin scan's re-acquisition at ss left the correction 1.19 mV from its null (0.33 mV before), so ``run_hold`` disturbed the loop between scan points.
 6. The enable rises with ``trained``, and the word-level hold lasts 8 words. The scan's correction is back to 0.33 mV, the gaps at ``vdd`` read 0.19 mV, the long idle 0.69 mV, and every case passes except the stretches at ff, at 1.13 mV.
 
-Cause of the miss at ff: a stretch shorter than the latency (6 to 11 bits, counting the data bits before it at the same level) is never held, and the loop at ff is the fastest (τ of 39 ns in the ff set), so it follows each such run further. In scratch runs at ff with the logic of attempt 5, stretches of 6 to 11 bits alone read 2.76 mV and stretches of 12 to 48 bits 0.86 mV, and the same data with one repeated bit in every 80 to 128 and the activity hold disabled already read 1.02 mV. In scratch runs with the present logic and a release of 3 ns, every gap case stayed within 0.72 mV at every corner (stretches 0.35, 0.19 and 0.72 mV at tt, ss and ff). Why the longer release helps at ff was not isolated.
+Cause of the miss at ff: a stretch shorter than the latency (6 to 11 bits, counting the data bits before it at the same level) is never held, and the loop at ff is the fastest (τ of 39 ns in the ff set), so it follows each such run further. In scratch runs at ff with the logic of attempt 5, stretches of 6 to 11 bits alone read 2.76 mV and stretches of 12 to 48 bits 0.86 mV, and the same data with one repeated bit in every 80 to 128 and the activity hold disabled already read 1.02 mV. In scratch runs with the present logic and a release of 3 ns, every gap case stayed within 0.72 mV at every corner (stretches 0.35, 0.19 and 0.72 mV at tt, ss and ff). Why the longer release helps at ff was not isolated. With a latency of 600 ps and releases of 1.48, 1.56 and 1.47 ns at tt, ss and ff, close to what the ``activity_hold`` cell gives in its own bench, every gap case also stayed within 0.71 mV (scratch runs with the present logic).
 
-State: open at ff with the design targets. The release is the ``activity_hold`` cell's, and the parameter sets carry it until the model bench characterises it.
+State: open at ff with the design targets of 700 ps and 1.5 ns. Latency and release are the ``activity_hold`` cell's, and the parameter sets carry the targets until they are made again from model bench runs that characterise the cell.
 
 Small input judged dead on tap 1
 --------------------------------
