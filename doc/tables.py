@@ -153,6 +153,8 @@ RESULTS = Table("results", "md", corner_columns(), lines(
     ("logic_offset_rail_cases", "railed-offset cases run", "model at the committed parameter sets"),
     ("logic_small_input", "small-input cases that did not train to tap 4", "model at the committed parameter sets"),
     ("logic_small_input_cases", "small-input cases run", "model at the committed parameter sets"),
+    ("logic_activity_gaps", "idle-gap cases outside 1 mV of the null", "model at the committed parameter sets"),
+    ("logic_activity_gap_cases", "idle-gap cases run", "model at the committed parameter sets"),
     ("logic_reacquire", "re-acquire case outside 1 mV of its null", "model at the committed parameter sets"),
     ("logic_slip", "word-alignment cases failed", "model at the committed parameter sets"),
     ("logic_slip_cases", "word-alignment cases run", "model at the committed parameter sets"),
