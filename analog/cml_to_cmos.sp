@@ -1,5 +1,5 @@
 * CML to CMOS converter
-.subckt cml_to_cmos in_p in_n clk clkb vdd vss bias
+.subckt cml_to_cmos in_p in_n clk clkb trim_p trim_n vdd vss bias
 
 * clk side mirror-load amplifier, 80 uA tail to follow the 8 GHz input at 0.3 V a side
 Nta ta bias vss vss nmos_lvt l=20n nfin=8
@@ -17,9 +17,9 @@ Npob ob mb vdd vdd pmos_lvt l=20n nfin=4
 
 * first inverters, which square the amplifier outputs
 Npia ia oa vdd vdd pmos_lvt l=20n nfin=2
-Nnia ia oa vss vss nmos_lvt l=20n nfin=2
+Nnia ia oa foot_in vss nmos_lvt l=20n nfin=2
 Npib ib ob vdd vdd pmos_lvt l=20n nfin=2
-Nnib ib ob vss vss nmos_lvt l=20n nfin=2
+Nnib ib ob foot_in vss nmos_lvt l=20n nfin=2
 
 * weak cross-coupled pair, which pulls the two crossings together
 Npxa ib ia vdd vdd pmos_lvt l=20n nfin=1
@@ -29,9 +29,17 @@ Nnxb ia ib vss vss nmos_lvt l=20n nfin=1
 
 * output inverters
 Npclk clk ia vdd vdd pmos_lvt l=20n nfin=3
-Nnclk clk ia vss vss nmos_lvt l=20n nfin=3
+Nnclk clk ia foot_out vss nmos_lvt l=20n nfin=3
 Npclkb clkb ib vdd vdd pmos_lvt l=20n nfin=3
-Nnclkb clkb ib vss vss nmos_lvt l=20n nfin=3
+Nnclkb clkb ib foot_out vss nmos_lvt l=20n nfin=3
+
+* common threshold trim, footers shared by both halves
+* Raising trim_p over trim_n speeds the outputs' falls and slows the first inverters' falls, so
+* both high times shorten alike and the spacing of the rising edges stays.
+* first inverters' footer, half one inverter
+Ntrim_in foot_in trim_n vss vss nmos_lvt l=20n nfin=1
+* output inverters' footer, one inverter's width
+Ntrim_out foot_out trim_p vss vss nmos_lvt l=20n nfin=3
 
 * wire loads
 Cw_ta ta vss {0.15f*wire_scale*cap_scale}
@@ -42,4 +50,6 @@ Cw_oa oa vss {0.15f*wire_scale*cap_scale}
 Cw_ob ob vss {0.15f*wire_scale*cap_scale}
 Cw_ia ia vss {0.15f*wire_scale*cap_scale}
 Cw_ib ib vss {0.15f*wire_scale*cap_scale}
+Cw_foot_in foot_in vss {0.15f*wire_scale*cap_scale}
+Cw_foot_out foot_out vss {0.15f*wire_scale*cap_scale}
 .ends cml_to_cmos

@@ -1,5 +1,5 @@
 * Clock duty sense
-.subckt duty_sense clk clkb avg_p avg_n vss
+.subckt duty_sense clk clkb avg_p avg_n mean half vdd vss
 
 * averaging filters, 1 ns so the 8 GHz ripple is about 20 mV against 11 mV a ps of duty error
 * The 50 kohm keeps the load on the sampler clocks under 15 uA.
@@ -7,4 +7,15 @@ Ravg_p clk avg_p {50k*res_scale}
 Cavg_p avg_p vss {20f*cap_scale}
 Ravg_n clkb avg_n {50k*res_scale}
 Cavg_n avg_n vss {20f*cap_scale}
+
+* mean of both clocks, 1 ns
+* Only the edges ripple here, because clk and clkb are complementary.
+Rmean_clk clk mean {100k*res_scale}
+Rmean_clkb clkb mean {100k*res_scale}
+Cmean mean vss {20f*cap_scale}
+
+* half supply, 3.5 uA divider
+Rhalf_top vdd half {100k*res_scale}
+Rhalf_bottom half vss {100k*res_scale}
+Chalf half vss {20f*cap_scale}
 .ends duty_sense

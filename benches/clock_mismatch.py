@@ -21,12 +21,14 @@ PERIOD = 125e-12
 # cells whose transistors carry mismatch; the transmitter, package and pad stay nominal
 MISMATCHED = ("bias", "reference_ladder", "clock_receiver", "strongarm")
 
-# Blocks solved at DC for each seed: the bias and the duty integrator, whose nodes settle over
+# Blocks solved at DC for each seed: the bias and both duty integrators, whose nodes settle over
 # nanoseconds. Everything else starts from the nominal path's state.
 STATIC = ("bias",)
 INTEGRATOR = "integrator_cell"
+DIFFERENCE_OUTPUTS = ("corr_p", "corr_n")
+COMMON_OUTPUTS = ("trim_p", "trim_n")
 
-# integrator offset: held output differences, first input step, secant steps
+# integrator offsets: held output differences, first input step, secant steps
 HELD_PRESETS = (0.0, -0.15)
 OFFSET_PROBE = 0.005
 OFFSET_STEPS = 5
@@ -41,18 +43,24 @@ TIME_STEP = 0.5e-12
 MAX_STEP = 1e-12
 SETTLE = 0.4e-9
 PERIODS = 1
-STOP = SETTLE + (PERIODS + 1) * PERIOD + 20e-12
-FIRST_SLOPE = 1.6
-NOMINAL_RUNS = 5
+STOP = SETTLE + (PERIODS + 1.25) * PERIOD + 20e-12
+
+# slopes of each loop's miss against the difference preset and the trim preset, at the nominal
+# search's start; the loops are orthogonal by design
+FIRST_SLOPES = (1.6, 0.0, 0.0, 0.1)
+NOMINAL_RUNS = 6
 SEED_RUNS = 6
 MIN_RUNS = 2
 
-# A search ends once its input is this close to the integrator's offset, 0.09 ps of each clock's
-# half period at 8 GHz; one that ends further out fails.
+# A search ends once each loop's input is this close to its integrator's offset, 0.09 ps of each
+# clock's half period at 8 GHz for either loop; one that ends further out fails.
 SETTLED_V = 1e-3
+SETTLED_COMMON_V = 0.5e-3
 
-SEARCH = re.compile(r"^search run (\d+) preset (\S+) input (\S+) target (\S+) clk (\S+) clkb (\S+)\s*$")
-FIELDS = ("preset", "input", "target", "clk_ps", "clkb_ps")
+SEARCH = re.compile(r"^search run (\d+) preset (\S+) trim (\S+) input (\S+) target (\S+) common (\S+) "
+                    r"common_target (\S+) clk (\S+) clkb (\S+) spacing (\S+)\s*$")
+FIELDS = ("preset", "trim", "input", "target", "common", "common_target", "clk_ps", "clkb_ps", "spacing_ps")
+SLOPES = re.compile(r"^search slopes (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 
 
 def say(text):
@@ -117,8 +125,10 @@ class Circuit:
         return found
 
     def integrator(self):
-        """Return (fixture lines, fixture instance, receiver instance name): the clock receiver's duty
-        integrator in a subcircuit under the receiver's instance name, so its devices keep their paths."""
+        """Return (fixture lines, fixture instance, receiver instance name): the clock receiver's two duty
+        integrators in a subcircuit under the receiver's instance name, so their devices keep their paths.
+        The difference integrator drives corr_p, corr_n from avg_p, avg_n, and the common one trim_p,
+        trim_n from half, mean."""
         receivers = self.instances("clock_receiver")
         if len(receivers) != 1:
             raise ValueError("clock path deck: more than one clock receiver")
@@ -127,11 +137,14 @@ class Circuit:
         ports = dict(zip([port.lower() for port in header[1:] if "=" not in port], words[1:]))
         inner = [line for line in body if line.split()[0][0].lower() == "x"
                  and mismatch.instance_cell(line.split(), self.cells) == INTEGRATOR]
-        if len(inner) != 1:
-            raise ValueError(f"clock receiver: {len(inner)} duty integrators")
-        fixture = [".subckt integrator_fixture avg_p avg_n corr_p corr_n vdd vss bias", inner[0],
-                   ".ends integrator_fixture"]
-        instance = f"{words[0]} avg_p avg_n corr_p corr_n {ports['vdd']} 0 {ports['bias']} integrator_fixture"
+        outputs = [tuple(word.lower() for word in line.split()[3:5]) for line in inner]
+        if len(inner) != 2 or sorted(outputs) != sorted([DIFFERENCE_OUTPUTS, COMMON_OUTPUTS]):
+            raise ValueError(f"clock receiver: duty integrators driving {outputs}, expected {DIFFERENCE_OUTPUTS} "
+                             f"and {COMMON_OUTPUTS}")
+        fixture = [".subckt integrator_fixture avg_p avg_n corr_p corr_n half mean trim_p trim_n vdd vss bias",
+                   *inner, ".ends integrator_fixture"]
+        instance = (f"{words[0]} avg_p avg_n corr_p corr_n half mean trim_p trim_n {ports['vdd']} 0 {ports['bias']} "
+                    "integrator_fixture")
         return fixture, instance, words[0].lower()
 
     def started(self, currents):
@@ -166,13 +179,14 @@ def header_lines(title, header, netlist):
 
 
 def static_deck(circuit, header, netlist, seed):
-    """The bias and the duty integrator at DC, with the seed's draws at the clock path's paths.
+    """The bias and both duty integrators at DC, with the seed's draws at the clock path's paths.
 
-    The integrator's inputs come through the duty filters' 50 kohm about vdd/2, and its output
-    difference is held through 10 kohm at each of HELD_PRESETS while its own common-mode feedback sets
-    the common mode. A secant over the input difference finds the offset at which the held outputs
-    draw no current, which is where the loop settles. The node voltages of the last operating point
-    are printed for the transient runs to start from.
+    Each integrator's inputs come through 50 kohm about vdd/2 (the duty filters, and the mean filter
+    and half-supply divider), and its output difference is held through 10 kohm at each of
+    HELD_PRESETS while its own common-mode feedback sets the common mode. A secant over each input
+    difference finds the offset at which the held outputs draw no current, which is where the loop
+    settles; the two secants step together, because the integrators share only the bias. The node
+    voltages of the last operating point are printed for the transient runs to start from.
     """
     fixture, instance, _ = circuit.integrator()
     top = "\n".join([*(line for cell in STATIC for line in circuit.instances(cell)), instance])
@@ -181,44 +195,60 @@ def static_deck(circuit, header, netlist, seed):
     else:
         body, _ = mismatch.mismatched(top, [*circuit.texts(), "\n".join(fixture)], seed)
     control = ["set num_threads=1"]
+    loops = (("diff", "offset", "hold", "corr_p"), ("common", "common", "trim_hold", "trim_p"))
     for number, held in enumerate(HELD_PRESETS):
-        control += [f"alterparam preset = {held}", "let diff_before = 0", "let current_before = 0", "let diff_now = 0"]
+        control += [f"alterparam preset = {held}", f"alterparam trim = {held}"]
+        for name, _, _, _ in loops:
+            control += [f"let {name}_before = 0", f"let {name}_current_before = 0", f"let {name}_now = 0"]
         for step in range(OFFSET_STEPS):
-            solve = ["alterparam offset_diff = $&diff_now", "reset", "op", "let current_now = v(hold) - v(corr_p)"]
+            solve = [*(f"alterparam {name}_offset = $&{name}_now" for name, _, _, _ in loops),
+                     "reset", "op",
+                     *(f"let {name}_current_now = v({hold}) - v({output})" for name, _, hold, output in loops)]
             if step < 2:
                 control += solve
             else:
-                # Skip a step under 1 uV, because a fresh operating point at ff can fail to converge
-                # where the last one did.
-                control += ["if abs(diff_now - diff_before) > 1e-6", *(f"  {line}" for line in solve), "else",
-                            "  let current_now = current_before", "end"]
-            control += [f'echo "offset step {number} {step} $&diff_now $&current_now"']
-            if step == 0:
-                control += [f"let diff_next = {OFFSET_PROBE}"]
-            else:
-                control += ["let diff_next = diff_now",
-                            "if current_now <> current_before",
-                            "  let diff_next = diff_now - current_now * (diff_now - diff_before) / "
-                            "(current_now - current_before)",
-                            "end"]
-            control += ["let diff_before = diff_now", "let current_before = current_now", "let diff_now = diff_next"]
-        control += [f'echo "offset_{number} = $&diff_before"']
+                # Skip a step under 1 uV in both, because a fresh operating point at ff can fail to
+                # converge where the last one did.
+                moved = " or ".join(f"abs({name}_now - {name}_before) > 1e-6" for name, _, _, _ in loops)
+                control += [f"if {moved}", *(f"  {line}" for line in solve), "else",
+                            *(f"  let {name}_current_now = {name}_current_before" for name, _, _, _ in loops), "end"]
+            for name, label, _, _ in loops:
+                control += [f'echo "{label} step {number} {step} $&{name}_now $&{name}_current_now"']
+                if step == 0:
+                    control += [f"let {name}_next = {OFFSET_PROBE}"]
+                else:
+                    control += [f"let {name}_next = {name}_now",
+                                f"if {name}_current_now <> {name}_current_before",
+                                f"  let {name}_next = {name}_now - {name}_current_now * ({name}_now - {name}_before) / "
+                                f"({name}_current_now - {name}_current_before)",
+                                "end"]
+                control += [f"let {name}_before = {name}_now", f"let {name}_current_before = {name}_current_now",
+                            f"let {name}_now = {name}_next"]
+        control += [f'echo "{label}_{number} = $&{name}_before"' for name, label, _, _ in loops]
     return "\n".join([
         *header_lines(f"Clock path's bias and duty integrator{'' if seed is None else f', seed {seed}'}",
                       header, netlist),
         *(line for line in circuit.nominal if line[0].lower() == "v"),
-        ".param offset_diff=0 preset=0",
-        "Vavg_p avg_source_p 0 {vdd/2+offset_diff/2}",
-        "Vavg_n avg_source_n 0 {vdd/2-offset_diff/2}",
+        ".param diff_offset=0 common_offset=0 preset=0 trim=0",
+        "Vavg_p avg_source_p 0 {vdd/2+diff_offset/2}",
+        "Vavg_n avg_source_n 0 {vdd/2-diff_offset/2}",
         "Ravg_p avg_source_p avg_p {50k*res_scale}",
         "Ravg_n avg_source_n avg_n {50k*res_scale}",
         "Vhold hold corr_n {preset}",
         "Rhold hold corr_p 10k",
+        "Vhalf half_source 0 {vdd/2+common_offset/2}",
+        "Vmean mean_source 0 {vdd/2-common_offset/2}",
+        "Rhalf half_source half {50k*res_scale}",
+        "Rmean mean_source mean {50k*res_scale}",
+        "Vtrim_hold trim_hold trim_n {trim}",
+        "Rtrim_hold trim_hold trim_p 10k",
         # A 1 Gohm path from each output to 9/14 vdd lets the operating point converge at ff and
         # loads the held difference with 75 pA at most.
         "Vcommon common 0 {9/14*vdd}",
         "Rcommon_p corr_p common 1g",
         "Rcommon_n corr_n common 1g",
+        "Rcommon_trim_p trim_p common 1g",
+        "Rcommon_trim_n trim_n common 1g",
         # With the integrator cell's 32-fin stacks, seeds 1 and 4 at ff found no operating point until
         # every node had a 10 Gohm shunt, which leaks under 50 pA and moved seed 4's offset by 4 uV
         # against 100 Gohm.
@@ -229,23 +259,27 @@ def static_deck(circuit, header, netlist, seed):
 
 
 def static_state(circuit, log):
-    """Return ({node: value} of the bias and the integrator, offsets at HELD_PRESETS) from a static log.
+    """Return ({node: value} of the bias and both integrators, offsets of the difference integrator at
+    HELD_PRESETS, offsets of the common integrator at HELD_PRESETS) from a static log.
 
-    Each offset must have moved less than 0.1 mV (0.01 ps of duty) over its last secant step. The
-    integrator's outputs are given about their common mode at the last operating point, with the
-    preset as their difference.
+    Each offset must have moved less than 0.1 mV (0.01 ps of duty) over its last secant step. Each
+    integrator's outputs are given about their common mode at the last operating point, with its
+    preset (preset or trim) as their difference.
     """
-    offsets = []
-    for number in range(len(HELD_PRESETS)):
-        steps = re.findall(rf"^offset step {number} \d+ (\S+) \S+\s*$", log, re.M)
-        if len(steps) != OFFSET_STEPS:
-            raise ValueError(f"offset search {number}: {len(steps)} of {OFFSET_STEPS} steps")
-        values = [float(value) for value in steps]
-        final = spice.figures(log, [f"offset_{number}"])[f"offset_{number}"]
-        if abs(values[-1] - values[-2]) > 1e-4 or final != values[-1]:
-            raise ValueError(f"offset search {number} did not converge: {values}")
-        offsets.append(final)
-    _, _, receiver = circuit.integrator()
+    found = {}
+    for label in ("offset", "common"):
+        found[label] = []
+        for number in range(len(HELD_PRESETS)):
+            steps = re.findall(rf"^{label} step {number} \d+ (\S+) \S+\s*$", log, re.M)
+            if len(steps) != OFFSET_STEPS:
+                raise ValueError(f"{label} search {number}: {len(steps)} of {OFFSET_STEPS} steps")
+            values = [float(value) for value in steps]
+            final = spice.figures(log, [f"{label}_{number}"])[f"{label}_{number}"]
+            if abs(values[-1] - values[-2]) > 1e-4 or final != values[-1]:
+                raise ValueError(f"{label} search {number} did not converge: {values}")
+            found[label].append(final)
+    fixture, _, receiver = circuit.integrator()
+    integrators = [f"{receiver}.{line.split()[0].lower()}." for line in fixture[1:-1]]
     instances = [line.split() for cell in STATIC for line in circuit.instances(cell)]
     prefixes = tuple(f"{words[0].lower()}." for words in instances) + (f"{receiver}.",)
     nets = {word.lower() for words in instances for word in words[1:-1] if "=" not in word} - circuit.supplies - {"0"}
@@ -254,15 +288,17 @@ def static_state(circuit, log):
         name = name.lower()
         if "#" not in name and (name.startswith(prefixes) or name in nets):
             nodes[name] = float(value)
-    if nets - set(nodes) or not any(name.startswith(f"{receiver}.") for name in nodes):
-        raise ValueError(f"static blocks: nodes {sorted(nets - set(nodes))} or the integrator's not printed")
-    outputs = dict(re.findall(r"^(corr_[pn]) = (\S+)\s*$", log, re.M))
-    if len(outputs) != 2:
-        raise ValueError("static blocks: integrator outputs not printed")
-    common = (float(outputs["corr_p"]) + float(outputs["corr_n"])) / 2
-    for side, sign in (("p", "+"), ("n", "-")):
-        nodes[f"{receiver}.corr_{side}"] = f"{{{common:.6f}{sign}preset/2}}"
-    return nodes, offsets
+    silent = [prefix for prefix in integrators if not any(name.startswith(prefix) for name in nodes)]
+    if nets - set(nodes) or silent:
+        raise ValueError(f"static blocks: nodes {sorted(nets - set(nodes))} or those of {silent} not printed")
+    for pair, preset in ((DIFFERENCE_OUTPUTS, "preset"), (COMMON_OUTPUTS, "trim")):
+        outputs = dict(re.findall(rf"^({pair[0]}|{pair[1]}) = (\S+)\s*$", log, re.M))
+        if len(outputs) != 2:
+            raise ValueError(f"static blocks: integrator outputs {pair} not printed")
+        common = (float(outputs[pair[0]]) + float(outputs[pair[1]])) / 2
+        for node, sign in zip(pair, "+-"):
+            nodes[f"{receiver}.{node}"] = f"{{{common:.6f}{sign}{preset}/2}}"
+    return nodes, found["offset"], found["common"]
 
 
 def read_raw(path):
@@ -312,25 +348,35 @@ def state(circuit, vectors):
     return nodes, currents
 
 
-def initial_lines(circuit, nodes, static, offsets):
-    """.ic lines: the deck's presets, over them the saved state, the deck's presets that follow the
-    integrator's preset, and the seed's DC state of the bias and integrator. The duty filters start at
-    vdd/2 about the integrator's offset at the preset, so the integrator starts at rest."""
+def target(offsets, preset):
+    """Expression of an integrator's input offset at the held difference named preset, linear between
+    its offsets at HELD_PRESETS."""
     slope = (offsets[1] - offsets[0]) / (HELD_PRESETS[1] - HELD_PRESETS[0])
-    target = f"({offsets[0]:.6e}+({slope:.6e})*(preset-({HELD_PRESETS[0]})))"
+    return f"({offsets[0]:.6e}+({slope:.6e})*({preset}-({HELD_PRESETS[0]})))"
+
+
+def initial_lines(circuit, nodes, static, offsets, commons):
+    """.ic lines: the deck's presets, over them the saved state, the deck's presets that follow the
+    integrators' presets, and the seed's DC state of the bias and integrators. The duty filters
+    start at vdd/2 about the difference integrator's offset at its preset, and the mean filter at
+    vdd/2 less the common integrator's offset at its preset, so both integrators start at rest."""
     values = dict(circuit.initial)
     values.update({node: f"{value:.6g}" for node, value in nodes.items()})
-    values.update({node: value for node, value in circuit.initial.items() if "preset" in value})
+    values.update({node: value for node, value in circuit.initial.items() if "preset" in value or "trim" in value})
     values.update({node: value if isinstance(value, str) else f"{value:.6g}" for node, value in static.items()})
     filters = [node for node in circuit.initial if re.fullmatch(r".*\.avg_[pn]", node)]
-    if len(filters) != 2:
-        raise ValueError("clock path deck: duty filter presets not found")
+    means = [node for node in circuit.initial if re.fullmatch(r".*\.mean", node)]
+    halves = [node for node in circuit.initial if re.fullmatch(r".*\.half", node)]
+    if len(filters) != 2 or len(means) != 1 or len(halves) != 1:
+        raise ValueError("clock path deck: duty filter, mean or half-supply presets not found")
     for node in filters:
-        values[node] = f"{{vdd/2{'+' if node.endswith('_p') else '-'}{target}/2}}"
+        values[node] = f"{{vdd/2{'+' if node.endswith('_p') else '-'}{target(offsets, 'preset')}/2}}"
+    values[means[0]] = f"{{vdd/2-{target(commons, 'trim')}}}"
+    values[halves[0]] = "{vdd/2}"
     return [f".ic v({node})={value}" for node, value in values.items()]
 
 
-def saving_deck(title, circuit, header, netlist, lines, preset, stop):
+def saving_deck(title, circuit, header, netlist, lines, preset, trim, stop):
     """A nominal run of the clock path that writes its last point as an ASCII raw file."""
     return "\n".join([
         *header_lines(title, header, netlist),
@@ -339,6 +385,7 @@ def saving_deck(title, circuit, header, netlist, lines, preset, stop):
         ".control",
         "set num_threads=1",
         f"alterparam preset = {preset:.6e}",
+        f"alterparam trim = {trim:.6e}",
         "reset",
         f"tran {TIME_STEP:.3g} {stop:.4g} {stop - 2e-12:.4g} {MAX_STEP:.3g} uic",
         "set filetype=ascii",
@@ -347,15 +394,17 @@ def saving_deck(title, circuit, header, netlist, lines, preset, stop):
     ])
 
 
-def search_lines(offsets, runs, first_slope):
-    """Control lines of the preset search, whose target is the integrator's offset at the preset.
+def search_lines(offsets, commons, runs, slopes):
+    """Control lines of the search in both presets, whose targets are the two integrators' offsets at
+    their presets.
 
-    The first run is at zero correction, the second steps by first_slope and the rest follow the
-    secant. Runs past MIN_RUNS are made only while the last input misses the target by more than
-    SETTLED_V. The settled input is the difference of the clocks' means over whole periods, which is
-    what the duty filters settle to.
+    The settled inputs are the difference of the clocks' means (the duty filters') and half the
+    supply less their mean (the mean filter's), both over whole periods. Each run's misses from the
+    targets set the next presets through a 2 by 2 slope matrix, which starts at slopes (miss of the
+    difference loop against preset and trim, then the common loop's) and follows Broyden's update,
+    a secant in two dimensions. The first run is at zero correction. Runs past MIN_RUNS are made
+    only while a miss exceeds SETTLED_V or SETTLED_COMMON_V. The matrix is printed at the end.
     """
-    slope = (offsets[1] - offsets[0]) / (HELD_PRESETS[1] - HELD_PRESETS[0])
     measures = []
     for clock, start in (("clk", f"td={SETTLE:.4g}"), ("clkb", "td=clk_rise_1")):
         for number in range(1, PERIODS + 1):
@@ -363,47 +412,77 @@ def search_lines(offsets, runs, first_slope):
                          f"  meas tran {clock}_fall_{number} when v({clock})=half fall={number} td={clock}_rise_1"]
     high = {clock: " + ".join(f"({clock}_fall_{number} - {clock}_rise_{number})" for number in range(1, PERIODS + 1))
             for clock in ("clk", "clkb")}
+    spacing = " + ".join(f"(clkb_rise_{number} - clk_rise_{number})" for number in range(1, PERIODS + 1))
+    names = ("slope_pp", "slope_pt", "slope_tp", "slope_tt")
     return [
-        "let preset_now = 0", "let preset_before = 0", "let miss_before = 0", "let miss_now = 1", "let run = 0",
+        *(f"let {name} = {value:.6e}" for name, value in zip(names, slopes)),
+        "let preset_now = 0", "let trim_now = 0", "let miss_now = 1", "let common_miss_now = 1", "let run = 0",
+        "let preset_before = 0", "let trim_before = 0", "let miss_before = 0", "let common_miss_before = 0",
         f"while run < {runs}",
         f"  if run ge {MIN_RUNS}",
-        f"    if abs(miss_now) le {SETTLED_V}",
+        f"    if abs(miss_now) le {SETTLED_V} and abs(common_miss_now) le {SETTLED_COMMON_V}",
         "      break",
         "    end",
         "  end",
         "  alterparam preset = $&preset_now",
+        "  alterparam trim = $&trim_now",
         "  reset",
         f"  tran {TIME_STEP:.3g} {STOP:.4g} 0 {MAX_STEP:.3g} uic",
         *measures,
         f"  meas tran clk_rise_end when v(clk)=half rise={PERIODS + 1} td={SETTLE:.4g}",
-        "  meas tran mean_clk avg v(clk) from=clk_rise_1 to=clk_rise_end",
-        "  meas tran mean_clkb avg v(clkb) from=clk_rise_1 to=clk_rise_end",
         f"  let period = (clk_rise_end - clk_rise_1) / {PERIODS}",
+        # Integrate each clock over one period that starts and ends while it is low, because a
+        # measure's window end moves to the next time point, which adds nothing there.
+        "  let clk_start = clk_rise_1 - period / 4",
+        "  let clk_end = clk_start + period",
+        "  let clkb_start = clk_rise_1 + period / 4",
+        "  let clkb_end = clkb_start + period",
+        "  meas tran area_clk integ v(clk) from=$&clk_start to=$&clk_end",
+        "  meas tran area_clkb integ v(clkb) from=$&clkb_start to=$&clkb_end",
+        "  let mean_clk = area_clk / period",
+        "  let mean_clkb = area_clkb / period",
         f"  let clk_ps = (({high['clk']}) / {PERIODS} - period / 2) * 1e12",
         f"  let clkb_ps = (({high['clkb']}) / {PERIODS} - period / 2) * 1e12",
+        f"  let spacing_ps = (({spacing}) / {PERIODS} - period / 2) * 1e12",
         "  let input_now = mean_clk - mean_clkb",
-        f"  let target_now = {offsets[0]:.6e} + ({slope:.6e}) * (preset_now - ({HELD_PRESETS[0]}))",
+        "  let common_now = half - (mean_clk + mean_clkb) / 2",
+        f"  let target_now = {target(offsets, 'preset_now')}",
+        f"  let common_target_now = {target(commons, 'trim_now')}",
         "  let miss_now = input_now - target_now",
-        '  echo "search run $&run preset $&preset_now input $&input_now target $&target_now clk $&clk_ps clkb $&clkb_ps"',
-        "  if run = 0",
-        f"    let preset_next = preset_now - miss_now / {first_slope:.6e}",
-        "  else",
-        # Keep a preset that already meets the target within 10 uV, because two such runs can read
-        # the same input and the secant would divide by zero.
-        "    let preset_next = preset_now",
-        "    if abs(miss_now) > 1e-5",
-        "      let preset_next = preset_now - miss_now * (preset_now - preset_before) / (miss_now - miss_before)",
+        "  let common_miss_now = common_now - common_target_now",
+        '  echo "search run $&run preset $&preset_now trim $&trim_now input $&input_now target $&target_now '
+        'common $&common_now common_target $&common_target_now clk $&clk_ps clkb $&clkb_ps spacing $&spacing_ps"',
+        "  if run gt 0",
+        "    let step_p = preset_now - preset_before",
+        "    let step_t = trim_now - trim_before",
+        "    let norm = step_p * step_p + step_t * step_t",
+        "    if norm gt 0",
+        "      let left_p = miss_now - miss_before - slope_pp * step_p - slope_pt * step_t",
+        "      let left_t = common_miss_now - common_miss_before - slope_tp * step_p - slope_tt * step_t",
+        "      let slope_pp = slope_pp + left_p * step_p / norm",
+        "      let slope_pt = slope_pt + left_p * step_t / norm",
+        "      let slope_tp = slope_tp + left_t * step_p / norm",
+        "      let slope_tt = slope_tt + left_t * step_t / norm",
         "    end",
         "  end",
         "  let preset_before = preset_now",
+        "  let trim_before = trim_now",
         "  let miss_before = miss_now",
-        "  let preset_now = preset_next",
+        "  let common_miss_before = common_miss_now",
+        # Keep presets whose misses are both under 10 uV, because two such runs can read the same
+        # inputs and the update would divide by zero.
+        "  if abs(miss_now) gt 1e-5 or abs(common_miss_now) gt 1e-5",
+        "    let determinant = slope_pp * slope_tt - slope_pt * slope_tp",
+        "    let preset_now = preset_before - (slope_tt * miss_now - slope_pt * common_miss_now) / determinant",
+        "    let trim_now = trim_before - (slope_pp * common_miss_now - slope_tp * miss_now) / determinant",
+        "  end",
         "  let run = run + 1",
         "end",
+        'echo "search slopes $&slope_pp $&slope_pt $&slope_tp $&slope_tt"',
     ]
 
 
-def search_deck(circuit, header, netlist, seed, saved, static, offsets, runs, first_slope):
+def search_deck(circuit, header, netlist, seed, saved, static, offsets, commons, runs, slopes):
     """The clock path from a saved state, with the seed's draws on every transistor of MISMATCHED."""
     nodes, currents = saved
     if seed is None:
@@ -414,11 +493,11 @@ def search_deck(circuit, header, netlist, seed, saved, static, offsets, runs, fi
         *header_lines(f"Clock path{'' if seed is None else f' with mismatch, seed {seed}'}", header, netlist),
         *circuit.started(currents),
         body,
-        *initial_lines(circuit, nodes, static, offsets),
+        *initial_lines(circuit, nodes, static, offsets, commons),
         ".options klu",
         ".control",
         "set num_threads=1",
-        *search_lines(offsets, runs, first_slope),
+        *search_lines(offsets, commons, runs, slopes),
         *mismatch.readback(devices),
         ".endc", ".end", "",
     ])
@@ -434,7 +513,7 @@ def search_runs(log):
         if not match or int(match[1]) != len(runs):
             raise ValueError(f"search line out of order or unparsed: {line!r}")
         try:
-            values = [float(match[k]) for k in range(2, 7)]
+            values = [float(match[k]) for k in range(2, 2 + len(FIELDS))]
         except ValueError:
             raise ValueError(f"unparsed search line {line!r}") from None
         if not all(np.isfinite(values)):
@@ -442,26 +521,38 @@ def search_runs(log):
         runs.append(dict(zip(FIELDS, values)))
     if len(runs) < MIN_RUNS:
         raise ValueError(f"{len(runs)} search runs, at least {MIN_RUNS} expected")
-    if runs[0]["preset"] != 0:
+    if runs[0]["preset"] != 0 or runs[0]["trim"] != 0:
         raise ValueError("the first search run is not at zero correction")
     return runs
 
 
-def settled(runs, limit=SETTLED_V):
-    """Return the last run of a search; raise unless its input meets the target within limit."""
+def misses(run):
+    """Return (difference loop's miss, common loop's miss) of a run, in volts."""
+    return run["input"] - run["target"], run["common"] - run["common_target"]
+
+
+def settled(runs, limits=(SETTLED_V, SETTLED_COMMON_V)):
+    """Return the last run of a search; raise unless both inputs meet their targets within limits."""
     last = runs[-1]
-    miss = last["input"] - last["target"]
-    if not abs(miss) <= limit:
-        raise ValueError(f"search ended {miss * 1e3:.3f} mV from the loop's equilibrium")
+    for miss, limit, loop in zip(misses(last), limits, ("difference", "common")):
+        if not abs(miss) <= limit:
+            raise ValueError(f"search ended {miss * 1e3:.3f} mV from the {loop} loop's equilibrium")
     return last
 
 
-def chord(runs):
-    """Slope of the miss from the first run to the last."""
-    first, last = runs[0], runs[-1]
-    if last["preset"] == first["preset"]:
-        raise ValueError("the search did not move the preset")
-    return ((last["input"] - last["target"]) - (first["input"] - first["target"])) / (last["preset"] - first["preset"])
+def slopes(log):
+    """Return the search's last slope matrix (four numbers, row by row); raise unless printed once and
+    finite with a determinant away from zero."""
+    found = SLOPES.findall(log)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} slope lines in the search log")
+    try:
+        values = tuple(float(value) for value in found[0])
+    except ValueError:
+        raise ValueError(f"unparsed slope line {found[0]!r}") from None
+    if not all(np.isfinite(values)) or abs(values[0] * values[3] - values[1] * values[2]) < 1e-6:
+        raise ValueError(f"singular or non-finite slopes {values}")
+    return values
 
 
 def worst(values):
@@ -479,46 +570,49 @@ def main():
     circuit = Circuit(DECK.read_text(), DECK.parent, netlist.read_text())
     seeds = offset.SEEDS
 
-    # bias and duty integrator at DC
-    say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}: bias and duty integrator at DC, nominal and seeds "
+    # bias and duty integrators at DC
+    say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}: bias and both duty integrators at DC, nominal and seeds "
         f"{seeds[0]} to {seeds[-1]}")
     names = {seed: "static_nominal" if seed is None else f"static_seed{seed}" for seed in [None, *seeds]}
     logs = spice.run_all(folder, {names[seed]: static_deck(circuit, header, netlist, seed) for seed in names}, WORKERS)
     static = {seed: static_state(circuit, logs[names[seed]]) for seed in names}
-    for seed, (nodes, offsets) in static.items():
-        say(f"{'nominal' if seed is None else f'seed {seed}'}: nbias {nodes['nbias']:.4f} V, integrator offset "
-            + ", ".join(f"{value * 1e3:+.2f}" for value in offsets) + " mV at presets "
+    for seed, (nodes, offsets, commons) in static.items():
+        say(f"{'nominal' if seed is None else f'seed {seed}'}: nbias {nodes['nbias']:.4f} V, integrator offsets "
+            + ", ".join(f"{value * 1e3:+.2f}" for value in offsets) + " mV (difference) and "
+            + ", ".join(f"{value * 1e3:+.2f}" for value in commons) + " mV (common) at presets "
             + ", ".join(f"{value:+.2f}" for value in HELD_PRESETS) + " V")
 
     # nominal state at zero correction
     say(f"nominal path from the deck's presets over {FIRST_STOP * 1e9:.2f} ns")
     lines = [*circuit.nominal, *circuit.varied, *initial_lines(circuit, {}, *static[None])]
     spice.run(folder, "state_first", saving_deck("Clock path, nominal start", circuit, header, netlist, lines, 0.0,
-                                                 FIRST_STOP))
+                                                 0.0, FIRST_STOP))
     first = state(circuit, read_raw(folder / "state_first" / "state.raw"))
 
     # nominal search
-    say("nominal preset search")
-    text, _ = search_deck(circuit, header, netlist, None, first, *static[None], NOMINAL_RUNS, FIRST_SLOPE)
-    nominal = search_runs(spice.run(folder, "search_nominal", text))
+    say("nominal search of both presets")
+    text, _ = search_deck(circuit, header, netlist, None, first, *static[None], NOMINAL_RUNS, FIRST_SLOPES)
+    log = spice.run(folder, "search_nominal", text)
+    nominal = search_runs(log)
     nominal_last = settled(nominal)
-    slope = chord(nominal)
-    say(f"nominal: preset {nominal_last['preset'] * 1e3:+.2f} mV after {len(nominal)} runs, clk "
-        f"{nominal_last['clk_ps']:+.3f} ps, clkb {nominal_last['clkb_ps']:+.3f} ps, chord {slope:.3f}")
+    matrix = slopes(log)
+    say(f"nominal: preset {nominal_last['preset'] * 1e3:+.2f} mV, trim {nominal_last['trim'] * 1e3:+.2f} mV after "
+        f"{len(nominal)} runs, clk {nominal_last['clk_ps']:+.3f} ps, clkb {nominal_last['clkb_ps']:+.3f} ps, spacing "
+        f"{nominal_last['spacing_ps']:+.3f} ps, slopes " + " ".join(f"{value:.3f}" for value in matrix))
 
     # nominal state at the nominal equilibrium
     say(f"nominal path at its equilibrium over {SECOND_STOP * 1e9:.2f} ns")
     lines = [*circuit.started(first[1]), *circuit.varied, *initial_lines(circuit, first[0], *static[None])]
     spice.run(folder, "state_second", saving_deck("Clock path, nominal equilibrium", circuit, header, netlist, lines,
-                                                  nominal_last["preset"], SECOND_STOP))
+                                                  nominal_last["preset"], nominal_last["trim"], SECOND_STOP))
     second = state(circuit, read_raw(folder / "state_second" / "state.raw"))
 
     # seeds
-    say(f"preset search of each seed, {MIN_RUNS} to {SEED_RUNS} runs")
+    say(f"search of both presets for each seed, {MIN_RUNS} to {SEED_RUNS} runs")
     decks, devices = {}, {}
     for seed in seeds:
         decks[f"search_seed{seed}"], devices[seed] = search_deck(circuit, header, netlist, seed, second, *static[seed],
-                                                                 SEED_RUNS, slope)
+                                                                 SEED_RUNS, matrix)
     logs = spice.run_all(folder, decks, WORKERS)
     before, after, applied = {}, {}, []
     for seed in seeds:
@@ -526,21 +620,27 @@ def main():
         runs = search_runs(log)
         before[seed], after[seed] = runs[0], settled(runs)
         applied.append(mismatch.applied(log, len(devices[seed])))
-        say(f"seed {seed}: zero correction clk {runs[0]['clk_ps']:+.3f}, clkb {runs[0]['clkb_ps']:+.3f} ps; after "
-            f"{len(runs)} runs preset {after[seed]['preset'] * 1e3:+.2f} mV, input "
-            f"{(after[seed]['input'] - after[seed]['target']) * 1e3:+.3f} mV from the target, clk "
-            f"{after[seed]['clk_ps']:+.3f} ps, clkb {after[seed]['clkb_ps']:+.3f} ps")
+        miss, common_miss = misses(after[seed])
+        say(f"seed {seed}: zero correction clk {runs[0]['clk_ps']:+.3f}, clkb {runs[0]['clkb_ps']:+.3f}, spacing "
+            f"{runs[0]['spacing_ps']:+.3f} ps; after {len(runs)} runs preset {after[seed]['preset'] * 1e3:+.2f} mV, "
+            f"trim {after[seed]['trim'] * 1e3:+.2f} mV, inputs {miss * 1e3:+.3f} and {common_miss * 1e3:+.3f} mV from "
+            f"the targets, clk {after[seed]['clk_ps']:+.3f} ps, clkb {after[seed]['clkb_ps']:+.3f} ps, spacing "
+            f"{after[seed]['spacing_ps']:+.3f} ps")
 
     # figures
     for clock in ("clk", "clkb"):
         show(f"duty_error_{clock}_worst_ps", worst(run[f"{clock}_ps"] for run in after.values()))
         show(f"duty_error_{clock}_open_worst_ps", worst(run[f"{clock}_ps"] for run in before.values()))
         show(f"duty_error_{clock}_nominal_ps", abs(nominal_last[f"{clock}_ps"]))
-    # The loop nulls the difference of the clocks' duty cycles, so it leaves their common part.
+    show("spacing_error_worst_ps", worst(run["spacing_ps"] for run in after.values()))
+    show("spacing_error_open_worst_ps", worst(run["spacing_ps"] for run in before.values()))
+    show("spacing_error_nominal_ps", abs(nominal_last["spacing_ps"]))
     show("duty_common_worst_ps", worst((run["clk_ps"] + run["clkb_ps"]) / 2 for run in after.values()))
     show("duty_difference_worst_ps", worst((run["clk_ps"] - run["clkb_ps"]) / 2 for run in after.values()))
-    show("search_miss_worst_mv", worst(run["input"] - run["target"] for run in after.values()) * 1e3)
+    show("search_miss_worst_mv", worst(misses(run)[0] for run in after.values()) * 1e3)
+    show("search_common_miss_worst_mv", worst(misses(run)[1] for run in after.values()) * 1e3)
     show("integrator_offset_worst_mv", worst(run["target"] for run in after.values()) * 1e3)
+    show("common_integrator_offset_worst_mv", worst(run["common_target"] for run in after.values()) * 1e3)
     show("samples", len(seeds))
     offsets = np.concatenate([values for values, _ in applied])
     fins = np.concatenate([counts for _, counts in applied])

@@ -42,27 +42,38 @@ Cw_clkb clkb 0 {1f*wire_scale*cap_scale}
 
 * start from the operating point of the slow nodes
 * The whole path has no DC solution that ngspice finds, so the run starts with uic. The bias,
-* reference and duty filters are preset near their settled values, and the duty integrator at
-* the preset that the search below sets, because the loop settles over tens of ns.
-.param preset=0
+* reference and duty filters are preset near their settled values, and both duty integrators at
+* the presets that the search below sets, because the loops settle over tens of ns.
+.param preset=0 trim=0
 .ic v(nbias)=0.397 v(vref)={6/7*vdd-0.002}
-.ic v(xclock.avg_p)={vdd/2} v(xclock.avg_n)={vdd/2}
+.ic v(xclock.avg_p)={vdd/2} v(xclock.avg_n)={vdd/2} v(xclock.mean)={vdd/2} v(xclock.half)={vdd/2}
 .ic v(xclock.corr_p)={9/14*vdd+preset/2} v(xclock.corr_n)={9/14*vdd-preset/2}
+.ic v(xclock.trim_p)={9/14*vdd+trim/2} v(xclock.trim_n)={9/14*vdd-trim/2}
 
 .control
 set num_threads=1
 
-* search the integrator preset for a settled integrator input of zero
-* The duty filters take over 1 ns to settle, so the settled input, vdd times the difference of
-* the clk and clkb duty cycles, is read from the clock edges instead. A run is short against the
-* loop time, so the preset holds through it. A secant search finds the loop's own equilibrium,
+* search both integrator presets for settled integrator inputs of zero
+* The duty filters take over 1 ns to settle, so the settled inputs are read from the clock edges
+* instead: vdd times the difference of the clk and clkb duty cycles for the first loop, and half
+* the supply less the clocks' mean for the second. A run is short against the loop time, so the
+* presets hold through it. A secant search in both presets (Broyden's update of a 2 by 2 slope
+* matrix, diagonal at first because the loops are orthogonal) finds the loops' own equilibrium,
 * and the last run is the one measured.
-let presets = vector(4)
-let errors = vector(4)
 let step = 0
 let preset_now = 0
-while step < 4
+let trim_now = 0
+let slope_pp = 1.6
+let slope_pt = 0
+let slope_tp = 0
+let slope_tt = 0.1
+let preset_before = 0
+let trim_before = 0
+let error_before = 0
+let common_before = 0
+while step < 5
   alterparam preset = $&preset_now
+  alterparam trim = $&trim_now
   reset
   tran 0.5p 1.5n uic
 
@@ -78,20 +89,35 @@ while step < 4
   let period = (clk_rise_4 - clk_rise_1) / 3
   let high_clk = ((clk_fall_1 - clk_rise_1) + (clk_fall_4 - clk_rise_4)) / 2
   let high_clkb = ((clkb_fall_1 - clkb_rise_1) + (clkb_fall_4 - clkb_rise_4)) / 2
+  let error_now = 2 * half * (high_clk - high_clkb) / period
+  let common_now = half * (1 - (high_clk + high_clkb) / period)
+  echo "search step $&step preset $&preset_now V trim $&trim_now V settled inputs $&error_now V $&common_now V"
 
-  let presets[step] = preset_now
-  let errors[step] = 2 * half * (high_clk - high_clkb) / period
-  let error_now = errors[step]
-  echo "search step $&step preset $&preset_now V settled integrator input $&error_now V"
-  if step = 0
-    let preset_now = -error_now / 1.6
-  else
-    * Keep a preset whose input is below 10 uV (2 fs of duty), because two such runs can read the
-    * same input and the secant would divide by zero. A preset that moves nothing still stops the run.
-    if abs(error_now) > 1e-5
-      let slope = (errors[step] - errors[step - 1]) / (presets[step] - presets[step - 1])
-      let preset_now = presets[step] - errors[step] / slope
+  * slope update from the last step
+  if step gt 0
+    let step_p = preset_now - preset_before
+    let step_t = trim_now - trim_before
+    let norm = step_p * step_p + step_t * step_t
+    if norm gt 0
+      let left_p = error_now - error_before - slope_pp * step_p - slope_pt * step_t
+      let left_t = common_now - common_before - slope_tp * step_p - slope_tt * step_t
+      let slope_pp = slope_pp + left_p * step_p / norm
+      let slope_pt = slope_pt + left_p * step_t / norm
+      let slope_tp = slope_tp + left_t * step_p / norm
+      let slope_tt = slope_tt + left_t * step_t / norm
     end
+  end
+  let preset_before = preset_now
+  let trim_before = trim_now
+  let error_before = error_now
+  let common_before = common_now
+
+  * Keep presets whose inputs are both below 10 uV (2 fs of duty), because two such runs can read
+  * the same inputs and the update would divide by zero. Presets that move nothing still stop the run.
+  if abs(error_now) gt 1e-5 or abs(common_now) gt 1e-5
+    let determinant = slope_pp * slope_tt - slope_pt * slope_tp
+    let preset_now = preset_before - (slope_tt * error_now - slope_pt * common_now) / determinant
+    let trim_now = trim_before - (slope_pp * common_now - slope_tp * error_now) / determinant
   end
   let step = step + 1
 end
@@ -102,6 +128,7 @@ let duty_error_clkb_ps = abs(high_clkb - period / 2) * 1e12
 let signed_clk = (high_clk - period / 2) * 1e12
 let signed_clkb = (high_clkb - period / 2) * 1e12
 echo "clk high minus half period $&signed_clk ps, clkb $&signed_clkb ps"
+echo "slopes $&slope_pp $&slope_pt $&slope_tp $&slope_tt"
 meas tran avg_p avg v(xclock.avg_p) from=1.0n to=1.5n
 meas tran avg_n avg v(xclock.avg_n) from=1.0n to=1.5n
 

@@ -158,6 +158,8 @@ def main():
     params = characterise(header, netlist, folder / "characterise", say=say, closed_loop=False)
     executable = model.build(folder / "model_build")
     trained = model.train(executable, folder / "characterise" / "params.txt", folder / "model_run")
+    # The model has no common duty loop, so the trim preset comes from the closed clock-path run.
+    trained["duty_trim_v"] = params["duty_trim_v"]
     say(f"model: tap {trained['tap']}, launch {trained['launch_code']}, phase {trained['phase_code']}, "
         f"ladder {trained['offset_code']}, slip {trained['slip']}, even bits on "
         f"{'clkb' if sampling.even_sampler(trained['slip']) else 'clk'}, "

@@ -9,12 +9,15 @@ xla3 s3_p s3_n s4_p s4_n vdd vss bias la_stage size=3 scale=0.25
 
 * phase delay and conversion to full swing
 xdelay s4_p s4_n d_p d_n code3 code2 code1 code0 vdd vss bias delay_line
-xconvert d_p d_n ck ckb vdd vss bias cml_to_cmos
+xconvert d_p d_n ck ckb trim_p trim_n vdd vss bias cml_to_cmos
 xbuffer ck ckb clk clkb vdd vss clock_buffer
 
-* duty loop, always enabled and never cleared
-xsense clk clkb avg_p avg_n vss duty_sense
+* duty loops, always enabled and never cleared
+* The first nulls the clocks' difference at the input stage, the second their mean against half
+* the supply at the converter's common threshold.
+xsense clk clkb avg_p avg_n mean half vdd vss duty_sense
 xintegrator avg_p avg_n corr_p corr_n vdd vss vdd vss bias integrator_cell
+xtrim_integrator half mean trim_p trim_n vdd vss vdd vss bias integrator_cell
 
 * wires between blocks
 Cw_s1_p s1_p vss {1f*wire_scale*cap_scale}
@@ -33,4 +36,8 @@ Cw_avg_p avg_p vss {1f*wire_scale*cap_scale}
 Cw_avg_n avg_n vss {1f*wire_scale*cap_scale}
 Cw_corr_p corr_p vss {1f*wire_scale*cap_scale}
 Cw_corr_n corr_n vss {1f*wire_scale*cap_scale}
+Cw_mean mean vss {1f*wire_scale*cap_scale}
+Cw_half half vss {1f*wire_scale*cap_scale}
+Cw_trim_p trim_p vss {1f*wire_scale*cap_scale}
+Cw_trim_n trim_n vss {1f*wire_scale*cap_scale}
 .ends clock_receiver

@@ -138,9 +138,10 @@ def code_increments(path, vdd):
 
 def clock_figures(path, vdd, ui=UI):
     """Clock source rising crossing to clk rising crossing at code 0, chained through every stage, with
-    the skew of clkb and the duty integrator's output."""
+    the skew of clkb and the outputs of the duty integrator and the duty trim integrator."""
     names = ["time", "v(clock_source)", "v(tx_pad)", "v(pad)", "v(vref)", "v(xclock.s4_p)", "v(xclock.s4_n)",
-             "v(xclock.d_p)", "v(xclock.d_n)", "v(clk)", "v(clkb)", "v(xclock.corr_p)", "v(xclock.corr_n)"]
+             "v(xclock.d_p)", "v(xclock.d_n)", "v(clk)", "v(clkb)", "v(xclock.corr_p)", "v(xclock.corr_n)",
+             "v(xclock.trim_p)", "v(xclock.trim_n)"]
     data = wave.read_table(path, names)
     time = data["time"]
     end = time[-1]
@@ -160,11 +161,13 @@ def clock_figures(path, vdd, ui=UI):
     clkb = crossing(time, data["v(clkb)"], vdd / 2, "rise", after=now)
     difference = data["v(xclock.corr_p)"] - data["v(xclock.corr_n)"]
     common = (data["v(xclock.corr_p)"] + data["v(xclock.corr_n)"]) / 2
+    trim = data["v(xclock.trim_p)"] - data["v(xclock.trim_n)"]
     return {
         "clock_delay_code0_s": now - source,
         "clkb_skew_s": clkb - now - ui,
         "duty_corr_v": window_mean(time, difference, end - 0.5e-9, end),
         "duty_corr_cm_v": window_mean(time, common, end - 0.5e-9, end),
+        "duty_trim_v": window_mean(time, trim, end - 0.5e-9, end),
     }
 
 
@@ -474,6 +477,8 @@ def characterise(header, netlist, folder, say=print, closed_loop=True):
     values["loop_tau_tap1_s"] = loop_tau(values["integrator_cap_f"], values["integrator_gm_s"][0], CELLS_TAP1,
                                          values["detector_gain"][0], float(np.mean(gains)), values["corr_gain"])
     parameters.write(folder / "params.txt", values)
+    # The model has no common duty loop, so the trim integrator's settled output is the lane's alone.
+    values["duty_trim_v"] = clock["duty_trim_v"]
     if closed_loop:
         values["transistor_loop"] = transistor_loop(logs["loop"], values, float(np.mean(gains)))
     return values

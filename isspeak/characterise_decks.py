@@ -33,6 +33,10 @@ FINE_COUNT = 7
 
 CORRECTION_STEP = 0.04
 
+# duty loops' search, first slopes of the difference and common inputs against each preset
+CLOCK_SLOPE_NAMES = ("slope_pp", "slope_pt", "slope_tp", "slope_tt")
+CLOCK_SLOPES = (1.6, 0.0, 0.0, 0.1)
+
 # held integrator run, drift read from HELD_SETTLE to HELD_STOP
 HELD_SETTLE = 400e-9
 HELD_STOP = 1200e-9
@@ -193,11 +197,13 @@ def launch(header, netlist, files):
 
 
 def clock(header, netlist, files, nbias, vref, steps=3):
-    """Clock path at phase code 0, duty integrator searched for its settled value, both samplers as loads.
+    """Clock path at phase code 0, both duty integrators searched for their settled values, both
+    samplers as loads.
 
-    The duty loop settles over tens of ns, so each run presets its integrator and reads the settled
-    integrator input from the duty cycles of clk and clkb (as the clock-path bench does). A secant
-    search over steps runs sets the preset, and the last run is written out.
+    The duty loops settle over tens of ns, so each run presets the integrators and reads their
+    settled inputs from the duty cycles of clk and clkb (as the clock-path bench does). A secant
+    search in both presets over steps runs (Broyden's update of a diagonal start) sets the presets,
+    and the last run is written out.
     """
     return lines(
         header_lines("Clock path delay, code 0", header, netlist, files),
@@ -219,18 +225,24 @@ def clock(header, netlist, files, nbias, vref, steps=3):
         "xsampler_even sample_p sample_n clk q_even qb_even vdd_sampler 0 strongarm",
         "xsampler_odd sample_p sample_n clkb q_odd qb_odd vdd_sampler 0 strongarm",
         *wires("pad", "vref", "nbias", "clk", "clkb"), "",
-        "* slow nodes preset, the duty integrator at the searched preset",
-        ".param preset=0",
+        "* slow nodes preset, the duty integrators at the searched presets",
+        ".param preset=0 trim=0",
         f".ic v(nbias)={nbias:.6f} v(vref)={vref:.6f}",
-        ".ic v(xclock.avg_p)={vdd/2} v(xclock.avg_n)={vdd/2}",
-        ".ic v(xclock.corr_p)={9/14*vdd+preset/2} v(xclock.corr_n)={9/14*vdd-preset/2}", "",
+        ".ic v(xclock.avg_p)={vdd/2} v(xclock.avg_n)={vdd/2} v(xclock.mean)={vdd/2} v(xclock.half)={vdd/2}",
+        ".ic v(xclock.corr_p)={9/14*vdd+preset/2} v(xclock.corr_n)={9/14*vdd-preset/2}",
+        ".ic v(xclock.trim_p)={9/14*vdd+trim/2} v(xclock.trim_n)={9/14*vdd-trim/2}", "",
         control(
-            f"let presets = vector({steps})",
-            f"let errors = vector({steps})",
             "let step = 0",
             "let preset_now = 0",
+            "let trim_now = 0",
+            "let preset_before = 0",
+            "let trim_before = 0",
+            "let error_before = 0",
+            "let common_before = 0",
+            *(f"let {name} = {value}" for name, value in zip(CLOCK_SLOPE_NAMES, CLOCK_SLOPES)),
             f"while step < {steps}",
             "  alterparam preset = $&preset_now",
+            "  alterparam trim = $&trim_now",
             "  reset",
             "  tran 0.5p 1.25n 0 1p uic",
             "  meas tran clk_rise_1 when v(clk)=half rise=1 td=0.75n",
@@ -244,21 +256,35 @@ def clock(header, netlist, files, nbias, vref, steps=3):
             "  let period = (clk_rise_3 - clk_rise_1) / 2",
             "  let high_clk = ((clk_fall_1 - clk_rise_1) + (clk_fall_3 - clk_rise_3)) / 2",
             "  let high_clkb = ((clkb_fall_1 - clkb_rise_1) + (clkb_fall_3 - clkb_rise_3)) / 2",
-            "  let presets[step] = preset_now",
-            "  let errors[step] = 2 * half * (high_clk - high_clkb) / period",
-            "  let error_now = errors[step]",
-            "  echo \"search step $&step preset $&preset_now V settled integrator input $&error_now V\"",
-            "  if step = 0",
-            "    let preset_now = -error_now / 1.6",
-            "  else",
-            "    let slope = (errors[step] - errors[step - 1]) / (presets[step] - presets[step - 1])",
-            "    let preset_now = presets[step] - errors[step] / slope",
+            "  let error_now = 2 * half * (high_clk - high_clkb) / period",
+            "  let common_now = half * (1 - (high_clk + high_clkb) / period)",
+            "  echo \"search step $&step preset $&preset_now V trim $&trim_now V settled inputs $&error_now V "
+            "$&common_now V\"",
+            "  if step gt 0",
+            "    let step_p = preset_now - preset_before",
+            "    let step_t = trim_now - trim_before",
+            "    let norm = step_p * step_p + step_t * step_t",
+            "    if norm gt 0",
+            "      let left_p = error_now - error_before - slope_pp * step_p - slope_pt * step_t",
+            "      let left_t = common_now - common_before - slope_tp * step_p - slope_tt * step_t",
+            "      let slope_pp = slope_pp + left_p * step_p / norm",
+            "      let slope_pt = slope_pt + left_p * step_t / norm",
+            "      let slope_tp = slope_tp + left_t * step_p / norm",
+            "      let slope_tt = slope_tt + left_t * step_t / norm",
+            "    end",
             "  end",
+            "  let preset_before = preset_now",
+            "  let trim_before = trim_now",
+            "  let error_before = error_now",
+            "  let common_before = common_now",
+            "  let determinant = slope_pp * slope_tt - slope_pt * slope_tp",
+            "  let preset_now = preset_before - (slope_tt * error_now - slope_pt * common_now) / determinant",
+            "  let trim_now = trim_before - (slope_pp * common_now - slope_tp * error_now) / determinant",
             "  let step = step + 1",
             "end",
             "linearize",
             "wrdata clock v(clock_source) v(tx_pad) v(pad) v(vref) v(xclock.s4_p) v(xclock.s4_n) v(xclock.d_p) "
-            "v(xclock.d_n) v(clk) v(clkb) v(xclock.corr_p) v(xclock.corr_n)",
+            "v(xclock.d_n) v(clk) v(clkb) v(xclock.corr_p) v(xclock.corr_n) v(xclock.trim_p) v(xclock.trim_n)",
         ),
     )
 
@@ -282,7 +308,7 @@ def delay_codes(header, netlist, files):
         "xsource src_p src_n in_p in_n vdd 0 nbias la_stage size=3 scale=0.25",
         *code_sources("code", 4, changes), "",
         "xdelay in_p in_n out_p out_n code3 code2 code1 code0 vdd 0 nbias delay_line",
-        "xconvert out_p out_n ck ckb vdd 0 nbias cml_to_cmos",
+        "xconvert out_p out_n ck ckb vdd vdd vdd 0 nbias cml_to_cmos",
         "xbuffer ck ckb clk clkb vdd 0 clock_buffer",
         "xsampler_even in_p in_n clk q_even qb_even vdd 0 strongarm",
         "xsampler_odd in_p in_n clkb q_odd qb_odd vdd 0 strongarm",

@@ -102,36 +102,44 @@ def presets(files, netlist):
 
     The clock path has no DC solution that ngspice finds, so the lane starts with uic. Every slow
     node is preset: the data receiver's from the operating-point pass, the clock receiver's bias and
-    reference alike, its duty filters at vdd/2 and its integrator at its common mode.
+    reference alike, its duty, mean and half-supply filters at vdd/2 and its integrators at their
+    common mode.
     """
     receiver = ["nbias", "vref", *instance_nets(files, netlist, "receiver", "integrator", ["out_p", "out_n"]),
                 *instance_nets(files, netlist, "receiver", "peak_detector", ["peak_p", "peak_n", "peak_ref"])]
     clock = {
-        **dict.fromkeys(instance_nets(files, netlist, "clock_receiver", "duty_sense", ["avg_p", "avg_n"]), 1 / 2),
+        **dict.fromkeys(instance_nets(files, netlist, "clock_receiver", "duty_sense",
+                                      ["avg_p", "avg_n", "mean", "half"]), 1 / 2),
         **dict.fromkeys(instance_nets(files, netlist, "clock_receiver", "integrator_cell", ["out_p", "out_n"]), 9 / 14),
     }
     return [f"xreceiver.{net}" for net in receiver], {f"xclock.{net}": value for net, value in clock.items()}
 
 
 def integrators(files, netlist):
-    """Return the output pairs (positive, negative) of the data integrator and the duty integrator."""
+    """Return the output pairs (positive, negative) of the data integrator, the duty integrator and the
+    duty trim integrator. The duty integrator's input is the duty sense's avg_p and the trim
+    integrator's its half."""
     data = instance_nets(files, netlist, "receiver", "integrator", ["out_p", "out_n"])
-    duty = instance_nets(files, netlist, "clock_receiver", "integrator_cell", ["out_p", "out_n"])
-    return tuple(f"xreceiver.{net}" for net in data), tuple(f"xclock.{net}" for net in duty)
+    cells = instance_nets(files, netlist, "clock_receiver", "integrator_cell", ["int_p", "out_p", "out_n"])
+    cells = {cells[k]: tuple(f"xclock.{net}" for net in cells[k + 1:k + 3]) for k in range(0, len(cells), 3)}
+    inputs = instance_nets(files, netlist, "clock_receiver", "duty_sense", ["avg_p", "half"])
+    if len(cells) != 2 or set(cells) != set(inputs):
+        raise ValueError(f"clock receiver: integrator inputs {sorted(cells)}, expected {inputs}")
+    return tuple(f"xreceiver.{net}" for net in data), cells[inputs[0]], cells[inputs[1]]
 
 
 def start_values(operating_point, clock, pairs, trained, vdd):
     """Return the lane's start voltages from the operating point and the trained corrections.
 
-    The data integrator's outputs sit at the operating point's common mode, corr_v apart, and the
-    duty integrator's at its own common mode, duty_corr_v apart. The clock receiver's bias and
-    reference take the data receiver's values.
+    The data integrator's outputs sit at the operating point's common mode, corr_v apart, the duty
+    integrator's at its own common mode, duty_corr_v apart, and the trim integrator's duty_trim_v
+    apart. The clock receiver's bias and reference take the data receiver's values.
     """
     values = dict(operating_point)
     values.update({node: share * vdd for node, share in clock.items()})
     values["clock_bias"] = operating_point["xreceiver.nbias"]
     values["clock_ref"] = operating_point["xreceiver.vref"]
-    for (positive, negative), key in zip(pairs, ("corr_v", "duty_corr_v")):
+    for (positive, negative), key in zip(pairs, ("corr_v", "duty_corr_v", "duty_trim_v"), strict=True):
         middle = (values[positive] + values[negative]) / 2
         values[positive] = middle + trained[key] / 2
         values[negative] = middle - trained[key] / 2

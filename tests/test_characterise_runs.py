@@ -126,11 +126,14 @@ def test_clock(tmp_path):
     columns["v(clkb)"] = square(time, period, 27.5 * PS + stages["v(clk)"] + UI + 0.8 * PS)
     columns["v(xclock.corr_p)"] = np.full_like(time, 0.47)
     columns["v(xclock.corr_n)"] = np.full_like(time, 0.43)
+    columns["v(xclock.trim_p)"] = np.full_like(time, 0.44)
+    columns["v(xclock.trim_n)"] = np.full_like(time, 0.465)
     values = characterise.clock_figures(write(tmp_path / "clock", columns), VDD)
     assert values["clock_delay_code0_s"] == pytest.approx(212 * PS, abs=0.3 * PS)
     assert values["clkb_skew_s"] == pytest.approx(0.8 * PS, abs=0.3 * PS)
     assert values["duty_corr_v"] == pytest.approx(0.04)
     assert values["duty_corr_cm_v"] == pytest.approx(0.45)
+    assert values["duty_trim_v"] == pytest.approx(-0.025)
 
     # clk inverted: its rising crossing sits half a period later
     columns["v(clk)"] = VDD - columns["v(clk)"]
