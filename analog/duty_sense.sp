@@ -14,8 +14,10 @@ Rmean_clk clk mean {100k*res_scale}
 Rmean_clkb clkb mean {100k*res_scale}
 Cmean mean vss {20f*cap_scale}
 
-* half supply, 3.5 uA divider
+* reference 0.43% under half the supply, 3.5 uA divider
+* The clocks' edges leave their mean 3 mV under their duty at the half-supply crossings (0.55 ps of
+* high time at tt), so the reference sits that far low.
 Rhalf_top vdd half {100k*res_scale}
-Rhalf_bottom half vss {100k*res_scale}
+Rhalf_bottom half vss {98.3k*res_scale}
 Chalf half vss {20f*cap_scale}
 .ends duty_sense

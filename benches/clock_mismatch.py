@@ -47,7 +47,7 @@ STOP = SETTLE + (PERIODS + 1.25) * PERIOD + 20e-12
 
 # slopes of each loop's miss against the difference preset and the trim preset, at the nominal
 # search's start; the loops are orthogonal by design
-FIRST_SLOPES = (1.6, 0.0, 0.0, 0.1)
+FIRST_SLOPES = (1.6, 0.0, 0.0, 0.05)
 NOMINAL_RUNS = 6
 SEED_RUNS = 6
 MIN_RUNS = 2
@@ -56,6 +56,9 @@ MIN_RUNS = 2
 # clock's half period at 8 GHz for either loop; one that ends further out fails.
 SETTLED_V = 1e-3
 SETTLED_COMMON_V = 0.5e-3
+
+# share of vdd at the duty sense's reference, its divider's ratio
+HALF_SHARE = 98.3 / 198.3
 
 SEARCH = re.compile(r"^search run (\d+) preset (\S+) trim (\S+) input (\S+) target (\S+) common (\S+) "
                     r"common_target (\S+) clk (\S+) clkb (\S+) spacing (\S+)\s*$")
@@ -372,7 +375,7 @@ def initial_lines(circuit, nodes, static, offsets, commons):
     for node in filters:
         values[node] = f"{{vdd/2{'+' if node.endswith('_p') else '-'}{target(offsets, 'preset')}/2}}"
     values[means[0]] = f"{{vdd/2-{target(commons, 'trim')}}}"
-    values[halves[0]] = "{vdd/2}"
+    values[halves[0]] = f"{{vdd*{HALF_SHARE:.6f}}}"
     return [f".ic v({node})={value}" for node, value in values.items()]
 
 
@@ -394,7 +397,7 @@ def saving_deck(title, circuit, header, netlist, lines, preset, trim, stop):
     ])
 
 
-def search_lines(offsets, commons, runs, slopes):
+def search_lines(offsets, commons, runs, slopes, start=(0.0, 0.0)):
     """Control lines of the search in both presets, whose targets are the two integrators' offsets at
     their presets.
 
@@ -402,13 +405,13 @@ def search_lines(offsets, commons, runs, slopes):
     supply less their mean (the mean filter's), both over whole periods. Each run's misses from the
     targets set the next presets through a 2 by 2 slope matrix, which starts at slopes (miss of the
     difference loop against preset and trim, then the common loop's) and follows Broyden's update,
-    a secant in two dimensions. The first run is at zero correction. Runs past MIN_RUNS are made
+    a secant in two dimensions. The first run is at the presets start. Runs past MIN_RUNS are made
     only while a miss exceeds SETTLED_V or SETTLED_COMMON_V. The matrix is printed at the end.
     """
     measures = []
-    for clock, start in (("clk", f"td={SETTLE:.4g}"), ("clkb", "td=clk_rise_1")):
+    for clock, delay in (("clk", f"td={SETTLE:.4g}"), ("clkb", "td=clk_rise_1")):
         for number in range(1, PERIODS + 1):
-            measures += [f"  meas tran {clock}_rise_{number} when v({clock})=half rise={number} {start}",
+            measures += [f"  meas tran {clock}_rise_{number} when v({clock})=half rise={number} {delay}",
                          f"  meas tran {clock}_fall_{number} when v({clock})=half fall={number} td={clock}_rise_1"]
     high = {clock: " + ".join(f"({clock}_fall_{number} - {clock}_rise_{number})" for number in range(1, PERIODS + 1))
             for clock in ("clk", "clkb")}
@@ -416,7 +419,8 @@ def search_lines(offsets, commons, runs, slopes):
     names = ("slope_pp", "slope_pt", "slope_tp", "slope_tt")
     return [
         *(f"let {name} = {value:.6e}" for name, value in zip(names, slopes)),
-        "let preset_now = 0", "let trim_now = 0", "let miss_now = 1", "let common_miss_now = 1", "let run = 0",
+        f"let preset_now = {start[0]:.6e}", f"let trim_now = {start[1]:.6e}", "let miss_now = 1",
+        "let common_miss_now = 1", "let run = 0",
         "let preset_before = 0", "let trim_before = 0", "let miss_before = 0", "let common_miss_before = 0",
         f"while run < {runs}",
         f"  if run ge {MIN_RUNS}",
@@ -445,7 +449,7 @@ def search_lines(offsets, commons, runs, slopes):
         f"  let clkb_ps = (({high['clkb']}) / {PERIODS} - period / 2) * 1e12",
         f"  let spacing_ps = (({spacing}) / {PERIODS} - period / 2) * 1e12",
         "  let input_now = mean_clk - mean_clkb",
-        "  let common_now = half - (mean_clk + mean_clkb) / 2",
+        f"  let common_now = 2 * half * {HALF_SHARE:.6f} - (mean_clk + mean_clkb) / 2",
         f"  let target_now = {target(offsets, 'preset_now')}",
         f"  let common_target_now = {target(commons, 'trim_now')}",
         "  let miss_now = input_now - target_now",
@@ -482,7 +486,7 @@ def search_lines(offsets, commons, runs, slopes):
     ]
 
 
-def search_deck(circuit, header, netlist, seed, saved, static, offsets, commons, runs, slopes):
+def search_deck(circuit, header, netlist, seed, saved, static, offsets, commons, runs, slopes, start=(0.0, 0.0)):
     """The clock path from a saved state, with the seed's draws on every transistor of MISMATCHED."""
     nodes, currents = saved
     if seed is None:
@@ -497,16 +501,16 @@ def search_deck(circuit, header, netlist, seed, saved, static, offsets, commons,
         ".options klu",
         ".control",
         "set num_threads=1",
-        *search_lines(offsets, commons, runs, slopes),
+        *search_lines(offsets, commons, runs, slopes, start),
         *mismatch.readback(devices),
         ".endc", ".end", "",
     ])
     return text, devices
 
 
-def search_runs(log):
+def search_runs(log, start=(0.0, 0.0)):
     """Return the search runs of a log in order; raise on a gap, an unparsed line or a first run
-    that is not at zero correction."""
+    that is not at the presets start (within the log's six digits)."""
     runs = []
     for line in re.findall(r"^search run.*$", log, re.M):
         match = SEARCH.match(line)
@@ -521,8 +525,8 @@ def search_runs(log):
         runs.append(dict(zip(FIELDS, values)))
     if len(runs) < MIN_RUNS:
         raise ValueError(f"{len(runs)} search runs, at least {MIN_RUNS} expected")
-    if runs[0]["preset"] != 0 or runs[0]["trim"] != 0:
-        raise ValueError("the first search run is not at zero correction")
+    if any(abs(runs[0][name] - value) > 1e-5 * abs(value) + 1e-9 for name, value in zip(("preset", "trim"), start)):
+        raise ValueError(f"the first search run is not at the start presets {start}")
     return runs
 
 
@@ -608,20 +612,23 @@ def main():
     second = state(circuit, read_raw(folder / "state_second" / "state.raw"))
 
     # seeds
-    say(f"search of both presets for each seed, {MIN_RUNS} to {SEED_RUNS} runs")
+    # Each seed starts at the nominal equilibrium, because a step from zero correction can move the
+    # converter's trim far enough to stop a mismatched clock.
+    start = (nominal_last["preset"], nominal_last["trim"])
+    say(f"search of both presets for each seed from the nominal equilibrium, {MIN_RUNS} to {SEED_RUNS} runs")
     decks, devices = {}, {}
     for seed in seeds:
         decks[f"search_seed{seed}"], devices[seed] = search_deck(circuit, header, netlist, seed, second, *static[seed],
-                                                                 SEED_RUNS, matrix)
+                                                                 SEED_RUNS, matrix, start)
     logs = spice.run_all(folder, decks, WORKERS)
     before, after, applied = {}, {}, []
     for seed in seeds:
         log = logs[f"search_seed{seed}"]
-        runs = search_runs(log)
+        runs = search_runs(log, start)
         before[seed], after[seed] = runs[0], settled(runs)
         applied.append(mismatch.applied(log, len(devices[seed])))
         miss, common_miss = misses(after[seed])
-        say(f"seed {seed}: zero correction clk {runs[0]['clk_ps']:+.3f}, clkb {runs[0]['clkb_ps']:+.3f}, spacing "
+        say(f"seed {seed}: nominal presets clk {runs[0]['clk_ps']:+.3f}, clkb {runs[0]['clkb_ps']:+.3f}, spacing "
             f"{runs[0]['spacing_ps']:+.3f} ps; after {len(runs)} runs preset {after[seed]['preset'] * 1e3:+.2f} mV, "
             f"trim {after[seed]['trim'] * 1e3:+.2f} mV, inputs {miss * 1e3:+.3f} and {common_miss * 1e3:+.3f} mV from "
             f"the targets, clk {after[seed]['clk_ps']:+.3f} ps, clkb {after[seed]['clkb_ps']:+.3f} ps, spacing "
@@ -630,10 +637,10 @@ def main():
     # figures
     for clock in ("clk", "clkb"):
         show(f"duty_error_{clock}_worst_ps", worst(run[f"{clock}_ps"] for run in after.values()))
-        show(f"duty_error_{clock}_open_worst_ps", worst(run[f"{clock}_ps"] for run in before.values()))
+        show(f"duty_error_{clock}_start_worst_ps", worst(run[f"{clock}_ps"] for run in before.values()))
         show(f"duty_error_{clock}_nominal_ps", abs(nominal_last[f"{clock}_ps"]))
     show("spacing_error_worst_ps", worst(run["spacing_ps"] for run in after.values()))
-    show("spacing_error_open_worst_ps", worst(run["spacing_ps"] for run in before.values()))
+    show("spacing_error_start_worst_ps", worst(run["spacing_ps"] for run in before.values()))
     show("spacing_error_nominal_ps", abs(nominal_last["spacing_ps"]))
     show("duty_common_worst_ps", worst((run["clk_ps"] + run["clkb_ps"]) / 2 for run in after.values()))
     show("duty_difference_worst_ps", worst((run["clk_ps"] - run["clkb_ps"]) / 2 for run in after.values()))

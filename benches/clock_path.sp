@@ -46,7 +46,7 @@ Cw_clkb clkb 0 {1f*wire_scale*cap_scale}
 * the presets that the search below sets, because the loops settle over tens of ns.
 .param preset=0 trim=0
 .ic v(nbias)=0.397 v(vref)={6/7*vdd-0.002}
-.ic v(xclock.avg_p)={vdd/2} v(xclock.avg_n)={vdd/2} v(xclock.mean)={vdd/2} v(xclock.half)={vdd/2}
+.ic v(xclock.avg_p)={vdd/2} v(xclock.avg_n)={vdd/2} v(xclock.mean)={vdd/2} v(xclock.half)={vdd*0.495714}
 .ic v(xclock.corr_p)={9/14*vdd+preset/2} v(xclock.corr_n)={9/14*vdd-preset/2}
 .ic v(xclock.trim_p)={9/14*vdd+trim/2} v(xclock.trim_n)={9/14*vdd-trim/2}
 
@@ -66,7 +66,7 @@ let trim_now = 0
 let slope_pp = 1.6
 let slope_pt = 0
 let slope_tp = 0
-let slope_tt = 0.1
+let slope_tt = 0.05
 let preset_before = 0
 let trim_before = 0
 let error_before = 0
@@ -90,7 +90,19 @@ while step < 5
   let high_clk = ((clk_fall_1 - clk_rise_1) + (clk_fall_4 - clk_rise_4)) / 2
   let high_clkb = ((clkb_fall_1 - clkb_rise_1) + (clkb_fall_4 - clkb_rise_4)) / 2
   let error_now = 2 * half * (high_clk - high_clkb) / period
-  let common_now = half * (1 - (high_clk + high_clkb) / period)
+
+  * mean of both clocks over one period, each integrated while low at both ends
+  * A measure's window end moves to the next time point, which adds nothing while the clock is low.
+  * The mean filter settles to the clocks' area, which their edges' shapes set apart from their
+  * crossings, so the second loop's input comes from the area, against the duty sense's reference
+  * at 0.495714 of vdd.
+  let clk_start = clk_rise_1 - period / 4
+  let clk_end = clk_start + period
+  let clkb_start = clk_rise_1 + period / 4
+  let clkb_end = clkb_start + period
+  meas tran area_clk integ v(clk) from=$&clk_start to=$&clk_end
+  meas tran area_clkb integ v(clkb) from=$&clkb_start to=$&clkb_end
+  let common_now = 2 * half * 0.495714 - (area_clk + area_clkb) / (2 * period)
   echo "search step $&step preset $&preset_now V trim $&trim_now V settled inputs $&error_now V $&common_now V"
 
   * slope update from the last step

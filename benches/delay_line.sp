@@ -19,7 +19,7 @@ Vcode1 code1 0 0
 Vcode0 code0 0 0
 
 * delay line with its converter, buffer and sampler loads
-* Both trim gates at vdd turn the converter's footers fully on.
+* Both trim gates at vdd turn the converter's trim devices fully on.
 Xdelay in_p in_n out_p out_n code3 code2 code1 code0 vdd 0 nbias delay_line
 Xconvert out_p out_n ck ckb vdd vdd vdd 0 nbias cml_to_cmos
 Xbuffer ck ckb clk clkb vdd 0 clock_buffer

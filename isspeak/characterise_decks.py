@@ -35,7 +35,9 @@ CORRECTION_STEP = 0.04
 
 # duty loops' search, first slopes of the difference and common inputs against each preset
 CLOCK_SLOPE_NAMES = ("slope_pp", "slope_pt", "slope_tp", "slope_tt")
-CLOCK_SLOPES = (1.6, 0.0, 0.0, 0.1)
+CLOCK_SLOPES = (1.6, 0.0, 0.0, 0.05)
+# share of vdd at the duty sense's reference, its divider's ratio
+HALF_SHARE = 98.3 / 198.3
 
 # held integrator run, drift read from HELD_SETTLE to HELD_STOP
 HELD_SETTLE = 400e-9
@@ -228,7 +230,8 @@ def clock(header, netlist, files, nbias, vref, steps=3):
         "* slow nodes preset, the duty integrators at the searched presets",
         ".param preset=0 trim=0",
         f".ic v(nbias)={nbias:.6f} v(vref)={vref:.6f}",
-        ".ic v(xclock.avg_p)={vdd/2} v(xclock.avg_n)={vdd/2} v(xclock.mean)={vdd/2} v(xclock.half)={vdd/2}",
+        ".ic v(xclock.avg_p)={vdd/2} v(xclock.avg_n)={vdd/2} v(xclock.mean)={vdd/2} "
+        f"v(xclock.half)={{vdd*{HALF_SHARE:.6f}}}",
         ".ic v(xclock.corr_p)={9/14*vdd+preset/2} v(xclock.corr_n)={9/14*vdd-preset/2}",
         ".ic v(xclock.trim_p)={9/14*vdd+trim/2} v(xclock.trim_n)={9/14*vdd-trim/2}", "",
         control(
@@ -257,7 +260,15 @@ def clock(header, netlist, files, nbias, vref, steps=3):
             "  let high_clk = ((clk_fall_1 - clk_rise_1) + (clk_fall_3 - clk_rise_3)) / 2",
             "  let high_clkb = ((clkb_fall_1 - clkb_rise_1) + (clkb_fall_3 - clkb_rise_3)) / 2",
             "  let error_now = 2 * half * (high_clk - high_clkb) / period",
-            "  let common_now = half * (1 - (high_clk + high_clkb) / period)",
+            # The mean filter settles to the clocks' area, so the common input is integrated over a
+            # period that starts and ends while each clock is low.
+            "  let clk_start = clk_rise_1 - period / 4",
+            "  let clk_end = clk_start + period",
+            "  let clkb_start = clk_rise_1 + period / 4",
+            "  let clkb_end = clkb_start + period",
+            "  meas tran area_clk integ v(clk) from=$&clk_start to=$&clk_end",
+            "  meas tran area_clkb integ v(clkb) from=$&clkb_start to=$&clkb_end",
+            f"  let common_now = 2 * half * {HALF_SHARE:.6f} - (area_clk + area_clkb) / (2 * period)",
             "  echo \"search step $&step preset $&preset_now V trim $&trim_now V settled inputs $&error_now V "
             "$&common_now V\"",
             "  if step gt 0",

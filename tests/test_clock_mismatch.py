@@ -4,12 +4,14 @@ import importlib.util
 import sys
 from pathlib import Path
 
+import re
+
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from isspeak import spice  # noqa: E402
+from isspeak import characterise_decks as decks, spice  # noqa: E402
 
 SPEC = importlib.util.spec_from_file_location("clock_mismatch", ROOT / "benches" / "clock_mismatch.py")
 bench = importlib.util.module_from_spec(SPEC)
@@ -61,8 +63,8 @@ def test_search_lines_known_answer():
     (GOOD.replace("clk 1.5 ", "clk 1.5"), "unparsed"),
     (GOOD.replace("spacing 0.4", "spacing"), "unparsed"),
     ("\n".join(GOOD.splitlines()[:2]), "at least"),
-    (GOOD.replace("run 0 preset 0 ", "run 0 preset 0.01 "), "zero correction"),
-    (GOOD.replace("run 0 preset 0 trim 0 ", "run 0 preset 0 trim 0.01 "), "zero correction"),
+    (GOOD.replace("run 0 preset 0 ", "run 0 preset 0.01 "), "start presets"),
+    (GOOD.replace("run 0 preset 0 trim 0 ", "run 0 preset 0 trim 0.01 "), "start presets"),
     (GOOD.replace("input 0.02 ", "input nan "), "non-finite"),
     (GOOD.replace("common 0.004 ", "common inf "), "non-finite"),
     ("", "at least"),
@@ -84,6 +86,17 @@ def test_slopes_garbled_or_singular_fail(text, message):
     print(f"slope line, expecting {message!r}")
     with pytest.raises(ValueError, match=message):
         bench.slopes(text)
+
+
+def test_search_from_given_presets():
+    print("a search that starts at the nominal equilibrium's presets")
+    text = GOOD.replace("run 0 preset 0 trim 0 ", "run 0 preset -0.0363897 trim 0.135845 ")
+    runs = bench.search_runs(text, (-0.03638972, 0.1358451))
+    assert runs[0]["trim"] == 0.135845
+    with pytest.raises(ValueError, match="start presets"):
+        bench.search_runs(text, (-0.0363897, 0.1359))
+    with pytest.raises(ValueError, match="start presets"):
+        bench.search_runs(GOOD, (-0.0363897, 0.135845))
 
 
 def run_with(miss, common_miss):
@@ -258,7 +271,7 @@ def test_initial_lines_order_and_filter_target():
     assert values["xclock.avg_n"].startswith("{vdd/2-(")
     common_slope = (0.003 + 0.001) / -0.15
     assert values["xclock.mean"] == f"{{vdd/2-(-1.000000e-03+({common_slope:.6e})*(trim-(0.0)))}}"
-    assert values["xclock.half"] == "{vdd/2}"
+    assert values["xclock.half"] == f"{{vdd*{bench.HALF_SHARE:.6f}}}"
     saved["vref"] = 0.5677
     lines = bench.initial_lines(found, saved, static, (0.002, 0.005), (-0.001, 0.003))
     assert ".ic v(vref)=0.5677" in lines
@@ -318,6 +331,17 @@ def test_static_state_short_search_fails(label):
     text = "\n".join(line for line in static_log().splitlines() if not line.startswith(f"{label} step 1 4 "))
     with pytest.raises(ValueError, match=f"{label} search 1: {bench.OFFSET_STEPS - 1} of {bench.OFFSET_STEPS} steps"):
         bench.static_state(circuit(), text)
+
+
+def test_reference_share_matches_the_duty_sense():
+    print("the bench's reference share against the divider in duty_sense and the clock path decks")
+    text = (ROOT / "analog" / "duty_sense.sp").read_text()
+    top = float(re.search(r"^Rhalf_top vdd half \{([0-9.]+)k\*res_scale\}", text, re.M)[1])
+    bottom = float(re.search(r"^Rhalf_bottom half vss \{([0-9.]+)k\*res_scale\}", text, re.M)[1])
+    assert bench.HALF_SHARE == pytest.approx(bottom / (top + bottom), rel=1e-9)
+    deck = (ROOT / "benches" / "clock_path.sp").read_text()
+    assert deck.count(f"{bench.HALF_SHARE:.6f}") >= 2
+    assert decks.HALF_SHARE == bench.HALF_SHARE
 
 
 # the offset search on stand-in integrators
@@ -432,7 +456,7 @@ def test_search_settles_on_both_offsets(tmp_path, gain, trim_gain, cross):
     assert runs[0]["preset"] == 0 and runs[0]["trim"] == 0
     cross_v = VDD * cross / PERIOD_PS
     assert runs[0]["input"] == pytest.approx(gain * 0.08 - cross_v * 0.03, rel=0.005)
-    common_error = VDD * COMMON_ERROR_PS / PERIOD_PS
+    common_error = VDD * COMMON_ERROR_PS / PERIOD_PS + VDD * (0.5 - bench.HALF_SHARE)
     assert runs[0]["common"] == pytest.approx(-trim_gain * 0.03 + cross_v * 0.03 / 2 - common_error, rel=0.01)
     assert runs[0]["spacing_ps"] == pytest.approx(SPACING_PS + gain * 0.08 * PERIOD_PS / (2 * VDD), abs=0.02)
     last = bench.settled(runs)
@@ -447,7 +471,7 @@ def test_search_settles_on_both_offsets(tmp_path, gain, trim_gain, cross):
     assert last["target"] == pytest.approx(0.008 - 0.02 * last["preset"], abs=1e-6)
     assert last["common_target"] == pytest.approx(-0.002 - 0.04 * last["trim"], abs=1e-6)
     difference = last["input"] * PERIOD_PS / (2 * VDD)
-    common = -last["common"] * PERIOD_PS / VDD
+    common = (bench.HALF_SHARE - 0.5) * PERIOD_PS - last["common"] * PERIOD_PS / VDD
     assert last["clk_ps"] == pytest.approx(common + difference, abs=0.02)
     assert last["clkb_ps"] == pytest.approx(common - difference, abs=0.02)
     assert last["spacing_ps"] == pytest.approx(SPACING_PS + gain * (last["preset"] + 0.08) * PERIOD_PS / (2 * VDD),
@@ -503,3 +527,16 @@ def test_search_with_a_missing_clock_fails(tmp_path):
         "Rclkb clkb", "Rclkb clk_bar")
     with pytest.raises(RuntimeError):
         run_search(tmp_path, "missing", circuit_text, search_control(OFFSETS, COMMONS, (1.5, 0.0, 0.0, 0.3)))
+
+
+def test_search_from_the_nominal_presets_settles(tmp_path):
+    print("a search that starts at presets near the equilibrium")
+    start = (-0.07, 0.02)
+    lines = bench.search_lines(OFFSETS, COMMONS, bench.SEED_RUNS, (1.5, 0.0, 0.0, 0.3), start)
+    control = "\n".join([".control", "set num_threads=1", *lines, ".endc"])
+    text = f"* start stand-in\n.param vdd={VDD}\n{clock_stand_in(-0.08, 1.9, 0.03, 0.3)}\n{control}\n.end\n"
+    runs = bench.search_runs(spice.run(tmp_path, "start", text), start)
+    assert (runs[0]["preset"], runs[0]["trim"]) == start
+    assert bench.settled(runs)["clk_ps"] == pytest.approx(runs[-1]["clk_ps"])
+    with pytest.raises(ValueError, match="start presets"):
+        bench.search_runs(spice.run(tmp_path, "start", text))
