@@ -119,9 +119,11 @@ RESULTS = Table("results", "md", corner_columns(), lines(
     ("offset_term_sampler_small", "samplers' term of the offset at the pad, tap 4", "schematic with mismatch"),
     ("offset_cpu", "offset bench's CPU time", "schematic with mismatch"),
     ("mismatch_samples", "mismatch seeds", "schematic with mismatch"),
-    ("duty_clk_mismatch", "clk half-period error over the mismatch seeds, duty loop closed",
+    ("duty_clk_mismatch", "clk half-period error over the mismatch seeds, duty loops closed",
      "schematic with mismatch"),
-    ("duty_clkb_mismatch", "clkb half-period error over the mismatch seeds, duty loop closed",
+    ("duty_clkb_mismatch", "clkb half-period error over the mismatch seeds, duty loops closed",
+     "schematic with mismatch"),
+    ("spacing_mismatch", "clk to clkb rising-edge spacing from a UI over the mismatch seeds",
      "schematic with mismatch"),
     ("hold_limit", "hold that keeps the held correction within 1 mV at the pad", "schematic"),
     ("channel_loss", "victim channel loss at 8 GHz, pads excluded", "ngspice AC"),
@@ -244,8 +246,9 @@ CLOCK = Table("clock", "rst", corner_columns(), lines(
 MISMATCH = Table("clock-mismatch", "rst", corner_columns(), lines(
     ("duty_clk_mismatch", "worst clk half-period error over the seeds", "schematic with mismatch"),
     ("duty_clkb_mismatch", "worst clkb half-period error over the seeds", "schematic with mismatch"),
-), "The parts common to clk and clkb and between them, the errors at zero correction, the duty integrator's "
-   "offset and the bench's CPU time are no rows. The ``clock_mismatch`` bench prints them in its log under "
+    ("spacing_mismatch", "worst clk to clkb rising-edge spacing from a UI", "schematic with mismatch"),
+), "The parts common to clk and clkb and between them, the errors at the nominal presets, the duty "
+   "integrators' offsets and the bench's CPU time are no rows. The ``clock_mismatch`` bench prints them in its log under "
    "``spec/clock_mismatch/`` beside values.csv.")
 
 FLOW = Table("flow", "rst", [("Routed logic", "tt", 0)], lines(
