@@ -169,8 +169,13 @@ meas tran sampler_current avg i(Vsampler) from=1.0n to=1.5n
 let clock_path_power_mw = -rx_current * half * 2 * 1e3
 let sampler_power_mw = -sampler_current * half * 2 * 1e3
 
-echo "duty_error_clk_ps = $&duty_error_clk_ps"
-echo "duty_error_clkb_ps = $&duty_error_clkb_ps"
+* duty figures only from a search that ended within 1 mV and 0.5 mV of the rest point (0.09 ps)
+if abs(error_now) le 1e-3 and abs(common_now) le 0.5e-3
+  echo "duty_error_clk_ps = $&duty_error_clk_ps"
+  echo "duty_error_clkb_ps = $&duty_error_clkb_ps"
+else
+  echo "search ended $&error_now V and $&common_now V from the loops' rest point"
+end
 echo "skew_ps = $&skew_ps"
 echo "delay_code0_ps = $&delay_code0_ps"
 echo "amplifier_delay_ps = $&amplifier_delay_ps"

@@ -300,7 +300,32 @@ With the specification's mismatch on every transistor of the clock receiver, bia
 
 Cause: the loop nulls only the difference of the two clocks' mean levels. An error that lengthens or shortens both clocks' high times alike is not sensed, and it reaches 1.83 ps at ss (seed 3). In one indicative run of that seed, mismatch on cml_to_cmos and clock_buffer alone gave most of it. The loop also settles where that difference equals the duty integrator cell's own input offset, which moves clk and clkb apart by about 0.09 ps for each mV.
 
-State: open, one attempt. The 32-fin stacks of the integrator cell halve its offset (3.1 mV rms at ss) and the difference part (0.52 ps), but leave the common part. A fix needs the common part sensed and corrected apart, for example by a duty sense on each clock against half the supply.
+State: a second loop is built (review R29, see Common duty loop against threshold mismatch below). The 32-fin stacks of the integrator cell had halved its offset (3.1 mV rms at ss) and the difference part (0.52 ps), but left the common part.
+
+Common duty loop against threshold mismatch
+-------------------------------------------
+
+The second loop averages clk and clkb together, compares the mean with a divider reference, and trims cml_to_cmos through its own integrator_cell. Four converter trims were tried in the ``clock_path`` deck at tt (``signoff sim``) and in the ``clock_mismatch`` bench at tt, each read as the mean's change for a volt of the trim integrator's output difference:
+
+1. A current pair that pulled equal currents from both amplifier outputs, 10 µA tail. A trim of 43 mV moved the mean by 0.29 mV (0.007 V/V, 0.05 ps), because the cross-coupled pairs after the amplifier (in cml_to_cmos and clock_buffer) hold the two halves complementary and absorb a shift of their thresholds.
+2. Footers under both halves' inverters, shared by clk and clkb. The gain was 0.055 V/V (4- and 6-fin footers) and 0.107 V/V (1 and 3 fins), but a footer carries an inverter's whole pull-down. Under mismatch at tt, seed 2 read 112 mV of common error at zero trim, and its search stopped the clock at a trim of 0.84 V.
+3. Trimmed stacks beside full inverters. The gain was 0.011 V/V, too weak for the range that mismatch needs.
+4. Trimmed pull-downs that carry most of each inverter's pull-down beside one untrimmed fin (two fins on the first inverters, four on the output inverters). The gain is 0.049 V/V at tt and the mean sits 3.4 mV from its reference at zero trim, so the integrator's ±0.48 V covers about ±4 ps. The untrimmed fin keeps the clock running at any trim. This is the design.
+
+With the reference at half the supply the ``clock_path`` bench at tt read 0.55 ps on both clocks once both loops had settled. The mean filter settles to the clocks' area, and the clocks' edges put that area 3 mV under their duty at the half-supply crossings, which the duty rows measure. The divider now sits at 0.4957 of vdd, which cancels this at tt. The offset grows with slower edges, so it is not cancelled at ss.
+
+Duty rows and spacing with both loops
+-------------------------------------
+
+With both loops (the fourth trim above, on the cells of b014f57) the ``clock_mismatch`` bench (``signoff sim`` at each corner) reads:
+
+- At tt, a worst half-period error of 0.735 ps (clk) and 0.892 ps (clkb) and a worst rising-edge spacing error of 1.004 ps (seed 2), in 421 CPU-s.
+- At ss, 1.133 ps and 1.200 ps, and a spacing error of 1.398 ps (seed 2), in 454 CPU-s.
+- At ff, 0.481 ps and 0.916 ps, and a spacing error of 0.832 ps, in 425 CPU-s.
+
+Cause: the common part at ss reaches 1.08 ps. Of this, about 0.4 ps is the area offset above, which the reference cancels only at tt, and up to 0.9 ps comes from the trim integrator's own input offset (±5 mV over the seeds), because the mean moves only 5.6 mV for each ps of both high times against 11.2 mV for the difference loop. The spacing error is what the first loop leaves: it equalises the high times, so half the difference between the two paths' rising-edge and falling-edge mismatch stays in the spacing, and the converter's trimmed pull-downs add their own mismatch to those paths.
+
+State: open, one attempt with both loops. The next attempt is the first loop sensing the spacing itself (a latch set by clk's rising edge and reset by clkb's, averaged against its complement), which the plan names for this case. A larger sense for the common loop would need gain ahead of its integrator, because a passive mean gives only half the difference loop's volts per ps.
 
 No operating point at ss and −20 °C
 ------------------------------------
@@ -347,7 +372,7 @@ At ff, seed 3's duty-preset search in the ``clock_mismatch`` bench ends 1.42 mV 
 
 Cause: the settled input is the difference of the two clocks' mean levels over one period, and at a 1 ps maximum step it jumps by about 3 mV within 0.2 mV of preset (3.87, 3.57 and 0.57 mV at presets of −83.89, −84.11 and −84.33 mV; 0.91, 0.58 and 0.26 mV with a 0.5 ps step). That is more than the search's 1 mV tolerance, so no preset meets it. At tt the 1 ps and 0.5 ps runs differ by 1.4 mV at seed 3's rest point too.
 
-State: open. A finer step (about twice the CPU) or an average over more periods would resolve the rest point, and either needs new reference figures.
+Fix: the jump came from the window's ends, which sat on clk's rising edge while clkb fell. ngspice moves a measure's window end to the next time point, which at a 1 ps step adds up to a step of a switching clock. The bench now integrates each clock over one period that starts and ends while that clock is low, where the moved end adds nothing, and a stand-in test reads the means' difference within 0.5%. Every search at tt, ss and ff converged in the runs of b014f57 (see Duty rows and spacing with both loops).
 
 Ripple incrementer at the slow corner of the logic
 --------------------------------------------------

@@ -238,7 +238,7 @@ CLOCK = Table("clock", "rst", corner_columns(), lines(
     ("delay_range", "delay line range over 15 steps", "schematic"),
     ("delay_step", "largest step", "schematic"),
     ("delay_monotonic", "delay line monotonic", "schematic"),
-    ("duty_clk", "duty error of clk with the duty loop closed", "schematic"),
+    ("duty_clk", "duty error of clk with both duty loops closed", "schematic"),
     ("duty_clkb", "duty error of clkb", "schematic"),
 ), "The StrongARM's resolve time has no row, and ``signoff sim signoff/isspeak.toml strongarm --corner tt`` "
    "prints it.")

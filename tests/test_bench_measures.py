@@ -432,6 +432,9 @@ CLOCK_PATH = ["duty_error_clk_ps", "duty_error_clkb_ps", "skew_ps", "delay_code0
               "clock_path_power_mw", "sampler_power_mw"]
 PERIOD = 125.0
 GAIN = 1.6
+TRIM_GAIN = 0.05
+# duty_sense's reference as a share of vdd
+SHARE = 98.3 / 198.3
 
 
 def per_volt(slope):
@@ -439,19 +442,25 @@ def per_volt(slope):
     return slope * PERIOD / (2 * VDD)
 
 
-def clock_circuit(rise_skew_ps, fall_skew_ps, slope=GAIN, null=0.02, clk_stops=False, swapped_amplifier=False):
-    """Clocks whose duty moves with the preset; clkb falls rise_skew_ps after clk rises and rises fall_skew_ps
-    after clk falls. The pad crosses vref 55 ps before a clk rise and s4 crosses 20 ps after the pad."""
+def clock_circuit(rise_skew_ps, fall_skew_ps, slope=GAIN, null=0.02, clk_stops=False, swapped_amplifier=False,
+                  trim_slope=TRIM_GAIN, trim_null=0.1):
+    """Clocks whose duty moves with both presets; clkb falls rise_skew_ps after clk rises and rises
+    fall_skew_ps after clk falls. The preset moves clk's and clkb's high times apart, and the trim
+    shortens both alike, so that the second loop's input (the reference less the clocks' mean) rises
+    trim_slope for each volt. The pad crosses vref 55 ps before a clk rise and s4 crosses 20 ps after
+    the pad."""
     # clk's half-level high time is pw + 10 ps
-    high_clk = f"({PERIOD / 2} + {per_volt(slope)} * (preset - {null}))"
+    common = f"{trim_slope * PERIOD / VDD} * (trim - {trim_null})"
+    high_clk = f"({PERIOD / 2} + {per_volt(slope)} * (preset - {null}) - {common})"
+    low_clkb = f"({PERIOD / 2} + {per_volt(slope)} * (preset - {null}) + {common})"
     clk = f"Vclk clk 0 pulse(0 {{vdd}} 20p 10p 10p {{({high_clk} - 10) * 1e-12}} 125p)"
     clkb = (f"Vclkb clkb 0 pulse({{vdd}} 0 {20 + rise_skew_ps}p 10p 10p "
-            f"{{({high_clk} + {fall_skew_ps - rise_skew_ps} - 10) * 1e-12}} 125p)")
+            f"{{({low_clkb} + {fall_skew_ps - rise_skew_ps} - 10) * 1e-12}} 125p)")
     if clk_stops:
         clk = "Vclk clk 0 pwl(0 0 20p 0 30p {vdd} 0.95n {vdd} 0.96n 0)"
     s4_p, s4_n = ("s4_n", "s4_p") if swapped_amplifier else ("s4_p", "s4_n")
     return "\n".join([
-        ".param preset=0",
+        ".param preset=0 trim=0",
         ".csparam half={vdd/2}",
         clk,
         clkb,
@@ -473,8 +482,24 @@ def clock_circuit(rise_skew_ps, fall_skew_ps, slope=GAIN, null=0.02, clk_stops=F
 
 
 def search_steps(log):
+    """(preset, trim, first loop's input, second loop's input) of each search step."""
     return [tuple(float(value) for value in found)
-            for found in re.findall(r"^search step \d+ preset (\S+) V settled integrator input (\S+) V", log, re.M)]
+            for found in re.findall(r"^search step \d+ preset (\S+) V trim (\S+) V settled inputs (\S+) V (\S+) V",
+                                    log, re.M)]
+
+
+# With both loops settled, the mean of clk and clkb sits on the reference, so with these linear edges
+# each clock's high time misses half the period by the reference's share below one half.
+REFERENCE_PS = (SHARE - 0.5) * PERIOD
+
+
+def expected_skew(rise_skew, fall_skew):
+    """Worst of clkb's fall after clk's rise and clkb's rise after clk's fall, once both loops settle.
+
+    The trim shortens clk's high time and lengthens clkb's low time by common ps alike, so clkb's rise
+    after clk's fall grows by twice that."""
+    common = (rise_skew - fall_skew) / 2 - REFERENCE_PS
+    return max(abs(rise_skew), abs(fall_skew + 2 * common))
 
 
 def signed_duty(log):
@@ -489,23 +514,28 @@ def test_clock_path_duty_known_answer(tmp_path, rise_skew, fall_skew):
     log, values = simulate(tmp_path, "clock_path", clock_circuit(rise_skew, fall_skew), control("clock_path"),
                            CLOCK_PATH)
     sign = 1 if rise_skew > fall_skew else -1
-    assert values["duty_error_clk_ps"] == pytest.approx(0.5, abs=0.02)
-    assert values["duty_error_clkb_ps"] == pytest.approx(0.5, abs=0.02)
-    assert signed_duty(log) == pytest.approx((0.5 * sign, 0.5 * sign), abs=0.02)
-    assert values["skew_ps"] == pytest.approx(3, abs=0.02)
-    final_preset, final_error = search_steps(log)[-1]
+    assert values["duty_error_clk_ps"] == pytest.approx(abs(REFERENCE_PS), abs=0.02)
+    assert values["duty_error_clkb_ps"] == pytest.approx(abs(REFERENCE_PS), abs=0.02)
+    assert signed_duty(log) == pytest.approx((REFERENCE_PS, REFERENCE_PS), abs=0.02)
+    assert values["skew_ps"] == pytest.approx(expected_skew(rise_skew, fall_skew), abs=0.02)
+    final_preset, final_trim, final_error, final_common = search_steps(log)[-1]
     assert final_preset == pytest.approx(0.02 + sign * 1.0 / (2 * per_volt(GAIN)), abs=1e-4)
-    assert abs(final_error) < 1e-4
+    common_ps = -REFERENCE_PS + sign * 0.5
+    assert final_trim == pytest.approx(0.1 + common_ps * VDD / (TRIM_GAIN * PERIOD), abs=1e-3)
+    assert abs(final_error) < 1e-4 and abs(final_common) < 1e-4
 
 
-@pytest.mark.parametrize("rise_skew, fall_skew", [(1.0, 4.0), (4.0, 1.0)])
-def test_clock_path_worst_skew_in_both_orders(tmp_path, rise_skew, fall_skew):
+# Once the trim has settled, clkb's rise after clk's fall is rise_skew + 1.07 ps, so the rise's skew
+# is the worst only where clkb falls before clk rises.
+@pytest.mark.parametrize("rise_skew, fall_skew, worst", [(1.0, 4.0, 2.072), (-3.0, 1.0, 3.0)])
+def test_clock_path_worst_skew_in_both_orders(tmp_path, rise_skew, fall_skew, worst):
     print(f"clkb edges {rise_skew} and {fall_skew} ps behind clk")
     _, values = simulate(tmp_path, "clock_path", clock_circuit(rise_skew, fall_skew), control("clock_path"),
                          CLOCK_PATH)
-    assert values["skew_ps"] == pytest.approx(4, abs=0.02)
-    assert values["duty_error_clk_ps"] == pytest.approx(1.5, abs=0.02)
-    assert values["duty_error_clkb_ps"] == pytest.approx(1.5, abs=0.02)
+    assert values["skew_ps"] == pytest.approx(expected_skew(rise_skew, fall_skew), abs=0.02)
+    assert values["skew_ps"] == pytest.approx(worst, abs=0.02)
+    assert values["duty_error_clk_ps"] == pytest.approx(abs(REFERENCE_PS), abs=0.02)
+    assert values["duty_error_clkb_ps"] == pytest.approx(abs(REFERENCE_PS), abs=0.02)
 
 
 @pytest.mark.parametrize("slope", [GAIN, -0.8])
@@ -514,12 +544,13 @@ def test_clock_path_search_finds_null_either_sign(tmp_path, slope):
     log, values = simulate(tmp_path, "clock_path", clock_circuit(0.0, 0.0, slope=slope), control("clock_path"),
                            CLOCK_PATH)
     steps = search_steps(log)
-    assert len(steps) == 4
-    assert steps[0][0] == 0
-    assert steps[0][1] == pytest.approx(-0.02 * slope, rel=0.01)
+    assert len(steps) == 5
+    assert steps[0][:2] == (0, 0)
+    assert steps[0][2] == pytest.approx(-0.02 * slope, rel=0.01)
+    assert steps[0][3] == pytest.approx(-0.1 * TRIM_GAIN + VDD * (SHARE - 0.5), rel=0.02)
     assert steps[-1][0] == pytest.approx(0.02, abs=1e-4)
-    assert values["duty_error_clk_ps"] < 0.02
-    assert values["duty_error_clkb_ps"] < 0.02
+    assert values["duty_error_clk_ps"] == pytest.approx(abs(REFERENCE_PS), abs=0.02)
+    assert values["duty_error_clkb_ps"] == pytest.approx(abs(REFERENCE_PS), abs=0.02)
 
 
 def test_clock_path_delay_and_power(tmp_path):
@@ -545,10 +576,12 @@ def test_clock_path_stopped_clock_fails(tmp_path):
         simulate(tmp_path, "clock_path", clock_circuit(2.0, 2.0, clk_stops=True), control("clock_path"), CLOCK_PATH)
 
 
-def test_clock_path_dead_loop_fails(tmp_path):
-    print("preset that moves nothing")
-    with pytest.raises(RuntimeError):
-        simulate(tmp_path, "clock_path", clock_circuit(3.0, 2.0, slope=0.0), control("clock_path"), CLOCK_PATH)
+@pytest.mark.parametrize("slopes", [(0.0, TRIM_GAIN), (GAIN, 0.0)])
+def test_clock_path_dead_loop_fails(tmp_path, slopes):
+    print(f"preset or trim that moves nothing, slopes {slopes}")
+    with pytest.raises((RuntimeError, ValueError)):
+        simulate(tmp_path, "clock_path", clock_circuit(3.0, 2.0, slope=slopes[0], trim_slope=slopes[1]),
+                 control("clock_path"), CLOCK_PATH)
 
 
 @pytest.mark.parametrize("old, new", [("Vclkb clkb", "Vclkb clk_bar"), ("Vavg_p avg_p", "Vavg_p average_p"),
