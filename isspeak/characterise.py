@@ -395,7 +395,9 @@ def characterise(header, netlist, folder, say=print, closed_loop=True):
     """Characterise every block at the header's corner and write folder/params.txt; return the values.
 
     With closed_loop, the offset_loop deck's transistor loop runs as well and its figures are returned
-    under transistor_loop; the model has no parameter from it.
+    under transistor_loop; the model has no parameter from it. The duty trim integrator's settled
+    output, from the closed clock-path run, is returned under duty_trim_v for the lane's preset and
+    is no parameter either.
     """
     header, netlist, folder = Path(header), Path(netlist), Path(folder)
     files = deck.sources(netlist)
@@ -477,7 +479,6 @@ def characterise(header, netlist, folder, say=print, closed_loop=True):
     values["loop_tau_tap1_s"] = loop_tau(values["integrator_cap_f"], values["integrator_gm_s"][0], CELLS_TAP1,
                                          values["detector_gain"][0], float(np.mean(gains)), values["corr_gain"])
     parameters.write(folder / "params.txt", values)
-    # The model has no common duty loop, so the trim integrator's settled output is the lane's alone.
     values["duty_trim_v"] = clock["duty_trim_v"]
     if closed_loop:
         values["transistor_loop"] = transistor_loop(logs["loop"], values, float(np.mean(gains)))
