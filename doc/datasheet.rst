@@ -50,7 +50,7 @@ vss                              ground
 Lane performance
 ----------------
 
-The lane bench first characterises the blocks at its corner and trains the logic on the model, then drives 127 PRBS7 bits after 32 warm-up bits through the package channel with both aggressors switching (PRBS9 from two seeds, in step with the victim) and compares the sampled bits with those sent. The transistor lane runs at the tap, launch code, phase code and ladder code that the logic found and pairs the samplers as the logic's slip does, so an even slip pairs each even bit read by clk's sampler with the next bit read by clkb's, and an odd slip the other way round. It starts the data and duty integrators from the values that the model settled to. Eye figures are read on the differential sampler input and at tap 1 at the best phase. ngspice's devices are silent in a transient, so these runs show no low error rate and no noise margin.
+The lane bench first characterises the blocks at its corner and trains the logic on the model, then drives 127 PRBS7 bits after 32 warm-up bits through the package channel with both aggressors switching (PRBS9 from two seeds, in step with the victim) and compares the sampled bits with those sent. The transistor lane runs at the tap, launch code, phase code and ladder code that the logic found and pairs the samplers as the logic's slip does, so an even slip pairs each even bit read by clk's sampler with the next bit read by clkb's, and an odd slip the other way round. It starts the data and duty integrators from the values that the model settled to, and the duty trim integrator from the characterisation's closed clock-path run. Eye figures are read on the differential sampler input and at tap 1 at the best phase. ngspice's devices are silent in a transient, so these runs show no low error rate and no noise margin.
 
 .. begin tables.py lane
 
@@ -319,9 +319,23 @@ A dash marks a corner at which the row is not judged. The StrongARM's resolve ti
 
 .. end tables.py clock
 
-The line is six equal limiting stages and an output buffer, and each code bit switches a capacitor on both outputs of every stage. The clock path draws 1.21 mW at tt from pad to clock pins (``clock_path`` bench). It is monotonic at every corner. The clock_path bench presets the duty integrator and searches for its rest point instead of settling it from clear.
+The line is six equal limiting stages and an output buffer, and each code bit switches a capacitor on both outputs of every stage. It is monotonic at every corner.
 
-The ``clock_mismatch`` bench runs the same circuit, read from the clock_path deck, with the threshold mismatch on every transistor of the clock receiver, bias, ladder and both samplers (404 devices, 28.3 mV read back and scaled to one fin) over seeds 1 to 10, and finds each seed's rest point of the duty loop by a secant search against the duty integrator's own input offset. The transmitter, package trace and pad carry no mismatch.
+Two duty loops hold the clocks. Both are always enabled and never cleared, and both integrators are integrator_cells biased from the bias block. The first loop averages clk and clkb in duty_sense's two filters (50 kΩ and 20 fF each) and drives the clock input stage's correction pair, so it nulls the difference of the two clocks' high times. The second loop averages clk and clkb together through two 100 kΩ resistors and compares that mean with a divider reference at 0.4957 of vdd. Its integrator drives the trim pair of cml_to_cmos, whose trimmed pull-downs beside both halves' inverters lengthen or shorten both high times alike. The reference sits 0.43% under half the supply because the clocks' edges put their mean about 3 mV under their duty at the half-supply crossings at tt, and the duty rows are read at those crossings.
+
+====================== ============== ===================================================================
+Cell                   Port           Function
+====================== ============== ===================================================================
+duty_sense             avg_p, avg_n   clk's and clkb's means, to the first integrator
+duty_sense             mean, half     both clocks' mean and the 0.4957·vdd reference, to the trim integrator
+cml_to_cmos            trim_p, trim_n trim pair, trim_p above trim_n shortens both high times
+====================== ============== ===================================================================
+
+The samplers decide on the rising edges, so the sampling instants are set by the spacing from clk's rising edge to clkb's, which should be one UI (62.5 ps). The trim moves both rising edges alike and leaves the spacing. The first loop equalises the high times, so half of any mismatch between the two paths' rising and falling delays after the input stage stays in the spacing, and neither sense sees it.
+
+The loops settle over tens of ns, so the ``clock_path`` bench presets both integrators and searches for their rest point instead of settling them from clear. Each run reads the first loop's input from the high times and the second's from the clocks' area over one period, and a secant search in both presets (Broyden's update of a diagonal start) finds the rest point in five runs. In ``signoff sim signoff/isspeak.toml clock_path --corner tt`` on c568837 (schematic, 182 CPU-seconds), both loops settle with clk high 0.039 ps and clkb 0.035 ps beyond half the period, the clock path draws 2.21 mW from pad to clock pins, and clk rises 85.7 ps after the pad crosses vref at delay code 0. This deck has no mismatch and leaves out the integrators' own offsets. The lane presets both integrators from the characterisation's closed clock-path run, which searches both presets in three runs (a settled trim of 0.148 V at tt in a run of that deck by hand).
+
+The ``clock_mismatch`` bench runs the same circuit, read from the clock_path deck, with the threshold mismatch on every transistor of the clock receiver, bias, ladder and both samplers (480 devices, 28.4 mV read back and scaled to one fin) over seeds 1 to 10. The transmitter, package trace and pad carry no mismatch. A DC solve of the bias and both integrators gives each integrator's input offset at two held output differences, and the search ends where each loop's input equals its integrator's offset, within 1 mV for the first loop and 0.5 mV for the second (0.09 ps of each clock's half period). A search that ends further out stops the bench. Each seed starts at the nominal rest point, and the bench prints the spacing from clk's rising edge to clkb's beside the high times.
 
 .. begin tables.py clock-mismatch
 
@@ -338,7 +352,13 @@ The parts common to clk and clkb and between them, the errors at zero correction
 
 .. end tables.py clock-mismatch
 
-The tt and ss figures equal those of the whole runs of 33be091 and ee274cd. In those runs seed 3's preset search at ff ended 1.42 mV from its target, because the clocks' mean-level difference jumped by about 3 mV within 0.2 mV of preset at the bench's 1 ps time step (see the design failures), and the bench gave no ff figure. In the run of e4d508c, after the reference ladder's change, every ff search converged, and the cause of that change was not analysed. Both rows miss 1 ps at every corner and are listed as open. The loop nulls the difference of the two clocks' mean levels, so an error that lengthens or shortens both clocks' high times alike is not sensed, and in an indicative run of seed 3 at ss most of it came from cml_to_cmos and clock_buffer. The duty integrator's own offset moves clk and clkb apart by about 0.09 ps for each mV.
+The table above is from the whole run of 6556dc3, which had the first loop alone. With both loops, ``signoff sim signoff/isspeak.toml clock_mismatch`` on the cells of b014f57 (schematic with mismatch) gave these worst errors over the seeds:
+
+- At tt, 0.735 ps on clk, 0.892 ps on clkb and 1.004 ps of spacing, in 421 CPU-seconds.
+- At ss, 1.133 ps, 1.200 ps and 1.398 ps, in 454 CPU-seconds.
+- At ff, 0.481 ps, 0.916 ps and 0.832 ps, in 425 CPU-seconds.
+
+The high-time rows are met at tt and ff and missed at ss, and the spacing row is met at ff only, so all three are listed as open. At ss the part common to both clocks reaches 1.08 ps. About 0.4 ps of it is the offset between the clocks' area and their crossings, which the reference cancels only at tt, and the rest comes from the trim integrator's own input offset (up to 5 mV over the seeds), because the clocks' mean moves only 5.6 mV for each ps of both high times. Each mV of the first integrator's offset moves clk and clkb apart by about 0.09 ps, and each mV of the trim integrator's moves both by about 0.18 ps. The design failures record the trims that were tried and the next step, a first loop that senses the spacing itself.
 
 Launch offset
 -------------

@@ -138,9 +138,10 @@ def code_increments(path, vdd):
 
 def clock_figures(path, vdd, ui=UI):
     """Clock source rising crossing to clk rising crossing at code 0, chained through every stage, with
-    the skew of clkb and the duty integrator's output."""
+    the skew of clkb and the outputs of the duty integrator and the duty trim integrator."""
     names = ["time", "v(clock_source)", "v(tx_pad)", "v(pad)", "v(vref)", "v(xclock.s4_p)", "v(xclock.s4_n)",
-             "v(xclock.d_p)", "v(xclock.d_n)", "v(clk)", "v(clkb)", "v(xclock.corr_p)", "v(xclock.corr_n)"]
+             "v(xclock.d_p)", "v(xclock.d_n)", "v(clk)", "v(clkb)", "v(xclock.corr_p)", "v(xclock.corr_n)",
+             "v(xclock.trim_p)", "v(xclock.trim_n)"]
     data = wave.read_table(path, names)
     time = data["time"]
     end = time[-1]
@@ -160,11 +161,13 @@ def clock_figures(path, vdd, ui=UI):
     clkb = crossing(time, data["v(clkb)"], vdd / 2, "rise", after=now)
     difference = data["v(xclock.corr_p)"] - data["v(xclock.corr_n)"]
     common = (data["v(xclock.corr_p)"] + data["v(xclock.corr_n)"]) / 2
+    trim = data["v(xclock.trim_p)"] - data["v(xclock.trim_n)"]
     return {
         "clock_delay_code0_s": now - source,
         "clkb_skew_s": clkb - now - ui,
         "duty_corr_v": window_mean(time, difference, end - 0.5e-9, end),
         "duty_corr_cm_v": window_mean(time, common, end - 0.5e-9, end),
+        "duty_trim_v": window_mean(time, trim, end - 0.5e-9, end),
     }
 
 
@@ -399,7 +402,9 @@ def characterise(header, netlist, folder, say=print, closed_loop=True):
     """Characterise every block at the header's corner and write folder/params.txt; return the values.
 
     With closed_loop, the offset_loop deck's transistor loop runs as well and its figures are returned
-    under transistor_loop; the model has no parameter from it.
+    under transistor_loop; the model has no parameter from it. The duty trim integrator's settled
+    output, from the closed clock-path run, is returned under duty_trim_v for the lane's preset and
+    is no parameter either.
     """
     header, netlist, folder = Path(header), Path(netlist), Path(folder)
     files = deck.sources(netlist)
@@ -485,6 +490,7 @@ def characterise(header, netlist, folder, say=print, closed_loop=True):
     values["loop_tau_tap1_s"] = loop_tau(values["integrator_cap_f"], values["integrator_gm_s"][0], CELLS_TAP1,
                                          values["detector_gain"][0], float(np.mean(gains)), values["corr_gain"])
     parameters.write(folder / "params.txt", values)
+    values["duty_trim_v"] = clock["duty_trim_v"]
     if closed_loop:
         values["transistor_loop"] = transistor_loop(logs["loop"], values, float(np.mean(gains)))
     return values
