@@ -36,30 +36,22 @@ Nin_n6 in5 int_n in6 vss nmos_rvt l=20n nfin=64
 Nin_n7 in6 int_n in7 vss nmos_rvt l=20n nfin=64
 Nin_n8 in7 int_n tail vss nmos_rvt l=20n nfin=64
 
-* current source loads, eight-high stacks of 64 fins, rvt for low leakage while off
-Nload_p1 out_p load_gate lp1 vdd pmos_rvt l=20n nfin=64
-Nload_p2 lp1 load_gate lp2 vdd pmos_rvt l=20n nfin=64
-Nload_p3 lp2 load_gate lp3 vdd pmos_rvt l=20n nfin=64
-Nload_p4 lp3 load_gate lp4 vdd pmos_rvt l=20n nfin=64
-Nload_p5 lp4 load_gate lp5 vdd pmos_rvt l=20n nfin=64
-Nload_p6 lp5 load_gate lp6 vdd pmos_rvt l=20n nfin=64
-Nload_p7 lp6 load_gate lp7 vdd pmos_rvt l=20n nfin=64
-Nload_p8 lp7 load_gate vdd vdd pmos_rvt l=20n nfin=64
-Nload_n1 out_n load_gate ln1 vdd pmos_rvt l=20n nfin=64
-Nload_n2 ln1 load_gate ln2 vdd pmos_rvt l=20n nfin=64
-Nload_n3 ln2 load_gate ln3 vdd pmos_rvt l=20n nfin=64
-Nload_n4 ln3 load_gate ln4 vdd pmos_rvt l=20n nfin=64
-Nload_n5 ln4 load_gate ln5 vdd pmos_rvt l=20n nfin=64
-Nload_n6 ln5 load_gate ln6 vdd pmos_rvt l=20n nfin=64
-Nload_n7 ln6 load_gate ln7 vdd pmos_rvt l=20n nfin=64
-Nload_n8 ln7 load_gate vdd vdd pmos_rvt l=20n nfin=64
+* current source loads, four-high stacks of 128 fins, rvt for low leakage while off
+Nload_p1 out_p load_gate lp1 vdd pmos_rvt l=20n nfin=128
+Nload_p2 lp1 load_gate lp2 vdd pmos_rvt l=20n nfin=128
+Nload_p3 lp2 load_gate lp3 vdd pmos_rvt l=20n nfin=128
+Nload_p4 lp3 load_gate vdd vdd pmos_rvt l=20n nfin=128
+Nload_n1 out_n load_gate ln1 vdd pmos_rvt l=20n nfin=128
+Nload_n2 ln1 load_gate ln2 vdd pmos_rvt l=20n nfin=128
+Nload_n3 ln2 load_gate ln3 vdd pmos_rvt l=20n nfin=128
+Nload_n4 ln3 load_gate vdd vdd pmos_rvt l=20n nfin=128
 
 * common-mode reference, 9/14 of vdd (0.45 V at tt) from an eighth of the divider
 Rcm_top vdd cm_ref {2.857e6*res_scale}
 Rcm_bottom cm_ref vss {5.143e6*res_scale}
 
-* common-mode feedback pair on a sixteen-high tail for about 0.6 uA, the reference side sets the load
-* current through a half-width diode, so the loads mirror it 1 to 2
+* common-mode feedback pair on an eight-high tail for about 1.24 uA, the reference side sets the load
+* current through a diode of the loads' size, so the loads mirror it 1 to 1
 Ncm_tail_enable cm_foot enable vss vss nmos_lvt l=20n nfin=2
 Ncm_tail1 cm_tail bias cs1 vss nmos_lvt l=20n nfin=1
 Ncm_tail2 cs1 bias cs2 vss nmos_lvt l=20n nfin=1
@@ -68,26 +60,14 @@ Ncm_tail4 cs3 bias cs4 vss nmos_lvt l=20n nfin=1
 Ncm_tail5 cs4 bias cs5 vss nmos_lvt l=20n nfin=1
 Ncm_tail6 cs5 bias cs6 vss nmos_lvt l=20n nfin=1
 Ncm_tail7 cs6 bias cs7 vss nmos_lvt l=20n nfin=1
-Ncm_tail8 cs7 bias cs8 vss nmos_lvt l=20n nfin=1
-Ncm_tail9 cs8 bias cs9 vss nmos_lvt l=20n nfin=1
-Ncm_tail10 cs9 bias cs10 vss nmos_lvt l=20n nfin=1
-Ncm_tail11 cs10 bias cs11 vss nmos_lvt l=20n nfin=1
-Ncm_tail12 cs11 bias cs12 vss nmos_lvt l=20n nfin=1
-Ncm_tail13 cs12 bias cs13 vss nmos_lvt l=20n nfin=1
-Ncm_tail14 cs13 bias cs14 vss nmos_lvt l=20n nfin=1
-Ncm_tail15 cs14 bias cs15 vss nmos_lvt l=20n nfin=1
-Ncm_tail16 cs15 bias cm_foot vss nmos_lvt l=20n nfin=1
+Ncm_tail8 cs7 bias cm_foot vss nmos_lvt l=20n nfin=1
 Ncm_sense_p vdd out_p cm_tail vss nmos_rvt l=20n nfin=4
 Ncm_sense_n vdd out_n cm_tail vss nmos_rvt l=20n nfin=4
 Ncm_ref load_gate cm_ref cm_tail vss nmos_rvt l=20n nfin=8
-Ndiode1 load_gate load_gate dd1 vdd pmos_rvt l=20n nfin=32
-Ndiode2 dd1 load_gate dd2 vdd pmos_rvt l=20n nfin=32
-Ndiode3 dd2 load_gate dd3 vdd pmos_rvt l=20n nfin=32
-Ndiode4 dd3 load_gate dd4 vdd pmos_rvt l=20n nfin=32
-Ndiode5 dd4 load_gate dd5 vdd pmos_rvt l=20n nfin=32
-Ndiode6 dd5 load_gate dd6 vdd pmos_rvt l=20n nfin=32
-Ndiode7 dd6 load_gate dd7 vdd pmos_rvt l=20n nfin=32
-Ndiode8 dd7 load_gate vdd vdd pmos_rvt l=20n nfin=32
+Ndiode1 load_gate load_gate dd1 vdd pmos_rvt l=20n nfin=128
+Ndiode2 dd1 load_gate dd2 vdd pmos_rvt l=20n nfin=128
+Ndiode3 dd2 load_gate dd3 vdd pmos_rvt l=20n nfin=128
+Ndiode4 dd3 load_gate vdd vdd pmos_rvt l=20n nfin=128
 
 * Pull the load gate to vdd while disabled, so an idle cell neither charges nor loads the common capacitor.
 Nload_off load_gate enable vdd vdd pmos_lvt l=20n nfin=1
@@ -132,17 +112,9 @@ Cw_in7 in7 vss {0.15f*wire_scale*cap_scale}
 Cw_lp1 lp1 vss {0.15f*wire_scale*cap_scale}
 Cw_lp2 lp2 vss {0.15f*wire_scale*cap_scale}
 Cw_lp3 lp3 vss {0.15f*wire_scale*cap_scale}
-Cw_lp4 lp4 vss {0.15f*wire_scale*cap_scale}
-Cw_lp5 lp5 vss {0.15f*wire_scale*cap_scale}
-Cw_lp6 lp6 vss {0.15f*wire_scale*cap_scale}
-Cw_lp7 lp7 vss {0.15f*wire_scale*cap_scale}
 Cw_ln1 ln1 vss {0.15f*wire_scale*cap_scale}
 Cw_ln2 ln2 vss {0.15f*wire_scale*cap_scale}
 Cw_ln3 ln3 vss {0.15f*wire_scale*cap_scale}
-Cw_ln4 ln4 vss {0.15f*wire_scale*cap_scale}
-Cw_ln5 ln5 vss {0.15f*wire_scale*cap_scale}
-Cw_ln6 ln6 vss {0.15f*wire_scale*cap_scale}
-Cw_ln7 ln7 vss {0.15f*wire_scale*cap_scale}
 Cw_cs1 cs1 vss {0.15f*wire_scale*cap_scale}
 Cw_cs2 cs2 vss {0.15f*wire_scale*cap_scale}
 Cw_cs3 cs3 vss {0.15f*wire_scale*cap_scale}
@@ -153,16 +125,4 @@ Cw_cs7 cs7 vss {0.15f*wire_scale*cap_scale}
 Cw_dd1 dd1 vss {0.15f*wire_scale*cap_scale}
 Cw_dd2 dd2 vss {0.15f*wire_scale*cap_scale}
 Cw_dd3 dd3 vss {0.15f*wire_scale*cap_scale}
-Cw_dd4 dd4 vss {0.15f*wire_scale*cap_scale}
-Cw_dd5 dd5 vss {0.15f*wire_scale*cap_scale}
-Cw_dd6 dd6 vss {0.15f*wire_scale*cap_scale}
-Cw_dd7 dd7 vss {0.15f*wire_scale*cap_scale}
-Cw_cs8 cs8 vss {0.15f*wire_scale*cap_scale}
-Cw_cs9 cs9 vss {0.15f*wire_scale*cap_scale}
-Cw_cs10 cs10 vss {0.15f*wire_scale*cap_scale}
-Cw_cs11 cs11 vss {0.15f*wire_scale*cap_scale}
-Cw_cs12 cs12 vss {0.15f*wire_scale*cap_scale}
-Cw_cs13 cs13 vss {0.15f*wire_scale*cap_scale}
-Cw_cs14 cs14 vss {0.15f*wire_scale*cap_scale}
-Cw_cs15 cs15 vss {0.15f*wire_scale*cap_scale}
 .ends integrator_cell
