@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT))
 from isspeak import mismatch, offset, spice  # noqa: E402
 
 DECK = ROOT / "benches" / "clock_path.sp"
-WORKERS = 2
 PERIOD = 125e-12
 
 # cells whose transistors carry mismatch; the transmitter, package and pad stay nominal
@@ -483,7 +482,7 @@ def main():
     say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}: bias and duty integrator at DC, nominal and seeds "
         f"{seeds[0]} to {seeds[-1]}")
     names = {seed: "static_nominal" if seed is None else f"static_seed{seed}" for seed in [None, *seeds]}
-    logs = spice.run_all(folder, {names[seed]: static_deck(circuit, header, netlist, seed) for seed in names}, WORKERS)
+    logs = spice.run_all(folder, {names[seed]: static_deck(circuit, header, netlist, seed) for seed in names})
     static = {seed: static_state(circuit, logs[names[seed]]) for seed in names}
     for seed, (nodes, offsets) in static.items():
         say(f"{'nominal' if seed is None else f'seed {seed}'}: nbias {nodes['nbias']:.4f} V, integrator offset "
@@ -519,7 +518,7 @@ def main():
     for seed in seeds:
         decks[f"search_seed{seed}"], devices[seed] = search_deck(circuit, header, netlist, seed, second, *static[seed],
                                                                  SEED_RUNS, slope)
-    logs = spice.run_all(folder, decks, WORKERS)
+    logs = spice.run_all(folder, decks)
     before, after, applied = {}, {}, []
     for seed in seeds:
         log = logs[f"search_seed{seed}"]

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from isspeak import alignment, model, offset, parameters  # noqa: E402
+from isspeak import alignment, model, offset, parameters, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss", "ff")
@@ -309,7 +309,7 @@ def main():
         except Exception as error:  # a case that cannot finish is a failure and stays in the count
             return name, ([f"{type(error).__name__}: {error}"], "did not finish", None)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=spice.bench_share()) as pool:
         for name, outcome in pool.map(lambda case: attempt(*case), cases):
             record(outcomes, name, outcome)
 

@@ -12,8 +12,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from isspeak import mismatch, offset, spice, wave  # noqa: E402
 
-WORKERS = 2
-
 # correction step of the chain's second sweep without mismatch, for the correction's gain to the pad
 LEVER_STEP = 0.005
 
@@ -66,7 +64,7 @@ def main():
         return log
 
     def execute_all(decks):
-        logs = spice.run_all(folder, decks, WORKERS)
+        logs = spice.run_all(folder, decks)
         cpu.update({name: log.cpu_s for name, log in logs.items()})
         return logs
 
@@ -227,6 +225,8 @@ def main():
     show(f"{prefix}devices_per_seed", len(offsets) / len({seed for seed, _ in written}))
     for seed in offset.SEEDS:
         show(f"cpu_seed{seed}_s", sum(value for run, value in cpu.items() if run.startswith(f"seed{seed}_")))
+    for kind in offset.KINDS:
+        show(f"cpu_{kind}_s", sum(value for run, value in cpu.items() if offset.deck_kind(run) == kind))
     show("cpu_runs_s", sum(cpu.values()))
     show("cpu_s", cpu_seconds())
     if refused:

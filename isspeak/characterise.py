@@ -409,7 +409,7 @@ def characterise(header, netlist, folder, say=print, closed_loop=True):
         "launch": decks.launch(header, netlist, files),
         "ladder": decks.ladder(header, netlist, files),
     }
-    logs = spice.run_all(folder, first, workers=2)
+    logs = spice.run_all(folder, first)
 
     presets = operating_values(logs["operating_point"], nodes)
     values["launch_delay_s"] = launch_figures(folder / "launch" / "launch", vdd)
@@ -436,7 +436,7 @@ def characterise(header, netlist, folder, say=print, closed_loop=True):
         "amplifier_ac": decks.amplifier_ac(header, netlist, files, extra["source_level"]),
         "sampler_fine": decks.sampler(header, netlist, files, fine_steps, "fine"),
     })
-    logs.update(spice.run_all(folder, second, workers=2))
+    logs.update(spice.run_all(folder, second))
 
     clock = clock_figures(folder / "clock" / "clock", vdd)
     values["clock_delay_s"] = [clock["clock_delay_code0_s"] + increment for increment in increments]
@@ -459,7 +459,7 @@ def characterise(header, netlist, folder, say=print, closed_loop=True):
     third = {"integrator": decks.integrator(header, netlist, files, levels[0])}
     third.update({f"integrator_tap{k}": decks.integrator(header, netlist, files, levels[k - 1], full=False)
                   for k in (2, 3, 4)})
-    logs.update(spice.run_all(folder, third, workers=2))
+    logs.update(spice.run_all(folder, third))
     values.update(integrator_figures(folder / "integrator", [folder / f"integrator_tap{k}" for k in (2, 3, 4)]))
     sweep_fine = sampler_sweep(folder / "sampler_fine", "fine", decks.FINE_COUNT, vdd)
     steps, clocks, decisions = (np.concatenate(columns) for columns in zip(sweep_coarse, sweep_fine))

@@ -699,3 +699,15 @@ def worst(values):
     if not values:
         raise ValueError("no values")
     return max(values, key=abs)
+
+
+# deck kinds whose CPU the bench prints, named as the runs are
+KINDS = ("channel", "null", "data", "integrator", "flip", "samplers")
+
+
+def deck_kind(run):
+    """Return the kind of a run from its name (seed7_data_full, integrator_nominal_small, ...)."""
+    for word in run.split("_"):
+        if word in KINDS:
+            return word
+    raise ValueError(f"run {run}: no known deck kind in its name")

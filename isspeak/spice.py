@@ -76,10 +76,29 @@ def without_klu(name, text, error):
     return f"{name}_default_solver", text.replace(KLU, "* KLU found no operating point for this deck")
 
 
-def run_all(folder, decks, workers=2):
+# The sign-off starts every bench of a run at once and counts one core for each, so a bench keeps one
+# ngspice run going unless ISSPEAK_WORKERS grants more, as for a single bench run by hand.
+SHARE = "ISSPEAK_WORKERS"
+
+
+def bench_share():
+    """Return how many ngspice runs a bench may keep going at once."""
+    text = os.environ.get(SHARE, "1")
+    try:
+        count = int(text)
+    except ValueError:
+        raise ValueError(f"{SHARE}={text!r} is not a whole number") from None
+    if count < 1:
+        raise ValueError(f"{SHARE}={count}: at least one run is needed")
+    return count
+
+
+def run_all(folder, decks, workers=None):
     """Run named decks, at most workers at a time, and return their logs by name. A deck whose KLU
     run found no initial operating point is rerun on the default solver under its name with
-    _default_solver added, and its log, with the CPU of both runs, is returned under its own name."""
+    _default_solver added, and its log, with the CPU of both runs, is returned under its own name.
+    Without workers the bench's share applies (bench_share())."""
+    workers = workers or bench_share()
     pending = [(name, name, text) for name, text in decks.items()]
     running, logs, spent = [], {}, {}
     while pending or running:

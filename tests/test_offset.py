@@ -340,3 +340,16 @@ def test_flip_level_counts_a_point_on_the_offset_once():
     assert offset.flip_level(pad, np.array([1.0, 0.0, -1.0]), 0.0) == 0.50
     with pytest.raises(ValueError):
         offset.flip_level(np.append(pad, 0.52), np.array([-1.0, 0.0, -1.0, 1.0]), 0.0)
+
+
+def test_deck_kind_from_run_names():
+    print("offset: the bench's runs are counted by deck kind")
+    assert offset.deck_kind("seed10_data_small") == "data"
+    assert offset.deck_kind("data_refined_full") == "data"
+    assert offset.deck_kind("seed3_integrator_full") == "integrator"
+    assert offset.deck_kind("flip_nominal_small") == "flip"
+    assert offset.deck_kind("samplers_nominal") == "samplers"
+    assert offset.deck_kind("null_small") == "null"
+    assert offset.deck_kind("channel") == "channel"
+    with pytest.raises(ValueError):
+        offset.deck_kind("seed1_lane")

@@ -45,3 +45,15 @@ def test_without_klu_reruns_only_a_failed_operating_point():
     assert ".options klu" not in rerun and "* deck" in rerun
     assert spice.without_klu("deck", text, RuntimeError("deck: exit 0, ['Timestep too small']")) is None
     assert spice.without_klu("deck", "* deck\n.end\n", error) is None
+
+
+def test_bench_share_defaults_to_one_run(monkeypatch):
+    print("runner: a bench keeps one run going unless its share grants more")
+    monkeypatch.delenv(spice.SHARE, raising=False)
+    assert spice.bench_share() == 1
+    monkeypatch.setenv(spice.SHARE, "3")
+    assert spice.bench_share() == 3
+    for wrong in ("0", "-2", "two", ""):
+        monkeypatch.setenv(spice.SHARE, wrong)
+        with pytest.raises(ValueError):
+            spice.bench_share()
