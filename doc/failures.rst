@@ -445,3 +445,12 @@ With la_stage 1's pair raised from 88 to 704 fins for matching (1.5 mA tail, 200
 Cause: la_stage 1's input capacitance, most of it the pair's gate-drain capacitance multiplied by the stage's gain, sits on the input stage's outputs.
 
 Fix: the input stage is 2.5 times its first size (92 Ω loads, 3.9 mA main tail, 480-fin pair, correction pair and tails alike), so its voltages and its linearity are unchanged. The ``amplifier`` bench at tt gives 13.4 GHz for the input stage and 8.6 GHz for the chain (2.0 times its earlier size gave 11.0 and 8.0 GHz). The data chain draws 5.99 mW at tt against 2.79 mW, and the clock receiver's quarter-scale chain 1.50 mW against 0.70 mW.
+
+Integrator cell with shorter input stacks
+-----------------------------------------
+
+Every device of a lane transient is evaluated at every 1 ps step, and the nine integrator cells held 666 of the lane's 1755 devices with 57 inner stack nodes a cell. The first cut made the input pair a stack of four 128-fin devices in place of eight 64-fin devices, the same gate area and so the same matching. The ``hold_droop`` bench at ss (``signoff sim``, schematic) gave a hold limit of 7.18 µs against 22.5 µs for the unchanged cell, and the row ``hold_limit`` (at least 10 µs) failed.
+
+Cause: while the loop is held, the tail foot is off and the tail node floats, so the two input stacks, whose gates still sit at the detectors' levels, conduct between ``out_p`` and ``out_n``. The shorter stack has four times the width over length, and the drift at the pad rose from 0.044 to 0.139 mV/µs. A stack of unequal devices with the same width over length and gate area matches worse, because its narrow devices carry most of its offset.
+
+Fix: the input pair keeps its eight-high stacks. The loads became four-high stacks of 128 fins with a four-high diode, which left the hold limit at 22.3 µs. Two-high loads of 256 fins gave 10.4 µs, too close to the row, so they were dropped. The common-mode tail became eight-high, like the main tail, with the diode at the loads' size, so the loads still carry half the main tail's current. The cell has 54 devices and 37 inner stack nodes. The ``hold_droop`` bench at ss gives 22.4 µs, and the ``offset_loop`` bench at ss gives a loop time constant of 233 ns against 236 ns and a null under data of 23.06 mV against 23.37 mV (``signoff sim``, schematic).
