@@ -474,6 +474,7 @@ def characterise(header, netlist, folder, say=print, closed_loop=True):
     values["loop_tau_tap1_s"] = loop_tau(values["integrator_cap_f"], values["integrator_gm_s"][0], CELLS_TAP1,
                                          values["detector_gain"][0], float(np.mean(gains)), values["corr_gain"])
     parameters.write(folder / "params.txt", values)
+    say("characterise: CPU-s a run, " + ", ".join(f"{name} {log.cpu_s:.0f}" for name, log in logs.items()))
     if closed_loop:
         values["transistor_loop"] = transistor_loop(logs["loop"], values, float(np.mean(gains)))
     return values
