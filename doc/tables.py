@@ -104,6 +104,7 @@ RESULTS = Table("results", "md", corner_columns(), lines(
     ("settle_time_tap4", "settle time of a 0.5 mV input offset step on tap 4 at 3% of the swing", "model"),
     ("loop_tau_agreement", "model's loop time constant against the transistor loop's, tap 1",
      "model against schematic"),
+    ("loop_tau_tap1", "closed transistor loop's time constant, tap 1", "schematic"),
     ("residual_offset", "residual offset after the loop, worst of the seeds, both inputs and both samplers",
      "schematic with mismatch"),
     ("residual_offset_wire2x", "residual offset after the loop, every wire load doubled", "schematic with mismatch"),
