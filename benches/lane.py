@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from isspeak import bits, deck, energy, eye, model, sampling, wave  # noqa: E402
 from isspeak.characterise import characterise  # noqa: E402
-from isspeak.spice import finish, run, start  # noqa: E402
+from isspeak.spice import run, run_all  # noqa: E402
 
 
 def say(text):
@@ -86,16 +86,14 @@ def run_lane(header, netlist, folder, trained, params, with_quiet=True):
     for node in (*nodes[:2], *pairs[0], *pairs[1]):
         say(f"preset {node} {values[node]:.4f} V")
 
-    # run switching and quiet aggressors side by side
+    # run switching and quiet aggressors, side by side where the bench's share allows
     say("transients with switching" + (" and quiet aggressors" if with_quiet else " aggressors"))
     runs = {}
     for name, quiet in (("switching", False), ("quiet", True))[:2 if with_quiet else 1]:
         waveform = folder / name / "lane.txt"
-        text = deck.transient(header, netlist, files, values, trained, quiet, waveform)
-        runs[name] = start(folder, name, text)
-    for name, (run_folder, process) in runs.items():
-        finish(run_folder, process)
-        say(f"{name} run done")
+        runs[name] = deck.transient(header, netlist, files, values, trained, quiet, waveform)
+    run_all(folder, runs)
+    say("transients done")
 
     names = ["time"] + [f"v({node})" for node in deck.PROBES.values()] + [f"i({name})" for name in deck.SUPPLIES]
     tables = {name: wave.read_table(folder / name / "lane.txt", names) for name in runs}

@@ -8,7 +8,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import deck, eye, parameters, sampling, wave
+from . import deck, eye, parameters, sampling, spice, wave
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "logic_harness"
@@ -57,7 +57,7 @@ def build(folder, root=ROOT):
     objects = folder / "obj"
     files = sources(root)
     command = [
-        "verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "--timescale", "1ps/1ps", "-j", "2",
+        "verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "--timescale", "1ps/1ps", "-j", str(spice.bench_share()),
         "-MAKEFLAGS", "OPT_FAST=-O2", "--top-module", TOP, "--Mdir", str(objects), "-o", "lane_model",
         *map(str, files),
     ]
@@ -184,7 +184,7 @@ def train(executable, params_path, folder, offset_mv=0.0):
         path.unlink(missing_ok=True)
     say(f"training on {Path(params_path).name}, with and without the settle test's step")
     stepped, unstepped = folder / "settle_step.txt", folder / "settle_none.txt"
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(spice.bench_share()) as pool:
         runs = [pool.submit(run_harness, executable, params_path, folder, "train", "train", pattern=pattern,
                             dump=dump, trace=trace, offset_mv=offset_mv, settle_dump=stepped),
                 pool.submit(run_harness, executable, params_path, folder, "train_no_step", "train",
@@ -248,7 +248,7 @@ def settle_small(executable, params_path, folder, swing_scale, step_mv=0.5, limi
     folder.mkdir(parents=True, exist_ok=True)
     say(f"settle test at {swing_scale:g} of the swing, {step_mv:g} mV step, on {Path(params_path).name}")
     stepped, unstepped = folder / "settle_step.txt", folder / "settle_none.txt"
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(spice.bench_share()) as pool:
         runs = [pool.submit(run_harness, executable, params_path, folder, "small_step", "train",
                             swing_scale=swing_scale, settle_dump=stepped, settle_step_mv=step_mv),
                 pool.submit(run_harness, executable, params_path, folder, "small_no_step", "train",
