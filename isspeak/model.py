@@ -57,8 +57,9 @@ def build(folder, root=ROOT):
     objects = folder / "obj"
     files = sources(root)
     command = [
-        "verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "--timescale", "1ps/1ps", "-j", str(spice.bench_share()),
-        "-MAKEFLAGS", "OPT_FAST=-O2", "--top-module", TOP, "--Mdir", str(objects), "-o", "lane_model",
+        "verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "--timescale", "1ps/1ps",
+        "-j", str(spice.bench_share()), "-MAKEFLAGS", "OPT_FAST=-O2", "--top-module", TOP, "--Mdir", str(objects),
+        "-o", "lane_model",
         *map(str, files),
     ]
     say(f"building {len(files)} sources with Verilator into {objects}")
