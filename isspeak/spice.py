@@ -77,8 +77,13 @@ def without_klu(name, text, error):
 
 
 # The sign-off starts every bench of a run at once and counts one core for each, so a bench keeps one
-# ngspice run going unless ISSPEAK_WORKERS grants more, as for a single bench run by hand.
+# ngspice run going unless ISSPEAK_WORKERS grants more, as for a single bench run by hand. Late in a
+# run most benches have ended, so without ISSPEAK_WORKERS a bench adds one more run while the load
+# average leaves a core idle. The load average lags the runs just started by about a minute, so that is
+# first judged SPARE_AFTER seconds after the bench started.
 SHARE = "ISSPEAK_WORKERS"
+SPARE_AFTER = 120.0
+STARTED = time.monotonic()
 
 
 def bench_share():
@@ -93,16 +98,26 @@ def bench_share():
     return count
 
 
+def spare_core():
+    """Return whether the machine has had a core idle over the last minute, judged only once the bench
+    has run SPARE_AFTER seconds."""
+    if time.monotonic() - STARTED < SPARE_AFTER:
+        return False
+    return os.getloadavg()[0] <= (os.cpu_count() or 1) - 1
+
+
 def run_all(folder, decks, workers=None):
     """Run named decks, at most workers at a time, and return their logs by name. A deck whose KLU
     run found no initial operating point is rerun on the default solver under its name with
     _default_solver added, and its log, with the CPU of both runs, is returned under its own name.
-    Without workers the bench's share applies (bench_share())."""
+    Without workers the bench's share applies (bench_share()), with one run more while a core is
+    spare unless ISSPEAK_WORKERS is set."""
+    fixed = workers is not None or SHARE in os.environ
     workers = workers or bench_share()
     pending = [(name, name, text) for name, text in decks.items()]
     running, logs, spent = [], {}, {}
     while pending or running:
-        while pending and len(running) < workers:
+        while pending and (len(running) < workers or (not fixed and len(running) == workers and spare_core())):
             name, run_name, text = pending.pop(0)
             running.append((name, run_name, text, *start(folder, run_name, text)))
 

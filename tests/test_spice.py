@@ -57,3 +57,40 @@ def test_bench_share_defaults_to_one_run(monkeypatch):
         monkeypatch.setenv(spice.SHARE, wrong)
         with pytest.raises(ValueError):
             spice.bench_share()
+
+
+def test_spare_core_from_load_after_a_while(monkeypatch):
+    print("runner: one more run only once the load average shows an idle core")
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 8)
+    monkeypatch.setattr(spice, "STARTED", spice.time.monotonic() - 2 * spice.SPARE_AFTER)
+    monkeypatch.setattr(spice.os, "getloadavg", lambda: (5.2, 6.0, 6.0))
+    assert spice.spare_core()
+    monkeypatch.setattr(spice.os, "getloadavg", lambda: (7.6, 6.0, 6.0))
+    assert not spice.spare_core()
+    monkeypatch.setattr(spice.os, "getloadavg", lambda: (0.0, 0.0, 0.0))
+    monkeypatch.setattr(spice, "STARTED", spice.time.monotonic())
+    assert not spice.spare_core()
+
+
+def test_run_all_adds_a_run_only_on_a_spare_core(tmp_path, monkeypatch):
+    started = []
+    real_start = spice.start
+
+    def counting_start(folder, name, text):
+        started.append(name)
+        return real_start(folder, name, text)
+
+    monkeypatch.setattr(spice, "start", counting_start)
+    decks = {name: BUSY.format(stop="20n") for name in ("a", "b", "c")}
+
+    # a fixed share never asks for a spare core
+    monkeypatch.setenv(spice.SHARE, "1")
+    monkeypatch.setattr(spice, "spare_core", lambda: pytest.fail("spare core asked with a fixed share"))
+    assert set(spice.run_all(tmp_path / "fixed", decks)) == {"a", "b", "c"}
+
+    # without a share the second run waits for a spare core
+    monkeypatch.delenv(spice.SHARE)
+    asked = []
+    monkeypatch.setattr(spice, "spare_core", lambda: asked.append(1) or False)
+    assert set(spice.run_all(tmp_path / "busy", decks)) == {"a", "b", "c"}
+    assert asked
