@@ -175,7 +175,7 @@ StrongARM samplers       48 fins                        clocked tail       match
 
 Each tap has a peak detector whose outputs are each side's (peak + valley)/2 behind 250 kΩ, so the difference of the two outputs carries the whole offset of the stage in front of it. The tap-1 detector has 1280-fin followers and 256-fin steering pairs, and the detectors of taps 2 to 4 have 128-fin followers and 32-fin steering pairs. Larger devices at taps 2 to 4 let their held nodes rise by up to 3.6 mV/ns at tt, where the model allows 1 mV/ns. The saturation flags judge a separate mean, (3(high_p + high_n) + low_p + low_n)/8 through 1 MΩ, against a replica follower at the detector's own current density.
 
-The integrator has eight unit cells of 64-fin input and load stacks on 0.8 pF a side. You select the tap with ``tap1`` and ``tap0``, and the tap multiplexer enables 8, 6, 5 and 4 cells at taps 1 to 4, so the cells' offsets are averaged at every tap.
+The integrator has eight unit cells on 0.8 pF a side. Each cell's input pair is a stack of eight 64-fin devices, and its current-source loads are stacks of four 128-fin devices, which keep the same gate area and so the same matching. The input stack keeps its height because, while the loop is held, the pair's conductance between the two outputs sets most of the drift. You select the tap with ``tap1`` and ``tap0``, and the tap multiplexer enables 8, 6, 5 and 4 cells at taps 1 to 4, so the cells' offsets are averaged at every tap.
 
 Figures from the ``amplifier`` bench (``signoff sim`` at tt and ss on the cells of 47d43b2, schematic, AC with every detector load and both samplers):
 
@@ -266,7 +266,7 @@ The correction's drift, its drift referred to the pad and the correction pair's 
 
 .. end tables.py hold
 
-The logic's default hold limit of 10,000 word-clock cycles (10 µs) rests on this figure at ss, where the row ``hold_limit`` is read. At tt and ff the figure still holds some of the relaxation after the enables fall, so it overstates the steady leakage. With the 64-fin stacks on 0.8 pF a side the ``hold_droop`` bench gives 21.9 µs at ss (``signoff sim`` on the cells of aadfe00), and the drift at the pad is 0.046 mV/µs. The drift depends on the held correction, and the range of corrections over which 10 µs holds was measured only with the earlier 8-fin stacks (about −9 to +22 mV at the pad at ss). At a crossing outside CI (ff transistors at 105 °C and 0.665 V) the limit was 4.97 µs with the 32-fin stacks, and the present stacks have not been run there, which is listed as open.
+The logic's default hold limit of 10,000 word-clock cycles (10 µs) rests on this figure at ss, where the row ``hold_limit`` is read. At tt and ff the figure still holds some of the relaxation after the enables fall, so it overstates the steady leakage. With the present cell the ``hold_droop`` bench gives 22.4 µs at ss (``signoff sim`` on the cells of fd7f005, schematic), and the drift at the pad is 0.045 mV/µs. The drift depends on the held correction, and the range of corrections over which 10 µs holds was measured only with the earlier 8-fin stacks (about −9 to +22 mV at the pad at ss). At a crossing outside CI (ff transistors at 105 °C and 0.665 V) the limit was 4.97 µs with the 32-fin stacks. With the present cell it is 12.5 µs there, and 12.3 µs with the eight-high loads before it (``signoff sim`` of ``hold_droop`` at ff with ``--at temp=105 --at vdd=0.665``, schematic), so the logic's default hold is met at that crossing too.
 
 Activity hold
 -------------
