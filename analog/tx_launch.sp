@@ -47,8 +47,8 @@ Npsel1 sel1_b sel1 vdd vdd pmos_lvt l=20n nfin=1
 Nnsel1 sel1_b sel1 vss vss nmos_lvt l=20n nfin=1
 
 * selector tree
-Xfirst t0 t1 pair0 sel0 sel0_b vdd vss launch_select fins=1
-Xsecond t2 t3 pair1 sel0 sel0_b vdd vss launch_select fins=1
+Xfirst t0 t1 pair0 sel0 sel0_b vdd vss launch_select
+Xsecond t2 t3 pair1 sel0 sel0_b vdd vss launch_select
 Xlast pair0 pair1 mux sel1 sel1_b vdd vss launch_select
 
 * output inverter, restores the polarity and drives the pre-driver's 7 gate fins
@@ -76,10 +76,10 @@ Cw_out out vss {0.15f*wire_scale*cap_scale}
 .ends tx_launch
 
 * two-way transmission gate
-.subckt launch_select low high out select select_b vdd vss fins=2
-Nnlow low select_b out vss nmos_lvt l=20n nfin={fins}
-Nplow low select out vdd pmos_lvt l=20n nfin={fins}
-Nnhigh high select out vss nmos_lvt l=20n nfin={fins}
-Nphigh high select_b out vdd pmos_lvt l=20n nfin={fins}
+.subckt launch_select low high out select select_b vdd vss
+Nnlow low select_b out vss nmos_lvt l=20n nfin=2
+Nplow low select out vdd pmos_lvt l=20n nfin=2
+Nnhigh high select out vss nmos_lvt l=20n nfin=2
+Nphigh high select_b out vdd pmos_lvt l=20n nfin=2
 Cw out vss {0.15f*wire_scale*cap_scale}
 .ends launch_select
