@@ -5,7 +5,7 @@ JOBS ?= 8
 CONFIG := signoff/isspeak.toml
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup tools netlists unit lane model logic flow signoff pending test plots tables budget budget-corners crossed clean
+.PHONY: all setup tools netlists unit lane model logic flow signoff pending test plots tables budget budget-corners crossed crossed-datasheet clean
 
 all: netlists
 
@@ -68,6 +68,11 @@ test: unit
 # the block benches at crossed corners, two runs at once, outside CI; table in build/crossed/table.md
 crossed: setup
 	$(PYTHON) benches/crossed.py -j 2
+
+# the datasheet's crossing tables from the saved results of make crossed on COMMIT
+crossed-datasheet:
+	@test -n "$(COMMIT)" || { echo "give COMMIT, the hash of the commit that make crossed ran on"; exit 1; }
+	$(PYTHON) benches/crossed.py --datasheet $(COMMIT)
 
 plots: setup
 	$(PYTHON) doc/plots/plot_channel.py

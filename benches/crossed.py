@@ -37,6 +37,34 @@ VERDICT = re.compile(r"^row (\w+), (met|missed|not measured)\b")
 UNJUDGED = ("ngspice direct", "not run")
 NOT_JUDGED = "not judged: signoff refused this crossing (see the tool note)"
 
+# Datasheet lines: label, rows that give the limit, bench, figures and their format
+DATASHEET = ROOT / "doc" / "datasheet.rst"
+MARKER = re.compile(r"\.\. (begin|end) crossed\.py crossings")
+DATASHEET_LINES = [
+    ("launch step, smallest to largest", ("launch_step_min", "launch_step_max"), "tx_launch",
+     ("step_min_ps", "step_max_ps"), "{:.1f} to {:.1f} ps"),
+    ("ladder step, smallest to largest", ("ladder_step_min", "ladder_step_max"), "ladder",
+     ("step_min_mv", "step_max_mv"), "{:.2f} to {:.2f} mV"),
+    ("ladder codes 0 and 15 from its centre", ("ladder_code0", "ladder_code15"), "ladder",
+     ("code0_from_centre_mv", "code15_from_centre_mv"), "{:+.2f}, {:+.2f} mV"),
+    ("driver swing at the terminated pad", ("driver_swing",), "driver", ("swing_mv",), "{:.0f} mV"),
+    ("input stage linearity error", ("input_linearity",), "input_linearity", ("linearity_error_pct",), "{:.1f}%"),
+    ("input stage gain at the crossing", (), "input_linearity", ("gain_crossing",), "{:.2f}"),
+    ("chain bandwidth, input stage to tap 4", (), "amplifier", ("bandwidth_ghz",), "{:.1f} GHz"),
+    ("sat[1], sat[2] at the nominal input", ("saturation_tap1", "saturation_tap2"), "saturation",
+     ("sat1", "sat2"), "{:.0f}, {:.0f}"),
+    ("data loop time constant at tap 1", (), "offset_loop", ("loop_tau_ns",), "{:.0f} ns"),
+    ("hold limit of the loop", ("hold_limit",), "hold_droop", ("hold_limit_us",), "{:.3g} µs"),
+    ("delay line range over 15 steps", ("delay_range",), "delay_line", ("range_ps",), "{:.1f} ps"),
+    ("delay line largest step", ("delay_step",), "delay_line", ("step_max_ps",), "{:.1f} ps"),
+    ("StrongARM resolve time, right decisions", (), "strongarm", ("resolve_time_ps", "decisions_correct"),
+     "{:.1f} ps, {:.0f}"),
+    ("clk and clkb duty error, duty loop closed", ("duty_clk", "duty_clkb"), "clock_path",
+     ("duty_error_clk_ps", "duty_error_clkb_ps"), "{:.2f}, {:.2f} ps"),
+]
+UNIT_TEXT = {"us": "µs", "%": "%"}
+SETTING_KEYS = ("temp", "vdd", "res_scale", "cap_scale", "wire_scale")
+
 lock = threading.Lock()
 
 
@@ -45,8 +73,9 @@ def say(text):
         print(f"crossed: {text}", flush=True)
 
 
-def load_configuration(path):
-    """Read a signoff configuration and every file it includes; return its benches and corners."""
+def load_configuration(path, rows=None):
+    """Read a signoff configuration and every file it includes; return its benches and corners, and fill
+    rows with its spec rows by name when given."""
     benches, corners = {}, {}
     pending = [path]
     while pending:
@@ -58,6 +87,9 @@ def load_configuration(path):
             benches[bench["name"]] = bench
         for corner in data.get("corner", []):
             corners[corner["name"]] = corner
+        if rows is not None:
+            for row in data.get("spec", []):
+                rows[row["name"]] = row
     return benches, corners
 
 
@@ -94,8 +126,9 @@ def refused_parameter(output):
     return refused.group(1) if refused else None
 
 
-def read_verdicts(output):
-    """signoff's verdict on each row it printed; an unparsed or repeated row line raises."""
+def read_verdicts(output, ignored=frozenset()):
+    """signoff's verdict on each row it printed, leaving out the ignored rows; an unparsed or repeated row
+    line raises."""
     verdicts = {}
     for line in output.splitlines():
         if not line.startswith("row "):
@@ -104,23 +137,38 @@ def read_verdicts(output):
         if verdict is None:
             raise ValueError(f"unparsed verdict line: {line[:120]}")
         name, word = verdict.groups()
+        if name in ignored:
+            continue
         if name in verdicts:
             raise ValueError(f"row {name} printed twice")
         verdicts[name] = word
     return verdicts
 
 
-def run_failure(output, code, log):
+def ngspice_failed(output, moved=None):
+    """Whether signoff reported an ngspice failure of the run at the crossing's settings (of any run when
+    moved is None)."""
+    for line in output.splitlines():
+        place, found, _ = line.partition(": ngspice:")
+        if not found:
+            continue
+        if moved is None or set(re.findall(r"(\w+)=", place)) == set(moved):
+            return True
+    return False
+
+
+def run_failure(output, code, log, ignored=frozenset(), moved=None):
     """Why a signoff sim run failed, or None when it ran, whatever signoff said of its rows."""
     bad = spice.failures(log)
     if bad:
         return f"ngspice: {bad[:3]}"
 
     # signoff exits 1 on a missed row as well, so any other non-zero exit is a failure
-    verdicts = read_verdicts(output)
-    if ": ngspice:" in output or "not measured" in verdicts.values():
+    verdicts = read_verdicts(output, ignored)
+    if ngspice_failed(output, moved) or "not measured" in verdicts.values():
         return f"signoff exit {code}: {output.strip().splitlines()[0][:300]}"
-    if code != 0 and "missed" not in verdicts.values():
+    # a row with an at of its own may be the one that set the exit code
+    if code != 0 and not {"missed", "not measured"} & set(read_verdicts(output).values()):
         tail = " | ".join(output.strip().splitlines()[-3:])
         return f"signoff exit {code} with no missed row: {tail[:300]}"
     return None
@@ -133,7 +181,12 @@ def cpu_of(process):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def run_signoff(bench, crossing, base, moved, logs):
+def settings_of_folder(name):
+    """The settings that signoff named in a run folder such as ss_cap_scale_0.9_res_scale_0.85."""
+    return {key for key in SETTING_KEYS if re.search(rf"(^|_){key}_", name)}
+
+
+def run_signoff(bench, crossing, base, moved, logs, ignored=frozenset()):
     """Run one bench at one crossing through signoff sim."""
     name = f"{bench}_{crossing}"
     folder = ROOT / "build" / "signoff" / f"crossed_{name}"
@@ -146,21 +199,25 @@ def run_signoff(bench, crossing, base, moved, logs):
         code, cpu = cpu_of(process)
     result = {"bench": bench, "crossing": crossing, "way": "signoff sim", "command": " ".join(command),
               "cpu_s": cpu, "wall_s": time.monotonic() - started}
-    return collect_signoff(result, folder, (logs / f"{name}.txt").read_text(errors="replace"), code)
+    return collect_signoff(result, folder, (logs / f"{name}.txt").read_text(errors="replace"), code, moved, ignored)
 
 
-def collect_signoff(result, folder, output, code):
-    """Read the figures of a signoff sim run, and signoff's own verdict on each row."""
+def collect_signoff(result, folder, output, code, moved=None, ignored=frozenset()):
+    """Read the figures of a signoff sim run, and signoff's own verdict on each row. Rows with an at of
+    their own (ignored) run at other settings as well, so only the run folder whose settings are the
+    crossing's moved ones is read, and their verdicts are left out."""
     bench = result["bench"]
     result.update(folder=str(folder), signoff_exit=code)
     refused = refused_parameter(output)
     if refused:
         return {**result, "way": "refused", "refused": refused}
     try:
-        result["verdicts"] = read_verdicts(output)
+        result["verdicts"] = read_verdicts(output, ignored)
     except ValueError as error:
         return {**result, "error": f"signoff output: {error}"}
     runs = sorted((folder / "spec" / bench).glob("*/run.log"))
+    if moved is not None:
+        runs = [run for run in runs if settings_of_folder(run.parent.name) == set(moved)]
     if len(runs) != 1:
         tail = " | ".join(output.strip().splitlines()[-3:])
         return {**result, "error": f"signoff exit {code}, {len(runs)} run logs: {tail}"}
@@ -168,7 +225,7 @@ def collect_signoff(result, folder, output, code):
 
     # read figures only from a run that did not fail
     text = runs[0].read_text(errors="replace")
-    failure = run_failure(output, code, text)
+    failure = run_failure(output, code, text, ignored, moved)
     if failure:
         return {**result, "error": failure}
     try:
@@ -294,17 +351,142 @@ def tabulate(results, descriptions, path):
     return failed, missed
 
 
+def limit_text(names, rows):
+    """The limit of a datasheet line from its rows, with the corners of a row that names fewer."""
+    parts = []
+    for name in names:
+        row = rows.get(name)
+        if row is None:
+            raise KeyError(f"no row {name} in {CONFIG}")
+        unit = UNIT_TEXT.get(row.get("unit", ""), row.get("unit", ""))
+        unit = "" if unit == "flag" else unit
+        low, high = row.get("min"), row.get("max")
+        if low is not None and high is not None:
+            text = f"{low:g} to {high:g}".replace("-", "−")
+        elif low is not None:
+            text = f"≥ {low:g}".replace("-", "−")
+        else:
+            text = f"≤ {high:g}".replace("-", "−")
+        text = f"{text}%" if unit == "%" else f"{text} {unit}".rstrip()
+        if row.get("corners"):
+            text += " at " + ", ".join(row["corners"])
+        if text not in parts:
+            parts.append(text)
+    return "; ".join(parts)
+
+
+def figure_cell(result, figures, form):
+    """A datasheet cell from one run: its figures, "failed" for a run with none, or an error."""
+    if result is None:
+        raise ValueError("no run")
+    if "figures" not in result:
+        return "failed"
+    values = []
+    for name in figures:
+        printed = result["figures"].get(name)
+        if not printed:
+            raise ValueError(f"{result['bench']} at {result['crossing']} printed no {name}")
+        if len(printed) != 1:
+            raise ValueError(f"{result['bench']} at {result['crossing']} printed {name} {len(printed)} times")
+        values.append(printed[0])
+    return form.format(*values).replace("-", "−")
+
+
+def rst_table(heading, body):
+    widths = [max(len(line[column]) for line in [heading, *body]) for column in range(len(heading))]
+    rule = " ".join("=" * width for width in widths)
+
+    def aligned(cells):
+        return " ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return [rule, aligned(heading), rule, *[aligned(line) for line in body], rule]
+
+
+def datasheet_block(results, settings, rows, commit):
+    """The datasheet's crossing tables from the saved results of every bench at every crossing."""
+    crossings = list(settings)
+    found = {(result["bench"], result["crossing"]): result for result in results}
+    heading = ["Crossing", "Transistors", "Temperature", "Supply", "res_scale", "cap_scale"]
+    body = [[name, values["process"], f"{values['temp']:g} °C".replace("-", "−"), f"{values['vdd']:g} V",
+             f"{values['res_scale']:g}", f"{values['cap_scale']:g}"] for name, values in settings.items()]
+    figures = []
+    for label, names, bench, printed, form in DATASHEET_LINES:
+        cells = []
+        for crossing in crossings:
+            try:
+                cells.append(figure_cell(found.get((bench, crossing)), printed, form))
+            except ValueError as error:
+                raise ValueError(f"{label}: {bench} at {crossing}: {error}") from None
+        figures.append([label, limit_text(names, rows), *cells])
+    runs = [result for result in results if result["crossing"] in settings]
+    failed = sorted(f"{result['bench']} at {result['crossing']}" for result in runs if "figures" not in result)
+    direct = sum(result["way"] == "ngspice direct" for result in runs)
+    cpu = sum(result.get("cpu_s", 0.0) for result in runs)
+    intro = (f"These tables are generated by ``benches/crossed.py`` from the {len(runs)} runs of ``make crossed`` "
+             f"on commit {commit} (schematic, {cpu:.0f} CPU-seconds), {direct} of them with ngspice directly. "
+             "\"failed\" marks a run that gave no figures.")
+    note = ("Failed runs: " + ", ".join(failed) + "." if failed else "Every run gave its figures.")
+    return [intro, "", *rst_table(heading, body), "",
+            *rst_table(["Figure", "Limit", *crossings], figures), "", note]
+
+
+def fill_datasheet(path, block):
+    """Put a block between the datasheet's crossed.py markers, which must appear once each, in order."""
+    lines = path.read_text(encoding="utf-8").splitlines(keepends=True)
+    found = [(index, MARKER.fullmatch(line.rstrip("\r\n")).group(1)) for index, line in enumerate(lines)
+             if MARKER.fullmatch(line.rstrip("\r\n"))]
+    if [side for _, side in found] != ["begin", "end"]:
+        raise ValueError(f"{path}: crossed.py markers {[side for _, side in found]}, not one begin and one end")
+    (begin, _), (end, _) = found
+    text = "".join(lines[:begin + 1] + ["\n", *[line + "\n" for line in block], "\n"] + lines[end:])
+    temporary = path.with_name(f".{path.name}.crossed")
+    temporary.write_text(text, encoding="utf-8")
+    os.replace(temporary, path)
+
+
+def write_datasheet(commit, crossings, path=DATASHEET):
+    """Fill the datasheet's crossing tables from the saved results of an earlier make crossed."""
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit or ""):
+        raise SystemExit(f"crossed: commit {commit!r} is not a hash")
+    rows = {}
+    benches, corners = load_configuration(CONFIG, rows)
+    decks = [name for name, bench in benches.items() if "deck" in bench]
+    settings = {name: crossing_settings(corners, base, moved) for name, base, moved, _ in crossings}
+    saved = ROOT / "build" / "crossed" / "results"
+    results = []
+    for crossing in settings:
+        for bench in decks:
+            path = saved / f"{bench}_{crossing}.json"
+            if not path.is_file():
+                raise SystemExit(f"crossed: no result {path.relative_to(ROOT)}; run make crossed first")
+            results.append(json.loads(path.read_text()))
+    try:
+        block = datasheet_block(results, settings, rows, commit)
+        fill_datasheet(path, block)
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"crossed: {error}") from None
+    say(f"wrote the crossing tables of {path.relative_to(ROOT)} from {len(results)} runs")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="block benches at crossed corners")
     parser.add_argument("-j", "--jobs", type=int, default=2, help="runs at once, at most 2")
     parser.add_argument("--bench", action="append", help="only these benches")
     parser.add_argument("--crossing", action="append", help="only these crossings")
     parser.add_argument("--reuse", action="store_true", help="keep the results of earlier runs of this set")
+    parser.add_argument("--datasheet", metavar="COMMIT",
+                        help="run nothing, and fill the datasheet's tables from the saved results of make crossed "
+                             "on this commit")
     arguments = parser.parse_args()
     jobs = max(1, min(arguments.jobs, 2))
+    if arguments.datasheet is not None:
+        return write_datasheet(arguments.datasheet, CROSSINGS)
 
-    # read benches and corners
-    benches, corners = load_configuration(CONFIG)
+    # read benches, corners and the rows that carry an at of their own
+    rows = {}
+    benches, corners = load_configuration(CONFIG, rows)
+    ignored = frozenset(name for name, row in rows.items() if "at" in row)
     decks = [name for name, bench in benches.items() if "deck" in bench]
     if arguments.bench:
         unknown = set(arguments.bench) - set(decks)
@@ -337,7 +519,7 @@ def main():
             say(f"{bench} at {crossing}: result of an earlier run kept")
             return json.loads(earlier.read_text())
         say(f"{bench} at {crossing}: signoff sim")
-        result = run_signoff(bench, crossing, base, moved, logs)
+        result = run_signoff(bench, crossing, base, moved, logs, ignored)
         say(f"{bench} at {crossing}: {result.get('error') or result['way']}, {result['cpu_s']:.1f} CPU s")
         return keep(result)
 
