@@ -305,18 +305,37 @@ State: open, one attempt. The 32-fin stacks of the integrator cell halve its off
 No operating point at ss and −20 °C
 ------------------------------------
 
-At the crossed corner of slow transistors at −20 °C, the benches that hold a decoder (tx_launch at launch code 2, ladder, input_linearity, amplifier and saturation) find no operating point. Every stepping method fails and Newton ends with NaN on every node. The ladder deck also fails at tt and −20 °C, but solves at tt and 0 °C, at ff and −20 °C and at ss and 105 °C.
+At the crossed corner of slow transistors at −20 °C, the benches that hold a decoder (tx_launch at launch code 2, ladder, input_linearity, amplifier and saturation) found no operating point. Every stepping method failed and Newton ended with NaN on every node that no source holds. The ladder deck also failed at tt and −20 °C, but solved at tt and 0 °C, at ff and −20 °C and at ss and 105 °C.
 
-Cause, as far as the scratch runs go: the ladder's decoder fails alone, and of its input inverters those with stacks 8 to 15 fail while those with stacks 0 to 7 solve. The nodes between two off devices of those stacks leak near ngspice's gmin at −20 °C, so Newton throws them far enough for the model to overflow. With a 10 GΩ shunt on every node the ladder's operating point solves (``vref`` 0.541 V).
+Cause: the NAND decoders of the reference ladder and of tx_launch left nodes between two off devices of their stacks (for example the stack node of tx_launch's code 1 gate at code 2, or those of the ladder's taps 8 to 15). Their leakage at −20 °C is near ngspice's gmin, so Newton throws them far enough for the model to overflow. With a 10 GΩ shunt on every node the ladder's operating point solved (``vref`` 0.541 V) in a scratch run. The logs list ``nbias`` first among the NaN nodes only because it is the first node that no source holds, and the bias cell alone solves there (``nbias`` at 0.401 V, scratch operating point at ss and −20 °C).
 
-State: open. A shunt in the decoder benches, or decoders whose inner nodes always have a defined level, would let these benches run there; the lane was not run at this crossing.
+Fix: both selectors are binary switch trees with a true and a complement switch at every level, so every inner node always sits on a tap through an on switch. The reference ladder holds 40 devices instead of 154 and tx_launch 46 instead of 66. The ``ladder``, ``tx_launch``, ``driver``, ``input_linearity``, ``amplifier`` and ``saturation`` benches now find their operating points at ss and −20 °C (``make crossed`` on the cells of f64a9d4), and project rows hold the ladder, the launch steps, the driver's swing, sat[1], sat[2] and the input stage's linearity there. The input stage's linearity misses there (7.08% against 5%), as it does at ff.
+
+State: open for the ``offset_loop`` and ``idle_line`` benches, which still find no operating point at ss and −20 °C (the same run). In both logs the singular matrix lies in the integrator cells, at one cell's ``clear_b`` and at internal nodes of clear switches and load diodes. This points at the cells' 8-high stacks, because a disabled cell carries no current in its load and diode stacks, so their inner nodes sit between devices with no current, as the decoders' stack nodes did. No run has confirmed it. ngspice names ``nbias`` as the node in trouble because every cell's tail stack hangs on it. The cell needs every stack node defined while it is disabled, and the integrator cell is not changed here.
+
+Launch step lengthened by the selector tree
+-------------------------------------------
+
+The first tree for tx_launch, 2-fin transmission gates on both levels with tap 2's second inverter in rvt as before, gave launch steps of 15.5, 18.0 and 15.5 ps at tt (``signoff sim`` of the ``tx_launch`` bench) against 15.5 ps for every step of the decoder's single level of gates.
+
+Cause: at codes 2 and 3 the unselected pair's node still hangs on tap 0 or tap 1 through an on gate, and those taps lie in the selected path, so codes 2 and 3 carry an extra load that codes 0 and 1 do not.
+
+Attempts, each the ``tx_launch`` bench at tt (``signoff sim``, schematic):
+
+1. First-level gates of 1 fin, which halve the hanging load, with tap 2 all lvt: steps of 15.4, 16.2 and 15.3 ps at tt. At ss and −20 °C the ``driver`` bench then found no operating point for its data held low, with a singular matrix at an internal node of a 1-fin gate that was off with both its terminals low. The earlier decoder cell failed in the same deck too (scratch run with the cell of c80e040), with a singular matrix at one of its 2-fin gates.
+2. 2-fin gates on both levels with tap 2 all lvt: steps of 15.5, 17.1 and 15.5 ps at tt, 21.7 to 23.5 ps at ss and 11.6 to 13.2 ps at ff, and the ``driver`` bench solves at ss and −20 °C. This design is kept.
+3. A 3-fin inverter at the third or fourth place of tap 2 in place of 2 fins (scratch runs of the same deck at tt): 15.5, 16.9 and 15.5 ps, or 15.5, 15.0 and 17.3 ps. Neither was kept, because the step moved to its neighbour.
+
+State: met. Every step lies inside the rows' 8.5 to 37.2 ps at every corner, and the step from code 1 to 2 stays about 10% longer than the others.
 
 Hold limit with fast transistors at 105 °C
 ------------------------------------------
 
 At the crossed corner of fast transistors at 105 °C and 0.665 V, the held data integrator drifts 0.62 mV/µs, which is 0.18 mV/µs at the pad, so the correction leaves its 1 mV window after 5.6 µs against the 10 µs that the logic's default hold of 10,000 word-clock cycles needs. The row ``hold_limit`` is read at ss, the locked corner at 105 °C, where the limit is met, but this crossing leaks about 16 times more than the ff corner at −20 °C.
 
-State: open. Halving the held leakage (rvt or stacked hold paths in the integrator cell, or more integrating capacitance, which would slow the loop) or a shorter default hold in the logic would meet it. These figures are from the integrator's 8-fin stacks. A rerun with the present 32-fin stacks gave 0.69 mV/µs at the integrator on the minus side and 0.18 mV/µs on the plus side, 0.20 mV/µs at the pad through the 0.29 gain, and a hold limit of 4.97 µs, so the larger stacks made it no better at hot ff. That run does not show which leakage path leads.
+These figures are from the integrator's 8-fin stacks. A rerun with the 32-fin stacks gave 0.69 mV/µs at the integrator on the minus side and 0.18 mV/µs on the plus side, 0.20 mV/µs at the pad through the 0.29 gain, and a hold limit of 4.97 µs, so those stacks made it no better at hot ff. That run does not show which leakage path leads.
+
+State: met at that crossing with the present cells. With the 64-fin stacks on 0.8 pF a side the drift is −0.154 mV/µs on the plus side and 0.244 mV/µs on the minus side, 0.081 mV/µs at the pad through a gain of 0.333, and the hold limit 12.3 µs against the logic's 10 µs (``hold_droop`` bench through ``make crossed`` on the cells of f64a9d4). At ss with resistors 15% low and capacitors 10% low the limit is 10.1 µs, so the margin at both hot crossings is small.
 
 Whole sign-off run past an hour
 -------------------------------
@@ -424,7 +443,7 @@ Attempts, each the ``ladder`` bench at ss and ff on the schematic:
 1. Both ends held by a diode threshold in place of the supply. Tap 15 is a 1 : 6 divider between ``vdd`` and an 8-fin NMOS diode to ``vss``, tap 0 a 1 : 6 divider between a 4-fin NMOS diode hung from ``vdd`` and ``vss``. Both ends then follow 6/7 ``vdd``, and the string's current follows the two Vgs, which move little over the locked corners because slow transistors are paired with heat and fast ones with cold. The step moved by −2.1% at ss and +1.3% at ff. The four true-code buffers were dropped, so the cell holds 154 devices against 160. Codes 0 and 15 sat at −29.38 and +29.37 mV at ss and ±30.40 mV at ff, with steps of 3.91 to 3.92 and 4.05 mV and the centre 0.09 and 0.22 mV from 6/7 ``vdd``. The settling time fell from 7.88 to 5.73 ns at ss and from 4.43 to 2.90 ns at ff, but the kickback ripple rose from 0.92 to 0.96 mV at ss and from 1.89 to 1.95 mV at ff (1.39 to 1.45 mV at tt). At tt the ripple's waveform was unchanged within about 0.1 mV, except that ``vref`` drifted toward its loaded level sooner through the lower source resistance, which widened the window's peak to peak.
 2. The same string with the decoupling capacitor raised from 0.6 to 0.7 pF, which the lower source resistance allows. Codes 0 and 15 sit at −29.38 and +29.37 mV at ss and ±30.40 mV at ff, the ripple is 0.81 and 1.67 mV (1.23 mV at tt) and the settling time 6.63 and 3.35 ns (4.66 ns at tt). This design is kept.
 
-State: met at tt, ss and ff. The output resistance at ``vref``, switch included, is 2.0 to 3.8 kΩ at tt against 3.5 to 5.2 kΩ before (scratch AC runs at codes 0, 7, 8 and 15), and the ladder draws 85 µW at tt against 20 µW. The diodes' thresholds now set the span, so their mismatch moves the ladder. In scratch operating points at tt, one sigma on the upper diode (14 mV for its 4 fins) moved the ends by 0.52 mV and the centre by 0.92 mV, and one sigma on the lower diode (9.9 mV for its 8 fins) moved the centre by 0.96 mV. The offset loop removes a centre error as an input offset, and no ladder row carries mismatch samples.
+State: met at tt, ss and ff. The output resistance at ``vref``, switch included, is 2.0 to 3.8 kΩ at tt against 3.5 to 5.2 kΩ before (scratch AC runs at codes 0, 7, 8 and 15), and the ladder draws 85 µW at tt against 20 µW. The diodes' thresholds now set the span, so their mismatch moves the ladder. In scratch operating points at tt, one sigma on the upper diode (14 mV for its 4 fins) moved the ends by 0.52 mV and the centre by 0.92 mV, and one sigma on the lower diode (9.9 mV for its 8 fins) moved the centre by 0.96 mV. The offset loop removes a centre error as an input offset, and no ladder row carries mismatch samples. At the crossings outside CI the ends miss with fast transistors at 105 °C and 0.665 V (−28.25 and +28.23 mV, steps of 3.76 mV) and with fast transistors, cold and resistors 15% high (code 0 at −28.96 mV), because both diode thresholds fall there together (``make crossed`` on the cells of f64a9d4). No attempt has been made on it.
 
 Bias current fell at the slow corner
 ------------------------------------
