@@ -311,7 +311,7 @@ Cause: the NAND decoders of the reference ladder and of tx_launch left nodes bet
 
 Fix: both selectors are binary switch trees with a true and a complement switch at every level, so every inner node always sits on a tap through an on switch. The reference ladder holds 40 devices instead of 154 and tx_launch 46 instead of 66. The ``ladder``, ``tx_launch``, ``driver``, ``input_linearity``, ``amplifier`` and ``saturation`` benches now find their operating points at ss and −20 °C (``make crossed`` on the cells of f64a9d4), and project rows hold the ladder, the launch steps, the driver's swing, sat[1], sat[2] and the input stage's linearity there. The input stage's linearity misses there (7.08% against 5%), as it does at ff.
 
-State: open for the ``offset_loop`` and ``idle_line`` benches, which still find no operating point at ss and −20 °C (the same run). In both logs the singular matrix lies in the integrator cells, at one cell's ``clear_b`` and at internal nodes of clear switches and load diodes. This points at the cells' 8-high stacks, because a disabled cell carries no current in its load and diode stacks, so their inner nodes sit between devices with no current, as the decoders' stack nodes did. No run has confirmed it. ngspice names ``nbias`` as the node in trouble because every cell's tail stack hangs on it. The cell needs every stack node defined while it is disabled, and the integrator cell is not changed here.
+State: open for the ``offset_loop`` and ``idle_line`` benches, which still find no operating point at ss and −20 °C (the same run). In both logs the singular matrix lies in the integrator cells, at one cell's ``clear_b`` and at internal nodes of clear switches and load diodes. This points at the cells' 8-high stacks, because a disabled cell carries no current in its load and diode stacks, so their inner nodes sit between devices with no current, as the decoders' stack nodes did. A 10 GΩ shunt on every node lets the ``idle_line`` deck solve there (scratch run, drift 0.540 mV/ns), so the failure comes from nodes without a DC path, but which of the cell's nodes lead was not isolated. ngspice names ``nbias`` as the node in trouble because every cell's tail stack hangs on it. The cell needs every stack node defined while it is disabled, and the integrator cell is not changed here.
 
 Launch step lengthened by the selector tree
 -------------------------------------------
