@@ -117,33 +117,52 @@ The blocks whose delay is set by their wire loads moved most. In the characteris
 Crossed corners
 ---------------
 
-The locked corners pair slow transistors with heat and fast transistors with cold. The specification's ranges (0.7 V within 5%, −20 to 105 °C, resistors within 15%, capacitors within 10%) also allow the crossings below, at which every deck bench of the sign-off configuration was run once, outside CI ("failed" marks a run that found no operating point), with ``make crossed`` (48 runs, about 4900 CPU-seconds, schematic figures). Each run goes through ``signoff sim`` with ``--at``, except tx_launch, driver, ladder and delay_line at the two crossings of passives, which the sign-off command refuses (their decks never name ``res_scale``, though their cells use it), so those eight runs were made with ngspice on the deck that the sign-off command assembled, with only its corner lines changed. ``build/crossed/table.md`` gives every figure with the way it was made and the sign-off command's own verdict.
+The locked corners pair slow transistors with heat and fast transistors with cold. The specification's ranges (0.7 V within 5%, −20 to 105 °C, resistors within 15%, capacitors within 10%) also allow the crossings in the first table below. The reference ladder and tx_launch select with switch trees whose inner nodes always sit on a driven node through an on device, so neither leaves a node between two off devices at any crossing.
 
-=========== =========== =========== ======= ========= =========
-Crossing    Transistors Temperature Supply  res_scale cap_scale
-=========== =========== =========== ======= ========= =========
-ss_cold     ss          −20 °C      0.665 V 1.15      1.10
-ff_hot_low  ff          105 °C      0.665 V 0.85      0.90
-ss_low_rc   ss          105 °C      0.665 V 0.85      0.90
-ff_high_rc  ff          −20 °C      0.735 V 1.15      1.10
-=========== =========== =========== ======= ========= =========
+You run every deck bench of the sign-off configuration at each crossing with ``make crossed``, outside CI, two runs at once. It writes every figure, the way each run was made and the sign-off command's own verdict to ``build/crossed/table.md`` and keeps each run's result under ``build/crossed/results/``. ``make crossed-datasheet COMMIT=HASH`` then fills the tables below from those results. Each run goes through ``signoff sim`` with ``--at``, except tx_launch, driver, ladder and delay_line at the two crossings of passives. The sign-off command refuses those (their decks never name ``res_scale``, though their cells use it), so they are run with ngspice on the deck that the sign-off command assembled for the same bench and process, with only its corner lines changed, and carry no verdict. Note that ``signoff sim --corner`` judges every row of a bench at the corner given, so a verdict in ``table.md`` can concern a row that the sign-off holds at another corner only (``delay_range`` is held at tt).
 
-============================================ ============== ========== ================ ================ ================
-Figure                                       Limit          ss_cold    ff_hot_low       ss_low_rc        ff_high_rc
-============================================ ============== ========== ================ ================ ================
-launch step, smallest to largest             8.5 to 37.2 ps failed     14.4 to 14.6 ps  20.2 to 20.3 ps  12.2 to 12.5 ps
-driver swing at the terminated pad                          189 mV     179 mV           162 mV           222 mV
-input stage linearity error                  ≤ 5%           failed     5.7%             6.7%             11.8%
-sat[1], sat[2] at the nominal input          0, 1           failed     0, 1             0, 1             0, 1
-data loop time constant at tap 1                            191 ns     138 ns           243 ns           133 ns
-hold limit of the loop                       ≥ 10 µs        198 µs     5.6 µs           13.7 µs          97 µs
-delay line range over 15 steps                              57.7 ps    39.2 ps          41.5 ps          54.3 ps
-delay line largest step                      ≤ 6.26 ps      4.9 ps     3.1 ps           3.4 ps           4.4 ps
-StrongARM resolve time, right decisions of 7                16.2 ps, 7 13.1 ps, 7       17.3 ps, 7       10.8 ps, 7
-clk and clkb duty error, duty loop closed    ≤ 1 ps         0.59 ps    0.74 ps          0.43 ps          0.68 ps
-============================================ ============== ========== ================ ================ ================
+.. begin crossed.py crossings
 
-Three things failed. At ss_cold the benches that hold a decoder (tx_launch at launch code 2, ladder, input_linearity, amplifier and saturation) found no operating point, with NaN on every node, so their rows there are unmeasured. In scratch runs a 10 GΩ shunt let the ladder's operating point solve, which points at the inner nodes between two off devices of the decoders' stacks, whose leakage at −20 °C is near ngspice's gmin. At ff_hot_low the hold limit is 5.6 µs against the logic's 10 µs. The input stage's linearity misses 5% at every crossing that ran, as it does at the locked ss and ff corners. All three are listed as open. The shortest delay-line range, 39.2 ps at ff_hot_low, stays above the 37.2 ps on which the launch-step limit rests. These runs were made with the integrator's 8-fin stacks and the sampler before its latch was changed, and the lane, model, offset and logic benches were not run at the crossings. With the present cells, hold_droop at ff_hot_low and the five decoder benches at ss_cold were run again (``benches/crossed.py`` with ``--bench`` and ``--crossing``, 1149 CPU-seconds): the hold limit there is 4.97 µs, and the five benches still find no operating point, failing first at the bias node. The other figures of the table were not run again.
+These tables are generated by ``benches/crossed.py`` from the 48 runs of ``make crossed`` on the cells of commit f64a9d4 (schematic, 2426 CPU-seconds), 8 of them with ngspice directly. "failed" marks a run that gave no figures.
+
+========== =========== =========== ======= ========= =========
+Crossing   Transistors Temperature Supply  res_scale cap_scale
+========== =========== =========== ======= ========= =========
+ss_cold    ss          −20 °C      0.665 V 1.15      1.1
+ff_hot_low ff          105 °C      0.665 V 0.85      0.9
+ss_low_rc  ss          105 °C      0.665 V 0.85      0.9
+ff_high_rc ff          −20 °C      0.735 V 1.15      1.1
+========== =========== =========== ======= ========= =========
+
+========================================= ========================== ================= ================= ================= =================
+Figure                                    Limit                      ss_cold           ff_hot_low        ss_low_rc         ff_high_rc
+========================================= ========================== ================= ================= ================= =================
+launch step, smallest to largest          ≥ 8.5 ps; ≤ 37.2 ps        19.5 to 21.0 ps   14.5 to 16.0 ps   20.2 to 21.9 ps   12.3 to 14.0 ps
+ladder step, smallest to largest          ≥ 3.5 mV; ≤ 4.5 mV         4.00 to 4.00 mV   3.76 to 3.77 mV   4.10 to 4.11 mV   3.86 to 3.86 mV
+ladder codes 0 and 15 from its centre     −31 to −29 mV; 29 to 31 mV −30.01, +30.01 mV −28.25, +28.23 mV −30.81, +30.79 mV −28.96, +28.96 mV
+driver swing at the terminated pad        180 to 220 mV              191 mV            181 mV            164 mV            224 mV
+input stage linearity error               ≤ 5%                       7.1%              6.8%              5.0%              11.5%
+input stage gain at the crossing                                     1.74              1.60              1.38              2.07
+chain bandwidth, input stage to tap 4                                6.0 GHz           8.0 GHz           9.8 GHz           4.6 GHz
+sat[1], sat[2] at the nominal input       ≤ 0; ≥ 1                   0, 1              0, 1              0, 1              0, 1
+data loop time constant at tap 1                                     failed            114 ns            165 ns            87 ns
+correction drift on an idle line                                     failed            0.321 mV/ns       0.251 mV/ns       0.773 mV/ns
+hold limit of the loop                    ≥ 10 µs at ss              831 µs            12.3 µs           10.1 µs           219 µs
+delay line range over 15 steps            ≥ 46.875 ps at tt          57.9 ps           38.8 ps           41.7 ps           53.9 ps
+delay line largest step                   ≤ 6.26 ps                  4.7 ps            3.0 ps            3.4 ps            4.4 ps
+StrongARM resolve time, right decisions                              28.1 ps, 7        23.2 ps, 7        30.3 ps, 7        19.1 ps, 7
+clk and clkb duty error, duty loop closed ≤ 1 ps                     0.62, 0.62 ps     0.72, 0.72 ps     0.41, 0.41 ps     0.68, 0.69 ps
+========================================= ========================== ================= ================= ================= =================
+
+Failed runs: idle_line at ss_cold, offset_loop at ss_cold.
+
+.. end crossed.py crossings
+
+At ss and −20 °C the benches that hold the ladder or tx_launch (``tx_launch``, ``ladder``, ``driver``, ``input_linearity``, ``amplifier`` and ``saturation``) find their operating points, and project rows hold the launch steps, the driver's swing, the ladder's steps and end codes, sat[1], sat[2] and the input stage's linearity there (rows ending in ``_ss_cold``). The ``offset_loop`` and ``idle_line`` benches still find no operating point at that crossing. In both logs the singular matrix lies in the integrator cells (at one cell's ``clear_b`` and at internal nodes of clear switches and load diodes). This points at their 8-high stacks, because a disabled cell carries no current in its load and diode stacks and leaves their inner nodes between devices with no current, but which of those nodes lead was not isolated. ngspice names ``nbias`` as the node in trouble because every cell's tail stack hangs on it, and the bias cell alone solves there (``nbias`` at 0.401 V). ``hold_droop`` solves there, because it starts from a preset correction. With a 10 GΩ shunt on every node, which is no part of the design, the ``idle_line`` deck solves at that crossing (scratch run), so the failure comes from nodes without a DC path.
+
+The whole lane also runs at ss and −20 °C (``signoff sim signoff/isspeak.toml lane --corner ss --at temp=-20`` on the cells of f64a9d4, schematic, 770 CPU-seconds, outside CI). Trained on the model at tap 1, launch code 3, phase code 8 and slip 13, it sends 127 PRBS7 bits without error with both aggressors switching. The eye at the sampler input is 486.4 mV and 0.796 UI, 146.2 mV at tap 1, the trained instant lies 0.052 UI from the eye's centre, the model's eye agrees within 0.8% at the sampler input and 9.6% at tap 1, and the slice takes 0.586 pJ/bit. The same command also runs the doubled-wire rows there (740 CPU-seconds): no error, 468.8 mV and 0.781 UI. The aggressors' closure is read only at tt, so these runs give none.
+
+The other misses are these, and none of them comes from the switch trees. The input stage's linearity misses 5% at three of the four crossings, as it does at the locked ff corner. At ff_hot_low the ladder's end codes sit at −28.25 and +28.23 mV from its centre against ±30 mV within 1 mV, because both diode thresholds that set its span fall with heat and fast transistors together, and at ff_high_rc code 0 sits at −28.96 mV. The driver's swing at the terminated pad is 164 mV at ss_low_rc and 224 mV at ff_high_rc against 180 to 220 mV. Both crossings move the termination, the segments' resistors and transistors the same way, and the swing's split between them was not analysed. The ladder and driver figures at the two crossings of passives come from the direct ngspice runs, which carry no verdict. The delay line's range at ff_hot_low (38.8 ps) stays above the 37.2 ps on which the launch-step limit rests. The hold limit at ff_hot_low is 12.3 µs, above the logic's default hold of 10 µs, and at ss_low_rc it is 10.1 µs.
 
 Transmitter and channel
 -----------------------
@@ -196,9 +215,13 @@ The input stage trades gain for linearity. Its 960-fin pair with 24 Ω legs give
 
 At the nominal input, sat[1] = 0 and sat[2] = 1 at tt, ss and ff (``saturation`` bench, ``signoff sim`` at each corner on the detector's cells of 87dd222, and at ss on the cells of aadfe00), so the loop closes on tap 1.
 
-The reference ladder sets ``vref`` at 6/7 ``vdd`` + (4·code − 30) mV, and you choose the level with ``code3`` … ``code0``. Its 15 steps of 140 Ω carry 28.6 µA between two ends that are each a 1 : 6 divider against a diode threshold: tap 15 between ``vdd`` and an NMOS diode's Vgs above ``vss``, and tap 0 between ``vdd`` less a second NMOS diode's Vgs and ``vss``. Both ends follow 6/7 ``vdd``, while the step follows the diodes' Vgs instead of the supply, so the ±30 mV range holds over the supply's 5%. A NAND4 decoder selects one tap through a PMOS switch, and 0.7 pF on ``vref`` absorbs the input stage's kickback. The cell holds 154 transistors of the PDK's lvt flavour.
+The reference ladder sets ``vref`` at 6/7 ``vdd`` + (4·code − 30) mV, and you choose the level with ``code3`` … ``code0``. Its 15 steps of 140 Ω carry 28.6 µA between two ends that are each a 1 : 6 divider against a diode threshold: tap 15 between ``vdd`` and an NMOS diode's Vgs above ``vss``, and tap 0 between ``vdd`` less a second NMOS diode's Vgs and ``vss``. Both ends follow 6/7 ``vdd``, while the step follows the diodes' Vgs instead of the supply, so the ±30 mV range holds over the supply's 5%.
 
-Four project rows hold the ladder at every corner: the smallest and the largest of its 15 steps between adjacent codes within 3.5 to 4.5 mV, and codes 0 and 15 within 1 mV of −30 and +30 mV from the ladder's centre. The ``ladder`` bench defines the centre as the mean of codes 7 and 8 and reads every code from an operating point. The bench (``signoff sim`` at each corner, schematic) gives steps of 4.00 mV at tt, 3.91 to 3.92 mV at ss and 4.05 mV at ff, and puts codes 0 and 15 at −30.00 and +30.00 mV at tt, −29.38 and +29.37 mV at ss and ±30.40 mV at ff. The centre lies 0.01, 0.09 and 0.22 mV from 6/7 ``vdd`` at tt, ss and ff. Under data at code 8 the input stage's kickback leaves 1.23, 0.81 and 1.67 mV of ripple, a step from code 8 to 7 settles within 0.5 mV in 4.66, 6.63 and 3.35 ns, and the ladder draws 85, 64 and 115 µW.
+A binary tree of PMOS switches, one code bit a level, selects the tap. Each two-way select at a level has one switch on the true bit and one on its complement, so every inner node of the tree sits on a tap through an on switch whether its branch is selected or not, and no node floats at any corner or temperature. The taps sit near ``vdd``, so single PMOS devices pass them. The path from a tap to ``vref`` crosses four switches of 24 fins, and 0.7 pF on ``vref`` absorbs the input stage's kickback. The cell holds 40 transistors of the PDK's lvt flavour: the two diodes, four code inverters and 30 switches.
+
+Four project rows hold the ladder at every corner: the smallest and the largest of its 15 steps between adjacent codes within 3.5 to 4.5 mV, and codes 0 and 15 within 1 mV of −30 and +30 mV from the ladder's centre. The same four rows hold it at ss and −20 °C. The ``ladder`` bench defines the centre as the mean of codes 7 and 8 and reads every code from an operating point. The bench (``signoff sim`` at each corner on the cells of de7b3df, schematic) gives steps of 4.00 mV at tt, 3.91 to 3.92 mV at ss and 4.05 mV at ff, and puts codes 0 and 15 at −30.00 and +30.00 mV at tt, −29.40 and +29.38 mV at ss and ±30.40 mV at ff. The centre lies 0.01, 0.09 and 0.22 mV from 6/7 ``vdd`` at tt, ss and ff. Under data at code 8 the input stage's kickback leaves 4.33, 3.18 and 5.43 mV of ripple, a step from code 8 to 7 settles within 0.5 mV in 4.97, 7.07 and 3.60 ns, and the ladder draws 85, 64 and 115 µW. In the same deck at tt the earlier decoder with one switch a tap gave 4.39 mV of ripple and 5.18 ns (scratch run), so the tree keeps the ladder's output impedance.
+
+The clock receiver's reference is a second ladder with its code tied to 8 (``hierarchy/lane.sp``). It keeps the whole cell, because the clock chain is a replica of the data chain and its offset becomes duty error, so its reference needs the data reference's level, output impedance and decoupling against its own input stage's kickback. A bare tap of a second string would need its own string, diodes and capacitor in a cell of its own and would save only the 38 devices of the inverters and switches.
 
 Note that the diodes' thresholds set the span, so their mismatch moves the ladder. In scratch operating points at tt, one sigma of threshold offset on the upper diode (14 mV for 4 fins) moved both ends by 0.52 mV and the centre by 0.92 mV, and one sigma on the lower diode (9.9 mV for 8 fins) moved the centre by 0.96 mV. The offset loop removes a centre error as an input offset, and the ladder rows carry no mismatch samples.
 
@@ -277,27 +300,7 @@ A transition between adjacent bits shows as ``q_even`` ≠ ``q_odd``, because th
 
 The lane places the cell on ``q_even`` and ``q_odd`` on the data receiver's supply. The logic raises ``activity_enable`` when training ends, after the loop has settled on the tap that training keeps. At a small input the offset that the loop leaves on tap 1 can exceed the input's half-swing, so the samplers decide a constant until the loop has settled on tap 4, and an earlier enable would lock the loop out. With ``activity_enable`` low the idle timer is held at ``vdd`` and ``run_hold`` stays low.
 
-================= ========= ======================================================
-Port              Direction Function
-================= ========= ======================================================
-q_even, q_odd     in        the two samplers' latched decisions
-enable            in        high to let the hold act, low holds the idle timer reset
-run_hold          out       high while the decisions have shown no transition
-vdd, vss          supply
-bias              in        not used
-================= ========= ======================================================
-
-The ``activity_hold`` bench drives the cell from two StrongARM samplers on the sampler clock buffer, with half-rate clocks and 16 Gb/s data from sources through 50 Ω and 500 Ω and 15 ps edges, and loads ``run_hold`` with ``tap_mux``. The line idles at one for 20 bits with the cell disabled, carries PRBS7 (24 bits, then one whole period), idles at one from an even bit for 32 bits, resumes, idles at zero from an odd bit and resumes again. The idle latency runs from the sampler edge that decides the idle's first bit to ``run_hold`` rising through half the supply, and the release from the edge that decides the first bit after the idle to its fall. The held fraction is the share of one whole PRBS7 period of decisions with ``run_hold`` above half the supply. The deck is generated by ``isspeak/activity.py``.
-
-.. begin tables.py activity-hold
-.. end tables.py activity-hold
-
-The lane bench prints ``run_hold_fraction``, the same share over the lane's compared window of 127 PRBS7 bits with the cell enabled.
-
-The ``activity_hold`` bench (``signoff sim signoff/isspeak.toml activity_hold`` at each corner, schematic) gives an idle latency of 9.53 UI at tt, 9.66 UI at ss and 9.62 UI at ff, the shorter of the two idle levels, which differ by at most 0.07 UI. The release is 1.476, 1.557 and 1.466 ns, and ``run_hold`` stays low over the whole PRBS7 period at every corner. With every wire load doubled the latency rises to 10.8 to 10.9 UI at ss and 10.2 to 10.3 UI at ff, and the release to 1.72 and 1.56 ns (``signoff sim`` with ``--at wire_scale=2``). Under PRBS7 the cell draws 3.99 µA at tt (2.8 µW, 0.17 fJ/bit), most of it through the idle timer's resistor.
-
-The model bench's characterisation runs the same circuit for 5.1 ns (PRBS7, an idle at one of 24 bits, PRBS7) and writes the latency and release into the parameter set as ``activity_latency_ps`` and ``activity_release_ps``, which the model's own activity hold uses. At tt the run gives 595.5 and 1475.6 ps (the characterisation's deck run by hand on the cell netlist, 18 CPU-seconds). Neither the lane bench nor the model bench has been run with the cell yet.
-
+================= ========= ===============================================
 Clock path
 ----------
 
@@ -363,18 +366,9 @@ The high-time rows are met at tt and ff and missed at ss, and the spacing row is
 Launch offset
 -------------
 
-Every transmitter of the slice starts with ``tx_launch``, four taps of four inverters each, selected by the launch code (2·sel1 + sel0) through a decoder and one level of transmission gates into an output inverter that drives the pre-driver. The data transmitters run at code 0 and the forwarded clock's at the trained launch code, so only the selected taps differ between data and clock. Each step must stay below the delay line's shortest range (37.2 ps at ff), so that the phase code can bridge two launch codes, and above 8.5 ps.
+Every transmitter of the slice starts with ``tx_launch``, four taps of four inverters each, selected by the launch code (2·sel1 + sel0) through a two-level tree of 2-fin transmission gates into an output inverter that drives the pre-driver. ``sel0`` picks between taps 0 and 1 and between taps 2 and 3, and ``sel1`` between the two pairs, so every node of the tree is always driven through one gate. The data transmitters run at code 0 and the forwarded clock's at the trained launch code, so only the selected taps differ between data and clock. Each step must stay below the delay line's shortest range (37.2 ps at ff), so that the phase code can bridge two launch codes, and above 8.5 ps. The cell holds 46 transistors.
 
-Delay from the cell's input to the pre-driver's input, the mean of both edges (``tx_launch`` bench, ``signoff sim`` at each corner, schematic):
-
-====== ======= ======= =======
-Code   tt      ss      ff
-====== ======= ======= =======
-0      19.5 ps 25.9 ps 15.3 ps
-1      35.0 ps 47.6 ps 26.8 ps
-2      50.5 ps 69.2 ps 38.6 ps
-3      66.1 ps 90.9 ps 50.4 ps
-====== ======= ======= =======
+The delay from the cell's input to the pre-driver's input, the mean of both edges, is 24.7, 40.2, 57.3 and 72.8 ps at tt for codes 0 to 3, 33.1, 54.9, 78.3 and 100.0 ps at ss, and 19.3, 30.9, 44.1 and 55.6 ps at ff (``tx_launch`` bench, ``signoff sim`` at each corner on the cells of f64a9d4, schematic). The steps are 15.5 to 17.1 ps at tt, 21.7 to 23.5 ps at ss and 11.6 to 13.2 ps at ff. The step from code 1 to code 2 is the longest, because at codes 2 and 3 the unselected pair still hangs on tap 0 or tap 1, which lie in the path. Tap 2's inverters are all lvt to shorten that step by about 1 ps, while taps 1 and 3 each carry one rvt inverter.
 
 The benches launch the forwarded clock 59.3 ps after the data at the source, which puts clk's sampler on the even bits at the eye centre at launch code 1 and phase code 8 at tt.
 
@@ -728,7 +722,7 @@ The open rows and the parts not built yet are listed in ``signoff/pending``. The
 - With mismatch the duty loop leaves up to about 2 ps of half-period error, because it does not sense an error common to both clocks.
 - With the activity hold's design targets (700 ps latency, 1.5 ns release), idle stretches of 6 to 48 bits at drawn positions move the correction 1.13 mV at ff against 1 mV (logic bench, model at the committed ff parameter set). They stay within 0.53 mV at tt and 0.16 mV at ss.
 - The input stage is linear to about 5%, 6% and 8% over ±150 mV at tt, ss and ff against 5%.
-- At crossed corners outside CI, the decoder benches find no operating point at ss and −20 °C, and the hold limit is 4.97 µs with fast transistors at 105 °C.
+- At crossed corners outside CI, the ``offset_loop`` and ``idle_line`` benches find no operating point at ss and −20 °C, the ladder's end codes miss ±30 mV within 1 mV with fast transistors at 105 °C, and the driver's swing leaves 180 to 220 mV with the passives at either end of their spread.
 - The whole CI run takes 37 minutes and 229 CPU-minutes on 8 cores against the 30-minute aim.
 
 Each design failure met so far is described in ``doc/failures.rst``.
