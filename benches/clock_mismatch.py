@@ -47,19 +47,18 @@ STOP = SETTLE + (PERIODS + 1.25) * PERIOD + 20e-12
 
 # slopes of each loop's miss against the difference preset and the trim preset, at the nominal
 # search's start; the loops are orthogonal by design
-FIRST_SLOPES = (1.9, 0.0, 0.0, 0.1)
+FIRST_SLOPES = (1.6, 0.0, 0.0, 0.05)
 NOMINAL_RUNS = 6
 SEED_RUNS = 6
 MIN_RUNS = 2
 
-# A search ends once each loop's input is this close to its integrator's offset, 0.09 ps of the
-# spacing or of both high times at 8 GHz; one that ends further out fails.
+# A search ends once each loop's input is this close to its integrator's offset, 0.09 ps of each
+# clock's half period at 8 GHz for either loop; one that ends further out fails.
 SETTLED_V = 1e-3
-SETTLED_COMMON_V = 1e-3
+SETTLED_COMMON_V = 0.5e-3
 
-# duty sense nodes read by the search: the spacing latch's outputs, the clocks' copies and their
-# complements
-SENSE_NODES = ("spacing", "spacing_b", "clk_copy", "clkb_copy", "clk_inv", "clkb_inv")
+# share of vdd at the duty sense's reference, its divider's ratio
+HALF_SHARE = 98.3 / 198.3
 
 SEARCH = re.compile(r"^search run (\d+) preset (\S+) trim (\S+) input (\S+) target (\S+) common (\S+) "
                     r"common_target (\S+) clk (\S+) clkb (\S+) spacing (\S+)\s*$")
@@ -132,7 +131,7 @@ class Circuit:
         """Return (fixture lines, fixture instance, receiver instance name): the clock receiver's two duty
         integrators in a subcircuit under the receiver's instance name, so their devices keep their paths.
         The difference integrator drives corr_p, corr_n from avg_p, avg_n, and the common one trim_p,
-        trim_n from mean_inv, mean."""
+        trim_n from half, mean."""
         receivers = self.instances("clock_receiver")
         if len(receivers) != 1:
             raise ValueError("clock path deck: more than one clock receiver")
@@ -145,27 +144,11 @@ class Circuit:
         if len(inner) != 2 or sorted(outputs) != sorted([DIFFERENCE_OUTPUTS, COMMON_OUTPUTS]):
             raise ValueError(f"clock receiver: duty integrators driving {outputs}, expected {DIFFERENCE_OUTPUTS} "
                              f"and {COMMON_OUTPUTS}")
-        fixture = [".subckt integrator_fixture avg_p avg_n corr_p corr_n mean_inv mean trim_p trim_n vdd vss bias",
+        fixture = [".subckt integrator_fixture avg_p avg_n corr_p corr_n half mean trim_p trim_n vdd vss bias",
                    *inner, ".ends integrator_fixture"]
-        instance = (f"{words[0]} avg_p avg_n corr_p corr_n mean_inv mean trim_p trim_n {ports['vdd']} 0 {ports['bias']} "
+        instance = (f"{words[0]} avg_p avg_n corr_p corr_n half mean trim_p trim_n {ports['vdd']} 0 {ports['bias']} "
                     "integrator_fixture")
         return fixture, instance, words[0].lower()
-
-    def sense(self):
-        """Return the ngspice path of the clock receiver's duty sense (as xclock.xsense), whose nodes
-        SENSE_NODES the search reads."""
-        receiver = self.instances("clock_receiver")[0].split()[0].lower()
-        _, body = self.cells["clock_receiver"]
-        found = [line.split()[0].lower() for line in body if line.split()[0][0].lower() == "x"
-                 and mismatch.instance_cell(line.split(), self.cells) == "duty_sense"]
-        if len(found) != 1:
-            raise ValueError(f"clock receiver: {len(found)} duty senses")
-        header, inner = self.cells["duty_sense"]
-        nets = {word.lower() for line in inner for word in line.split()[1:]} | {word.lower() for word in header}
-        missing = [node for node in SENSE_NODES if node not in nets]
-        if missing:
-            raise ValueError(f"duty sense: no nodes {missing}")
-        return f"{receiver}.{found[0]}"
 
     def started(self, currents):
         """Return the nominal lines with each inductor of a top-level instance started at its current
@@ -201,8 +184,8 @@ def header_lines(title, header, netlist):
 def static_deck(circuit, header, netlist, seed):
     """The bias and both duty integrators at DC, with the seed's draws at the clock path's paths.
 
-    Each integrator's inputs come through 50 kohm about vdd/2 (the spacing filters, and the filters
-    of the clocks' copies and complements), and its output difference is held through 10 kohm at each of
+    Each integrator's inputs come through 50 kohm about vdd/2 (the duty filters, and the mean filter
+    and half-supply divider), and its output difference is held through 10 kohm at each of
     HELD_PRESETS while its own common-mode feedback sets the common mode. A secant over each input
     difference finds the offset at which the held outputs draw no current, which is where the loop
     settles; the two secants step together, because the integrators share only the bias. The node
@@ -256,9 +239,9 @@ def static_deck(circuit, header, netlist, seed):
         "Ravg_n avg_source_n avg_n {50k*res_scale}",
         "Vhold hold corr_n {preset}",
         "Rhold hold corr_p 10k",
-        "Vmean_inv mean_inv_source 0 {vdd/2+common_offset/2}",
+        "Vhalf half_source 0 {vdd/2+common_offset/2}",
         "Vmean mean_source 0 {vdd/2-common_offset/2}",
-        "Rmean_inv mean_inv_source mean_inv {50k*res_scale}",
+        "Rhalf half_source half {50k*res_scale}",
         "Rmean mean_source mean {50k*res_scale}",
         "Vtrim_hold trim_hold trim_n {trim}",
         "Rtrim_hold trim_hold trim_p 10k",
@@ -377,23 +360,22 @@ def target(offsets, preset):
 
 def initial_lines(circuit, nodes, static, offsets, commons):
     """.ic lines: the deck's presets, over them the saved state, the deck's presets that follow the
-    integrators' presets, and the seed's DC state of the bias and integrators. The spacing filters
-    start at vdd/2 about the difference integrator's offset at its preset, and the means of the
-    copies and complements at vdd/2 about the common integrator's offset at its preset, so both
-    integrators start at rest."""
+    integrators' presets, and the seed's DC state of the bias and integrators. The duty filters
+    start at vdd/2 about the difference integrator's offset at its preset, and the mean filter at
+    vdd/2 less the common integrator's offset at its preset, so both integrators start at rest."""
     values = dict(circuit.initial)
     values.update({node: f"{value:.6g}" for node, value in nodes.items()})
     values.update({node: value for node, value in circuit.initial.items() if "preset" in value or "trim" in value})
     values.update({node: value if isinstance(value, str) else f"{value:.6g}" for node, value in static.items()})
     filters = [node for node in circuit.initial if re.fullmatch(r".*\.avg_[pn]", node)]
     means = [node for node in circuit.initial if re.fullmatch(r".*\.mean", node)]
-    complements = [node for node in circuit.initial if re.fullmatch(r".*\.mean_inv", node)]
-    if len(filters) != 2 or len(means) != 1 or len(complements) != 1:
-        raise ValueError("clock path deck: spacing filter, mean or complement mean presets not found")
+    halves = [node for node in circuit.initial if re.fullmatch(r".*\.half", node)]
+    if len(filters) != 2 or len(means) != 1 or len(halves) != 1:
+        raise ValueError("clock path deck: duty filter, mean or half-supply presets not found")
     for node in filters:
         values[node] = f"{{vdd/2{'+' if node.endswith('_p') else '-'}{target(offsets, 'preset')}/2}}"
-    values[means[0]] = f"{{vdd/2-{target(commons, 'trim')}/2}}"
-    values[complements[0]] = f"{{vdd/2+{target(commons, 'trim')}/2}}"
+    values[means[0]] = f"{{vdd/2-{target(commons, 'trim')}}}"
+    values[halves[0]] = f"{{vdd*{HALF_SHARE:.6f}}}"
     return [f".ic v({node})={value}" for node, value in values.items()]
 
 
@@ -415,13 +397,12 @@ def saving_deck(title, circuit, header, netlist, lines, preset, trim, stop):
     ])
 
 
-def search_lines(offsets, commons, runs, slopes, start=(0.0, 0.0), sense="xclock.xsense"):
+def search_lines(offsets, commons, runs, slopes, start=(0.0, 0.0)):
     """Control lines of the search in both presets, whose targets are the two integrators' offsets at
     their presets.
 
-    The settled inputs are the difference of the spacing latch's two outputs' means (the spacing
-    filters') and the complements' mean less the copies' (the mean filters'), each over one period
-    of the duty sense's nodes under sense. Each run's misses from the
+    The settled inputs are the difference of the clocks' means (the duty filters') and half the
+    supply less their mean (the mean filter's), both over whole periods. Each run's misses from the
     targets set the next presets through a 2 by 2 slope matrix, which starts at slopes (miss of the
     difference loop against preset and trim, then the common loop's) and follows Broyden's update,
     a secant in two dimensions. The first run is at the presets start. Runs past MIN_RUNS are made
@@ -436,7 +417,6 @@ def search_lines(offsets, commons, runs, slopes, start=(0.0, 0.0), sense="xclock
             for clock in ("clk", "clkb")}
     spacing = " + ".join(f"(clkb_rise_{number} - clk_rise_{number})" for number in range(1, PERIODS + 1))
     names = ("slope_pp", "slope_pt", "slope_tp", "slope_tt")
-    prefix = f"{sense}." if sense else ""
     return [
         *(f"let {name} = {value:.6e}" for name, value in zip(names, slopes)),
         f"let preset_now = {start[0]:.6e}", f"let trim_now = {start[1]:.6e}", "let miss_now = 1",
@@ -455,20 +435,21 @@ def search_lines(offsets, commons, runs, slopes, start=(0.0, 0.0), sense="xclock
         *measures,
         f"  meas tran clk_rise_end when v(clk)=half rise={PERIODS + 1} td={SETTLE:.4g}",
         f"  let period = (clk_rise_end - clk_rise_1) / {PERIODS}",
-        # Integrate each node over one period that starts and ends while it is low, because a
-        # measure's window end moves to the next time point, which adds nothing there. Nodes that
-        # follow clk are low a quarter period before its rise, the others a quarter after.
-        "  let early_start = clk_rise_1 - period / 4",
-        "  let early_end = early_start + period",
-        "  let late_start = clk_rise_1 + period / 4",
-        "  let late_end = late_start + period",
-        *(f"  meas tran area_{node} integ v({prefix}{node}) from=$&{window}_start to=$&{window}_end"
-          for node, window in zip(SENSE_NODES, ("early", "late", "early", "late", "late", "early"))),
+        # Integrate each clock over one period that starts and ends while it is low, because a
+        # measure's window end moves to the next time point, which adds nothing there.
+        "  let clk_start = clk_rise_1 - period / 4",
+        "  let clk_end = clk_start + period",
+        "  let clkb_start = clk_rise_1 + period / 4",
+        "  let clkb_end = clkb_start + period",
+        "  meas tran area_clk integ v(clk) from=$&clk_start to=$&clk_end",
+        "  meas tran area_clkb integ v(clkb) from=$&clkb_start to=$&clkb_end",
+        "  let mean_clk = area_clk / period",
+        "  let mean_clkb = area_clkb / period",
         f"  let clk_ps = (({high['clk']}) / {PERIODS} - period / 2) * 1e12",
         f"  let clkb_ps = (({high['clkb']}) / {PERIODS} - period / 2) * 1e12",
         f"  let spacing_ps = (({spacing}) / {PERIODS} - period / 2) * 1e12",
-        "  let input_now = (area_spacing - area_spacing_b) / period",
-        "  let common_now = (area_clk_inv + area_clkb_inv - area_clk_copy - area_clkb_copy) / (2 * period)",
+        "  let input_now = mean_clk - mean_clkb",
+        f"  let common_now = 2 * half * {HALF_SHARE:.6f} - (mean_clk + mean_clkb) / 2",
         f"  let target_now = {target(offsets, 'preset_now')}",
         f"  let common_target_now = {target(commons, 'trim_now')}",
         "  let miss_now = input_now - target_now",
@@ -520,7 +501,7 @@ def search_deck(circuit, header, netlist, seed, saved, static, offsets, commons,
         ".options klu",
         ".control",
         "set num_threads=1",
-        *search_lines(offsets, commons, runs, slopes, start, circuit.sense()),
+        *search_lines(offsets, commons, runs, slopes, start),
         *mismatch.readback(devices),
         ".endc", ".end", "",
     ])

@@ -46,7 +46,7 @@ Cw_clkb clkb 0 {1f*wire_scale*cap_scale}
 * the presets that the search below sets, because the loops settle over tens of ns.
 .param preset=0 trim=0
 .ic v(nbias)=0.397 v(vref)={6/7*vdd-0.002}
-.ic v(xclock.avg_p)={vdd/2} v(xclock.avg_n)={vdd/2} v(xclock.mean)={vdd/2} v(xclock.mean_inv)={vdd/2}
+.ic v(xclock.avg_p)={vdd/2} v(xclock.avg_n)={vdd/2} v(xclock.mean)={vdd/2} v(xclock.half)={vdd*0.495714}
 .ic v(xclock.corr_p)={9/14*vdd+preset/2} v(xclock.corr_n)={9/14*vdd-preset/2}
 .ic v(xclock.trim_p)={9/14*vdd+trim/2} v(xclock.trim_n)={9/14*vdd-trim/2}
 
@@ -54,19 +54,19 @@ Cw_clkb clkb 0 {1f*wire_scale*cap_scale}
 set num_threads=1
 
 * search both integrator presets for settled integrator inputs of zero
-* The sense filters take over 1 ns to settle, so the settled inputs are read from the sense's own
-* nodes over one period instead: the spacing latch's two outputs for the first loop, and the
-* clocks' complements against their copies for the second. A run is short against the loop time,
-* so the presets hold through it. A secant search in both presets (Broyden's update of a 2 by 2
-* slope matrix, diagonal at first because the loops are orthogonal) finds the loops' own
-* equilibrium, and the last run is the one measured.
+* The duty filters take over 1 ns to settle, so the settled inputs are read from the clock edges
+* instead: vdd times the difference of the clk and clkb duty cycles for the first loop, and half
+* the supply less the clocks' mean for the second. A run is short against the loop time, so the
+* presets hold through it. A secant search in both presets (Broyden's update of a 2 by 2 slope
+* matrix, diagonal at first because the loops are orthogonal) finds the loops' own equilibrium,
+* and the last run is the one measured.
 let step = 0
 let preset_now = 0
 let trim_now = 0
 let slope_pp = 1.6
 let slope_pt = 0
 let slope_tp = 0
-let slope_tt = 0.1
+let slope_tt = 0.05
 let preset_before = 0
 let trim_before = 0
 let error_before = 0
@@ -89,23 +89,20 @@ while step < 5
   let period = (clk_rise_4 - clk_rise_1) / 3
   let high_clk = ((clk_fall_1 - clk_rise_1) + (clk_fall_4 - clk_rise_4)) / 2
   let high_clkb = ((clkb_fall_1 - clkb_rise_1) + (clkb_fall_4 - clkb_rise_4)) / 2
-  let spacing = ((clkb_rise_1 - clk_rise_1) + (clkb_rise_4 - clk_rise_4)) / 2
+  let error_now = 2 * half * (high_clk - high_clkb) / period
 
-  * sense nodes over one period, each integrated while low at both ends
-  * A measure's window end moves to the next time point, which adds nothing while the node is low.
-  * Nodes that follow clk are low a quarter period before its rise, the others a quarter after.
-  let early_start = clk_rise_1 - period / 4
-  let early_end = early_start + period
-  let late_start = clk_rise_1 + period / 4
-  let late_end = late_start + period
-  meas tran area_spacing integ v(xclock.xsense.spacing) from=$&early_start to=$&early_end
-  meas tran area_spacing_b integ v(xclock.xsense.spacing_b) from=$&late_start to=$&late_end
-  meas tran area_clk_copy integ v(xclock.xsense.clk_copy) from=$&early_start to=$&early_end
-  meas tran area_clkb_copy integ v(xclock.xsense.clkb_copy) from=$&late_start to=$&late_end
-  meas tran area_clk_inv integ v(xclock.xsense.clk_inv) from=$&late_start to=$&late_end
-  meas tran area_clkb_inv integ v(xclock.xsense.clkb_inv) from=$&early_start to=$&early_end
-  let error_now = (area_spacing - area_spacing_b) / period
-  let common_now = (area_clk_inv + area_clkb_inv - area_clk_copy - area_clkb_copy) / (2 * period)
+  * mean of both clocks over one period, each integrated while low at both ends
+  * A measure's window end moves to the next time point, which adds nothing while the clock is low.
+  * The mean filter settles to the clocks' area, which their edges' shapes set apart from their
+  * crossings, so the second loop's input comes from the area, against the duty sense's reference
+  * at 0.495714 of vdd.
+  let clk_start = clk_rise_1 - period / 4
+  let clk_end = clk_start + period
+  let clkb_start = clk_rise_1 + period / 4
+  let clkb_end = clkb_start + period
+  meas tran area_clk integ v(clk) from=$&clk_start to=$&clk_end
+  meas tran area_clkb integ v(clkb) from=$&clkb_start to=$&clkb_end
+  let common_now = 2 * half * 0.495714 - (area_clk + area_clkb) / (2 * period)
   echo "search step $&step preset $&preset_now V trim $&trim_now V settled inputs $&error_now V $&common_now V"
 
   * slope update from the last step
@@ -142,8 +139,7 @@ let duty_error_clk_ps = abs(high_clk - period / 2) * 1e12
 let duty_error_clkb_ps = abs(high_clkb - period / 2) * 1e12
 let signed_clk = (high_clk - period / 2) * 1e12
 let signed_clkb = (high_clkb - period / 2) * 1e12
-let signed_spacing = (spacing - period / 2) * 1e12
-echo "clk high minus half period $&signed_clk ps, clkb $&signed_clkb ps, spacing $&signed_spacing ps"
+echo "clk high minus half period $&signed_clk ps, clkb $&signed_clkb ps"
 echo "slopes $&slope_pp $&slope_pt $&slope_tp $&slope_tt"
 meas tran avg_p avg v(xclock.avg_p) from=1.0n to=1.5n
 meas tran avg_n avg v(xclock.avg_n) from=1.0n to=1.5n

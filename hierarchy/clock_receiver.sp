@@ -13,11 +13,11 @@ xconvert d_p d_n ck ckb trim_p trim_n vdd vss bias cml_to_cmos
 xbuffer ck ckb clk clkb vdd vss clock_buffer
 
 * duty loops, always enabled and never cleared
-* The first nulls the spacing of the clocks' rising edges at the input stage, the second their
-* common high time at the converter's common threshold.
-xsense clk clkb avg_p avg_n mean mean_inv vdd vss duty_sense
+* The first nulls the clocks' difference at the input stage, the second their mean against half
+* the supply at the converter's common threshold.
+xsense clk clkb avg_p avg_n mean half vdd vss duty_sense
 xintegrator avg_p avg_n corr_p corr_n vdd vss vdd vss bias integrator_cell
-xtrim_integrator mean_inv mean trim_p trim_n vdd vss vdd vss bias integrator_cell
+xtrim_integrator half mean trim_p trim_n vdd vss vdd vss bias integrator_cell
 
 * wires between blocks
 Cw_s1_p s1_p vss {1f*wire_scale*cap_scale}
@@ -37,7 +37,7 @@ Cw_avg_n avg_n vss {1f*wire_scale*cap_scale}
 Cw_corr_p corr_p vss {1f*wire_scale*cap_scale}
 Cw_corr_n corr_n vss {1f*wire_scale*cap_scale}
 Cw_mean mean vss {1f*wire_scale*cap_scale}
-Cw_mean_inv mean_inv vss {1f*wire_scale*cap_scale}
+Cw_half half vss {1f*wire_scale*cap_scale}
 Cw_trim_p trim_p vss {1f*wire_scale*cap_scale}
 Cw_trim_n trim_n vss {1f*wire_scale*cap_scale}
 .ends clock_receiver

@@ -36,10 +36,9 @@ CORRECTION_STEP = 0.04
 
 # duty loops' search, first slopes of the difference and common inputs against each preset
 CLOCK_SLOPE_NAMES = ("slope_pp", "slope_pt", "slope_tp", "slope_tt")
-CLOCK_SLOPES = (1.9, 0.0, 0.0, 0.1)
-# duty sense nodes and their windows, early for those low a quarter period before clk rises
-SENSE_WINDOWS = (("spacing", "early"), ("spacing_b", "late"), ("clk_copy", "early"), ("clkb_copy", "late"),
-                 ("clk_inv", "late"), ("clkb_inv", "early"))
+CLOCK_SLOPES = (1.6, 0.0, 0.0, 0.05)
+# share of vdd at the duty sense's reference, its divider's ratio
+HALF_SHARE = 98.3 / 198.3
 
 # held integrator run, drift read from HELD_SETTLE to HELD_STOP
 HELD_SETTLE = 400e-9
@@ -232,7 +231,8 @@ def clock(header, netlist, files, nbias, vref, steps=3):
         "* slow nodes preset, the duty integrators at the searched presets",
         ".param preset=0 trim=0",
         f".ic v(nbias)={nbias:.6f} v(vref)={vref:.6f}",
-        ".ic v(xclock.avg_p)={vdd/2} v(xclock.avg_n)={vdd/2} v(xclock.mean)={vdd/2} v(xclock.mean_inv)={vdd/2}",
+        ".ic v(xclock.avg_p)={vdd/2} v(xclock.avg_n)={vdd/2} v(xclock.mean)={vdd/2} "
+        f"v(xclock.half)={{vdd*{HALF_SHARE:.6f}}}",
         ".ic v(xclock.corr_p)={9/14*vdd+preset/2} v(xclock.corr_n)={9/14*vdd-preset/2}",
         ".ic v(xclock.trim_p)={9/14*vdd+trim/2} v(xclock.trim_n)={9/14*vdd-trim/2}", "",
         control(
@@ -250,18 +250,26 @@ def clock(header, netlist, files, nbias, vref, steps=3):
             "  reset",
             "  tran 0.5p 1.25n 0 1p uic",
             "  meas tran clk_rise_1 when v(clk)=half rise=1 td=0.75n",
+            "  meas tran clk_fall_1 when v(clk)=half fall=1 td=clk_rise_1",
             "  meas tran clk_rise_3 when v(clk)=half rise=3 td=0.75n",
+            "  meas tran clk_fall_3 when v(clk)=half fall=3 td=clk_rise_1",
+            "  meas tran clkb_rise_1 when v(clkb)=half rise=1 td=0.75n",
+            "  meas tran clkb_fall_1 when v(clkb)=half fall=1 td=clkb_rise_1",
+            "  meas tran clkb_rise_3 when v(clkb)=half rise=3 td=0.75n",
+            "  meas tran clkb_fall_3 when v(clkb)=half fall=3 td=clkb_rise_1",
             "  let period = (clk_rise_3 - clk_rise_1) / 2",
-            # The sense nodes' filters settle to their area, so each input is integrated over a
-            # period that starts and ends while the node is low.
-            "  let early_start = clk_rise_1 - period / 4",
-            "  let early_end = early_start + period",
-            "  let late_start = clk_rise_1 + period / 4",
-            "  let late_end = late_start + period",
-            *(f"  meas tran area_{node} integ v(xclock.xsense.{node}) from=$&{window}_start to=$&{window}_end"
-              for node, window in SENSE_WINDOWS),
-            "  let error_now = (area_spacing - area_spacing_b) / period",
-            "  let common_now = (area_clk_inv + area_clkb_inv - area_clk_copy - area_clkb_copy) / (2 * period)",
+            "  let high_clk = ((clk_fall_1 - clk_rise_1) + (clk_fall_3 - clk_rise_3)) / 2",
+            "  let high_clkb = ((clkb_fall_1 - clkb_rise_1) + (clkb_fall_3 - clkb_rise_3)) / 2",
+            "  let error_now = 2 * half * (high_clk - high_clkb) / period",
+            # The mean filter settles to the clocks' area, so the common input is integrated over a
+            # period that starts and ends while each clock is low.
+            "  let clk_start = clk_rise_1 - period / 4",
+            "  let clk_end = clk_start + period",
+            "  let clkb_start = clk_rise_1 + period / 4",
+            "  let clkb_end = clkb_start + period",
+            "  meas tran area_clk integ v(clk) from=$&clk_start to=$&clk_end",
+            "  meas tran area_clkb integ v(clkb) from=$&clkb_start to=$&clkb_end",
+            f"  let common_now = 2 * half * {HALF_SHARE:.6f} - (area_clk + area_clkb) / (2 * period)",
             "  echo \"search step $&step preset $&preset_now V trim $&trim_now V settled inputs $&error_now V "
             "$&common_now V\"",
             "  if step gt 0",

@@ -103,14 +103,14 @@ def presets(files, netlist):
 
     The clock path has no DC solution that ngspice finds, so the lane starts with uic. Every slow
     node is preset: the data receiver's from the operating-point pass, the clock receiver's bias and
-    reference alike, its spacing filters and both mean filters at vdd/2 and its integrators at their
+    reference alike, its duty, mean and half-supply filters at vdd/2 and its integrators at their
     common mode.
     """
     receiver = ["nbias", "vref", *instance_nets(files, netlist, "receiver", "integrator", ["out_p", "out_n"]),
                 *instance_nets(files, netlist, "receiver", "peak_detector", ["peak_p", "peak_n", "peak_ref"])]
     clock = {
         **dict.fromkeys(instance_nets(files, netlist, "clock_receiver", "duty_sense",
-                                      ["avg_p", "avg_n", "mean", "mean_inv"]), 1 / 2),
+                                      ["avg_p", "avg_n", "mean", "half"]), 1 / 2),
         **dict.fromkeys(instance_nets(files, netlist, "clock_receiver", "integrator_cell", ["out_p", "out_n"]), 9 / 14),
     }
     return [f"xreceiver.{net}" for net in receiver], {f"xclock.{net}": value for net, value in clock.items()}
@@ -119,11 +119,11 @@ def presets(files, netlist):
 def integrators(files, netlist):
     """Return the output pairs (positive, negative) of the data integrator, the duty integrator and the
     duty trim integrator. The duty integrator's input is the duty sense's avg_p and the trim
-    integrator's its mean_inv."""
+    integrator's its half."""
     data = instance_nets(files, netlist, "receiver", "integrator", ["out_p", "out_n"])
     cells = instance_nets(files, netlist, "clock_receiver", "integrator_cell", ["int_p", "out_p", "out_n"])
     cells = {cells[k]: tuple(f"xclock.{net}" for net in cells[k + 1:k + 3]) for k in range(0, len(cells), 3)}
-    inputs = instance_nets(files, netlist, "clock_receiver", "duty_sense", ["avg_p", "mean_inv"])
+    inputs = instance_nets(files, netlist, "clock_receiver", "duty_sense", ["avg_p", "half"])
     if len(cells) != 2 or set(cells) != set(inputs):
         raise ValueError(f"clock receiver: integrator inputs {sorted(cells)}, expected {inputs}")
     return tuple(f"xreceiver.{net}" for net in data), cells[inputs[0]], cells[inputs[1]]

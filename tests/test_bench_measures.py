@@ -433,6 +433,8 @@ CLOCK_PATH = ["duty_error_clk_ps", "duty_error_clkb_ps", "skew_ps", "delay_code0
 PERIOD = 125.0
 GAIN = 1.6
 TRIM_GAIN = 0.05
+# duty_sense's reference as a share of vdd
+SHARE = 98.3 / 198.3
 
 
 def per_volt(slope):
@@ -444,30 +446,16 @@ def clock_circuit(rise_skew_ps, fall_skew_ps, slope=GAIN, null=0.02, clk_stops=F
                   trim_slope=TRIM_GAIN, trim_null=0.1):
     """Clocks whose duty moves with both presets; clkb falls rise_skew_ps after clk rises and rises
     fall_skew_ps after clk falls. The preset moves clk's and clkb's high times apart, and the trim
-    shortens both alike, so that the second loop's input (the complements' mean less the copies')
-    rises twice trim_slope for each volt. The duty sense's nodes are pulses with the clocks' edges:
-    the spacing latch's outputs high from clk's rise to clkb's and back, the copies as the clocks and
-    the complements inverted. The pad crosses vref 55 ps before a clk rise and s4 crosses 20 ps
-    after the pad."""
+    shortens both alike, so that the second loop's input (the reference less the clocks' mean) rises
+    trim_slope for each volt. The pad crosses vref 55 ps before a clk rise and s4 crosses 20 ps after
+    the pad."""
     # clk's half-level high time is pw + 10 ps
     common = f"{trim_slope * PERIOD / VDD} * (trim - {trim_null})"
     high_clk = f"({PERIOD / 2} + {per_volt(slope)} * (preset - {null}) - {common})"
     low_clkb = f"({PERIOD / 2} + {per_volt(slope)} * (preset - {null}) + {common})"
-    clk_width = f"{{({high_clk} - 10) * 1e-12}}"
-    clkb_width = f"{{({low_clkb} + {fall_skew_ps - rise_skew_ps} - 10) * 1e-12}}"
-    spacing_width = f"{{({low_clkb} + {fall_skew_ps} - 10) * 1e-12}}"
-    clk = f"Vclk clk 0 pulse(0 {{vdd}} 20p 10p 10p {clk_width} 125p)"
-    clkb = f"Vclkb clkb 0 pulse({{vdd}} 0 {20 + rise_skew_ps}p 10p 10p {clkb_width} 125p)"
-    sense = [
-        ".subckt sense_stand_in",
-        f"Vspacing spacing 0 pulse(0 {{vdd}} 20p 10p 10p {spacing_width} 125p)",
-        f"Vspacing_b spacing_b 0 pulse({{vdd}} 0 20p 10p 10p {spacing_width} 125p)",
-        f"Vclk_copy clk_copy 0 pulse(0 {{vdd}} 20p 10p 10p {clk_width} 125p)",
-        f"Vclk_inv clk_inv 0 pulse({{vdd}} 0 20p 10p 10p {clk_width} 125p)",
-        f"Vclkb_copy clkb_copy 0 pulse({{vdd}} 0 {20 + rise_skew_ps}p 10p 10p {clkb_width} 125p)",
-        f"Vclkb_inv clkb_inv 0 pulse(0 {{vdd}} {20 + rise_skew_ps}p 10p 10p {clkb_width} 125p)",
-        ".ends",
-    ]
+    clk = f"Vclk clk 0 pulse(0 {{vdd}} 20p 10p 10p {{({high_clk} - 10) * 1e-12}} 125p)"
+    clkb = (f"Vclkb clkb 0 pulse({{vdd}} 0 {20 + rise_skew_ps}p 10p 10p "
+            f"{{({low_clkb} + {fall_skew_ps - rise_skew_ps} - 10) * 1e-12}} 125p)")
     if clk_stops:
         clk = "Vclk clk 0 pwl(0 0 20p 0 30p {vdd} 0.95n {vdd} 0.96n 0)"
     s4_p, s4_n = ("s4_n", "s4_p") if swapped_amplifier else ("s4_p", "s4_n")
@@ -479,9 +467,7 @@ def clock_circuit(rise_skew_ps, fall_skew_ps, slope=GAIN, null=0.02, clk_stops=F
         "Vreference vref 0 0.6",
         # pad crosses at 25 - 55 ps mod 125 ps, s4 20 ps later
         "Vpad pad 0 pulse(0.5 0.7 90p 10p 10p 52.5p 125p)",
-        *sense,
         ".subckt clock_stand_in",
-        "Xsense sense_stand_in",
         "Vavg_p avg_p 0 0.33",
         "Vavg_n avg_n 0 0.37",
         f"Vs4_p {s4_p} 0 pulse(0.4 0.7 110p 10p 10p 52.5p 125p)",
@@ -502,13 +488,18 @@ def search_steps(log):
                                     log, re.M)]
 
 
+# With both loops settled, the mean of clk and clkb sits on the reference, so with these linear edges
+# each clock's high time misses half the period by the reference's share below one half.
+REFERENCE_PS = (SHARE - 0.5) * PERIOD
+
+
 def expected_skew(rise_skew, fall_skew):
     """Worst of clkb's fall after clk's rise and clkb's rise after clk's fall, once both loops settle.
 
-    The first loop puts clkb's rise half a period after clk's, and the second makes the high times
-    sum to a period, so clk is high rise_skew short of half the period, clkb rise_skew beyond it, and
-    both skews equal rise_skew."""
-    return abs(rise_skew)
+    The trim shortens clk's high time and lengthens clkb's low time by common ps alike, so clkb's rise
+    after clk's fall grows by twice that."""
+    common = (rise_skew - fall_skew) / 2 - REFERENCE_PS
+    return max(abs(rise_skew), abs(fall_skew + 2 * common))
 
 
 def signed_duty(log):
@@ -522,25 +513,29 @@ def test_clock_path_duty_known_answer(tmp_path, rise_skew, fall_skew):
     print(f"clkb edges {rise_skew} and {fall_skew} ps behind clk, so each clock's high time is 1 ps off its low time")
     log, values = simulate(tmp_path, "clock_path", clock_circuit(rise_skew, fall_skew), control("clock_path"),
                            CLOCK_PATH)
-    assert values["duty_error_clk_ps"] == pytest.approx(rise_skew, abs=0.02)
-    assert values["duty_error_clkb_ps"] == pytest.approx(rise_skew, abs=0.02)
-    assert signed_duty(log) == pytest.approx((-rise_skew, rise_skew), abs=0.02)
+    sign = 1 if rise_skew > fall_skew else -1
+    assert values["duty_error_clk_ps"] == pytest.approx(abs(REFERENCE_PS), abs=0.02)
+    assert values["duty_error_clkb_ps"] == pytest.approx(abs(REFERENCE_PS), abs=0.02)
+    assert signed_duty(log) == pytest.approx((REFERENCE_PS, REFERENCE_PS), abs=0.02)
     assert values["skew_ps"] == pytest.approx(expected_skew(rise_skew, fall_skew), abs=0.02)
     final_preset, final_trim, final_error, final_common = search_steps(log)[-1]
-    assert final_preset == pytest.approx(0.02 - (rise_skew + fall_skew) / (2 * per_volt(GAIN)), abs=1e-4)
-    assert final_trim == pytest.approx(0.1 + (rise_skew - fall_skew) * VDD / (2 * TRIM_GAIN * PERIOD), abs=1e-3)
+    assert final_preset == pytest.approx(0.02 + sign * 1.0 / (2 * per_volt(GAIN)), abs=1e-4)
+    common_ps = -REFERENCE_PS + sign * 0.5
+    assert final_trim == pytest.approx(0.1 + common_ps * VDD / (TRIM_GAIN * PERIOD), abs=1e-3)
     assert abs(final_error) < 1e-4 and abs(final_common) < 1e-4
 
 
-@pytest.mark.parametrize("rise_skew, fall_skew, worst", [(1.0, 4.0, 1.0), (-3.0, 1.0, 3.0)])
+# Once the trim has settled, clkb's rise after clk's fall is rise_skew + 1.07 ps, so the rise's skew
+# is the worst only where clkb falls before clk rises.
+@pytest.mark.parametrize("rise_skew, fall_skew, worst", [(1.0, 4.0, 2.072), (-3.0, 1.0, 3.0)])
 def test_clock_path_worst_skew_in_both_orders(tmp_path, rise_skew, fall_skew, worst):
     print(f"clkb edges {rise_skew} and {fall_skew} ps behind clk")
     _, values = simulate(tmp_path, "clock_path", clock_circuit(rise_skew, fall_skew), control("clock_path"),
                          CLOCK_PATH)
     assert values["skew_ps"] == pytest.approx(expected_skew(rise_skew, fall_skew), abs=0.02)
     assert values["skew_ps"] == pytest.approx(worst, abs=0.02)
-    assert values["duty_error_clk_ps"] == pytest.approx(abs(rise_skew), abs=0.02)
-    assert values["duty_error_clkb_ps"] == pytest.approx(abs(rise_skew), abs=0.02)
+    assert values["duty_error_clk_ps"] == pytest.approx(abs(REFERENCE_PS), abs=0.02)
+    assert values["duty_error_clkb_ps"] == pytest.approx(abs(REFERENCE_PS), abs=0.02)
 
 
 @pytest.mark.parametrize("slope", [GAIN, -0.8])
@@ -551,11 +546,11 @@ def test_clock_path_search_finds_null_either_sign(tmp_path, slope):
     steps = search_steps(log)
     assert len(steps) == 5
     assert steps[0][:2] == (0, 0)
-    assert steps[0][2] == pytest.approx(-0.02 * slope - 0.2 * TRIM_GAIN, rel=0.01)
-    assert steps[0][3] == pytest.approx(-0.2 * TRIM_GAIN, rel=0.02)
+    assert steps[0][2] == pytest.approx(-0.02 * slope, rel=0.01)
+    assert steps[0][3] == pytest.approx(-0.1 * TRIM_GAIN + VDD * (SHARE - 0.5), rel=0.02)
     assert steps[-1][0] == pytest.approx(0.02, abs=1e-4)
-    assert values["duty_error_clk_ps"] == pytest.approx(0, abs=0.02)
-    assert values["duty_error_clkb_ps"] == pytest.approx(0, abs=0.02)
+    assert values["duty_error_clk_ps"] == pytest.approx(abs(REFERENCE_PS), abs=0.02)
+    assert values["duty_error_clkb_ps"] == pytest.approx(abs(REFERENCE_PS), abs=0.02)
 
 
 def test_clock_path_delay_and_power(tmp_path):

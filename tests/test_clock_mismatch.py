@@ -106,7 +106,7 @@ def run_with(miss, common_miss):
 
 @pytest.mark.parametrize("miss, common_miss, loop", [
     (0.0011, 0.0, "difference"), (-0.0011, 0.0, "difference"), (float("nan"), 0.0, "difference"),
-    (0.0, 0.0011, "common"), (0.0, -0.0011, "common"), (0.0, float("nan"), "common"),
+    (0.0, 0.0006, "common"), (0.0, -0.0006, "common"), (0.0, float("nan"), "common"),
 ])
 def test_unsettled_search_fails(miss, common_miss, loop):
     print(f"last run {miss} V and {common_miss} V from the targets")
@@ -193,7 +193,7 @@ def test_circuit_split_from_the_deck():
     nominal = {line.split()[0].lower() for line in found.nominal if line[0].lower() == "x"}
     assert varied == {"xbias", "xladder", "xclock", "xsampler_even", "xsampler_odd"}
     assert nominal == {"xtx", "xtrace", "xpad"}
-    assert set(found.initial) == {"nbias", "vref", "xclock.avg_p", "xclock.avg_n", "xclock.mean", "xclock.mean_inv",
+    assert set(found.initial) == {"nbias", "vref", "xclock.avg_p", "xclock.avg_n", "xclock.mean", "xclock.half",
                                   "xclock.corr_p", "xclock.corr_n", "xclock.trim_p", "xclock.trim_n"}
     assert found.initial["xclock.corr_p"] == "{9/14*vdd+preset/2}"
     assert found.initial["xclock.trim_n"] == "{9/14*vdd-trim/2}"
@@ -270,8 +270,8 @@ def test_initial_lines_order_and_filter_target():
     assert values["xclock.avg_p"] == f"{{vdd/2+(2.000000e-03+({slope:.6e})*(preset-(0.0)))/2}}"
     assert values["xclock.avg_n"].startswith("{vdd/2-(")
     common_slope = (0.003 + 0.001) / -0.15
-    assert values["xclock.mean"] == f"{{vdd/2-(-1.000000e-03+({common_slope:.6e})*(trim-(0.0)))/2}}"
-    assert values["xclock.mean_inv"] == f"{{vdd/2+(-1.000000e-03+({common_slope:.6e})*(trim-(0.0)))/2}}"
+    assert values["xclock.mean"] == f"{{vdd/2-(-1.000000e-03+({common_slope:.6e})*(trim-(0.0)))}}"
+    assert values["xclock.half"] == f"{{vdd*{bench.HALF_SHARE:.6f}}}"
     saved["vref"] = 0.5677
     lines = bench.initial_lines(found, saved, static, (0.002, 0.005), (-0.001, 0.003))
     assert ".ic v(vref)=0.5677" in lines
@@ -333,14 +333,15 @@ def test_static_state_short_search_fails(label):
         bench.static_state(circuit(), text)
 
 
-def test_sense_nodes_found_in_the_duty_sense():
-    print("the search's sense nodes are nets of the receiver's duty sense")
-    assert circuit().sense() == "xclock.xsense"
-    found = circuit()
-    header, body = found.cells["duty_sense"]
-    found.cells["duty_sense"] = (header, [entry.replace("clkb_inv", "clkb_bar") for entry in body])
-    with pytest.raises(ValueError, match="clkb_inv"):
-        found.sense()
+def test_reference_share_matches_the_duty_sense():
+    print("the bench's reference share against the divider in duty_sense and the clock path decks")
+    text = (ROOT / "analog" / "duty_sense.sp").read_text()
+    top = float(re.search(r"^Rhalf_top vdd half \{([0-9.]+)k\*res_scale\}", text, re.M)[1])
+    bottom = float(re.search(r"^Rhalf_bottom half vss \{([0-9.]+)k\*res_scale\}", text, re.M)[1])
+    assert bench.HALF_SHARE == pytest.approx(bottom / (top + bottom), rel=1e-9)
+    deck = (ROOT / "benches" / "clock_path.sp").read_text()
+    assert deck.count(f"{bench.HALF_SHARE:.6f}") >= 2
+    assert decks.HALF_SHARE == bench.HALF_SHARE
 
 
 # the offset search on stand-in integrators
@@ -362,16 +363,16 @@ def offset_stand_in(offset_v, common_v):
         "Bcommon_n 0 corr_n I = -10u*((v(corr_p)+v(corr_n))/2-0.45)",
         f"Bout_p 0 corr_p I = 1u*tanh((v(avg_p)-v(avg_n)-{offset_v}+0.02*(v(corr_p)-v(corr_n)))/0.05)",
         f"Bout_n 0 corr_n I = -1u*tanh((v(avg_p)-v(avg_n)-{offset_v}+0.02*(v(corr_p)-v(corr_n)))/0.05)",
-        "Vmean_inv mean_inv_source 0 {vdd/2+common_offset/2}",
+        "Vhalf half_source 0 {vdd/2+common_offset/2}",
         "Vmean mean_source 0 {vdd/2-common_offset/2}",
-        "Rmean_inv mean_inv_source mean_inv 50k",
+        "Rhalf half_source half 50k",
         "Rmean mean_source mean 50k",
         "Vtrim_hold trim_hold trim_n {trim}",
         "Rtrim_hold trim_hold trim_p 10k",
         "Bcommon_trim_p 0 trim_p I = -10u*((v(trim_p)+v(trim_n))/2-0.45)",
         "Bcommon_trim_n 0 trim_n I = -10u*((v(trim_p)+v(trim_n))/2-0.45)",
-        f"Btrim_p 0 trim_p I = 1u*tanh((v(mean_inv)-v(mean)-{common_v}+0.04*(v(trim_p)-v(trim_n)))/0.05)",
-        f"Btrim_n 0 trim_n I = -1u*tanh((v(mean_inv)-v(mean)-{common_v}+0.04*(v(trim_p)-v(trim_n)))/0.05)",
+        f"Btrim_p 0 trim_p I = 1u*tanh((v(half)-v(mean)-{common_v}+0.04*(v(trim_p)-v(trim_n)))/0.05)",
+        f"Btrim_n 0 trim_n I = -1u*tanh((v(half)-v(mean)-{common_v}+0.04*(v(trim_p)-v(trim_n)))/0.05)",
     ])
 
 
@@ -403,25 +404,21 @@ SPACING_PS = 0.4
 
 
 def clock_stand_in(null, gain, trim_null, trim_gain, cross=0.0, stop_clk=False):
-    """Clocks and duty sense nodes whose spacing and high times move with both presets, with 10 ps
-    edges.
+    """Clocks whose high times and spacing move with both presets, with 10 ps edges.
 
-    At their half level clkb rises 62.5 ps + 0.4 ps + a*(preset - null) + x*(trim - trim_null) after
-    clk, clk is high 62.5 ps + a*(preset - null) + c*(trim - trim_null) + 0.3 ps and clkb
-    62.5 ps - a*(preset - null) + c*(trim - trim_null) + 0.3 ps, where a is gain * period / (2 * vdd)
-    ps a volt, c is -trim_gain * period / (2 * vdd) and x is cross, in ps a volt. The sense nodes
-    under xclock.xsense are pulses with the same edges: the spacing latch's outputs from clk's rise
-    to clkb's and back, the copies as the clocks and the complements inverted. So the spacing input
-    is gain * (preset - null) plus the 0.4 ps and cross terms, and the complements less the copies
-    is trim_gain * (trim - trim_null) less the 0.3 ps error."""
+    At their half level clk is high 62.5 ps + a*(preset - null) + (c + x)*(trim - trim_null) + 0.3 ps
+    and clkb 62.5 ps - a*(preset - null) + c*(trim - trim_null) + 0.3 ps, where a is
+    gain * period / (2 * vdd) ps a volt, c is -trim_gain * period / vdd and x is cross, in ps a volt.
+    So the mean difference is gain * (preset - null) plus the cross term, and half the supply less
+    the mean is trim_gain * (trim - trim_null) less the cross term's half and the 0.3 ps error.
+    clkb rises 62.5 ps + 0.4 ps + a*(preset - null) after clk."""
     per_volt = gain * PERIOD_PS / (2 * VDD)
-    trim_per_volt = -trim_gain * PERIOD_PS / (2 * VDD)
+    trim_per_volt = -trim_gain * PERIOD_PS / VDD
     moved = f"{per_volt}*(preset-({null}))"
     common = f"{trim_per_volt}*(trim-({trim_null}))"
-    spacing = f"(62.5 + {SPACING_PS} + {moved} + {cross}*(trim-({trim_null})) - 10) * 1e-12"
-    clk_high = f"(62.5 + {moved} + {common} + {COMMON_ERROR_PS} - 10) * 1e-12"
+    clk_high = f"(62.5 + {moved} + {common} + {cross}*(trim-({trim_null})) + {COMMON_ERROR_PS} - 10) * 1e-12"
     clkb_high = f"(62.5 - {moved} + {common} + {COMMON_ERROR_PS} - 10) * 1e-12"
-    clkb_delay = f"(20 + 62.5 + {SPACING_PS} + {moved} + {cross}*(trim-({trim_null}))) * 1e-12"
+    clkb_delay = f"(20 + 62.5 + {SPACING_PS} + {moved}) * 1e-12"
     clk = f"Vclk clk 0 pulse(0 {{vdd}} 20p 10p 10p {{{clk_high}}} 125p)"
     clkb = f"Vclkb clkb 0 pulse(0 {{vdd}} {{{clkb_delay}}} 10p 10p {{{clkb_high}}} 125p)"
     if stop_clk:
@@ -433,18 +430,6 @@ def clock_stand_in(null, gain, trim_null, trim_gain, cross=0.0, stop_clk=False):
         clkb,
         "Rclk clk 0 1k",
         "Rclkb clkb 0 1k",
-        ".subckt sense_stand_in",
-        f"Vspacing spacing 0 pulse(0 {{vdd}} 20p 10p 10p {{{spacing}}} 125p)",
-        f"Vspacing_b spacing_b 0 pulse({{vdd}} 0 20p 10p 10p {{{spacing}}} 125p)",
-        f"Vclk_copy clk_copy 0 pulse(0 {{vdd}} 20p 10p 10p {{{clk_high}}} 125p)",
-        f"Vclk_inv clk_inv 0 pulse({{vdd}} 0 20p 10p 10p {{{clk_high}}} 125p)",
-        f"Vclkb_copy clkb_copy 0 pulse(0 {{vdd}} {{{clkb_delay}}} 10p 10p {{{clkb_high}}} 125p)",
-        f"Vclkb_inv clkb_inv 0 pulse({{vdd}} 0 {{{clkb_delay}}} 10p 10p {{{clkb_high}}} 125p)",
-        ".ends",
-        ".subckt clock_stand_in",
-        "Xsense sense_stand_in",
-        ".ends",
-        "Xclock clock_stand_in",
     ])
 
 
@@ -469,16 +454,15 @@ def test_search_settles_on_both_offsets(tmp_path, gain, trim_gain, cross):
     circuit_text = clock_stand_in(-0.08, gain, 0.03, trim_gain, cross)
     log, runs = run_search(tmp_path, "search", circuit_text, search_control(OFFSETS, COMMONS, slopes))
     assert runs[0]["preset"] == 0 and runs[0]["trim"] == 0
-    cross_v = 2 * VDD * cross / PERIOD_PS
-    spacing_v = 2 * VDD * SPACING_PS / PERIOD_PS
-    common_error = 2 * VDD * COMMON_ERROR_PS / PERIOD_PS
-    assert runs[0]["input"] == pytest.approx(gain * 0.08 + spacing_v - cross_v * 0.03, rel=0.005)
-    assert runs[0]["common"] == pytest.approx(-trim_gain * 0.03 - common_error, rel=0.01)
-    assert runs[0]["spacing_ps"] == pytest.approx(SPACING_PS + gain * 0.08 * PERIOD_PS / (2 * VDD) - cross * 0.03,
-                                                  abs=0.02)
+    cross_v = VDD * cross / PERIOD_PS
+    assert runs[0]["input"] == pytest.approx(gain * 0.08 - cross_v * 0.03, rel=0.005)
+    common_error = VDD * COMMON_ERROR_PS / PERIOD_PS + VDD * (0.5 - bench.HALF_SHARE)
+    assert runs[0]["common"] == pytest.approx(-trim_gain * 0.03 + cross_v * 0.03 / 2 - common_error, rel=0.01)
+    assert runs[0]["spacing_ps"] == pytest.approx(SPACING_PS + gain * 0.08 * PERIOD_PS / (2 * VDD), abs=0.02)
     last = bench.settled(runs)
-    matrix = np.array([[gain + 0.02, cross_v], [0.0, trim_gain + 0.04]])
-    right = np.array([0.008 - gain * 0.08 - spacing_v + cross_v * 0.03, -0.002 + common_error + trim_gain * 0.03])
+    matrix = np.array([[gain + 0.02, cross_v], [0.0, trim_gain - cross_v / 2 + 0.04]])
+    right = np.array([0.008 + gain * -0.08 + cross_v * 0.03,
+                      -0.002 + common_error + (trim_gain - cross_v / 2) * 0.03])
     preset, trim = np.linalg.solve(matrix, right)
     # the search stops within SETTLED_V and SETTLED_COMMON_V of its targets
     miss = np.linalg.solve(matrix, [bench.SETTLED_V, bench.SETTLED_COMMON_V])
@@ -486,13 +470,14 @@ def test_search_settles_on_both_offsets(tmp_path, gain, trim_gain, cross):
     assert abs(last["trim"] - trim) <= abs(miss[1])
     assert last["target"] == pytest.approx(0.008 - 0.02 * last["preset"], abs=1e-6)
     assert last["common_target"] == pytest.approx(-0.002 - 0.04 * last["trim"], abs=1e-6)
-    assert last["spacing_ps"] == pytest.approx(last["input"] * PERIOD_PS / (2 * VDD), abs=0.02)
-    common = -last["common"] * PERIOD_PS / (2 * VDD)
-    difference = gain * (last["preset"] + 0.08) * PERIOD_PS / (2 * VDD)
+    difference = last["input"] * PERIOD_PS / (2 * VDD)
+    common = (bench.HALF_SHARE - 0.5) * PERIOD_PS - last["common"] * PERIOD_PS / VDD
     assert last["clk_ps"] == pytest.approx(common + difference, abs=0.02)
     assert last["clkb_ps"] == pytest.approx(common - difference, abs=0.02)
+    assert last["spacing_ps"] == pytest.approx(SPACING_PS + gain * (last["preset"] + 0.08) * PERIOD_PS / (2 * VDD),
+                                               abs=0.02)
     assert len(runs) <= bench.SEED_RUNS
-    assert abs(bench.slopes(log)[3] - trim_gain) < abs(trim_gain * 0.3)
+    assert abs(bench.slopes(log)[3] - (trim_gain - cross_v / 2)) < abs(trim_gain * 0.3)
 
 
 def test_spacing_sign_follows_the_later_edge(tmp_path):
