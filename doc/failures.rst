@@ -369,6 +369,23 @@ Cause: the common part at ss reaches 1.08 ps. Of this, about 0.4 ps is the area 
 
 State: open, one attempt with both loops. The next attempt is the first loop sensing the spacing itself (a latch set by clk's rising edge and reset by clkb's, averaged against its complement), which the plan names for this case. A larger sense for the common loop would need gain ahead of its integrator, because a passive mean gives only half the difference loop's volts per ps.
 
+Second attempt, a spacing latch and a complement sense. duty_sense held a latch set by clk's rising edge and reset by clkb's. Each side was a stack of two NMOS devices that pulled one latch node low, one gated by the clock and one by the clock's complement three inverters later, so set and reset act on rising edges alone and never overlap. The latch's two outputs fed the first integrator through the 50 kΩ filters, 11 mV for each ps of spacing. The second loop compared the mean of both clocks' copies (two inverters on) with the mean of their complements (one inverter on), 11 mV for each ps of both high times, twice the passive mean's and with no reference. The sense grew by 20 devices and lost its divider. The clock's device sat at the top of each stack, the inverters had one fin a side, the latch two and the stacks six. An earlier form, whose pulses ended at the clock's first complement, left the latch half switched when the pulse ended, and the ``clock_path`` bench at tt settled with clk 3.29 ps and clkb 1.13 ps off (``signoff sim`` on that form, 225 CPU-s).
+
+Third attempt, the same sense with 3-fin inverters and latch and 8-fin stacks, and then each clock's device moved to the foot of its stack, so that the partner clock's falling edge and the stack's inner node no longer reach the latch while it switches (the cells of 17ba829).
+
+Worst errors over the ten seeds of clk's and clkb's high times and of the spacing (``signoff sim signoff/isspeak.toml clock_mismatch``, schematic with mismatch):
+
+- Second attempt at ss: 2.347, 1.749 and 2.707 ps, in 485 CPU-s.
+- Third attempt with the larger devices at ss: 2.108, 2.025 and 2.737 ps, in 512 CPU-s.
+- Third attempt with the clock's device at the foot at ss: 1.677, 1.490 and 2.115 ps, in 481 CPU-s.
+- The same at tt: 1.116, 1.367 and 1.565 ps, in 433 CPU-s.
+
+With no mismatch the last form holds the spacing within 0.07 ps at ss and 0.021 ps at tt, and leaves both high times 0.53 ps long at ss and 0.25 ps at tt.
+
+Cause: over the seeds the spacing error follows half the difference of the two high times (at ss, seed 2 reads +2.12 ps of spacing with clk +1.52 ps and clkb −0.65 ps, seed 8 +1.72 ps with +1.27 and −1.43 ps, seed 6 −1.02 ps with −1.12 and +1.05 ps), so the latch still reads the falling edges. Larger sense devices did not move it (2.71 to 2.74 ps), so the sense's own mismatch is not the cause. The clock's device at the foot cut seed 2 from 2.74 to 2.12 ps, so part of it was the partner clock's falling edge coupling into the latch. The rest is not found. The latch switches where the clock passes its NMOS threshold rather than half the supply, so a rising edge whose shape changes with the clocks' overlap would move it, but no run has checked this. The common part reached 1.20 ps at ss. With no mismatch it is 0.53 ps there, and the trim integrator's offset (up to 5.5 mV) adds up to 0.49 ps. The inverters' unequal rising and falling delays set the first part, but they were read only at tt with no mismatch (within 0.22 ps of each other, scratch run), not at ss.
+
+State: open. Both attempts read worse than the first at tt and ss on all three rows, so the tree keeps the first attempt's cells (b4bfb82 returns them). ff was not run with the latch. The next step is to find the rest of the latch's dependence on the falling edges in seed 2's deck, for example a latch set and reset at half the supply through matched inverters, and to balance the complement's inverter over the corners.
+
 No operating point at ss and −20 °C
 ------------------------------------
 
