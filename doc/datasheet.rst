@@ -360,7 +360,7 @@ The table above is from the whole run of 6556dc3, which had the first loop alone
 
 The high-time rows are met at tt and ff and missed at ss, and the spacing row is met at ff only, so all three are listed as open. At ss the part common to both clocks reaches 1.08 ps. About 0.4 ps of it is the offset between the clocks' area and their crossings, which the reference cancels only at tt, and the rest comes from the trim integrator's own input offset (up to 5 mV over the seeds), because the clocks' mean moves only 5.6 mV for each ps of both high times. Each mV of the first integrator's offset moves clk and clkb apart by about 0.09 ps, and each mV of the trim integrator's moves both by about 0.18 ps. The design failures record the trims that were tried.
 
-A first loop that senses the spacing itself (a latch set by clk's rising edge and reset by clkb's), with a second loop that compares the clocks' inverter copies with their complements, was built and measured. It holds the spacing within 0.07 ps with no mismatch, but over the seeds it read 1.116, 1.367 and 1.565 ps at tt and 1.677, 1.490 and 2.115 ps at ss (clk, clkb, spacing, ``signoff sim`` of ``clock_mismatch`` on the cells of 17ba829, schematic with mismatch), worse than the loops above, so you get the loops described here. The design failures give the cause as far as it is known.
+A first loop that senses the spacing itself (a latch set by clk's rising edge and reset by clkb's), with a second loop that compares the clocks' inverter copies with their complements, was built and measured. It holds the spacing within 0.07 ps with no mismatch, but over the seeds it read 1.116, 1.367 and 1.565 ps at tt, 1.677, 1.490 and 2.115 ps at ss and 0.920, 1.149 and 1.299 ps at ff (clk, clkb, spacing, ``signoff sim`` of ``clock_mismatch`` on the cells of 17ba829, schematic with mismatch), worse than the loops above, so you get the loops described here. The design failures give the cause as far as it is known.
 
 Launch offset
 -------------

@@ -379,12 +379,13 @@ Worst errors over the ten seeds of clk's and clkb's high times and of the spacin
 - Third attempt with the larger devices at ss: 2.108, 2.025 and 2.737 ps, in 512 CPU-s.
 - Third attempt with the clock's device at the foot at ss: 1.677, 1.490 and 2.115 ps, in 481 CPU-s.
 - The same at tt: 1.116, 1.367 and 1.565 ps, in 433 CPU-s.
+- The same at ff: 0.920, 1.149 and 1.299 ps, in 508 CPU-s.
 
-With no mismatch the last form holds the spacing within 0.07 ps at ss and 0.021 ps at tt, and leaves both high times 0.53 ps long at ss and 0.25 ps at tt.
+With no mismatch the last form holds the spacing within 0.07 ps at ss, 0.021 ps at tt and 0.001 ps at ff, and leaves both high times 0.53 ps long at ss, 0.25 ps at tt and 0.14 ps at ff.
 
 Cause: over the seeds the spacing error follows half the difference of the two high times (at ss, seed 2 reads +2.12 ps of spacing with clk +1.52 ps and clkb −0.65 ps, seed 8 +1.72 ps with +1.27 and −1.43 ps, seed 6 −1.02 ps with −1.12 and +1.05 ps), so the latch still reads the falling edges. Larger sense devices did not move it (2.71 to 2.74 ps), so the sense's own mismatch is not the cause. The clock's device at the foot cut seed 2 from 2.74 to 2.12 ps, so part of it was the partner clock's falling edge coupling into the latch. The rest is not found. The latch switches where the clock passes its NMOS threshold rather than half the supply, so a rising edge whose shape changes with the clocks' overlap would move it, but no run has checked this. The common part reached 1.20 ps at ss. With no mismatch it is 0.53 ps there, and the trim integrator's offset (up to 5.5 mV) adds up to 0.49 ps. The inverters' unequal rising and falling delays set the first part, but they were read only at tt with no mismatch (within 0.22 ps of each other, scratch run), not at ss.
 
-State: open. Both attempts read worse than the first at tt and ss on all three rows, so the tree keeps the first attempt's cells (b4bfb82 returns them). ff was not run with the latch. The next step is to find the rest of the latch's dependence on the falling edges in seed 2's deck, for example a latch set and reset at half the supply through matched inverters, and to balance the complement's inverter over the corners.
+State: open. Both attempts read worse than the first on all three rows at tt, ss and ff, so the tree keeps the first attempt's cells (b4bfb82 returns them). The next step is to find the rest of the latch's dependence on the falling edges in seed 2's deck, for example a latch set and reset at half the supply through matched inverters, and to balance the complement's inverter over the corners.
 
 No operating point at ss and −20 °C
 ------------------------------------
