@@ -31,6 +31,11 @@ SENT_BITS = WARMUP + COMPARED + LATENCY_BITS + 3
 STOP = START + (SENT_BITS - 1) * UI
 STEP = 0.5e-12
 
+# The logic enables activity_hold only after training, with data at the samplers. Enabled from the
+# start, it holds the loop from 0.5 ns, before the first decided bits, and releases it inside the
+# compared window, so the lane enables it four bits after the first bits are decided.
+ENABLE_AT = START + (LATENCY_BITS + 4) * UI
+
 # victim PRBS7, aggressors PRBS9 from two seeds, all launched in step
 VICTIM = prbs(7, SENT_BITS)
 AGGRESSOR_1 = prbs(9, SENT_BITS, seed=0x1FF)
@@ -162,11 +167,12 @@ def supplies():
     return "\n".join(f"V{name[1:]} {net} 0 {{vdd}}" for name, net in SUPPLIES.items())
 
 
-def controls(tap=1, ladder=8, phase=8, launch=1, activity=True):
+def controls(tap=1, ladder=8, phase=8, launch=1, activity=True, enable_at=None):
     """Static control levels through 1 kohm from their own supply.
 
-    With activity, activity_hold is enabled as after training. Without it the deck holds no
-    activity_hold, and tap_mux's run_hold input is tied low instead.
+    With activity, activity_hold is enabled as after training, from the start or, with enable_at,
+    by an edge at that time. Without it the deck holds no activity_hold, and tap_mux's run_hold
+    input is tied low instead.
     """
     ranges = {"tap": (tap, 1, 4), "ladder": (ladder, 0, 15), "phase": (phase, 0, 15), "launch": (launch, 0, 3)}
     for name, (value, low, high) in ranges.items():
@@ -174,7 +180,13 @@ def controls(tap=1, ladder=8, phase=8, launch=1, activity=True):
             raise ValueError(f"{name} code {value!r} outside {low} .. {high}")
     lines = ["Vctl ctl 0 {vdd}"]
     levels = {"tap1": (tap - 1) >> 1 & 1, "tap0": (tap - 1) & 1, "hold": 0, "clear": 0}
-    levels.update({"activity_enable": 1} if activity else {"run_hold": 0})
+    if not activity:
+        levels["run_hold"] = 0
+    elif enable_at is None:
+        levels["activity_enable"] = 1
+    else:
+        points = [(0.0, 0.0), (enable_at, 0.0), (enable_at + EDGE, "vdd")]
+        lines += [pwl_card("Venable", "enable_source", "0", points), "Rctl_activity_enable enable_source activity_enable 1k"]
     levels.update({f"code{k}": ladder >> k & 1 for k in range(4)})
     levels.update({f"phase{k}": phase >> k & 1 for k in range(4)})
     levels.update({f"launch{k}": launch >> k & 1 for k in range(2)})
@@ -207,7 +219,8 @@ def transient(header, netlist, files, start_values, trained, quiet, waveform):
         "",
         f"* tap {trained['tap']}, ladder code {trained['offset_code']}, delay code {trained['phase_code']}, "
         f"launch code {trained['launch_code']}, loop running",
-        controls(trained["tap"], trained["offset_code"], trained["phase_code"], trained["launch_code"]),
+        controls(trained["tap"], trained["offset_code"], trained["phase_code"], trained["launch_code"],
+                 enable_at=ENABLE_AT),
         "",
         "xlane data_v data_a1 data_a2 data_clk q_even qb_even q_odd qb_odd tap1 tap0 hold clear",
         "+ activity_enable run_hold",

@@ -160,3 +160,13 @@ def test_lane_controls_enable_the_hold():
     assert "Rctl_activity_enable activity_enable ctl 1k" in text and "run_hold" not in text
     text = deck.controls(activity=False)
     assert "Rctl_run_hold run_hold 0 1k" in text and "activity_enable" not in text
+
+
+def test_lane_enables_the_hold_after_the_first_decided_bits():
+    print("the lane transient raises activity_enable by an edge after the first decided bits")
+    text = deck.controls(enable_at=deck.ENABLE_AT)
+    assert "Venable enable_source 0 PWL(" in text
+    assert "Rctl_activity_enable enable_source activity_enable 1k" in text
+    assert f"{deck.ENABLE_AT * 1e12:.3f}p 0" in text and "{vdd}" in text
+    assert deck.ENABLE_AT > deck.START + deck.LATENCY_BITS * deck.UI
+    assert deck.ENABLE_AT < deck.START + deck.WARMUP * deck.UI
