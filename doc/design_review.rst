@@ -51,7 +51,7 @@ Findings
      - medium
      - The scan holds the loop one point at a time and re-acquires between points. The integrator has a clear switch. Scan offsets are stated relative to the acquired null.
      - Integrator hold-droop bench at ss (``hold_droop``, project row ``hold_limit``, at least 10 µs); logic bench case that holds through a whole row.
-     - built; at a crossed corner outside CI (ff at 105 °C and 0.665 V) the hold limit is 5.6 µs, which is listed
+     - built; at a crossed corner outside CI (ff at 105 °C and 0.665 V) the hold limit is 12.5 µs with the present integrator cell (``hold_droop`` with ``--at``), above the logic's 10 µs, and 10.1 µs with ss transistors and the passives 15% and 10% low (``make crossed``)
    * - R7
      - Read at the sampler input, where la_stage 3 is fully switched, quiet and switching eyes both show about 600 mV, so aggressor closure reads 0% and a wrong model still agrees.
      - medium
@@ -103,8 +103,8 @@ Findings
    * - R13
      - The clock-to-data skew moves 0.88 UI over corners, more than a 0.75 UI line spans. At delay code 8 the clock samples 0.53 UI late at ss and 0.35 UI early at ff, so no code serves both.
      - high
-     - ``tx_launch``, a four-tap CMOS delay of about 0.25 UI a tap in every transmitter (code 0 in the data transmitters), trained with the phase code and the bit order.
-     - ``tx_launch`` bench at every corner; the model's centre code at every corner (logic bench); rows ``prbs`` and ``sampling_offset`` at every corner.
+     - ``tx_launch``, a four-tap CMOS delay of about 0.25 UI a tap in every transmitter (code 0 in the data transmitters), trained with the phase code and the bit order. Its selector is a two-level transmission-gate tree (46 devices instead of 66), whose every inner node sits on a tap through an on switch.
+     - ``tx_launch`` bench at every corner and at ss and −20 °C (project rows ``launch_*`` and ``launch_*_ss_cold``); the model's centre code at every corner (logic bench); rows ``prbs`` and ``sampling_offset`` at every corner.
      - built; the lane carries PRBS7 with no error at tt, ss and ff at the trained codes
    * - R14
      - Ten seeds and two inputs make twenty equilibrium searches a corner, 25 CPU-minutes, and a fault on the offset row would rerun it at three corners. CI would take 40 minutes or more.
@@ -117,11 +117,11 @@ Findings
      - medium
      - The integrator is gated word by word: held from the first received word that lacks a one or a zero, released after the detectors' refresh time of words with both. A hold longer than the leakage allows raises a re-acquire request.
      - Logic bench cases: idle for 1 µs then data, repeated gaps of one to three words, a long hold that raises the request.
-     - built; the 1 µs idle passes and the repeated gaps fail (11.8 mV, ``logic`` bench) and are listed; R25's fix replaces this one and is not yet built
+     - replaced by R25's ``activity_hold``; the repeated gaps of one to three words stay within 0.5 mV (``logic`` bench)
    * - R16
      - The lane preset the data integrator but started the duty loop's integrator at zero correction. A 20 mV correction error moves clk and clkb by several ps in opposite directions, and at ss with doubled wires it stopped the clock at code 15.
      - medium
-     - The lane presets the duty integrator from its settled value as well and prints its drift over the window.
+     - The lane presets the duty integrator and the duty trim integrator from their settled values and prints the duty integrator's drift over the window.
      - ``lane`` bench: ``preset_distance_duty_mv``; row ``sampling_offset`` at every corner; the lane at ss with doubled wires.
      - built; the lane at ss with doubled wires runs at its trained code, and delay code 15 there has not been run again since the preset (listed)
 
@@ -191,9 +191,9 @@ The whole sign-off run of b833f95 was read as a review package: the netlists of 
    * - R25
      - A hold decided on received words acts three to four words late, and an idle that straddles a word boundary is never held. Gaps of one to three idle words moved the correction 11.1 mV at the pad against 1 mV.
      - high
-     - ``activity_hold``, a run-length hold on the samplers' decisions, ORed with the logic's hold at ``tap_mux``.
-     - ``activity_hold`` bench at every corner (latency, release, held fraction); logic bench gaps of 6 to 48 bits at random bit positions; row ``logic_bench``.
-     - not yet built (listed)
+     - ``activity_hold``, 17 transistors on the samplers' decisions: an idle timer (265 kΩ on a 32-fin MOS gate) recharged while ``q_even`` and ``q_odd`` differ, and a release timer (650 kΩ on a 40-fin gate), ORed with the logic's hold at ``tap_mux``. ``run_hold`` reaches the logic through a synchronizer as status bit 9 and also sets the word-level hold. The model holds its own loop on its decided bits at the characterised latency and release.
+     - ``activity_hold`` bench at tt, ss and ff and with doubled wires at ss and ff (project rows ``activity_latency_min``, ``activity_latency_max``, ``activity_release_min``, ``activity_release_max``, ``activity_held_fraction``, ``activity_disabled``); ``logic`` bench gap cases of 6 to 48 bits at drawn bit positions and of whole idle words at tt, ss and ff (rows ``logic_activity_gaps``, ``logic_activity_gap_cases``, ``logic_bench``); lane row ``run_hold_fraction``; model tests on synthetic bits.
+     - built; latency 9.5 to 9.7 UI and release 1.47 to 1.56 ns at tt, ss and ff (``activity_hold`` bench)
    * - R26
      - The bit order could not be observed, because the model's deserializer gave the same instants for both orders, and the word boundary was never trained.
      - medium
@@ -215,33 +215,33 @@ The whole sign-off run of b833f95 was read as a review package: the netlists of 
    * - R29
      - The duty loop nulls only the difference of the two clocks' mean levels. Seed 3 at ss leaves an error common to both high times of 1.83 ps, and at ff the preset search stops 1.42 mV from its target with no figure.
      - high
-     - A second sense compares the clocks' mean with half the supply and trims the converter's common threshold through its own ``integrator_cell``.
+     - A second sense in ``duty_sense`` compares the mean of clk and clkb (100 kΩ each onto 20 fF) with a 0.4957·vdd divider, and a second ``integrator_cell``, always enabled and never cleared, trims pull-downs beside both of ``cml_to_cmos``'s inverters. The mismatch bench searches both integrators with a two-dimensional secant. A complement sense with a spacing latch was tried twice, read worse and was taken out.
      - ``clock_mismatch`` bench at tt, ss and ff.
-     - not yet built (listed)
+     - built, open: met at tt and ff, missed at ss (listed, three recorded attempts)
    * - R30
      - The CPU budget under-counted the run by half, and the faults ran in two serial chains: the derate fault reran a 61 CPU-minute flow, and the die-too-small fault stopped the flow with no figure, so it was a listed miss.
      - high
-     - The flow bench floorplans first, prints ``core_utilisation_pct`` and ``derate_pct`` from the floorplan's own outputs, and routes only a floorplan that can pass. Both layout faults fail a row at the floorplan. The flow runs on at most four threads.
-     - ``flow`` bench (project row ``core_utilisation``); faults ``flow_derate_left_out`` (row ``timing_derate``) and ``flow_die_too_small`` (row ``core_utilisation``); whole CI time and CPU in the README.
-     - built for the flow; the CI time toward 30 minutes is listed as ``ci-time``
+     - The ladders are PMOS switch trees (40 devices instead of 154) and ``tx_launch``'s selector a transmission-gate tree (46 instead of 66). ``integrator_cell`` has 54 devices instead of 74 at the same gate area. Each bench keeps one ngspice run and adds a second only while the load average shows an idle core. The integrator fault is aimed at the closed transistor loop's time constant at ss (``offset_loop``, row ``loop_tau_tap1``), one short run instead of three model runs. The flow floorplans first and routes only a floorplan that can pass.
+     - ``flow`` bench (project row ``core_utilisation``); faults ``flow_derate_left_out``, ``flow_die_too_small`` and ``integrator_cap_too_large`` (row ``loop_tau_tap1``); whole CI time and CPU in the README.
+     - built; the CI time toward 30 minutes is listed as ``ci-time``
    * - R31
      - Numbers that the specification states for blocks had benches that CI never ran: the driver's 200 mV swing and the ladder's 4 mV steps over ±30 mV were held by no row.
      - medium
      - Rows for the driver's settled swing at the terminated pad (180 to 220 mV), every ladder step (3.5 to 4.5 mV) and the ladder's end codes (within 1 mV of ∓30 mV from its centre), at every corner. The ladder's ends are now held by two diode thresholds, because a plain string's step followed the supply by 5%.
-     - ``driver`` and ``ladder`` benches at tt, ss and ff (project rows ``driver_swing``, ``ladder_step_min``, ``ladder_step_max``, ``ladder_code0``, ``ladder_code15``).
+     - ``driver`` and ``ladder`` benches at tt, ss and ff (project rows ``driver_swing``, ``ladder_step_min``, ``ladder_step_max``, ``ladder_code0``, ``ladder_code15``), and at ss and −20 °C (the same rows with ``_ss_cold``).
      - built; met at tt, ss and ff (``signoff sim`` of each bench)
    * - R32
      - A run-length hold at four bits engages on ordinary PRBS7 data, which carries runs of 7, 6 and 5 bits. With a 1.5 ns release the hold is high for 64 of 127 bits, and a 10 mV step then settles in 1.16 µs at ss.
      - high
      - The run threshold is ten bits, above the longest run the data carries. ``run_hold`` reaches the logic, and the re-acquire count counts only words with neither hold.
      - ``activity_hold`` bench (held fraction under PRBS7, idle latency) at every corner; the model's settle time at ss with the hold modelled.
-     - not yet built (listed)
+     - built; held fraction 0 under PRBS7 at tt, ss and ff (``activity_hold`` bench), and the model's settle time at ss is 0.591 µs with and without the hold modelled (``model`` bench)
    * - R33
      - At a small input with a raw offset larger than its half-swing, a judgement on the samplers' decisions before the loop acts sees a constant on a live line and fails training.
      - high
-     - Loss of signal is judged only on the tap that training keeps, after that tap's settle, and the settle wait is 5000 cycles for the tap-4 loop at ss. ``activity_hold``'s enable after the first acquisition belongs to R25.
+     - Loss of signal is judged only on the tap that training keeps, after that tap's settle, with the activity hold disabled, and the settle wait is 5000 cycles for the tap-4 loop at ss. The logic raises ``activity_enable`` with ``trained``, because an enable after tap 1's settle locked the small-input cases out.
      - ``logic`` bench cases at 3% of the swing with 15 and 30 mV of offset at each corner's parameter set, each training to tap 4 with no flag (project rows ``logic_small_input`` and ``logic_small_input_cases``), while the dead lines still flag.
-     - built for the logic; the ``activity_hold`` enable is not built (listed under R25)
+     - built
    * - R34
      - A longer warm-up in every search window would triple the offset bench's CPU, to about 262 CPU-minutes for four runs.
      - high
@@ -251,9 +251,9 @@ The whole sign-off run of b833f95 was read as a review package: the netlists of 
    * - R35
      - A threshold common to the converter's two halves cannot move the spacing of clk's and clkb's rising edges, which sets the sampling instants, and no high-time sense sees the paths' rising-delay difference.
      - medium
-     - The clock's figure is the rising-edge spacing, held within 1 ps of a UI over the mismatch run. The second loop trims the common threshold for the high-time rows, and the first loop senses the spacing itself if the spacing misses.
-     - ``clock_mismatch`` bench prints the spacing error over the seeds at tt, ss and ff (project row).
-     - not yet built (listed)
+     - ``clock_mismatch`` prints the worst error of the spacing from clk's rising edge to clkb's against a UI, held by the project row ``spacing_mismatch``. A first loop that senses the spacing through a latch set by clk and reset by clkb was built, read worse at every corner and was taken out.
+     - ``clock_mismatch`` bench at tt, ss and ff (project row ``spacing_mismatch``); unit tests of the spacing's sign and known answer.
+     - built, open: met at ff, missed at tt and ss (listed, three recorded attempts)
    * - R36
      - A PRBS carries no word boundary: 16 · 8 = 128 ≡ 1 mod 127, so slip s + 1 at latency L is the same stream as slip s at L + 8, and a slip found against the PRBS is arbitrary.
      - medium
