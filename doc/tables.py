@@ -105,6 +105,7 @@ RESULTS = Table("results", "md", corner_columns(), lines(
     ("loop_tau_agreement", "model's loop time constant against the transistor loop's, tap 1",
      "model against schematic"),
     ("loop_tau_tap1", "closed transistor loop's time constant, tap 1", "schematic"),
+    ("loop_tau_tap1_ss_cold", "closed transistor loop's time constant, tap 1, ss at −20 °C", "schematic"),
     ("residual_offset", "residual offset after the loop, worst of the seeds, both inputs and both samplers",
      "schematic with mismatch"),
     ("residual_offset_wire2x", "residual offset after the loop, every wire load doubled", "schematic with mismatch"),
