@@ -14,12 +14,13 @@ The analog blocks are transistor-level schematics on the kit's predictive models
  PRBS ─ tx_launch (0) ─ tx_driver ─ tx_pad ══ victim ══════════════════ rx_pad ─ input_stage ─ la_stage ×3 ─┬─ strongarm (clk)  ─ even bit
  PRBS ─ tx_launch (0) ─ tx_driver ─ tx_pad ══ aggressor 2 ═════════════ rx_pad      ▲ vref   ▲ corr     │      └─ strongarm (clkb) ─ odd bit
                                                                                     │        │          ▼ each stage: peak_detector, sat_comparator
-                                                                      reference_ladder   integrator ◄── tap_mux
+                                                                      reference_ladder   integrator ◄── tap_mux ◄── activity_hold ◄── even and odd bits
  8 GHz ─ tx_launch (launch) ─ tx_driver ─ tx_pad ══ package_trace ═════ rx_pad ─ input_stage ─ la_stage ×3 ─ delay_line ─ cml_to_cmos ─ clock_buffer ─ clk, clkb
-                                                                                      ▲ corr (quarter scale)                          │
-                                                                                  integrator_cell ◄─────────── duty_sense ◄──────────┘
+                                                                                     ▲ corr (quarter scale)                    ▲ trim         │
+                                                                                 integrator_cell ◄── duty_sense ◄──────────────┼──────────────┤ difference of the clocks
+                                                                                                                               └── integrator_cell ◄── duty_sense ◄── clk, clkb (mean against vdd/2)
 
- isspeak_logic (rtl/): tx_word, rx_word, sat[4:1] ─► tap, clear, hold, ladder code, launch code, phase code, slip
+ isspeak_logic (rtl/): tx_word, rx_word, sat[4:1], run_hold ─► tap, clear, hold, activity_enable, ladder code, launch code, phase code, slip
 ```
 
 ## Results
@@ -150,7 +151,7 @@ Run every test and the whole sign-off, as CI does (about 63 minutes on 8 cores):
 
 `make lane` characterises the blocks at tt, builds the model with the logic, trains the logic on it, and then runs the transistor lane at the trained codes with both integrators preset to the values that the model settled to. It prints the lane's figures beside the model's and leaves its decks, logs and waveforms under `build/signoff/isspeak.sim.lane/`. One lane run at tt takes about 15 minutes and 26 CPU-minutes (1584 CPU-s in the whole run of e4d508c): about 8 CPU-minutes of characterisation, a few seconds of model, and then the loop's operating point and two transients (aggressors switching and quiet; the other corners run the switching one alone). Note that `signoff sim` also runs the rows at doubled wire loads at the corner it is given, which doubles that cost.
 
-`make model` runs the characterisation and the model alone at tt (about 5 minutes), and `make logic` runs the logic bench's 27 cases around the model at the committed parameter sets in `tests/cases/` (about a minute and 2 CPU-minutes). `make flow` floorplans the logic in the stock flow, prints the floorplan's core utilisation and derate, and routes it only if both can pass, then prints its slacks, derate, routing violations and cell count. It runs on at most four threads, because the detailed router's CPU time grows with its threads. `make budget` prints the energy, voltage and timing budgets of the slow corner, `make budget-corners` sets the budget of every committed corner beside the transistor lane's figures, and `make plots` redraws the plots, the margin-scan contours among them. `make tables RUN=build/signoff/isspeak COMMIT=hash` rewrites the results tables of this README and of the datasheet from the values.csv of a whole run that `.ci/run` made on a clean clone of that commit. `make crossed` runs every block bench once at the crossed corners that the specification's ranges allow (slow and cold, fast and hot at low supply, passives against transistors), outside CI, in about an hour on two cores, and writes `build/crossed/table.md`.
+`make model` runs the characterisation and the model alone at tt (about 5 minutes), and `make logic` runs the logic bench's 37 cases around the model at the committed parameter sets in `tests/cases/` (about a minute and 2 CPU-minutes). `make flow` floorplans the logic in the stock flow, prints the floorplan's core utilisation and derate, and routes it only if both can pass, then prints its slacks, derate, routing violations and cell count. It runs on at most four threads, because the detailed router's CPU time grows with its threads. `make budget` prints the energy, voltage and timing budgets of the slow corner, `make budget-corners` sets the budget of every committed corner beside the transistor lane's figures, and `make plots` redraws the plots, the margin-scan contours among them. `make tables RUN=build/signoff/isspeak COMMIT=hash` rewrites the results tables of this README and of the datasheet from the values.csv of a whole run that `.ci/run` made on a clean clone of that commit. `make crossed` runs every deck bench once at the four crossed corners that the specification's ranges allow (slow and cold, fast and hot at low supply, passives against transistors), outside CI, in about 21 minutes and 2400 CPU-seconds on two cores, and writes `build/crossed/table.md`. `make crossed-datasheet COMMIT=hash` then writes the datasheet's crossing tables from its saved results. The rows at slow transistors and −20 °C run in CI.
 
 ## Repository
 
