@@ -740,11 +740,11 @@ Known limits
 
 The open rows and the parts not built yet are listed in ``signoff/pending``. The main ones are these:
 
-- The residual offset over the mismatch run misses 5 mV at every corner (see Residual offset over mismatch). The detectors' small differential gain lets the integrator's offset through about twice over, and la_stage 1 and the samplers are still sized for the eye.
-- With mismatch the duty loop leaves up to about 2 ps of half-period error, because it does not sense an error common to both clocks.
-- With the activity hold's design targets (700 ps latency, 1.5 ns release), idle stretches of 6 to 48 bits at drawn positions move the correction 1.13 mV at ff against 1 mV (logic bench, model at the committed ff parameter set). They stay within 0.53 mV at tt and 0.16 mV at ss.
-- The input stage is linear to about 5%, 6% and 8% over ±150 mV at tt, ss and ff against 5%.
-- At crossed corners outside CI, the ``offset_loop`` and ``idle_line`` benches find no operating point at ss and −20 °C, the ladder's end codes miss ±30 mV within 1 mV with fast transistors at 105 °C, and the driver's swing leaves 180 to 220 mV with the passives at either end of their spread.
-- The whole CI run takes 37 minutes and 229 CPU-minutes on 8 cores against the 30-minute aim.
+- The residual offset over the mismatch run misses 5 mV (see Residual offset over mismatch). The loop nulls the mean of each output's peak and valley under data, and the input stage's compression moves that mean with its tail current, most at ff.
+- The input stage is linear to 4.9% and 4.0% over ±150 mV at tt and ss, and misses 5% at ff (7.7%) and at ss and −20 °C (7.1%).
+- With mismatch the two duty loops hold both clocks' high times within 1 ps at tt and ff but not at ss (1.13 and 1.20 ps), and the rising-edge spacing misses 1 ps at tt and ss (1.00 and 1.40 ps). See Clock path.
+- The model's loop time constant on tap 1 differs from the transistor loop's by 25% at ff against 20%.
+- At crossed corners outside CI, the ladder's end codes miss ±30 mV within 1 mV with fast transistors at 105 °C, and the driver's swing leaves 180 to 220 mV with the passives at either end of their spread.
+- The whole CI run takes longer than the 30-minute aim (see the README).
 
 Each design failure met so far is described in ``doc/failures.rst``.
