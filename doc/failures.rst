@@ -320,6 +320,24 @@ Baseline on the circuit before the third revision's cells (schematic, seeds 1 to
 
 State: open. Five refusals at ss are searches that did not settle within eight windows. Seed 7's full input did settle (two windows at −19.11 mV within 0.03 mV of its target), but its first move of 1.4 mV read a slope of −0.007 through the detectors' lag, so the sign check refused it. On tap 4 seeds 5, 6 and 10 need 22 to 115 mV of correction, where the difference moves by unequal amounts for equal moves and the secant over- and undershoots, and their large targets come from the single integrator cell on tap 4 (review R20). At tt and ff the small input's search without mismatch already fails, because on tap 4 a secant through two close windows can read a small fraction of the settled slope. In a first-order model of the detectors (a 45-bit time constant and a 93-bit refresh, twelve cases of target and slope error) a secant kept within a factor of 1.5 of the settled slope converged in all twelve and an unlimited one in nine, so that limit is the next attempt. The bench was not rerun at ss with twelve windows.
 
+Searches with fewer refresh bits
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the third revision's cells the bench spent most of its time in the seeds' searches, and a tap-4 search took 3 to 9 windows, each move followed by 93 bits of refresh. The search now reads one 31-bit window after another with no fixed refresh. After the first move, which follows the warm-up at once, a move waits until two windows in a row at one correction differ by at most a tenth of the latest one's miss (or 25 µV), and its secant runs through the last window at each of the last two corrections. The acceptance (two windows in a row within 0.1 mV of the target at one correction), the sign check, the slope clamp, the seeds, inputs, window and time step are unchanged. The search for the integrator's target without mismatch now starts along the secant through the settled windows of the zero-difference search, because the slope that the sign check reads last comes from the first window after a move, which still lags.
+
+Both runs below are the bench's script run by hand at ss with two workers, on the header and cell netlist that ``signoff sim signoff/isspeak.toml offset --corner ss`` wrote (commit 1eb2e91 for the fixed refresh, ec983e5 for the drift-bound search), on a machine shared with other runs. The copy with doubled wires was not run.
+
+With the fixed refresh the worst residual was 4.80 mV, every search was accepted, the systematic offset was 0.29 mV, the sigma terms at the pad were 0.93, 0.63 and 1.92 mV (integrator, samplers, chain) on the full input and 0.28, 0.63 and 2.33 mV on the small one, a search took at most 5 windows on tap 1 and 9 on tap 4, the seeds' searches covered 4340 bits on tap 1 and 5270 on tap 4, and the bench took 2219 CPU-seconds, 1900 of them in the data runs. With the drift-bound search the worst residual was 4.80 mV, every search was accepted, the systematic offset was 0.40 mV, the sigma terms were 0.88, 0.63 and 1.97 mV on the full input and 0.28, 0.63 and 2.32 mV on the small one, a search took at most 16 and 25 windows, the searches covered 3875 and 4650 bits, and the bench took 1769 CPU-seconds, 1520 of them in the data runs.
+
+Every seed's residual moved by at most 0.08 mV at the pad on both samplers, except seed 7's full input (+0.18 mV, its correction held 0.53 mV lower). The same decks outside the search (channel, integrator, samplers) took about 20% less CPU in the second run, so part of the CPU difference is the machine's load. The bits searched fell by only 11% on tap 1 and 12% on tap 4.
+
+Findings:
+
+1. After a move the tap-4 difference often overshoots and then drifts back over several windows. Seed 4's small input needed 25 windows (899 bits, against 868 with the fixed refresh), because each secant ran through a window that still drifted by less than the bound but kept moving the same way, and the next move undershot.
+2. A search can end while its windows still drift through the tolerance band. The small input's target search without mismatch ended on +0.267 and +0.123 mV against a target of +0.210 mV, falling by 0.14 mV a window, so its settled value lies about 0.17 mV from the target. This moved the equilibrium without mismatch by 0.19 mV of correction on tap 4 and 0.32 mV on tap 1, and the systematic offset from 0.29 to 0.40 mV.
+
+State: open. The search meets the residual's agreement but saves a fifth of the bench's CPU at most, not the half that the offset-cpu item needs. The next attempts are an end rule that also bounds the drift between the two accepted windows, and a move that extrapolates the settled value from three windows at one correction, which the overshoot of finding 1 makes unsafe with a single time constant.
+
 Residual offset with the third revision's cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
