@@ -336,7 +336,7 @@ Findings:
 1. After a move the tap-4 difference often overshoots and then drifts back over several windows. Seed 4's small input needed 25 windows (899 bits, against 868 with the fixed refresh), because each secant ran through a window that still drifted by less than the bound but kept moving the same way, and the next move undershot.
 2. A search can end while its windows still drift through the tolerance band. The small input's target search without mismatch ended on +0.267 and +0.123 mV against a target of +0.210 mV, falling by 0.14 mV a window, so its settled value lies about 0.17 mV from the target. This moved the equilibrium without mismatch by 0.19 mV of correction on tap 4 and 0.32 mV on tap 1, and the systematic offset from 0.29 to 0.40 mV.
 
-State: open. The search meets the residual's agreement but saves a fifth of the bench's CPU at most, not the half that the offset-cpu item needs. The next attempts are an end rule that also bounds the drift between the two accepted windows, and a move that extrapolates the settled value from three windows at one correction, which the overshoot of finding 1 makes unsafe with a single time constant.
+State: open, and the drift-bound search was not kept, because of finding 2. The bench keeps the fixed refresh. The search meets the residual's agreement but saves a fifth of the bench's CPU at most, not the half that the offset-cpu item needs. The next attempts are an end rule that also bounds the drift between the two accepted windows, and a move that extrapolates the settled value from three windows at one correction, which the overshoot of finding 1 makes unsafe with a single time constant.
 
 Residual offset with the third revision's cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
