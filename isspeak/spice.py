@@ -58,8 +58,9 @@ def finish(run, process, reaped=None):
 
 
 def run(folder, name, text):
-    """Run one deck to its end and return its log."""
-    return finish(*start(folder, name, text))
+    """Run one deck to its end and return its log, with run_all's rerun of a KLU deck that found no
+    operating point."""
+    return run_all(folder, {name: text}, workers=1)[name]
 
 
 # KLU's factorisation found no initial operating point in a few mismatch draws that the default solver

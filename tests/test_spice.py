@@ -47,6 +47,25 @@ def test_without_klu_reruns_only_a_failed_operating_point():
     assert spice.without_klu("deck", "* deck\n.end\n", error) is None
 
 
+def test_run_reruns_a_klu_deck_without_an_operating_point(tmp_path, monkeypatch):
+    print("runner: a single KLU run with no operating point is rerun on the default solver")
+    real_finish = spice.finish
+
+    def failing_first(run, process, reaped=None):
+        log = real_finish(run, process, reaped)
+        if run.name == "klu_deck":
+            raise RuntimeError("klu_deck: exit 0, ['Error: The operating point could not be simulated successfully.']")
+        return log
+
+    monkeypatch.setattr(spice, "finish", failing_first)
+    text = BUSY.format(stop="20n").replace(".control", ".options klu\n.control")
+    log = spice.run(tmp_path, "klu_deck", text)
+    assert spice.figures(log, ["done"]) == {"done": 1.0}
+    assert ".options klu" not in (tmp_path / "klu_deck_default_solver" / "deck.sp").read_text()
+    with pytest.raises(RuntimeError):
+        spice.run(tmp_path, "plain", BUSY.format(stop="20n").replace("R1 a b 1k", "R1 a b"))
+
+
 def test_bench_share_defaults_to_one_run(monkeypatch):
     print("runner: a bench keeps one run going unless its share grants more")
     monkeypatch.delenv(spice.SHARE, raising=False)
