@@ -69,12 +69,21 @@ KLU = ".options klu"
 NO_OPERATING_POINT = "operating point could not be simulated"
 
 
-def without_klu(name, text, error):
-    """Return the name and text of a deck's rerun on the default solver, or None if the failure was
-    not KLU's initial operating point."""
+def without_klu(text, error):
+    """Return the text of a deck's rerun on the default solver, or None if the failure was not KLU's
+    initial operating point."""
     if KLU not in text or NO_OPERATING_POINT not in str(error):
         return None
-    return f"{name}_default_solver", text.replace(KLU, "* KLU found no operating point for this deck")
+    return text.replace(KLU, "* KLU found no operating point for this deck")
+
+
+def keep_klu_run(run):
+    """Rename a failed KLU run's deck and log, so that its rerun writes its files in the same folder,
+    where the bench reads them."""
+    for name in ("deck.sp", "run.log"):
+        path = Path(run) / name
+        if path.is_file():
+            path.rename(path.with_name(path.stem + "_klu" + path.suffix))
 
 
 # The sign-off starts every bench of a run at once and counts one core for each, so a bench keeps one
@@ -109,18 +118,18 @@ def spare_core():
 
 def run_all(folder, decks, workers=None):
     """Run named decks, at most workers at a time, and return their logs by name. A deck whose KLU
-    run found no initial operating point is rerun on the default solver under its name with
-    _default_solver added, and its log, with the CPU of both runs, is returned under its own name.
+    run found no initial operating point is rerun on the default solver in its own folder, with
+    the KLU run's deck and log kept under _klu names, and the rerun's log carries the CPU of both.
     Without workers the bench's share applies (bench_share()), with one run more while a core is
     spare unless ISSPEAK_WORKERS is set."""
     fixed = workers is not None or SHARE in os.environ
     workers = workers or bench_share()
-    pending = [(name, name, text) for name, text in decks.items()]
+    pending = [(name, text, False) for name, text in decks.items()]
     running, logs, spent = [], {}, {}
     while pending or running:
         while pending and (len(running) < workers or (not fixed and len(running) == workers and spare_core())):
-            name, run_name, text = pending.pop(0)
-            running.append((name, run_name, text, *start(folder, run_name, text)))
+            name, text, rerun = pending.pop(0)
+            running.append((name, text, rerun, *start(folder, name, text)))
 
         # collect whichever run ends first, so a long run does not idle the other worker
         ended = [(item, reaped) for item in running if (reaped := wait(item[4], block=False)) is not None]
@@ -129,15 +138,16 @@ def run_all(folder, decks, workers=None):
             continue
         for item, reaped in ended:
             running.remove(item)
-            name, run_name, text, run_folder, process = item
+            name, text, rerun, run_folder, process = item
             try:
                 logs[name] = finish(run_folder, process, reaped)
             except RuntimeError as error:
-                rerun = without_klu(run_name, text, error) if run_name == name else None
-                if rerun is None:
+                plain = None if rerun else without_klu(text, error)
+                if plain is None:
                     raise
+                keep_klu_run(run_folder)
                 spent[name] = reaped[1]
-                pending.insert(0, (name, *rerun))
+                pending.insert(0, (name, plain, True))
                 continue
             logs[name].cpu_s += spent.get(name, 0.0)
     return logs

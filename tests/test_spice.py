@@ -40,11 +40,10 @@ def test_without_klu_reruns_only_a_failed_operating_point():
     print("a KLU deck that found no operating point is rerun on the default solver")
     text = "* deck\n.options klu\n.end\n"
     error = RuntimeError("seed5_data_small: exit 0, ['Error: The operating point could not be simulated successfully.']")
-    name, rerun = spice.without_klu("seed5_data_small", text, error)
-    assert name == "seed5_data_small_default_solver"
+    rerun = spice.without_klu(text, error)
     assert ".options klu" not in rerun and "* deck" in rerun
-    assert spice.without_klu("deck", text, RuntimeError("deck: exit 0, ['Timestep too small']")) is None
-    assert spice.without_klu("deck", "* deck\n.end\n", error) is None
+    assert spice.without_klu(text, RuntimeError("deck: exit 0, ['Timestep too small']")) is None
+    assert spice.without_klu("* deck\n.end\n", error) is None
 
 
 def test_run_reruns_a_klu_deck_without_an_operating_point(tmp_path, monkeypatch):
@@ -53,7 +52,7 @@ def test_run_reruns_a_klu_deck_without_an_operating_point(tmp_path, monkeypatch)
 
     def failing_first(run, process, reaped=None):
         log = real_finish(run, process, reaped)
-        if run.name == "klu_deck":
+        if run.name == "klu_deck" and ".options klu" in (run / "deck.sp").read_text():
             raise RuntimeError("klu_deck: exit 0, ['Error: The operating point could not be simulated successfully.']")
         return log
 
@@ -61,7 +60,9 @@ def test_run_reruns_a_klu_deck_without_an_operating_point(tmp_path, monkeypatch)
     text = BUSY.format(stop="20n").replace(".control", ".options klu\n.control")
     log = spice.run(tmp_path, "klu_deck", text)
     assert spice.figures(log, ["done"]) == {"done": 1.0}
-    assert ".options klu" not in (tmp_path / "klu_deck_default_solver" / "deck.sp").read_text()
+    assert ".options klu" not in (tmp_path / "klu_deck" / "deck.sp").read_text()
+    assert ".options klu" in (tmp_path / "klu_deck" / "deck_klu.sp").read_text()
+    assert (tmp_path / "klu_deck" / "run_klu.log").is_file() and (tmp_path / "klu_deck" / "run.log").is_file()
     with pytest.raises(RuntimeError):
         spice.run(tmp_path, "plain", BUSY.format(stop="20n").replace("R1 a b 1k", "R1 a b"))
 
