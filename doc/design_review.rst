@@ -223,7 +223,7 @@ The whole sign-off run of b833f95 was read as a review package: the netlists of 
      - high
      - The ladders are PMOS switch trees (40 devices instead of 154) and ``tx_launch``'s selector a transmission-gate tree (46 instead of 66). ``integrator_cell`` has 54 devices instead of 74 at the same gate area. Each bench keeps one ngspice run and adds a second only while the load average shows an idle core. The integrator fault is aimed at the closed transistor loop's time constant at ss (``offset_loop``, row ``loop_tau_tap1``), one short run instead of three model runs. The flow floorplans first and routes only a floorplan that can pass.
      - ``flow`` bench (project row ``core_utilisation``); faults ``flow_derate_left_out``, ``flow_die_too_small`` and ``integrator_cap_too_large`` (row ``loop_tau_tap1``); whole CI time and CPU in the README.
-     - built; the CI time toward 30 minutes is listed as ``ci-time``
+     - built; the whole CI run of 1a2ab04 took 51.3 minutes and 279.6 CPU-minutes on 8 cores (376.5 CPU-minutes for 6556dc3), the faults 2.9 minutes; the 30-minute aim and the 45-minute bound are listed as ``ci-time``
    * - R31
      - Numbers that the specification states for blocks had benches that CI never ran: the driver's 200 mV swing and the ladder's 4 mV steps over ±30 mV were held by no row.
      - medium
