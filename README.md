@@ -155,7 +155,7 @@ With every wire load doubled at ss, the lane of the same run carried all 127 bit
 
 The rows not met yet, with their reasons, are listed in `signoff/pending`, which CI prints. They are the residual offset over the mismatch run at tt and ff (6.00 and 12.02 mV; 4.84 mV at ss is met), the input stage's linearity at ff and at ss and −20 °C, the loop time constant's agreement between the model and the transistor loop at ff, and the clocks' high times and rising-edge spacing under mismatch at ss (1.43, 1.46 and 1.39 ps against 1 ps; met at tt and ff). The logic bench's short idle gaps are now met by the receiver's own activity hold. The design failures in `doc/failures.rst` give each miss's analysis and attempts, and the design review in `doc/design_review.rst` lists every finding with the test or run that covers it.
 
-RELEASE_PARAGRAPH
+The release bars (`signoff run signoff/isspeak.toml --release`) were run once, on another clean clone of 1a2ab04 with an empty HOME, started 20 seconds after the CI run at the lowest priority (nice 19). That run took 75.2 minutes and ended in SIGNOFF FAIL: spec 76 of 85 and faults 5 of 5. The release bars accept no pending row, so the seven rows that the CI run lists as open fail there as well. The model bench at tt and ss had not finished after its 30-minute time-out, because it ran at the lowest priority beside the CI run, so `settle_time`, `loop_tau_agreement` and `channel_loss` gave no value at those corners and count as errors. Every figure that both runs produced is equal in their values.csv, except the offset bench's own CPU time, so the tables above stand for both runs.
 
 ![Sampler-input eye at tt, lane bench, schematic](doc/plots/eye_tt.png)
 
