@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from isspeak import mismatch, offset, spice  # noqa: E402
+from isspeak import characterise_decks, mismatch, offset, spice  # noqa: E402
 
 DECK = ROOT / "benches" / "clock_path.sp"
 PERIOD = 125e-12
@@ -434,14 +434,7 @@ def search_lines(offsets, commons, runs, slopes, start=(0.0, 0.0)):
         *measures,
         f"  meas tran clk_rise_end when v(clk)=half rise={PERIODS + 1} td={SETTLE:.4g}",
         f"  let period = (clk_rise_end - clk_rise_1) / {PERIODS}",
-        # Integrate each clock over one period that starts and ends while it is low, because a
-        # measure's window end moves to the next time point, which adds nothing there.
-        "  let clk_start = clk_rise_1 - period / 4",
-        "  let clk_end = clk_start + period",
-        "  let clkb_start = clk_rise_1 + period / 4",
-        "  let clkb_end = clkb_start + period",
-        "  meas tran area_clk integ v(clk) from=$&clk_start to=$&clk_end",
-        "  meas tran area_clkb integ v(clkb) from=$&clkb_start to=$&clkb_end",
+        *characterise_decks.CLOCK_AREAS,
         "  let mean_clk = area_clk / period",
         "  let mean_clkb = area_clkb / period",
         f"  let clk_ps = (({high['clk']}) / {PERIODS} - period / 2) * 1e12",

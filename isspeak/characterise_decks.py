@@ -199,6 +199,18 @@ def launch(header, netlist, files):
     )
 
 
+# Each clock's area over one period that starts and ends while it is low, because a measure's window
+# end moves to the next time point, which adds nothing there. Needs period and clk_rise_1.
+CLOCK_AREAS = [
+    "  let clk_start = clk_rise_1 - period / 4",
+    "  let clk_end = clk_start + period",
+    "  let clkb_start = clk_rise_1 + period / 4",
+    "  let clkb_end = clkb_start + period",
+    "  meas tran area_clk integ v(clk) from=$&clk_start to=$&clk_end",
+    "  meas tran area_clkb integ v(clkb) from=$&clkb_start to=$&clkb_end",
+]
+
+
 def clock(header, netlist, files, nbias, vref, steps=3):
     """Clock path at phase code 0, both duty integrators searched for their settled values, both
     samplers as loads.
@@ -261,14 +273,8 @@ def clock(header, netlist, files, nbias, vref, steps=3):
             "  let high_clk = ((clk_fall_1 - clk_rise_1) + (clk_fall_3 - clk_rise_3)) / 2",
             "  let high_clkb = ((clkb_fall_1 - clkb_rise_1) + (clkb_fall_3 - clkb_rise_3)) / 2",
             "  let error_now = 2 * half * (high_clk - high_clkb) / period",
-            # The mean filter settles to the clocks' area, so the common input is integrated over a
-            # period that starts and ends while each clock is low.
-            "  let clk_start = clk_rise_1 - period / 4",
-            "  let clk_end = clk_start + period",
-            "  let clkb_start = clk_rise_1 + period / 4",
-            "  let clkb_end = clkb_start + period",
-            "  meas tran area_clk integ v(clk) from=$&clk_start to=$&clk_end",
-            "  meas tran area_clkb integ v(clkb) from=$&clkb_start to=$&clkb_end",
+            # The mean filter settles to the clocks' area.
+            *CLOCK_AREAS,
             f"  let common_now = 2 * half * {HALF_SHARE:.6f} - (area_clk + area_clkb) / (2 * period)",
             "  echo \"search step $&step preset $&preset_now V trim $&trim_now V settled inputs $&error_now V "
             "$&common_now V\"",
