@@ -1,7 +1,7 @@
 isspeak data slice
 ==================
 
-isspeak is one data slice of a 16 Gb/s single-ended, low-swing die-to-die link in the ASAP7 FinFET kit: a data lane and a half-rate 8 GHz forwarded clock over an organic package. The transmitter is a 50 Ω source-series-terminated driver that swings about 200 mV at the receive pad, which is terminated with 50 Ω to ``vdd``. The receiver compares the pad with a reference at 6/7 of ``vdd`` in a pseudo-differential input stage, amplifies the difference in three resistor-loaded limiting stages and samples it with two StrongARM latches, one on each edge of the forwarded clock.
+isspeak is one data slice of a 16 Gb/s single-ended, low-swing die-to-die link in the ASAP7 FinFET kit: a data lane and a half-rate 8 GHz forwarded clock over an organic package. The transmitter is a source-series-terminated driver of 50 Ω at the typical corner (more at ss and less at ff, because its segments' transistors move with process, supply and temperature) that swings about 200 mV at the receive pad, which is terminated with 50 Ω to ``vdd``. The receiver compares the pad with a reference at 6/7 of ``vdd`` in a pseudo-differential input stage, amplifies the difference in three resistor-loaded limiting stages and samples it with two StrongARM latches, one on each edge of the forwarded clock.
 
 The receiver cancels its own offset with a peak-detector loop. A switched-current peak detector at each of the four taps reports the peaks of both sides of its stage's output, and a gm-C integrator of eight binary-grouped unit cells drives a correction pair in the input stage from the selected tap. The forwarded clock passes a quarter-scale replica of the data chain, so its delay follows the data path, then a 16-code delay line, a CML-to-CMOS converter and a matched buffer. A second loop holds the clock's duty cycle.
 
@@ -162,12 +162,12 @@ At ss and −20 °C the benches that hold the ladder or tx_launch (``tx_launch``
 
 The whole lane also runs at ss and −20 °C (``signoff sim signoff/isspeak.toml lane --corner ss --at temp=-20`` on the cells of f64a9d4, schematic, 770 CPU-seconds, outside CI). Trained on the model at tap 1, launch code 3, phase code 8 and slip 13, it sends 127 PRBS7 bits without error with both aggressors switching. The eye at the sampler input is 486.4 mV and 0.796 UI, 146.2 mV at tap 1, the trained instant lies 0.052 UI from the eye's centre, the model's eye agrees within 0.8% at the sampler input and 9.6% at tap 1, and the slice takes 0.586 pJ/bit. The same command also runs the doubled-wire rows there (740 CPU-seconds): no error, 468.8 mV and 0.781 UI. The aggressors' closure is read only at tt, so these runs give none.
 
-The other misses are these, and none of them comes from the switch trees. The input stage's linearity misses 5% at three of the four crossings, as it does at the locked ff corner. At ff_hot_low the ladder's end codes sit at −28.25 and +28.23 mV from its centre against ±30 mV within 1 mV, because both diode thresholds that set its span fall with heat and fast transistors together, and at ff_high_rc code 0 sits at −28.96 mV. The driver's swing at the terminated pad is 164 mV at ss_low_rc and 224 mV at ff_high_rc against 180 to 220 mV. Both crossings move the termination, the segments' resistors and transistors the same way, and the swing's split between them was not analysed. The ladder and driver figures at the two crossings of passives come from the direct ngspice runs, which carry no verdict. The delay line's range at ff_hot_low (38.8 ps) stays above the 37.2 ps on which the launch-step limit rests. The hold limit at ff_hot_low is 12.3 µs, above the logic's default hold of 10 µs, and at ss_low_rc it is 10.1 µs.
+The other misses are these, and none of them comes from the switch trees. The input stage's linearity misses 5% at three of the four crossings, as it does at the locked ff corner. At ff_hot_low the ladder's end codes sit at −28.25 and +28.23 mV from its centre against ±30 mV within 1 mV, because both diode thresholds that set its span fall with heat and fast transistors together, and at ff_high_rc code 0 sits at −28.96 mV. The driver's swing at the terminated pad is 164 mV at ss_low_rc and 224 mV at ff_high_rc against 180 to 220 mV. Both crossings move the termination, the segments' resistors and transistors the same way, and the swing's split between them was not analysed. The ladder and driver figures at the two crossings of passives come from the direct ngspice runs, which carry no verdict. At ss_low_rc the activity hold was seen raising ``run_hold`` under PRBS7, because its idle timer discharges through a resistor, so the latency follows ``res_scale``, and the locked ss corner has its resistors 15% high where this crossing has them 15% low. The crossing tables hold no activity-hold figure, and whether the logic's hold then fails to release was not simulated. The delay line's range at ff_hot_low (38.8 ps) stays above the 37.2 ps on which the launch-step limit rests. The hold limit at ff_hot_low is 12.3 µs, above the logic's default hold of 10 µs, and at ss_low_rc it is 10.1 µs.
 
 Transmitter and channel
 -----------------------
 
-The driver is a three-stage inverter pre-driver into six segments of 300 Ω (a 100 Ω transistor and a 200 Ω resistor), 50 Ω together. A one pulls all six up, and a zero pulls four down. The swing at the terminated receive pad is set by that divider, the 50 Ω termination and the trace's 18 Ω of DC resistance, so it follows ``vdd`` and the segments' transistor resistance.
+The driver is a three-stage inverter pre-driver into six segments of 300 Ω at the typical corner (a 100 Ω transistor and a 200 Ω resistor), 50 Ω together. The segments' transistors raise the source resistance at ss and lower it at ff. Note that a channel matched to 50 Ω is therefore matched to the driver at tt only. A one pulls all six up, and a zero pulls four down. The swing at the terminated receive pad is set by that divider, the 50 Ω termination and the trace's 18 Ω of DC resistance, so it follows ``vdd`` and the segments' transistor resistance.
 
 The project row ``driver_swing`` holds the settled swing at the receive pad behind the package trace between 180 and 220 mV at every corner. The ``driver`` bench reads it from two operating points with the data held low and then high through its 50 Ω source, because at the end of a 12-bit run the trace's skin-effect branches still move the pad by about 0.6 mV every 100 ps. The bench (``signoff sim`` at each corner, schematic) gives a settled swing of 198.1 mV at tt, 186.0 mV at ss and 205.5 mV at ff, and puts the pad's mid-level 0.9, 2.0 and 2.3 mV above 6/7 ``vdd``, the level that the reference ladder's centre follows.
 
@@ -234,7 +234,7 @@ For each seed the bench drives the channel's output into the pad through 50 Ω. 
 
 The loop's equilibrium under data is found by search, with the integrator replaced by two DC sources that hold the correction. The target is the integrator's own input offset, which a DC sweep of the seed's enabled integrator cells gives. Each seed and input runs one transient. It warms up for four PRBS5 periods and reads the mean detector difference at the tap over one period. The correction then moves by a secant and the transient resumes from where it stopped, with four periods of refresh on tap 1 and three on tap 4 before each window, because the detectors answer a move with a time constant of 25 to 45 bits. Each secant's slope stays within 0.67 to 1.5 times the one before it. The search ends on two windows in a row within 0.1 mV of the target, and a search that ends farther after 16 windows, or whose slope changes sign over a move of 0.4 mV of detector difference or 2 mV of correction, fails the bench. The runs without mismatch search the same way, the full input from zero correction and the small input from the tap-4 null at DC.
 
-With the correction held at the equilibrium, the pad is swept at DC, and the pad level at which each sampler's decision flips (the chain's output at the sampler's own threshold, which a bisection on the seed's samplers gives) less the mid-level of the pad's ones and zeros is the residual offset. The same flip with no mismatch at all is the systematic part (``systematic_offset_mv``).
+With the correction held at the equilibrium, the pad is swept at DC, and the pad level at which each sampler's decision flips (the chain's output at the sampler's own threshold, which a bisection on the seed's samplers gives) less the pad's mid-level is the residual offset. The mid-level lies halfway between the mean of the pad's ones and the mean of its zeros, both read at the instant where the pad's eye opens most. It is not the mid of the pad's settled DC levels, from which it differs at ss because the channel and driver do not settle ones and zeros alike. An offset that you measure against the line's DC levels therefore does not compare with this row. The same flip with no mismatch at all is the systematic part (``systematic_offset_mv``).
 
 .. begin tables.py offset
 
@@ -294,7 +294,7 @@ The logic's default hold limit of 10,000 word-clock cycles (10 µs) rests on thi
 Activity hold
 -------------
 
-Only transitions refresh both peak detectors, so a line that stops switching pulls the offset loop away from its null (0.73 mV/ns at tt). The receiver therefore holds its own loop: ``activity_hold`` watches the two samplers' decisions and raises ``run_hold`` once ten bits pass without a transition. ``tap_mux`` ORs ``run_hold`` with the logic's ``hold``, and either one cuts the integrator's enables. ``run_hold`` also reaches the logic as a status bit. Ten bits lie above the longest run that the data carries (seven in PRBS7, five in the offset bench's PRBS5), so normal data is never held and the loop's settling is unchanged. An idle of any length or bit position looks to the loop like a run of about ten bits.
+Only transitions refresh both peak detectors, so a line that stops switching pulls the offset loop away from its null (0.73 mV/ns at tt). The receiver therefore holds its own loop: ``activity_hold`` watches the two samplers' decisions and raises ``run_hold`` once ten bits pass without a transition. ``tap_mux`` ORs ``run_hold`` with the logic's ``hold``, and either one cuts the integrator's enables. ``run_hold`` also reaches the logic as a status bit. Ten bits lie above the longest run that the data carries (seven in PRBS7, five in the offset bench's PRBS5), so at tt, ss and ff normal data is never held and the loop's settling is unchanged. At the crossing ss_low_rc (see Crossed corners) the idle timer runs shorter and PRBS7 data is held. An idle of any length or bit position looks to the loop like a run of about ten bits.
 
 A transition between adjacent bits shows as ``q_even`` ≠ ``q_odd``, because the half-rate samplers' latches hold each decision for two UI and overlap by one. While the two decisions differ, a PMOS recharges the idle timer to ``vdd``. When they agree, a resistor discharges the timer, which is a 32-fin NMOS gate, and an inverter on it finds the idle when it falls through about half the supply. The idle sets the release timer at once. When transitions resume, the release timer recharges through its own resistor onto a 40-fin PMOS gate, so ``run_hold`` falls about 1.5 ns later, two of the detectors' attack times, and the detectors have refreshed both sides before the loop integrates again. Both timers are resistors on MOS capacitors, which follow ``res_scale`` but not ``cap_scale``, so the corners' passive spread moves the latency by at most 15% instead of the 26% of an RC product. The cell holds 17 transistors of the PDK's lvt flavour and two resistors, and its ``bias`` port is not used.
 

@@ -260,3 +260,9 @@ The whole sign-off run of b833f95 was read as a review package: the netlists of 
      - The far transmitter sends the framing word 0xED14, whose 16 rotations are all distinct and none constant, and ``word_align`` finds the slip at which the received word equals it, with a time-out and reason 5.
      - ``logic`` bench cases at planted slips of 0, 1 and 15 at latencies L and L + 8; unit tests of the framing word's rotations and of a line that never aligns.
      - built
+   * - R37
+     - Three statements held under fewer conditions than written: the residual's reference level, the driver's 50 Ω and PRBS7 never held.
+     - low
+     - The datasheet names the eye-instant mid-level, 50 Ω at tt, and the hold at ss_low_rc.
+     - Documents only.
+     - fixed

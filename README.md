@@ -1,6 +1,6 @@
 # isspeak
 
-isspeak is one data slice of a 16 Gb/s single-ended, low-swing die-to-die link for chiplets on an organic package, designed in the ASAP7 FinFET kit at 0.7 V. A slice is one data lane and a half-rate 8 GHz forwarded clock. The transmitter is a 50 Ω source-series-terminated driver that swings 200 mV at the terminated receive pad, behind a four-tap launch delay that lets training move the forwarded clock against the data. The receiver is a resistor-loaded limiting amplifier whose offset is cancelled by a loop of switched-current peak detectors, one at every stage, feeding a binary-scaled gm-C integrator from the last unsaturated tap (after Crain and Perrott, *A 3.125 Gb/s Limit Amplifier in CMOS With 42 dB Gain and 1 µs Offset Compensation*, Sections II and III). Two StrongARM samplers take the even and odd bits on the forwarded clock, which passes a 16-code delay line.
+isspeak is one data slice of a 16 Gb/s single-ended, low-swing die-to-die link for chiplets on an organic package, designed in the ASAP7 FinFET kit at 0.7 V. A slice is one data lane and a half-rate 8 GHz forwarded clock. The transmitter is a source-series-terminated driver of 50 Ω at the typical corner, which its segments' transistors raise at ss and lower at ff, and it swings 200 mV at the terminated receive pad, behind a four-tap launch delay that lets training move the forwarded clock against the data. The receiver is a resistor-loaded limiting amplifier whose offset is cancelled by a loop of switched-current peak detectors, one at every stage, feeding a binary-scaled gm-C integrator from the last unsaturated tap (after Crain and Perrott, *A 3.125 Gb/s Limit Amplifier in CMOS With 42 dB Gain and 1 µs Offset Compensation*, Sections II and III). Two StrongARM samplers take the even and odd bits on the forwarded clock, which passes a 16-code delay line.
 
 SystemVerilog training logic on a 1 GHz, 16-bit word clock clears the loop, picks the tap, lets the loop settle, refuses a line that carries no signal, centres the sampling instant with a streamed margin scan over the launch code and the phase code, and aligns the word boundary on a framing word. A real-number model of every block, whose parameters come from short ngspice runs of the transistor cells at the same corner, runs around that logic in Verilator. The transistor lane then runs at the codes and integrator values that the logic found on the model.
 
