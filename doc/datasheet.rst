@@ -167,7 +167,7 @@ The other misses are these, and none of them comes from the switch trees. The in
 Transmitter and channel
 -----------------------
 
-The driver is a three-stage inverter pre-driver into six segments of 300 Ω at the typical corner (a 100 Ω transistor and a 200 Ω resistor), 50 Ω together. The segments' transistors raise the source resistance at ss and lower it at ff. Note that a channel matched to 50 Ω is therefore matched to the driver at tt only. A one pulls all six up, and a zero pulls four down. The swing at the terminated receive pad is set by that divider, the 50 Ω termination and the trace's 18 Ω of DC resistance, so it follows ``vdd`` and the segments' transistor resistance.
+The driver is a three-stage inverter pre-driver into six segments of 300 Ω at the typical corner (a 100 Ω transistor and a 200 Ω resistor), 50 Ω together. The segments' transistors raise the source resistance at ss and lower it at ff. A one pulls all six up, and a zero pulls four down. The swing at the terminated receive pad is set by that divider, the 50 Ω termination and the trace's 18 Ω of DC resistance, so it follows ``vdd`` and the segments' transistor resistance.
 
 The project row ``driver_swing`` holds the settled swing at the receive pad behind the package trace between 180 and 220 mV at every corner. The ``driver`` bench reads it from two operating points with the data held low and then high through its 50 Ω source, because at the end of a 12-bit run the trace's skin-effect branches still move the pad by about 0.6 mV every 100 ps. The bench (``signoff sim`` at each corner, schematic) gives a settled swing of 198.1 mV at tt, 186.0 mV at ss and 205.5 mV at ff, and puts the pad's mid-level 0.9, 2.0 and 2.3 mV above 6/7 ``vdd``, the level that the reference ladder's centre follows.
 
@@ -294,7 +294,7 @@ The logic's default hold limit of 10,000 word-clock cycles (10 µs) rests on thi
 Activity hold
 -------------
 
-Only transitions refresh both peak detectors, so a line that stops switching pulls the offset loop away from its null (0.73 mV/ns at tt). The receiver therefore holds its own loop: ``activity_hold`` watches the two samplers' decisions and raises ``run_hold`` once ten bits pass without a transition. ``tap_mux`` ORs ``run_hold`` with the logic's ``hold``, and either one cuts the integrator's enables. ``run_hold`` also reaches the logic as a status bit. Ten bits lie above the longest run that the data carries (seven in PRBS7, five in the offset bench's PRBS5), so at tt, ss and ff normal data is never held and the loop's settling is unchanged. At the crossing ss_low_rc (see Crossed corners) the idle timer runs shorter and PRBS7 data is held. An idle of any length or bit position looks to the loop like a run of about ten bits.
+Only transitions refresh both peak detectors, so a line that stops switching pulls the offset loop away from its null (0.73 mV/ns at tt). The receiver therefore holds its own loop: ``activity_hold`` watches the two samplers' decisions and raises ``run_hold`` once ten bits pass without a transition. ``tap_mux`` ORs ``run_hold`` with the logic's ``hold``, and either one cuts the integrator's enables. ``run_hold`` also reaches the logic as a status bit. Ten bits lie above the longest run that the data carries (seven in PRBS7, five in the offset bench's PRBS5), so at tt, ss and ff normal data is never held and the loop's settling is unchanged. At the crossing ss_low_rc (see Crossed corners) the idle timer runs shorter and PRBS7 data was seen held. An idle of any length or bit position looks to the loop like a run of about ten bits.
 
 A transition between adjacent bits shows as ``q_even`` ≠ ``q_odd``, because the half-rate samplers' latches hold each decision for two UI and overlap by one. While the two decisions differ, a PMOS recharges the idle timer to ``vdd``. When they agree, a resistor discharges the timer, which is a 32-fin NMOS gate, and an inverter on it finds the idle when it falls through about half the supply. The idle sets the release timer at once. When transitions resume, the release timer recharges through its own resistor onto a 40-fin PMOS gate, so ``run_hold`` falls about 1.5 ns later, two of the detectors' attack times, and the detectors have refreshed both sides before the loop integrates again. Both timers are resistors on MOS capacitors, which follow ``res_scale`` but not ``cap_scale``, so the corners' passive spread moves the latency by at most 15% instead of the 26% of an RC product. The cell holds 17 transistors of the PDK's lvt flavour and two resistors, and its ``bias`` port is not used.
 
